@@ -1,0 +1,1 @@
+"""loctapline receiver slice: benches, measurements and fits."""

@@ -1,0 +1,293 @@
+import argparse
+import json
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from loctapline import channel, spice
+from loctapline.measure import eye, fit, netlist, prbs
+
+UI = 100e-12
+CLOCK_PERIOD = 2 * UI
+EDGE = 15e-12
+TX_SWING = 0.3            # V a side into the line, 600 mVppd differential into 100 ohm
+TX_COMMON = 0.35
+IDLE_UI = 4
+PULSE_WINDOW = 2.5e-9
+LANE_UI = 232             # bits simulated, at least 210
+MIN_COMPARED = 127
+SETTLE_UI = 24            # words captured before this many UI after the first sample are skipped
+FULL_SCALE = 31
+PARALLEL_RUNS = 3
+
+ROOT = spice.ROOT
+CELLS = ["term", "bias", "dcell", "dload", "gilbert", "sumnode", "strongarm", "ckbuf", "deser"]
+IP_TOPS = ["rx_die"]
+
+DATA = [f"data{k}" for k in range(8)]
+ERROR = [f"error{k}" for k in range(4)]
+
+
+# CODE NETS
+
+def bits_of(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_levels(codes, vdd):
+    """Logic level of every code port of rx_lane, by name."""
+    levels = {}
+
+    def put(name, width, value):
+        for bit, level in zip(reversed(range(width)), bits_of(value, width)):
+            levels[f"{name}{bit}"] = level
+
+    put("dcode", 5, codes["dcode"])
+    put("gcode", 3, codes["gcode"])
+    levels["mute"] = 0
+    for tap, code in enumerate(codes["taps"]):
+        for bit, level in zip(range(5, -1, -1), fit.code_bits(code)):
+            levels[f"t{tap}w{bit}"] = level
+    put("strim", 6, codes["strim"])
+    put("etrim", 7, codes["etrim"])
+    put("otrim", 7, codes["otrim"])
+    put("rtrim", 7, codes["rtrim"])
+    return {name: level * vdd for name, level in levels.items()}
+
+
+def lane_ports():
+    text = (ROOT / "spice/rx_lane.sp").read_text()
+    ports, _ = netlist.subcircuits(text)["rx_lane"]
+    return ports
+
+
+# STIMULUS
+
+def driver_pwl(symbols, t_start):
+    """Differential symbols (+1, -1, 0) from t_start, one a UI, 15 ps edges at the UI boundary."""
+    points = [(0.0, 0.0), (t_start, 0.0)]
+    level = 0.0
+    for index, symbol in enumerate(symbols):
+        edge = t_start + index * UI
+        if symbol != level:
+            if edge > points[-1][0]:
+                points.append((edge, level))
+            points.append((edge + EDGE, symbol))
+            level = symbol
+    return points
+
+
+def pwl_text(points, offset, gain):
+    return " ".join(f"{t:.4e} {offset + gain * v:.5f}" for t, v in points)
+
+
+def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs, standins):
+    vdd = corner.vdd
+    points = driver_pwl(symbols, IDLE_UI * UI)
+    ports = lane_ports()
+    levels = code_levels(codes, vdd)
+
+    lines = ["* loctapline lane bench", corner.header_text()]
+    if standins:
+        lines.append(f".include {ROOT / 'spice/standins.sp'}")
+    else:
+        lines.append(corner.netlist_text(CELLS))
+    lines.append(f".include {ROOT / 'spice/ffe.sp'}")
+    lines.append(f".include {ROOT / 'spice/rx_lane.sp'}")
+    lines.append(channel.subckt_text(with_delay=with_delay))
+
+    # supply, driver, channel, coupling
+    lines.append(f"vsupply vdd_board 0 {vdd}")
+    lines.append(f"vtxp txp_src 0 pwl({pwl_text(points, TX_COMMON, TX_SWING)})")
+    lines.append(f"vtxn txn_src 0 pwl({pwl_text(points, TX_COMMON, -TX_SWING)})")
+    lines.append("rtxp txp_src txp 50")
+    lines.append("rtxn txn_src txn 50")
+    lines.append("xchannel txp txn chp chn channel")
+    lines.append("ccp chp rxp 1n")
+    lines.append("ccn chn rxn 1n")
+
+    # clocks through 50 ohm
+    if clock_delay is None:
+        lines.append("vckp ckp_src 0 0")
+        lines.append(f"vckn ckn_src 0 {vdd}")
+    else:
+        high = CLOCK_PERIOD / 2 - EDGE
+        lines.append(f"vckp ckp_src 0 pulse(0 {vdd} {clock_delay:.4e} {EDGE} {EDGE} {high:.4e} {CLOCK_PERIOD})")
+        lines.append(f"vckn ckn_src 0 pulse({vdd} 0 {clock_delay:.4e} {EDGE} {EDGE} {high:.4e} {CLOCK_PERIOD})")
+    lines.append("rckp ckp_src ckp 50")
+    lines.append("rckn ckn_src ckn 50")
+
+    # codes
+    for name, level in levels.items():
+        lines.append(f"vcode_{name} {name} 0 {level}")
+
+    nets = [port for port in ports if port not in ("vdd_board", "vss_board")]
+    lines.append("xlane " + " ".join(nets) + " vdd_board 0 rx_lane")
+    lines.append(".options method=gear")
+    lines.append(".control")
+    lines.append(f"tran 1p {t_stop:.4e} 0 1p")
+    lines.append("set wr_singlescale")
+    lines.append("option numdgt=7")
+    lines.append("wrdata result.txt " + " ".join(outputs))
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# PULSE RESPONSES AND FIT
+
+def pulse_responses(corner, codes, folder, standins):
+    """Slicer-input response to one 300 mV bit, for each tap alone at full scale."""
+    symbols = [1] + [0] * int(PULSE_WINDOW / UI)
+    t_stop = IDLE_UI * UI + PULSE_WINDOW
+    cases = [[0] * 5] + [[FULL_SCALE if tap == index else 0 for tap in range(5)] for index in range(5)]
+
+    def one(index):
+        trial = dict(codes, taps=cases[index])
+        deck = bench_deck(corner, trial, symbols, t_stop, None, False, ["v(slp,sln)"], standins)
+        run_folder = Path(folder) / f"pulse{index}"
+        spice.run(deck, run_folder, "pulse")
+        return spice.read_wrdata(run_folder / "result.txt", ["slicer"])
+
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        results = list(pool.map(one, range(len(cases))))
+    grid = np.arange(0.0, t_stop, 1e-12)
+    waves = [np.interp(grid, result["x"], result["slicer"]) for result in results]
+    responses = np.array([wave - waves[0] for wave in waves[1:]])
+    return grid, responses
+
+
+# LANE RUN AND FIGURES
+
+def received_words(result, t_from):
+    """Data bits at each rising edge of ck1g25 after t_from."""
+    t = result["x"]
+    clock = result["ck1g25"]
+    half = 0.5 * np.max(clock)
+    rising = np.nonzero((clock[:-1] < half) & (clock[1:] >= half))[0]
+    edges = [t[i] + (half - clock[i]) * (t[i + 1] - t[i]) / (clock[i + 1] - clock[i]) for i in rising]
+    edges = [edge for edge in edges if edge >= t_from]
+    if len(edges) < 2:
+        raise spice.SimulationError("ck1g25 shows fewer than two rising edges")
+    words = np.array([[eye.sample(t, result[name], [edge])[0] > half for name in DATA] for edge in edges])
+    return words.astype(int)
+
+
+def structure_figures(corner, standins):
+    if standins:
+        text = (ROOT / "spice/standins.sp").read_text()
+    elif corner.netlist is not None:
+        text = corner.netlist.read_text()
+    else:
+        text = "".join(spice.leaf_subckt(ROOT / "build/netlist" / f"{cell}.spice").read_text()
+                       for cell in CELLS)
+    text += (ROOT / "spice/ffe.sp").read_text() + (ROOT / "spice/rx_lane.sp").read_text()
+    return {
+        "ideal_elements": netlist.ideal_elements(text, IP_TOPS),
+        "unscaled_passives": netlist.unscaled_passives(text, IP_TOPS),
+        "unloaded_nets": len(netlist.unloaded_nets(text, CELLS)),
+    }
+
+
+def load_codes(corner, path=ROOT / "data/delay_codes.json"):
+    table = json.loads(Path(path).read_text())
+    entry = table["corners"].get(corner.name) or table["corners"]["tt"]
+    return {"dcode": int(entry["dcode"]), "gcode": int(entry["gcode"]),
+            "strim": 32, "etrim": 21, "otrim": 21, "rtrim": 21}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run standalone at this corner of the corner table")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--standins", action="store_true", help="behavioural stand-ins of the leaves")
+    parser.add_argument("--clock-path-ps", type=float, default=None)
+    parser.add_argument("--codes", default=str(ROOT / "data/delay_codes.json"))
+    args = parser.parse_args(argv)
+
+    corner = spice.corner_named(args.corner) if args.corner else spice.Corner.from_env()
+    folder = Path(args.folder or spice.run_folder(f"lane_{corner.name}"))
+    codes = load_codes(corner, args.codes)
+
+    # clock path
+    if args.clock_path_ps is not None:
+        clock_path = args.clock_path_ps * 1e-12
+    else:
+        from loctapline.benches.clock_path import clock_path_delay
+        clock_path = clock_path_delay(corner, folder / "clock")
+
+    # fit
+    grid, responses = pulse_responses(corner, codes, folder, args.standins)
+    inverted = [tap for tap, response in enumerate(responses)
+                if response[np.argmax(np.abs(response))] <= 0]
+    if inverted:
+        raise spice.SimulationError(f"taps {inverted} respond with the wrong sign at code +31")
+    taps = fit.fit_taps(grid, responses, UI, IDLE_UI * UI, full_scale=FULL_SCALE)
+    codes["taps"] = list(taps.codes)
+    cursor_delay = taps.t_centre - IDLE_UI * UI + channel.DELAY_S
+
+    # lane
+    t_first = IDLE_UI * UI + cursor_delay
+    clock_delay = (t_first - clock_path - EDGE / 2) % CLOCK_PERIOD + CLOCK_PERIOD
+    sent_count = LANE_UI + 8
+    sent = prbs.prbs7(sent_count)
+    symbols = [1 if bit else -1 for bit in sent]
+    t_stop = LANE_UI * UI
+    outputs = ([f"v({name})" for name in DATA] + ["v(ck1g25)", "v(slp,sln)", "i(vsupply)"])
+    deck = bench_deck(corner, codes, symbols, t_stop, clock_delay, True, outputs, args.standins)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, folder / "lane", "lane")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = spice.read_wrdata(folder / "lane/result.txt", DATA + ["ck1g25", "slicer", "supply"])
+
+    # compare at the deserialiser
+    words = received_words(result, t_first + SETTLE_UI * UI)
+    received = prbs.words_to_bits(words)
+    alignment = prbs.align(received, sent, MIN_COMPARED)
+
+    # eye at the slicer input
+    first_bit = 8
+    last_bit = int((t_stop - t_first) / UI) - 2
+    eye_result = eye.eye_metrics(result["x"], result["slicer"], sent[first_bit:last_bit],
+                                 t_first + first_bit * UI, UI)
+
+    # energy
+    t = result["x"]
+    window = t >= 1e-9
+    energy = -np.trapezoid(corner.vdd * result["supply"][window], t[window])
+    bits = (t[-1] - 1e-9) / UI
+
+    figures = {
+        "prbs_errors": alignment.errors,
+        "prbs_bits": alignment.compared,
+        "eye_height_mv": 1e3 * eye_result.height_v,
+        "eye_width_ui": eye_result.width_ui,
+        "eye_height_at_clock_mv": 1e3 * eye_result.height_at_zero_v,
+        "energy_pj_per_bit": energy / bits * 1e12,
+        "clock_path_ps": clock_path * 1e12,
+        "cursor_delay_ps": cursor_delay * 1e12,
+        "fit_opening_mv": taps.opening_v * 1e3,
+        "tap_polarity_errors": len(inverted),
+        "cpu_seconds": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+        "bits_simulated": t_stop / UI,
+    }
+    figures.update(structure_figures(corner, args.standins))
+    for tap, code in enumerate(taps.codes):
+        figures[f"tap{tap}_code"] = code
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+    np.savez_compressed(folder / "eye.npz", t=result["x"], v=result["slicer"], t_first=t_first,
+                        sent=sent)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, KeyError, FileNotFoundError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

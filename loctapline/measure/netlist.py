@@ -1,0 +1,122 @@
+"""Structural figures of the IP netlist: ideal elements, unscaled passives, unloaded nets."""
+
+import re
+
+IDEAL_PREFIXES = set("ABEFGHILOSTUVWY")
+GROUND = {"0", "gnd"}
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ValueError("continuation line with nothing before it")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Map of subcircuit name to (ports, element lines)."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"nested .subckt {words[1]} inside {current}")
+            if len(words) < 2:
+                raise ValueError("a .subckt line with no name")
+            current = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            found[current] = (ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends with no .subckt")
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            found[current][1].append(line)
+    if current is not None:
+        raise ValueError(f".subckt {current} has no .ends")
+    return found
+
+
+def _nodes(line):
+    """Nodes of an element line: the words between the name and the model or value."""
+    words = [word for word in line.split() if "=" not in word]
+    prefix = words[0][0].upper()
+    if prefix == "X":
+        return words[1:-1]
+    if prefix in "NMET" or (prefix in "GS" and len(words) > 5):
+        return words[1:5]
+    if prefix in "RCLVIDBFHW" or prefix in "GS":
+        return words[1:3]
+    if prefix == "A":
+        return re.findall(r"[\w.\-]+", " ".join(words[1:-1]))
+    raise ValueError(f"element of unknown kind: {line}")
+
+
+def ideal_elements(text, tops):
+    """Count ideal elements in the hierarchy under the given subcircuits."""
+    circuits = subcircuits(text)
+    return sum(_walk(circuits, top, _count_ideal, set()) for top in tops)
+
+
+def unscaled_passives(text, tops):
+    circuits = subcircuits(text)
+    return sum(_walk(circuits, top, _count_unscaled, set()) for top in tops)
+
+
+def _walk(circuits, name, counter, seen):
+    if name not in circuits:
+        raise ValueError(f"subcircuit {name} is not defined")
+    total = counter(circuits[name][1])
+    for line in circuits[name][1]:
+        if line[0].upper() == "X":
+            child = [word for word in line.split() if "=" not in word][-1]
+            total += _walk(circuits, child, counter, seen)
+    return total
+
+
+def _count_ideal(lines):
+    return sum(1 for line in lines if line[0].upper() in IDEAL_PREFIXES)
+
+
+def _count_unscaled(lines):
+    count = 0
+    for line in lines:
+        prefix = line[0].upper()
+        if prefix == "R" and "rscale" not in line.lower():
+            count += 1
+        elif prefix == "C" and "cscale" not in line.lower():
+            count += 1
+    return count
+
+
+def unloaded_nets(text, cells, reference="vss"):
+    """Nets of leaf cells with no wire-load capacitor Cw_NET from the net to the reference."""
+    circuits = subcircuits(text)
+    missing = []
+    for cell in cells:
+        if cell not in circuits:
+            raise ValueError(f"leaf cell {cell} is not in the netlist")
+        ports, lines = circuits[cell]
+        nets = set(ports)
+        loaded = set()
+        for line in lines:
+            nets.update(_nodes(line))
+            words = line.split()
+            if words[0].upper().startswith("CW_"):
+                net = words[0][3:]
+                if {words[1], words[2]} == {net, reference}:
+                    loaded.add(net)
+        nets -= {reference} | GROUND
+        missing.extend(f"{cell}.{net}" for net in sorted(nets - loaded))
+    return missing
