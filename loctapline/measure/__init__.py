@@ -1,0 +1,1 @@
+"""Measurements on simulated lane waveforms: PRBS checking, eye opening and tap fitting."""

@@ -1,0 +1,123 @@
+from typing import NamedTuple
+
+import numpy as np
+
+
+class EyeResult(NamedTuple):
+    height_v: float            # largest inner height over the phases, negative when closed
+    width_ui: float            # widest open run of phases
+    best_phase_s: float        # phase offset of the largest height
+    height_at_zero_v: float    # inner height at the nominal sampling instant
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError("t must be a 1-D array of at least two points")
+    if v.shape != t.shape:
+        raise ValueError(f"v has shape {v.shape}, t has shape {t.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("t or v contains NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t must be strictly increasing")
+    return t, v
+
+
+def _scalar(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return value
+
+
+def _sample(t, v, times):
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise ValueError("no sampling times given")
+    if not np.all(np.isfinite(times)):
+        raise ValueError("sampling times contain NaN or infinite values")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError(f"sampling times {times.min():.6g} to {times.max():.6g} s fall "
+                         f"outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+    return np.interp(times, t, v)
+
+
+def sample(t, v, times):
+    """The waveform (t, v) at the given times, by linear interpolation."""
+    t, v = _waveform(t, v)
+    return _sample(t, v, times)
+
+
+def eye_metrics(t, v, bits, t_first, ui, phases=101):
+    """Inner eye height and width of a differential slicer input.
+
+    bits[k] is the bit sampled nominally at t_first + k * ui. The sampling
+    instant is swept over phases points from -ui/2 to +ui/2, and at each phase
+    the inner height is the lowest one minus the highest zero.
+    """
+    t, v = _waveform(t, v)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise ValueError("bits must be a non-empty 1-D array")
+    if bits.dtype.kind not in "biuf" or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must contain only 0 and 1")
+    ones = bits == 1
+    if ones.all() or not ones.any():
+        raise ValueError("bits must contain both ones and zeros")
+    t_first = _scalar("t_first", t_first)
+    ui = _scalar("ui", ui)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    if isinstance(phases, (bool, np.bool_)) or not isinstance(phases, (int, np.integer)):
+        raise ValueError(f"phases must be an integer, got {phases!r}")
+    if phases < 3:
+        raise ValueError(f"phases must be at least 3, got {phases}")
+
+    # Inner height at every phase
+    nominal = t_first + np.arange(bits.size) * ui
+    grid = np.linspace(-ui / 2, ui / 2, phases)
+    levels = _sample(t, v, nominal[None, :] + grid[:, None])
+    heights = levels[:, ones].min(axis=1) - levels[:, ~ones].max(axis=1)
+    at_zero = _sample(t, v, nominal)
+    height_at_zero = at_zero[ones].min() - at_zero[~ones].max()
+
+    # Best phase, ties to the one nearest the nominal instant
+    tallest = np.flatnonzero(heights == heights.max())
+    best = tallest[np.argmin(np.abs(grid[tallest]))]
+
+    return EyeResult(float(heights[best]), float(_open_width(grid, heights) / ui),
+                     float(grid[best]), float(height_at_zero))
+
+
+def _open_width(grid, heights):
+    # The ends of each open run are placed where h crosses zero, by linear
+    # interpolation to the neighbouring closed phase, so the width does not
+    # depend on the grid step.
+    open_ = heights > 0
+    widest = 0.0
+    index = 0
+    while index < grid.size:
+        if not open_[index]:
+            index += 1
+            continue
+        start = index
+        while index < grid.size and open_[index]:
+            index += 1
+        stop = index - 1
+
+        left = grid[start]
+        if start > 0:
+            left = _crossing(grid[start - 1], grid[start], heights[start - 1], heights[start])
+        right = grid[stop]
+        if stop < grid.size - 1:
+            right = _crossing(grid[stop], grid[stop + 1], heights[stop], heights[stop + 1])
+        widest = max(widest, right - left)
+    return widest
+
+
+def _crossing(x0, x1, h0, h1):
+    return x0 + (x1 - x0) * h0 / (h0 - h1)
