@@ -16,10 +16,10 @@ EDGE = 15e-12
 TX_SWING = 0.3            # V a side into the line, 600 mVppd differential into 100 ohm
 TX_COMMON = 0.35
 IDLE_UI = 4
-PULSE_WINDOW = 2.5e-9
-LANE_UI = 232             # bits simulated, at least 210
+PULSE_WINDOW = 1.8e-9
+LANE_UI = 210             # bits simulated
 MIN_COMPARED = 127
-SETTLE_UI = 24            # words captured before this many UI after the first sample are skipped
+SETTLE_UI = 16            # words captured before this many UI after the first sample are skipped
 FULL_SCALE = 31
 PARALLEL_RUNS = 3
 
@@ -58,9 +58,9 @@ def code_levels(codes, vdd):
     return {name: level * vdd for name, level in levels.items()}
 
 
-def lane_ports():
+def subckt_ports(name):
     text = (ROOT / "spice/rx_lane.sp").read_text()
-    ports, _ = netlist.subcircuits(text)["rx_lane"]
+    ports, _ = netlist.subcircuits(text)[name]
     return ports
 
 
@@ -85,9 +85,9 @@ def pwl_text(points, offset, gain):
 
 
 def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs, standins):
+    """The lane behind the channel; with no clock_delay, the front end alone with clocks low."""
     vdd = corner.vdd
     points = driver_pwl(symbols, IDLE_UI * UI)
-    ports = lane_ports()
     levels = code_levels(codes, vdd)
 
     lines = ["* loctapline lane bench", corner.header_text()]
@@ -109,23 +109,26 @@ def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs,
     lines.append("ccp chp rxp 1n")
     lines.append("ccn chn rxn 1n")
 
-    # clocks through 50 ohm
-    if clock_delay is None:
-        lines.append("vckp ckp_src 0 0")
-        lines.append(f"vckn ckn_src 0 {vdd}")
-    else:
-        high = CLOCK_PERIOD / 2 - EDGE
-        lines.append(f"vckp ckp_src 0 pulse(0 {vdd} {clock_delay:.4e} {EDGE} {EDGE} {high:.4e} {CLOCK_PERIOD})")
-        lines.append(f"vckn ckn_src 0 pulse({vdd} 0 {clock_delay:.4e} {EDGE} {EDGE} {high:.4e} {CLOCK_PERIOD})")
-    lines.append("rckp ckp_src ckp 50")
-    lines.append("rckn ckn_src ckn 50")
-
     # codes
     for name, level in levels.items():
         lines.append(f"vcode_{name} {name} 0 {level}")
 
-    nets = [port for port in ports if port not in ("vdd_board", "vss_board")]
-    lines.append("xlane " + " ".join(nets) + " vdd_board 0 rx_lane")
+    # front end alone: slicers held in reset as the summing node's load
+    if clock_delay is None:
+        lines.append("vck0 ck0 0 0")
+        lines.append("vck180 ck180 0 0")
+        ports = ["vdd_board" if port == "vdd" else "0" if port == "vss" else port
+                 for port in subckt_ports("rx_front")]
+        lines.append("xfront " + " ".join(ports) + " rx_front")
+    else:
+        high = CLOCK_PERIOD / 2 - EDGE
+        lines.append(f"vckp ckp_src 0 pulse(0 {vdd} {clock_delay:.4e} {EDGE} {EDGE} {high:.4e} {CLOCK_PERIOD})")
+        lines.append(f"vckn ckn_src 0 pulse({vdd} 0 {clock_delay:.4e} {EDGE} {EDGE} {high:.4e} {CLOCK_PERIOD})")
+        lines.append("rckp ckp_src ckp 50")
+        lines.append("rckn ckn_src ckn 50")
+        nets = [port for port in subckt_ports("rx_lane") if port not in ("vdd_board", "vss_board")]
+        lines.append("xlane " + " ".join(nets) + " vdd_board 0 rx_lane")
+
     lines.append(".options method=gear")
     lines.append(".control")
     lines.append(f"tran 1p {t_stop:.4e} 0 1p")
