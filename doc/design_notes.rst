@@ -24,3 +24,9 @@ Lane bench
 - **XSPICE flip-flops swallowed every bit.** ``d_dff`` and ``adc_bridge`` default to 1 ns delays,
   longer than the 200 ps clock period, so the stand-in deserialiser's outputs never moved. The
   delays are set to a few picoseconds.
+- **Lane run too slow for CI.** The first transistor lane took about 0.15 s a time point, so a
+  210-bit run would have taken an hour. ngspice's own counters showed 90 % of the time in device
+  evaluation at 8.5 Newton iterations a point. With ``abstol=1e-10`` and ``vntol=1e-5`` it takes
+  2 iterations a point and the slicer input moves by under 0.1 uV; KLU halves the factor time.
+  The pulse runs also drop the deserialiser and clock buffer and hold the slicers in reset as the
+  summing node's load.
