@@ -142,6 +142,13 @@ def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs,
     return "\n".join(lines) + "\n"
 
 
+def complete(result, t_stop):
+    """A run that stopped short of its end time is a failed run."""
+    if result["x"][-1] < t_stop * (1 - 1e-6):
+        raise spice.SimulationError(f"the run ends at {result['x'][-1]:.4g} s, short of {t_stop:.4g} s")
+    return result
+
+
 # PULSE RESPONSES AND FIT
 
 def pulse_responses(corner, codes, folder, standins):
@@ -155,7 +162,7 @@ def pulse_responses(corner, codes, folder, standins):
         deck = bench_deck(corner, trial, symbols, t_stop, None, False, ["v(slp,sln)"], standins)
         run_folder = Path(folder) / f"pulse{index}"
         spice.run(deck, run_folder, "pulse")
-        return spice.read_wrdata(run_folder / "result.txt", ["slicer"])
+        return complete(spice.read_wrdata(run_folder / "result.txt", ["slicer"]), t_stop)
 
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         results = list(pool.map(one, range(len(cases))))
@@ -246,7 +253,8 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck, folder / "lane", "lane")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = spice.read_wrdata(folder / "lane/result.txt", DATA + ["ck1g25", "slicer", "supply"])
+    result = complete(spice.read_wrdata(folder / "lane/result.txt", DATA + ["ck1g25", "slicer", "supply"]),
+                      t_stop)
 
     # compare at the deserialiser
     words = received_words(result, t_first + SETTLE_UI * UI)
