@@ -224,15 +224,17 @@ def main(argv=None):
     folder = Path(args.folder or spice.run_folder(f"lane_{corner.name}"))
     codes = load_codes(corner, args.codes)
 
-    # clock path
-    if args.clock_path_ps is not None:
-        clock_path = args.clock_path_ps * 1e-12
-    else:
-        from loctapline.benches.clock_path import clock_path_delay
-        clock_path = clock_path_delay(corner, folder / "clock")
+    # clock path beside the pulse runs
+    with ThreadPoolExecutor(1) as pool:
+        if args.clock_path_ps is not None:
+            clock_path = pool.submit(lambda: args.clock_path_ps * 1e-12)
+        else:
+            from loctapline.benches.clock_path import clock_path_delay
+            clock_path = pool.submit(clock_path_delay, corner, folder / "clock")
+        grid, responses = pulse_responses(corner, codes, folder, args.standins)
+        clock_path = clock_path.result()
 
     # fit
-    grid, responses = pulse_responses(corner, codes, folder, args.standins)
     inverted = [tap for tap, response in enumerate(responses)
                 if response[np.argmax(np.abs(response))] <= 0]
     if inverted:
