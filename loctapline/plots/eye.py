@@ -21,7 +21,7 @@ def plot(source, target, title):
 
     # fold two UI around each sampling instant
     grid = np.linspace(-UI, UI, 201)
-    figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=80)
     start = t_first + 8 * UI
     count = int((t[-1] - start) / UI) - 2
     for index in range(count):
