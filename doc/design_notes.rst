@@ -30,3 +30,82 @@ Lane bench
   2 iterations a point and the slicer input moves by under 0.1 uV; KLU halves the factor time.
   The pulse runs also drop the deserialiser and clock buffer and hold the slicers in reset as the
   summing node's load.
+
+Channel and termination
+-----------------------
+
+- **Pulse off by a factor of two.** The first pulse comparison drove each side with 1 V where the
+  reference assumed 0.5 V. The bench now states its amplitude as 0.5 V open circuit a side.
+- **Return loss of L sections.** Series-then-shunt sections were mismatched at both ends (-16 dB
+  at 10 GHz). The ladder uses T sections, 40 of 10 ps each.
+- **Impedance rise at low frequency.** Taking the delay out shrinks the ladder's L and C but not
+  the skin inductance or the dielectric branches' capacitance, so the line read 68 - 15j ohm at
+  100 MHz. The lowest skin pole was raised to 80 MHz, the branches' L and C at 5 GHz are taken
+  from the ladder's, and the ladder keeps 0.4 ns of the delay. Return loss is still -16.6 dB at
+  100 MHz, which is harmless with a matched driver.
+
+Delay line
+----------
+
+- **Internal common mode adrift.** With common-mode feedback on the outputs only, nodes 1 and 2
+  drifted and node 1 fell to 0.09 V at -20 % gm3 current. The CMFB now senses all three nodes,
+  each with its own diode.
+- **Load conductance as gyrator loss.** With 0.2 V across them the PMOS loads put about 1 mS on
+  node 1 and 0.42 mS on the C2 node, some 400 ohm of series loss in the emulated inductor. Long
+  ``pmos_rvt`` loads (l = 80 nm) halve it, and a degenerated cross-coupled pair cancels most of
+  what is left at C2. The load capacitance now makes up node 1, so C1 is only 0.5 fF.
+- **Narrow delay range (open).** Strongly degenerated transconductors follow 2/R rather than the
+  bias current, so the delay follows R x C: +26 % at ss and -23 % at ff, more than dcode can
+  move. Halving the degeneration broke the rule of twice the peak signal current and raised
+  compression to 10.2 %, so it was reverted. A capacitor trim on C2 and C3, or degeneration that
+  follows dcode, is needed; ``delay_value`` stands in ``signoff/pending``.
+- **ss_hot out of reach (open).** At 100 C and 0.665 V the loads and tails reach triode and the
+  node conductances move beyond gcode's +-20 %. Ripple is 6.6 ps and the gain is down 3.9 dB.
+- **Current over budget.** The tail rule needs 0.6 mA for gm0 and 1.2 mA for the four gyrator
+  stages, so the cell draws 2.6 mA against the planned 2.0 mA. The lane still sits at 1.06 pJ/bit.
+
+Taps and summing node
+---------------------
+
+- **Gm not linear in the code.** One quad with steered tails gave 34 % of full scale at code 16,
+  because gm grows only as about I^0.3 to I^0.45 at these densities. The tap is now six slices,
+  one for each DAC cell, at equal current density, with source resistors bringing Gm to 2 mS and
+  compression from 17.5 % to 4 %. Units of one fin keep the low slices at the same density.
+- **No headroom for a common-gate summing node.** Output at 0.4 V, the common-gate device and the
+  DC supply do not fit in 0.665 V; the supply went into triode and the transresistance fell to
+  100 to 150 ohm. The summing node is a shunt-feedback stage with its bus at about 0.41 V.
+- **Output common mode 50 to 70 mV off.** A diode-mirror error amplifier was replaced by one that
+  drives the supply gate directly.
+- **Supply conductance.** One PMOS supply device per side has an Early voltage of about 1 V and
+  lost a third of the signal, so two are stacked. At ss_hot they reached triode until widened
+  from 320 to 480 fins.
+- **Bus too low.** With an lvt or slvt amplifier the bus sat at 0.35 V and each tap's output
+  conductance halved the path gain; the rvt amplifier puts it at 0.40 to 0.44 V.
+- **Trim offset at mid code.** One-fin switches starved the 32-unit trim cell (-6 mV at code 32);
+  switch fins now follow the cell's units.
+
+Slicers and clock buffer
+------------------------
+
+- **Slicer stuck on its last decision.** A NAND SR latch sat on the StrongARM's output nodes, and
+  its state-dependent load acted as a memory larger than 10 mV. Inverters now buffer those nodes
+  into a NOR latch.
+- **Nonlinear trim.** Driving one gate of the trim pair with the other fixed gave -25 to +339 mV
+  over the code. A two-sided resistor DAC with a constant sum made it linear.
+- **Trim slope follows the input common mode (open).** The slope moves by -17 % at ss, +21 % at
+  ff and about +-40 % over 0.35 to 0.45 V of input common mode, so the data range falls to
+  +-28 mV in places. The mismatch bench at the summing node's real common mode will size the fix.
+- **Two clock-path crossings.** Kickback put two zero crossings 4.5 ps apart at the slicer pins.
+  The clock path is now referred to the data step's midpoint at the source, plus the
+  source-to-pin delay measured with a step between clock edges.
+- **Slow q rise.** 61 ps at tt and 85 ps at ss_hot until the output inverters and latch were
+  enlarged (45 and 62 ps).
+
+Deserialiser
+------------
+
+- **Ports lost in the netlist.** xschem wraps a long ``.subckt`` line into commented ``*+`` lines,
+  and the netlist reader restored only the first. It now restores the continuation too.
+- **Divider start-up.** The dividers have no reset; the block bench sets a starting value on them
+  so the simulation does not start from a metastable point. The lane finds the word boundary by
+  correlation and starts from the operating point.

@@ -25,7 +25,8 @@ in ``signoff/pending`` until it is built.
        same corner and sets the bench clock to the fitted eye centre less that delay, with
        the T line's delay added.
      - ``lane`` bench (``clock_path_ps``, ``cursor_delay_ps``), ``lane_prbs_errors`` at
-       every corner. The model's own clock path comes with the model.
+       every corner. The measured path is 15 to 22 ps over the corners, shorter than the
+       plan's estimate. The model's own clock path comes with the model.
    * - R2
      - The delay line could not carry +-250 mV at the pads; eyes fell from 128 to 72 mVppd
        or closed at ss_cold.
@@ -112,4 +113,6 @@ in ``signoff/pending`` until it is built.
        logic captures on the rising edge with half a cycle of margin. The flow gets minimum
        and maximum input delays and the ck625 offset measured on the deserialiser at each
        corner.
-     - ``deser`` block bench (launch edge and delay); flow constraints (pending).
+     - ``python3 -m loctapline.benches.deser`` at every corner: words change 2 to 14 ps after
+       the falling edge and hold 381 ps or more before the capturing edge. The flow's
+       constraints come with the flow (pending).

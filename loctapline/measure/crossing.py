@@ -2,21 +2,9 @@ import math
 
 import numpy as np
 
+from loctapline.measure.inputs import waveform
+
 EDGES = ("rising", "falling", "either")
-
-
-def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2:
-        raise ValueError("t must be a 1-D array of at least two points")
-    if v.shape != t.shape:
-        raise ValueError(f"v has shape {v.shape}, t has shape {t.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("t or v contains NaN or infinite values")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("t must be strictly increasing")
-    return t, v
 
 
 def crossings(t, v, level, edge="rising", after=None):
@@ -25,7 +13,7 @@ def crossings(t, v, level, edge="rising", after=None):
         raise ValueError(f"edge must be one of {EDGES}, not {edge!r}")
     if not math.isfinite(level):
         raise ValueError("level must be finite")
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
 
     # a sample sitting exactly on the level counts once, with the side it leaves to
     above = v >= level

@@ -2,36 +2,14 @@ from typing import NamedTuple
 
 import numpy as np
 
+from loctapline.measure.inputs import scalar, waveform
+
 
 class EyeResult(NamedTuple):
     height_v: float            # largest inner height over the phases, negative when closed
     width_ui: float            # widest open run of phases
     best_phase_s: float        # phase offset of the largest height
     height_at_zero_v: float    # inner height at the nominal sampling instant
-
-
-def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2:
-        raise ValueError("t must be a 1-D array of at least two points")
-    if v.shape != t.shape:
-        raise ValueError(f"v has shape {v.shape}, t has shape {t.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("t or v contains NaN or infinite values")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("t must be strictly increasing")
-    return t, v
-
-
-def _scalar(name, value):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, got {value!r}") from None
-    if not np.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value}")
-    return value
 
 
 def _sample(t, v, times):
@@ -48,7 +26,7 @@ def _sample(t, v, times):
 
 def sample(t, v, times):
     """The waveform (t, v) at the given times, by linear interpolation."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     return _sample(t, v, times)
 
 
@@ -59,7 +37,7 @@ def eye_metrics(t, v, bits, t_first, ui, phases=101):
     instant is swept over phases points from -ui/2 to +ui/2, and at each phase
     the inner height is the lowest one minus the highest zero.
     """
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0:
         raise ValueError("bits must be a non-empty 1-D array")
@@ -68,8 +46,8 @@ def eye_metrics(t, v, bits, t_first, ui, phases=101):
     ones = bits == 1
     if ones.all() or not ones.any():
         raise ValueError("bits must contain both ones and zeros")
-    t_first = _scalar("t_first", t_first)
-    ui = _scalar("ui", ui)
+    t_first = scalar("t_first", t_first)
+    ui = scalar("ui", ui)
     if ui <= 0:
         raise ValueError(f"ui must be positive, got {ui}")
     if isinstance(phases, (bool, np.bool_)) or not isinstance(phases, (int, np.integer)):

@@ -2,6 +2,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from loctapline.measure.inputs import integer, scalar
+
 TAPS = 5
 
 
@@ -12,24 +14,6 @@ class TapFit(NamedTuple):
     cursor_v: float
     isi_v: float           # sum of |y| at the other cursors
     opening_v: float       # cursor_v - isi_v
-
-
-def _integer(name, value, minimum):
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
-        raise ValueError(f"{name} must be an integer, got {value!r}")
-    if value < minimum:
-        raise ValueError(f"{name} must be at least {minimum}, got {value}")
-    return int(value)
-
-
-def _scalar(name, value):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, got {value!r}") from None
-    if not np.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value}")
-    return value
 
 
 def fit_taps(t, responses, ui, t_ref, pre=1, post=8, full_scale=31, grid=25):
@@ -52,16 +36,16 @@ def fit_taps(t, responses, ui, t_ref, pre=1, post=8, full_scale=31, grid=25):
         raise ValueError("t or responses contains NaN or infinite values")
     if np.any(np.diff(t) <= 0):
         raise ValueError("t must be strictly increasing")
-    ui = _scalar("ui", ui)
-    t_ref = _scalar("t_ref", t_ref)
+    ui = scalar("ui", ui)
+    t_ref = scalar("t_ref", t_ref)
     if ui <= 0:
         raise ValueError(f"ui must be positive, got {ui}")
     if not t[0] <= t_ref < t[-1]:
         raise ValueError(f"t_ref {t_ref} lies outside t")
-    pre = _integer("pre", pre, 0)
-    post = _integer("post", post, 0)
-    full_scale = _integer("full_scale", full_scale, 1)
-    grid = _integer("grid", grid, 1)
+    pre = integer("pre", pre, 0)
+    post = integer("post", post, 0)
+    full_scale = integer("full_scale", full_scale, 1)
+    grid = integer("grid", grid, 1)
 
     # Largest single-tap peak after launch
     window = t >= t_ref
@@ -113,7 +97,7 @@ def code_bits(code, width=6):
 
     The first bit is set for negative codes, and the magnitude fills the rest.
     """
-    width = _integer("width", width, 2)
+    width = integer("width", width, 2)
     if isinstance(code, (bool, np.bool_)):
         raise ValueError("code must be an integer, got a bool")
     if isinstance(code, (float, np.floating)):

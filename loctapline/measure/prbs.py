@@ -1,6 +1,8 @@
 from typing import NamedTuple
 
 import numpy as np
+
+from loctapline.measure.inputs import integer
 from scipy import signal
 
 
@@ -24,22 +26,14 @@ def _bits(name, values, ndim=1):
     return array.astype(np.int8)
 
 
-def _count(name, value, minimum):
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
-        raise ValueError(f"{name} must be an integer, got {value!r}")
-    if value < minimum:
-        raise ValueError(f"{name} must be at least {minimum}, got {value}")
-    return int(value)
-
-
 def prbs7(count, state=0x7F):
     """The first count bits of PRBS7 (x^7 + x^6 + 1) from a Fibonacci LFSR.
 
     The register holds the last seven bits, the newest in bit 0, and every
     output bit is the XOR of register bits 6 and 5.
     """
-    count = _count("count", count, 1)
-    state = _count("state", state, 1)
+    count = integer("count", count, 1)
+    state = integer("state", state, 1)
     if state > 0x7F:
         raise ValueError(f"state must fit in 7 bits, got {state:#x}")
 
@@ -72,7 +66,7 @@ def align(received, sent, min_compared):
     """
     received = _bits("received", received)
     sent = _bits("sent", sent)
-    min_compared = _count("min_compared", min_compared, 1)
+    min_compared = integer("min_compared", min_compared, 1)
     if min_compared > min(received.size, sent.size):
         raise ValueError(f"no offset leaves {min_compared} bits of overlap between "
                          f"{received.size} received and {sent.size} sent bits")
