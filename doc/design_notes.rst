@@ -30,6 +30,17 @@ Lane bench
   2 iterations a point and the slicer input moves by under 0.1 uV; KLU halves the factor time.
   The pulse runs also drop the deserialiser and clock buffer and hold the slicers in reset as the
   summing node's load.
+- **Fit blind to its own pre-cursor.** The first run at every corner failed at ff_cold with 72
+  errors in 160 bits and a closed eye, where the fit had promised 43 mV of opening. The fit
+  constrained one pre-cursor only, and at ff_cold it put the cursor on tap 3, so tap 0 left a
+  -67 mV pre-cursor two UI early that the fit never saw. Its candidate cursor times also spanned
+  one UI around the largest single-tap peak, which at ff_cold (where gain rises along the delay
+  line) is tap 4's. The fit now constrains two pre-cursors (the taps span 2 UI), searches cursor
+  times from the earliest tap's peak to the latest's, and counts the ISI at every UI of the
+  record, so its reported opening can no longer hide a cursor it did not fit.
+- **Netlist read while it was written.** Two standalone lane runs rewrote the same restored leaf
+  netlist at once, and one ngspice read it half written ("unknown subckt deser"). The file is now
+  replaced whole, and only when its text changes.
 
 Channel and termination
 -----------------------

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -82,11 +83,16 @@ def leaf_subckt(path):
                   text, flags=re.M)
     text = re.sub(r"^\*\*\.ends", ".ends", text, flags=re.M)
     text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
-    out.write_text(text)
+
+    # runs in parallel read this file, so it is replaced whole and only when it changes
+    if not out.exists() or out.read_text() != text:
+        scratch = out.with_suffix(f".sub.{os.getpid()}.{threading.get_ident()}")
+        scratch.write_text(text)
+        os.replace(scratch, out)
     return out
 
 
-def run(deck_text, folder, name="deck", timeout_steps=None):
+def run(deck_text, folder, name="deck"):
     """Run one deck in batch mode in its own folder; fail on any sign of a bad run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -38,13 +38,41 @@ def channel_responses():
                      for k, gain in enumerate(GAINS)])
 
 
-def evaluate(responses, codes, centre, pre=1, post=8):
+def evaluate(responses, codes, centre):
+    """Cursor and ISI at every UI of the record, as the fit reports them."""
     combined = (np.asarray(codes)[:, None] / 31 * responses).sum(axis=0)
-    y = np.interp(centre + np.arange(-pre, post + 1) * UI, TIME, combined)
-    return y[pre], np.abs(np.delete(y, pre)).sum()
+    first = int(np.ceil((TIME[0] - centre) / UI))
+    last = int(np.floor((TIME[-1] - centre) / UI))
+    cursors = np.arange(first, last + 1)
+    y = np.interp(centre + cursors * UI, TIME, combined)
+    return y[cursors == 0][0], np.abs(y[cursors != 0]).sum()
+
+
+def test_cursor_search_reaches_an_earlier_weaker_tap():
+    # tap 4 peaks highest but drags a 70 % post-cursor; tap 0, two UI earlier, is clean
+    late = CURSOR + 2 * UI
+    responses = np.zeros((5, TIME.size))
+    responses[0] = 0.5 * AMPLITUDE * triangle(TIME - CURSOR, HALF)
+    responses[4] = AMPLITUDE * (triangle(TIME - late, HALF) + 0.7 * triangle(TIME - late - UI, HALF))
+    fit = fit_taps(TIME, responses, UI, T_REF, pre=1)
+    assert fit.t_centre == pytest.approx(CURSOR, abs=1e-15)
+    assert fit.codes == [31, 0, 0, 0, 0]
+    assert fit.opening_v == pytest.approx(0.5 * AMPLITUDE, rel=1e-6)
 
 
 # KNOWN CHANNEL
+
+def test_isi_outside_the_fitted_window_counts():
+    # tap 2 alone, with a pre-cursor two UI early that pre=1 does not fit
+    bump = 0.3 * AMPLITUDE
+    responses = np.zeros((5, TIME.size))
+    responses[2] = AMPLITUDE * triangle(TIME - CURSOR, HALF) + bump * triangle(TIME - CURSOR + 2 * UI, HALF)
+    fit = fit_taps(TIME, responses, UI, T_REF, pre=1, grid=1)
+    assert fit.codes == [0, 0, 31, 0, 0]
+    assert fit.cursor_v == pytest.approx(AMPLITUDE, rel=1e-6)
+    assert fit.isi_v == pytest.approx(bump, rel=1e-6)
+    assert fit.opening_v == pytest.approx(AMPLITUDE - bump, rel=1e-6)
+
 
 def test_fit_inverts_a_known_channel():
     responses = channel_responses()

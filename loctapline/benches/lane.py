@@ -21,6 +21,8 @@ LANE_UI = 210             # bits simulated
 MIN_COMPARED = 127
 SETTLE_UI = 16            # words captured before this many UI after the first sample are skipped
 FULL_SCALE = 31
+PRE_CURSORS = 2          # the taps span 2 UI, so a cursor on tap 4 leaves two pre-cursors
+FIT_GRID = 51             # cursor candidates a UI
 PARALLEL_RUNS = 3
 
 ROOT = spice.ROOT
@@ -239,7 +241,8 @@ def main(argv=None):
                 if response[np.argmax(np.abs(response))] <= 0]
     if inverted:
         raise spice.SimulationError(f"taps {inverted} respond with the wrong sign at code +31")
-    taps = fit.fit_taps(grid, responses, UI, IDLE_UI * UI, full_scale=FULL_SCALE)
+    taps = fit.fit_taps(grid, responses, UI, IDLE_UI * UI, pre=PRE_CURSORS, full_scale=FULL_SCALE,
+                        grid=FIT_GRID)
     codes["taps"] = list(taps.codes)
     cursor_delay = taps.t_centre - IDLE_UI * UI + channel.DELAY_S
 

@@ -21,10 +21,13 @@ def fit_taps(t, responses, ui, t_ref, pre=1, post=8, full_scale=31, grid=25):
 
     Row k of responses is the response at the slicer input to one bit launched
     at t_ref with tap k at +full_scale and the others at zero, less the
-    zero-weight response. Cursor times are tried on grid points spanning one UI
-    around the largest single-tap peak after t_ref, and the one giving the
+    zero-weight response. Cursor times are tried on grid points from half a UI
+    before the earliest single-tap peak to half a UI after the latest one, with
+    grid points to a UI, and the one giving the
     largest opening with the rounded codes is kept. Candidates at which every
-    tap response is zero are skipped.
+    tap response is zero are skipped. The least-squares fit sees the cursors from
+    -pre to +post, but the opening counts the ISI at every UI that the record
+    holds, so a pre-cursor outside the fitted window is never hidden.
     """
     t = np.asarray(t, dtype=float)
     responses = np.asarray(responses, dtype=float)
@@ -47,18 +50,23 @@ def fit_taps(t, responses, ui, t_ref, pre=1, post=8, full_scale=31, grid=25):
     full_scale = integer("full_scale", full_scale, 1)
     grid = integer("grid", grid, 1)
 
-    # Largest single-tap peak after launch
+    # Single-tap peaks after launch
     window = t >= t_ref
     magnitude = np.abs(responses[:, window])
     if magnitude.max() == 0:
         raise ValueError("every tap response is zero after t_ref")
     t_peak = t[window][np.unravel_index(np.argmax(magnitude), magnitude.shape)[1]]
+    peaks = t[window][np.argmax(magnitude, axis=1)[magnitude.max(axis=1) > 0]]
 
-    # Candidate cursor times
+    # Candidate cursor times: a grid anchored on the largest peak, from half a UI
+    # before the earliest tap's peak to half a UI after the latest one's
     if grid == 1:
         centres = np.array([t_peak])
     else:
-        centres = np.linspace(t_peak - ui / 2, t_peak + ui / 2, grid)
+        step = ui / (grid - 1)
+        below = int(np.floor((t_peak - (peaks.min() - ui / 2)) / step + 1e-9))
+        above = int(np.floor((peaks.max() + ui / 2 - t_peak) / step + 1e-9))
+        centres = t_peak + step * np.arange(-below, above + 1)
     cursors = np.arange(-pre, post + 1) * ui
     if centres[0] + cursors[0] < t[0] or centres[-1] + cursors[-1] > t[-1]:
         raise ValueError(f"t must span {pre} UI before and {post} UI after the cursor "
@@ -78,11 +86,14 @@ def fit_taps(t, responses, ui, t_ref, pre=1, post=8, full_scale=31, grid=25):
             continue
         weights = solution / largest
 
-        # Evaluate with the rounded codes
+        # Evaluate with the rounded codes over the whole record
         codes = np.rint(weights * full_scale)
-        y = matrix @ (codes / full_scale)
-        cursor = y[pre]
-        isi = np.abs(np.delete(y, pre)).sum()
+        first = int(np.ceil((t[0] - centre) / ui))
+        last = int(np.floor((t[-1] - centre) / ui))
+        record = np.arange(first, last + 1)
+        y = np.interp(centre + record * ui, t, responses.T @ (codes / full_scale))
+        cursor = y[record == 0][0]
+        isi = np.abs(y[record != 0]).sum()
         if best is None or cursor - isi > best.opening_v:
             best = TapFit([int(code) for code in codes], weights, float(centre),
                           float(cursor), float(isi), float(cursor - isi))

@@ -33,28 +33,30 @@ release 0.2 with the real-number model.
 ## Results
 
 Every figure below comes from the schematic (ASAP7 BSIM-CMG transistors with the stated wire
-loads, no layout), at the typical corner (tt, 0.70 V, 25 C), from the run named in the last column.
-The lane run compares 160 bits; a short noiseless transient proves no error rate.
+loads, no layout), at the typical corner (tt, 0.70 V, 25 C) unless a corner is named, from the
+run named in the last column. The lane runs compare 160 bits each; a short noiseless transient
+proves no error rate.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 errors at the 1:8 deserialiser | 0 of 160 bits | 0, at least 127 bits | `signoff sim signoff/loctapline.toml lane --corner tt` |
-| eye height at the slicer input | 111 mVppd (98 mVppd at the clock phase) | at least 50 (slow corner) | same lane run |
-| eye width at the slicer input | 0.90 UI | at least 0.40 (slow corner) | same lane run |
+| PRBS7 errors at the 1:8 deserialiser | 0 of 160 bits | 0, at least 127 bits | `python3 -m loctapline.benches.lane --corner tt` |
+| eye height at the slicer input | 187 mVppd (170 mVppd at the clock phase) | at least 50 (slow corner) | same lane run |
+| eye width at the slicer input | 0.85 UI | at least 0.40 (slow corner) | same lane run |
 | energy, clock buffer included | 1.06 pJ/bit | at most 2.0 | same lane run |
-| eye height with doubled wire loads | 125 mVppd | at least 40 (slow corner, stretch) | same lane run at `wire_scale = 2` |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0 | same lane run |
-| tap codes from the fit (tap 0 to 4) | -3, +31, -26, +8, -3 | | same lane run |
+| tap codes from the fit (tap 0 to 4) | -13, +31, +20, -28, +3 | | same lane run |
 | clock-path delay, bench clock to sampling instant | 17.6 ps | | same lane run (ckbuf and StrongARM bench) |
-| lane simulation cost | 789 CPU s for 210 bits, 3.8 s a bit | | same lane run, one ngspice thread |
+| lane simulation cost | 793 CPU s for 210 bits, 3.8 s a bit | | same lane run, one ngspice thread |
+| PRBS7 errors, eye height and width at ff_cold | 0 of 160, 212 mVppd, 0.86 UI | | `python3 -m loctapline.benches.lane --corner ff_cold` |
 | channel loss at 5 GHz | 13.98 dB | 13.5 to 14.5 | `signoff sim signoff/loctapline.toml channel --corner tt` |
 | channel pulse against the FFT of S21 | 0.05 % of the peak | at most 5 % | same channel run |
 | delay-cell group delay at 0.1 GHz | 49.9 ps (dcode 12, gcode 2) | 47.5 to 52.5 | `python3 -m loctapline.benches.delay_cell --corner tt` |
 | delay-cell group-delay ripple to 5 GHz | 0.34 ps | at most 5 | same delay-cell run |
 | delay-cell compression at 300 mVppd | 5.2 % | | same delay-cell run |
 
-The other corners (ss_hot, ss_cold, ff_cold) are run by `signoff run` and printed in CI; the
-rows they do not meet yet are listed in `signoff/pending` with their reasons. At those corners
+The lane bench is the one that `signoff run` calls, here run on the netlists that `make netlist`
+builds. `signoff run` repeats every lane figure at ss_hot, ss_cold and ff_cold and prints it in CI; the
+rows not met yet are listed in `signoff/pending` with their reasons. At those corners
 the delay cell cannot reach 50 ps within its dcode range (55 to 56 ps at the slow corners, 42 ps
 at ff_cold), so `delay_value` is met only at tt. The model, the logic, the mismatch benches and
 the flow come in release 0.2.
