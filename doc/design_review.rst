@@ -61,8 +61,8 @@ in ``signoff/pending`` until it is built.
    * - R7
      - A 167-bit run compared only 107 to 122 bits.
      - moderate
-     - Lane runs of 232 UI; the first compared word is found by correlation and the bench
-       prints the bits compared.
+     - Lane runs of 210 UI; the first compared word is found by correlation and the bench
+       prints the bits compared (160 at every corner).
      - ``lane_prbs_bits`` at every corner.
    * - R8
      - DCELL4 lacked a next-stage load, so its delay was 46.8 ps.

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -68,3 +70,11 @@ def test_short_run_is_a_failure():
     assert lane.complete(result, 10e-9) is result
     with pytest.raises(spice.SimulationError):
         lane.complete(result, 12e-9)
+
+
+def test_codes_come_from_the_corner_or_fail():
+    path = Path(__file__).parent / "cases/delay_codes_tt_only.json"
+    codes = lane.load_codes(spice.corner_named("tt"), path)
+    assert (codes["dcode"], codes["gcode"]) == (12, 2)
+    with pytest.raises(spice.SimulationError):
+        lane.load_codes(spice.corner_named("ff_cold"), path)

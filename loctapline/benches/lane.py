@@ -208,7 +208,9 @@ def structure_figures(corner, standins):
 
 def load_codes(corner, path=ROOT / "data/delay_codes.json"):
     table = json.loads(Path(path).read_text())
-    entry = table["corners"].get(corner.name) or table["corners"]["tt"]
+    if corner.name not in table["corners"]:
+        raise spice.SimulationError(f"{path} records no delay-cell codes for {corner.name}")
+    entry = table["corners"][corner.name]
     return {"dcode": int(entry["dcode"]), "gcode": int(entry["gcode"]),
             "strim": 32, "etrim": 21, "otrim": 21, "rtrim": 21}
 
