@@ -47,7 +47,11 @@ proves no error rate.
 | tap codes from the fit (tap 0 to 4) | -13, +31, +20, -28, +3 | | same lane run |
 | clock-path delay, bench clock to sampling instant | 17.6 ps | | same lane run (ckbuf and StrongARM bench) |
 | lane simulation cost | 793 CPU s for 210 bits, 3.8 s a bit | | same lane run, one ngspice thread |
-| PRBS7 errors, eye height and width at ff_cold | 0 of 160, 212 mVppd, 0.86 UI | | `python3 -m loctapline.benches.lane --corner ff_cold` |
+| PRBS7 errors, eye height and width at ss_hot | 0 of 160, 119 mVppd, 0.82 UI | 0; at least 50 mVppd and 0.40 UI | `signoff run signoff/loctapline.toml` (the CI run) |
+| the same at ss_cold | 0 of 160, 218 mVppd, 0.83 UI | 0; at least 50 mVppd and 0.40 UI | same sign-off run |
+| the same at ff_cold | 0 of 160, 212 mVppd, 0.86 UI | 0 | same sign-off run |
+| eye height with doubled wire loads, ss_hot and ss_cold | 123 and 208 mVppd | at least 40 (stretch) | same sign-off run |
+| whole sign-off run on 8 cores | 20 minutes | CI aims at 30 | same sign-off run |
 | channel loss at 5 GHz | 13.98 dB | 13.5 to 14.5 | `signoff sim signoff/loctapline.toml channel --corner tt` |
 | channel pulse against the FFT of S21 | 0.05 % of the peak | at most 5 % | same channel run |
 | delay-cell group delay at 0.1 GHz | 49.9 ps (dcode 12, gcode 2) | 47.5 to 52.5 | `python3 -m loctapline.benches.delay_cell --corner tt` |
