@@ -39,7 +39,7 @@ def plot(source, target, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--source", default=str(spice.ROOT / "build/runs/lane_tt/eye.npz"))
+    parser.add_argument("--source", default=str(spice.ROOT / "build/signoff/loctapline.sim.lane/spec/lane/tt/eye.npz"))
     parser.add_argument("--target", default=str(spice.ROOT / "doc/img/eye_tt.png"))
     parser.add_argument("--title", default="Slicer input at tt, PRBS7, transistor lane")
     args = parser.parse_args(argv)

@@ -67,6 +67,10 @@ the flow come in release 0.2.
 
 ![Channel loss and pulse](doc/img/channel.png)
 
+The channel plot is written by `python3 -m loctapline.plots.channel`, the eye by
+`python3 -m loctapline.plots.eye` from the waveform that `make lane` leaves (`make plots` runs
+both).
+
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
 ## Running it
