@@ -8,10 +8,11 @@ spacing, and five Gilbert taps with sign-magnitude current DACs sum their curren
 transimpedance node. Half-rate StrongARM slicers decide the data and a transistor 1:8
 deserialiser hands 8-bit words to the logic at 1.25 GHz.
 
-Release 0.1 is the lane in transistors at the typical corner. Its tap weights and clock phase
-come from a least-squares fit to the pulse responses of the transistor blocks at the corner
-(channel, termination, delay line, taps and summing node), not from the logic, which comes in
-release 0.2 with the real-number model.
+Release 0.1 is the lane in transistors at the typical corner. Its tap weights come from a
+least-squares fit to the pulse responses of the transistor blocks at the corner (channel,
+termination, delay line, taps and summing node), and its bench clock phase is that fit's eye
+centre less the clock-path delay measured on a clock buffer and StrongARM bench at the same
+corner. They do not come from the logic, which arrives in release 0.2 with the real-number model.
 
 ```
  bench TX ─ channel ─ 1 nF ─┬─ RXP/RXN pads (150 fF each)
