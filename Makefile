@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/loctapline.toml
 
-.PHONY: all setup netlist schematics test lane lane-standins signoff code-sweep plots clean
+.PHONY: all setup netlist test lane lane-standins signoff code-sweep plots clean
 
 all: netlist
 
@@ -25,10 +25,6 @@ build/netlist/%.spice: cells/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.s
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
-
-# the leaf schematics are written by their generators; edit those, then run this
-schematics:
-	for cell in dcell dload bias taps deser slicer term; do python3 -m tools.schematics.$$cell || exit 1; done
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
