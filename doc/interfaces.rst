@@ -18,15 +18,15 @@ Conventions
 - Every net of a leaf, ports included, carries one wire-load capacitor to ``vss`` named
   ``Cw_NET``. ``vss`` is the reference and has none.
 
-  ========================================  ====================================
-  net                                       wire load
-  ========================================  ====================================
-  local net inside a cell                   0.15 fF
-  input port, code bit, ``vdd``             0.15 fF (the local stub)
-  output port driving another block         1 fF
-  summing-node input bus (in ``sumnode``)   3 fF
+  ==============================================  ==========================
+  net                                             wire load
+  ==============================================  ==========================
+  local net inside a cell                         0.15 fF
+  input port, code bit, ``vdd``                   0.15 fF (the local stub)
+  output port driving another block               1 fF
+  summing-node input bus (in ``sumnode``)         3 fF
   clock branch (``ck0``, ``ck180`` in ``ckbuf``)  3 fF
-  ========================================  ====================================
+  ==============================================  ==========================
 
   Every load is multiplied by ``cscale``. Those of ``dcell``, ``dload`` and ``sumnode``
   are also multiplied by ``wire_scale``.
@@ -106,3 +106,122 @@ Slicers and deserialiser
   launched on the falling edge of ``ck1g25``, so the logic captures them on its rising edge
   with half a cycle of margin. The dividers have no reset, so the word boundary is found by
   correlation.
+
+Logic
+-----
+
+``rx_logic`` (``rtl/rx_logic.sv``) runs on ``ck625`` except for the gearbox's first register,
+which captures each deserialiser word on the rising edge of ``ck1g25``. ``rst_n`` is asserted
+asynchronously and released through a two-flop synchroniser in each clock domain. Every output
+comes from a register, and every output is known from reset on.
+
+============================================  ===  =====  ==============================================
+port                                          dir  width  function
+============================================  ===  =====  ==============================================
+``ck1g25``                                    in   1      word clock from ``deser``
+``ck625``                                     in   1      logic clock from ``deser``
+``rst_n``                                     in   1      reset, active low
+``data_word``                                 in   8      ``data7..data0``, ``data0`` earliest
+``error_word``                                in   4      ``error3..error0``
+``reg_sel``, ``reg_enable``, ``reg_write``    in   1      register port controls
+``reg_addr``                                  in   6      word address
+``reg_wdata``                                 in   16     write data
+``reg_rdata``                                 out  16     read data
+``dcode``                                     out  5      delay-bias code
+``gcode``                                     out  3      gm3 trim code
+``mute``                                      out  1      turns DCELL1's gm0 off
+``weight0`` .. ``weight4``                    out  6      tap weights, sign-magnitude
+``strim``                                     out  6      summing-node trim
+``etrim``, ``otrim``                          out  7      SA_EVEN and SA_ODD trims
+``rtrim``                                     out  7      SA_ERROR trim, its null plus dLev
+``state``                                     out  4      sequencer state
+``fail_cause``                                out  4      zero unless the state is FAIL
+============================================  ===  =====  ==============================================
+
+Codes
+~~~~~
+
+- Weights are sign-magnitude, as the taps take them: bit 5 set is negative, and bits 4..0 are the
+  magnitude (0 to 31). ``weight0`` is zero whenever ``mute`` is high.
+- A higher ``strim`` draws more trim current out of the summing node's ``inn``, which raises
+  ``outp - outn`` at the slicer input. The trim sweep of the taps bench at tt, with every weight
+  at zero, gives -77.2 mV at code 0, +1.2 mV at code 32 and +77.2 mV at code 63.
+- A higher ``etrim``, ``otrim`` or ``rtrim`` raises that slicer's threshold by about 1.9 mV a
+  code, from zero at code 21. The data slicers use 0 to 42. ``rtrim`` is the error slicer's null
+  plus DLEV, at most 127.
+- A slicer that decides too many ones therefore needs a higher slicer code, or a lower
+  ``strim``. The trim search depends on these two signs, and the model must keep them.
+- In the logic's 16-bit word, bit 0 is the earliest, even bits come from SA_EVEN and odd bits
+  from SA_ODD, and error bit k was taken with data bit 2k.
+
+Register port
+~~~~~~~~~~~~~
+
+A transfer is a setup cycle (``reg_sel`` high, ``reg_enable`` low) followed by an access cycle
+(both high), with no wait states. A write takes effect at the end of the access cycle. Read data
+is registered in the setup cycle and is valid through the access cycle. Unlisted addresses read
+zero and ignore writes, as do writes to read-only registers.
+
+=========  ============  ====  =====  ====================================================
+address    register      type  reset  contents
+=========  ============  ====  =====  ====================================================
+0x00       CTRL          rw    1      bit 0 enable, bit 1 restart (reads 0)
+0x01       DCODE         rw    12     [4:0] delay-bias code
+0x02       GCODE         rw    2      [2:0] gm3 trim code
+0x03       DLEV          rw    40     [6:0] error-slicer target in trim codes above its null
+0x04       LMS_STEP      rw    64     [9:0] sign products for one weight step (0 acts as 1)
+0x05       LEAK          rw    16     [7:0] leakage in sixteenths of a sign product a block
+                                      for each code of weight
+0x08-0x0C  WEIGHT0..4    r     0      [5:0] weight, sign-magnitude as on its port
+0x0D       STRIM         r     32     [5:0]
+0x0E       ETRIM         r     21     [6:0]
+0x0F       OTRIM         r     21     [6:0]
+0x10       RTRIM         r     21     [6:0]
+0x11       STATUS        r     0      [3:0] state, [7:4] fail cause, [11:8] state that failed
+0x12       PRBS_ERRORS   r     0      [15:0] checker errors in DATA, saturating
+0x13       BIAS_WORDS    rw    3750   words of BIAS_WAIT
+0x14       ADAPT_WORDS   rw    16000  words of ADAPT
+0x15       ADAPT2_WORDS  rw    4000   words of ADAPT2
+0x16       TRIM_TIMEOUT  rw    1024   words a trim state may take before FAIL
+=========  ============  ====  =====  ====================================================
+
+- DCODE and GCODE reset to the codes recorded for tt. The bench writes the codes recorded for
+  its corner before the sequencer leaves BIAS_WAIT.
+- While enable is low the sequencer is held in RESET, with the trims at their zero codes and the
+  weights at zero. A restart sends it to RESET from any state, FAIL included.
+
+States and fail causes
+~~~~~~~~~~~~~~~~~~~~~~
+
+=====  ==========
+code   state
+=====  ==========
+0      RESET
+1      BIAS_WAIT
+2      TRIM_SUM
+3      TRIM_EVEN
+4      TRIM_ODD
+5      TRIM_ERROR
+6      ADAPT
+7      RETRIM
+8      ADAPT2
+9      RETRIM2
+10     DATA
+15     FAIL
+=====  ==========
+
+=====  ================================================================
+code   fail cause
+=====  ================================================================
+0      none
+1      summing-node null at an end of its range, decisions unbalanced
+2      SA_EVEN trim at an end of its range, decisions unbalanced
+3      SA_ODD trim at an end of its range, decisions unbalanced
+4      SA_ERROR null at an end of its range, decisions unbalanced
+5      SA_ERROR null plus DLEV above 127
+6      cursor weight (tap 2) zero or negative at the end of an ADAPT
+7      a trim state ran past TRIM_TIMEOUT words
+=====  ================================================================
+
+STATUS[11:8] holds the state in which the failure happened, which tells a failure in RETRIM or
+RETRIM2 from one in the first trims.

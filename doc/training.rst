@@ -1,34 +1,102 @@
 Logic and training
 ==================
 
-The logic is built in release 0.2. Until then the lane takes its tap weights from a
-least-squares fit to the transistor pulse responses, and its trims sit at mid code. The rules
-below come from the design review and bind the logic when it is written.
+The logic (``rx_logic`` in ``rtl/``) trims the offsets of the summing node and the three
+slicers and trains the five tap weights by sign-sign LMS. It runs on ``ck625``, one 16-bit word
+a cycle, and every count below is in those words (1.6 ns). Until the closed loop around the
+model is joined to the lane bench, the transistor lane takes its tap weights from a
+least-squares fit to the pulse responses and its trims sit at mid code. The rules below come
+from the design review, and the logic keeps them.
 
 Sequencer
 ---------
 
 The sequencer runs RESET, BIAS_WAIT, TRIM_SUM, TRIM_EVEN, TRIM_ODD, TRIM_ERROR, ADAPT, RETRIM,
-ADAPT2, RETRIM2 and DATA, and falls to FAIL with a cause when a step times out.
+ADAPT2, RETRIM2 and DATA. It leaves RESET on its own while CTRL.enable is set, which is its reset
+value. Every step is limited by a count of words, and a step that cannot finish falls to FAIL
+with a cause in STATUS (the codes are in the "Logic" section of the block interfaces).
 
-- TRIM_SUM finds the summing-node null code of all three slicers and sets the midpoint of the
-  extremes, so no single slicer's offset is moved onto the others. The slicer ranges are sized
-  for the remaining difference plus the shift seen at RETRIM (case C2).
+=============  ===============  ====  =====================================================
+state          words (reset)    mute  what it does
+=============  ===============  ====  =====================================================
+BIAS_WAIT      3,750            on    waits for VCM, the coupling capacitors and the bias
+TRIM_SUM       336              on    nulls the summing node against each slicer
+TRIM_EVEN      98 to 112        on    trims SA_EVEN
+TRIM_ODD       98 to 112        on    trims SA_ODD
+TRIM_ERROR     98 to 112        on    finds SA_ERROR's null and adds dLev
+ADAPT          16,000           off   LMS from +16 on tap 2
+RETRIM         294 to 336       on    trims the three slicers again, weights held
+ADAPT2         4,000            off   LMS from the trained weights
+RETRIM2        294 to 336       on    trims the three slicers again, weights held
+DATA                            off   LMS held, PRBS checker counting
+=============  ===============  ====  =====================================================
+
+With the reset values DATA is reached about 25,100 words (40 us) after reset, inside the
+specification's 31,250. The lengths of BIAS_WAIT, ADAPT and ADAPT2 are registers, and each trim
+state may take TRIM_TIMEOUT words (1,024) before it fails.
+
+- While muted, ``mute`` turns DCELL1's gm0 off and ``weight0`` is held at zero, because tap 0
+  takes the input ahead of the delay line. The delay line's own offsets are then trimmed out
+  with the rest.
+- TRIM_SUM finds the summing-node null code against all three slicers, with the slicer trims at
+  code 21, and sets the midpoint of the lowest and highest null. No single slicer's offset is
+  moved onto the others. The slicer ranges are sized for the remaining difference plus the
+  shift seen at RETRIM (case C2).
 - After RETRIM, a second and shorter ADAPT and a final RETRIM run before DATA, so the gain is
   trained around the offset that stays (case C3). LMS is held in DATA.
-- A trim fails only when its code sits at an end of the range and the decisions stay unbalanced
-  (R10).
+- An ADAPT step whose cursor weight ends at zero or below fails, because the loop has slipped.
+
+Offset trims
+------------
+
+Each trim is a binary search over its range (strim 0 to 63, slicer codes 0 to 42). A step waits
+8 words for the new code to reach the decisions, then weighs 64 decisions (8 words of 8), and
+moves up when more than 32 of them ask for a higher code. A slicer asks for a higher code with a
+one, and the summing node with a zero, because a higher strim raises the slicer input. After the
+last step the result is weighed once more, so a search takes 7 steps (112 words), or 6 on the
+slicers' 43 codes when the search ends early.
+
+- A trim fails only when its code sits at an end of the range and the decisions stay unbalanced,
+  which we take as more than 48 of 64 asking to go further (R10).
+- The error slicer's null is found in the data range first, and RTRIM is then set to the null
+  plus DLEV (40 at reset, about 76 mV). A sum above 127 fails.
 
 Sign-sign LMS
 -------------
 
-- ADAPT starts with +16 on tap 2 (R4).
-- Leakage is proportional to each weight, not one code per block, and the update sums carry over
-  from one block to the next, so small sums still act. With one-code leakage the odd taps' sums
-  vanish at balance and w1 and w3 decay to zero, leaving three taps at T spacing (case C1). The
-  logic bench must show w1 and w3 training to non-zero values.
+The error slicer samples with SA_EVEN against +dLev, so updates happen only on even bits decided
+as one. For the even bit ``n`` the regressors are:
+
+- taps 0, 2 and 4 (pre-cursor, cursor, post-cursor): ``d[n+1]``, ``d[n]`` and ``d[n-1]``;
+- taps 1 and 3: the common sign of the two decisions they sit between (``d[n+1]`` and ``d[n]``,
+  ``d[n]`` and ``d[n-1]``), with no update where those differ.
+
+Each tap integrates the products of its regressor and the error sign over 64-word blocks. At the
+end of a block a sum at or above LMS_STEP (64) steps the weight down by one, and a sum at or
+below -LMS_STEP steps it up. The sum less the step carries over to the next block, clamped below
+one step so that a saturated weight holds no backlog. Weights saturate at +-31.
+
+- ADAPT starts with +16 on tap 2 and zero elsewhere (R4). ADAPT2 keeps the weights and clears
+  the sums.
+- Leakage is proportional to each weight, not one code per block. Every block adds
+  ``weight x LEAK / 16`` sign products to the sum of its tap (LEAK is 16 at reset), and the sums
+  carry over, so small sums still act. With one-code leakage the odd taps' sums vanish at
+  balance and w1 and w3 decay to zero, leaving three taps at T spacing (case C1). With
+  proportional leakage an odd tap settles near the mean of its two neighbours.
+- These regressors give three conditions for five weights, and the leakage pins the two
+  directions that they leave free (R3).
 - The polarity of every tap is checked on transistors: the lane bench fails when a tap's pulse
   response at code +31 peaks with the wrong sign.
+
+PRBS checker
+------------
+
+The checker holds a PRBS7 generator (x^7 + x^6 + 1) and compares each received word with the
+word it predicts, so each wrong bit counts once. A word with 4 or more mismatches reloads the
+generator from the last seven bits received, which also finds the word boundary. A word ending in
+seven zeros cannot be PRBS7 and counts as 16 errors, to avoid reading a dead lane (stuck at zero,
+the generator's locked state) as error free. The count saturates at 65,535. It is cleared
+outside DATA and counts from 8 words after DATA is entered.
 
 Deserialiser interface
 ----------------------
@@ -36,5 +104,41 @@ Deserialiser interface
 Words and ``ck625`` are launched on the falling edge of ``ck1g25``, and the gearbox's first
 register captures on its rising edge. The deserialiser bench measures 2 to 14 ps from the falling
 edge to the data over the four corners, so a word holds at least 381 ps before the capturing edge.
-The flow's constraints take minimum and maximum input delays and the ``ck625`` offset from those
-measurements at each corner (case C4).
+
+- The gearbox keeps the last two 8-bit words, and each rising edge of ``ck625`` takes them as one
+  16-bit word, the earlier in bits 0 to 7. That register is half a ``ck1g25`` cycle (400 ps)
+  after the capture, so the ``ck625`` offset sits in that path.
+- The dividers have no reset, so the pairing of words is arbitrary. Only the checker depends on
+  the word boundary, and it finds it itself.
+- The flow's constraints take minimum and maximum input delays and the ``ck625`` offset from the
+  deserialiser bench at each corner (case C4).
+
+Verification
+------------
+
+The unit testbenches in ``tests/rtl/`` run under ``make test``. The whole-logic test runs a
+UI-level stand-in of the lane (offsets, trim steps and a fixed pulse response), not the model.
+
+=================================  ==========================================================
+test                               what it shows
+=================================  ==========================================================
+PRBS7 generator                    320 bits from reset and 144 from a loaded state match the
+                                   Python reference
+checker                            a clean stream counts 0, five planted errors count 5, an
+                                   inverted stream and a stream of zeros count, the count
+                                   saturates
+trim search                        codes within one of the expected code for offsets of both
+                                   signs, and FAIL at either end beyond the range
+LMS                                the sign of every tap's update for a high and a low cursor
+                                   and a pre- and post-cursor of each sign, and the exact
+                                   leakage trajectory
+gearbox                            an unbroken bit stream and error k paired with data bit 2k
+                                   for both ``ck625`` phases
+whole logic (Verilator)            DATA with 0 PRBS errors, trims at the expected codes with
+                                   the slicer offsets in both orders, w0 and w4 negative and
+                                   w1 non-zero, FAIL with causes 1 and 2
+reset (Icarus)                     no output bit unknown from reset to 400 words after it
+=================================  ==========================================================
+
+The planted bug ``tests/faults/lms_wrong_sign.patch`` turns the sign of tap 4's update, and the
+LMS test catches it on a patched copy.

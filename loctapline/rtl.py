@@ -1,0 +1,101 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+PACKAGE = "rx_pkg.sv"
+TOP = "rx_logic"
+TIMESCALE = "1ps/1ps"
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def sources(folder=RTL):
+    """The logic's source files, the package first."""
+    folder = Path(folder)
+    package = folder / PACKAGE
+    if not package.is_file():
+        raise LogicError(f"{package} is missing")
+    return [package] + sorted(path for path in folder.glob("*.sv") if path != package)
+
+
+def run_folder(name):
+    """signoff's run folder when there is one, else a folder under build/runs."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build/runs" / name
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise LogicError(f"{name} is not installed or not on PATH")
+    return path
+
+
+def run(command, folder, timeout):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{Path(command[0]).name} ran past {timeout} s") from None
+    return result
+
+
+def _checked(result, what):
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+        raise LogicError(f"{what} failed (exit {result.returncode}):\n{tail}")
+    return result.stdout
+
+
+def icarus(top, files, folder, plusargs=(), timeout=300):
+    """Compile with Icarus and run; the simulation's standard output."""
+    folder = Path(folder)
+    image = folder / f"{top}.vvp"
+    _checked(run([tool("iverilog"), "-g2012", "-o", image, "-s", top, *files], folder, timeout),
+             f"iverilog of {top}")
+    output = _checked(run([tool("vvp"), "-n", image, *plusargs], folder, timeout), f"vvp of {top}")
+    return output
+
+
+def verilator(top, files, folder, timeout=600):
+    """Build a Verilator binary of a testbench; the path of the binary."""
+    folder = Path(folder)
+    build = folder / f"obj_{top}"
+    command = [tool("verilator"), "--binary", "--timing", "-j", "2", "--timescale", TIMESCALE,
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top, "-Mdir", build,
+               "-o", top, *files]
+    _checked(run(command, folder, timeout), f"verilator build of {top}")
+    binary = build / top
+    if not binary.is_file():
+        raise LogicError(f"verilator left no binary at {binary}")
+    return binary
+
+
+def execute(binary, folder, plusargs=(), timeout=300):
+    return _checked(run([binary, *plusargs], folder, timeout), f"{Path(binary).name}")
+
+
+def figures(text, names):
+    """Integer figures printed as 'name = value'; a missing or unknown one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise LogicError(f"{name} is missing from the simulation output")
+        if not re.fullmatch(r"-?[0-9]+", found[name]):
+            raise LogicError(f"{name} is not a number: {found[name]!r}")
+        values[name] = int(found[name])
+    return values

@@ -1,0 +1,93 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from loctapline import rtl
+
+HERE = Path(__file__).resolve().parent
+
+# The stand-in lane of tb_rx_logic.sv
+TAP_GAIN = 2.0e-3 * 1.0e3 / 31
+STRIM_STEP = 2.34e-3
+SLICER_STEP = 1.9e-3
+LINE_OFFSETS = [0.0, 3.0e-3, -2.0e-3, 4.0e-3, -1.0e-3]
+DLEV = 40
+
+FIGURES = ["final_state", "fail_cause", "words_to_data", "prbs_errors",
+           "strim", "etrim", "otrim", "rtrim",
+           "first_strim", "first_etrim", "first_otrim", "first_rtrim",
+           "weight0", "weight1", "weight2", "weight3", "weight4"]
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rx_logic")
+    binary = rtl.verilator("tb_rx_logic", rtl.sources() + [HERE / "tb_rx_logic.sv"], folder)
+    return folder, binary
+
+
+def run(bench, **offsets):
+    folder, binary = bench
+    plusargs = [f"+{name}={value}" for name, value in offsets.items()]
+    return rtl.figures(rtl.execute(binary, folder, plusargs), FIGURES)
+
+
+def slicer_code(threshold_zero, level):
+    """First slicer code whose threshold reaches the level."""
+    return math.ceil(21 + (level - threshold_zero) / SLICER_STEP)
+
+
+def expected_trims(sum_offset, slicer_offsets, line_offset=0.0):
+    # Null of the summing node against each slicer at its zero code, then the midpoint
+    nulls = [math.ceil(32 + (offset - sum_offset) / STRIM_STEP) for offset in slicer_offsets]
+    strim = (min(nulls) + max(nulls)) // 2
+    level = sum_offset + (strim - 32) * STRIM_STEP + line_offset
+    even, odd, error = (slicer_code(offset, level) for offset in slicer_offsets)
+    return strim, even, odd, error + DLEV
+
+
+def near(found, expected):
+    return all(abs(a - b) <= 1 for a, b in zip(found, expected))
+
+
+@pytest.mark.parametrize("even, odd", [(8e-3, -12e-3), (-12e-3, 8e-3)])
+def test_bring_up_reaches_data_with_trims_and_weights(bench, even, odd):
+    figures = run(bench, sum_offset=20e-3, even_offset=even, odd_offset=odd, error_offset=5e-3)
+    assert figures["final_state"] == 10
+    assert figures["fail_cause"] == 0
+    assert figures["prbs_errors"] == 0
+
+    # First trims, with every weight at zero
+    first = [figures[f"first_{name}"] for name in ["strim", "etrim", "otrim", "rtrim"]]
+    assert near(first, expected_trims(20e-3, [even, odd, 5e-3]))
+
+    # RETRIM2 adds the line offsets through the trained weights; strim stays
+    weights = [figures[f"weight{k}"] for k in range(5)]
+    line = TAP_GAIN * sum(weight * offset for weight, offset in zip(weights[1:], LINE_OFFSETS[1:]))
+    final = [figures[name] for name in ["strim", "etrim", "otrim", "rtrim"]]
+    assert final[0] == first[0]
+    assert near(final, expected_trims(20e-3, [even, odd, 5e-3], line))
+
+    # Cursor up from +16, pre- and post-cursor taps negative, odd taps not driven to zero
+    assert weights[2] > 16
+    assert weights[0] < -2 and weights[4] < -2
+    assert weights[1] != 0
+
+
+def test_summing_node_out_of_range_fails_in_trim_sum(bench):
+    figures = run(bench, sum_offset=200e-3)
+    assert figures["final_state"] == 15
+    assert figures["fail_cause"] == 1
+
+
+def test_slicer_beyond_its_range_fails_in_trim_even(bench):
+    # The midpoint leaves SA_EVEN about 50 mV above the node, past its +-40 mV
+    figures = run(bench, sum_offset=20e-3, even_offset=60e-3, odd_offset=-40e-3)
+    assert figures["final_state"] == 15
+    assert figures["fail_cause"] == 2
+
+
+def test_expected_trims_by_hand():
+    # nulls 27, 19, 26 give strim 23, and the node then sits 1.06 mV below zero
+    assert expected_trims(20e-3, [8e-3, -12e-3, 5e-3]) == (23, 17, 27, 58)
