@@ -65,9 +65,10 @@ Delay line
   node 1 and 0.42 mS on the C2 node, some 400 ohm of series loss in the emulated inductor. Long
   ``pmos_rvt`` loads (l = 80 nm) halve it, and a degenerated cross-coupled pair cancels most of
   what is left at C2. The load capacitance now makes up node 1, so C1 is only 0.5 fF.
-- **Narrow delay range (open).** Strongly degenerated transconductors follow 2/R rather than the
-  bias current, so the delay follows R x C: +26 % at ss and -23 % at ff, more than dcode can
-  move. Halving the degeneration broke the rule of twice the peak signal current and raised
+- **Narrow delay range (open).** The delay follows R x C: +26 % at ss and -23 % at ff, more than
+  dcode can move. The tails come from a constant-gm reference whose resistor follows rscale, so Gm
+  goes as 1/rscale whether or not a stage is degenerated (the degeneration is only 40 % of 1/Gm at
+  tt). The current has little leverage because Gm grows only as about I^0.25 here. Halving the degeneration broke the rule of twice the peak signal current and raised
   compression to 10.2 %, so it was reverted. A capacitor trim on C2 and C3, or degeneration that
   follows dcode, is needed; ``delay_value`` stands in ``signoff/pending``.
 - **ss_hot out of reach (open).** At 100 C and 0.665 V the loads and tails reach triode and the
@@ -120,3 +121,22 @@ Deserialiser
 - **Divider start-up.** The dividers have no reset; the block bench sets a starting value on them
   so the simulation does not start from a metastable point. The lane finds the word boundary by
   correlation and starts from the operating point.
+
+Logic
+-----
+
+- **Reserved word as an instance name.** ``checker`` is a SystemVerilog keyword, so the PRBS
+  checker instance would not parse. It is named ``prbs_checker``.
+- **Constructs Icarus 13 rejects.** ``inside`` and a ternary between enum values stopped the reset
+  test. They are written as explicit comparisons and if/else.
+- **Latch not reported as a latch.** ``read_slang`` turns an incomplete ``always_comb`` into a
+  logic loop rather than a latch cell, so counting latch cells alone would miss it. The lint counts
+  Yosys check problems as well.
+- **Trims kept across a disable.** With enable low the trims and the fail cause were cleared only in
+  the RESET state's own cycle. They are now cleared on restart, on enable low and in RESET alike.
+- **Dead lane read as error free.** A stream of zeros matched the checker's all-zero state. A word
+  ending in seven zeros now counts as 16 errors.
+- **Leakage of small weights lost.** Integer truncation dropped the leakage of weights below a few
+  codes. The update sums are kept in sixteenths of a sign product.
+- **Multiplier on the update path.** The leakage product is registered a cycle ahead, which is safe
+  because weights move only at block ends.
