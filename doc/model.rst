@@ -1,0 +1,198 @@
+Real-number model
+=================
+
+The model is SystemVerilog with real numbers, one block a file in ``model/``. It runs the lane
+from the bench driver to the deserialiser at 16 samples a UI (6.25 ps), and the logic closes
+its offset trims and sign-sign LMS around it. Every parameter comes from block simulations of
+the transistor cells at the same corner, written to a parameter file that the model reads at
+time zero (``+params=FILE``).
+
+Every edge of the internal ``tick`` is one sample. Each block computes its output from its
+input and its state within the sample, and updates its state on the edge, so the chain from
+driver to slicer adds no delay of its own. Symbol ``k`` is launched at ``k`` UI. The driver sits
+at 0 V for the first 4 UI, as the transistor lane does, and then sends PRBS7
+(x^7 + x^6 + 1, register 0x7F).
+
+Blocks
+------
+
+``ΔV`` is the supply step away from the corner supply, and ``t`` the time from power-up.
+
+==============  ==================  ================================================================
+block           file                equation
+==============  ==================  ================================================================
+channel         ``rx_channel.sv``   ``y[m] = sum_j s[k - D - j] h[16 j + p]`` with ``k`` the symbol
+                                    and ``p`` the phase of sample ``m``. ``h`` is ``front_pulse``
+                                    moved late by the part of ``channel_delay_s`` below one UI, and
+                                    ``D`` is the whole UI of the delay.
+termination     ``rx_term.sv``      high-pass ``y = x - c``, ``c += (T_s / coupling_tau_s) y``,
+                                    then ``y (1 - exp(-t / vcm_tau_s))``
+delay cell      ``rx_dcell.sv``     ``u = f(x) (1 + dcell_gain_per_v ΔV)`` with ``f`` the DC curve,
+                                    then the third-order IIR (transposed direct form II)
+tap             ``rx_tap.sv``       ``i = tap_gm[c] g(x) (1 + tap_gm_per_v ΔV)`` with ``g`` the
+                                    large-signal shape at code +31 and ``c`` the signed code
+summing node    ``rx_sumnode.sv``   ``sum_rt_ohm`` times the sum of the tap currents through two
+                                    bilinear poles, plus ``sum_trim[strim]`` and
+                                    ``sum_supply_v_per_v ΔV``
+slicer          ``rx_slicer.sv``    one when ``v + n > sa_threshold[trim] + sa_threshold_per_v ΔV``
+deserialiser    ``rx_deser.sv``     word ``j`` holds symbols ``8j`` to ``8j + 7``
+==============  ==================  ================================================================
+
+Notes on the blocks:
+
+- Mute zeroes the termination output ahead of DCELL1 and tap 0, because DCELL1's gm0 and tap 0
+  are off in the circuit.
+- The curves are copied onto a uniform grid of 1025 points at time zero and held flat beyond
+  their last measured point.
+- Each slicer samples its symbols at ``k UI + t_c + clock_offset_s`` with Gaussian jitter of
+  ``clock_jitter_s``, by linear interpolation between the two samples around that instant.
+  ``n`` is the summing node's output noise of the current sample (``sum_noise_v`` rms) plus the
+  slicer's own decision noise (``sa_noise_v`` rms), both seeded from ``+seed``.
+- ck1g25 falls 2 UI after the sampling instant of the last bit of a word. The word, the error
+  nibble and ck625 change ``deser_launch_s`` later, rounded up to the next sample, and ck1g25
+  rises 4 UI after it falls.
+- The VCM pole acts on the differential signal only as the power-up factor above. The supply
+  step does not move it, because each block's supply sensitivity was measured with VCM
+  following the supply.
+- The delay cell's IIR is used as fitted, so the model holds only at the recorded dcode and
+  gcode of its corner. The dcode and gcode inputs are checked for unknown bits and otherwise
+  ignored.
+
+Sampling phase
+--------------
+
+At time zero the model runs the linear path (small-signal slopes of the curves) over
+``front_pulse`` with tap 2 at +16 and the others at zero, which is how ADAPT starts. The peak of
+that pulse, refined by a parabola through its neighbours, plus ``channel_delay_s`` is the cursor
+delay ``t_c``: from the launch of a symbol to its sampling instant. The model prints it with the
+clock path on its first line.
+
+After training, the eye centre is found again. The trained codes are run open loop over a
+PRBS7 pattern with noise off, and the phase of the largest inner height from the lane's eye
+measurement is added to ``t_c``. The bench clock phase for the transistor lane is that centre
+less ``sa_clock_path_s``, measured from the driver's launch of a symbol to the 50 % point of the
+``ck0`` source edge that samples it.
+
+Plusargs
+--------
+
+========================  ========  ===========================================================
+plusarg                   default   meaning
+========================  ========  ===========================================================
+``+params=FILE``          required  parameter file of the corner
+``+seed=N``               1         seed of noise and jitter
+``+noise=0|1``            1         0 turns off noise and jitter
+``+supply_step_word=N``   none      rising edge of ck625 at which the step is applied, 0 for time zero
+``+supply_step_v=V``      0         signed step
+``+clock_offset_s=T``     0         sampling phase from ``t_c``
+``+settled=0|1``          0         1 starts from the operating point, VCM and coupling charged
+``+pattern=prbs|pulse``   prbs      pulse sends a single +1 symbol at 4 UI
+``+offset_sum_v=V``       0         added offset at the summing node output
+``+offset_even_v=V``      0         added threshold of SA_EVEN (also ``_odd_``, ``_error_``)
+========================  ========  ===========================================================
+
+Closed loop
+-----------
+
+``model/loop_top.sv`` holds the model and ``rx_logic``. In loop mode it releases reset at 1 ns,
+before the first word clock, writes DCODE and GCODE of the corner (and DLEV when given) through
+the register port, then reads PRBS_ERRORS every two words. It writes one trace line a word:
+word, state, fail cause, the five signed weights, the four trims, the PRBS error count and mute.
+Words are counted in ck625 cycles from reset release. The supply step is applied at word 8,192,
+down at tt and ff_cold and up at ss_hot and ss_cold.
+
+In open mode the same harness holds the codes given as plusargs (``+w0`` to ``+w4`` signed,
+``+strim``, ``+etrim``, ``+otrim``, ``+rtrim``) and writes the slicer input every sample, so one
+Verilator build serves both.
+
+The checks are immediate assertions:
+
+=====================================================  =========================================
+check                                                  where
+=====================================================  =========================================
+no unknown bit on any code input                       ``rx_model``, every word
+slicer input finite and within +-10 V                  ``rx_model``, every word (fatal)
+dcode and gcode equal the written values by word 64    ``loop_top``
+state never FAIL                                       ``loop_top``
+DATA reached by word 31,250                            ``loop_top``
+no weight at +-31 for 1,024 words in DATA              ``loop_top``
+=====================================================  =========================================
+
+The loop checks are counted rather than fatal, so a run that goes wrong still writes its whole
+trace and its settle figure fails plainly. The bench prints their count as
+``loop_assertion_errors``.
+
+Settle time
+-----------
+
+The final value of a weight is the mode of its last 5,000 words (a tie goes to the value held at
+the end). The settle word is the first word from which every weight stays within two codes of
+its final value, the state stays DATA, and the PRBS error count no longer rises. The settle time
+is that word times 1.6 ns. A run that has not settled by its last word reads as its length plus
+one word (above the 50 us limit for the standard 40,000-word run).
+
+Statistical eye
+---------------
+
+The timing margin is an estimate, not a simulated error rate. The trained codes are run open
+loop with a single +1 symbol, noise off, at the supply after the step, and the quiescent slicer
+input is taken out to leave the pulse response. Then, at each of 101 phases across one UI:
+
+- every other UI of the record is an ISI term, and the symbols are independent, equiprobable
+  and +-1, so their sum is built as a histogram (50 uV bins);
+- the noise is Gaussian with the rms of ``sum_noise_v`` and ``sa_noise_v`` together
+  (``noise_mv``);
+- the jitter is Gaussian with ``clock_jitter_s`` (``clock_jitter_ps``), taken by a 9-point
+  Gauss-Hermite average over the sampling instant;
+- each data slicer decides against its own threshold at its trained code, and the error rate
+  of a phase is the worse of ones and zeros.
+
+The timing margin is the widest run of phases at or below 1e-12, with its ends interpolated in
+the logarithm of the rate, and the worse of SA_EVEN and SA_ODD. Nonlinear ISI is only as
+accurate as superposition of the pulse allows.
+
+Model bench
+-----------
+
+``python3 -m loctapline.benches.model`` runs the measurement step at its corner (through
+``Corner.from_env()`` under signoff, or with ``--corner NAME``), builds the harness, trains for
+40,000 words with the supply step, and runs the trained codes open loop for the eye and the
+pulse. It prints:
+
+==========================  =================================================================
+figure                      meaning
+==========================  =================================================================
+``settle_us``               settle time from reset release
+``settled``                 1 when the rule above is met inside the run
+``eye_height_mv``           inner eye height at the slicer input over four PRBS7 periods,
+                            noise off, the lane's measurement
+``eye_width_ui``            open width of the same eye
+``timing_margin_ui``        statistical eye width at an estimated 1e-12
+``clock_jitter_ps``         jitter assumed there
+``noise_mv``                noise assumed there
+``cursor_delay_ps``         ``t_c`` from the starting pulse
+``eye_centre_ps``           trained eye centre
+``clock_path_ps``           ``sa_clock_path_s``
+``bench_clock_delay_ps``    eye centre less the clock path
+``weight0`` .. ``weight4``  trained signed weights
+``strim`` .. ``rtrim``      trained trims
+``dcode``, ``gcode``        codes written at the start
+``final_state``             state at the end of the run
+``loop_assertion_errors``   loop checks that failed
+==========================  =================================================================
+
+``loctapline.benches.model.lane_comparison(corner, folder)`` trains the model the same way and
+returns the trained codes, the bench clock phase and the model's eye height on the 210-bit run
+that the transistor lane sends, measured exactly as the lane measures its own.
+
+The harness takes 45 to 55 s to build with Verilator on two jobs, longer than the 10 to 20 s we
+aimed at, because the Verilator runtime and the timing scheduler are compiled with every build.
+A 40,000-word run takes about 30 s.
+
+.. image:: img/training.png
+
+``python3 -m loctapline.plots.training`` draws the trace of the tt run and
+``python3 -m loctapline.plots.bathtub`` its statistical eye, from the folder that the model bench
+leaves.
+
+.. image:: img/bathtub.png

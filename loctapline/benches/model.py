@@ -1,0 +1,289 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.special import ndtr
+
+from loctapline import rtl, spice
+from loctapline.measure import eye, prbs
+from loctapline.measure.inputs import scalar, waveform
+from loctapline.model import loop
+
+UI = 100e-12
+IDLE_UI = 4
+LANE_UI = 210                    # the transistor lane's run, loctapline.benches.lane
+EYE_UI = IDLE_UI + 40 + 4 * 127  # four PRBS7 periods behind the T line
+PULSE_UI = 80
+FIRST_BIT = 8                    # bits skipped at the start of an eye, as the lane does
+SUPPLY_STEP_V = 0.035
+TARGET_BER = 1e-12
+GAUSS_HERMITE = 9
+HISTOGRAM_STEP_V = 50e-6
+DELAY_CODES = spice.ROOT / "data/delay_codes.json"
+
+
+# STATISTICAL EYE
+
+class StatisticalEye(NamedTuple):
+    phases_s: np.ndarray         # offsets from the cursor instant
+    error_rate: np.ndarray       # worse of ones and zeros at each phase
+    width_ui: float              # widest run of phases at or below the target rate
+    centre_s: float              # middle of that run
+
+
+def _isi_density(isi, step):
+    """Distribution of sum(s_k isi_k) over equiprobable s_k = +-1, on a grid of step volts."""
+    shifts = np.rint(np.abs(isi) / step).astype(int)
+    half = int(shifts.sum())
+    density = np.zeros(2 * half + 1)
+    density[half] = 1.0
+    for shift in shifts[shifts > 0]:
+        density = 0.5 * (np.roll(density, shift) + np.roll(density, -shift))
+    return (np.arange(2 * half + 1) - half) * step, density
+
+
+def _error_rates(cursor, isi, offset, sigma, step):
+    """Error rate of ones and of zeros for one sampling instant."""
+    levels, density = _isi_density(isi, step)
+    keep = density > 0
+    levels, density = levels[keep], density[keep]
+    ones = np.sum(density * ndtr(-(cursor + offset + levels) / sigma))
+    zeros = np.sum(density * ndtr(-(cursor - offset - levels) / sigma))
+    return ones, zeros
+
+
+def statistical_eye(t, pulse, t_cursor, ui, sigma_v, jitter_s, offset_v=0.0, target=TARGET_BER,
+                    phases=101, step_v=HISTOGRAM_STEP_V):
+    """Eye width at a target error rate from one symbol's pulse response.
+
+    pulse is the slicer input for one symbol of +1 launched from rest, with the quiescent
+    level taken out, and t_cursor its nominal sampling instant. Symbols are +-1 and
+    equiprobable, the noise is Gaussian with sigma_v, and the sampling instant carries
+    Gaussian jitter of jitter_s. offset_v is the quiescent slicer input less the threshold.
+    At every phase the rate is the worse of ones and zeros.
+    """
+    t, pulse = waveform(t, pulse)
+    t_cursor = scalar("t_cursor", t_cursor)
+    ui = scalar("ui", ui)
+    sigma_v = scalar("sigma_v", sigma_v)
+    jitter_s = scalar("jitter_s", jitter_s)
+    offset_v = scalar("offset_v", offset_v)
+    if ui <= 0 or sigma_v <= 0 or jitter_s < 0 or not 0 < target < 0.5:
+        raise ValueError("ui and sigma_v must be positive, jitter_s not negative, target in (0, 0.5)")
+    if not t[0] + ui / 2 <= t_cursor <= t[-1] - ui / 2:
+        raise ValueError("the cursor instant must lie half a UI inside the pulse record")
+
+    grid = np.linspace(-ui / 2, ui / 2, phases)
+    nodes, weights = np.polynomial.hermite.hermgauss(GAUSS_HERMITE if jitter_s > 0 else 1)
+    weights = weights / weights.sum()
+    rates = np.zeros(phases)
+    for index, phase in enumerate(grid):
+        ones = zeros = 0.0
+        for node, weight in zip(nodes, weights):
+            instant = t_cursor + phase + np.sqrt(2.0) * jitter_s * node
+            first = int(np.ceil((t[0] - instant) / ui))
+            last = int(np.floor((t[-1] - instant) / ui))
+            offsets = np.arange(first, last + 1)
+            samples = np.interp(instant + offsets * ui, t, pulse)
+            cursor = samples[offsets == 0][0]
+            rate_one, rate_zero = _error_rates(cursor, samples[offsets != 0], offset_v, sigma_v, step_v)
+            ones += weight * rate_one
+            zeros += weight * rate_zero
+        rates[index] = max(ones, zeros)
+
+    # open where the rate is at or below the target; crossings in log10 of the rate
+    margin = np.log10(target) - np.log10(np.maximum(rates, 1e-300))
+    width, centre = _widest_run(grid, margin)
+    return StatisticalEye(grid, rates, width / ui, centre)
+
+
+def _widest_run(grid, margin):
+    open_ = margin >= 0
+    best = (0.0, float("nan"))
+    index = 0
+    while index < grid.size:
+        if not open_[index]:
+            index += 1
+            continue
+        start = index
+        while index < grid.size and open_[index]:
+            index += 1
+        stop = index - 1
+        left = grid[start] if start == 0 else _crossing(grid, margin, start - 1)
+        right = grid[stop] if stop == grid.size - 1 else _crossing(grid, margin, stop)
+        if right - left > best[0]:
+            best = (right - left, 0.5 * (left + right))
+    return best
+
+
+def _crossing(grid, margin, index):
+    x0, x1 = grid[index], grid[index + 1]
+    h0, h1 = margin[index], margin[index + 1]
+    return x0 + (x1 - x0) * h0 / (h0 - h1)
+
+
+# CORNER SET-UP
+
+def delay_codes(corner, path=DELAY_CODES):
+    table = json.loads(Path(path).read_text())
+    if corner.name not in table["corners"]:
+        raise spice.SimulationError(f"{path} records no delay-cell codes for {corner.name}")
+    entry = table["corners"][corner.name]
+    return int(entry["dcode"]), int(entry["gcode"])
+
+
+def supply_step(corner):
+    """Toward the middle of the supply range: down at tt and ff, up at ss."""
+    if corner.process == "ss":
+        return SUPPLY_STEP_V
+    if corner.process in ("tt", "ff"):
+        return -SUPPLY_STEP_V
+    raise spice.SimulationError(f"no supply step is defined for process {corner.process}")
+
+
+def measured_params(corner, folder):
+    from loctapline.model import measure
+    return Path(measure.write_params(corner, Path(folder)))
+
+
+# RUNS
+
+class Training(NamedTuple):
+    binary: Path
+    params: dict
+    params_file: Path
+    trace: dict
+    settle: loop.Settle
+    codes: dict
+    start: loop.StartUp
+    assertion_errors: int
+    supply_step_v: float
+
+
+def train(corner, folder, params_file=None, dlev=None, words=40000, seed=1):
+    """Measure the blocks, build the harness and train the logic on the model."""
+    folder = Path(folder)
+    if params_file is None:
+        params_file = measured_params(corner, folder / "params")
+    params = loop.read_params(params_file)
+    if params.get("corner") != corner.name:
+        raise loop.ModelError(f"{params_file} is for corner {params.get('corner')}, not {corner.name}")
+    binary = loop.build(folder / "build")
+    dcode, gcode = delay_codes(corner)
+    step = supply_step(corner)
+    trace, start, log = loop.run_loop(binary, params_file, folder / "loop", dcode, gcode, step,
+                                      words=words, seed=seed, dlev=dlev)
+    codes = loop.trained_codes(trace)
+    codes.update(dcode=dcode, gcode=gcode)
+    return Training(binary, params, Path(params_file), trace, loop.settle(trace), codes, start,
+                    loop.assertion_errors(log), step)
+
+
+def prbs_eye(training, folder, ui_count, name):
+    """Inner eye of the model at the trained codes, noise off, the lane's measurement."""
+    t, v, start = loop.run_open(training.binary, training.params_file, folder, training.codes,
+                                ui_count, name)
+    t_first = IDLE_UI * UI + start.cursor_delay_s
+    last_bit = int((t[-1] - t_first) / UI) - 2
+    sent = prbs.prbs7(last_bit + 1)
+    result = eye.eye_metrics(t, v, sent[FIRST_BIT:last_bit], t_first + FIRST_BIT * UI, UI)
+    return result, start, (t, v, t_first, sent)
+
+
+def timing_margin(training, folder):
+    """Statistical eye of the trained model at both data slicers' thresholds."""
+    params = training.params
+    step = training.supply_step_v
+    t, v, start = loop.run_open(training.binary, training.params_file, folder, training.codes,
+                                PULSE_UI, "pulse", pattern="pulse", supply_step_v=step)
+    quiet = v[t < start.cursor_delay_s * 0.5]
+    if quiet.size == 0 or np.ptp(quiet) > 1e-9:
+        raise loop.ModelError("the slicer input is not at rest before the pulse arrives")
+    pulse = v - quiet[0]
+    sigma = float(np.hypot(params["sum_noise_v"], params["sa_noise_v"]))
+    jitter = float(params["clock_jitter_s"])
+    t_cursor = IDLE_UI * UI + start.cursor_delay_s
+    eyes = []
+    for trim in ("etrim", "otrim"):
+        threshold = params["sa_threshold"][training.codes[trim]] + params["sa_threshold_per_v"] * step
+        eyes.append(statistical_eye(t, pulse, t_cursor, UI, sigma, jitter, quiet[0] - threshold))
+    worst = min(eyes, key=lambda result: result.width_ui)
+    return worst, sigma, jitter, (t, pulse, t_cursor)
+
+
+def lane_comparison(corner, folder, params_file=None):
+    """Trained codes, bench clock phase and the model's eye on the lane's own 210-bit run.
+
+    The eye is measured as the lane bench measures its own, noise off, at the trained codes,
+    so the two heights can be compared.
+    """
+    folder = Path(folder)
+    training = train(corner, folder, params_file)
+    result, start, _ = prbs_eye(training, folder / "open", LANE_UI, "lane_run")
+    centre = start.cursor_delay_s + result.best_phase_s
+    return {"codes": training.codes, "settled": training.settle.settled,
+            "eye_height_v": result.height_v, "eye_centre_s": centre,
+            "clock_path_s": start.clock_path_s,
+            "bench_clock_delay_s": centre - start.clock_path_s}
+
+
+# BENCH
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run standalone at this corner of the corner table")
+    parser.add_argument("--folder")
+    parser.add_argument("--params", help="a parameter file to use instead of measuring the blocks")
+    parser.add_argument("--dlev", type=int, help="DLEV written before training")
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    corner = spice.corner_named(args.corner) if args.corner else spice.Corner.from_env()
+    if args.params and not args.corner:
+        raise spice.SimulationError("--params is for standalone runs only")
+    folder = Path(args.folder or spice.run_folder(f"model_{corner.name}"))
+
+    training = train(corner, folder, args.params, args.dlev, seed=args.seed)
+    run_words = len(training.trace["word"])
+    eye_result, start, _ = prbs_eye(training, folder / "open", EYE_UI, "prbs")
+    stat, sigma, jitter, _ = timing_margin(training, folder / "open")
+    centre = start.cursor_delay_s + eye_result.best_phase_s
+
+    figures = {
+        "settle_us": loop.settle_us(training.settle, run_words),
+        "settled": int(training.settle.settled),
+        "run_words": run_words,
+        "eye_height_mv": eye_result.height_v * 1e3,
+        "eye_width_ui": eye_result.width_ui,
+        "timing_margin_ui": stat.width_ui,
+        "clock_jitter_ps": jitter * 1e12,
+        "noise_mv": sigma * 1e3,
+        "cursor_delay_ps": start.cursor_delay_s * 1e12,
+        "eye_centre_ps": centre * 1e12,
+        "clock_path_ps": start.clock_path_s * 1e12,
+        "bench_clock_delay_ps": (centre - start.clock_path_s) * 1e12,
+        "final_state": training.codes["state"],
+        "loop_assertion_errors": training.assertion_errors,
+    }
+    for name in ("weight0", "weight1", "weight2", "weight3", "weight4", "strim", "etrim", "otrim",
+                 "rtrim", "dcode", "gcode"):
+        figures[name] = training.codes[name]
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+    np.savez_compressed(folder / "bathtub.npz", phases_s=stat.phases_s, error_rate=stat.error_rate,
+                        width_ui=stat.width_ui, sigma_v=sigma, jitter_s=jitter, target=TARGET_BER,
+                        corner=corner.name)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, loop.ModelError, rtl.LogicError, ValueError, KeyError,
+            FileNotFoundError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,281 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from loctapline import rtl
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL = ROOT / "model"
+BLOCKS = ["rx_params.sv", "rx_driver.sv", "rx_channel.sv", "rx_term.sv", "rx_dcell.sv",
+          "rx_tap.sv", "rx_sumnode.sv", "rx_slicer.sv", "rx_deser.sv", "rx_model.sv"]
+WORD_S = 1.6e-9                  # one 16-bit word at 625 MHz
+TRACE_COLUMNS = ["word", "state", "cause", "w0", "w1", "w2", "w3", "w4", "strim", "etrim",
+                 "otrim", "rtrim", "prbs_errors", "mute"]
+WEIGHTS = ["w0", "w1", "w2", "w3", "w4"]
+DATA_STATE = 10
+TAIL_WORDS = 5000                # the final value is the mode over this many last words
+BAND = 2                         # codes a settled weight may move
+BUILD_TIMEOUT = 600
+RUN_TIMEOUT = 600
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# BUILD AND RUN
+
+def model_sources():
+    paths = [MODEL / name for name in BLOCKS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ModelError(f"model sources missing: {', '.join(missing)}")
+    return paths
+
+
+def build(folder, top="loop_top"):
+    """A Verilator binary of the harness with the model and the logic."""
+    folder = Path(folder).resolve()
+    files = rtl.sources() + model_sources() + [MODEL / f"{top}.sv"]
+    verilator = shutil.which("verilator")
+    if verilator is None:
+        raise ModelError("verilator is not installed or not on PATH")
+    build_dir = folder / f"obj_{top}"
+    command = [verilator, "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--top-module", top,
+               "-Mdir", str(build_dir), "-o", top] + [str(path) for path in files]
+    _run(command, folder, BUILD_TIMEOUT, f"verilator build of {top}")
+    binary = build_dir / top
+    if not binary.is_file():
+        raise ModelError(f"verilator left no binary at {binary}")
+    return binary
+
+
+def _run(command, folder, timeout, what):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{what} ran past {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{Path(str(command[0])).name}.log").write_text(log)
+    if result.returncode != 0:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise ModelError(f"{what} failed (exit {result.returncode}):\n{tail}")
+    return log
+
+
+def simulate(binary, folder, plusargs, extra=(), timeout=RUN_TIMEOUT):
+    """Run the harness; its output."""
+    command = [binary] + [f"+{key}={value}" for key, value in plusargs.items()] + list(extra)
+    log = _run(command, folder, timeout, Path(binary).name)
+    if "$finish" not in log:
+        raise ModelError(f"{Path(binary).name} ended without $finish")
+    return log
+
+
+class StartUp(NamedTuple):
+    corner: str
+    cursor_delay_s: float        # symbol launch to the chosen sampling instant, T line included
+    clock_path_s: float
+    bench_clock_s: float
+
+
+def start_up(log):
+    match = re.search(r"^rx_model: corner (\S+) cursor_delay_s (\S+) clock_path_s (\S+) "
+                      r"bench_clock_s (\S+)\s*$", log, re.M)
+    if not match:
+        raise ModelError("the model's start-up line is missing from the log")
+    try:
+        values = [float(value) for value in match.groups()[1:]]
+    except ValueError:
+        raise ModelError(f"garbled start-up line: {match.group(0)!r}") from None
+    return StartUp(match.group(1), *values)
+
+
+def assertion_errors(log):
+    """Immediate assertions that failed; the harness runs on past them."""
+    return len(re.findall(r"^.*%Error: .*Assertion failed.*$", log, re.M))
+
+
+# TRACE
+
+def read_trace(path):
+    """The closed-loop trace as integer columns by name; any damage is an error."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise ModelError(f"{path} is missing or empty")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    missing = [name for name in TRACE_COLUMNS if name not in header]
+    if missing:
+        raise ModelError(f"{path}: columns missing: {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header) or not all(re.fullmatch(r"-?[0-9]+", f) for f in fields):
+            raise ModelError(f"{path}:{number}: unparsed line {line!r}")
+        rows.append([int(f) for f in fields])
+    if not rows:
+        raise ModelError(f"{path} holds no words")
+    data = np.array(rows, dtype=np.int64)
+    trace = {name: data[:, header.index(name)] for name in header}
+    if np.any(np.diff(trace["word"]) != 1):
+        raise ModelError(f"{path}: words are not consecutive")
+    return trace
+
+
+# SETTLING
+
+class Settle(NamedTuple):
+    settled: bool
+    word: int                    # first word from which every condition holds
+    final: dict                  # final code of each weight
+    last_unsettled: dict         # latest word outside the band, per weight (0 if none)
+
+
+def final_code(values):
+    """The mode; a tie goes to the value held at the end."""
+    codes, counts = np.unique(values, return_counts=True)
+    tied = codes[counts == counts.max()]
+    if len(tied) == 1:
+        return int(tied[0])
+    for value in values[::-1]:
+        if value in tied:
+            return int(value)
+    raise AssertionError("unreachable")
+
+
+def _first_word_after(words, bad):
+    """The first word after the last one flagged bad, or the first word when none is."""
+    if not np.any(bad):
+        return int(words[0])
+    return int(words[np.flatnonzero(bad)[-1]]) + 1
+
+
+def settle(trace, tail=TAIL_WORDS, band=BAND):
+    """Word from which every weight stays within band of its final value, the sequencer is in
+    DATA and the PRBS error count no longer rises. Not settled when no such word lies inside
+    the trace."""
+    for name in ["word", "state", "prbs_errors"] + WEIGHTS:
+        if name not in trace:
+            raise ModelError(f"the trace has no column {name}")
+    words = trace["word"]
+    if len(words) <= tail:
+        raise ModelError(f"the trace holds {len(words)} words, not more than the {tail} of its tail")
+
+    final = {}
+    latest = {}
+    candidates = []
+    for name in WEIGHTS:
+        values = trace[name]
+        final[name] = final_code(values[-tail:])
+        outside = np.abs(values - final[name]) > band
+        latest[name] = int(words[np.flatnonzero(outside)[-1]]) if np.any(outside) else 0
+        candidates.append(_first_word_after(words, outside))
+
+    candidates.append(_first_word_after(words, trace["state"] != DATA_STATE))
+    rises = np.concatenate([[False], np.diff(trace["prbs_errors"]) > 0])
+    candidates.append(_first_word_after(words, rises))
+
+    word = max(candidates)
+    settled = word <= int(words[-1]) and trace["state"][-1] == DATA_STATE
+    return Settle(bool(settled), word, final, latest)
+
+
+def settle_us(result, run_words):
+    """Settle time in us; a run that never settles reads as its whole length plus one word."""
+    word = result.word if result.settled else run_words + 1
+    return word * WORD_S * 1e6
+
+
+# PARAMETER FILE
+
+def read_params(path):
+    """Names and values of a model parameter file, with the reader's rules of the model."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        name, values = words[0], words[1:]
+        if name in params:
+            raise ModelError(f"{path}:{number}: {name} given twice")
+        if name == "corner":
+            if len(values) != 1:
+                raise ModelError(f"{path}:{number}: corner takes one word")
+            params[name] = values[0]
+            continue
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed line {line!r}") from None
+        if len(numbers) == 1:
+            params[name] = numbers[0]
+        elif len(numbers) >= 2 and numbers[0] == int(numbers[0]) and int(numbers[0]) == len(numbers) - 1:
+            params[name] = np.array(numbers[1:])
+        else:
+            raise ModelError(f"{path}:{number}: {name} has a count that does not match its values")
+    return params
+
+
+# CLOSED LOOP AND OPEN-LOOP RUNS
+
+def run_loop(binary, params_file, folder, dcode, gcode, supply_step_v, words=40000, seed=1,
+             step_word=8192, dlev=None):
+    """Train the logic on the model; the trace, the model's start-up figures and the log."""
+    folder = Path(folder)
+    trace_path = folder / "trace.txt"
+    if trace_path.exists():
+        trace_path.unlink()
+    plusargs = {"params": Path(params_file).resolve(), "trace": trace_path.resolve(),
+                "dcode": dcode, "gcode": gcode, "words": words, "seed": seed,
+                "supply_step_word": step_word, "supply_step_v": f"{supply_step_v:.6g}"}
+    if dlev is not None:
+        plusargs["dlev"] = dlev
+
+    # A failed loop check is counted, not fatal, so the run still reports how far it got.
+    log = simulate(binary, folder, dict(plusargs, mode="loop"), ["+verilator+error+limit+1000000"])
+    return read_trace(trace_path), start_up(log), log
+
+
+def trained_codes(trace):
+    """Codes at the end of the run, weights signed."""
+    codes = {f"weight{k}": int(trace[f"w{k}"][-1]) for k in range(5)}
+    codes.update({name: int(trace[name][-1]) for name in ("strim", "etrim", "otrim", "rtrim")})
+    codes["state"] = int(trace["state"][-1])
+    return codes
+
+
+def run_open(binary, params_file, folder, codes, ui_count, name, pattern="prbs", noise=False,
+             supply_step_v=0.0):
+    """The model at fixed codes from its operating point; time and slicer input a sample."""
+    folder = Path(folder)
+    wave = folder / f"{name}.txt"
+    if wave.exists():
+        wave.unlink()
+    plusargs = {"mode": "open", "params": Path(params_file).resolve(), "wave": wave.resolve(), "ui": ui_count,
+                "pattern": pattern, "noise": int(noise), "settled": 1}
+    for k in range(5):
+        plusargs[f"w{k}"] = codes[f"weight{k}"]
+    for key in ("strim", "etrim", "otrim", "rtrim"):
+        plusargs[key] = codes[key]
+    if supply_step_v:
+        plusargs["supply_step_word"] = 0
+        plusargs["supply_step_v"] = f"{supply_step_v:.6g}"
+    log = simulate(binary, folder / name, plusargs)
+    if not wave.is_file():
+        raise ModelError(f"{wave} was not written")
+    data = np.loadtxt(wave, ndmin=2)
+    if data.shape[1] != 2 or len(data) < ui_count or not np.all(np.isfinite(data)):
+        raise ModelError(f"{wave} is not a complete waveform")
+    return data[:, 0], data[:, 1], start_up(log)
