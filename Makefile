@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/loctapline.toml
 
-.PHONY: all setup netlist test lane lane-standins signoff code-sweep plots clean
+.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots clean
 
 all: netlist
 
@@ -26,7 +26,10 @@ build/netlist/%.spice: cells/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.s
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-test: setup netlist
+lint: setup
+	$(PYTHON) -m loctapline.logic_lint
+
+test: setup netlist lint
 	$(PYTHON) -m pytest -q tests
 
 lane: setup netlist
@@ -34,6 +37,21 @@ lane: setup netlist
 
 lane-standins: setup
 	$(PYTHON) -m loctapline.benches.lane --corner tt --standins --clock-path-ps 3
+
+model: setup netlist
+	signoff sim $(CONFIG) model --corner tt
+
+# the committed parameter sets that the logic bench runs on
+model-params: setup netlist
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		$(PYTHON) -m loctapline.model.measure --corner $$corner --out model/params/$$corner.txt || exit 1; \
+	done
+
+logic: setup
+	$(PYTHON) -m loctapline.benches.logic
+
+budget: setup
+	$(PYTHON) -m loctapline.budget
 
 signoff: setup netlist
 	signoff run $(CONFIG)
@@ -44,6 +62,8 @@ code-sweep: setup netlist
 plots: setup
 	$(PYTHON) -m loctapline.plots.channel
 	$(PYTHON) -m loctapline.plots.eye
+	$(PYTHON) -m loctapline.plots.training
+	$(PYTHON) -m loctapline.plots.bathtub
 
 clean:
 	rm -rf build
