@@ -142,3 +142,76 @@ reset (Icarus)                     no output bit unknown from reset to 400 words
 
 The planted bug ``tests/faults/lms_wrong_sign.patch`` turns the sign of tap 4's update, and the
 LMS test catches it on a patched copy.
+
+Logic bench
+-----------
+
+``python3 -m loctapline.benches.logic`` trains the logic on the model of every locked corner,
+each with its committed parameter file (``model/params/CORNER.txt``) and the dcode and gcode
+recorded for it. The harness is built once and the runs go three at a time with seed 1. Every
+case is judged in Python from the trace, and the harness's own assertions are counted with it.
+The bench also runs the Icarus reset test and prints ``cases``, ``failures``,
+``reset_unknown_outputs`` and one figure a case (``case_tt_settle_us``). It exits non-zero only
+when it cannot run, for example on a build failure, a missing parameter file or a crash. A case
+that misses its expectation counts in ``failures`` and is listed with its reasons.
+
+============================  =======================================  ===========================================
+case                          run                                      passes when
+============================  =======================================  ===========================================
+tt, ss_hot, ss_cold, ff_cold  40,000 words from reset, 35 mV supply    DATA at the end, no PRBS error, settled by
+                              step at word 8,192 (down at tt and       word 31,250 by the model bench's rule, no
+                              ff_cold, up at ss_hot and ss_cold)       weight at +-31 in DATA, no assertion error
+sum_range                     tt, summing-node offset 30 mV past the   FAIL with cause 1, raised in TRIM_SUM and
+                              reach of strim code 0                    asserted by the harness
+even_range                    tt, SA_EVEN and SA_ODD offsets 15 mV     FAIL with cause 2, raised in TRIM_EVEN and
+                              past +40 mV and -40 mV                   asserted by the harness
+clock_late, clock_early       as tt, sampling 12.5 ps late or early    as a corner, and w2 stays positive and the
+                                                                       largest weight
+supply_step                   tt, the step at word 32,768 in DATA      DATA and no PRBS error from the step to the
+                              instead                                  end, every weight and trim held
+c1_w1, c1_w3                  the tt run                               the trained weight is non-zero and has the
+                                                                       sign of its reference
+c2_a, c2_b                    tt, 6,000 words, unequal slicer offsets  strim on entering TRIM_EVEN within one code
+                                                                       of the expected midpoint
+============================  =======================================  ===========================================
+
+The two failing calibrations take their offsets from the tt trim tables, so they stay beyond the
+range whatever the tables hold. In even_range the summing node can still null both slicers, and
+the failure falls to SA_EVEN's own trim.
+
+The step at word 8,192 lands in ADAPT, so the corner cases show the weights and trims recovering
+from it. The supply_step case puts it in DATA, where LMS and the trims are held, and shows that
+the trained codes carry the link through it.
+
+Odd taps (case C1)
+~~~~~~~~~~~~~~~~~~
+
+The reference for w1 and w3 comes from the model's own pulse responses. Each tap alone at code +31
+is run open loop with one symbol, noise off, at the supply after the step, and sampled at every
+symbol instant of the record. With w0, w2 and w4 held at their trained codes, we solve for the w1
+and w3 that bring the equalised pulse closest, in least squares, to the trained cursor amplitude
+at the cursor and to zero at every other symbol. For independent equiprobable symbols this is the
+minimum-mean-square-error choice, and its sign is the right sign. A reference under one code has
+no sign, and its case fails.
+
+We do not fit all five taps freely, because that fit asks for codes far beyond +-31, with odd taps
+of the other sign.
+
+Summing-node midpoint (case C2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The expected strim is computed from the tt trim tables. The null against a slicer is the first
+strim code whose trim reaches that slicer's threshold at code 21 plus its added offset, less the
+slicer input with the line muted. The expected code is the midpoint of the lowest and highest
+null, rounded down as in the logic.
+
+====  =======  ======  ========
+run   SA_EVEN  SA_ODD  SA_ERROR
+====  =======  ======  ========
+c2_a  +32 mV   -8 mV   -6 mV
+c2_b  -24 mV   0 mV    +20 mV
+====  =======  ======  ========
+
+SA_EVEN sits above SA_ODD in c2_a and below it in c2_b, where SA_ERROR sets the top. The mean of
+the three nulls would miss c2_a by more than two codes, and the midpoint of the data slicers alone
+would miss c2_b by four.

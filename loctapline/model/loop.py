@@ -231,8 +231,11 @@ def read_params(path):
 # CLOSED LOOP AND OPEN-LOOP RUNS
 
 def run_loop(binary, params_file, folder, dcode, gcode, supply_step_v, words=40000, seed=1,
-             step_word=8192, dlev=None):
-    """Train the logic on the model; the trace, the model's start-up figures and the log."""
+             step_word=8192, dlev=None, extra=None):
+    """Train the logic on the model; the trace, the model's start-up figures and the log.
+
+    extra holds further plusargs of the model by name (offset_sum_v, clock_offset_s).
+    """
     folder = Path(folder)
     trace_path = folder / "trace.txt"
     if trace_path.exists():
@@ -242,6 +245,10 @@ def run_loop(binary, params_file, folder, dcode, gcode, supply_step_v, words=400
                 "supply_step_word": step_word, "supply_step_v": f"{supply_step_v:.6g}"}
     if dlev is not None:
         plusargs["dlev"] = dlev
+    for key, value in (extra or {}).items():
+        if key in plusargs or key == "mode":
+            raise ModelError(f"plusarg {key} is set by run_loop itself")
+        plusargs[key] = f"{value:.6g}" if isinstance(value, float) else value
 
     # A failed loop check is counted, not fatal, so the run still reports how far it got.
     log = simulate(binary, folder, dict(plusargs, mode="loop"), ["+verilator+error+limit+1000000"])
