@@ -65,16 +65,76 @@ Delay line
   node 1 and 0.42 mS on the C2 node, some 400 ohm of series loss in the emulated inductor. Long
   ``pmos_rvt`` loads (l = 80 nm) halve it, and a degenerated cross-coupled pair cancels most of
   what is left at C2. The load capacitance now makes up node 1, so C1 is only 0.5 fF.
-- **Narrow delay range (open).** The delay follows R x C: +26 % at ss and -23 % at ff, more than
-  dcode can move. The tails come from a constant-gm reference whose resistor follows rscale, so Gm
-  goes as 1/rscale whether or not a stage is degenerated (the degeneration is only 40 % of 1/Gm at
-  tt). The current has little leverage because Gm grows only as about I^0.25 here. Halving the degeneration broke the rule of twice the peak signal current and raised
-  compression to 10.2 %, so it was reverted. A capacitor trim on C2 and C3, or degeneration that
-  follows dcode, is needed; ``delay_value`` stands in ``signoff/pending``.
-- **ss_hot out of reach (open).** At 100 C and 0.665 V the loads and tails reach triode and the
-  node conductances move beyond gcode's +-20 %. Ripple is 6.6 ps and the gain is down 3.9 dB.
+- **Narrow delay range.** The delay follows R x C: +26 % at ss and -23 % at ff, more than
+  dcode could move in release 0.1. The tails came from a constant-gm reference whose resistor
+  follows rscale, so Gm went as 1/rscale whether or not a stage is degenerated (the degeneration is
+  only 40 % of 1/Gm at tt). The current has little leverage because Gm grows only as about I^0.25
+  here. Halving the degeneration broke the rule of twice the peak signal current and raised
+  compression to 10.2 %, so it was reverted. Release 0.2 trims C2 and C3 with dcode instead (see
+  below).
+- **ss_hot out of reach.** At 100 C and 0.665 V the loads and tails reached triode and the node
+  conductances moved beyond gcode's +-20 %. Ripple was 6.6 ps and the gain was down 3.9 dB.
+  Release 0.2 runs the pairs and tails at half density with lvt loads, holds nodes 1 and 2 at
+  0.92 vcm, and takes vbd from a V/R reference. ss_hot now sits 0.8 dB below tt.
 - **Current over budget.** The tail rule needs 0.6 mA for gm0 and 1.2 mA for the four gyrator
   stages, so the cell draws 2.6 mA against the planned 2.0 mA. The lane still sits at 1.06 pJ/bit.
+- **Tail rule missed at ss_cold with the V/R bias.** Built to the reviewed plan on an ideal V/R
+  current, the cell carried 1.60 (gm3s), 1.66 (gm3l), 1.87 (xc), 1.88 (gm2b) and 1.95 to 2.00
+  (gm1a, gm1b, gm2a) times the peak signal current at 300 mVppd at ss_cold. The plan left about
+  2.0 at tt, and the V/R current falls to 0.83 of tt at ss_cold while Gm falls less. The tails
+  were raised at the same Gm, with more degeneration and with the fins scaled so that densities
+  and margins hold: gm1a and gm1b by 1.15, gm2a, gm2b and xc by 1.32 (node 2 swings most), gm0 by
+  1.2 and gm3 by 2. The loads grew with the currents they carry. The worst stage at ss_cold is now
+  gm2b at 2.15 (dcode 9, gcode 6), and every stage is at 2.6 or more at ss_hot and X3.
+- **gm3 trim by tail current.** The hot corners need the lowest gm3, and a trim on the gm3 tail
+  current drops the tail ratio exactly there. gcode now switches three binary conductance
+  branches across the gm3s and gm3l degeneration at a fixed tail current. Gm3 spans 0.7 to 1.2 of
+  the plan's value. gcode therefore moved from bias into dcell, and bias lost vbg.
+- **Delay range short at the slow end.** With the reviewed bank (2.6 fF a step from 36 fF) and the
+  larger tails, ss_hot gave 47.9 ps at dcode 0 and ff_cold 56.7 ps at dcode 31 (gcode 4). The
+  larger devices and the Gilbert tap add fixed capacitance, and the V/R bias gives ss_hot only
+  0.83 of the tt current. The bank now steps 3.9 fF a code (1.19 fF on node 2, 2.71 fF on node
+  3) from fixed capacitors of 2.0 and 4.0 fF. The eight corners take dcode 7 to 20.
+- **gcode pinned at its end.** The first degeneration trim spanned 0.8 to 1.35 of the plan's Gm3.
+  X2 and X3 took gcode 0 and X3 sat 1.09 dB below tt. The span was moved down to 0.7 to 1.2.
+- **Gain low after the gm3 trim.** At the ripple-best gm3 the DC gain was -0.9 dB at tt. gm0 was
+  raised to 2.5 mS (Rgm0 468 ohm, 91 fins), which gives +0.17 dB.
+- **V/R loop offset.** The first V/R amplifier drove the PMOS that feeds Rv directly. With one
+  long fin the output sat at 0 V. With four fins the loop erred by 11 to 15 % at X3, because the
+  one-stage amplifier (gain 5 to 15) had to hold its output 40 mV from its balance point. The
+  amplifier now drives an NMOS (Nvn) at the density of its own mirror load, which feeds a PMOS
+  mirror to Rv and to the vbd diode. The output then rests at the balance point, and the vbd
+  current stays within 3 % of 0.25 VDD / (7.0 kohm rscale) at all eight corners. Started from
+  0 V on every node with VDD ramped in 10 ns, it settles within 1 % in 16 to 22 ns, and a 1 uA
+  step into vr settles in 2 to 4 ns without overshoot.
+
+The recorded codes and the delay-cell bench at each locked corner are given below.
+
+======== ===== ===== ======== ======== =========== ======= ========
+corner   dcode gcode delay ps ripple   compression DC gain current
+                              ps       %           dB      mA
+======== ===== ===== ======== ======== =========== ======= ========
+tt       13    5     50.53    2.04     7.6         +0.17   3.61
+ss_hot   7     3     50.07    2.74     9.7         -0.63   2.99
+ss_cold  9     6     50.48    3.27     5.9         +0.16   2.85
+ff_cold  20    5     49.57    0.94     7.4         +0.55   4.53
+======== ===== ===== ======== ======== =========== ======= ========
+
+The crossed corners were searched the same way, with tt's gain as the reference. We assume the
+passives of X1 and X2 follow their transistors. Compression was not run there.
+
+======== ======= ===== ===== ====== ====== ===== ===== ======== ====== ======= =======
+corner   process VDD   T     rscale cscale dcode gcode delay    ripple DC gain current
+                 V     C                               ps       ps     dB      mA
+======== ======= ===== ===== ====== ====== ===== ===== ======== ====== ======= =======
+X1       ss      0.735 0     1.15   1.10   9     5     50.75    2.96   +0.50   3.27
+X2       ff      0.665 100   0.85   0.90   17    2     50.22    1.39   -0.26   4.17
+X3       ss      0.665 100   0.85   0.90   15    0     49.67    0.81   -0.43   3.90
+X4       ff      0.735 0     1.15   1.10   9     5     50.78    3.83   +0.94   3.42
+======== ======= ===== ===== ====== ====== ===== ===== ======== ====== ======= =======
+
+X3 takes gcode 0, the end of the gm3 range, because there its ripple is least. Every gcode of X3
+reaches 50 ps with dcode 15 to 18, and gcode 1 is 1.03 ps of ripple at -0.79 dB.
 
 Taps and summing node
 ---------------------

@@ -13,14 +13,14 @@ rbot vcm vss '1724*rscale'
 cvcm vcm vss '20p*cscale'
 .ends term
 
-.subckt bias dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vbg vbf vdd vss
+.subckt bias vbd vbf vdd vss
 ebd vbd vss vdd vss 0.5
-ebg vbg vss vdd vss 0.5
 ebf vbf vss vdd vss 0.5
 .ends bias
 
 * LC ladder of the reference's third-order linear-phase delay, 50 ps at 1 kohm, a side
-.subckt dcell inp inn outp outn vcm mute vbd vbg vdd vss
+.subckt dcell inp inn outp outn vcm mute
++ dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vdd vss
 bgm0p vcm n1p i = (1 - v(mute, vss)/0.7) * 1m * (v(inp) - v(inn))
 bgm0n vcm n1n i = -(1 - v(mute, vss)/0.7) * 1m * (v(inp) - v(inn))
 rsp n1p vcm 1k

@@ -22,6 +22,7 @@ CORNERS = {
 }
 
 CELLS = ["bias", "dcell", "dload", "gilbert"]
+TRIMS = "dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0"
 SMALL_VPPD = 0.03
 LARGE_VPPD = 0.3
 SINE_HZ = 1e9
@@ -64,10 +65,10 @@ vdut vdd vdd_dut 0
 vvcm vcm 0 {{0.71*vdd}}
 vmute mute 0 0
 {codes}
-Xbias dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vbg vbf vdd 0 bias
+Xbias vbd vbf vdd 0 bias
 {stimulus}
-Xdut inp inn outp outn vcm mute vbd vbg vdd_dut 0 dcell
-Xnext outp outn nextp nextn vcm mute vbd vbg vdd 0 dcell
+Xdut inp inn outp outn vcm mute {TRIMS} vbd vdd_dut 0 dcell
+Xnext outp outn nextp nextn vcm mute {TRIMS} vbd vdd 0 dcell
 {tap}""")
 
 
