@@ -116,3 +116,125 @@ in ``signoff/pending`` until it is built.
      - ``python3 -m loctapline.benches.deser`` at every corner: words change 2 to 14 ps after
        the falling edge and hold 381 ps or more before the capturing edge. The flow's
        constraints come with the flow (pending).
+
+Review of release 0.1
+---------------------
+
+The first transistor lane was read as netlists and waveforms and its eye measured again from
+the raw waveform. Four faults were found, each repaired in release 0.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - dcode moved every delay-cell current, but Gm followed 1/rscale, so the delay followed
+       R x C: 55.0 ps at ss_hot and 55.9 ps at ss_cold at the top code, 42.3 ps at ff_cold at
+       the bottom.
+     - serious
+     - dcode switches capacitor banks on C2 and C3, which set the delay at a fixed current
+       (plan reviewed as D1 to D9 below). The recorded code sits two steps or more from
+       either end at every locked and crossed corner.
+     - ``delay_value`` and ``delay_ripple`` at every corner; code sweep
+       (``data/delay_codes.json``); crossed corners in the design notes.
+   * - F2
+     - At ss_hot the loads and tails left saturation: -3.9 dB a cell at DC, ripple 6.6 ps.
+     - serious
+     - Half current density in pairs and tails, lvt loads, nodes 1 and 2 held 8 % below vcm,
+       a V/R bias reference in place of constant-gm, gcode acting on the gm3 degeneration.
+     - ``delay_cell`` bench at every corner (``dc_gain_db`` within 1 dB of tt).
+   * - F3
+     - The offline fit put at least one weight at a range end at every corner.
+     - moderate
+     - The weights now come from the logic's LMS, whose cursor follows the error slicer's
+       target dLev. dLev is set so that no trained weight comes within 25 % of its range end.
+     - ``lane`` bench prints every tap code at every corner; ``model`` bench.
+   * - F4
+     - Every leaf schematic was written by a Python schematic writer.
+     - moderate
+     - The writer is removed and each ``.sch`` is its own source.
+     - Reading ``cells/``.
+
+Delay-cell plan of release 0.2
+------------------------------
+
+The repair of F1 and F2 changes the cell's topology, so its plan was read before it was built by
+a reviewer who had no part in it and had only the specification and the plan. The reviewer rebuilt
+the planned cell on scratch netlists (47.34 ps and 1.71 ps of ripple at tt, against the plan's
+47.3 and 1.6) and worked the locked and crossed corners through it. Corners X1 to X4 are slow
+transistors cold at 0.735 V, fast transistors hot at 0.665 V, slow transistors hot with fast
+passives, and fast transistors cold with slow passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The bank of 2.0 fF a step reached only 49.16 ps at ff_cold and 49.57 ps at X2 at code
+       31, because about 50 fF of fixed capacitance sits on the ladder (slope 0.0089 per fF,
+       not 0.0115).
+     - serious
+     - A wider bank from a lower fixed capacitance, set from measured sweeps. The reviewer's
+       2.6 fF a step left ss_hot at code 0 once the tails grew for D5, so the bank was built
+       at 3.9 fF a code (1.19 fF on C2, 2.71 fF on C3) over fixed capacitors of 2.0 and
+       4.0 fF. Recorded codes: tt 13, ss_hot 7, ss_cold 9, ff_cold 20; crossed corners 9 to
+       17.
+     - Code sweep at every locked corner; crossed-corner table.
+   * - D2
+     - With the V/R reference ss_hot moved to code 1 to 3 and ff_cold stayed at 31.
+     - serious
+     - Covered by the wider bank of D1, checked with the bias that is built.
+     - As D1.
+   * - D3
+     - The output load grew to 900 fins with its CMFB diode left at 28 fins, so the output sat
+       39 mV above vcm at ss_hot and 50 mV at X3 (load margin -0.022 V at X3).
+     - serious
+     - The output CMFB diode scales with the load: 42 fins beside an output load that grew
+       to 1440 fins with its current.
+     - ``delay_cell`` bench at ss_hot.
+   * - D4
+     - gcode picked for least ripple took gcode 6 at X3, 1.49 dB below tt.
+     - moderate
+     - The sweep takes the least ripple only among gcodes within 1 dB of tt's gain.
+     - Code sweep.
+   * - D5
+     - The tail rule failed at ss_cold: every stage's tail carried 1.57 to 1.97 times its peak
+       signal current at 300 mVppd.
+     - serious
+     - Tails raised at the same Gm, with more degeneration and fins scaled with the current.
+       The worst stage is gm2b at 2.15 times its peak current at ss_cold.
+     - ``delay_cell`` bench at ss_cold (compression).
+   * - D6
+     - Lowering gcode's tail current to meet the gain rule dropped gm3s and gm3l below the
+       tail rule (1.67 and 1.87 at X3).
+     - serious
+     - gcode switches conductance across the gm3 degeneration at a fixed tail current, and
+       moves with dcode into ``dcell``.
+     - ``delay_cell`` bench at ss_hot.
+   * - D7
+     - On the constant-gm reference X3 stayed 1.11 dB below tt even at gcode 0.
+     - moderate
+     - The V/R reference is built: 0.25 VDD / (7.0 kohm x rscale), within 3 % of that at all
+       eight corners, its amplifier driving an NMOS at its mirror's density. From 0 V it
+       settles within 1 % in 16 to 22 ns at every corner.
+     - ``delay_cell`` bench at every corner.
+   * - D8
+     - The expected-code table was miscomputed (ff_cold at 28, not 27; tt at 15 to 16).
+     - minor
+     - Codes and the reset value come from the measured sweep.
+     - ``data/delay_codes.json``.
+   * - D9
+     - The wider output load adds 4.3 fF a side, not 2 fF.
+     - minor
+     - Taken into the fixed C3.
+     - Code sweep.

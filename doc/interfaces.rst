@@ -70,10 +70,9 @@ term       rxp rxn outp outn vcm vdd vss                                        
                                                                                   to ``vcm``; VCM divider of 0.5 kohm Thevenin
                                                                                   with decap; 150 fF pad capacitance on
                                                                                   ``rxp`` and ``rxn``
-bias       dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0                 constant-gm reference with start-up
-           vbd vbg vbf vdd vss
-dcell      inp inn outp outn vcm mute vbd vbg vdd vss                             third-order OTA-C delay cell, 50 ps;
-                                                                                  ``mute`` high turns gm0 off
+bias       vbd vbf vdd vss                                                        V/R reference with start-up
+dcell      inp inn outp outn vcm mute dcode4 dcode3 dcode2 dcode1 dcode0           third-order OTA-C delay cell, 50 ps;
+           gcode2 gcode1 gcode0 vbd vdd vss                                       ``mute`` high turns gm0 off
 dload      inp inn vcm vbd vdd vss                                                dummy gm0 input stage behind DCELL4
 gilbert    inp inn outp outn w5 w4 w3 w2 w1 w0 vbf vdd vss                        sign-magnitude tap
 sumnode    inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 vbf vdd vss      transimpedance summing node, offset trim
@@ -87,10 +86,13 @@ Bias outputs
 ------------
 
 ``vbf`` is the gate voltage of a diode-connected ``nmos_lvt`` (``l=20n nfin=2``) that carries
-20 uA, fixed over ``dcode``. ``gilbert`` and ``sumnode`` mirror their tails from it.
-``vbd`` and ``vbg`` serve the delay cells: ``vbd`` scales every delay-cell current by
-0.6 + dcode/31 of nominal, and ``vbg`` carries the gm3 current, trimmed further by
-``gcode`` over +-20 %.
+20 uA. ``gilbert`` and ``sumnode`` mirror their tails from it. ``vbd`` serves the delay cells
+and carries 0.25 VDD / (7.0 kohm x rscale), 24.5 uA at tt, so the cells' Gm follows the
+resistors as their degeneration does.
+
+Inside ``dcell``, ``dcode`` switches binary capacitor banks on nodes 2 and 3 (3.9 fF a code,
+higher code, longer delay) at a fixed current, and ``gcode`` switches conductance across the
+gm3 degeneration at a fixed tail current.
 
 Slicers and deserialiser
 ------------------------
@@ -166,8 +168,8 @@ zero and ignore writes, as do writes to read-only registers.
 address    register      type  reset  contents
 =========  ============  ====  =====  ====================================================
 0x00       CTRL          rw    1      bit 0 enable, bit 1 restart (reads 0)
-0x01       DCODE         rw    12     [4:0] delay-bias code
-0x02       GCODE         rw    2      [2:0] gm3 trim code
+0x01       DCODE         rw    13     [4:0] delay code
+0x02       GCODE         rw    5      [2:0] gm3 trim code
 0x03       DLEV          rw    40     [6:0] error-slicer target in trim codes above its null
 0x04       LMS_STEP      rw    64     [9:0] sign products for one weight step (0 acts as 1)
 0x05       LEAK          rw    16     [7:0] leakage in sixteenths of a sign product a block
