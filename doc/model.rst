@@ -196,3 +196,142 @@ A 40,000-word run takes about 30 s.
 leaves.
 
 .. image:: img/bathtub.png
+
+Agreement with the transistors
+------------------------------
+
+The lane bench (``python3 -m loctapline.benches.lane``) trains the logic on the model at its
+corner through ``lane_comparison`` and runs the corner's transistor lane with exactly the trained
+codes, its bench clock at the model's eye centre less the clock path. Both eyes are measured by
+the lane's eye measurement on the same 210-bit PRBS7 run and the same bits, with the model's
+noise off. Each height is the largest inner height at the slicer input over one UI of phases
+centred on the model's eye centre. The agreement is
+
+``model_agreement_pct = 100 x |model eye height - transistor eye height| / transistor eye height``
+
+and the specification allows at most 20 %. A closed transistor eye leaves it undefined, so the
+bench fails after printing its other figures.
+
+Parameters
+----------
+
+Every parameter is measured again at the corner by ``python3 -m loctapline.model.measure``
+(``--corner NAME`` on the netlists that ``make netlist`` builds, or through
+``Corner.from_env()`` under signoff). The decks are plain ngspice files in ``benches/``. Each
+instantiates the leaf cells by name and is fed from ``{vdd}``, and the step puts the corner's
+header and netlist behind its title line. Files that the step writes into the run folder are
+included for the channel (``channel.sub``), the recorded ``dcode`` and ``gcode``
+(``codes.inc``) and the search settings of the slicer and clock decks. We run at most four decks
+at once, each in its own folder. A run that fails, a figure that is missing and a fit or check
+that misses its tolerance all stop the step, and no file is written.
+
+Normal sources and loads
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Data reaches a delay cell or a tap through 25 ohm a side (the L-pad's shunt leg) and a slicer
+  through 1 kohm a side (about the summing node's output resistance).
+- A delay cell drives the next cell, its dummy load and a tap into the summing node. The summing
+  node carries five taps on its input and three StrongARMs on its output, clock low.
+- Clocks come from 0 to ``vdd`` pulses with 15 ps edges through 50 ohm.
+- Supply sensitivities are taken 35 mV either side of ``vdd``, with ``vcm`` and the code levels
+  following the supply.
+
+Measurements
+~~~~~~~~~~~~
+
+=======================  ==============  ========================================================
+parameter                deck            circuit, stimulus and reading
+=======================  ==============  ========================================================
+``front_pulse``          ``front.sp``    bench driver, channel without its T line, coupling
+                                         capacitors shorted (altered to 1 F), ``term`` loaded
+                                         by DCELL1, DCELL2, the dummy load and tap 0 into the
+                                         summing node. Transient of one +1 symbol, 8 ns, read
+                                         every 6.25 ps from the driver's first edge.
+``channel_delay_s``      none            the T line's ``td`` in ``loctapline/channel.py``
+``coupling_tau_s``       ``front.sp``    AC at the termination output with 1 nF and with 1 F;
+                                         ``tau = Re(r) / (w Im(r))`` of their ratio ``r``,
+                                         median over the points where ``|r|`` is 0.3 to 0.95
+``vcm_tau_s``            ``front.sp``    35 mV supply step with the capacitors in place; time
+                                         to 63.2 % of the change of ``vcm`` after 8 us
+``dcell_curve_*``        ``dcell.sp``    DC sweep of the input, -0.3 to +0.3 V in 10 mV steps
+``dcell_iir_*``          ``dcell.sp``    AC, 10 MHz to 40 GHz, 50 points a decade, at the
+                                         recorded codes, fitted over 0.1 to 20 GHz
+``dcell_gain_per_v``     ``dcell.sp``    gain at 10 MHz at both supplies
+``tap_gm``               ``tap.sp``      slope over +-5 mV of the current that the tap under
+                                         test draws from the bus, through 0 V sense sources,
+                                         other taps at code 0
+``tap_curve_*``          ``tap.sp``      DC sweep at +31, -0.3 to +0.3 V, less the current at
+                                         zero input, divided by the full-scale gm
+``tap_gm_per_v``         ``tap.sp``      full-scale gm at both supplies
+``sum_rt_ohm``,          ``sumnode.sp``  AC current of 1 A drawn out of ``inn`` and into ``inp``
+``sum_poles_hz``                         of the summing node, trim 32; two real poles and the
+                                         low-frequency value fitted over 10 MHz to 40 GHz
+``sum_trim``             ``sumnode.sp``  operating point at codes 0, 1, 2, 4, 8, 16, 32 and 63
+                                         with the taps at code 0 and their inputs at ``vcm``
+``sum_supply_v_per_v``   ``sumnode.sp``  offset at code 32 at both supplies
+``sum_noise_v``          ``sumnode.sp``  ``.noise`` at ``outp - outn``, 1 MHz to 20 GHz
+``sa_threshold``         ``slicer.sp``   threshold loop (below) at codes 0, 8, .. 120 and 127
+``sa_threshold_per_v``   ``slicer.sp``   threshold loop at code 21 at both supplies
+``sa_clock_path_s``      ``clock.sp``    ``ckbuf``, three StrongARMs and ``deser``; data steps
+                                         of 20 mV at set offsets from the bench clock edges
+``deser_launch_s``       ``clock.sp``    median delay from a fall of ``ck1g25`` to the data and
+                                         error outputs that move after it
+``sa_noise_v``           none            stated, 1.0 mV rms (below)
+``clock_jitter_s``       none            0.3 ps rms, stated by the specification
+=======================  ==============  ========================================================
+
+Tables built from bit weights
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap and trim DACs switch unit cells, so their tables are built from the zero code and the
+measured weight of each bit. For the tap this is done for either sign. Codes that are not needed
+for the build are measured as checks: +31, +21 and -11 for the tap, which must agree within 1 %
+of full scale, and 63, 21 and 42 for the trim, which must agree within half a mean step. We do
+this because every operating point costs about 2 s of ngspice here, and a DC sweep across the
+codes stalls.
+
+Delay-cell IIR
+~~~~~~~~~~~~~~
+
+The third-order IIR at 6.25 ps is fitted to the cell's AC response by Steiglitz-McBride
+iteration, refined on the complex error and scaled to unity DC gain, so the DC curve carries the
+gain. Its poles must lie inside the unit circle. Over 0.1 to 5 GHz its group delay must stay
+within 1.5 ps and its gain within 0.3 dB of the cell's. At tt it stays within 0.1 ps and
+0.005 dB.
+
+Slicer threshold
+~~~~~~~~~~~~~~~~
+
+Each StrongARM in ``slicer.sp`` has its own supply, clock and input loop. A current source
+charges a 1 pF node against each decision with a step that starts at 100 mV a cycle and decays
+with a time constant of 0.35 ns, so the input settles on the threshold within about fifteen
+cycles of 200 ps. The threshold is the mean of the loop's input over the last cycle of 3.6 ns,
+and the loop must have settled within 0.2 mV there. Twenty-one loops run in three decks of
+seven. The table over codes 0 to 127 is a cubic spline through the seventeen measured codes,
+because the trim DAC is a resistor network and the threshold is a smooth function of the code.
+Codes 21 and 100 are measured as checks and must agree within 0.5 mV. With every 16th code
+measured instead, code 56 missed by 0.53 mV at ss_hot. The loops start from the nominal
+(code - 21) x 1.9 mV of the block interfaces (section "Slicers and deserialiser"), which only
+sets where the search begins.
+
+Clock path
+~~~~~~~~~~
+
+One run of ``clock.sp`` puts a step at a set offset after each of five bench clock edges, in
+alternate directions, and reads SA_EVEN 180 ps after each edge. A step before the sampling
+instant gives the new level. Three runs spread fifteen offsets over -30 to +130 ps, and two more
+spread ten over the bracket that they leave, so the instant is found within about 0.5 ps. A
+reference step at 67.5 ps, away from every clock edge, gives the delay from the data source to
+the slicer pins, which is added.
+
+Known limits
+~~~~~~~~~~~~
+
+- ``sa_noise_v`` is stated, not measured: 1.0 mV rms input-referred, like the 0.3 ps of clock
+  jitter. ngspice carries no device noise in a transient and has no periodic noise analysis,
+  and the StrongARM's integration window has no DC operating point for ``.noise``. The timing
+  margin is an estimate under this figure, and the bench prints the total noise it assumed.
+- The clock path is referred to the zero crossing of the data at the pins, not to the slicer's
+  own threshold. With a 10 ps edge of 20 mV this leaves about 0.5 ps per mV of threshold.
+- The slicer probes load ``q`` only with its wire, because their next stage is the loop. The
+  clock-path deck loads the slicers with ``deser``.

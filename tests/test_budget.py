@@ -4,22 +4,21 @@ import numpy as np
 import pytest
 
 from loctapline import budget
+from loctapline.model import params
 
 
-def _write_params(path, sum_step=2.4e-3, slicer_step=2.0e-3):
-    codes = np.arange(64)
-    thresholds = np.arange(128)
-    lines = [
-        "corner tt",
-        "sample_s 6.25e-12",
-        "dcell_curve_in 5 -0.2 -0.1 0 0.1 0.2",
-        "dcell_curve_out 5 -0.2 -0.1 0 0.1 0.2",
-        "dcell_iir_b 2 0.5 0.5",
-        "dcell_iir_a 1 1",
-        "sum_trim 64 " + " ".join(f"{value:.6g}" for value in (codes - 32) * sum_step),
-        "sa_threshold 128 " + " ".join(f"{value:.6g}" for value in (thresholds - 21) * slicer_step),
-    ]
-    path.write_text("\n".join(lines) + "\n")
+@pytest.fixture
+def write_params(full_params):
+    def write(path, sum_step=2.4e-3, slicer_step=2.0e-3):
+        values = full_params(
+            dcell_curve_in=[-0.2, -0.1, 0.0, 0.1, 0.2],
+            dcell_curve_out=[-0.2, -0.1, 0.0, 0.1, 0.2],
+            dcell_iir_b=[0.5, 0.5, 0.0, 0.0],
+            dcell_iir_a=[1.0, 0.0, 0.0, 0.0],
+            sum_trim=(np.arange(64) - 32) * sum_step,
+            sa_threshold=(np.arange(128) - 21) * slicer_step)
+        params.write(path, values, "made in the test")
+    return write
 
 
 def test_lpad_halves_the_signal():
@@ -74,16 +73,16 @@ def test_status_in_both_orders():
     assert row(None, 5.0, None).status == "not measured"
 
 
-def test_allotments_leave_the_eye_width_and_offset(tmp_path):
-    _write_params(tmp_path / "tt.txt")
+def test_allotments_leave_the_eye_width_and_offset(tmp_path, write_params):
+    write_params(tmp_path / "tt.txt")
     rows = budget.rows_for("tt", budget.read_params(tmp_path / "tt.txt"), {"tt": {"ripple_ps": 0.3}})
     totals = budget.budget_total_checks(rows)
     assert totals["eye width left at the slow corner (ui)"] == pytest.approx(0.45)
     assert totals["offset after trim allotted (mv)"] == pytest.approx(8.0)
 
 
-def test_a_coarse_trim_goes_over(tmp_path):
-    _write_params(tmp_path / "tt.txt", sum_step=1.0e-3)
+def test_a_coarse_trim_goes_over(tmp_path, write_params):
+    write_params(tmp_path / "tt.txt", sum_step=1.0e-3)
     rows = budget.rows_for("tt", budget.read_params(tmp_path / "tt.txt"), {})
     reach = {row.item: row for row in rows}
     assert reach["summing-node trim reach down"].status == "over"
@@ -91,8 +90,8 @@ def test_a_coarse_trim_goes_over(tmp_path):
     assert reach["data-slicer trim reach up"].status == "within"
 
 
-def test_main_runs_and_fails_on_bad_input(tmp_path, capsys):
-    _write_params(tmp_path / "tt.txt")
+def test_main_runs_and_fails_on_bad_input(tmp_path, capsys, write_params):
+    write_params(tmp_path / "tt.txt")
     codes = tmp_path / "codes.json"
     codes.write_text(json.dumps({"corners": {"tt": {"ripple_ps": 0.34}}}))
     assert budget.main(["--params", str(tmp_path), "--codes", str(codes)]) == 0

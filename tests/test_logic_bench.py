@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from loctapline.benches import logic
-from loctapline.model import loop
+from loctapline.model import loop, params
 
 UI = 100e-12
 MV = 1e-3
@@ -160,26 +160,29 @@ def test_sign_reasons():
 
 # PARAMETER FILES
 
-def write_params(folder, corners):
-    for corner in corners:
-        (folder / f"{corner}.txt").write_text(f"corner {corner}\nvdd 0.7\n")
+@pytest.fixture
+def write_params(full_params):
+    def write(folder, corners):
+        for corner in corners:
+            params.write(folder / f"{corner}.txt", full_params(corner=corner), "made in the test")
+    return write
 
 
-def test_parameter_files_of_every_corner(tmp_path):
+def test_parameter_files_of_every_corner(tmp_path, write_params):
     write_params(tmp_path, logic.CORNERS)
     files = logic.parameter_files(tmp_path)
     assert sorted(files) == sorted(logic.CORNERS)
 
 
-def test_missing_parameter_file_fails(tmp_path):
+def test_missing_parameter_file_fails(tmp_path, write_params):
     write_params(tmp_path, ["tt", "ss_hot", "ff_cold"])
     with pytest.raises(loop.ModelError, match="ss_cold"):
         logic.parameter_files(tmp_path)
 
 
-def test_parameter_file_of_another_corner_fails(tmp_path):
+def test_parameter_file_of_another_corner_fails(tmp_path, write_params):
     write_params(tmp_path, logic.CORNERS)
-    (tmp_path / "ff_cold.txt").write_text("corner tt\nvdd 0.7\n")
+    params.write(tmp_path / "ff_cold.txt", params.read(tmp_path / "tt.txt"), "made in the test")
     with pytest.raises(loop.ModelError, match="ff_cold"):
         logic.parameter_files(tmp_path)
 

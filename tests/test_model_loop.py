@@ -7,7 +7,7 @@ import pytest
 from scipy.special import ndtri
 
 from loctapline.benches import model as bench
-from loctapline.model import loop
+from loctapline.model import loop, params
 
 UI = 100e-12
 ROOT = Path(__file__).resolve().parents[1]
@@ -210,18 +210,24 @@ def test_start_up_line():
         loop.start_up("nothing here\n")
 
 
-def test_read_params(tmp_path):
+def test_read_params(tmp_path, full_params):
     path = tmp_path / "p.txt"
-    path.write_text("# made here\ncorner tt\nvdd 0.7\nsum_poles_hz 2 1e10 2e10\n")
-    params = loop.read_params(path)
-    assert params["corner"] == "tt" and params["vdd"] == 0.7
-    assert list(params["sum_poles_hz"]) == [1e10, 2e10]
-    path.write_text("corner tt\nsum_poles_hz 3 1e10 2e10\n")
+    params.write(path, full_params(sum_poles_hz=[1e10, 2e10]), "made here")
+    values = loop.read_params(path)
+    assert values["corner"] == "tt" and values["vdd"] == 0.7
+    assert list(values["sum_poles_hz"]) == [1e10, 2e10]
+    text = path.read_text()
+    path.write_text(text.replace("sum_poles_hz 2 ", "sum_poles_hz 3 "))
     with pytest.raises(loop.ModelError, match="count"):
         loop.read_params(path)
-    path.write_text("corner tt\nvdd 0.7 volts\n")
-    with pytest.raises(loop.ModelError, match="unparsed"):
+    path.write_text(text.replace("\nvdd 7.000000e-01", "\nvdd 7.000000e-01 volts"))
+    with pytest.raises(loop.ModelError, match="cannot read"):
         loop.read_params(path)
+    path.write_text(text.replace("\nvdd 7.000000e-01", ""))
+    with pytest.raises(loop.ModelError, match="missing: vdd"):
+        loop.read_params(path)
+    with pytest.raises(loop.ModelError, match="missing"):
+        loop.read_params(tmp_path / "absent.txt")
 
 
 class Corner:

@@ -7,6 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from loctapline import rtl
+from loctapline.model import params
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model"
@@ -198,34 +199,16 @@ def settle_us(result, run_words):
 # PARAMETER FILE
 
 def read_params(path):
-    """Names and values of a model parameter file, with the reader's rules of the model."""
+    """A model parameter file, checked against the model's own list of names and counts."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} is missing")
-    params = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        name, values = words[0], words[1:]
-        if name in params:
-            raise ModelError(f"{path}:{number}: {name} given twice")
-        if name == "corner":
-            if len(values) != 1:
-                raise ModelError(f"{path}:{number}: corner takes one word")
-            params[name] = values[0]
-            continue
-        try:
-            numbers = [float(value) for value in values]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: unparsed line {line!r}") from None
-        if len(numbers) == 1:
-            params[name] = numbers[0]
-        elif len(numbers) >= 2 and numbers[0] == int(numbers[0]) and int(numbers[0]) == len(numbers) - 1:
-            params[name] = np.array(numbers[1:])
-        else:
-            raise ModelError(f"{path}:{number}: {name} has a count that does not match its values")
-    return params
+    try:
+        values = params.read(path)
+    except params.ParameterError as error:
+        raise ModelError(f"{path}: {error}") from None
+    return {name: np.array(value) if isinstance(value, list) else value
+            for name, value in values.items()}
 
 
 # CLOSED LOOP AND OPEN-LOOP RUNS
