@@ -148,10 +148,10 @@ module rx_model (
   // Mute turns off gm0 of DCELL1 and tap 0, so the whole line carries no signal.
   assign line0_v = mute ? 0.0 : front_v;
 
-  rx_dcell dcell1 (.tick, .in_v(line0_v), .supply_step_v(supply_v), .out_v(line1_v));
-  rx_dcell dcell2 (.tick, .in_v(line1_v), .supply_step_v(supply_v), .out_v(line2_v));
-  rx_dcell dcell3 (.tick, .in_v(line2_v), .supply_step_v(supply_v), .out_v(line3_v));
-  rx_dcell dcell4 (.tick, .in_v(line3_v), .supply_step_v(supply_v), .out_v(line4_v));
+  rx_dcell #(.STAGE(1)) dcell1 (.tick, .in_v(line0_v), .supply_step_v(supply_v), .out_v(line1_v));
+  rx_dcell #(.STAGE(2)) dcell2 (.tick, .in_v(line1_v), .supply_step_v(supply_v), .out_v(line2_v));
+  rx_dcell #(.STAGE(3)) dcell3 (.tick, .in_v(line2_v), .supply_step_v(supply_v), .out_v(line3_v));
+  rx_dcell #(.STAGE(4)) dcell4 (.tick, .in_v(line3_v), .supply_step_v(supply_v), .out_v(line4_v));
 
   rx_tap tap0 (.in_v(line0_v), .weight(weight0), .muted(mute), .supply_step_v(supply_v), .out_a(tap0_a));
   rx_tap tap1 (.in_v(line1_v), .weight(weight1), .muted(1'b0), .supply_step_v(supply_v), .out_a(tap1_a));

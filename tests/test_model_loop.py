@@ -306,3 +306,16 @@ def test_reader_fails_on_a_damaged_file(reader, change, message):
     code, output = reader(change(params_text()))
     assert code != 0
     assert message in output
+
+
+def test_rest_level_skips_the_start_up():
+    start = loop.StartUp("tt", 3.4e-9, 20e-12, 3.38e-9)
+    t = np.arange(0, 3.0e-9, 6.25e-12)
+    v = np.full(t.size, 1.2e-3)
+    v[t < 75e-12] = 1.5e-3
+    assert loop.rest_level(t, v, start) == pytest.approx(1.2e-3)
+    drifting = v + 2e-6 * (t > 1.0e-9)
+    with pytest.raises(loop.ModelError, match="not at rest"):
+        loop.rest_level(t, drifting, start)
+    with pytest.raises(loop.ModelError, match="not at rest"):
+        loop.rest_level(t[t < 0.1e-9], v[t < 0.1e-9], start)

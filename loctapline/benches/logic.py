@@ -214,11 +214,9 @@ def tap_responses(binary, params_file, folder, step_v):
         codes.update(strim=32, etrim=SLICER_ZERO, otrim=SLICER_ZERO, rtrim=SLICER_ZERO)
         t, v, start = loop.run_open(binary, params_file, folder, codes, PULSE_UI, f"tap{tap}",
                                     pattern="pulse", supply_step_v=step_v)
-        quiet = v[t < 0.5 * start.cursor_delay_s]
-        if quiet.size == 0 or np.ptp(quiet) > 1e-9:
-            raise loop.ModelError(f"tap {tap}: the slicer input is not at rest before the pulse")
+        rest = loop.rest_level(t, v, start)
         t_cursor = model_bench.IDLE_UI * UI + start.cursor_delay_s
-        tap_offsets, samples = symbol_samples(t, v - quiet[0], t_cursor)
+        tap_offsets, samples = symbol_samples(t, v - rest, t_cursor)
         if offsets is not None and not np.array_equal(offsets, tap_offsets):
             raise loop.ModelError(f"tap {tap}: its record does not match the other taps'")
         offsets = tap_offsets

@@ -199,17 +199,15 @@ def timing_margin(training, folder):
     step = training.supply_step_v
     t, v, start = loop.run_open(training.binary, training.params_file, folder, training.codes,
                                 PULSE_UI, "pulse", pattern="pulse", supply_step_v=step)
-    quiet = v[t < start.cursor_delay_s * 0.5]
-    if quiet.size == 0 or np.ptp(quiet) > 1e-9:
-        raise loop.ModelError("the slicer input is not at rest before the pulse arrives")
-    pulse = v - quiet[0]
+    rest = loop.rest_level(t, v, start)
+    pulse = v - rest
     sigma = float(np.hypot(params["sum_noise_v"], params["sa_noise_v"]))
     jitter = float(params["clock_jitter_s"])
     t_cursor = IDLE_UI * UI + start.cursor_delay_s
     eyes = []
     for trim in ("etrim", "otrim"):
         threshold = params["sa_threshold"][training.codes[trim]] + params["sa_threshold_per_v"] * step
-        eyes.append(statistical_eye(t, pulse, t_cursor, UI, sigma, jitter, quiet[0] - threshold))
+        eyes.append(statistical_eye(t, pulse, t_cursor, UI, sigma, jitter, rest - threshold))
     worst = min(eyes, key=lambda result: result.width_ui)
     return worst, sigma, jitter, (t, pulse, t_cursor)
 

@@ -20,6 +20,8 @@ WEIGHTS = ["w0", "w1", "w2", "w3", "w4"]
 DATA_STATE = 10
 TAIL_WORDS = 5000                # the final value is the mode over this many last words
 BAND = 2                         # codes a settled weight may move
+REST_FROM_S = 0.2e-9
+REST_TOLERANCE_V = 1e-6             # four decades below the smallest pulse measured
 BUILD_TIMEOUT = 600
 RUN_TIMEOUT = 600
 
@@ -244,6 +246,18 @@ def trained_codes(trace):
     codes.update({name: int(trace[name][-1]) for name in ("strim", "etrim", "otrim", "rtrim")})
     codes["state"] = int(trace["state"][-1])
     return codes
+
+
+def rest_level(t, v, start):
+    """The slicer input before a pulse arrives, which must be flat.
+
+    The model's summing node and taps start from zero and settle in under 100 ps, so the
+    first REST_FROM_S of a run is left out.
+    """
+    quiet = v[(t >= REST_FROM_S) & (t < 0.5 * start.cursor_delay_s)]
+    if quiet.size == 0 or np.ptp(quiet) > REST_TOLERANCE_V:
+        raise ModelError("the slicer input is not at rest before the pulse arrives")
+    return float(quiet[0])
 
 
 def run_open(binary, params_file, folder, codes, ui_count, name, pattern="prbs", noise=False,
