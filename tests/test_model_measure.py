@@ -118,6 +118,15 @@ def test_unsigned_table_linear_and_heavy_top_bit():
         fits.unsigned_table(rows)
 
 
+def test_unsigned_table_keeps_a_falling_dac_and_rejects_a_flat_one():
+    falling = {code: -value for code, value in trim_rows().items()}
+    table = fits.unsigned_table(falling)
+    assert table[0] == pytest.approx(31.5 * 2.4e-3)
+    assert np.diff(table) == pytest.approx(np.full(63, -2.4e-3))
+    with pytest.raises(fits.FitError, match="same value"):
+        fits.unsigned_table({code: 1e-3 for code in measure.TRIM_CODES})
+
+
 def threshold(code):
     return -46e-3 + 2.2e-3 * code + 2e-6 * code ** 2
 

@@ -178,15 +178,15 @@ def unsigned_table(measured, width=6, check_steps=0.5):
 
     top = (1 << width) - 1
     table = np.array([built(code) for code in range(top + 1)])
-    step = (table[-1] - table[0]) / top
-    if step <= 0:
-        raise FitError("trim table: the top code does not lie above code 0")
+    # A falling or uneven table is the circuit's own and is kept as measured, for the loop to
+    # judge. Only a flat one leaves nothing to check the bits against.
+    step = abs(table[-1] - table[0]) / top
+    if step == 0:
+        raise FitError("trim table: code 0 and the top code give the same value")
     for code, value in measured.items():
         if abs(built(code) - value) > check_steps * step:
             raise FitError(f"trim table: code {code} measured {value:.6g}, "
                            f"built from the bits {built(code):.6g}")
-    if np.any(np.diff(table) <= 0):
-        raise FitError("trim table: the value does not rise with the code")
     return table
 
 
