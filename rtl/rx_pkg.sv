@@ -50,7 +50,7 @@ package rx_pkg;
   // RESET VALUES
   localparam logic [4:0]  DCODE_RESET        = 5'd13;   // tt, from the code sweep
   localparam logic [2:0]  GCODE_RESET        = 3'd5;
-  localparam logic [6:0]  DLEV_RESET         = 7'd40;   // about 76 mV above the null
+  localparam logic [6:0]  DLEV_RESET         = 7'd20;   // about 46 mV above the null at tt
   localparam logic [9:0]  LMS_STEP_RESET     = 10'd64;
   localparam logic [7:0]  LEAK_RESET         = 8'd16;
   localparam logic [15:0] BIAS_WORDS_RESET   = 16'd3750;

@@ -7,23 +7,26 @@ from pathlib import Path
 
 import numpy as np
 
-from loctapline import channel, spice
+from loctapline import channel, rtl, spice
+from loctapline.benches import model
 from loctapline.measure import eye, fit, netlist, prbs
+from loctapline.measure.inputs import scalar
+from loctapline.model import loop
 
 UI = 100e-12
 CLOCK_PERIOD = 2 * UI
 EDGE = 15e-12
 TX_SWING = 0.3            # V a side into the line, 600 mVppd differential into 100 ohm
 TX_COMMON = 0.35
-IDLE_UI = 4
+IDLE_UI = model.IDLE_UI
 PULSE_WINDOW = 1.8e-9
-LANE_UI = 210             # bits simulated
+LANE_UI = model.LANE_UI   # bits simulated, the run the model's eye is measured on
+FIRST_BIT = model.FIRST_BIT
 MIN_COMPARED = 127
 SETTLE_UI = 16            # words captured before this many UI after the first sample are skipped
+TAPS = 5
 FULL_SCALE = 31
-PRE_CURSORS = 2          # the taps span 2 UI, so a cursor on tap 4 leaves two pre-cursors
-FIT_GRID = 51             # cursor candidates a UI
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 2         # beside the model measurement's own four runs
 
 ROOT = spice.ROOT
 CELLS = ["term", "bias", "dcell", "dload", "gilbert", "sumnode", "strongarm", "ckbuf", "deser"]
@@ -31,6 +34,7 @@ IP_TOPS = ["rx_die"]
 
 DATA = [f"data{k}" for k in range(8)]
 ERROR = [f"error{k}" for k in range(4)]
+TRIMS = {"strim": 6, "etrim": 7, "otrim": 7, "rtrim": 7}
 
 
 # CODE NETS
@@ -44,20 +48,42 @@ def code_levels(codes, vdd):
     levels = {}
 
     def put(name, width, value):
-        for bit, level in zip(reversed(range(width)), bits_of(value, width)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{name} must be an integer code, got {value!r}")
+        if not 0 <= value < 2 ** width:
+            raise ValueError(f"{name} code {value} does not fit {width} bits")
+        for bit, level in zip(reversed(range(width)), bits_of(int(value), width)):
             levels[f"{name}{bit}"] = level
 
     put("dcode", 5, codes["dcode"])
     put("gcode", 3, codes["gcode"])
     levels["mute"] = 0
+    if len(codes["taps"]) != TAPS:
+        raise ValueError(f"{len(codes['taps'])} tap codes given, the lane has {TAPS}")
     for tap, code in enumerate(codes["taps"]):
         for bit, level in zip(range(5, -1, -1), fit.code_bits(code)):
             levels[f"t{tap}w{bit}"] = level
-    put("strim", 6, codes["strim"])
-    put("etrim", 7, codes["etrim"])
-    put("otrim", 7, codes["otrim"])
-    put("rtrim", 7, codes["rtrim"])
+    for name, width in TRIMS.items():
+        put(name, width, codes[name])
     return {name: level * vdd for name, level in levels.items()}
+
+
+def lane_codes(trained):
+    """The logic's codes as the lane takes them, weights signed and tap 0 first."""
+    names = [f"weight{tap}" for tap in range(TAPS)] + ["dcode", "gcode"] + list(TRIMS)
+    missing = [name for name in names if name not in trained]
+    if missing:
+        raise ValueError(f"the trained codes lack {', '.join(missing)}")
+    codes = {name: trained[name] for name in ["dcode", "gcode"] + list(TRIMS)}
+    codes["taps"] = [trained[f"weight{tap}"] for tap in range(TAPS)]
+    return codes
+
+
+def load_codes(corner, path=model.DELAY_CODES):
+    """Recorded delay codes of the corner, trims at their zero codes and every weight at zero."""
+    dcode, gcode = model.delay_codes(corner, path)
+    return {"dcode": dcode, "gcode": gcode, "taps": [0] * TAPS,
+            "strim": 32, "etrim": 21, "otrim": 21, "rtrim": 21}
 
 
 def subckt_ports(name):
@@ -84,6 +110,13 @@ def driver_pwl(symbols, t_start):
 
 def pwl_text(points, offset, gain):
     return " ".join(f"{t:.4e} {offset + gain * v:.5f}" for t, v in points)
+
+
+def clock_start(bench_clock_delay):
+    """Start of the first rising ck0 source edge, for a 50 % point bench_clock_delay after a
+    symbol launch. The edge falls in the second clock period to keep it clear of time zero."""
+    bench_clock_delay = scalar("bench_clock_delay", bench_clock_delay)
+    return (IDLE_UI * UI + bench_clock_delay - EDGE / 2) % CLOCK_PERIOD + CLOCK_PERIOD
 
 
 def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs, standins):
@@ -151,13 +184,14 @@ def complete(result, t_stop):
     return result
 
 
-# PULSE RESPONSES AND FIT
+# TAP POLARITY
 
 def pulse_responses(corner, codes, folder, standins):
     """Slicer-input response to one 300 mV bit, for each tap alone at full scale."""
     symbols = [1] + [0] * int(PULSE_WINDOW / UI)
     t_stop = IDLE_UI * UI + PULSE_WINDOW
-    cases = [[0] * 5] + [[FULL_SCALE if tap == index else 0 for tap in range(5)] for index in range(5)]
+    cases = [[0] * TAPS] + [[FULL_SCALE if tap == index else 0 for tap in range(TAPS)]
+                            for index in range(TAPS)]
 
     def one(index):
         trial = dict(codes, taps=cases[index])
@@ -172,6 +206,17 @@ def pulse_responses(corner, codes, folder, standins):
     waves = [np.interp(grid, result["x"], result["slicer"]) for result in results]
     responses = np.array([wave - waves[0] for wave in waves[1:]])
     return grid, responses
+
+
+def inverted_taps(responses):
+    """Taps whose largest excursion is not positive; a dead tap counts as inverted."""
+    responses = np.asarray(responses, dtype=float)
+    if responses.ndim != 2 or responses.shape[0] != TAPS or responses.shape[1] == 0:
+        raise ValueError(f"responses must hold {TAPS} rows, got shape {responses.shape}")
+    if not np.all(np.isfinite(responses)):
+        raise ValueError("responses contain NaN or infinite values")
+    peaks = responses[np.arange(TAPS), np.argmax(np.abs(responses), axis=1)]
+    return [tap for tap in range(TAPS) if peaks[tap] <= 0]
 
 
 # LANE RUN AND FIGURES
@@ -190,6 +235,16 @@ def received_words(result, t_from):
     return words.astype(int)
 
 
+def model_agreement(model_height_v, lane_height_v):
+    """Percent difference of the model's eye height from the transistor lane's."""
+    model_height_v = scalar("model_height_v", model_height_v)
+    lane_height_v = scalar("lane_height_v", lane_height_v)
+    if lane_height_v <= 0:
+        raise ValueError(f"the transistor eye is closed ({lane_height_v * 1e3:.4g} mV), so the "
+                         "model's agreement is not defined")
+    return 100 * abs(model_height_v - lane_height_v) / lane_height_v
+
+
 def structure_figures(corner, standins):
     if standins:
         text = (ROOT / "spice/standins.sp").read_text()
@@ -206,53 +261,48 @@ def structure_figures(corner, standins):
     }
 
 
-def load_codes(corner, path=ROOT / "data/delay_codes.json"):
-    table = json.loads(Path(path).read_text())
-    if corner.name not in table["corners"]:
-        raise spice.SimulationError(f"{path} records no delay-cell codes for {corner.name}")
-    entry = table["corners"][corner.name]
-    return {"dcode": int(entry["dcode"]), "gcode": int(entry["gcode"]),
-            "strim": 32, "etrim": 21, "otrim": 21, "rtrim": 21}
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run standalone at this corner of the corner table")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--params", help="a model parameter file to use instead of measuring the blocks")
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins of the leaves")
-    parser.add_argument("--clock-path-ps", type=float, default=None)
-    parser.add_argument("--codes", default=str(ROOT / "data/delay_codes.json"))
+    parser.add_argument("--clock-path-ps", type=float, default=None,
+                        help="clock path of the stand-ins, in place of the model's")
     args = parser.parse_args(argv)
 
     corner = spice.corner_named(args.corner) if args.corner else spice.Corner.from_env()
+    if args.params and not args.corner:
+        raise spice.SimulationError("--params is for standalone runs only")
     folder = Path(args.folder or spice.run_folder(f"lane_{corner.name}"))
-    codes = load_codes(corner, args.codes)
 
-    # clock path beside the pulse runs
+    # training on the model beside the polarity pulses
     with ThreadPoolExecutor(1) as pool:
-        if args.clock_path_ps is not None:
-            clock_path = pool.submit(lambda: args.clock_path_ps * 1e-12)
-        else:
-            from loctapline.benches.clock_path import clock_path_delay
-            clock_path = pool.submit(clock_path_delay, corner, folder / "clock")
-        grid, responses = pulse_responses(corner, codes, folder, args.standins)
-        clock_path = clock_path.result()
+        comparison = pool.submit(model.lane_comparison, corner, folder / "model", args.params)
+        _, responses = pulse_responses(corner, load_codes(corner), folder, args.standins)
+        comparison = comparison.result()
 
-    # fit
-    inverted = [tap for tap, response in enumerate(responses)
-                if response[np.argmax(np.abs(response))] <= 0]
+    inverted = inverted_taps(responses)
     if inverted:
+        print(f"tap_polarity_errors = {len(inverted)}")
         raise spice.SimulationError(f"taps {inverted} respond with the wrong sign at code +31")
-    taps = fit.fit_taps(grid, responses, UI, IDLE_UI * UI, pre=PRE_CURSORS, full_scale=FULL_SCALE,
-                        grid=FIT_GRID)
-    codes["taps"] = list(taps.codes)
-    cursor_delay = taps.t_centre - IDLE_UI * UI + channel.DELAY_S
+
+    # codes and clock phase from the logic trained on the model
+    codes = lane_codes(comparison["codes"])
+    centre = comparison["eye_centre_s"]
+    clock_path = comparison["clock_path_s"]
+    if args.clock_path_ps is not None:
+        clock_path = args.clock_path_ps * 1e-12
+    t_first = IDLE_UI * UI + centre
+    clock_delay = clock_start(centre - clock_path)
 
     # lane
-    t_first = IDLE_UI * UI + cursor_delay
-    clock_delay = (t_first - clock_path - EDGE / 2) % CLOCK_PERIOD + CLOCK_PERIOD
-    sent_count = LANE_UI + 8
-    sent = prbs.prbs7(sent_count)
+    sent = prbs.prbs7(LANE_UI + 8)
     symbols = [1 if bit else -1 for bit in sent]
     t_stop = LANE_UI * UI
     outputs = ([f"v({name})" for name in DATA] + ["v(ck1g25)", "v(slp,sln)", "i(vsupply)"])
@@ -268,11 +318,10 @@ def main(argv=None):
     received = prbs.words_to_bits(words)
     alignment = prbs.align(received, sent, MIN_COMPARED)
 
-    # eye at the slicer input
-    first_bit = 8
+    # eye at the slicer input, over the bits the model's eye takes
     last_bit = int((t_stop - t_first) / UI) - 2
-    eye_result = eye.eye_metrics(result["x"], result["slicer"], sent[first_bit:last_bit],
-                                 t_first + first_bit * UI, UI)
+    eye_result = eye.eye_metrics(result["x"], result["slicer"], sent[FIRST_BIT:last_bit],
+                                 t_first + FIRST_BIT * UI, UI)
 
     # energy
     t = result["x"]
@@ -288,26 +337,39 @@ def main(argv=None):
         "eye_height_at_clock_mv": 1e3 * eye_result.height_at_zero_v,
         "energy_pj_per_bit": energy / bits * 1e12,
         "clock_path_ps": clock_path * 1e12,
-        "cursor_delay_ps": cursor_delay * 1e12,
-        "fit_opening_mv": taps.opening_v * 1e3,
+        "cursor_delay_ps": centre * 1e12,
+        "bench_clock_delay_ps": (centre - clock_path) * 1e12,
         "tap_polarity_errors": len(inverted),
         "cpu_seconds": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
         "bits_simulated": t_stop / UI,
     }
     figures.update(structure_figures(corner, args.standins))
-    for tap, code in enumerate(taps.codes):
+    for tap, code in enumerate(codes["taps"]):
         figures[f"tap{tap}_code"] = code
-    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
-    np.savez_compressed(folder / "eye.npz", t=result["x"], v=result["slicer"], t_first=t_first,
-                        sent=sent)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name in ["strim", "etrim", "otrim", "rtrim", "dcode", "gcode"]:
+        figures[name] = codes[name]
+    figures["model_settled"] = int(comparison["settled"])
+    figures["model_final_state"] = comparison["codes"]["state"]
+    figures["model_eye_height_mv"] = 1e3 * comparison["eye_height_v"]
+
+    # Both heights are the largest inner height at the slicer input over a UI of phases around
+    # the model's eye centre, on the same bits of the same 210-bit run at the same codes, and
+    # the agreement is 100 x |model - transistors| / transistors. A closed transistor eye leaves
+    # it undefined, and the other figures are still written before that failure.
+    try:
+        figures["model_agreement_pct"] = model_agreement(comparison["eye_height_v"], eye_result.height_v)
+    finally:
+        (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+        np.savez_compressed(folder / "eye.npz", t=result["x"], v=result["slicer"], t_first=t_first,
+                            sent=sent)
+        print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError, KeyError, FileNotFoundError) as error:
+    except (spice.SimulationError, loop.ModelError, rtl.LogicError, ValueError, KeyError,
+            FileNotFoundError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)

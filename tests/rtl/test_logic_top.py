@@ -12,7 +12,8 @@ TAP_GAIN = 2.0e-3 * 1.0e3 / 31
 STRIM_STEP = 2.34e-3
 SLICER_STEP = 1.9e-3
 LINE_OFFSETS = [0.0, 3.0e-3, -2.0e-3, 4.0e-3, -1.0e-3]
-DLEV = 40
+PULSE = {-2: 0.010, -1: 0.035, 0: 0.060, 1: 0.050, 2: 0.030}
+DLEV = 20
 
 FIGURES = ["final_state", "fail_cause", "words_to_data", "prbs_errors",
            "strim", "etrim", "otrim", "rtrim",
@@ -69,8 +70,11 @@ def test_bring_up_reaches_data_with_trims_and_weights(bench, even, odd):
     assert final[0] == first[0]
     assert near(final, expected_trims(20e-3, [even, odd, 5e-3], line))
 
-    # Cursor up from +16, pre- and post-cursor taps negative, odd taps not driven to zero
-    assert weights[2] > 16
+    # Tap k meets the cursor at pulse[2 - k]. Proportional leakage holds the cursor a little
+    # below the error slicer's target, so three slicer codes are allowed.
+    cursor = TAP_GAIN * sum(weight * PULSE[2 - k] for k, weight in enumerate(weights))
+    assert abs(cursor - DLEV * SLICER_STEP) < 3 * SLICER_STEP
+    assert weights[2] != 16
     assert weights[0] < -2 and weights[4] < -2
     assert weights[1] != 0
 
@@ -90,4 +94,4 @@ def test_slicer_beyond_its_range_fails_in_trim_even(bench):
 
 def test_expected_trims_by_hand():
     # nulls 27, 19, 26 give strim 23, and the node then sits 1.06 mV below zero
-    assert expected_trims(20e-3, [8e-3, -12e-3, 5e-3]) == (23, 17, 27, 58)
+    assert expected_trims(20e-3, [8e-3, -12e-3, 5e-3]) == (23, 17, 27, 38)
