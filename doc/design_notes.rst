@@ -200,3 +200,46 @@ Logic
   codes. The update sums are kept in sixteenths of a sign product.
 - **Multiplier on the update path.** The leakage product is registered a cycle ahead, which is safe
   because weights move only at block ends.
+
+Model
+-----
+
+- **Model thirty times too slow.** The first closed loop took 80 us a sample, because Verilator
+  keeps dynamic arrays and queues as deques and indexes them slowly, and curve tables were
+  passed to functions by value. Each block now copies its tables into fixed arrays at time zero,
+  curves onto a uniform grid of 1025 points.
+- **Two scheduler events a sample.** A clock with two edges a sample doubled the scheduler's
+  work. Every edge of the model's tick is now one sample.
+- **Circular logic reported.** One real array written by several delay-cell instances looked
+  circular to Verilator (``UNOPTFLAT``). The line is written as separate nets.
+- **Locals set once.** Variables declared with initialisers inside ``always`` blocks are static,
+  so they took their value once. They are declared ``automatic``.
+- **Generated C++ too large.** Every call of a parser helper was inlined into 720 kB of C++. The
+  reader has one parse path over an associative array.
+- **Reserved word.** ``cell`` is a Verilog keyword, so variables and instances were renamed.
+- **Pulse not from rest.** With measured parameters the pulse runs found the slicer input moving
+  by up to 37 uV before the pulse. Each delay cell carries a few microvolts of output offset, and
+  the IIRs started from zero. Each cell now starts in the DC state of its own input at rest, found
+  by walking the line from the termination, which leaves under 0.12 uV. The rest check also
+  skips the first 0.2 ns, where the summing node's poles settle.
+
+Model measurements
+------------------
+
+- **Operating points stalled.** The tap and summing-node decks stalled in the bias cell's
+  start-up. A 1 Tohm shunt on those decks (under 1 pA) lets Newton find the running state.
+- **Slicer latch bistable in the operating point.** The StrongARM's SR latch has two stable
+  states with the clock low, which made every operating point with slicer loads slow. A
+  ``.nodeset`` on ``q`` and ``qb`` picks one.
+- **Clock-path rounds disagreed.** The five edges of one clock run sample about 1 ps apart, so a
+  second round contradicted the first at ss_hot and ff_cold. The search accepts a crossover of up
+  to 3 ps.
+- **Slicer table too sparse.** A spline through every 16th code missed code 56 by 0.53 mV at
+  ss_hot. Every 8th code is measured.
+- **Slicer noise not measurable here.** ngspice has no device noise in a transient and no periodic
+  noise analysis, and ``.noise`` at the latch's balanced point gave 25 to 70 mV input-referred,
+  because the input nodes had already discharged. The slicer's decision noise is a stated
+  1.0 mV rms, like the clock jitter.
+- **Falling trim table refused.** The trim measurement required the top code above code 0, so a
+  reversed trim DAC stopped the measurement instead of reaching the loop. A falling or uneven
+  table is now recorded as measured, and only a flat one stops it.
