@@ -22,8 +22,6 @@ TAIL_WORDS = 5000                # the final value is the mode over this many la
 BAND = 2                         # codes a settled weight may move
 REST_FROM_S = 0.2e-9
 REST_TOLERANCE_V = 1e-6             # four decades below the smallest pulse measured
-BUILD_TIMEOUT = 600
-RUN_TIMEOUT = 600
 
 
 class ModelError(RuntimeError):
@@ -51,21 +49,20 @@ def build(folder, top="loop_top"):
     command = [verilator, "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--top-module", top,
                "-Mdir", str(build_dir), "-o", top] + [str(path) for path in files]
-    _run(command, folder, BUILD_TIMEOUT, f"verilator build of {top}")
+    _run(command, folder, f"verilator build of {top}")
     binary = build_dir / top
     if not binary.is_file():
         raise ModelError(f"verilator left no binary at {binary}")
     return binary
 
 
-def _run(command, folder, timeout, what):
+# Runs are bounded by their word and sample counts, and the sign-off bench's own limit
+# bounds the whole, so no run here has a limit in seconds that a loaded machine could trip.
+def _run(command, folder, what):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{what} ran past {timeout} s") from None
+    result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
+                            text=True)
     log = result.stdout + result.stderr
     (folder / f"{Path(str(command[0])).name}.log").write_text(log)
     if result.returncode != 0:
@@ -74,10 +71,10 @@ def _run(command, folder, timeout, what):
     return log
 
 
-def simulate(binary, folder, plusargs, extra=(), timeout=RUN_TIMEOUT):
+def simulate(binary, folder, plusargs, extra=()):
     """Run the harness; its output."""
     command = [binary] + [f"+{key}={value}" for key, value in plusargs.items()] + list(extra)
-    log = _run(command, folder, timeout, Path(binary).name)
+    log = _run(command, folder, Path(binary).name)
     if "$finish" not in log:
         raise ModelError(f"{Path(binary).name} ended without $finish")
     return log
