@@ -41,6 +41,16 @@ Lane bench
 - **Netlist read while it was written.** Two standalone lane runs rewrote the same restored leaf
   netlist at once, and one ngspice read it half written ("unknown subckt deser"). The file is now
   replaced whole, and only when its text changes.
+- **Weights at the rails under the logic.** With dLev at 40 codes (about 76 mV) ss_hot and
+  ff_cold trained w2 and w4 to +-31 and the loop's rail assertion fired. dLev is a fixed voltage,
+  but one code of w2 buys about 2.0 mV of cursor at ss_hot against 3.1 mV at tt and 3.8 mV at
+  ss_cold, because the tap full scale and the summing node's transresistance spread over the
+  corners (gm x Rt from 1.45 at ss_hot to 2.25 at ss_cold). dLev 20 keeps every trained weight
+  at 22 or below at every corner. It leaves the eye thin at tt (48 mVppd on transistors); raising
+  the tap path gain by about 1.4 times would let dLev rise to about 28 with the same weights.
+- **Eye sensitive to single codes at low dLev.** At tt one code on one weight moves the model's
+  eye between 44 and 75 mVppd (codes -6 3 14 2 -10 against -6 4 15 2 -9), so the lane's eye at
+  tt depends on where the loop's dither stops.
 
 Channel and termination
 -----------------------

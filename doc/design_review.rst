@@ -152,7 +152,8 @@ the raw waveform. Four faults were found, each repaired in release 0.2.
      - The offline fit put at least one weight at a range end at every corner.
      - moderate
      - The weights now come from the logic's LMS, whose cursor follows the error slicer's
-       target dLev. dLev is set so that no trained weight comes within 25 % of its range end.
+       target dLev. dLev 20 (about 46 mV at tt) keeps every trained weight at 22 or below at
+       every corner; at 40, ss_hot and ff_cold reached +-31.
      - ``lane`` bench prints every tap code at every corner; ``model`` bench.
    * - F4
      - Every leaf schematic was written by a Python schematic writer.

@@ -170,7 +170,7 @@ address    register      type  reset  contents
 0x00       CTRL          rw    1      bit 0 enable, bit 1 restart (reads 0)
 0x01       DCODE         rw    13     [4:0] delay code
 0x02       GCODE         rw    5      [2:0] gm3 trim code
-0x03       DLEV          rw    40     [6:0] error-slicer target in trim codes above its null
+0x03       DLEV          rw    20     [6:0] error-slicer target in trim codes above its null
 0x04       LMS_STEP      rw    64     [9:0] sign products for one weight step (0 acts as 1)
 0x05       LEAK          rw    16     [7:0] leakage in sixteenths of a sign product a block
                                       for each code of weight

@@ -3,9 +3,8 @@ Logic and training
 
 The logic (``rx_logic`` in ``rtl/``) trims the offsets of the summing node and the three
 slicers and trains the five tap weights by sign-sign LMS. It runs on ``ck625``, one 16-bit word
-a cycle, and every count below is in those words (1.6 ns). Until the closed loop around the
-model is joined to the lane bench, the transistor lane takes its tap weights from a
-least-squares fit to the pulse responses and its trims sit at mid code. The rules below come
+a cycle, and every count below is in those words (1.6 ns). The transistor lane runs on the
+codes that this logic finds on the real-number model at the same corner. The rules below come
 from the design review, and the logic keeps them.
 
 Sequencer
@@ -59,7 +58,8 @@ slicers' 43 codes when the search ends early.
 - A trim fails only when its code sits at an end of the range and the decisions stay unbalanced,
   which we take as more than 48 of 64 asking to go further (R10).
 - The error slicer's null is found in the data range first, and RTRIM is then set to the null
-  plus DLEV (40 at reset, about 76 mV). A sum above 127 fails.
+  plus DLEV (20 at reset, about 46 mV at tt, where a code is about 2.3 mV). A sum above 127
+  fails.
 
 Sign-sign LMS
 -------------
