@@ -41,6 +41,10 @@ Lane bench
 - **Netlist read while it was written.** Two standalone lane runs rewrote the same restored leaf
   netlist at once, and one ngspice read it half written ("unknown subckt deser"). The file is now
   replaced whole, and only when its text changes.
+- **Operating point lost at ss_cold.** The tap 4 polarity run at ss_cold stopped with "timestep
+  too small" at its operating point, in the V/R bias's zero-current state. The lane's decks now
+  carry ``rshunt=1e12`` as the model's decks do (under 1 pA a node), and the same deck then
+  finds its operating point and completes.
 - **Weights at the rails under the logic.** With dLev at 40 codes (about 76 mV) ss_hot and
   ff_cold trained w2 and w4 to +-31 and the loop's rail assertion fired. dLev is a fixed voltage,
   but one code of w2 buys about 2.0 mV of cursor at ss_hot against 3.1 mV at tt and 3.8 mV at

@@ -165,8 +165,10 @@ def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs,
         lines.append("xlane " + " ".join(nets) + " vdd_board 0 rx_lane")
 
     # Looser abstol and vntol cut the Newton iterations fourfold on this many small devices,
-    # for under 0.1 uV at the slicer input. KLU is twice as fast as Sparse here.
-    lines.append(".options method=gear klu abstol=1e-10 vntol=1e-5")
+    # for under 0.1 uV at the slicer input. KLU is twice as fast as Sparse here. The V/R bias
+    # has a zero-current state that stalls the operating point at ss_cold, and 1 Tohm from every
+    # node (under 1 pA) lets Newton leave it, as in the model's decks.
+    lines.append(".options method=gear klu abstol=1e-10 vntol=1e-5 rshunt=1e12")
     lines.append(".control")
     lines.append(f"tran 1p {t_stop:.4e} 0 1p")
     lines.append("set wr_singlescale")
