@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from loctapline.measure import eye
 from loctapline.measure.eye import eye_metrics, sample
 from loctapline.measure.prbs import prbs7
 
@@ -175,3 +176,25 @@ def test_eye_rejects_bad_arguments(bits, ui, phases):
     t, v, _ = jittered_prbs()
     with pytest.raises(ValueError):
         eye_metrics(t, v, bits, T_FIRST, ui, phases=phases)
+
+
+def test_widest_open_run_picks_the_wider_in_either_order():
+    grid = np.arange(11.0)
+    narrow_first = np.array([-1, 1, -1, -1, 1, 1, 1, -1, -1, -1, -1], dtype=float)
+    # crossings half-way between points: the lone point is 1 wide, the run of three is 3
+    width, centre = eye.widest_open_run(grid, narrow_first)
+    assert width == pytest.approx(3.0)
+    assert centre == pytest.approx(5.0)
+    width, centre = eye.widest_open_run(grid, narrow_first[::-1])
+    assert width == pytest.approx(3.0)
+    assert centre == pytest.approx(5.0)
+
+
+def test_widest_open_run_counts_a_zero_only_when_asked():
+    grid = np.arange(5.0)
+    margin = np.array([-1.0, 0.0, 0.0, 0.0, -1.0])
+    assert eye.widest_open_run(grid, margin)[0] == 0.0
+    assert np.isnan(eye.widest_open_run(grid, margin)[1])
+    width, centre = eye.widest_open_run(grid, margin, open_at_zero=True)
+    assert width == pytest.approx(2.0)
+    assert centre == pytest.approx(2.0)

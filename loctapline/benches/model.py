@@ -96,33 +96,8 @@ def statistical_eye(t, pulse, t_cursor, ui, sigma_v, jitter_s, offset_v=0.0, tar
 
     # open where the rate is at or below the target; crossings in log10 of the rate
     margin = np.log10(target) - np.log10(np.maximum(rates, 1e-300))
-    width, centre = _widest_run(grid, margin)
+    width, centre = eye.widest_open_run(grid, margin, open_at_zero=True)
     return StatisticalEye(grid, rates, width / ui, centre)
-
-
-def _widest_run(grid, margin):
-    open_ = margin >= 0
-    best = (0.0, float("nan"))
-    index = 0
-    while index < grid.size:
-        if not open_[index]:
-            index += 1
-            continue
-        start = index
-        while index < grid.size and open_[index]:
-            index += 1
-        stop = index - 1
-        left = grid[start] if start == 0 else _crossing(grid, margin, start - 1)
-        right = grid[stop] if stop == grid.size - 1 else _crossing(grid, margin, stop)
-        if right - left > best[0]:
-            best = (right - left, 0.5 * (left + right))
-    return best
-
-
-def _crossing(grid, margin, index):
-    x0, x1 = grid[index], grid[index + 1]
-    h0, h1 = margin[index], margin[index + 1]
-    return x0 + (x1 - x0) * h0 / (h0 - h1)
 
 
 # CORNER SET-UP

@@ -67,16 +67,19 @@ def eye_metrics(t, v, bits, t_first, ui, phases=101):
     tallest = np.flatnonzero(heights == heights.max())
     best = tallest[np.argmin(np.abs(grid[tallest]))]
 
-    return EyeResult(float(heights[best]), float(_open_width(grid, heights) / ui),
+    return EyeResult(float(heights[best]), float(widest_open_run(grid, heights)[0] / ui),
                      float(grid[best]), float(height_at_zero))
 
 
-def _open_width(grid, heights):
-    # The ends of each open run are placed where h crosses zero, by linear
-    # interpolation to the neighbouring closed phase, so the width does not
-    # depend on the grid step.
-    open_ = heights > 0
-    widest = 0.0
+def widest_open_run(grid, margin, open_at_zero=False):
+    """Width and centre of the widest run of the grid where margin is above zero (or at it,
+    with open_at_zero); (0, nan) where nothing is open.
+
+    The ends of each run are placed where the margin crosses zero, by linear interpolation to
+    the neighbouring closed point, so the width does not depend on the grid step.
+    """
+    open_ = margin >= 0 if open_at_zero else margin > 0
+    best = (0.0, float("nan"))
     index = 0
     while index < grid.size:
         if not open_[index]:
@@ -89,12 +92,13 @@ def _open_width(grid, heights):
 
         left = grid[start]
         if start > 0:
-            left = _crossing(grid[start - 1], grid[start], heights[start - 1], heights[start])
+            left = _crossing(grid[start - 1], grid[start], margin[start - 1], margin[start])
         right = grid[stop]
         if stop < grid.size - 1:
-            right = _crossing(grid[stop], grid[stop + 1], heights[stop], heights[stop + 1])
-        widest = max(widest, right - left)
-    return widest
+            right = _crossing(grid[stop], grid[stop + 1], margin[stop], margin[stop + 1])
+        if right - left > best[0]:
+            best = (right - left, 0.5 * (left + right))
+    return best
 
 
 def _crossing(x0, x1, h0, h1):
