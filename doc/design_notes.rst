@@ -50,8 +50,11 @@ Lane bench
   but one code of w2 buys about 2.0 mV of cursor at ss_hot against 3.1 mV at tt and 3.8 mV at
   ss_cold, because the tap full scale and the summing node's transresistance spread over the
   corners (gm x Rt from 1.45 at ss_hot to 2.25 at ss_cold). dLev 20 keeps every trained weight
-  at 22 or below at every corner. It leaves the eye thin at tt (48 mVppd on transistors); raising
-  the tap path gain by about 1.4 times would let dLev rise to about 28 with the same weights.
+  at 22 or below at every corner. It leaves the eye thin at tt (48 mVppd on transistors) and
+  misses at ss_cold (37.8 mVppd against 50, open). There a weight code is worth the most, so the
+  42 mV cursor takes only 10 codes of w2 and the other taps equalise in steps a tenth of the
+  cursor. The model gives 96 mVppd at ss_cold with dLev 28 and every weight at 15 or below, so
+  dLev is to be recorded for each corner beside dcode and gcode.
 - **Eye sensitive to single codes at low dLev.** At tt one code on one weight moves the model's
   eye between 44 and 75 mVppd (codes -6 3 14 2 -10 against -6 4 15 2 -9), so the lane's eye at
   tt depends on where the loop's dither stops.

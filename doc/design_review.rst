@@ -153,7 +153,8 @@ the raw waveform. Four faults were found, each repaired in release 0.2.
      - moderate
      - The weights now come from the logic's LMS, whose cursor follows the error slicer's
        target dLev. dLev 20 (about 46 mV at tt) keeps every trained weight at 22 or below at
-       every corner; at 40, ss_hot and ff_cold reached +-31.
+       every corner; at 40, ss_hot and ff_cold reached +-31. The eye at ss_cold is then
+       37.8 mVppd, under its 50 (open, pending, attempt 1).
      - ``lane`` bench prints every tap code at every corner; ``model`` bench.
    * - F4
      - Every leaf schematic was written by a Python schematic writer.

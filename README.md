@@ -6,13 +6,15 @@ equaliser is a 5-tap fractionally spaced analog transversal filter: four 50 ps d
 each a third-order linear-phase OTA-C ladder whose floating inductor is a gyrator, give T/2 tap
 spacing, and five Gilbert taps with sign-magnitude current DACs sum their currents at a
 transimpedance node. Half-rate StrongARM slicers decide the data and a transistor 1:8
-deserialiser hands 8-bit words to the logic at 1.25 GHz.
+deserialiser hands 8-bit words to the logic at 1.25 GHz. SystemVerilog logic trims the slicer
+offsets and trains the five weights by sign-sign LMS.
 
-Release 0.1 is the lane in transistors at the typical corner. Its tap weights come from a
-least-squares fit to the pulse responses of the transistor blocks at the corner (channel,
-termination, delay line, taps and summing node), and its bench clock phase is that fit's eye
-centre less the clock-path delay measured on a clock buffer and StrongARM bench at the same
-corner. They do not come from the logic, which arrives in release 0.2 with the real-number model.
+The lane trains itself. At each corner the blocks are simulated in transistors, their figures
+become the parameters of a real-number SystemVerilog model, and the real logic is run against
+that model from reset, through its trims and two rounds of LMS, with a 35 mV supply step. The
+codes the logic holds at the end (weights, trims, delay and gm3 codes) are the codes the
+transistor lane runs on, and its bench clock is the model's eye centre less the measured clock
+path.
 
 ```
  bench TX ─ channel ─ 1 nF ─┬─ RXP/RXN pads (150 fF each)
@@ -29,73 +31,113 @@ corner. They do not come from the logic, which arrives in release 0.2 with the r
              CK0/CK180 5 GHz ─ CKBUF ─ SA_EVEN, SA_ODD, SA_ERROR (StrongARM, trim DACs)
                                                          │
                                         DESER 1:8 data, 1:4 error, ck1g25, ck625
+                                                         │
+      logic: 8:16 gearbox (625 MHz), bring-up sequencer, offset trims, sign-sign LMS,
+             PRBS7 generator and checker, registers (dcode, gcode, weights, trims, dLev)
 ```
+
+Each delay cell sets its delay with a 5-bit capacitor trim on its gyrator and output nodes
+(dcode) at a current fixed by a V/R reference, and gcode trims its terminations. The codes are
+recorded at each corner in `data/delay_codes.json`.
 
 ## Results
 
-Every figure below comes from the schematic (ASAP7 BSIM-CMG transistors with the stated wire
-loads, no layout), at the typical corner (tt, 0.70 V, 25 C) unless a corner is named, from the
-run named in the last column. The lane runs compare 160 bits each; a short noiseless transient
-proves no error rate.
+Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the stated wire
+loads (no layout). Figures marked model come from the real-number model with the parameters
+measured on those transistors at the same corner. Each names the run that made it: `sign-off`
+is `signoff run signoff/loctapline.toml` as `.ci/run` makes it, and `sim BENCH CORNER` is
+`signoff sim signoff/loctapline.toml BENCH --corner CORNER`. The lane runs compare 160 bits
+each, and a short noiseless transient proves no error rate.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| PRBS7 errors at the 1:8 deserialiser | 0 of 160 bits | 0, at least 127 bits | `python3 -m loctapline.benches.lane --corner tt` |
-| eye height at the slicer input | 187 mVppd (170 mVppd at the clock phase) | at least 50 (slow corner) | same lane run |
-| eye width at the slicer input | 0.85 UI | at least 0.40 (slow corner) | same lane run |
-| energy, clock buffer included | 1.06 pJ/bit | at most 2.0 | same lane run |
-| ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0 | same lane run |
-| tap codes from the fit (tap 0 to 4) | -13, +31, +20, -28, +3 | | same lane run |
-| clock-path delay, bench clock to sampling instant | 17.6 ps | | same lane run (ckbuf and StrongARM bench) |
-| lane simulation cost | 793 CPU s for 210 bits, 3.8 s a bit | | same lane run, one ngspice thread |
-| PRBS7 errors, eye height and width at ss_hot | 0 of 160, 119 mVppd, 0.82 UI | 0; at least 50 mVppd and 0.40 UI | `signoff run signoff/loctapline.toml` (the CI run) |
-| the same at ss_cold | 0 of 160, 218 mVppd, 0.83 UI | 0; at least 50 mVppd and 0.40 UI | same sign-off run |
-| the same at ff_cold | 0 of 160, 212 mVppd, 0.86 UI | 0 | same sign-off run |
-| eye height with doubled wire loads, ss_hot and ss_cold | 123 and 208 mVppd | at least 40 (stretch) | same sign-off run |
-| whole sign-off run on 8 cores | 20 minutes | CI aims at 30 | same sign-off run |
-| channel loss at 5 GHz | 13.98 dB | 13.5 to 14.5 | `signoff sim signoff/loctapline.toml channel --corner tt` |
-| channel pulse against the FFT of S21 | 0.05 % of the peak | at most 5 % | same channel run |
-| delay-cell group delay at 0.1 GHz | 49.9 ps (dcode 12, gcode 2) | 47.5 to 52.5 | `python3 -m loctapline.benches.delay_cell --corner tt` |
-| delay-cell group-delay ripple to 5 GHz | 0.34 ps | at most 5 | same delay-cell run |
-| delay-cell compression at 300 mVppd | 5.2 % | | same delay-cell run |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic, sim lane |
+| eye height at the slicer input (mVppd) | 48.3 | 68.5 | 37.8 (missed) | 87.9 | 50 at the slow corners | schematic, sim lane |
+| eye width at the slicer input (UI) | 0.62 | 0.71 | 0.59 | 0.73 | 0.40 at the slow corners | schematic, sim lane |
+| eye height with doubled wire loads (mVppd) | 76.7 | 64.6 | 54.6 | | 40 at the slow corners (stretch) | schematic, sim lane |
+| energy, clock buffer included (pJ/bit) | 1.35 | 1.08 | 1.01 | 1.76 | 2.0 at tt | schematic, sim lane |
+| model's eye height at the same codes (mVppd) | 44.8 | 62.9 | 36.4 | 75.5 | | model, sim lane |
+| model agreement on eye height | 7.4 % | 8.1 % | 3.8 % | 14.1 % | 20 % at most | model against schematic, sim lane |
+| tap codes w0 to w4 from the logic | -6 3 14 2 -10 | -8 7 22 3 -15 | -5 3 10 2 -8 | -7 5 15 3 -10 | within 23 of 31 | model, sim lane |
+| strim, etrim, otrim, rtrim from the logic | 32 21 21 41 | 33 22 22 42 | 33 22 22 42 | 32 22 21 41 | | model, sim lane |
+| dcode, gcode (recorded) | 13, 5 | 7, 3 | 9, 6 | 20, 5 | two codes from either end | schematic, `make code-sweep` |
+| lane simulation, one ngspice thread | 1487 CPU s, 7.1 s a bit | 1748 CPU s, 8.3 s a bit | 1278 CPU s, 6.1 s a bit | 1362 CPU s, 6.5 s a bit | | sim lane |
+| ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic, sim lane |
 
-The lane bench is the one that `signoff run` calls, here run on the netlists that `make netlist`
-builds. `signoff run` repeats every lane figure at ss_hot, ss_cold and ff_cold and prints it in CI; the
-rows not met yet are listed in `signoff/pending` with their reasons. At those corners
-the delay cell cannot reach 50 ps within its dcode range (55 to 56 ps at the slow corners, 42 ps
-at ff_cold), so `delay_value` is met only at tt. The model, the logic, the mismatch benches and
-the flow come in release 0.2.
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+|---|---|---|---|---|---|---|
+| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 39.99 | 40.17 | 40.20 | 40.02 | 50 | model, sign-off (model bench at tt and ss_hot, logic bench at ss_cold), sim model ff_cold |
+| eye height at the slicer input, noise off (mVppd) | 44.7 | 62.9 | | 81.6 | | model, sign-off (tt, ss_hot), sim model ff_cold |
+| timing margin at an estimated 1e-12 error rate (UI) | 0 | 0.32 | | 0.34 | 0.2 (stretch) | model, sign-off (tt, ss_hot), sim model ff_cold; 3.4 to 3.9 mV rms noise, 0.3 ps rms jitter |
+| logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model, sign-off (logic bench) |
+| output bits unknown after reset | 0 | | | | 0 | Icarus, sign-off (logic bench) |
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+|---|---|---|---|---|---|---|
+| delay-cell group delay at 0.1 GHz (ps) | 50.53 | 50.07 | 50.48 | 49.57 | 47.5 to 52.5 | schematic, sign-off (delay_cell) |
+| delay-cell group-delay ripple to 5 GHz (ps) | 2.04 | 2.74 | 3.27 | 0.94 | 5 | schematic, sign-off (delay_cell) |
+| delay-cell DC gain (dB) | +0.17 | -0.63 | +0.16 | +0.55 | within 1 dB of tt | schematic, sign-off (delay_cell) |
+| delay-cell compression at 300 mVppd (%) | 7.6 | 9.7 | 5.9 | 7.4 | | schematic, sign-off (delay_cell) |
+| channel loss at 5 GHz (dB) | 13.98 | | | | 13.5 to 14.5 | channel model, sign-off (channel) |
+| channel pulse against the FFT of S21 (% of peak) | 0.05 | | | | 5 | channel model, sign-off (channel) |
+
+The lane runs at tt, ss_hot and ss_cold are `signoff sim signoff/loctapline.toml lane --corner
+CORNER` (which runs the doubled-wire case beside it), and the one at ff_cold is
+`python3 -m loctapline.benches.lane --corner ff_cold`, the same bench on the netlists that
+`make netlist` builds. At tt the trained codes sit one step from a set that gives a 75 mVppd
+model eye, and one code on one weight moves the eye that far at this dLev (design notes).
+
+A whole `.ci/run` on 8 cores has not been timed with the present bench limits. The last one set
+up and passed its tests in 3 minutes, and its sign-off was stopped after 43 minutes, once its
+lanes (all six start together) had run past the earlier 40-minute limit. With every corner
+running at once a lane takes 40 to 50 minutes of wall time, so the whole run is expected near
+70 minutes, over the 30 minutes that CI aims at. A lane costs 7 to 8 CPU seconds a bit on one
+ngspice thread.
+
+The lane's figures at each corner are on the codes that the logic found on the model at that
+corner. The eye at ss_cold misses its 50 mVppd. The error slicer's target (dLev 20) sets a
+cursor of about 42 mV at every corner, and at ss_cold, where one weight code is worth the most,
+that cursor takes only 10 codes, so the other taps equalise in coarse steps. The model gives a
+96 mVppd eye there at dLev 28 with every weight at 15 or below, so dLev is to be recorded for
+each corner like dcode and gcode (design notes). Rows not met stand in `signoff/pending` with their
+reasons: that eye, the mismatch runs of release 0.3 and the flow of release 1.0.
+
+![Training trace on the model at tt](doc/img/training.png)
+
+![Bathtub of the trained model at tt](doc/img/bathtub.png)
 
 ![Channel loss and pulse](doc/img/channel.png)
 
-The channel plot is written by `python3 -m loctapline.plots.channel`, the eye by
-`python3 -m loctapline.plots.eye` from the waveform that `make lane` leaves (`make plots` runs
-both).
-
-![Eye at the slicer input, tt](doc/img/eye_tt.png)
+The training trace is written by `python3 -m loctapline.plots.training` and the bathtub by
+`python3 -m loctapline.plots.bathtub`, from the run that `python3 -m loctapline.benches.model
+--corner tt` leaves in `build/runs/model_tt`. The channel plot is written by
+`python3 -m loctapline.plots.channel`, and `python3 -m loctapline.plots.eye` draws the eye of the
+last `make lane` (`make plots` runs all four).
 
 ## Running it
 
 Two commands set up and run everything on a fresh machine with the tools listed below:
 
 ```
-make lane    # the lane at typical: venv, netlists, fit, PRBS7 run, prints every lane figure
-make test    # venv, netlists and the project's tests
+make lane    # the lane at typical: venv, netlists, model, training, PRBS7 run, every lane figure
+make test    # venv, netlists, logic lint and the project's tests
 ```
 
 `.ci/run` installs the packages it uses, runs `make test`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in
-`signoff/pending` with its reason.
+configuration in `signoff/`, and prints `signoff/pending`. `signoff` is the project's sign-off
+command and a tool the project needs. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failing item is listed in `signoff/pending` with its reason.
 
-Longer runs are make targets: `make signoff` (every bench at every corner), `make code-sweep`
-(delay-cell dcode and gcode at each corner, written to `data/delay_codes.json`),
-`make lane-standins` (the lane on the behavioural stand-ins of `spice/standins.sp`) and
-`make plots`.
+Longer runs are make targets: `make signoff` (every bench at every corner), `make model` (the
+model bench at tt), `make logic` (the logic bench), `make model-params` (the parameter sets of
+every corner that the logic bench runs on, in `model/params/`), `make code-sweep` (delay-cell
+dcode and gcode at each corner, written to `data/delay_codes.json`), `make budget` (loss,
+ripple and offset allotted over the link beside what the blocks measure), `make lane-standins`
+and `make plots`.
 
 Tools the project needs, as installed on the machine: ngspice 45 with the OSDI BSIM-CMG model
-of the PDK, xschem, GNU make, Python 3.11 and `signoff`, the sign-off command. The Python
-packages are in `requirements.txt`.
+of the PDK, xschem, Verilator 5, Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3.11
+and `signoff`. The Python packages are in `requirements.txt`.
 
 ## Layout of the repository
 
@@ -104,8 +146,11 @@ packages are in `requirements.txt`.
 | `cells/` | leaf cells, one xschem schematic each, netlisted by `make netlist` |
 | `xschem/` | the project's xschemrc and its `nfet` and `pfet` symbols |
 | `spice/` | the levels above the leaves (`ffe.sp`, `rx_lane.sp`) and the behavioural stand-ins |
-| `loctapline/` | benches, channel model, measurements and plots (Python) |
+| `benches/` | ngspice decks of the model's block measurements |
+| `rtl/` | the logic, SystemVerilog, one block a file |
+| `model/` | the real-number model and its closed-loop harness; `model/params/` holds the measured parameter sets, with their generator |
+| `loctapline/` | benches, channel model, model measurement and loop, measurements, budget and plots (Python) |
 | `data/` | recorded delay-cell codes, with their generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | interfaces, design review, design notes, plots |
-| `tests/` | tests of the measurement code; `tests/cases/` holds inputs written here |
+| `doc/` | interfaces, training, model, design review, design notes, plots |
+| `tests/` | tests of the logic and of the measurement code; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
