@@ -11,7 +11,7 @@ LATCH_CELLS = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*"
 def verilator_lint(files, top, folder):
     """Warnings and errors of verilator --lint-only -Wall; the tool must exit 0 with none."""
     result = rtl.run([rtl.tool("verilator"), "--lint-only", "-Wall", "--top-module", top, *files],
-                     folder, timeout=300)
+                     folder)
     text = result.stdout + result.stderr
     messages = [line for line in text.splitlines() if re.match(r"%(Warning|Error)", line)]
     if result.returncode != 0 and not messages:
@@ -36,7 +36,7 @@ def yosys_check(files, top, folder):
                       f"synth -top {top}\n"
                       f"select -count {LATCH_CELLS}\n"
                       "check\n")
-    result = rtl.run([rtl.tool("yosys"), "-s", script], folder, timeout=600)
+    result = rtl.run([rtl.tool("yosys"), "-s", script], folder)
     (folder / "yosys.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])

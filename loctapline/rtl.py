@@ -38,14 +38,16 @@ def tool(name):
     return path
 
 
-def run(command, folder, timeout):
+# Every run here is bounded by its own counts (cycles, words, samples), and the sign-off bench's
+# limit bounds the whole, so no run carries a limit in seconds that a loaded machine could trip.
+def run(command, folder, log=None):
+    """Run a tool in folder; its output is also written to folder/log when log is given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{Path(command[0]).name} ran past {timeout} s") from None
+    result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
+                            text=True)
+    if log is not None:
+        (folder / log).write_text(result.stdout + result.stderr)
     return result
 
 
@@ -56,32 +58,32 @@ def _checked(result, what):
     return result.stdout
 
 
-def icarus(top, files, folder, plusargs=(), timeout=300):
+def icarus(top, files, folder, plusargs=()):
     """Compile with Icarus and run; the simulation's standard output."""
     folder = Path(folder)
     image = folder / f"{top}.vvp"
-    _checked(run([tool("iverilog"), "-g2012", "-o", image, "-s", top, *files], folder, timeout),
+    _checked(run([tool("iverilog"), "-g2012", "-o", image, "-s", top, *files], folder),
              f"iverilog of {top}")
-    output = _checked(run([tool("vvp"), "-n", image, *plusargs], folder, timeout), f"vvp of {top}")
+    output = _checked(run([tool("vvp"), "-n", image, *plusargs], folder), f"vvp of {top}")
     return output
 
 
-def verilator(top, files, folder, timeout=600):
+def verilator(top, files, folder, timescale=TIMESCALE, flags=()):
     """Build a Verilator binary of a testbench; the path of the binary."""
     folder = Path(folder)
     build = folder / f"obj_{top}"
-    command = [tool("verilator"), "--binary", "--timing", "-j", "2", "--timescale", TIMESCALE,
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top, "-Mdir", build,
+    command = [tool("verilator"), "--binary", "--timing", "-j", "2", "--timescale", timescale,
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", *flags, "--top-module", top, "-Mdir", build,
                "-o", top, *files]
-    _checked(run(command, folder, timeout), f"verilator build of {top}")
+    _checked(run(command, folder, "verilator.log"), f"verilator build of {top}")
     binary = build / top
     if not binary.is_file():
         raise LogicError(f"verilator left no binary at {binary}")
     return binary
 
 
-def execute(binary, folder, plusargs=(), timeout=300):
-    return _checked(run([binary, *plusargs], folder, timeout), f"{Path(binary).name}")
+def execute(binary, folder, plusargs=(), log=None):
+    return _checked(run([binary, *plusargs], folder, log), f"{Path(binary).name}")
 
 
 def figures(text, names):

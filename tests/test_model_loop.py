@@ -1,11 +1,10 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.special import ndtri
 
+from loctapline import rtl
 from loctapline.benches import model as bench
 from loctapline.model import loop, params
 
@@ -268,21 +267,13 @@ def params_text():
 @pytest.fixture(scope="module")
 def reader(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reader")
-    verilator = shutil.which("verilator")
-    assert verilator, "verilator is not installed"
-    build = subprocess.run([verilator, "--binary", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--top-module", "params_reader_top", "-Mdir", str(folder / "obj"),
-                            "-o", "reader", str(ROOT / "model/rx_params.sv"),
-                            str(ROOT / "tests/cases/params_reader_top.sv")],
-                           capture_output=True, text=True, timeout=600)
-    assert build.returncode == 0, build.stdout + build.stderr
-    binary = folder / "obj/reader"
+    binary = rtl.verilator("params_reader_top", [ROOT / "model/rx_params.sv",
+                                                 ROOT / "tests/cases/params_reader_top.sv"], folder)
 
     def read(text):
         path = folder / "params.txt"
         path.write_text(text)
-        result = subprocess.run([str(binary), f"+params={path}"], capture_output=True, text=True,
-                                timeout=60)
+        result = rtl.run([binary, f"+params={path}"], folder)
         return result.returncode, result.stdout + result.stderr
 
     return read

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
@@ -40,41 +38,22 @@ def model_sources():
 
 def build(folder, top="loop_top"):
     """A Verilator binary of the harness with the model and the logic."""
-    folder = Path(folder).resolve()
     files = rtl.sources() + model_sources() + [MODEL / f"{top}.sv"]
-    verilator = shutil.which("verilator")
-    if verilator is None:
-        raise ModelError("verilator is not installed or not on PATH")
-    build_dir = folder / f"obj_{top}"
-    command = [verilator, "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--top-module", top,
-               "-Mdir", str(build_dir), "-o", top] + [str(path) for path in files]
-    _run(command, folder, f"verilator build of {top}")
-    binary = build_dir / top
-    if not binary.is_file():
-        raise ModelError(f"verilator left no binary at {binary}")
-    return binary
-
-
-# Runs are bounded by their word and sample counts, and the sign-off bench's own limit
-# bounds the whole, so no run here has a limit in seconds that a loaded machine could trip.
-def _run(command, folder, what):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{Path(str(command[0])).name}.log").write_text(log)
-    if result.returncode != 0:
-        tail = "\n".join(log.splitlines()[-15:])
-        raise ModelError(f"{what} failed (exit {result.returncode}):\n{tail}")
-    return log
+    try:
+        return rtl.verilator(top, files, Path(folder).resolve(), timescale="1ps/1fs",
+                             flags=["-Wno-ZERODLY"])
+    except rtl.LogicError as error:
+        raise ModelError(str(error)) from None
 
 
 def simulate(binary, folder, plusargs, extra=()):
     """Run the harness; its output."""
-    command = [binary] + [f"+{key}={value}" for key, value in plusargs.items()] + list(extra)
-    log = _run(command, folder, Path(binary).name)
+    arguments = [f"+{key}={value}" for key, value in plusargs.items()] + list(extra)
+    result = rtl.run([binary, *arguments], folder, f"{Path(binary).name}.log")
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise ModelError(f"{Path(binary).name} failed (exit {result.returncode}):\n{tail}")
     if "$finish" not in log:
         raise ModelError(f"{Path(binary).name} ended without $finish")
     return log
