@@ -28,6 +28,18 @@ def _rising(name, values):
 
 # DELAY CELL IIR
 
+def _in_band(name, freq, response, band, least):
+    """The sweep's points inside the band, after the checks both fits make."""
+    freq, response = _finite(name, freq, response)
+    if freq.ndim != 1 or freq.shape != response.shape:
+        raise FitError(f"{name}: frequency and response must be matching 1-D arrays")
+    _rising(f"{name} frequency", freq)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < least:
+        raise FitError(f"{name}: fewer than {least} points in the band")
+    return freq[inside], response[inside]
+
+
 def iir_response(b, a, freq, sample_s):
     z = np.exp(-2j * np.pi * np.asarray(freq, dtype=float) * sample_s)
     powers = z[:, None] ** np.arange(len(b))[None, :]
@@ -38,15 +50,7 @@ def fit_iir3(freq, response, sample_s, band=(1e8, 2e10), iterations=20):
     """Third-order IIR (b0..b3, a0 = 1 .. a3) at sample_s, fitted to a measured complex
     response by Steiglitz-McBride and refined on the complex error, then scaled to unity
     DC gain. Returns b, a and the DC gain of the fit."""
-    freq, response = _finite("IIR fit", freq, response)
-    if freq.ndim != 1 or freq.shape != response.shape:
-        raise FitError("IIR fit: frequency and response must be matching 1-D arrays")
-    _rising("IIR fit frequency", freq)
-    inside = (freq >= band[0]) & (freq <= band[1])
-    if np.count_nonzero(inside) < 12:
-        raise FitError("IIR fit: fewer than 12 points in the band")
-    f = freq[inside]
-    h = response[inside]
+    f, h = _in_band("IIR fit", freq, response, band, 12)
     z = np.exp(-2j * np.pi * f * sample_s)
     powers = z[:, None] ** np.arange(4)[None, :]
 
@@ -97,15 +101,7 @@ def iir_agreement(b, a, freq, response, sample_s, band=(1e8, 5e9)):
 
 def fit_two_poles(freq, response, band=(1e7, 4e10)):
     """Transresistance and two real poles (Hz, ascending) of R / ((1 + jf/p1)(1 + jf/p2))."""
-    freq, response = _finite("pole fit", freq, response)
-    if freq.ndim != 1 or freq.shape != response.shape:
-        raise FitError("pole fit: frequency and response must be matching 1-D arrays")
-    _rising("pole fit frequency", freq)
-    inside = (freq >= band[0]) & (freq <= band[1])
-    if np.count_nonzero(inside) < 8:
-        raise FitError("pole fit: fewer than 8 points in the band")
-    f = freq[inside]
-    h = response[inside]
+    f, h = _in_band("pole fit", freq, response, band, 8)
     resistance = float(np.real(h[0]))
     if resistance <= 0:
         raise FitError("pole fit: the low-frequency transresistance is not positive")
