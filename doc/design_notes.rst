@@ -38,6 +38,13 @@ Lane bench
   line) is tap 4's. The fit now constrains two pre-cursors (the taps span 2 UI), searches cursor
   times from the earliest tap's peak to the latest's, and counts the ISI at every UI of the
   record, so its reported opening can no longer hide a cursor it did not fit.
+- **Lane run at 7 CPU seconds a bit.** With capacitor banks in every delay cell the lane took 6
+  to 8 CPU seconds a bit at a largest time step of 1 ps, where the ngspice step was set by that
+  limit for most of the run (about 1.7 ps on average at 2 ps), and a whole CI run took 69
+  minutes. A 2 ps limit, run beside 1 ps at tt on the same codes, moves the eye by 0.1 mV
+  (80.16 to 80.25 mVppd), the width by 0.002 UI and the energy by 0.003 %, and takes 793 CPU
+  seconds against 1220 (3.8 s a bit). At 4 ps the run stops with "timestep too small" at the
+  channel's node, behind the T line, so the lane keeps 2 ps.
 - **Netlist read while it was written.** Two standalone lane runs rewrote the same restored leaf
   netlist at once, and one ngspice read it half written ("unknown subckt deser"). The file is now
   replaced whole, and only when its text changes.
@@ -55,6 +62,28 @@ Lane bench
   42 mV cursor takes only 10 codes of w2 and the other taps equalise in steps a tenth of the
   cursor. The model gives 96 mVppd at ss_cold with dLev 28 and every weight at 15 or below, so
   dLev is to be recorded for each corner beside dcode and gcode.
+- **Eye at ss_cold under one target level (fixed).** The model was run from reset at each corner
+  on its recorded parameters with DLEV 16 to 36 in steps of 4 (``python3 -m
+  loctapline.benches.model --corner C --params model/params/C.txt --dlev N``). Cursor weight w2
+  and model eye:
+
+  ======== ============ ============ ============ ============ ============ ============
+  corner   16           20           24           28           32           36
+  ======== ============ ============ ============ ============ ============ ============
+  tt       12, 55 mV    15, 75 mV    17, 72 mV    20, 82 mV    23, 119 mV   26, 126 mV
+  ss_hot   17, 52 mV    21, 67 mV    25, 78 mV    29, 90 mV    31, 100 mV   31, 113 mV
+  ss_cold  9, 57 mV     11, 68 mV    13, 79 mV    15, 96 mV    18, 86 mV    19, 102 mV
+  ff_cold  13, 62 mV    15, 76 mV    20, 102 mV   22, 90 mV    25, 129 mV   28, 127 mV
+  ======== ============ ============ ============ ============ ============ ============
+
+  The eye grows with the target because each weight code becomes a smaller part of the cursor,
+  and it is bounded by the largest weight, which must stay within 23 codes. DLEV is now read
+  at each corner from ``data/target_levels.json`` and written before training, as dcode and
+  gcode are: 28 at ss_cold, where w2 lands at 15 as it does at tt and ff_cold under 20, and 20
+  elsewhere (ss_hot reaches 25 codes at 24). On transistors at ss_cold (``signoff sim ... lane
+  --corner ss_cold``) the eye is 89.4 mVppd and 0.71 UI on codes -6 4 15 2 -10, against 37.8
+  mVppd before, and 91.7 mVppd with doubled wire loads. A product without a corner table sets
+  DLEV from the same rule by reading w2 after the first ADAPT; that loop is not built.
 - **Eye sensitive to single codes at low dLev.** At tt one code on one weight moves the model's
   eye between 44 and 75 mVppd (codes -6 3 14 2 -10 against -6 4 15 2 -9), so the lane's eye at
   tt depends on where the loop's dither stops.

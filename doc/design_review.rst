@@ -152,9 +152,10 @@ the raw waveform. Four faults were found, each repaired in release 0.2.
      - The offline fit put at least one weight at a range end at every corner.
      - moderate
      - The weights now come from the logic's LMS, whose cursor follows the error slicer's
-       target dLev. dLev 20 (about 46 mV at tt) keeps every trained weight at 22 or below at
-       every corner; at 40, ss_hot and ff_cold reached +-31. The eye at ss_cold is then
-       37.8 mVppd, under its 50 (open, pending, attempt 1).
+       target dLev. A single dLev of 20 (about 46 mV at tt) kept every trained weight at 22 or
+       below, and at 40 ss_hot and ff_cold reached +-31, but at 20 the ss_cold eye was 37.8
+       mVppd against its 50. dLev is now recorded for each corner (20, and 28 at ss_cold),
+       which puts the cursor weight near 15 codes, and the ss_cold eye is 89.4 mVppd.
      - ``lane`` bench prints every tap code at every corner; ``model`` bench.
    * - F4
      - Every leaf schematic was written by a Python schematic writer.

@@ -95,7 +95,7 @@ Closed loop
 -----------
 
 ``model/loop_top.sv`` holds the model and ``rx_logic``. In loop mode it releases reset at 1 ns,
-before the first word clock, writes DCODE and GCODE of the corner (and DLEV when given) through
+before the first word clock, writes DCODE, GCODE and DLEV of the corner through
 the register port, then reads PRBS_ERRORS every two words. It writes one trace line a word:
 word, state, fail cause, the five signed weights, the four trims, the PRBS error count and mute.
 Words are counted in ck625 cycles from reset release. The supply step is applied at word 8,192,

@@ -59,7 +59,8 @@ slicers' 43 codes when the search ends early.
   which we take as more than 48 of 64 asking to go further (R10).
 - The error slicer's null is found in the data range first, and RTRIM is then set to the null
   plus DLEV (20 at reset, about 46 mV at tt, where a code is about 2.3 mV). A sum above 127
-  fails.
+  fails. DLEV is recorded for each corner beside dcode and gcode (``data/target_levels.json``)
+  and written before training, so that the cursor weight lands near the middle of its range.
 
 Sign-sign LMS
 -------------

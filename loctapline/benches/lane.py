@@ -27,6 +27,7 @@ SETTLE_UI = 16            # words captured before this many UI after the first s
 TAPS = 5
 FULL_SCALE = 31
 PARALLEL_RUNS = 2         # beside the model measurement's own four runs
+STEP = 2e-12              # largest time step of the lane's runs
 
 ROOT = spice.ROOT
 CELLS = ["term", "bias", "dcell", "dload", "gilbert", "sumnode", "strongarm", "ckbuf", "deser"]
@@ -168,9 +169,12 @@ def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs,
     # for under 0.1 uV at the slicer input. KLU is twice as fast as Sparse here. The V/R bias
     # has a zero-current state that stalls the operating point at ss_cold, and 1 Tohm from every
     # node (under 1 pA) lets Newton leave it, as in the model's decks.
+    # A 2 ps largest step, against 1 ps, takes 65 % of the CPU time at tt and moves the eye
+    # by 0.1 mV and 0.002 UI and the energy by 0.003 % (design notes); at 4 ps the T line's
+    # node stalls the step.
     lines.append(".options method=gear klu abstol=1e-10 vntol=1e-5 rshunt=1e12")
     lines.append(".control")
-    lines.append(f"tran 1p {t_stop:.4e} 0 1p")
+    lines.append(f"tran {STEP:.0e} {t_stop:.4e} 0 {STEP:.0e}")
     lines.append("set wr_singlescale")
     lines.append("option numdgt=7")
     lines.append("wrdata result.txt " + " ".join(outputs))
@@ -350,6 +354,7 @@ def main(argv=None):
         figures[f"tap{tap}_code"] = code
     for name in ["strim", "etrim", "otrim", "rtrim", "dcode", "gcode"]:
         figures[name] = codes[name]
+    figures["dlev"] = comparison["codes"]["dlev"]
     figures["model_settled"] = int(comparison["settled"])
     figures["model_final_state"] = comparison["codes"]["state"]
     figures["model_eye_height_mv"] = 1e3 * comparison["eye_height_v"]

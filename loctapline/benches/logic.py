@@ -196,8 +196,9 @@ def sign_reasons(name, trained, reference):
 def closed_loop(binary, params_file, folder, corner, step_v, words=RUN_WORDS, step_word=STEP_WORD,
                 extra=None):
     dcode, gcode = model_bench.delay_codes(corner)
+    dlev = model_bench.target_level(corner)
     trace, start, log = loop.run_loop(binary, params_file, folder, dcode, gcode, step_v, words=words,
-                                      seed=SEED, step_word=step_word, extra=extra)
+                                      seed=SEED, step_word=step_word, dlev=dlev, extra=extra)
     if len(trace["word"]) != words:
         raise loop.ModelError(f"{folder}: the trace holds {len(trace['word'])} words, not {words}")
     if start.corner != corner.name:

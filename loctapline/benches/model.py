@@ -23,6 +23,8 @@ TARGET_BER = 1e-12
 GAUSS_HERMITE = 9
 HISTOGRAM_STEP_V = 50e-6
 DELAY_CODES = spice.ROOT / "data/delay_codes.json"
+TARGET_LEVELS = spice.ROOT / "data/target_levels.json"
+DLEV_MAX = 127                   # DLEV is a 7-bit register
 
 
 # STATISTICAL EYE
@@ -110,6 +112,18 @@ def delay_codes(corner, path=DELAY_CODES):
     return int(entry["dcode"]), int(entry["gcode"])
 
 
+def target_level(corner, path=TARGET_LEVELS):
+    """DLEV written before training at this corner."""
+    table = json.loads(Path(path).read_text())
+    if corner.name not in table["corners"]:
+        raise spice.SimulationError(f"{path} records no target level for {corner.name}")
+    level = table["corners"][corner.name]
+    if isinstance(level, bool) or not isinstance(level, int) or not 0 <= level <= DLEV_MAX:
+        raise spice.SimulationError(f"{path}: the target level for {corner.name} is {level!r}, "
+                                    f"not a code of 0 to {DLEV_MAX}")
+    return level
+
+
 def supply_step(corner):
     """Toward the middle of the supply range: down at tt and ff, up at ss."""
     if corner.process == "ss":
@@ -148,11 +162,13 @@ def train(corner, folder, params_file=None, dlev=None, words=40000, seed=1):
         raise loop.ModelError(f"{params_file} is for corner {params.get('corner')}, not {corner.name}")
     binary = loop.build(folder / "build")
     dcode, gcode = delay_codes(corner)
+    if dlev is None:
+        dlev = target_level(corner)
     step = supply_step(corner)
     trace, start, log = loop.run_loop(binary, params_file, folder / "loop", dcode, gcode, step,
                                       words=words, seed=seed, dlev=dlev)
     codes = loop.trained_codes(trace)
-    codes.update(dcode=dcode, gcode=gcode)
+    codes.update(dcode=dcode, gcode=gcode, dlev=dlev)
     return Training(binary, params, Path(params_file), trace, loop.settle(trace), codes, start,
                     loop.assertion_errors(log), step)
 
@@ -210,7 +226,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="run standalone at this corner of the corner table")
     parser.add_argument("--folder")
     parser.add_argument("--params", help="a parameter file to use instead of measuring the blocks")
-    parser.add_argument("--dlev", type=int, help="DLEV written before training")
+    parser.add_argument("--dlev", type=int,
+                        help="DLEV written before training, in place of data/target_levels.json")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
 
@@ -242,7 +259,7 @@ def main(argv=None):
         "loop_assertion_errors": training.assertion_errors,
     }
     for name in ("weight0", "weight1", "weight2", "weight3", "weight4", "strim", "etrim", "otrim",
-                 "rtrim", "dcode", "gcode"):
+                 "rtrim", "dcode", "gcode", "dlev"):
         figures[name] = training.codes[name]
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     np.savez_compressed(folder / "bathtub.npz", phases_s=stat.phases_s, error_rate=stat.error_rate,
