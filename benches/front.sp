@@ -55,7 +55,9 @@ tran 10n 8u 0 50n
 wrdata vcm.txt v(vcm)
 
 * the pulse with the capacitors shorted
-alterparam ccouple=1
+* 1 mF is a short above 10 kHz. At 1 F the matrix was so ill-conditioned that the pulse's tail
+* carried 0.5 mV of step noise and the run took seven times as long.
+alterparam ccouple=1m
 reset
 ac dec 20 10k 100meg
 wrdata shorted.txt v(inp)-v(inn)
