@@ -100,7 +100,7 @@ def sine_gain(corner, dcode, gcode, folder, vppd, name):
     stop = (periods_settle + periods_kept) / SINE_HZ
     text = deck(corner, dcode, gcode, stimulus) + f"""
 .control
-tran 0.5p {stop:g} 0 0.5p
+tran 2p {stop:g} 0 2p
 linearize v(outp) v(outn) v(inp) v(inn)
 set wr_singlescale
 wrdata {name}.txt v(outp)-v(outn) v(inp)-v(inn)
