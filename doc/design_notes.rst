@@ -64,26 +64,29 @@ Lane bench
   dLev is to be recorded for each corner beside dcode and gcode.
 - **Eye at ss_cold under one target level (fixed).** The model was run from reset at each corner
   on its recorded parameters with DLEV 16 to 36 in steps of 4 (``python3 -m
-  loctapline.benches.model --corner C --params model/params/C.txt --dlev N``). Cursor weight w2
-  and model eye:
+  loctapline.benches.model --corner C --params model/params/C.txt --dlev N``). Cursor weight w2,
+  model eye and settling time:
 
-  ======== ============ ============ ============ ============ ============ ============
-  corner   16           20           24           28           32           36
-  ======== ============ ============ ============ ============ ============ ============
-  tt       12, 55 mV    15, 75 mV    17, 72 mV    20, 82 mV    23, 119 mV   26, 126 mV
-  ss_hot   17, 52 mV    21, 67 mV    25, 78 mV    29, 90 mV    31, 100 mV   31, 113 mV
-  ss_cold  9, 57 mV     11, 68 mV    13, 79 mV    15, 96 mV    18, 86 mV    19, 102 mV
-  ff_cold  13, 62 mV    15, 76 mV    20, 102 mV   22, 90 mV    25, 129 mV   28, 127 mV
-  ======== ============ ============ ============ ============ ============ ============
+  ======== ================ ================ ================ ================ ================ ================
+  corner   16               20               24               28               32               36
+  ======== ================ ================ ================ ================ ================ ================
+  tt       12, 56 mV        14, 58 mV        17, 72 mV        20, 99 mV        23, 123 mV       25, 126 mV
+  ss_hot   17, 52 mV        21, 69 mV        24, 79 mV        29, 88 mV        31, 100 mV       31, 116 mV
+  ss_cold  9, 51 mV         11, 20 mV, 64 us 13, 65 mV        15, 71 mV        17, 102 mV       20, 117 mV
+  ff_cold  12, 27 mV, 62 us 17, 79 mV        19, 78 mV        22, 91 mV        26, 132 mV       29, 141 mV
+  ======== ================ ================ ================ ================ ================ ================
 
-  The eye grows with the target because each weight code becomes a smaller part of the cursor,
-  and it is bounded by the largest weight, which must stay within 23 codes. DLEV is now read
-  at each corner from ``data/target_levels.json`` and written before training, as dcode and
-  gcode are: 28 at ss_cold, where w2 lands at 15 as it does at tt and ff_cold under 20, and 20
-  elsewhere (ss_hot reaches 25 codes at 24). On transistors at ss_cold (``signoff sim ... lane
-  --corner ss_cold``) the eye is 89.4 mVppd and 0.71 UI on codes -6 4 15 2 -10, against 37.8
-  mVppd before, and 91.7 mVppd with doubled wire loads. A product without a corner table sets
-  DLEV from the same rule by reading w2 after the first ADAPT; that loop is not built.
+  Every run settles in 40.0 to 40.2 us except the two marked, where a cursor of 11 or 12 codes
+  leaves the weights wandering until the end of the run. The eye grows with the target because
+  each weight code becomes a smaller part of the cursor, and the largest weight bounds it.
+  DLEV is now read at each corner from ``data/target_levels.json`` and written before
+  training, as dcode and gcode are. It starts at 20 and is raised in steps of 4 while the
+  cursor weight trains below 15 codes, as long as no weight passes 23 codes: 24 at tt, 20 at
+  ss_hot and ff_cold, 28 at ss_cold. With DLEV 28 the transistor lane at ss_cold (``signoff
+  sim ... lane --corner ss_cold``, on parameters measured before the front-end fix below) gave
+  89.4 mVppd and 0.71 UI on codes -6 4 15 2 -10, against 37.8 mVppd at 20, and 91.7 mVppd with
+  doubled wire loads. A product without a corner table sets DLEV by the same rule from w2 after
+  the first ADAPT; that loop is not built.
 - **Eye sensitive to single codes at low dLev.** At tt one code on one weight moves the model's
   eye between 44 and 75 mVppd (codes -6 3 14 2 -10 against -6 4 15 2 -9), so the lane's eye at
   tt depends on where the loop's dither stops.
@@ -289,3 +292,13 @@ Model measurements
 - **Falling trim table refused.** The trim measurement required the top code above code 0, so a
   reversed trim DAC stopped the measurement instead of reaching the loop. A falling or uneven
   table is now recorded as measured, and only a flat one stops it.
+- **Front-end pulse noisy and slow.** The front-end deck shorted its coupling capacitors for the
+  pulse by setting them to 1 F. The matrix was then so ill-conditioned that the pulse's tail
+  carried about 0.3 mV of step noise (0.5 mV at ff_cold), and the 8.2 ns run took 383 s at
+  ff_cold, the longest part of every model and lane bench. With 1 mF, still a short above
+  10 kHz (the shorted AC response at 10 kHz moves by 3e-9), the tail is smooth, the cursor and
+  first post-cursors move by under 0.15 mV, and the run takes 53 s. The recorded parameter sets
+  were remade (``make model-params``).
+- **Delay-cell bench slow.** The two sine runs for compression stepped at 0.5 ps, 14,000 steps
+  each on one cell, and took 530 s under a full CI load. At 2 ps (500 points a period at 1 GHz)
+  compression at tt reads 7.597 % as before, and the bench takes 46 s alone against 186 s.
