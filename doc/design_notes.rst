@@ -89,7 +89,10 @@ Lane bench
   the first ADAPT; that loop is not built.
 - **Eye sensitive to single codes at low dLev.** At tt one code on one weight moves the model's
   eye between 44 and 75 mVppd (codes -6 3 14 2 -10 against -6 4 15 2 -9), so the lane's eye at
-  tt depends on where the loop's dither stops.
+  tt depends on where the loop's dither stops. At ff_cold in the sign-off run the loop stopped
+  at -7 4 15 2 -10 (52 mVppd on the model, 61 on transistors, timing margin 0.16 UI), where
+  the recorded parameters train to -7 5 17 2 -9 (79 mVppd). It is open, not fixed: the eye
+  limit holds at the slow corners only, and the stretch timing margin misses there.
 
 Channel and termination
 -----------------------

@@ -154,8 +154,9 @@ the raw waveform. Four faults were found, each repaired in release 0.2.
      - The weights now come from the logic's LMS, whose cursor follows the error slicer's
        target dLev. A single dLev of 20 (about 46 mV at tt) kept every trained weight at 22 or
        below, and at 40 ss_hot and ff_cold reached +-31, but at 20 the ss_cold eye was 37.8
-       mVppd against its 50. dLev is now recorded for each corner (20, and 28 at ss_cold),
-       which puts the cursor weight near 15 codes, and the ss_cold eye is 89.4 mVppd.
+       mVppd against its 50. dLev is now recorded for each corner (24 at tt, 28 at ss_cold,
+       20 at ss_hot and ff_cold), which brings the cursor weight to 15 codes or more, and the
+       ss_cold eye is 102.0 mVppd in the sign-off run.
      - ``lane`` bench prints every tap code at every corner; ``model`` bench.
    * - F4
      - Every leaf schematic was written by a Python schematic writer.

@@ -38,69 +38,61 @@ path.
 
 Each delay cell sets its delay with a 5-bit capacitor trim on its gyrator and output nodes
 (dcode) at a current fixed by a V/R reference, and gcode trims its terminations. The codes are
-recorded at each corner in `data/delay_codes.json`.
+recorded at each corner in `data/delay_codes.json`, and the error slicers' target level (DLEV)
+in `data/target_levels.json`, both written to the registers before training.
 
 ## Results
 
 Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the stated wire
 loads (no layout). Figures marked model come from the real-number model with the parameters
-measured on those transistors at the same corner. Each names the run that made it: `sign-off`
-is `signoff run signoff/loctapline.toml` as `.ci/run` makes it, and `sim BENCH CORNER` is
-`signoff sim signoff/loctapline.toml BENCH --corner CORNER`. The lane runs compare 160 bits
-each, and a short noiseless transient proves no error rate.
+measured on those transistors at the same corner. Every figure below is from the run `sign-off`,
+which is `signoff run signoff/loctapline.toml` as `.ci/run` made it in a clean clone with an
+empty HOME (commit "Target level 24 at tt by the rule recorded with the levels"). The lane runs
+compare 160 bits each, and a short noiseless transient proves no error rate.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic, sim lane |
-| eye height at the slicer input (mVppd) | 48.3 | 68.5 | 37.8 (missed) | 87.9 | 50 at the slow corners | schematic, sim lane |
-| eye width at the slicer input (UI) | 0.62 | 0.71 | 0.59 | 0.73 | 0.40 at the slow corners | schematic, sim lane |
-| eye height with doubled wire loads (mVppd) | 76.7 | 64.6 | 54.6 | | 40 at the slow corners (stretch) | schematic, sim lane |
-| energy, clock buffer included (pJ/bit) | 1.35 | 1.08 | 1.01 | 1.76 | 2.0 at tt | schematic, sim lane |
-| model's eye height at the same codes (mVppd) | 44.8 | 62.9 | 36.4 | 75.5 | | model, sim lane |
-| model agreement on eye height | 7.4 % | 8.1 % | 3.8 % | 14.1 % | 20 % at most | model against schematic, sim lane |
-| tap codes w0 to w4 from the logic | -6 3 14 2 -10 | -8 7 22 3 -15 | -5 3 10 2 -8 | -7 5 15 3 -10 | within 23 of 31 | model, sim lane |
-| strim, etrim, otrim, rtrim from the logic | 32 21 21 41 | 33 22 22 42 | 33 22 22 42 | 32 22 21 41 | | model, sim lane |
-| dcode, gcode (recorded) | 13, 5 | 7, 3 | 9, 6 | 20, 5 | two codes from either end | schematic, `make code-sweep` |
-| lane simulation, one ngspice thread | 1487 CPU s, 7.1 s a bit | 1748 CPU s, 8.3 s a bit | 1278 CPU s, 6.1 s a bit | 1362 CPU s, 6.5 s a bit | | sim lane |
-| ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic, sim lane |
+| PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
+| eye height at the slicer input (mVppd) | 94.6 | 68.2 | 102.0 | 61.2 | 50 at the slow corners | schematic |
+| eye width at the slicer input (UI) | 0.71 | 0.72 | 0.77 | 0.65 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 66.9 | 97.5 | | 40 at the slow corners (stretch) | schematic |
+| energy, clock buffer included (pJ/bit) | 1.35 | 1.08 | 1.01 | 1.76 | 2.0 at tt | schematic |
+| model's eye height at the same codes (mVppd) | 85.7 | 63.9 | 101.1 | 52.3 | | model |
+| model agreement on eye height | 9.4 % | 6.3 % | 0.8 % | 14.6 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -7 5 18 2 -12 | -8 7 21 3 -15 | -6 5 16 2 -10 | -7 4 15 2 -10 | within 23 of 31 | model |
+| strim, etrim, otrim, rtrim from the logic | 32 21 21 45 | 33 22 22 42 | 33 22 22 50 | 32 22 21 41 | | model |
+| dcode, gcode, DLEV (recorded) | 13, 5, 24 | 7, 3, 20 | 9, 6, 28 | 20, 5, 20 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 725 CPU s, 3.5 s a bit | 772 CPU s, 3.7 s a bit | 751 CPU s, 3.6 s a bit | 741 CPU s, 3.5 s a bit | | schematic |
+| ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 39.99 | 40.17 | 40.20 | 40.02 | 50 | model, sign-off (model bench at tt and ss_hot, logic bench at ss_cold), sim model ff_cold |
-| eye height at the slicer input, noise off (mVppd) | 44.7 | 62.9 | | 81.6 | | model, sign-off (tt, ss_hot), sim model ff_cold |
-| timing margin at an estimated 1e-12 error rate (UI) | 0 | 0.32 | | 0.34 | 0.2 (stretch) | model, sign-off (tt, ss_hot), sim model ff_cold; 3.4 to 3.9 mV rms noise, 0.3 ps rms jitter |
-| logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model, sign-off (logic bench) |
-| output bits unknown after reset | 0 | | | | 0 | Icarus, sign-off (logic bench) |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 39.99 | 40.14 | 40.20 | 40.02 | 50 | model |
+| eye height at the slicer input, noise off (mVppd) | 85.5 | 63.9 | 101.1 | 52.1 | | model |
+| timing margin at an estimated 1e-12 error rate (UI) | 0.34 | 0.31 | 0.42 | 0.16 | 0.2 (stretch) | model; 3.4 to 4.1 mV rms noise, 0.3 ps rms jitter |
+| logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model |
+| output bits unknown after reset | 0 | | | | 0 | Icarus |
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| delay-cell group delay at 0.1 GHz (ps) | 50.53 | 50.07 | 50.48 | 49.57 | 47.5 to 52.5 | schematic, sign-off (delay_cell) |
-| delay-cell group-delay ripple to 5 GHz (ps) | 2.04 | 2.74 | 3.27 | 0.94 | 5 | schematic, sign-off (delay_cell) |
-| delay-cell DC gain (dB) | +0.17 | -0.63 | +0.16 | +0.55 | within 1 dB of tt | schematic, sign-off (delay_cell) |
-| delay-cell compression at 300 mVppd (%) | 7.6 | 9.7 | 5.9 | 7.4 | | schematic, sign-off (delay_cell) |
-| channel loss at 5 GHz (dB) | 13.98 | | | | 13.5 to 14.5 | channel model, sign-off (channel) |
-| channel pulse against the FFT of S21 (% of peak) | 0.05 | | | | 5 | channel model, sign-off (channel) |
+| delay-cell group delay at 0.1 GHz (ps) | 50.53 | 50.07 | 50.48 | 49.57 | 47.5 to 52.5 | schematic |
+| delay-cell group-delay ripple to 5 GHz (ps) | 2.04 | 2.74 | 3.27 | 0.94 | 5 | schematic |
+| delay-cell DC gain (dB) | +0.17 | -0.63 | +0.16 | +0.55 | within 1 dB of tt | schematic |
+| delay-cell compression at 300 mVppd (%) | 7.6 | 9.7 | 5.9 | 7.4 | | schematic |
+| channel loss at 5 GHz (dB) | 13.98 | | | | 13.5 to 14.5 | channel model |
+| channel pulse against the FFT of S21 (% of peak) | 0.05 | | | | 5 | channel model |
 
-The lane runs at tt, ss_hot and ss_cold are `signoff sim signoff/loctapline.toml lane --corner
-CORNER` (which runs the doubled-wire case beside it), and the one at ff_cold is
-`python3 -m loctapline.benches.lane --corner ff_cold`, the same bench on the netlists that
-`make netlist` builds. At tt the trained codes sit one step from a set that gives a 75 mVppd
-model eye, and one code on one weight moves the eye that far at this dLev (design notes).
+The whole `.ci/run` took 35 minutes on 8 cores (2109 s): set-up and tests 1.5 minutes, the
+benches 29 minutes and the two faults 5 minutes. Its sign-off ends in SIGNOFF OPEN, and every
+row it leaves open stands in `signoff/pending` with its reason: the mismatch runs of release
+0.3 and the flow of release 1.0.
 
-A whole `.ci/run` on 8 cores has not been timed with the present bench limits. The last one set
-up and passed its tests in 3 minutes, and its sign-off was stopped after 43 minutes, once its
-lanes (all six start together) had run past the earlier 40-minute limit. With every corner
-running at once a lane takes 40 to 50 minutes of wall time, so the whole run is expected near
-70 minutes, over the 30 minutes that CI aims at. A lane costs 7 to 8 CPU seconds a bit on one
-ngspice thread.
+At every corner the lane runs on the codes that the logic found on the model at that corner. At
+ff_cold the loop stopped at weights -7 4 15 2 -10, a 52 mVppd model eye, where the corner's
+recorded parameters train to -7 5 17 2 -9 and 79 mVppd. A few codes of dither move the eye that
+far (design notes), and the timing margin there, a stretch row, is 0.16 UI.
 
-The lane's figures at each corner are on the codes that the logic found on the model at that
-corner. The eye at ss_cold misses its 50 mVppd. The error slicer's target (dLev 20) sets a
-cursor of about 42 mV at every corner, and at ss_cold, where one weight code is worth the most,
-that cursor takes only 10 codes, so the other taps equalise in coarse steps. The model gives a
-96 mVppd eye there at dLev 28 with every weight at 15 or below, so dLev is to be recorded for
-each corner like dcode and gcode (design notes). Rows not met stand in `signoff/pending` with their
-reasons: that eye, the mismatch runs of release 0.3 and the flow of release 1.0.
+![Slicer input at tt on transistors](doc/img/eye_tt.png)
 
 ![Training trace on the model at tt](doc/img/training.png)
 
@@ -112,7 +104,8 @@ The training trace is written by `python3 -m loctapline.plots.training` and the 
 `python3 -m loctapline.plots.bathtub`, from the run that `python3 -m loctapline.benches.model
 --corner tt` leaves in `build/runs/model_tt`. The channel plot is written by
 `python3 -m loctapline.plots.channel`, and `python3 -m loctapline.plots.eye` draws the eye of the
-last `make lane` (`make plots` runs all four).
+last `make lane` (`make plots` runs all four). The eye above was drawn from the sign-off run's
+lane at tt, with `--source` pointing at its `eye.npz`.
 
 ## Running it
 
@@ -150,7 +143,7 @@ and `signoff`. The Python packages are in `requirements.txt`.
 | `rtl/` | the logic, SystemVerilog, one block a file |
 | `model/` | the real-number model and its closed-loop harness; `model/params/` holds the measured parameter sets, with their generator |
 | `loctapline/` | benches, channel model, model measurement and loop, measurements, budget and plots (Python) |
-| `data/` | recorded delay-cell codes, with their generator |
+| `data/` | recorded delay-cell codes, with their generator, and the target level of each corner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | interfaces, training, model, design review, design notes, plots |
 | `tests/` | tests of the logic and of the measurement code; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
