@@ -51,7 +51,8 @@ def run(command, folder, log=None):
     return result
 
 
-def _checked(result, what):
+def checked(result, what):
+    """Standard output of a run that exited 0; the tail of its output otherwise."""
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
         raise LogicError(f"{what} failed (exit {result.returncode}):\n{tail}")
@@ -62,9 +63,9 @@ def icarus(top, files, folder, plusargs=()):
     """Compile with Icarus and run; the simulation's standard output."""
     folder = Path(folder)
     image = folder / f"{top}.vvp"
-    _checked(run([tool("iverilog"), "-g2012", "-o", image, "-s", top, *files], folder),
+    checked(run([tool("iverilog"), "-g2012", "-o", image, "-s", top, *files], folder),
              f"iverilog of {top}")
-    output = _checked(run([tool("vvp"), "-n", image, *plusargs], folder), f"vvp of {top}")
+    output = checked(run([tool("vvp"), "-n", image, *plusargs], folder), f"vvp of {top}")
     return output
 
 
@@ -75,7 +76,7 @@ def verilator(top, files, folder, timescale=TIMESCALE, flags=()):
     command = [tool("verilator"), "--binary", "--timing", "-j", "2", "--timescale", timescale,
                "-Wno-fatal", "-Wno-lint", "-Wno-style", *flags, "--top-module", top, "-Mdir", build,
                "-o", top, *files]
-    _checked(run(command, folder, "verilator.log"), f"verilator build of {top}")
+    checked(run(command, folder, "verilator.log"), f"verilator build of {top}")
     binary = build / top
     if not binary.is_file():
         raise LogicError(f"verilator left no binary at {binary}")
@@ -83,7 +84,7 @@ def verilator(top, files, folder, timescale=TIMESCALE, flags=()):
 
 
 def execute(binary, folder, plusargs=(), log=None):
-    return _checked(run([binary, *plusargs], folder, log), f"{Path(binary).name}")
+    return checked(run([binary, *plusargs], folder, log), f"{Path(binary).name}")
 
 
 def figures(text, names):

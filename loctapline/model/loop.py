@@ -50,10 +50,11 @@ def simulate(binary, folder, plusargs, extra=()):
     """Run the harness; its output."""
     arguments = [f"+{key}={value}" for key, value in plusargs.items()] + list(extra)
     result = rtl.run([binary, *arguments], folder, f"{Path(binary).name}.log")
+    try:
+        rtl.checked(result, Path(binary).name)
+    except rtl.LogicError as error:
+        raise ModelError(str(error)) from None
     log = result.stdout + result.stderr
-    if result.returncode != 0:
-        tail = "\n".join(log.splitlines()[-15:])
-        raise ModelError(f"{Path(binary).name} failed (exit {result.returncode}):\n{tail}")
     if "$finish" not in log:
         raise ModelError(f"{Path(binary).name} ended without $finish")
     return log
