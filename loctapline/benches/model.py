@@ -104,20 +104,22 @@ def statistical_eye(t, pulse, t_cursor, ui, sigma_v, jitter_s, offset_v=0.0, tar
 
 # CORNER SET-UP
 
-def delay_codes(corner, path=DELAY_CODES):
+def corner_entry(corner, path, what):
+    """The corner's entry in a recorded table of codes."""
     table = json.loads(Path(path).read_text())
     if corner.name not in table["corners"]:
-        raise spice.SimulationError(f"{path} records no delay-cell codes for {corner.name}")
-    entry = table["corners"][corner.name]
+        raise spice.SimulationError(f"{path} records no {what} for {corner.name}")
+    return table["corners"][corner.name]
+
+
+def delay_codes(corner, path=DELAY_CODES):
+    entry = corner_entry(corner, path, "delay-cell codes")
     return int(entry["dcode"]), int(entry["gcode"])
 
 
 def target_level(corner, path=TARGET_LEVELS):
     """DLEV written before training at this corner."""
-    table = json.loads(Path(path).read_text())
-    if corner.name not in table["corners"]:
-        raise spice.SimulationError(f"{path} records no target level for {corner.name}")
-    level = table["corners"][corner.name]
+    level = corner_entry(corner, path, "target level")
     if isinstance(level, bool) or not isinstance(level, int) or not 0 <= level <= DLEV_MAX:
         raise spice.SimulationError(f"{path}: the target level for {corner.name} is {level!r}, "
                                     f"not a code of 0 to {DLEV_MAX}")
