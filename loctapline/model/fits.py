@@ -26,8 +26,6 @@ def _rising(name, values):
         raise FitError(f"{name} must rise strictly")
 
 
-# DELAY CELL IIR
-
 def _in_band(name, freq, response, band, least):
     """The sweep's points inside the band, after the checks both fits make."""
     freq, response = _finite(name, freq, response)
@@ -39,6 +37,8 @@ def _in_band(name, freq, response, band, least):
         raise FitError(f"{name}: fewer than {least} points in the band")
     return freq[inside], response[inside]
 
+
+# DELAY CELL IIR
 
 def iir_response(b, a, freq, sample_s):
     z = np.exp(-2j * np.pi * np.asarray(freq, dtype=float) * sample_s)
