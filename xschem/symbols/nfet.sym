@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=@l nfin=@nfin"
-template="name=N1 model=nmos_lvt l=20n nfin=2"}
+format="tcleval(@name @pinlist @model l=@l nfin=@nfin nf=@nf [fet_junctions @nfin @nf @inner ] )"
+template="name=N1 model=nmos_lvt l=20n nfin=2 nf=1 inner=none"}
 V {}
 S {}
 E {}
@@ -20,5 +20,5 @@ B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
-T {@model nfin=@nfin} 7.5 -18.75 0 0 0.2 0.2 {}
+T {@model nfin=@nfin nf=@nf} 7.5 -18.75 0 0 0.2 0.2 {}
 T {@name} 7.5 7.5 0 0 0.2 0.2 {}
