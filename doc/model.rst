@@ -166,7 +166,7 @@ figure                      meaning
 ``settled``                 1 when the rule above is met inside the run
 ``eye_height_mv``           inner eye height at the slicer input over four PRBS7 periods,
                             noise off, the lane's measurement
-``eye_width_ui``            open width of the same eye
+``eye_width_ui``            width of the same eye open at zero threshold
 ``timing_margin_ui``        statistical eye width at an estimated 1e-12
 ``clock_jitter_ps``         jitter assumed there
 ``noise_mv``                noise assumed there

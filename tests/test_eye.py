@@ -81,6 +81,19 @@ def test_sine_eye_with_shifted_centre():
     assert result.width_ui == pytest.approx(0.8, abs=2e-3)
 
 
+@pytest.mark.parametrize("offset", [AMPLITUDE / 2, -AMPLITUDE / 2])
+def test_width_is_taken_at_zero_threshold(offset):
+    # Shifted by c, the ones sit at A cos(pi p / UI) + c and the zeros at -A cos(pi p / UI) + c,
+    # so both clear zero only while A cos(pi p / UI) > |c|: |p| < UI / 3 for c = A / 2. Some
+    # threshold still separates them over the whole sweep.
+    t = np.arange(0, 4000e-12, STEP)
+    v = AMPLITUDE * np.cos(np.pi * (t - T_FIRST) / UI) + offset
+    bits = np.arange(32) % 2 == 0
+    result = eye_metrics(t, v, bits.astype(int), T_FIRST, UI)
+    assert result.height_v == pytest.approx(2 * AMPLITUDE, rel=1e-4)
+    assert result.width_ui == pytest.approx(2 / 3, abs=2e-3)
+
+
 # EYE OF A TRAPEZOID
 
 def test_clean_trapezoid_is_open_for_the_whole_ui():

@@ -52,3 +52,34 @@ def test_missing_cell_raises():
         netlist.unloaded_nets(CASE, ["nocell"])
     with pytest.raises(ValueError):
         netlist.ideal_elements(CASE, ["nocell"])
+
+
+def test_transistors_without_junctions_through_the_hierarchy():
+    assert netlist.devices_without_junctions(CASE, ["leafa"]) == 1      # N2 has none
+    assert netlist.devices_without_junctions(CASE, ["leafb"]) == 1      # N4 has all four at zero
+    assert netlist.devices_without_junctions(CASE, ["top"]) == 3
+
+
+def test_gates_other_than_20_nm_through_the_hierarchy():
+    assert netlist.illegal_gates(CASE, ["leafa"]) == 0
+    assert netlist.illegal_gates(CASE, ["leafb"]) == 2                   # l=80n, and no l at all
+    assert netlist.illegal_gates(CASE, ["top"]) == 4
+
+
+@pytest.mark.parametrize("word, value", [("20n", 20e-9), ("0.02u", 20e-9), ("2e-8", 20e-9),
+                                         ("1.5meg", 1.5e6), ("3M", 3e-3), ("80nm", 80e-9)])
+def test_spice_numbers(word, value):
+    assert netlist.spice_number(word) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("gate", ["{lg}", "'2*10n'", "twenty"])
+def test_a_gate_that_cannot_be_read_raises(gate):
+    text = CASE.replace("N1 out in vss vss nmos_lvt l=20n", f"N1 out in vss vss nmos_lvt l={gate}", 1)
+    with pytest.raises(ValueError):
+        netlist.illegal_gates(text, ["leafa"])
+
+
+def test_a_garbled_junction_area_raises():
+    text = CASE.replace("asej=1.836e-15", "asej=abc", 1)
+    with pytest.raises(ValueError):
+        netlist.devices_without_junctions(text, ["leafa"])

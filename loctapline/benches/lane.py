@@ -264,6 +264,8 @@ def structure_figures(corner, standins):
         "ideal_elements": netlist.ideal_elements(text, IP_TOPS),
         "unscaled_passives": netlist.unscaled_passives(text, IP_TOPS),
         "unloaded_nets": len(netlist.unloaded_nets(text, CELLS)),
+        "devices_without_junctions": netlist.devices_without_junctions(text, IP_TOPS),
+        "illegal_gates": netlist.illegal_gates(text, IP_TOPS),
     }
 
 

@@ -7,7 +7,7 @@ from loctapline.measure.inputs import scalar, waveform
 
 class EyeResult(NamedTuple):
     height_v: float            # largest inner height over the phases, negative when closed
-    width_ui: float            # widest open run of phases
+    width_ui: float            # widest run of phases open at zero threshold
     best_phase_s: float        # phase offset of the largest height
     height_at_zero_v: float    # inner height at the nominal sampling instant
 
@@ -35,7 +35,9 @@ def eye_metrics(t, v, bits, t_first, ui, phases=101):
 
     bits[k] is the bit sampled nominally at t_first + k * ui. The sampling
     instant is swept over phases points from -ui/2 to +ui/2, and at each phase
-    the inner height is the lowest one minus the highest zero.
+    the inner height is the lowest one minus the highest zero. The width is the
+    widest run of phases where every one lies above zero and every zero below it,
+    the threshold that the trimmed slicers decide at.
     """
     t, v = waveform(t, v)
     bits = np.asarray(bits)
@@ -59,7 +61,10 @@ def eye_metrics(t, v, bits, t_first, ui, phases=101):
     nominal = t_first + np.arange(bits.size) * ui
     grid = np.linspace(-ui / 2, ui / 2, phases)
     levels = _sample(t, v, nominal[None, :] + grid[:, None])
-    heights = levels[:, ones].min(axis=1) - levels[:, ~ones].max(axis=1)
+    lowest_one = levels[:, ones].min(axis=1)
+    highest_zero = levels[:, ~ones].max(axis=1)
+    heights = lowest_one - highest_zero
+    margin = np.minimum(lowest_one, -highest_zero)
     at_zero = _sample(t, v, nominal)
     height_at_zero = at_zero[ones].min() - at_zero[~ones].max()
 
@@ -67,7 +72,7 @@ def eye_metrics(t, v, bits, t_first, ui, phases=101):
     tallest = np.flatnonzero(heights == heights.max())
     best = tallest[np.argmin(np.abs(grid[tallest]))]
 
-    return EyeResult(float(heights[best]), float(widest_open_run(grid, heights)[0] / ui),
+    return EyeResult(float(heights[best]), float(widest_open_run(grid, margin)[0] / ui),
                      float(grid[best]), float(height_at_zero))
 
 

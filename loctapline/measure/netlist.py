@@ -1,9 +1,14 @@
-"""Structural figures of the IP netlist: ideal elements, unscaled passives, unloaded nets."""
+"""Structural figures of the IP netlist: ideal elements, unscaled passives, unloaded nets,
+transistors without junction geometry and gates other than the kit's 20 nm."""
 
 import re
 
 IDEAL_PREFIXES = set("ABEFGHILOSTUVWY")
 GROUND = {"0", "gnd"}
+JUNCTION_KEYS = ("asej", "adej", "psej", "pdej")
+GATE_M = 20e-9
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
 
 
 def logical_lines(text):
@@ -72,6 +77,58 @@ def ideal_elements(text, tops):
 def unscaled_passives(text, tops):
     circuits = subcircuits(text)
     return sum(_walk(circuits, top, _count_unscaled, set()) for top in tops)
+
+
+def devices_without_junctions(text, tops):
+    """Transistors under the given subcircuits with no source and drain junction geometry."""
+    circuits = subcircuits(text)
+    return sum(_walk(circuits, top, _count_bare, set()) for top in tops)
+
+
+def illegal_gates(text, tops):
+    """Transistors under the given subcircuits whose gate is not exactly 20 nm (or not given)."""
+    circuits = subcircuits(text)
+    return sum(_walk(circuits, top, _count_long, set()) for top in tops)
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (20n, 1.5meg, 3e-9); anything else raises."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         word.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {word!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _parameters(line):
+    found = {}
+    for word in line.split()[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            found[key.lower()] = value
+    return found
+
+
+def _transistors(lines):
+    return [_parameters(line) for line in lines if line[0].upper() == "N"]
+
+
+def _count_bare(lines):
+    count = 0
+    for parameters in _transistors(lines):
+        if any(key not in parameters for key in JUNCTION_KEYS):
+            count += 1
+        elif all(spice_number(parameters[key]) == 0 for key in JUNCTION_KEYS):
+            count += 1
+    return count
+
+
+def _count_long(lines):
+    count = 0
+    for parameters in _transistors(lines):
+        if "l" not in parameters or abs(spice_number(parameters["l"]) - GATE_M) > 1e-12:
+            count += 1
+    return count
 
 
 def _walk(circuits, name, counter, seen):
