@@ -88,3 +88,14 @@ def test_missing_or_bad_figure_fails(figures):
     search = code_sweep.Search(lambda dcode, gcode: figures)
     with pytest.raises(spice.SimulationError):
         search.figures(3, 4)
+
+
+@pytest.mark.parametrize("delay_at_zero, end", [(51.0, 0), (2.0, 31)])
+def test_clamped_search_gives_the_end_nearest_an_unreachable_target(delay_at_zero, end):
+    search = code_sweep.Search(cell(delay_at_zero=delay_at_zero))
+    assert search.bisect(4, clamp=True) == end
+    # no gcode moves the delay, so every one ends at the same end
+    picked = code_sweep.sweep(code_sweep.Search(cell(delay_at_zero=delay_at_zero, gcode_step=0.0)), 1.0,
+                              clamp=True)
+    assert picked["dcode"] == end
+    assert picked["delay_ps"] != pytest.approx(50.0, abs=0.75)

@@ -83,3 +83,31 @@ def test_a_garbled_junction_area_raises():
     text = CASE.replace("asej=1.836e-15", "asej=abc", 1)
     with pytest.raises(ValueError):
         netlist.devices_without_junctions(text, ["leafa"])
+
+
+# LAYOUT FRINGE
+
+def test_fringe_on_every_source_and_drain_by_fins_and_fingers():
+    text = netlist.add_fringe(CASE + ".subckt leafc a vss\nN5 a a vss vss nmos_lvt l=20n nfin=4 nf=6\n"
+                              "Cw_a a vss '0.15f*cscale'\n.ends leafc\n", ["leafa", "leafc"], 16e-18)
+    lines = text.splitlines()
+    assert "Cfd_N1 out vss '3.2e-17*cscale'" in lines
+    assert "Cfs_N1 vss vss '3.2e-17*cscale'" in lines
+    assert "Cfs_N2 vdd vss '3.2e-17*cscale'" in lines
+    assert "Cfd_N5 a vss '3.84e-16*cscale'" in lines
+    # leafb is left alone, and the caps sit inside their own subcircuits
+    assert not any(line.startswith(("Cfd_N3", "Cfd_N4")) for line in lines)
+    assert lines.index("Cfd_N5 a vss '3.84e-16*cscale'") < lines.index(".ends leafc")
+    assert netlist.subcircuits(text)["leafa"][1][-1].startswith("Cfs_N2")
+
+
+@pytest.mark.parametrize("text, cells", [
+    (CASE, ["nocell"]),
+    (CASE.replace("N2 out in vdd vdd pmos_lvt l=20n nfin=2", "N2 out in vdd vdd pmos_lvt l=20n"), ["leafa"]),
+    (CASE.replace("nfin=2 nf=1", "nfin=two nf=1"), ["leafa"]),
+    (CASE.replace(".subckt leafa in out vdd vss", ".subckt leafa in out vdd gnd"), ["leafa"]),
+    (CASE.replace(".ends leafa", ""), ["leafa"]),
+])
+def test_fringe_refuses_what_it_cannot_read(text, cells):
+    with pytest.raises(ValueError):
+        netlist.add_fringe(text, cells, 16e-18)

@@ -7,7 +7,7 @@ import sys
 import tempfile
 
 from loctapline import spice
-from loctapline.benches.delay_cell import CODES, measure
+from loctapline.benches.delay_cell import CODES, fringe_corner, measure
 from loctapline.model.measure import MeasureError
 
 TARGET_PS = 50.0
@@ -44,7 +44,8 @@ class Search:
     def nearest(self, gcode, codes):
         return min(codes, key=lambda code: abs(self.delay(code, gcode) - TARGET_PS))
 
-    def bisect(self, gcode):
+    def bisect(self, gcode, clamp=False):
+        """The dcode nearest the target; with clamp, the nearer end where the target is out of reach."""
         low, high = 0, DCODE_TOP
         while high - low > 1:
             middle = (low + high) // 2
@@ -55,6 +56,8 @@ class Search:
 
         # the ends are taken without a measurement, so check that they bracket the target
         if self.delay(low, gcode) >= TARGET_PS or self.delay(high, gcode) < TARGET_PS:
+            if clamp:
+                return self.nearest(gcode, [0, DCODE_TOP])
             raise spice.SimulationError(
                 f"{TARGET_PS} ps is out of reach at gcode {gcode}: {self.delay(0, gcode):.2f} ps at "
                 f"dcode 0 and {self.delay(DCODE_TOP, gcode):.2f} ps at dcode {DCODE_TOP}")
@@ -73,9 +76,9 @@ class Search:
             pair = [code, code + 1]
         return self.nearest(gcode, pair)
 
-    def table(self):
+    def table(self, clamp=False):
         """The dcode nearest the target for every gcode."""
-        start = self.bisect(GCODE_NOMINAL)
+        start = self.bisect(GCODE_NOMINAL, clamp)
         best = {GCODE_NOMINAL: start}
         for direction in (range(GCODE_NOMINAL + 1, GCODE_TOP + 1), range(GCODE_NOMINAL - 1, -1, -1)):
             code = start
@@ -97,9 +100,10 @@ def pick_gcode(table, reference_gain_db):
     return min(allowed, key=lambda gcode: table[gcode][1]["ripple_ps"])
 
 
-def sweep(search, reference_gain_db=None):
-    """Codes for one corner. Without a reference the corner is tt and its own nominal gcode sets it."""
-    table = search.table()
+def sweep(search, reference_gain_db=None, clamp=False):
+    """Codes for one corner. Without a reference the corner is tt and its own nominal gcode sets it.
+    With clamp a delay out of reach gives the end code nearest it, for the figures to show."""
+    table = search.table(clamp)
     if reference_gain_db is None:
         reference_gain_db = table[GCODE_NOMINAL][1]["dc_gain_db"]
     gcode = pick_gcode(table, reference_gain_db)
@@ -139,6 +143,17 @@ def main(argv=None):
                     reference = float(corners["tt"]["dc_gain_db"])
                 corners[name] = sweep(search, reference)
                 print(f"{name}: " + " ".join(f"{key} = {value}" for key, value in corners[name].items()),
+                      flush=True)
+
+                # again with the layout's contact fringe, recorded beside the codes
+                if reference is None:
+                    reference = corners[name]["dc_gain_db"]
+                fringe = fringe_corner(corner, folder)
+                search = Search(lambda dcode, gcode: measure(fringe, dcode, gcode, folder),
+                                log=lambda line: print(f"{name} fringe {line}", flush=True))
+                corners[name]["fringe"] = sweep(search, reference, clamp=True)
+                print(f"{name} fringe: " + " ".join(f"{key} = {value}"
+                                                    for key, value in corners[name]["fringe"].items()),
                       flush=True)
                 write(corners)
     except (spice.SimulationError, MeasureError, ValueError, OSError) as error:

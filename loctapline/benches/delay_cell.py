@@ -1,4 +1,6 @@
 import argparse
+import copy
+import json
 import os
 import sys
 import tempfile
@@ -7,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from loctapline import spice
+from loctapline.measure import netlist
 from loctapline.measure.group_delay import delay_at, group_delay, ripple
 from loctapline.model import measure as blocks
 
@@ -16,6 +19,8 @@ RIPPLE_BAND = (1e8, 5e9)
 SMALL_VPPD = 0.03
 LARGE_VPPD = 0.3
 PHASES = 1024
+FRINGE_F_PER_FIN = 16e-18
+FRINGE_CELLS = ["dcell", "dload"]
 
 
 def fundamental(values):
@@ -71,6 +76,36 @@ def measure(corner, dcode, gcode, folder):
     return figures(folder, log)
 
 
+def fringe_corner(corner, folder):
+    """The corner on a netlist whose delay cells carry the layout's contact fringe, 16 aF a fin
+    on every source and drain to vss."""
+    if corner.netlist is not None:
+        text = corner.netlist.read_text()
+    else:
+        text = "".join(spice.leaf_subckt(spice.ROOT / "build/netlist" / f"{cell}.spice").read_text()
+                       for cell in blocks.CELLS["dcell"])
+    path = Path(folder) / "fringe.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.add_fringe(text, FRINGE_CELLS, FRINGE_F_PER_FIN))
+    fringe = copy.copy(corner)
+    fringe.netlist = path
+    return fringe
+
+
+def fringe_figures(corner, folder):
+    """The codes that the code sweep picks with the fringe on, against tt's recorded gain."""
+    # the code sweep measures through this module, so it is imported here
+    from loctapline.benches.code_sweep import Search, sweep
+
+    reference = json.loads(CODES.read_text())["corners"]["tt"]["dc_gain_db"]
+    folder = Path(folder) / "fringe"
+    fringe = fringe_corner(corner, folder)
+    picked = sweep(Search(lambda dcode, gcode: measure(fringe, dcode, gcode, folder)), float(reference),
+                   clamp=True)
+    return {"fringe_code": picked["dcode"], "fringe_gcode": picked["gcode"],
+            "fringe_delay_ps": picked["delay_ps"], "fringe_ripple_ps": picked["ripple_ps"]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Delay cell at its corner's recorded codes, loaded by its next stages (benches/dcell.sp).")
@@ -83,6 +118,7 @@ def main(argv=None):
         with tempfile.TemporaryDirectory(prefix="delay_cell_") as scratch:
             folder = args.folder or os.environ.get("SIGNOFF_DIR") or scratch
             found = measure(corner, dcode, gcode, folder)
+            found.update(fringe_figures(corner, folder))
     except (spice.SimulationError, blocks.MeasureError, ValueError, OSError, KeyError) as error:
         print(f"Error: delay_cell: {error}", file=sys.stderr)
         return 1

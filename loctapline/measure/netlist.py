@@ -131,6 +131,49 @@ def _count_long(lines):
     return count
 
 
+def add_fringe(text, cells, farad_per_fin, reference="vss"):
+    """The netlist with a capacitor of farad_per_fin a fin from every source and every drain of
+    the transistors of the named subcircuits to the reference, scaled with cscale."""
+    lines = text.splitlines()
+    out = []
+    current = None
+    found = set()
+    added = []
+    for index, raw in enumerate(lines):
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and current is not None:
+            raise ValueError(f".subckt {current} has no .ends")
+        if keyword == ".subckt" and len(words) > 1 and words[1] in cells:
+            current = words[1]
+            found.add(current)
+            ports = [word for word in words[2:] if "=" not in word]
+            if reference not in ports:
+                raise ValueError(f"{current} has no {reference} port for its fringe")
+            if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+                raise ValueError(f".subckt {current} continues on another line")
+        elif keyword == ".ends" and current is not None:
+            out.extend(added)
+            current, added = None, []
+        elif current is not None and keyword[:1] == "n":
+            if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+                raise ValueError(f"{words[0]} continues on another line")
+            parameters = _parameters(raw)
+            if "nfin" not in parameters:
+                raise ValueError(f"{words[0]} in {current} gives no nfin")
+            fins = spice_number(parameters["nfin"]) * spice_number(parameters.get("nf", "1"))
+            value = f"'{fins * farad_per_fin:.6g}*cscale'"
+            added.append(f"Cfd_{words[0]} {words[1]} {reference} {value}")
+            added.append(f"Cfs_{words[0]} {words[3]} {reference} {value}")
+        out.append(raw)
+    if current is not None:
+        raise ValueError(f".subckt {current} has no .ends")
+    missing = set(cells) - found
+    if missing:
+        raise ValueError(f"no subcircuit {', '.join(sorted(missing))} in the netlist")
+    return "\n".join(out) + "\n"
+
+
 def _walk(circuits, name, counter, seen):
     if name not in circuits:
         raise ValueError(f"subcircuit {name} is not defined")
