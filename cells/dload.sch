@@ -10,13 +10,13 @@ C {iopin.sym} 200 -400 0 0 {name=p3 lab=vcm}
 C {iopin.sym} 300 -400 0 0 {name=p4 lab=vbd}
 C {iopin.sym} 400 -400 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 500 -400 0 0 {name=p6 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=Ngm0p model=nmos_slvt l=20n nfin=91}
+C {nfet.sym} 0 0 0 0 {name=Ngm0p model=nmos_slvt l=20n nfin=9 nf=10}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=sgm0p}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {dcell gm0 pair, 91 fins, so the last cell sees a real next-stage input} 60 -20 0 0 0.15 0.15 {}
-C {nfet.sym} 0 200 0 0 {name=Ngm0n model=nmos_slvt l=20n nfin=91}
+T {dcell gm0 pair, 90 fins (10 x 9), so the last cell sees a real next-stage input} 60 -20 0 0 0.15 0.15 {}
+C {nfet.sym} 0 200 0 0 {name=Ngm0n model=nmos_slvt l=20n nfin=9 nf=10}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=dp}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=sgm0n}
@@ -25,24 +25,24 @@ C {res.sym} 0 400 0 0 {name=Rgm0 value='468*rscale'}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=sgm0p}
 C {lab_pin.sym} 0 430 0 0 {name=l10 lab=sgm0n}
 T {as dcell Rgm0} 40 380 0 0 0.15 0.15 {}
-C {nfet.sym} 0 600 0 0 {name=Ngm0tp model=nmos_lvt l=20n nfin=360}
+C {nfet.sym} 0 600 0 0 {name=Ngm0tp model=nmos_lvt l=20n nfin=12 nf=30}
 C {lab_pin.sym} 20 570 0 0 {name=l11 lab=sgm0p}
 C {lab_pin.sym} -20 600 0 0 {name=l12 lab=vbd}
 C {lab_pin.sym} 20 630 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l14 lab=vss}
-T {as dcell gm0 tail, taken from vbd without the mute pass gates} 60 580 0 0 0.15 0.15 {}
-C {nfet.sym} 0 800 0 0 {name=Ngm0tn model=nmos_lvt l=20n nfin=360}
+T {as dcell gm0 tail (30 x 12 fins), taken from vbd without the mute pass gates} 60 580 0 0 0.15 0.15 {}
+C {nfet.sym} 0 800 0 0 {name=Ngm0tn model=nmos_lvt l=20n nfin=12 nf=30}
 C {lab_pin.sym} 20 770 0 0 {name=l15 lab=sgm0n}
 C {lab_pin.sym} -20 800 0 0 {name=l16 lab=vbd}
 C {lab_pin.sym} 20 830 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l18 lab=vss}
-C {pfet.sym} 300 0 0 0 {name=Nldp model=pmos_lvt l=20n nfin=19}
+C {pfet.sym} 300 0 0 0 {name=Nldp model=pmos_lvt l=20n nfin=10 nf=2}
 C {lab_pin.sym} 320 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 320 30 0 0 {name=l21 lab=dp}
 C {lab_pin.sym} 320 0 0 0 {name=l22 lab=vdd}
-T {triode, 19 fins put the drains at vcm at tt (0.43 mA) and keep the pair saturated at ss_hot} 360 -20 0 0 0.15 0.15 {}
-C {pfet.sym} 300 200 0 0 {name=Nldn model=pmos_lvt l=20n nfin=19}
+T {triode, 20 fins (2 x 10) put the drains near vcm at tt (0.43 mA) and keep the pair saturated at ss_hot} 360 -20 0 0 0.15 0.15 {}
+C {pfet.sym} 300 200 0 0 {name=Nldn model=pmos_lvt l=20n nfin=10 nf=2}
 C {lab_pin.sym} 320 170 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 280 200 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 320 230 0 0 {name=l25 lab=dn}
