@@ -419,3 +419,5 @@ C {capa.sym} 4300 200 0 0 {name=Cdec_vbd value='2p*cscale'}
 C {lab_pin.sym} 4300 170 0 0 {name=l113 lab=vbd}
 C {lab_pin.sym} 4300 230 0 0 {name=l114 lab=vss}
 T {same for the delay-line tails, sized like vbf} 4340 180 0 0 0.15 0.15 {}
+C {code_shown.sym} 3200 -400 0 0 {name=nodeset only_toplevel=false value=".nodeset v(vbn)=0.35 v(vbp)=0.37 v(vao)=0.34 v(vam)=0.34 v(vat)=0.50 v(vpg)=0.22 v(vr)=0.17 v(vrs)=0.10 v(vbd)=0.27 v(vbf)=0.41"}
+T {Starting guesses for the two references at their mid-corner operating point. Without them a Newton solve from zero, as at the first point of a DC sweep or after a supply change, can stall in the references' feedback loops.} 3200 -500 0 0 0.15 0.15 {}
