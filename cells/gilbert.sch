@@ -281,27 +281,47 @@ C {lab_pin.sym} 2400 950 0 0 {name=l207 lab=w5b}
 C {lab_pin.sym} 2440 950 0 1 {name=l208 lab=vdd}
 T {SIGN SLICE} 2720 -140 0 0 0.3 0.3 {}
 T {31 units always on the side w5 picks} 2720 -105 0 0 0.15 0.15 {}
-C {nfet.sym} 2800 0 0 0 {name=N53 model=nmos_slvt l=20n nfin=31}
+C {nfet.sym} 2800 0 0 0 {name=N53 model=nmos_slvt l=20n nfin=12 nf=2}
 C {lab_pin.sym} 2820 -30 0 1 {name=l209 lab=outn}
 C {lab_pin.sym} 2820 30 0 1 {name=l210 lab=deg_ap31}
 C {lab_pin.sym} 2780 0 0 0 {name=l211 lab=inp}
 C {lab_pin.sym} 2820 0 0 1 {name=l212 lab=vss}
+C {nfet.sym} 2800 570 0 0 {name=N95 model=nmos_slvt l=20n nfin=7}
+C {lab_pin.sym} 2820 540 0 1 {name=l565 lab=outn}
+C {lab_pin.sym} 2820 600 0 1 {name=l566 lab=deg_ap31}
+C {lab_pin.sym} 2780 570 0 0 {name=l567 lab=inp}
+C {lab_pin.sym} 2820 570 0 1 {name=l568 lab=vss}
 T {1 fin a unit in every slice, so all slices share one current density and Gm is linear in the code} 2780 48 0 0 0.15 0.15 {}
-C {nfet.sym} 3060 0 0 0 {name=N54 model=nmos_slvt l=20n nfin=31}
+C {nfet.sym} 3060 0 0 0 {name=N54 model=nmos_slvt l=20n nfin=12 nf=2}
 C {lab_pin.sym} 3080 -30 0 1 {name=l213 lab=outp}
 C {lab_pin.sym} 3080 30 0 1 {name=l214 lab=deg_an31}
 C {lab_pin.sym} 3040 0 0 0 {name=l215 lab=inn}
 C {lab_pin.sym} 3080 0 0 1 {name=l216 lab=vss}
-C {nfet.sym} 3320 0 0 0 {name=N55 model=nmos_slvt l=20n nfin=31}
+C {nfet.sym} 3060 570 0 0 {name=N96 model=nmos_slvt l=20n nfin=7}
+C {lab_pin.sym} 3080 540 0 1 {name=l569 lab=outp}
+C {lab_pin.sym} 3080 600 0 1 {name=l570 lab=deg_an31}
+C {lab_pin.sym} 3040 570 0 0 {name=l571 lab=inn}
+C {lab_pin.sym} 3080 570 0 1 {name=l572 lab=vss}
+C {nfet.sym} 3320 0 0 0 {name=N55 model=nmos_slvt l=20n nfin=12 nf=2}
 C {lab_pin.sym} 3340 -30 0 1 {name=l217 lab=outp}
 C {lab_pin.sym} 3340 30 0 1 {name=l218 lab=deg_bp31}
 C {lab_pin.sym} 3300 0 0 0 {name=l219 lab=inp}
 C {lab_pin.sym} 3340 0 0 1 {name=l220 lab=vss}
-C {nfet.sym} 3580 0 0 0 {name=N56 model=nmos_slvt l=20n nfin=31}
+C {nfet.sym} 3320 570 0 0 {name=N97 model=nmos_slvt l=20n nfin=7}
+C {lab_pin.sym} 3340 540 0 1 {name=l573 lab=outp}
+C {lab_pin.sym} 3340 600 0 1 {name=l574 lab=deg_bp31}
+C {lab_pin.sym} 3300 570 0 0 {name=l575 lab=inp}
+C {lab_pin.sym} 3340 570 0 1 {name=l576 lab=vss}
+C {nfet.sym} 3580 0 0 0 {name=N56 model=nmos_slvt l=20n nfin=12 nf=2}
 C {lab_pin.sym} 3600 -30 0 1 {name=l221 lab=outn}
 C {lab_pin.sym} 3600 30 0 1 {name=l222 lab=deg_bn31}
 C {lab_pin.sym} 3560 0 0 0 {name=l223 lab=inn}
 C {lab_pin.sym} 3600 0 0 1 {name=l224 lab=vss}
+C {nfet.sym} 3580 570 0 0 {name=N98 model=nmos_slvt l=20n nfin=7}
+C {lab_pin.sym} 3600 540 0 1 {name=l577 lab=outn}
+C {lab_pin.sym} 3600 600 0 1 {name=l578 lab=deg_bn31}
+C {lab_pin.sym} 3560 570 0 0 {name=l579 lab=inn}
+C {lab_pin.sym} 3600 570 0 1 {name=l580 lab=vss}
 C {res.sym} 2800 190 0 0 {name=R1 value='451.6*rscale'}
 C {lab_pin.sym} 2800 160 0 0 {name=l225 lab=deg_ap31}
 C {lab_pin.sym} 2800 220 0 0 {name=l226 lab=tail_a31}
@@ -315,40 +335,56 @@ C {lab_pin.sym} 3320 220 0 0 {name=l230 lab=tail_b31}
 C {res.sym} 3580 190 0 0 {name=R4 value='451.6*rscale'}
 C {lab_pin.sym} 3580 160 0 0 {name=l231 lab=deg_bn31}
 C {lab_pin.sym} 3580 220 0 0 {name=l232 lab=tail_b31}
-C {nfet.sym} 2800 380 0 0 {name=N57 model=nmos_slvt l=20n nfin=31}
+C {nfet.sym} 2800 380 0 0 {name=N57 model=nmos_slvt l=20n nfin=12 nf=2}
 C {lab_pin.sym} 2820 350 0 1 {name=l233 lab=tail_a31}
 C {lab_pin.sym} 2820 410 0 1 {name=l234 lab=dac31}
 C {lab_pin.sym} 2780 380 0 0 {name=l235 lab=w5b}
 C {lab_pin.sym} 2820 380 0 1 {name=l236 lab=vss}
-C {nfet.sym} 3060 380 0 0 {name=N58 model=nmos_slvt l=20n nfin=31}
+C {nfet.sym} 2800 760 0 0 {name=N99 model=nmos_slvt l=20n nfin=7}
+C {lab_pin.sym} 2820 730 0 1 {name=l581 lab=tail_a31}
+C {lab_pin.sym} 2820 790 0 1 {name=l582 lab=dac31}
+C {lab_pin.sym} 2780 760 0 0 {name=l583 lab=w5b}
+C {lab_pin.sym} 2820 760 0 1 {name=l584 lab=vss}
+C {nfet.sym} 3060 380 0 0 {name=N58 model=nmos_slvt l=20n nfin=12 nf=2}
 C {lab_pin.sym} 3080 350 0 1 {name=l237 lab=tail_b31}
 C {lab_pin.sym} 3080 410 0 1 {name=l238 lab=dac31}
 C {lab_pin.sym} 3040 380 0 0 {name=l239 lab=w5}
 C {lab_pin.sym} 3080 380 0 1 {name=l240 lab=vss}
-C {nfet.sym} 3320 380 0 0 {name=N59 model=nmos_lvt l=20n nfin=31}
+C {nfet.sym} 3060 760 0 0 {name=N100 model=nmos_slvt l=20n nfin=7}
+C {lab_pin.sym} 3080 730 0 1 {name=l585 lab=tail_b31}
+C {lab_pin.sym} 3080 790 0 1 {name=l586 lab=dac31}
+C {lab_pin.sym} 3040 760 0 0 {name=l587 lab=w5}
+C {lab_pin.sym} 3080 760 0 1 {name=l588 lab=vss}
+C {nfet.sym} 3320 380 0 0 {name=N59 model=nmos_lvt l=20n nfin=12 nf=2}
 C {lab_pin.sym} 3340 350 0 1 {name=l241 lab=dac31}
 C {lab_pin.sym} 3340 410 0 1 {name=l242 lab=vss}
 C {lab_pin.sym} 3300 380 0 0 {name=l243 lab=vbf}
 C {lab_pin.sym} 3340 380 0 1 {name=l244 lab=vss}
+C {nfet.sym} 3320 760 0 0 {name=N101 model=nmos_lvt l=20n nfin=7}
+C {lab_pin.sym} 3340 730 0 1 {name=l589 lab=dac31}
+C {lab_pin.sym} 3340 790 0 1 {name=l590 lab=vss}
+C {lab_pin.sym} 3300 760 0 0 {name=l591 lab=vbf}
+C {lab_pin.sym} 3340 760 0 1 {name=l592 lab=vss}
 T {about 8 uA a fin from vbf at Vds 0.12 V} 3300 428 0 0 0.15 0.15 {}
+T {7-fin finger beside each 2 x 12 device above, so the slice keeps exactly 31 units} 2780 618 0 0 0.15 0.15 {}
 T {MAGNITUDE SLICE 16} 3880 -140 0 0 0.3 0.3 {}
 T {w4 moves 16 units from the B pairs to the A pairs} 3880 -105 0 0 0.15 0.15 {}
-C {nfet.sym} 3960 0 0 0 {name=N60 model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 3960 0 0 0 {name=N60 model=nmos_slvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 3980 -30 0 1 {name=l245 lab=outn}
 C {lab_pin.sym} 3980 30 0 1 {name=l246 lab=deg_ap16}
 C {lab_pin.sym} 3940 0 0 0 {name=l247 lab=inp}
 C {lab_pin.sym} 3980 0 0 1 {name=l248 lab=vss}
-C {nfet.sym} 4220 0 0 0 {name=N61 model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 4220 0 0 0 {name=N61 model=nmos_slvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 4240 -30 0 1 {name=l249 lab=outp}
 C {lab_pin.sym} 4240 30 0 1 {name=l250 lab=deg_an16}
 C {lab_pin.sym} 4200 0 0 0 {name=l251 lab=inn}
 C {lab_pin.sym} 4240 0 0 1 {name=l252 lab=vss}
-C {nfet.sym} 4480 0 0 0 {name=N62 model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 4480 0 0 0 {name=N62 model=nmos_slvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 4500 -30 0 1 {name=l253 lab=outp}
 C {lab_pin.sym} 4500 30 0 1 {name=l254 lab=deg_bp16}
 C {lab_pin.sym} 4460 0 0 0 {name=l255 lab=inp}
 C {lab_pin.sym} 4500 0 0 1 {name=l256 lab=vss}
-C {nfet.sym} 4740 0 0 0 {name=N63 model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 4740 0 0 0 {name=N63 model=nmos_slvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 4760 -30 0 1 {name=l257 lab=outn}
 C {lab_pin.sym} 4760 30 0 1 {name=l258 lab=deg_bn16}
 C {lab_pin.sym} 4720 0 0 0 {name=l259 lab=inn}
@@ -365,17 +401,17 @@ C {lab_pin.sym} 4480 220 0 0 {name=l266 lab=tail_b16}
 C {res.sym} 4740 190 0 0 {name=R8 value='875*rscale'}
 C {lab_pin.sym} 4740 160 0 0 {name=l267 lab=deg_bn16}
 C {lab_pin.sym} 4740 220 0 0 {name=l268 lab=tail_b16}
-C {nfet.sym} 3960 380 0 0 {name=N64 model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 3960 380 0 0 {name=N64 model=nmos_slvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 3980 350 0 1 {name=l269 lab=tail_a16}
 C {lab_pin.sym} 3980 410 0 1 {name=l270 lab=dac16}
 C {lab_pin.sym} 3940 380 0 0 {name=l271 lab=sel_a16}
 C {lab_pin.sym} 3980 380 0 1 {name=l272 lab=vss}
-C {nfet.sym} 4220 380 0 0 {name=N65 model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 4220 380 0 0 {name=N65 model=nmos_slvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 4240 350 0 1 {name=l273 lab=tail_b16}
 C {lab_pin.sym} 4240 410 0 1 {name=l274 lab=dac16}
 C {lab_pin.sym} 4200 380 0 0 {name=l275 lab=sel_b16}
 C {lab_pin.sym} 4240 380 0 1 {name=l276 lab=vss}
-C {nfet.sym} 4480 380 0 0 {name=N66 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 4480 380 0 0 {name=N66 model=nmos_lvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 4500 350 0 1 {name=l277 lab=dac16}
 C {lab_pin.sym} 4500 410 0 1 {name=l278 lab=vss}
 C {lab_pin.sym} 4460 380 0 0 {name=l279 lab=vbf}

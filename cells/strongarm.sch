@@ -253,12 +253,12 @@ C {lab_pin.sym} 1220 230 0 0 {name=l162 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l163 lab=xp}
 C {lab_pin.sym} 1220 200 0 0 {name=l164 lab=vss}
 T {SR LATCH} 1400 -260 0 0 0.15 0.15 {}
-C {pfet.sym} 1500 0 0 0 {name=N18 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1500 0 0 0 {name=N18 model=pmos_lvt l=20n nfin=8 inner=d}
 C {lab_pin.sym} 1520 -30 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l166 lab=mq}
 C {lab_pin.sym} 1480 0 0 0 {name=l167 lab=sp}
 C {lab_pin.sym} 1520 0 0 0 {name=l168 lab=vdd}
-C {pfet.sym} 1500 200 0 0 {name=N19 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1500 200 0 0 {name=N19 model=pmos_lvt l=20n nfin=8 inner=s}
 C {lab_pin.sym} 1520 170 0 0 {name=l169 lab=mq}
 C {lab_pin.sym} 1520 230 0 0 {name=l170 lab=q}
 C {lab_pin.sym} 1480 200 0 0 {name=l171 lab=qb}
@@ -273,12 +273,12 @@ C {lab_pin.sym} 1720 370 0 0 {name=l177 lab=q}
 C {lab_pin.sym} 1720 430 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1680 400 0 0 {name=l179 lab=qb}
 C {lab_pin.sym} 1720 400 0 0 {name=l180 lab=vss}
-C {pfet.sym} 2000 0 0 0 {name=N22 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 2000 0 0 0 {name=N22 model=pmos_lvt l=20n nfin=8 inner=d}
 C {lab_pin.sym} 2020 -30 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 2020 30 0 0 {name=l182 lab=mqb}
 C {lab_pin.sym} 1980 0 0 0 {name=l183 lab=sn}
 C {lab_pin.sym} 2020 0 0 0 {name=l184 lab=vdd}
-C {pfet.sym} 2000 200 0 0 {name=N23 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 2000 200 0 0 {name=N23 model=pmos_lvt l=20n nfin=8 inner=s}
 C {lab_pin.sym} 2020 170 0 0 {name=l185 lab=mqb}
 C {lab_pin.sym} 2020 230 0 0 {name=l186 lab=qb}
 C {lab_pin.sym} 1980 200 0 0 {name=l187 lab=q}

@@ -19,47 +19,47 @@ C {iopin.sym} -300 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 480 0 0 {name=p13 lab=vss}
 T {TAP SUPPLY} 0 -140 0 0 0.3 0.3 {}
 T {supplies the taps' DC current, about 1.3 mA a side} 0 -105 0 0 0.15 0.15 {}
-C {pfet.sym} 80 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=480}
+C {pfet.sym} 80 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=12 nf=40 inner=d}
 C {lab_pin.sym} 100 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 30 0 1 {name=l2 lab=stack_p}
 C {lab_pin.sym} 60 0 0 0 {name=l3 lab=supply_gate}
 C {lab_pin.sym} 100 0 0 1 {name=l4 lab=vdd}
-T {stack of two, because the drain conductance of a single device took a third of the signal} 60 48 0 0 0.15 0.15 {}
-C {pfet.sym} 340 0 0 0 {name=N2 model=pmos_slvt l=20n nfin=480}
+T {stack of two, because the drain conductance of a single device took a third of the signal, each 40 fingers of 12 fins} 60 48 0 0 0.15 0.15 {}
+C {pfet.sym} 340 0 0 0 {name=N2 model=pmos_slvt l=20n nfin=12 nf=40 inner=s}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=stack_p}
 C {lab_pin.sym} 360 30 0 1 {name=l6 lab=inp}
 C {lab_pin.sym} 320 0 0 0 {name=l7 lab=supply_gate}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=vdd}
-C {pfet.sym} 600 0 0 0 {name=N3 model=pmos_slvt l=20n nfin=480}
+C {pfet.sym} 600 0 0 0 {name=N3 model=pmos_slvt l=20n nfin=12 nf=40 inner=d}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=stack_n}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=supply_gate}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-C {pfet.sym} 860 0 0 0 {name=N4 model=pmos_slvt l=20n nfin=480}
+C {pfet.sym} 860 0 0 0 {name=N4 model=pmos_slvt l=20n nfin=12 nf=40 inner=s}
 C {lab_pin.sym} 880 -30 0 1 {name=l13 lab=stack_n}
 C {lab_pin.sym} 880 30 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 840 0 0 0 {name=l15 lab=supply_gate}
 C {lab_pin.sym} 880 0 0 1 {name=l16 lab=vdd}
 T {TRANSIMPEDANCE STAGES} 1160 -140 0 0 0.3 0.3 {}
 T {inp drives outn, so current drawn out of inn raises outp - outn} 1160 -105 0 0 0.15 0.15 {}
-C {nfet.sym} 1240 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=80}
+C {nfet.sym} 1240 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=10 nf=8}
 C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} 1260 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 1260 0 0 1 {name=l20 lab=vss}
-T {rvt sets the input near 0.42 V for the taps} 1220 48 0 0 0.15 0.15 {}
-C {nfet.sym} 1500 0 0 0 {name=N6 model=nmos_rvt l=20n nfin=80}
+T {rvt sets the input near 0.42 V for the taps, 8 fingers of 10 fins} 1220 48 0 0 0.15 0.15 {}
+C {nfet.sym} 1500 0 0 0 {name=N6 model=nmos_rvt l=20n nfin=10 nf=8}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vss}
-C {pfet.sym} 1760 0 0 0 {name=N7 model=pmos_lvt l=20n nfin=50}
+C {pfet.sym} 1760 0 0 0 {name=N7 model=pmos_lvt l=20n nfin=12 nf=4}
 C {lab_pin.sym} 1780 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1780 30 0 1 {name=l26 lab=outn}
 C {lab_pin.sym} 1740 0 0 0 {name=l27 lab=load_bias}
 C {lab_pin.sym} 1780 0 0 1 {name=l28 lab=vdd}
-T {0.45 mA a side} 1740 48 0 0 0.15 0.15 {}
-C {pfet.sym} 2020 0 0 0 {name=N8 model=pmos_lvt l=20n nfin=50}
+T {4 fingers of 12 fins, about 0.43 mA a side} 1740 48 0 0 0.15 0.15 {}
+C {pfet.sym} 2020 0 0 0 {name=N8 model=pmos_lvt l=20n nfin=12 nf=4}
 C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 2040 30 0 1 {name=l30 lab=outp}
 C {lab_pin.sym} 2000 0 0 0 {name=l31 lab=load_bias}
@@ -130,12 +130,12 @@ C {lab_pin.sym} 4100 -30 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 4100 30 0 1 {name=l76 lab=trim_bias}
 C {lab_pin.sym} 4060 0 0 0 {name=l77 lab=load_bias}
 C {lab_pin.sym} 4100 0 0 1 {name=l78 lab=vdd}
-C {nfet.sym} 4340 0 0 0 {name=N17 model=nmos_lvt l=20n nfin=17}
+C {nfet.sym} 4340 0 0 0 {name=N17 model=nmos_lvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 4360 -30 0 1 {name=l79 lab=trim_bias}
 C {lab_pin.sym} 4360 30 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 4320 0 0 0 {name=l81 lab=trim_bias}
 C {lab_pin.sym} 4360 0 0 1 {name=l82 lab=vss}
-T {about 1.1 uA a fin in the trim cells} 4320 48 0 0 0.15 0.15 {}
+T {16 fins as 2 fingers of 8, about 1.2 uA a fin in the trim cells} 4320 48 0 0 0.15 0.15 {}
 T {OFFSET TRIM} 4640 -140 0 0 0.3 0.3 {}
 T {code 63 draws 63 units from inn, and code 32 sits one unit above zero} 4640 -105 0 0 0.15 0.15 {}
 C {pfet.sym} 4720 0 0 0 {name=N18 model=pmos_lvt l=20n nfin=1}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 5520 730 0 1 {name=l175 lab=inp}
 C {lab_pin.sym} 5520 790 0 1 {name=l176 lab=trim_tail4}
 C {lab_pin.sym} 5480 760 0 0 {name=l177 lab=trim4b}
 C {lab_pin.sym} 5520 760 0 1 {name=l178 lab=vss}
-C {nfet.sym} 5760 760 0 0 {name=N42 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 5760 760 0 0 {name=N42 model=nmos_lvt l=20n nfin=8 nf=2}
 C {lab_pin.sym} 5780 730 0 1 {name=l179 lab=trim_tail4}
 C {lab_pin.sym} 5780 790 0 1 {name=l180 lab=vss}
 C {lab_pin.sym} 5740 760 0 0 {name=l181 lab=trim_bias}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 5520 920 0 1 {name=l195 lab=inp}
 C {lab_pin.sym} 5520 980 0 1 {name=l196 lab=trim_tail5}
 C {lab_pin.sym} 5480 950 0 0 {name=l197 lab=trim5b}
 C {lab_pin.sym} 5520 950 0 1 {name=l198 lab=vss}
-C {nfet.sym} 5760 950 0 0 {name=N47 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 5760 950 0 0 {name=N47 model=nmos_lvt l=20n nfin=8 nf=4}
 C {lab_pin.sym} 5780 920 0 1 {name=l199 lab=trim_tail5}
 C {lab_pin.sym} 5780 980 0 1 {name=l200 lab=vss}
 C {lab_pin.sym} 5740 950 0 0 {name=l201 lab=trim_bias}
