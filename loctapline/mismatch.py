@@ -70,14 +70,18 @@ def instance_cell(words):
 
 
 def fins(words):
+    """Every fin of a device: fins a finger times fingers."""
+    counts = {}
     for word in words:
-        if word.lower().startswith("nfin="):
-            value = word.split("=", 1)[1]
+        key, _, value = word.partition("=")
+        if key.lower() in ("nfin", "nf"):
             try:
-                return int(value)
+                counts[key.lower()] = int(value)
             except ValueError:
-                raise MismatchError(f"{words[0]}: nfin={value} is not a whole number") from None
-    raise MismatchError(f"{words[0]} has no nfin")
+                raise MismatchError(f"{words[0]}: {word} is not a whole number") from None
+    if "nfin" not in counts:
+        raise MismatchError(f"{words[0]} has no nfin")
+    return counts["nfin"] * counts.get("nf", 1)
 
 
 # DRAWING

@@ -67,6 +67,22 @@ def test_drawn_spread_follows_the_fins():
     assert mismatch.check_sigma(devices) == pytest.approx(12.0)
 
 
+def test_fingers_count_in_the_spread():
+    library = (".subckt one a\nN1 a a 0 0 nmos_lvt l=20n nfin=2 nf=4 asej=0\n"
+               "N2 a a 0 0 nmos_lvt l=20n nfin=8 nf=1\n.ends\n")
+    top = "".join(f"x{k} a one\n" for k in range(4000))
+    _, devices = mismatch.apply(top, library, seed=1)
+    assert {nfin for _, nfin, _ in devices} == {8}
+    assert np.std([offset for _, _, offset in devices]) == pytest.approx(6e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("device", ["N1 a a 0 0 nmos_lvt l=20n nfin=2 nf=two",
+                                    "N1 a a 0 0 nmos_lvt l=20n nf=2"])
+def test_a_device_whose_fins_cannot_be_read_fails(device):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.apply("x1 a one\n", f".subckt one a\n{device}\n.ends\n", seed=1)
+
+
 def test_a_spread_off_by_a_factor_fails():
     devices = [("n", 2, value) for value in np.random.default_rng(0).normal(0, 6e-3, 1000)]
     with pytest.raises(mismatch.MismatchError):
