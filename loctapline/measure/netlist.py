@@ -1,9 +1,14 @@
-"""Structural figures of the IP netlist: ideal elements, unscaled passives, unloaded nets."""
+"""Structural figures of the IP netlist: ideal elements, unscaled passives, unloaded nets,
+transistors without junction geometry and gates other than the kit's 20 nm."""
 
 import re
 
 IDEAL_PREFIXES = set("ABEFGHILOSTUVWY")
 GROUND = {"0", "gnd"}
+JUNCTION_KEYS = ("asej", "adej", "psej", "pdej")
+GATE_M = 20e-9
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
 
 
 def logical_lines(text):
@@ -72,6 +77,101 @@ def ideal_elements(text, tops):
 def unscaled_passives(text, tops):
     circuits = subcircuits(text)
     return sum(_walk(circuits, top, _count_unscaled, set()) for top in tops)
+
+
+def devices_without_junctions(text, tops):
+    """Transistors under the given subcircuits with no source and drain junction geometry."""
+    circuits = subcircuits(text)
+    return sum(_walk(circuits, top, _count_bare, set()) for top in tops)
+
+
+def illegal_gates(text, tops):
+    """Transistors under the given subcircuits whose gate is not exactly 20 nm (or not given)."""
+    circuits = subcircuits(text)
+    return sum(_walk(circuits, top, _count_long, set()) for top in tops)
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (20n, 1.5meg, 3e-9); anything else raises."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         word.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {word!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _parameters(line):
+    found = {}
+    for word in line.split()[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            found[key.lower()] = value
+    return found
+
+
+def _transistors(lines):
+    return [_parameters(line) for line in lines if line[0].upper() == "N"]
+
+
+def _count_bare(lines):
+    count = 0
+    for parameters in _transistors(lines):
+        if any(key not in parameters for key in JUNCTION_KEYS):
+            count += 1
+        elif all(spice_number(parameters[key]) == 0 for key in JUNCTION_KEYS):
+            count += 1
+    return count
+
+
+def _count_long(lines):
+    count = 0
+    for parameters in _transistors(lines):
+        if "l" not in parameters or abs(spice_number(parameters["l"]) - GATE_M) > 1e-12:
+            count += 1
+    return count
+
+
+def add_fringe(text, cells, farad_per_fin, reference="vss"):
+    """The netlist with a capacitor of farad_per_fin a fin from every source and every drain of
+    the transistors of the named subcircuits to the reference, scaled with cscale."""
+    lines = text.splitlines()
+    out = []
+    current = None
+    found = set()
+    added = []
+    for index, raw in enumerate(lines):
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and current is not None:
+            raise ValueError(f".subckt {current} has no .ends")
+        if keyword == ".subckt" and len(words) > 1 and words[1] in cells:
+            current = words[1]
+            found.add(current)
+            ports = [word for word in words[2:] if "=" not in word]
+            if reference not in ports:
+                raise ValueError(f"{current} has no {reference} port for its fringe")
+            if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+                raise ValueError(f".subckt {current} continues on another line")
+        elif keyword == ".ends" and current is not None:
+            out.extend(added)
+            current, added = None, []
+        elif current is not None and keyword[:1] == "n":
+            if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+                raise ValueError(f"{words[0]} continues on another line")
+            parameters = _parameters(raw)
+            if "nfin" not in parameters:
+                raise ValueError(f"{words[0]} in {current} gives no nfin")
+            fins = spice_number(parameters["nfin"]) * spice_number(parameters.get("nf", "1"))
+            value = f"'{fins * farad_per_fin:.6g}*cscale'"
+            added.append(f"Cfd_{words[0]} {words[1]} {reference} {value}")
+            added.append(f"Cfs_{words[0]} {words[3]} {reference} {value}")
+        out.append(raw)
+    if current is not None:
+        raise ValueError(f".subckt {current} has no .ends")
+    missing = set(cells) - found
+    if missing:
+        raise ValueError(f"no subcircuit {', '.join(sorted(missing))} in the netlist")
+    return "\n".join(out) + "\n"
 
 
 def _walk(circuits, name, counter, seen):
