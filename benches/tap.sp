@@ -42,8 +42,9 @@ vone one 0 {supply}
 xsum busp busn outp outn one 0 0 0 0 0 vbf vdd 0 sumnode
 
 * The bias cell's start-up can stall an operating point. A 1 Tohm shunt on every node
-* frees it and draws under 1 pA.
-.options klu abstol=1e-10 vntol=1e-5 rshunt=1e12
+* frees it and draws under 1 pA. KLU lost the operating point after the supply-step reset at
+* ss_hot, where the sparse solver's own pivoting finds it, so this short deck takes the latter.
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e12
 .control
 set wr_singlescale
 
