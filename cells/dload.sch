@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l6 lab=sgm0n}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
 T {as Ngm0p} 60 180 0 0 0.15 0.15 {}
-C {res.sym} 0 400 0 0 {name=Rgm0 value='594*rscale'}
+C {res.sym} 0 400 0 0 {name=Rgm0 value='460*rscale'}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=sgm0p}
 C {lab_pin.sym} 0 430 0 0 {name=l10 lab=sgm0n}
 T {as dcell Rgm0} 40 380 0 0 0.15 0.15 {}
