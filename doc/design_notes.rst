@@ -94,6 +94,30 @@ Lane bench
   the recorded parameters train to -7 5 17 2 -9 (79 mVppd). It is open, not fixed: the eye
   limit holds at the slow corners only, and the stretch timing margin misses there.
 
+- **Target levels on the re-sized delay line.** The model was run from reset at each corner on
+  its recorded parameters (``python3 -m loctapline.benches.model --corner C --params
+  model/params/C.txt --dlev N --seed S``). Cursor weight w2, largest weight and model eye (noise
+  off), seed 1, with the least eye of seeds 1 to 4 where they were run:
+
+  ======== ==================== ==================== ==================== ====================
+  corner   16                   20                   24                   28
+  ======== ==================== ==================== ==================== ====================
+  tt       13, 13, 62 mV        14, 14, 48 mV        17, 17, 63 mV (63)   20, 20, 76 mV
+  ss_hot   18, 18, 46 mV        21, 21, 35 mV (35)   26, 26, 73 mV (65)   30, 30, 68 mV
+  ss_cold  9, 9, 53 mV          11, 11, 38 mV        13, 13, 56 mV (23)   14, 14, 40 mV
+  ff_cold  14, 14, 53 mV        17, 17, 70 mV (65)   20, 20, 65 mV        24, 24, 91 mV
+  ======== ==================== ==================== ==================== ====================
+
+  At ss_cold DLEV 32 gives w2 = 17 and 100 mVppd (56 at the least of four seeds). The eye
+  of one run depends on where the sign-sign dither freezes: at ss_hot and DLEV 20 seeds 1 to
+  4 gave 35, 50, 50 and 57 mVppd on the same weights but one. The first rule (raise DLEV from
+  20 while w2 trains below 15, no weight past 23) would have left ss_hot at 20, where seed 1's
+  eye is 35 mVppd against the 50 that the lane must reach there. The rule now also raises DLEV
+  while the least model eye of seeds 1 to 4 is below 50 mVppd, and allows weights to 27 codes:
+  24 at tt and ss_hot, 32 at ss_cold and 20 at ff_cold. ss_hot trains w2 to 26, which leaves 5
+  codes for LMS and the supply step (settle 40.2 us on the model). Freezing LMS at its mean
+  rather than one sample of the dither is the proper fix and comes with the calibration work.
+
 Channel and termination
 -----------------------
 
@@ -188,6 +212,96 @@ X4       ff      0.735 0     1.15   1.10   9     5     50.78    3.83   +0.94   3
 X3 takes gcode 0, the end of the gm3 range, because there its ripple is least. Every gcode of X3
 reaches 50 ps with dcode 15 to 18, and gcode 1 is 1.03 ps of ripple at -0.79 dB.
 
+The two tables above belong to the release 0.2 cell, simulated without junctions.
+
+Junctions, legal gates and the re-sized cell
+--------------------------------------------
+
+The ``nfet`` and ``pfet`` symbols now write ``asej``, ``adej``, ``psej`` and ``pdej`` from
+``nfin`` (fins a finger), ``nf`` (fingers) and ``inner`` (the node a series stack shares), with
+the DRM geometry: a finger's region is nfin x 27 nm by 34 nm, and its perimeter leaves out the
+gate edges. A device wider than 12 fins is drawn as an even number of fingers of at most 12 fins,
+so its drains are shared and its sources sit at the ends. Every gate is 20 nm, and a longer
+channel is a stack of four 20 nm gates with a wire load on each stack node. The lane prints
+``devices_without_junctions`` and ``illegal_gates``, both 0.
+
+- **Release 0.2 cell out of its window with junctions.** With every device one finger, the cell
+  at tt and its recorded codes gave 72.6 ps and 11.4 ps of ripple. Node 1, which had no trim,
+  carried 17.1 fF of devices and 16.6 fF of junctions against a 12 fF ladder capacitor, most of
+  it the 809-fin load. Drawn in fingers with its 80 nm loads as stacks, it reached 49.7 ps at
+  dcode 8 with 5.0 ps of ripple at tt, and 6 to 8 ps of ripple near 50 ps at ss_cold. The
+  loads ran at 0.6 uA a fin, and a layout adds about 16 aF a fin of contact fringe on every
+  source and drain, so no trim could hold the cell once that fringe is counted.
+- **Re-sized cell (reviewed, see the design review).** Node 1 has no PMOS load and no CMFB. Its
+  current flows through 400 ohm resistors to vdd with 5.33 kohm across the pair, so its
+  conductance is a kit resistor, as the output's termination is (1.3 kohm to vdd and 16.7 kohm
+  across, the output load carrying only the rest at 0.4 uA a fin). Node 1 runs at 0.32 of the
+  ladder's impedance (37.5 fF) and node 2 at 0.6 (48.3 fF), so the devices that must sit there
+  are a smaller share of each node. The gyrator stages are set from their simulated Gm at the
+  operating point to 1.00 mS at the ladder's level. ``dcode`` switches banks of 4 % of each
+  node's ladder capacitance on all three nodes, so the code moves the delay without moving the
+  shape, and ``gcode`` switches resistor branches on both terminations in 5 % steps with
+  nominal at code 4. Each fixed capacitor is the ladder value less the devices and half the
+  contact fringe at the tt code.
+- **Gain of the re-sized cell.** Built with gm0 at 2.0 mS the cell read -1.24 dB at tt and
+  -2.05 dB at ss_hot, because the terminations' trim branches load the nodes as well. The four
+  cells then cost the cursor 2.5 dB at tt and the ss_hot cursor trained past 27 codes. gm0 was
+  raised to 2.3 mS (Rgm0 460 ohm), which gives -0.05 dB at tt and -0.95 dB at ss_hot. The
+  delay and ripple moved by under 0.2 ps and the codes stayed.
+- **Bias solve from zero.** With its long devices as stacks the bias cell lost its operating
+  point at the first point of the delay deck's DC sweep (vdiff = -0.3 V, ss_cold) and after the
+  tap deck's supply-step reset (ss_hot, ff_cold): "trouble with node xbias.vbn". A 2 Mohm
+  start-up resistor into the reference diode (0.2 uA) keeps the core off its zero-current
+  state, and a ``.nodeset`` in the cell gives the two references their mid-corner operating
+  point as a starting guess. The delay deck then converges at every code, and the tap deck
+  runs on the sparse solver, whose pivoting keeps the operating point after the reset where
+  KLU lost it. The bias currents moved by under 1.5 % (vbd 24.5 to 24.7 uA at tt).
+- **Mismatch spread of a fingered device.** The mismatch draw read ``nfin`` alone, which is now
+  the fins of one finger, so a 40 x 12 device would have drawn the spread of 12 fins. It now
+  draws on nfin x nf.
+
+The delay-cell bench runs the code sweep a second time with 16 aF a fin from every source and
+drain of ``dcell`` and ``dload`` to vss and prints the codes it picks with their delay and
+ripple. Recorded codes and the bench at each locked corner (``signoff sim signoff/loctapline.toml
+delay_cell``, ``make code-sweep``):
+
+======== ===== ===== ======== ======== =========== ======= ======= ============= ======== ========
+corner   dcode gcode delay ps ripple   compression DC gain current fringe codes  fringe   fringe
+                              ps       %           dB      mA      dcode, gcode  delay ps ripple
+======== ===== ===== ======== ======== =========== ======= ======= ============= ======== ========
+tt       15    4     49.45    1.43     3.6         -0.05   3.09    9, 2          49.39    3.48
+ss_hot   9     2     50.25    2.21     4.8         -0.95   2.57    3, 1          49.58    4.09
+ss_cold  10    4     49.25    0.97     3.2         +0.26   2.46    5, 4          49.59    3.28
+ff_cold  24    5     50.38    1.77     3.4         +0.10   3.86    19, 5         49.50    3.22
+======== ===== ===== ======== ======== =========== ======= ======= ============= ======== ========
+
+Node capacitance at tt, one side, dcode 15, from the operating point's device capacitances (fF):
+
+====== ========== ===== ========= ==== ======= ======= ===== ===== ======== =======
+node   drains and gates junctions wire fringe  fringe  fixed bank  total    ladder
+       sources                                 fins    C           without  value
+                                                                   fringe
+====== ========== ===== ========= ==== ======= ======= ===== ===== ======== =======
+n1     2.18       2.39  0.27      0.15 2.62    164     11.7  22.5  39.2     37.5
+n2     8.70       5.28  1.14      0.15 10.6    664     3.5   29.0  47.8     48.3
+out    5.72       9.02  0.69      1.45 7.1     444     9.2   37.5  63.6     62.5
+====== ========== ===== ========= ==== ======= ======= ===== ===== ======== =======
+
+The output's gates include the next cell's gm0 (3.26 fF) and its tap (3.90 fF). The cell's
+input is 3.3 fF of gm0 gate and 0.15 fF of wire a side. At the operating point the least vds -
+vdsat is 4 mV on the node 2 load at ss_hot (57 mV at ss_cold), 13 mV on the output load, and
+42 mV or more on every tail and pair. The node 2 load leaves saturation at the peak of its swing
+at ss_hot, which the compression figure includes; with mismatch it has no margin, and it is
+open for the headroom work of the taps and summing node. The bench's fringe goes to vss, while a
+layout puts part of it on the gate net, about 2 fF more on n1, 2.3 fF on n2 and 3.8 fF on the
+output by the review's count. That would take the ss_hot fringe code from 3 to about 2.
+
+At the crossings the re-sized cell was run at one code each, with no code search: X1 43.7 ps
+and 1.0 ps of ripple at dcode 8, X2 53.6 ps and 3.7 ps at dcode 23 (gcode 2), X4 43.0 ps and
+4.7 ps at dcode 8, with 2.1 to 4.8 % compression (12.7 % at X2 before). X1 and X4 need about
+dcode 12 for 50 ps, so X4's ripple at its code is not known yet. The crossings table is remade
+with the taps and summing node.
+
 Taps and summing node
 ---------------------
 
@@ -207,6 +321,16 @@ Taps and summing node
   conductance halved the path gain; the rvt amplifier puts it at 0.40 to 0.44 V.
 - **Trim offset at mid code.** One-fin switches starved the 32-unit trim cell (-6 mV at code 32);
   switch fins now follow the cell's units.
+- **Junctions on the bus.** With junctions and every device one finger the summing node's
+  bandwidth fell from 26.6 to 17.8 GHz at tt. One bus side carried about 17.9 fF of junction,
+  6.7 fF of it the single 480-fin drain of the supply stack. Drawn in fingers (the supply stacks
+  as 40 x 12 with the stack node shared, the loads as 4 x 12 = 48 fins) it carries about 6.8 fF,
+  and the bandwidth is 22.4 GHz at tt, 18.8 at ss_hot and ss_cold and 29.9 at ff_cold. The
+  transresistance moved by 1 to 2.4 % with the loads.
+- **Tap zero with a fingered sign slice.** The tap's zero needs the 31-fin sign slice to equal
+  the sum of the magnitude slices. Drawn as 4 x 8 = 32 fins it left 15 uS at code 0, half a
+  step, so it is 2 x 12 fins beside a 7-fin device, exactly 31 fins. The full-scale Gm is 1.93 mS
+  at tt and 0.01 uS at code 0.
 
 Slicers and clock buffer
 ------------------------

@@ -342,3 +342,124 @@ planned capacitor. Attempt 2 took the paths below into account, and the row stay
      - Ideal capacitors scaled by cscale, named apart from the wire loads, 19 pF in the lane
        (16 pF of it the four delay cells' 4 pF).
      - ``lane.unscaled_passives`` = 0.
+
+Review of release 0.2 and the first half of release 0.3
+-------------------------------------------------------
+
+The lane was read again as netlists, waveforms and logic after the first half of release 0.3,
+with junctions added in scratch copies, the trim front taken unmuted and the logic run over
+noise seeds. Fifteen faults came out of it, G1 to G15. Those below are repaired in this part.
+G4 to G8, G10 and G12 to G15 concern the taps, the summing node, supply rejection and the
+calibration, and stand open in ``signoff/pending`` with those parts. G11 (CI's CPU time) is
+taken with release 1.0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - No instance gave junction areas, so every junction was zero. With the DRM geometry the
+       release 0.2 delay cell read 72.6 ps and 11.4 ps of ripple at tt, and no dcode reached
+       the window.
+     - serious
+     - The ``nfet`` and ``pfet`` symbols write asej, adej, psej and pdej from fins, fingers
+       and stack position; every device wider than 12 fins is drawn in fingers; the delay cell
+       is re-sized for its own parasitics (plan and review below).
+     - ``lane.devices_without_junctions`` = 0 (row ``devices_without_junctions``);
+       ``delay_value`` and ``delay_ripple`` at every corner in the ``delay_cell`` bench.
+   * - G2
+     - 17 devices in ``bias`` and ``dcell`` were drawn at l = 80 nm, which the kit's DRM does
+       not allow.
+     - serious
+     - Every such device is a stack of four 20 nm gates with a wire load on each stack node;
+       the bias has a start-up resistor and a ``.nodeset`` for its references.
+     - ``lane.illegal_gates`` = 0 (row ``illegal_gates``).
+   * - G3
+     - The delay cell's loads ran at 0.6 uA a fin, so a layout's 16 aF a fin of contact fringe
+       was more than each ladder capacitor.
+     - serious
+     - Node 1 takes resistor terminations and no PMOS load, nodes 1 and 2 are scaled in
+       impedance, and dcode trims all three nodes. The delay-cell bench repeats the code sweep
+       with 16 aF a fin on every source and drain of ``dcell`` and ``dload``.
+     - ``delay_cell.fringe_code`` 2 to 29, ``fringe_delay_ps`` and ``fringe_ripple_ps`` (rows
+       ``fringe_code``, ``fringe_delay``, ``fringe_ripple``) at every corner.
+   * - G9
+     - The eye width was the widest run of phases where any threshold separates ones and
+       zeros, 0.05 to 0.07 UI wider at ss_hot than at zero threshold.
+     - moderate
+     - Width at zero threshold in the lane and the model, with a test on an offset sine.
+     - ``eye_width`` at the slow corners; ``tests/test_eye.py``.
+
+Delay-cell plan of release 0.3
+------------------------------
+
+The re-sizing for G1 and G3 changes the cell's topology, so its plan was read before it was
+built by a reviewer who had no part in it and had only the specification and the plan. The
+reviewer simulated the planned pairs and loads on the kit at five corners (ff at 100 C
+included) and recomputed the ladder, its ripple and the budgets by hand and in Python.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D'1
+     - The gyrator was sized 9 to 13 % above the ladder's 1.00 mS. With gcode at nominal the
+       ideal ladder alone had 3.4 ps of ripple, and with the plan's own capacitor skew 5.9 ps.
+     - serious
+     - Every gyrator stage set from its simulated Gm at the operating point, 1.00 to 1.01 mS
+       at the ladder's level.
+     - ``delay_ripple``: 1.0 to 2.2 ps at the locked corners.
+   * - D'2
+     - Resistor terminations did not track the gyrator over R and process, and the node 1
+       loads moved 0.22 to 0.68 mS over corners, so one gcode could not hold R_S to R_L (ripple
+       6 to 9.6 ps at resistors +15 %).
+     - serious
+     - Node 1's PMOS load is removed and its current flows through the termination resistors,
+       so both terminations are kit resistors and every Gm follows 1/R through its
+       degeneration and the V/R tails. gcode trims both terminations together.
+     - ``delay_ripple`` and ``fringe_ripple`` at the locked corners, which carry the +-15 %
+       resistor spread.
+   * - D'3
+     - Three gcode bits over 0.80 to 1.20 had no step at 1.00 (1.24 ps of ideal ripple).
+     - moderate
+     - 5 % steps from 0.80 to 1.15 with nominal on code 4; tt picks code 4. The register stays
+       3 bits wide.
+     - Code sweep at tt.
+   * - D'4
+     - The headroom table took the output swing equal to the input's, but the cell had a gain
+       of 1.25, so swings grew along the line and the gm2 tails kept 3 mV.
+     - serious
+     - gm0 sized for unity DC gain at tt (-0.05 dB; -0.95 dB at ss_hot). Headroom taken at
+       the operating point: 42 mV or more on every tail and pair at ss_hot. The node 2 load
+       keeps only 4 mV at ss_hot and is open with the headroom work of the next part.
+     - ``delay_cell`` compression 3.2 to 4.8 %; design notes.
+   * - D'5
+     - The compression remedy aimed at gm0, but the output load losing current at low Vds was
+       the likely source (about 12.7 % at X2).
+     - moderate
+     - The output termination carries half of gm2a's current, so the output load runs at
+       0.4 uA a fin. X2 compresses 4.5 to 4.8 %.
+     - ``delay_cell`` compression at every locked corner; X2 in the design notes.
+   * - D'6
+     - The budget counted only the drain side of the fringe and not the +-10 % capacitor
+       spread, which left ss_hot with fringe below code 2.
+     - moderate
+     - Banks of 4 % a code on all three nodes, fixed capacitors centred between the bare and
+       fringed netlists, and the code range checked by sweeping both at every locked corner.
+       The gate-side plate is not in the bench and is estimated at one code at ss_hot.
+     - ``fringe_code`` (3 at ss_hot).
+   * - D'7
+     - Pair and tail currents disagreed by a few percent.
+     - minor
+     - One current per pair, taken from its tail, and the loads sized from it.
+     - Reading ``cells/dcell.sch``.

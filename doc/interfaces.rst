@@ -90,9 +90,10 @@ Bias outputs
 and carries 0.25 VDD / (7.0 kohm x rscale), 24.5 uA at tt, so the cells' Gm follows the
 resistors as their degeneration does.
 
-Inside ``dcell``, ``dcode`` switches binary capacitor banks on nodes 2 and 3 (3.9 fF a code,
-higher code, longer delay) at a fixed current, and ``gcode`` switches conductance across the
-gm3 degeneration at a fixed tail current.
+Inside ``dcell``, ``dcode`` switches binary capacitor banks on nodes 1, 2 and 3, each 4 % of
+its node's ladder capacitance a code (higher code, longer delay), at a fixed current. ``gcode``
+switches binary resistor branches on both terminations in steps of 5 % of their conductance,
+0.80 to 1.15 of nominal, with nominal at code 4.
 
 Slicers and deserialiser
 ------------------------
@@ -130,7 +131,7 @@ port                                          dir  width  function
 ``reg_wdata``                                 in   16     write data
 ``reg_rdata``                                 out  16     read data
 ``dcode``                                     out  5      delay-bias code
-``gcode``                                     out  3      gm3 trim code
+``gcode``                                     out  3      termination trim code
 ``mute``                                      out  1      turns DCELL1's gm0 off
 ``weight0`` .. ``weight4``                    out  6      tap weights, sign-magnitude
 ``strim``                                     out  6      summing-node trim
@@ -169,7 +170,7 @@ address    register      type  reset  contents
 =========  ============  ====  =====  ====================================================
 0x00       CTRL          rw    1      bit 0 enable, bit 1 restart (reads 0)
 0x01       DCODE         rw    13     [4:0] delay code
-0x02       GCODE         rw    5      [2:0] gm3 trim code
+0x02       GCODE         rw    5      [2:0] termination trim code
 0x03       DLEV          rw    20     [6:0] error-slicer target in trim codes above its null
 0x04       LMS_STEP      rw    64     [9:0] sign products for one weight step (0 acts as 1)
 0x05       LEAK          rw    16     [7:0] leakage in sixteenths of a sign product a block

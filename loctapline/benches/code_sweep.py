@@ -1,4 +1,4 @@
-"""Pick the delay code and the gm3 trim code at each locked corner and record them."""
+"""Pick the delay code and the termination trim code at each locked corner and record them."""
 
 import argparse
 import json

@@ -12,7 +12,7 @@ offsets and trains the five weights by sign-sign LMS.
 The lane trains itself. At each corner the blocks are simulated in transistors, their figures
 become the parameters of a real-number SystemVerilog model, and the real logic is run against
 that model from reset, through its trims and two rounds of LMS, with a 35 mV supply step. The
-codes the logic holds at the end (weights, trims, delay and gm3 codes) are the codes the
+codes the logic holds at the end (weights, trims, delay and termination codes) are the codes the
 transistor lane runs on, and its bench clock is the model's eye centre less the measured clock
 path.
 
