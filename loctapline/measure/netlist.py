@@ -70,25 +70,26 @@ def _nodes(line):
 
 def ideal_elements(text, tops):
     """Count ideal elements in the hierarchy under the given subcircuits."""
-    circuits = subcircuits(text)
-    return sum(_walk(circuits, top, _count_ideal, set()) for top in tops)
+    return _count(text, tops, _count_ideal)
 
 
 def unscaled_passives(text, tops):
-    circuits = subcircuits(text)
-    return sum(_walk(circuits, top, _count_unscaled, set()) for top in tops)
+    return _count(text, tops, _count_unscaled)
 
 
 def devices_without_junctions(text, tops):
     """Transistors under the given subcircuits with no source and drain junction geometry."""
-    circuits = subcircuits(text)
-    return sum(_walk(circuits, top, _count_bare, set()) for top in tops)
+    return _count(text, tops, _count_bare)
 
 
 def illegal_gates(text, tops):
     """Transistors under the given subcircuits whose gate is not exactly 20 nm (or not given)."""
+    return _count(text, tops, _count_long)
+
+
+def _count(text, tops, counter):
     circuits = subcircuits(text)
-    return sum(_walk(circuits, top, _count_long, set()) for top in tops)
+    return sum(_walk(circuits, top, counter, set()) for top in tops)
 
 
 def spice_number(word):
