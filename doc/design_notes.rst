@@ -514,6 +514,14 @@ Supply rejection
 - **Finite rejection with no mismatch.** At trim code 32 one side of the summing node's trim
   carries 31 units and the other 32, so the unmismatched circuit has 1.2 mV of offset and 34 to
   42 dB of rejection. The bench prints this figure beside the mismatch figure.
+- **Supply rejection on the re-sized delay line (open).** With junctions and the re-sized cell
+  the worst of 20 seeds reads 20.05 dB at tt, 14.18 at ss_hot and 18.48 at ff_cold (16.1 and
+  18.5 before at ss_hot and ff_cold). At tt the summing node's own path is 17.3 dB alone and
+  the delay line's 20.5 dB; at ff_cold the delay line's path is 18.3 dB. Node 1 of every cell
+  is terminated by resistors to vdd with no CMFB, so its common mode follows the supply one to
+  one, and every offset in the gyrator turns a share of it into differential. This is not
+  counted as an attempt on the row. The summing node's common-mode rejection comes first, then
+  the line's own supply common mode.
 
 Slicer trim bench
 -----------------
@@ -543,6 +551,17 @@ Slicer trim bench
   currents and conductance alone put a threshold 0.3 mV from the whole front's (seed 12, tt,
   SA_EVEN at code 21). With the taps' 13.7 fF a side, taken at 5 GHz, the two agree within
   14 uV.
+- **Offset after trim on the re-sized delay line (open).** The worst of 20 seeds reads 20.9 mV
+  at tt, 13.9 at ss_hot, 28.3 at ss_cold and 23.1 at ff_cold, with 1 to 3 seeds a corner whose
+  RETRIM or RETRIM2 ends in FAIL at a range end. The trained weights move the slicer input by
+  -26.1 to +43.4 mV over the seeds and corners (seed 10 the largest at every corner), against
+  -21.9 to +26.9 mV on the release 0.2 cells, and RETRIM trims that shift with the data
+  slicers alone, whose range is +-40 mV. The release 0.2 figures met 8 mV only because the bench
+  measured seeds whose trims had failed as if they had not. The fix is to return the slicer
+  trims to mid-code and null the summing node again at the start of RETRIM, with the weights
+  held, so that a shift of either sign lands on the summing node's +-75 mV. That changes the
+  sequence and is reviewed and built with the calibration work, together with a row that fails
+  a seed whose trims fail.
 
 Crossed corners
 ---------------
