@@ -56,8 +56,9 @@ xsa_error slp sln ck0 rtrim6 rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 e_even e_
 .nodeset v(d_even)=0 v(d_evenb)={vdd} v(d_odd)=0 v(d_oddb)={vdd} v(e_even)=0 v(e_evenb)={vdd}
 
 * The bias cell's start-up can stall an operating point. A 1 Tohm shunt on every node
-* frees it and draws under 1 pA.
-.options klu abstol=1e-10 vntol=1e-5 rshunt=1e12
+* frees it and draws under 1 pA. KLU lost the operating point of one mismatch seed at ss_cold
+* that the sparse solver's own pivoting finds, so this deck takes the latter.
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e12
 .control
 set wr_singlescale
 

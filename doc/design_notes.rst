@@ -515,8 +515,10 @@ Supply rejection
   carries 31 units and the other 32, so the unmismatched circuit has 1.2 mV of offset and 34 to
   42 dB of rejection. The bench prints this figure beside the mismatch figure.
 - **Supply rejection on the re-sized delay line (open).** With junctions and the re-sized cell
-  the worst of 20 seeds reads 20.05 dB at tt, 14.18 at ss_hot and 18.48 at ff_cold (16.1 and
-  18.5 before at ss_hot and ff_cold). At tt the summing node's own path is 17.3 dB alone and
+  the worst of 20 seeds reads 20.05 dB at tt, 14.18 at ss_hot, 15.90 at ss_cold and 18.48 at
+  ff_cold (16.1, 18.9 and 18.5 before). One seed at ss_cold lost its operating point under KLU,
+  which voided the bench's figures at that corner; the deck now takes the sparse solver, which
+  finds it and gives the other corners' figures unchanged. At tt the summing node's own path is 17.3 dB alone and
   the delay line's 20.5 dB; at ff_cold the delay line's path is 18.3 dB. Node 1 of every cell
   is terminated by resistors to vdd with no CMFB, so its common mode follows the supply one to
   one, and every offset in the gyrator turns a share of it into differential. This is not
