@@ -255,7 +255,10 @@ channel is a stack of four 20 nm gates with a wire load on each stack node. The 
   state, and a ``.nodeset`` in the cell gives the two references their mid-corner operating
   point as a starting guess. The delay deck then converges at every code, and the tap deck
   runs on the sparse solver, whose pivoting keeps the operating point after the reset where
-  KLU lost it. The bias currents moved by under 1.5 % (vbd 24.5 to 24.7 uA at tt).
+  KLU lost it. The supply deck, the delay-cell deck and the front-end deck followed after
+  KLU lost an operating point in each: one mismatch seed at ss_cold, the delay cell with its
+  node 2 pair drawn uncrossed, and the front end with the summing-node trim reversed. On the
+  unfaulted front end at tt the two solvers' pulses differ by 11 uV of a 61.5 mV peak. The bias currents moved by under 1.5 % (vbd 24.5 to 24.7 uA at tt).
 - **Mismatch spread of a fingered device.** The mismatch draw read ``nfin`` alone, which is now
   the fins of one finger, so a 40 x 12 device would have drawn the spread of 12 fins. It now
   draws on nfin x nf.
