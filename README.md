@@ -36,90 +36,110 @@ path.
              PRBS7 generator and checker, registers (dcode, gcode, weights, trims, dLev)
 ```
 
-Each delay cell sets its delay with a 5-bit capacitor trim on its gyrator and output nodes
-(dcode) at a current fixed by a V/R reference, and gcode trims its terminations. The codes are
+Each delay cell sets its delay with a 5-bit capacitor trim on all three ladder nodes (dcode),
+at a current fixed by a V/R reference, and gcode trims its resistor terminations. The codes are
 recorded at each corner in `data/delay_codes.json`, and the error slicers' target level (DLEV)
-in `data/target_levels.json`, both written to the registers before training.
+in `data/target_levels.json`, both written to the registers before training. Every transistor
+is drawn at the kit's 20 nm gate, in fingers of at most 12 fins, and carries the junction areas
+and perimeters of its fingers.
 
 ## Results
 
-Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the stated wire
-loads (no layout). Figures marked model come from the real-number model with the parameters
-measured on those transistors at the same corner. Every figure below is from the run `sign-off`,
-which is `signoff run signoff/loctapline.toml` as `.ci/run` made it in a clean clone with an
-empty HOME (commit 2d8ba07, "Design note on the stalled trim sweep"). The lane runs compare 160
-bits each, and a short noiseless transient proves no error rate.
+Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the junctions of
+each device's fingers and the stated wire loads (no layout). Figures marked model come from the
+real-number model with the parameters measured on those transistors at the same corner. Every
+figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
+`.ci/run` made it in a clean clone with an empty HOME (commit 446de1f, "Pending: slicer offset
+missed on the re-sized delay line with its reason, and the supply-rejection figures of the new
+cells"). The lane runs compare 160 bits each, and a short noiseless transient proves no error
+rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 92.8 | 67.4 | 71.8 | 88.9 | 50 at the slow corners | schematic |
-| eye width at the slicer input (UI) | 0.72 | 0.71 | 0.66 | 0.73 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 68.4 | 89.8 | | 40 at the slow corners (stretch) | schematic |
-| energy, clock buffer included (pJ/bit) | 1.35 | 1.08 | 1.01 | 1.76 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 84.1 | 62.0 | 68.7 | 76.2 | | model |
-| model agreement on eye height | 9.3 % | 8.1 % | 4.4 % | 14.3 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -7 5 17 2 -11 | -8 7 21 2 -16 | -7 4 16 1 -10 | -7 5 15 3 -10 | within 23 of 31 | model |
-| strim, etrim, otrim, rtrim from the logic | 32 21 21 45 | 33 22 22 42 | 33 22 22 50 | 32 22 21 41 | | model |
-| dcode, gcode, DLEV (recorded) | 13, 5, 24 | 7, 3, 20 | 9, 6, 28 | 20, 5, 20 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 845 CPU s, 4.0 s a bit | 858 CPU s, 4.1 s a bit | 861 CPU s, 4.1 s a bit | 865 CPU s, 4.1 s a bit | | schematic |
+| eye height at the slicer input (mVppd) | 85.2 | 69.7 | 100.4 | 77.2 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.59 | 0.68 | 0.61 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 64.7 | 92.0 | | 40 at the slow corners (stretch) | schematic |
+| energy, clock buffer included (pJ/bit) | 1.21 | 0.97 | 0.91 | 1.57 | 2.0 at tt | schematic |
+| model's eye height at the same codes (mVppd) | 76.1 | 69.2 | 102.6 | 63.9 | | model |
+| model agreement on eye height | 10.7 % | 0.7 % | 2.2 % | 17.3 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -7 5 18 2 -13 | -10 8 26 3 -21 | -7 5 17 3 -12 | -8 5 17 3 -12 | | model |
+| strim, etrim, otrim, rtrim from the logic | 32 21 21 46 | 33 22 22 46 | 32 21 21 53 | 32 21 21 42 | | model |
+| dcode, gcode, DLEV (recorded) | 15, 4, 24 | 9, 2, 24 | 10, 4, 32 | 24, 5, 20 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 1341 CPU s, 6.4 s a bit | 1288 CPU s, 6.1 s a bit | 1321 CPU s, 6.3 s a bit | 1364 CPU s, 6.5 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
+| transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 39.99 | 40.14 | 40.20 | 40.02 | 50 | model |
-| eye height at the slicer input, noise off (mVppd) | 84.0 | 61.9 | 68.6 | 76.2 | | model |
-| timing margin at an estimated 1e-12 error rate (UI) | 0.33 | 0.28 | 0.28 | 0.29 | 0.2 (stretch) | model; 3.4 to 4.1 mV rms noise, 0.3 ps rms jitter |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 40.02 | 40.20 | 39.99 | 40.02 | 50 | model |
+| eye height at the slicer input, noise off (mVppd) | 75.9 | 69.1 | 102.6 | 63.7 | | model |
+| eye width at zero threshold, noise off (UI) | 0.64 | 0.60 | 0.69 | 0.61 | | model |
+| timing margin at an estimated 1e-12 error rate (UI) | 0.29 | 0.28 | 0.38 | 0.24 | 0.2 (stretch) | model; 3.3 to 4.0 mV rms noise, 0.3 ps rms jitter |
 | logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
 The mismatch benches draw 20 fixed seeds at every corner, a threshold offset of 12 mV sigma at
-two fins scaled as 1/sqrt(nfin/2) on every transistor. The slicer trim bench runs the logic's
-trim sequence from TRIM_SUM to RETRIM2 on the measured front of each seed and measures the offset
-left at the final codes on transistors. The supply-rejection bench puts a 2.5 GHz ripple on the
-on-chip supply of termination, bias, delay line, taps and summing node, with no package or
-decoupling in front, and divides it by the differential voltage it makes at the slicer input.
+two fins scaled as 1/sqrt(nfin/2) over all the fins of a device. The slicer trim bench runs the
+logic's trim sequence from TRIM_SUM to RETRIM2 on the measured front of each seed and measures
+the offset left at the final codes on transistors. The supply-rejection bench puts a 2.5 GHz
+ripple on the on-chip supply of termination, bias, delay line, taps and summing node, with no
+package or decoupling in front, and divides it by the differential voltage it makes at the
+slicer input, with the summing-node trim at code 32. In the `sign-off` run one seed at ss_cold lost its operating
+point under KLU, which voided that corner's supply figures; the ss_cold figure below is from
+`signoff sim signoff/loctapline.toml psrr` on the deck that takes the sparse solver (commit
+73cdb41), which gives the other three corners unchanged.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | 2.27 | 5.44 | 2.35 | 2.56 | 8 | schematic |
-| trims that fail at a range end, of 100 a corner | 0 | 2 | 0 | 0 | | schematic |
-| least distance of a trim from its range end (mV) | 0.0 | 0.0 | 1.7 | 6.3 | 8 (plan) | schematic |
-| slicer input shift from the trained weights (mV) | 26.9 | 24.1 | 24.4 | 28.8 | | schematic |
-| supply rejection at 2.5 GHz, worst of 20 seeds (dB) | 17.8 | 16.1 | 18.9 | 18.5 | 20 | schematic |
-| the same with no mismatch (dB) | 39.1 | 38.1 | 33.1 | 46.2 | | schematic |
+| slicer offset after trim, worst of 20 seeds (mV) | 20.9 | 13.9 | 28.3 | 23.1 | 8 | schematic |
+| seeds whose trims end in FAIL, of 20 (failed trim states) | 3 (8) | 2 (4) | 3 (8) | 1 (4) | | schematic |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) | +38.5 | +32.1 | +43.4 | +40.9 | | schematic |
+| supply rejection at 2.5 GHz, worst of 20 seeds (dB) | 20.05 | 14.18 | 15.90 | 18.48 | 20 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| delay-cell group delay at 0.1 GHz (ps) | 50.51 | 50.03 | 50.47 | 49.55 | 47.5 to 52.5 | schematic |
-| delay-cell group-delay ripple to 5 GHz (ps) | 2.09 | 2.82 | 3.33 | 0.98 | 5 | schematic |
-| delay-cell DC gain (dB) | +0.16 | -0.65 | +0.16 | +0.55 | within 1 dB of tt | schematic |
-| delay-cell compression at 300 mVppd (%) | 7.9 | 9.9 | 6.1 | 7.8 | | schematic |
+| delay-cell group delay at 0.1 GHz (ps) | 49.45 | 50.25 | 49.25 | 50.38 | 47.5 to 52.5 | schematic |
+| delay-cell group-delay ripple to 5 GHz (ps) | 1.43 | 2.21 | 0.97 | 1.77 | 5 | schematic |
+| the same with 16 aF a fin of contact fringe: dcode, delay (ps), ripple (ps) | 9, 49.39, 3.48 | 3, 49.58, 4.09 | 5, 49.59, 3.28 | 19, 49.50, 3.22 | code 2 to 29, 47.5 to 52.5, 5 | schematic |
+| delay-cell DC gain (dB) | -0.05 | -0.95 | +0.26 | +0.10 | within 1 dB of tt | schematic |
+| delay-cell compression at 300 mVppd (%) | 3.6 | 4.8 | 3.2 | 3.4 | | schematic |
 | tap path gain has the sign of its weight at full scale | yes | yes | yes | yes | yes | schematic |
 | deserialiser errors, of 104 data and 52 flag bits | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
-| deserialiser setup margin to the capturing ck1g25 rise (ps) | 387.1 | 381.4 | 382.8 | 390.5 | 0 | schematic |
-| ck0 duty cycle at the slicers (%) | 50.8 | 50.9 | 51.0 | 50.7 | 45 to 55 | schematic |
+| deserialiser setup margin to the capturing ck1g25 rise (ps) | 384.3 | 377.2 | 378.8 | 388.5 | 0 | schematic |
+| ck0 duty cycle at the slicers (%) | 50.8 | 51.0 | 51.0 | 50.7 | 45 to 55 | schematic |
 | channel loss at 5 GHz (dB) | 13.98 | | | | 13.5 to 14.5 | channel model |
 | channel pulse against the FFT of S21 (% of peak) | 0.05 | | | | 5 | channel model |
 
-The whole `.ci/run` took 58 minutes on 8 cores (3508 s), against the 30 minutes aimed at: set-up
-and tests under 2 minutes (510 tests), the benches 49 minutes and the three faults 8 minutes,
-each caught. The slicer trim bench costs about 18 CPU minutes a corner and the lanes about 14.
-Its sign-off ends in SIGNOFF OPEN, and every row it leaves open stands in `signoff/pending` with
-its reason: supply rejection, and the flow of release 1.0.
+The `.ci/run` of commit 446de1f in a clean clone with an empty HOME passed `make test` (537
+tests) and ran every bench and fault in 80 minutes on 8 cores (4819 s wall, 8.1 CPU hours),
+against the 30 minutes aimed at. It ended in SIGNOFF FAIL, for three failures of the solver
+rather than of the design. The supply bench lost one seed's operating point at ss_cold under
+KLU, so its seed-count and sigma rows had no value there, and the two circuit faults lost their
+operating points under KLU, so neither could move its row (the logic fault was caught). The
+supply, delay-cell and front-end decks take the sparse solver since commits 73cdb41 and
+0a15c7f. After them `signoff sim signoff/loctapline.toml psrr` measured every corner, but the
+whole `.ci/run` was not run again, and the faults were not rerun. The lanes cost 1288 to 1364
+CPU s each, about half again as much as before the junctions. Rows left open stand in
+`signoff/pending` with their reasons: slicer offset and supply rejection, the faults found in
+the review of release 0.3 by part, and the flow of release 1.0.
 
 Open in this release, each in `signoff/pending` with its reason and attempts:
 
-- Supply rejection misses 20 dB at every corner. Attempt 2 decoupled the bias nodes, the delay
-  cell's output CMFB and the summing node's bias and CMFB, which removed the bias and delay-line
-  paths. The summing node's own supply path, 16 to 18 dB alone, is left (design notes and the
-  review of the plan in the design review).
-- The slicer offsets after trim meet 8 mV, but RETRIM puts the trained weights' 24 to 29 mV
-  shift of the slicer input on the slicers. The worst seed reaches a range end at tt and ss_hot,
-  and at ss_hot one slicer fails its trim at one seed of 20. A summing-node null at the start of
-  RETRIM is proposed and not built.
-- The crossed corners are recorded in the design notes. At X3 the summing node loses half its
-  transresistance to the taps, and at X2 the delay cell compresses 12.7 %.
+- The slicer offset after trim misses 8 mV at every corner on the re-sized delay line. The
+  trained weights move the slicer input by up to 43.4 mV over the seeds (29 mV before), and
+  RETRIM puts that shift on data slicers of +-40 mV, so 4 to 8 trim states a corner end at a
+  range end. The release 0.2 cells met the row on a bench that still counted seeds whose trims
+  had failed. The fix is the RETRIM summing-node null with the slicers returned to mid-code, a
+  sequence change that is reviewed and built with the calibration part of release 0.3.
+- Supply rejection misses 20 dB at ss_hot, ss_cold and ff_cold (it meets at tt). The summing node's own
+  supply path is 17 dB alone, and the re-sized delay line terminates node 1 with resistors to
+  vdd, so its common mode follows the supply. Common-mode rejection in the summing node is the
+  next attempt.
+- The re-sized delay cell keeps 4 mV beyond vdsat on its node 2 load at ss_hot, and the tap
+  DACs sit below vdsat at rest. Both are for the taps and summing node part.
+- The crossed corners in the design notes are those of the release 0.2 cells. The re-sized
+  cell was run at X1, X2 and X4 at one code each (X2 compresses 4.5 to 4.8 %, 12.7 % before).
 - The margin table at wire scale 1 and 2 (`make margins`) is built and tested, and its first
   run has not been made. The sign-off run's doubled-wire eye is in the first table.
 
@@ -136,7 +156,7 @@ The training trace is written by `python3 -m loctapline.plots.training` and the 
 --corner tt` leaves in `build/runs/model_tt`. The channel plot is written by
 `python3 -m loctapline.plots.channel`, and `python3 -m loctapline.plots.eye` draws the eye of the
 last `make lane` (`make plots` runs all four). The eye above was drawn from the sign-off run's
-lane at tt (commit 2d8ba07), with `--source` pointing at its `eye.npz`.
+lane at tt (commit 446de1f), with `--source` pointing at its `eye.npz`.
 
 ## Running it
 
@@ -155,7 +175,8 @@ command and a tool the project needs. Only a last line of `SIGNOFF PASS` is sign
 Longer runs are make targets: `make signoff` (every bench at every corner), `make model` (the
 model bench at tt), `make logic` (the logic bench), `make model-params` (the parameter sets of
 every corner that the logic bench runs on, in `model/params/`), `make code-sweep` (delay-cell
-dcode and gcode at each corner, written to `data/delay_codes.json`), `make trained-weights`
+dcode and gcode at each corner, and again with the layout's contact fringe, written to
+`data/delay_codes.json`), `make trained-weights`
 (the weights that the mismatch benches hold, written to `data/trained_weights.json`),
 `make margins` (every margin at wire scale 1 and 2, written to `doc/margins.rst` and
 `doc/img/margins.png`), `make deser-stimulus` (the PWL cards of `benches/deser.sp`),
