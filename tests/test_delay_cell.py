@@ -89,3 +89,43 @@ def test_figures_of_a_broken_run_fail(tmp_path, damage):
 def test_unknown_corner_fails(capsys):
     assert delay_cell.main(["--corner", "nowhere"]) == 1
     assert capsys.readouterr().err.startswith("Error:")
+
+
+CELL = {"delay_ps": 50.1, "ripple_ps": 1.4, "dc_gain_db": -0.2, "current_ma": 3.6, "compression_pct": 4.0}
+
+
+def run_main(monkeypatch, capsys, fringe):
+    monkeypatch.setattr(delay_cell.blocks, "recorded_codes", lambda name: (15, 4))
+    monkeypatch.setattr(delay_cell, "measure", lambda corner, dcode, gcode, folder: dict(CELL))
+    monkeypatch.setattr(delay_cell, "fringe_figures", fringe)
+    status = delay_cell.main(["--corner", "tt"])
+    return status, capsys.readouterr()
+
+
+def test_a_fringe_gain_miss_keeps_the_cell_figures_and_prints_no_fringe_figure(monkeypatch, capsys):
+    from loctapline.benches.code_sweep import GainWindowError
+
+    def missed(corner, folder):
+        raise GainWindowError("no gcode within 1.0 dB of -0.05 dB (gains -1.06, -1.47)")
+
+    status, out = run_main(monkeypatch, capsys, missed)
+    assert status == 0
+    assert "delay_ps = 50.1" in out.out and "ripple_ps = 1.4" in out.out
+    assert "fringe" not in out.out
+    assert "Error: delay_cell: fringe: no gcode within 1.0 dB" in out.err
+
+
+def test_a_fringe_simulation_failure_fails_the_bench(monkeypatch, capsys):
+    def crashed(corner, folder):
+        raise delay_cell.spice.SimulationError("timestep too small")
+
+    status, out = run_main(monkeypatch, capsys, crashed)
+    assert status == 1
+    assert out.out == ""
+
+
+def test_fringe_figures_are_printed_beside_the_cell_figures(monkeypatch, capsys):
+    status, out = run_main(monkeypatch, capsys, lambda corner, folder: {
+        "fringe_code": 9, "fringe_gcode": 2, "fringe_delay_ps": 49.5, "fringe_ripple_ps": 3.2})
+    assert status == 0
+    assert "fringe_code = 9" in out.out and "fringe_ripple_ps = 3.2" in out.out

@@ -18,6 +18,10 @@ GCODE_TOP = 7
 FIGURES = ("delay_ps", "ripple_ps", "dc_gain_db")
 
 
+class GainWindowError(ValueError):
+    """No gcode brings the DC gain inside the window of the reference."""
+
+
 class Search:
     """Codes from measured figures. A higher dcode gives a longer delay."""
 
@@ -96,7 +100,7 @@ def pick_gcode(table, reference_gain_db):
                if abs(figures["dc_gain_db"] - reference_gain_db) <= GAIN_WINDOW_DB]
     if not allowed:
         gains = ", ".join(f"{figures['dc_gain_db']:+.2f}" for _, figures in table.values())
-        raise ValueError(f"no gcode within {GAIN_WINDOW_DB} dB of {reference_gain_db:+.2f} dB (gains {gains})")
+        raise GainWindowError(f"no gcode within {GAIN_WINDOW_DB} dB of {reference_gain_db:+.2f} dB (gains {gains})")
     return min(allowed, key=lambda gcode: table[gcode][1]["ripple_ps"])
 
 

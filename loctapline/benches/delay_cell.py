@@ -112,13 +112,20 @@ def main(argv=None):
     spice.corner_arguments(parser)
     parser.add_argument("--folder", help="keep the deck and its results here")
     args = parser.parse_args(argv)
+    # the code sweep measures through this module, so it is imported here
+    from loctapline.benches.code_sweep import GainWindowError
+
     try:
         corner = spice.corner_from(args)
         dcode, gcode = blocks.recorded_codes(corner.name)
         with tempfile.TemporaryDirectory(prefix="delay_cell_") as scratch:
             folder = args.folder or os.environ.get("SIGNOFF_DIR") or scratch
             found = measure(corner, dcode, gcode, folder)
-            found.update(fringe_figures(corner, folder))
+            try:
+                found.update(fringe_figures(corner, folder))
+            except GainWindowError as error:
+                # the cell's own figures stand; the fringe rows read no value, which fails them
+                print(f"Error: delay_cell: fringe: {error}; no fringe figures printed", file=sys.stderr)
     except (spice.SimulationError, blocks.MeasureError, ValueError, OSError, KeyError) as error:
         print(f"Error: delay_cell: {error}", file=sys.stderr)
         return 1
