@@ -96,27 +96,28 @@ Lane bench
 
 - **Target levels on the re-sized delay line.** The model was run from reset at each corner on
   its recorded parameters (``python3 -m loctapline.benches.model --corner C --params
-  model/params/C.txt --dlev N --seed S``). Cursor weight w2, largest weight and model eye (noise
-  off), seed 1, with the least eye of seeds 1 to 4 where they were run:
+  model/params/C.txt --dlev N --seed S``), with the sequence whose RETRIM nulls the summing node
+  again. Cursor weight w2, largest weight and model eye (noise off) of seed 1, with the least
+  eye of seeds 1 to 4:
 
   ======== ==================== ==================== ==================== ====================
-  corner   16                   20                   24                   28
+  corner   20                   24                   28                   32
   ======== ==================== ==================== ==================== ====================
-  tt       13, 13, 62 mV        14, 14, 48 mV        17, 17, 63 mV (63)   20, 20, 76 mV
-  ss_hot   18, 18, 46 mV        21, 21, 35 mV (35)   26, 26, 73 mV (65)   30, 30, 68 mV
-  ss_cold  9, 9, 53 mV          11, 11, 38 mV        13, 13, 56 mV (23)   14, 14, 40 mV
-  ff_cold  14, 14, 53 mV        17, 17, 70 mV (65)   20, 20, 65 mV        24, 24, 91 mV
+  tt       14, 14, 22 mV (22)   18, 18, 83 mV (63)
+  ss_hot   22, 22, 60 mV (57)   25, 25, 57 mV (57)
+  ss_cold  11, 11, 54 mV (38)   13, 13, 79 mV (55)   15, 15, 94 mV (87)   17, 17, 99 mV (58)
+  ff_cold  17, 17, 70 mV (65)
   ======== ==================== ==================== ==================== ====================
 
-  At ss_cold DLEV 32 gives w2 = 17 and 100 mVppd (56 at the least of four seeds). The eye
-  of one run depends on where the sign-sign dither freezes: at ss_hot and DLEV 20 seeds 1 to
-  4 gave 35, 50, 50 and 57 mVppd on the same weights but one. The first rule (raise DLEV from
-  20 while w2 trains below 15, no weight past 23) would have left ss_hot at 20, where seed 1's
-  eye is 35 mVppd against the 50 that the lane must reach there. The rule now also raises DLEV
-  while the least model eye of seeds 1 to 4 is below 50 mVppd, and allows weights to 27 codes:
-  24 at tt and ss_hot, 32 at ss_cold and 20 at ff_cold. ss_hot trains w2 to 26, which leaves 5
-  codes for LMS and the supply step (settle 40.2 us on the model). Freezing LMS at its mean
-  rather than one sample of the dither is the proper fix and comes with the calibration work.
+  The eye of one run depends on where the sign-sign dither freezes, and the retrim moved the
+  word at which ADAPT2 starts, so every corner was run again. The first rule (raise DLEV from
+  20 while w2 trains below 15, no weight past 23) had left ss_hot at 20 on the earlier sequence,
+  where seed 1's eye was 35 mVppd against the 50 that the lane must reach there. The rule now
+  also raises DLEV while the least model eye of seeds 1 to 4 is below 50 mVppd, and allows
+  weights to 27 codes. It gives 24 at tt, 20 at ss_hot, 28 at ss_cold and 20 at ff_cold. On the
+  earlier sequence it gave 24 at ss_hot and 32 at ss_cold. Settle reads 41.1 to 41.3 us on the
+  model. Freezing LMS at its mean rather than one sample of the dither is the proper fix and
+  comes with the calibration work.
 
 Channel and termination
 -----------------------
@@ -556,17 +557,20 @@ Slicer trim bench
   currents and conductance alone put a threshold 0.3 mV from the whole front's (seed 12, tt,
   SA_EVEN at code 21). With the taps' 13.7 fF a side, taken at 5 GHz, the two agree within
   14 uV.
-- **Offset after trim on the re-sized delay line (open).** The worst of 20 seeds reads 20.9 mV
+- **Offset after trim on the re-sized delay line (fixed).** The worst of 20 seeds read 20.9 mV
   at tt, 13.9 at ss_hot, 28.3 at ss_cold and 23.1 at ff_cold, with 1 to 3 seeds a corner whose
-  RETRIM or RETRIM2 ends in FAIL at a range end. The trained weights move the slicer input by
+  RETRIM or RETRIM2 ended in FAIL at a range end. The trained weights moved the slicer input by
   -26.1 to +43.4 mV over the seeds and corners (seed 10 the largest at every corner), against
-  -21.9 to +26.9 mV on the release 0.2 cells, and RETRIM trims that shift with the data
+  -21.9 to +26.9 mV on the release 0.2 cells, and RETRIM trimmed that shift with the data
   slicers alone, whose range is +-40 mV. The release 0.2 figures met 8 mV only because the bench
-  measured seeds whose trims had failed as if they had not. The fix is to return the slicer
-  trims to mid-code and null the summing node again at the start of RETRIM, with the weights
-  held, so that a shift of either sign lands on the summing node's +-75 mV. That changes the
-  sequence and is reviewed and built with the calibration work, together with a row that fails
-  a seed whose trims fail.
+  measured seeds whose trims had failed as if they had not. RETRIM and RETRIM2 now return the
+  slicers to code 21 and null the summing node again with the weights held (reviewed as S1 to
+  S10 in the design review). At tt the worst of 20 seeds reads 2.63 mV with no trim failing,
+  and seed 10 moves strim from 22 to 10 for its +38.4 mV shift, leaving its slicers at codes 21,
+  29 and 11. Every offset is negative, by 0.0 to 2.6 mV, because the search stops at the first
+  code whose threshold reaches the slicer input. The bench still runs a Python copy of the
+  sequence, and the trims still null the muted state (``failed_trim_seeds`` and
+  ``trim_in_data_state`` in ``signoff/pending``).
 
 Crossed corners
 ---------------

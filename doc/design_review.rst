@@ -463,3 +463,100 @@ included) and recomputed the ladder, its ripple and the budgets by hand and in P
      - minor
      - One current per pair, taken from its tail, and the loads sized from it.
      - Reading ``cells/dcell.sch``.
+
+Summing-node null in RETRIM
+---------------------------
+
+The trained weights carry the delay line's offsets to the slicer input, and on the re-sized
+line that shift reached -26.1 to +43.4 mV over 20 seeds at the locked corners, which RETRIM put
+on the data slicers alone (G5). The plan to return the slicers to code 21 and null the summing
+node again at the start of RETRIM and RETRIM2 changes the sequence, so it was read before it was
+built by two reviewers who had no part in it, each with only the specification and the plan.
+They worked the ranges, word counts and seed statistics by hand and in Python, and ran no
+circuit or logic. Their findings overlap and are merged below (S1 to S10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The plan checked the shift alone against the summing node's range. With zero-weight
+       nulls of 17, 22 and 27 and a +43.4 mV shift (-18.5 codes) the even null ends at code 0
+       with unbalanced decisions and fails with cause 1, where the slicers could still take
+       the rest (-3.6, +8.2 and +19.9 mV).
+     - serious
+     - In RETRIM and RETRIM2 a null at a range end stays there without a failure. The
+       midpoint is taken as before and the slicers fail only at their own ends.
+     - Logic case ``test_retrim_keeps_a_summing_node_null_at_its_range_end`` (summing offset
+       -64 mV and ten times the line offsets: cause 1 when the end fails, DATA without);
+       ``tests/test_slicer_trim.py``.
+   * - S2
+     - Twenty seeds a corner span about 2 sigma of the shift; the reviewers put its 3 sigma
+       at +52 to +64 mV from the extremes of the four corners.
+     - moderate
+     - With S1 a shift beyond the summing node's range is no longer a failure until the
+       slicers run out too. The slicer trim bench prints the least margin of every trim,
+       the RETRIM nulls included. Sizing the ranges to 3 sigma of a larger run is not made.
+     - ``slicer_trim.range_margin_mv`` at every corner.
+   * - S3
+     - The mute leaves out gm0's offset through taps 1 to 4 and tap 0's own offset at its
+       trained weight, so the offset that DATA sees is not the one trimmed.
+     - serious
+     - None here. This is G4, built with the mute that removes only the input.
+     - Open (``trim_in_data_state`` in ``signoff/pending``).
+   * - S4
+     - The bench's votes for the new null come from a summing-node model moved by the
+       measured shift, and a model error would go into the reported offset. The weights are
+       the model's, the same for every seed.
+     - moderate
+     - Every vote that the model could decide wrongly is taken on the transistor front, with
+       the allowance widened by the misses seen, and the final code and each slicer's
+       threshold at its final code are simulated on the front. The weights stay the
+       model's trained codes at each corner.
+     - ``tests/test_slicer_trim.py`` (a front away from its model, both signs and past the
+       range); ``slicer_trim.rest_model_error_mv``. Running the RTL in the bench is open
+       (``failed_trim_seeds``).
+   * - S5
+     - ADAPT trains with the shift still on the slicer input, so the error slicer at +dLev
+       sees a cursor biased by up to 43 mV at the worst seed.
+     - moderate
+     - None in this change. ADAPT2 retrains for 4,000 words after the null (case C3). The
+       model has no mismatch offsets, so its closed loop does not show the case.
+     - Open with the calibration part of release 0.3 (``trim_in_data_state``).
+   * - S6
+     - RETRIM needs up to 672 words. A TRIM_TIMEOUT between 337 and 671, which passed every
+       state before, would fail every lane in RETRIM with cause 7.
+     - moderate
+     - The word count starts again when RETRIM's slicer phase begins, so each phase has the
+       whole timeout.
+     - Reading ``rtl/rx_sequencer.sv``. No logic case runs a short TRIM_TIMEOUT.
+   * - S7
+     - The plan did not place the 35 mV supply step. A step during a retrim, or in DATA
+       where trims and LMS are held, is not trimmed out.
+     - moderate
+     - None in this change. The model applies the step in DATA, where settle is measured.
+     - Open (``settle_on_lms``).
+   * - S8
+     - If the error slicer's DAC stopped at code 42, rtrim past it would miss its target
+       without a failure.
+     - none
+     - The error slicer's DAC is 7 bits wide (codes 0 to 127, up to +200 mV), so cause 5 at
+       127 is its top code. No change.
+     - Block interfaces, slicers.
+   * - S9
+     - A binary search truncates, so the residual can reach one slicer code (1.9 mV), not
+       half of one.
+     - minor
+     - The bench judges the simulated offset at the final code against 8 mV, not codes.
+     - ``slicer_offset``.
+   * - S10
+     - The strim step differs by corner (2.34 to 2.53 mV), so the expected move of strim is
+       17 to 19 codes for 43.4 mV.
+     - minor
+     - Expected codes are taken from each corner's own tables, with one code of tolerance.
+     - ``tests/rtl/test_logic_top.py``.

@@ -217,13 +217,13 @@ code   state
 code   fail cause
 =====  ================================================================
 0      none
-1      summing-node null at an end of its range, decisions unbalanced
+1      summing-node null at an end of its range in TRIM_SUM, decisions unbalanced
 2      SA_EVEN trim at an end of its range, decisions unbalanced
 3      SA_ODD trim at an end of its range, decisions unbalanced
 4      SA_ERROR null at an end of its range, decisions unbalanced
 5      SA_ERROR null plus DLEV above 127
 6      cursor weight (tap 2) zero or negative at the end of an ADAPT
-7      a trim state ran past TRIM_TIMEOUT words
+7      a trim state (or either phase of RETRIM and RETRIM2) ran past TRIM_TIMEOUT words
 =====  ================================================================
 
 STATUS[11:8] holds the state in which the failure happened, which tells a failure in RETRIM or

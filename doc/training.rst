@@ -24,23 +24,29 @@ TRIM_EVEN      98 to 112        on    trims SA_EVEN
 TRIM_ODD       98 to 112        on    trims SA_ODD
 TRIM_ERROR     98 to 112        on    finds SA_ERROR's null and adds dLev
 ADAPT          16,000           off   LMS from +16 on tap 2
-RETRIM         294 to 336       on    trims the three slicers again, weights held
+RETRIM         630 to 672       on    nulls the summing node again, then trims the slicers
 ADAPT2         4,000            off   LMS from the trained weights
-RETRIM2        294 to 336       on    trims the three slicers again, weights held
+RETRIM2        630 to 672       on    as RETRIM, weights held
 DATA                            off   LMS held, PRBS checker counting
 =============  ===============  ====  =====================================================
 
-With the reset values DATA is reached about 25,100 words (40 us) after reset, inside the
+With the reset values DATA is reached about 25,800 words (41 us) after reset, inside the
 specification's 31,250. The lengths of BIAS_WAIT, ADAPT and ADAPT2 are registers, and each trim
-state may take TRIM_TIMEOUT words (1,024) before it fails.
+state may take TRIM_TIMEOUT words (1,024) before it fails. In RETRIM and RETRIM2 the count
+starts again when the slicers' phase begins, so each phase has the whole timeout.
 
 - While muted, ``mute`` turns DCELL1's gm0 off and ``weight0`` is held at zero, because tap 0
   takes the input ahead of the delay line. The delay line's own offsets are then trimmed out
   with the rest.
 - TRIM_SUM finds the summing-node null code against all three slicers, with the slicer trims at
   code 21, and sets the midpoint of the lowest and highest null. No single slicer's offset is
-  moved onto the others. The slicer ranges are sized for the remaining difference plus the
-  shift seen at RETRIM (case C2).
+  moved onto the others. The slicer ranges are sized for the remaining difference.
+- RETRIM and RETRIM2 return the three slicer trims to code 21 and null the summing node again
+  with the weights held, as TRIM_SUM does, before they trim the slicers. The trained weights
+  carry the delay line's offsets to the slicer input (-26 to +43 mV over 20 mismatch seeds at
+  the locked corners), which is more than a slicer's own range, and the summing node's trim
+  takes that shift (case C2). A null that ends at a range end stays there without a failure,
+  because the slicers take the rest and fail at their own ends.
 - After RETRIM, a second and shorter ADAPT and a final RETRIM run before DATA, so the gain is
   trained around the offset that stays (case C3). LMS is held in DATA.
 - An ADAPT step whose cursor weight ends at zero or below fails, because the loop has slipped.

@@ -35,6 +35,7 @@ module rx_sequencer
 
   logic [15:0] state_words;
   logic [1:0]  part;                // slicer in turn within TRIM_SUM and RETRIM
+  logic        renull;              // summing-node null that opens RETRIM and RETRIM2
   logic        searching;
   logic [6:0]  nulls [3];           // summing-node null code against each slicer
 
@@ -76,8 +77,8 @@ module rx_sequencer
       default:    slicer = slicer_t'(part);
     endcase
 
-    if (state == TRIM_SUM) target = TARGET_STRIM;
-    else                   target = target_t'(slicer + 2'd1);
+    if (state == TRIM_SUM || renull) target = TARGET_STRIM;
+    else                             target = target_t'(slicer + 2'd1);
 
     case (slicer)
       SLICER_EVEN: for (int j = 0; j < 8; j++) decisions[j] = data[2 * j];
@@ -129,6 +130,7 @@ module rx_sequencer
       state       <= RESET;
       state_words <= '0;
       part        <= '0;
+      renull      <= 1'b0;
       searching   <= 1'b0;
       for (int i = 0; i < 3; i++) nulls[i] <= '0;
       fail_cause  <= CAUSE_NONE;
@@ -163,6 +165,7 @@ module rx_sequencer
         else                    state <= BIAS_WAIT;
         state_words <= '0;
         part        <= '0;
+        renull      <= 1'b0;
         searching   <= 1'b0;
         fail_cause  <= CAUSE_NONE;
         fail_state  <= '0;
@@ -200,7 +203,21 @@ module rx_sequencer
             end
           end
 
-          TRIM_EVEN, TRIM_ODD, TRIM_ERROR, RETRIM, RETRIM2: if (search_done) begin
+          // The trained weights move the slicer input by more than a slicer's own range,
+          // so the summing node takes that shift again before the slicers are trimmed. A
+          // null at a range end is kept rather than failed, because the slicers take the
+          // rest and fail at their own ends.
+          RETRIM, RETRIM2: if (search_done && renull) begin
+            nulls[part] <= search_code;
+            if (part == 2'd2) begin
+              strim       <= middle;
+              part        <= '0;
+              renull      <= 1'b0;
+              state_words <= '0;
+            end else begin
+              part <= part + 2'd1;
+            end
+          end else if (search_done) begin
             if (search_fail) begin
               state      <= FAIL;
               fail_cause <= slicer == SLICER_EVEN ? CAUSE_EVEN_RANGE
@@ -213,22 +230,44 @@ module rx_sequencer
             end else begin
               if (slicer == SLICER_ERROR) rtrim <= error_target[6:0];
 
-              if ((state == RETRIM || state == RETRIM2) && part != 2'd2) begin
+              if (part != 2'd2) begin
                 part <= part + 2'd1;
               end else begin
                 part        <= '0;
                 state_words <= '0;
-                case (state)
-                  TRIM_EVEN:  state <= TRIM_ODD;
-                  TRIM_ODD:   state <= TRIM_ERROR;
-                  TRIM_ERROR: state <= ADAPT;
-                  RETRIM:     state <= ADAPT2;
-                  default:    state <= DATA;
-                endcase
-                if (state == TRIM_ERROR) lms_load   <= 1'b1;
-                if (state == RETRIM)     lms_resume <= 1'b1;
-                mute <= state == TRIM_EVEN || state == TRIM_ODD;
+                if (state == RETRIM) begin
+                  state      <= ADAPT2;
+                  lms_resume <= 1'b1;
+                end else begin
+                  state <= DATA;
+                end
+                mute <= 1'b0;
               end
+            end
+          end
+
+          TRIM_EVEN, TRIM_ODD, TRIM_ERROR: if (search_done) begin
+            if (search_fail) begin
+              state      <= FAIL;
+              fail_cause <= slicer == SLICER_EVEN ? CAUSE_EVEN_RANGE
+                          : slicer == SLICER_ODD  ? CAUSE_ODD_RANGE : CAUSE_ERROR_RANGE;
+              fail_state <= state;
+            end else if (slicer == SLICER_ERROR && error_target[7]) begin
+              state      <= FAIL;
+              fail_cause <= CAUSE_TARGET_RANGE;
+              fail_state <= state;
+            end else begin
+              if (slicer == SLICER_ERROR) rtrim <= error_target[6:0];
+
+              part        <= '0;
+              state_words <= '0;
+              case (state)
+                TRIM_EVEN: state <= TRIM_ODD;
+                TRIM_ODD:  state <= TRIM_ERROR;
+                default:   state <= ADAPT;
+              endcase
+              if (state == TRIM_ERROR) lms_load <= 1'b1;
+              mute <= state != TRIM_ERROR;
             end
           end
 
@@ -243,6 +282,10 @@ module rx_sequencer
               else                state <= RETRIM2;
               state_words <= '0;
               mute        <= 1'b1;
+              renull      <= 1'b1;
+              etrim       <= SLICER_ZERO;
+              otrim       <= SLICER_ZERO;
+              rtrim       <= SLICER_ZERO;
             end
           end
 

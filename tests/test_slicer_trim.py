@@ -105,6 +105,10 @@ def nulls_of(nulls):
     return lambda slicer, strim: 64 if strim < nulls[slicer] else 0
 
 
+def sum_nulls(first, trained):
+    return lambda slicer, strim, on: 64 if strim < (trained if on else first)[slicer] else 0
+
+
 def slicers_at(codes):
     return lambda slicer, code, trained: 64 if code < codes[trained][slicer] else 0
 
@@ -118,27 +122,45 @@ def test_summing_node_takes_the_midpoint_rounded_down():
     assert trim_logic.sum_trim(nulls_of((40, 3, 20)))[0] == 21
 
 
-def test_sequence_takes_the_trained_codes_and_adds_dlev():
+def test_sequence_nulls_the_summing_node_again_with_the_weights_and_adds_dlev():
     codes = {False: (10, 30, 12), True: (25, 17, 33)}
-    trims = trim_logic.sequence(nulls_of((30, 32, 34)), slicers_at(codes), dlev=24)
-    assert trims.strim == 32
+    trims = trim_logic.sequence(sum_nulls((30, 32, 34), (40, 44, 46)), slicers_at(codes), dlev=24)
+    assert trims.first_strim == 32
+    assert trims.strim == 43
+    assert trims.nulls == (30, 32, 34)
     assert trims.codes == (25, 17, 33)
     assert trims.target == 57
     assert trims.fails == ()
-    states = [step.state for step in trims.steps]
-    assert states == ["TRIM_SUM"] * 3 + ["TRIM_EVEN", "TRIM_ODD", "TRIM_ERROR"] + ["RETRIM"] * 3 + [
-        "RETRIM2"] * 3
+    states = [(step.state, step.summing) for step in trims.steps]
+    assert states == ([("TRIM_SUM", True)] * 3 + [("TRIM_EVEN", False), ("TRIM_ODD", False),
+                                                  ("TRIM_ERROR", False)]
+                      + [("RETRIM", True)] * 3 + [("RETRIM", False)] * 3
+                      + [("RETRIM2", True)] * 3 + [("RETRIM2", False)] * 3)
     assert [step.search.code for step in trims.steps[3:6]] == [10, 30, 12]
+    assert [step.search.code for step in trims.steps[6:9]] == [40, 44, 46]
 
 
 def test_sequence_names_each_failure():
     codes = {False: (43, 20, 0), True: (20, 20, 20)}
-    trims = trim_logic.sequence(nulls_of((64, 32, 32)), slicers_at(codes), dlev=20)
+    trims = trim_logic.sequence(sum_nulls((64, 32, 32), (32, 32, 32)), slicers_at(codes), dlev=20)
     assert trims.fails == (("TRIM_SUM", 1), ("TRIM_EVEN", 2), ("TRIM_ERROR", 4))
-    high_target = trim_logic.sequence(nulls_of((32, 32, 32)), slicers_at(
+    high_target = trim_logic.sequence(sum_nulls((32, 32, 32), (32, 32, 32)), slicers_at(
         {False: (21, 21, 21), True: (21, 21, 40)}), dlev=100)
     assert high_target.target == 140
     assert ("RETRIM", 5) in high_target.fails and ("RETRIM2", 5) in high_target.fails
+
+
+@pytest.mark.parametrize("trained, strim", [((64, 64, 60), 61), ((-1, 3, 5), 2)])
+def test_a_summing_null_at_a_range_end_in_retrim_stands_without_failing(trained, strim):
+    # a null past either end stops there, unbalanced, and the slicers take the rest
+    codes = {False: (21, 21, 21), True: (21, 21, 21)}
+    trims = trim_logic.sequence(sum_nulls((30, 32, 34), trained), slicers_at(codes), dlev=20)
+    assert trims.strim == strim
+    assert trims.fails == ()
+    ends = [step.search for step in trims.steps if step.summing and step.state == "RETRIM"]
+    assert any(found.fail for found in ends)
+    first = trim_logic.sequence(sum_nulls(trained, trained), slicers_at(codes), dlev=20)
+    assert first.fails[0] == ("TRIM_SUM", 1)
 
 
 # DECK OUTPUTS
@@ -353,3 +375,37 @@ def test_nothing_to_pick_or_nan_fails():
         slicer_trim.worst_offset([result(1, [1e-3, math.nan, 0.0])])
     with pytest.raises(slicer_trim.TrimError):
         slicer_trim.worst_margin([result(1, [0.0] * 3, [("x", 1, math.nan)])])
+
+
+# SUMMING-NODE NULL WITH THE WEIGHTS
+
+def true_level(code, on, shift):
+    return (code - 32) * 2.4e-3 + 0.02e-3 * (code - 32) ** 2 / 32 + (shift if on else 0.0)
+
+
+def front(shift, asked):
+    def exact_states(wanted, _):
+        asked.extend(wanted)
+        return [slicer_trim.State(true_level(code, on, shift), 0.4, np.zeros(2), np.zeros(2))
+                for code, on in wanted]
+    return exact_states
+
+
+@pytest.mark.parametrize("shift", [21.3e-3, -33.0e-3, 0.2])
+def test_the_retrim_null_follows_the_front_with_the_weights(shift):
+    zero = [0.0, 5e-3, -6e-3]
+    modelled = (np.arange(64) - 32) * 2.4e-3
+    asked, exact = [], {}
+    first, _ = slicer_trim.sum_trim(1, modelled, zero, front(shift, asked), exact)
+    moved = exact[(first, True)].level - exact[(first, False)].level
+    strim, votes = slicer_trim.sum_trim(1, modelled + moved, zero, front(shift, asked), exact, True)
+
+    def truth(slicer, code):
+        return trim_logic.expected_votes(zero[slicer] - true_level(code, True, shift),
+                                         slicer_trim.blocks.SLICER_NOISE_V)
+    expected = trim_logic.sum_trim(truth, keep_end=True)[0]
+    assert strim == expected
+    assert (strim, True) in exact
+    assert strim != first
+    if shift > 0.1:
+        assert strim == 0

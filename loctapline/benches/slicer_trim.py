@@ -656,35 +656,37 @@ def unsure(margin, allowance, end):
     return any(low <= limit < high for limit in limits)
 
 
-def sum_trim(seed, modelled, zero, exact_states):
-    """TRIM_SUM on the summing-node model, with every decision that the model could get wrong
-    taken on the front instead. exact_states(codes) gives the front's states at a list of
-    (strim, trained) pairs, and is called until nothing is left to check."""
-    exact = {}
+def sum_trim(seed, modelled, zero, exact_states, exact, trained=False):
+    """The summing node's null on its model, with every decision that the model could get
+    wrong taken on the front instead: TRIM_SUM without the weights, or the null that opens
+    RETRIM with them, whose model is the one without them moved by the weights' shift.
+    exact_states(codes) gives the front's states at a list of (strim, trained) pairs, and is
+    called until nothing is left to check. exact holds the states found so far."""
     widen = 1.0
 
     def allowance(code):
         return widen * (MODEL_MARGIN + MODEL_SPREAD * abs(modelled[code] - modelled[STRIM_ZERO]))
 
     def votes(slicer, code):
-        level = exact[(code, False)].level if (code, False) in exact else modelled[code]
+        level = exact[(code, trained)].level if (code, trained) in exact else modelled[code]
         return trim_logic.expected_votes(zero[slicer] - level, blocks.SLICER_NOISE_V)
 
     for round_index in range(ROUNDS + 1):
-        strim, _, steps, _ = trim_logic.sum_trim(votes)
+        strim, _, steps, _ = trim_logic.sum_trim(votes, keep_end=trained)
         close = {code for step in steps for code in step.search.weighed
-                 if (code, False) not in exact
+                 if (code, trained) not in exact
                  and unsure(zero[step.slicer] - modelled[code], allowance(code),
                             code in (0, trim_logic.STRIM_MAX))}
-        wanted = [(code, False) for code in sorted(close)] + [
-            state for state in [(strim, False), (strim, True)] if state not in exact]
+        finals = [(strim, True)] if trained else [(strim, False), (strim, True)]
+        wanted = [(code, trained) for code in sorted(close)] + [
+            state for state in finals if state not in exact]
         if not wanted:
-            return strim, votes, exact
+            return strim, votes
         if round_index == ROUNDS:
             raise TrimError(f"seed {seed}: the summing-node trim still moved after {ROUNDS} rounds")
         exact.update(zip(wanted, exact_states(wanted, round_index)))
         missed = max(abs(exact[state].level - modelled[state[0]]) / allowance(state[0])
-                     for state in exact if not state[1])
+                     for state in exact if state[1] == trained)
         widen *= max(1.0, 2 * missed)
 
 
@@ -723,8 +725,16 @@ def measure_seed(corner, seed, folder, nominal, shape_job):
                       codes[on]._replace(strim=code), merged(fronts[on], nodes, code))
                 for code, on in wanted]
 
-    strim, sum_votes, exact = sum_trim(seed, modelled, zero, exact_states)
-    model_error = abs(exact[(strim, False)].level - modelled[strim])
+    exact = {}
+    first_strim, first_votes = sum_trim(seed, modelled, zero, exact_states, exact)
+    model_error = abs(exact[(first_strim, False)].level - modelled[first_strim])
+
+    # the null that opens RETRIM, on the model moved by the weights' shift at TRIM_SUM's code
+    shift = exact[(first_strim, True)].level - exact[(first_strim, False)].level
+    strim, trained_votes = sum_trim(seed, modelled + shift, zero, exact_states, exact, True)
+
+    def sum_votes(slicer, code, on):
+        return (trained_votes if on else first_votes)(slicer, code)
 
     # slicer trims, every final code measured
     shape = shape_job.result()
@@ -733,7 +743,7 @@ def measure_seed(corner, seed, folder, nominal, shape_job):
     final_rest = rests[True]._replace(level=final_state.level, draw=final_state.draw,
                                       taps=final_state.taps)
     context = Context(strim, final_rest, merged(fronts[True], nodes, strim))
-    levels = {False: exact[(strim, False)].level, True: final_state.level}
+    levels = {False: exact[(first_strim, False)].level, True: final_state.level}
 
     def slicer_votes(slicer, code, on):
         return trim_logic.expected_votes(levels[on] - tables[slicer].level(code),
@@ -768,7 +778,7 @@ def measure_seed(corner, seed, folder, nominal, shape_job):
     offsets = tuple(final_state.level - table.measured[code]
                     for code, table in zip(trims.codes, tables))
     steps = tuple(table.measured_step(code) for code, table in zip(trims.codes, tables))
-    return SeedResult(seed, trims, final_state.level, offsets, steps, levels[True] - levels[False],
+    return SeedResult(seed, trims, final_state.level, offsets, steps, shift,
                       range_margins(trims, modelled, tables), final_state.common_mode,
                       model_error, table_error, circuit.devices)
 
@@ -779,7 +789,7 @@ def range_margins(trims, modelled, tables):
     for step in trims.steps:
         found = step.search
         codes = min(found.code - found.low, found.high - found.code)
-        if step.state == "TRIM_SUM":
+        if step.summing:
             volts = codes * strim_step(modelled, found.code)
         else:
             volts = codes * tables[step.slicer].step(found.code)
@@ -869,7 +879,8 @@ def report(results):
         fails = ", ".join(f"{state} cause {cause}" for state, cause in trims.fails) or "none"
         steps = ["-" if step is None else f"{step * 1e3:.3f}" for step in result.steps]
         lines.append(
-            f"# seed {result.seed}: strim {trims.strim} (nulls {' '.join(map(str, trims.nulls))}), "
+            f"# seed {result.seed}: strim {trims.first_strim} then {trims.strim} "
+            f"(nulls {' '.join(map(str, trims.nulls))}), "
             f"codes {' '.join(map(str, trims.codes))}, target {trims.target}, rest "
             f"{result.rest * 1e3:.2f} mV, offsets "
             f"{' '.join(f'{offset * 1e3:+.2f}' for offset in result.offsets)} mV, "

@@ -17,6 +17,7 @@ module tb_rx_logic;
   real noise_rms = 0.5e-3;
   real sum_offset, even_offset, odd_offset, error_offset;
   real line_offset [1:4];
+  real line_scale;
   real pulse [PULSE_FIRST:PULSE_LAST];
 
   logic ck1g25 = 1'b0, ck625 = 1'b0, rst_n = 1'b0;
@@ -127,7 +128,9 @@ module tb_rx_logic;
     for (int j = 0; j < HISTORY; j++) history[j] = 0.0;
     pulse[-2] = 0.010; pulse[-1] = 0.035; pulse[0] = 0.060; pulse[1] = 0.050;
     pulse[2] = 0.030; pulse[3] = 0.018; pulse[4] = 0.010; pulse[5] = 0.005; pulse[6] = 0.002;
-    line_offset[1] = 3.0e-3; line_offset[2] = -2.0e-3; line_offset[3] = 4.0e-3; line_offset[4] = -1.0e-3;
+    if (!$value$plusargs("line_scale=%f", line_scale)) line_scale = 1.0;
+    line_offset[1] = 3.0e-3 * line_scale; line_offset[2] = -2.0e-3 * line_scale;
+    line_offset[3] = 4.0e-3 * line_scale; line_offset[4] = -1.0e-3 * line_scale;
     if (!$value$plusargs("sum_offset=%f", sum_offset)) sum_offset = 20.0e-3;
     if (!$value$plusargs("even_offset=%f", even_offset)) even_offset = 8.0e-3;
     if (!$value$plusargs("odd_offset=%f", odd_offset)) odd_offset = -12.0e-3;

@@ -63,12 +63,11 @@ def test_bring_up_reaches_data_with_trims_and_weights(bench, even, odd):
     first = [figures[f"first_{name}"] for name in ["strim", "etrim", "otrim", "rtrim"]]
     assert near(first, expected_trims(20e-3, [even, odd, 5e-3]))
 
-    # RETRIM2 adds the line offsets through the trained weights; strim stays
+    # RETRIM2 nulls the summing node again with the line offsets through the trained weights
     weights = [figures[f"weight{k}"] for k in range(5)]
     line = TAP_GAIN * sum(weight * offset for weight, offset in zip(weights[1:], LINE_OFFSETS[1:]))
     final = [figures[name] for name in ["strim", "etrim", "otrim", "rtrim"]]
-    assert final[0] == first[0]
-    assert near(final, expected_trims(20e-3, [even, odd, 5e-3], line))
+    assert near(final, expected_trims(20e-3 + line, [even, odd, 5e-3]))
 
     # Tap k meets the cursor at pulse[2 - k]. Proportional leakage holds the cursor a little
     # below the error slicer's target, so three slicer codes are allowed.
@@ -77,6 +76,33 @@ def test_bring_up_reaches_data_with_trims_and_weights(bench, even, odd):
     assert weights[2] != 16
     assert weights[0] < -2 and weights[4] < -2
     assert weights[1] != 0
+
+
+@pytest.mark.parametrize("even, odd", [(34e-3, -34e-3), (-34e-3, 34e-3)])
+def test_retrim_puts_a_weight_shift_beyond_a_slicer_range_on_the_summing_node(bench, even, odd):
+    # Ten times the line offsets move the slicer input about -19 mV once trained, which
+    # took the slicer already 34 mV from the node past its +-40 mV when RETRIM trimmed
+    # the slicers alone (cause 2 or 3).
+    figures = run(bench, sum_offset=20e-3, even_offset=even, odd_offset=odd, line_scale=10)
+    assert figures["final_state"] == 10
+    assert figures["fail_cause"] == 0
+    weights = [figures[f"weight{k}"] for k in range(5)]
+    line = 10 * TAP_GAIN * sum(weight * offset for weight, offset in zip(weights[1:], LINE_OFFSETS[1:]))
+    assert line < -10e-3
+    assert figures["strim"] - figures["first_strim"] >= round(-line / STRIM_STEP) - 1
+    assert abs(figures["etrim"] - figures["first_etrim"]) <= 2
+    assert abs(figures["otrim"] - figures["first_otrim"]) <= 2
+
+
+def test_retrim_keeps_a_summing_node_null_at_its_range_end(bench):
+    # The first nulls sit near code 59 and the trained shift asks for more than 63, so
+    # the slicers take the rest instead of the lane failing with cause 1
+    figures = run(bench, sum_offset=-64e-3, line_scale=10)
+    assert figures["final_state"] == 10
+    assert figures["fail_cause"] == 0
+    assert figures["first_strim"] >= 57
+    assert figures["strim"] > figures["first_strim"]
+    assert figures["etrim"] < figures["first_etrim"] and figures["otrim"] < figures["first_otrim"]
 
 
 def test_summing_node_out_of_range_fails_in_trim_sum(bench):
