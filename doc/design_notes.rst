@@ -260,6 +260,12 @@ channel is a stack of four 20 nm gates with a wire load on each stack node. The 
   KLU lost an operating point in each: one mismatch seed at ss_cold, the delay cell with its
   node 2 pair drawn uncrossed, and the front end with the summing-node trim reversed. On the
   unfaulted front end at tt the two solvers' pulses differ by 11 uV of a 61.5 mV peak. The bias currents moved by under 1.5 % (vbd 24.5 to 24.7 uA at tt).
+- **Fringe search stopped the delay-cell bench.** With the node 2 pair drawn uncrossed, the
+  cell's gain at ss_hot fell to -1.06 to -3.64 dB over gcode, so the fringe sweep found no gcode
+  within 1 dB of tt's gain and the bench exited without the cell's own figures. The ripple row
+  then had no value at ss_hot and the fault could not move it. A gain-window miss in the fringe
+  sweep now prints its reason and no fringe figure, which fails the fringe rows, while the
+  cell's own figures stand. Under that fault the bench reads 7.36 ps of ripple at ss_hot.
 - **Mismatch spread of a fingered device.** The mismatch draw read ``nfin`` alone, which is now
   the fins of one finger, so a 40 x 12 device would have drawn the spread of 12 fins. It now
   draws on nfin x nf.
@@ -565,9 +571,11 @@ Slicer trim bench
   slicers alone, whose range is +-40 mV. The release 0.2 figures met 8 mV only because the bench
   measured seeds whose trims had failed as if they had not. RETRIM and RETRIM2 now return the
   slicers to code 21 and null the summing node again with the weights held (reviewed as S1 to
-  S10 in the design review). At tt the worst of 20 seeds reads 2.63 mV with no trim failing,
-  and seed 10 moves strim from 22 to 10 for its +38.4 mV shift, leaving its slicers at codes 21,
-  29 and 11. Every offset is negative, by 0.0 to 2.6 mV, because the search stops at the first
+  S10 in the design review). The worst of 20 seeds then reads 2.63 mV at tt, 2.83 at ss_hot,
+  2.16 at ss_cold and 2.56 at ff_cold, with no trim failing (``signoff sim
+  signoff/loctapline.toml slicer_trim`` at each corner, outside the sign-off run). At tt seed
+  10 moves strim from 22 to 10 for its +38.4 mV shift, leaving its slicers at codes 21, 29 and
+  11. Every offset is negative, by 0.0 to 2.6 mV, because the search stops at the first
   code whose threshold reaches the slicer input. The bench still runs a Python copy of the
   sequence, and the trims still null the muted state (``failed_trim_seeds`` and
   ``trim_in_data_state`` in ``signoff/pending``).
