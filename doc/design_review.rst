@@ -350,7 +350,9 @@ The lane was read again as netlists, waveforms and logic after the first half of
 with junctions added in scratch copies, the trim front taken unmuted and the logic run over
 noise seeds. Fifteen faults came out of it, G1 to G15. Those below are repaired in this part.
 G4 to G8, G10 and G12 to G15 concern the taps, the summing node, supply rejection and the
-calibration, and stand open in ``signoff/pending`` with those parts. G11 (CI's CPU time) is
+calibration, and stand open in ``signoff/pending`` with those parts. Of G5, the summing-node
+null in RETRIM is built here, because the re-sized line's shift made the offset row miss
+(review S1 to S10 below), and the bench that fails a seed whose trims fail stays open. G11 (CI's CPU time) is
 taken with release 1.0.
 
 .. list-table::
