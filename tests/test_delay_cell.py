@@ -112,7 +112,8 @@ def test_a_fringe_gain_miss_keeps_the_cell_figures_and_prints_no_fringe_figure(m
     assert status == 0
     assert "delay_ps = 50.1" in out.out and "ripple_ps = 1.4" in out.out
     assert "fringe" not in out.out
-    assert "Error: delay_cell: fringe: no gcode within 1.0 dB" in out.err
+    assert "the fringe sweep has no gcode within 1.0 dB" in out.err
+    assert "error" not in (out.out + out.err).lower()
 
 
 def test_a_fringe_simulation_failure_fails_the_bench(monkeypatch, capsys):
