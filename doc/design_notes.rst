@@ -264,8 +264,11 @@ channel is a stack of four 20 nm gates with a wire load on each stack node. The 
   cell's gain at ss_hot fell to -1.06 to -3.64 dB over gcode, so the fringe sweep found no gcode
   within 1 dB of tt's gain and the bench exited without the cell's own figures. The ripple row
   then had no value at ss_hot and the fault could not move it. A gain-window miss in the fringe
-  sweep now prints its reason and no fringe figure, which fails the fringe rows, while the
-  cell's own figures stand. Under that fault the bench reads 7.36 ps of ripple at ss_hot.
+  sweep now prints its reason as a plain line and no fringe figure, which fails the fringe rows,
+  while the cell's own figures stand. The first repair printed that reason as an error line,
+  which signoff takes for a voided run, so the sign-off run of commit 5fe5849 still had no
+  ripple at ss_hot under the fault. Under that fault the bench reads 6.48 ps of ripple at tt
+  and 7.36 ps at ss_hot, and the run of commit b5aad49 caught it.
 - **Mismatch spread of a fingered device.** The mismatch draw read ``nfin`` alone, which is now
   the fins of one finger, so a 40 x 12 device would have drawn the spread of 12 fins. It now
   draws on nfin x nf.

@@ -352,7 +352,9 @@ noise seeds. Fifteen faults came out of it, G1 to G15. Those below are repaired 
 G4 to G8, G10 and G12 to G15 concern the taps, the summing node, supply rejection and the
 calibration, and stand open in ``signoff/pending`` with those parts. Of G5, the summing-node
 null in RETRIM is built here, because the re-sized line's shift made the offset row miss
-(review S1 to S10 below), and the bench that fails a seed whose trims fail stays open. G11 (CI's CPU time) is
+(review S1 to S10 below), and the bench that fails a seed whose trims fail stays open. Every
+row named in the last column below was met at every locked corner in the sign-off run of
+commit b5aad49 (``.ci/run`` in a clean clone). G11 (CI's CPU time) is
 taken with release 1.0.
 
 .. list-table::
@@ -403,7 +405,8 @@ Delay-cell plan of release 0.3
 The re-sizing for G1 and G3 changes the cell's topology, so its plan was read before it was
 built by a reviewer who had no part in it and had only the specification and the plan. The
 reviewer simulated the planned pairs and loads on the kit at five corners (ff at 100 C
-included) and recomputed the ladder, its ripple and the budgets by hand and in Python.
+included) and recomputed the ladder, its ripple and the budgets by hand and in Python. The
+figures in the last column are those of the sign-off run of commit b5aad49.
 
 .. list-table::
    :header-rows: 1
@@ -475,7 +478,9 @@ on the data slicers alone (G5). The plan to return the slicers to code 21 and nu
 node again at the start of RETRIM and RETRIM2 changes the sequence, so it was read before it was
 built by two reviewers who had no part in it, each with only the specification and the plan.
 They worked the ranges, word counts and seed statistics by hand and in Python, and ran no
-circuit or logic. Their findings overlap and are merged below (S1 to S10).
+circuit or logic. Their findings overlap and are merged below (S1 to S10). The sign-off run of
+commit b5aad49 met ``slicer_offset`` at every locked corner (2.16 to 2.83 mV, no trim failing)
+and passed the logic cases named below in its ``make test``.
 
 .. list-table::
    :header-rows: 1

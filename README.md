@@ -49,53 +49,50 @@ Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the 
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
 figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
-`.ci/run` made it in a clean clone with an empty HOME (commit 446de1f, "Pending: slicer offset
-missed on the re-sized delay line with its reason, and the supply-rejection figures of the new
-cells"). The lane runs compare 160 bits each, and a short noiseless transient proves no error
-rate.
+`.ci/run` made it in a clean clone with an empty HOME (commit b5aad49). The lane
+runs compare 160 bits each, and a short noiseless transient proves no error rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 85.2 | 69.7 | 100.4 | 77.2 | 50 at the slow corners | schematic |
-| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.59 | 0.68 | 0.61 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 64.7 | 92.0 | | 40 at the slow corners (stretch) | schematic |
+| eye height at the slicer input (mVppd) | 85.0 | 61.0 | 86.5 | 85.9 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.69 | 0.62 | 0.68 | 0.74 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 46.2 | 74.8 | | 40 at the slow corners (stretch) | schematic |
 | energy, clock buffer included (pJ/bit) | 1.21 | 0.97 | 0.91 | 1.57 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 76.1 | 69.2 | 102.6 | 63.9 | | model |
-| model agreement on eye height | 10.7 % | 0.7 % | 2.2 % | 17.3 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -7 5 18 2 -13 | -10 8 26 3 -21 | -7 5 17 3 -12 | -8 5 17 3 -12 | | model |
-| strim, etrim, otrim, rtrim from the logic | 32 21 21 46 | 33 22 22 46 | 32 21 21 53 | 32 21 21 42 | | model |
-| dcode, gcode, DLEV (recorded) | 15, 4, 24 | 9, 2, 24 | 10, 4, 32 | 24, 5, 20 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 1341 CPU s, 6.4 s a bit | 1288 CPU s, 6.1 s a bit | 1321 CPU s, 6.3 s a bit | 1364 CPU s, 6.5 s a bit | | schematic |
+| model's eye height at the same codes (mVppd) | 83.3 | 60.9 | 87.6 | 75.8 | | model |
+| model agreement on eye height | 1.9 % | 0.2 % | 1.2 % | 11.8 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -7 5 18 2 -12 | -8 7 22 2 -17 | -6 4 15 2 -10 | -7 5 18 3 -11 | | model |
+| strim, etrim, otrim, rtrim from the logic | 32 21 21 46 | 33 22 22 42 | 32 21 21 50 | 32 21 21 42 | | model |
+| dcode, gcode, DLEV (recorded) | 15, 4, 24 | 9, 2, 20 | 10, 4, 28 | 24, 5, 20 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 1042 CPU s, 5.0 s a bit | 1009 CPU s, 4.8 s a bit | 1070 CPU s, 5.1 s a bit | 1072 CPU s, 5.1 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 | transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 40.02 | 40.20 | 39.99 | 40.02 | 50 | model |
-| eye height at the slicer input, noise off (mVppd) | 75.9 | 69.1 | 102.6 | 63.7 | | model |
-| eye width at zero threshold, noise off (UI) | 0.64 | 0.60 | 0.69 | 0.61 | | model |
-| timing margin at an estimated 1e-12 error rate (UI) | 0.29 | 0.28 | 0.38 | 0.24 | 0.2 (stretch) | model; 3.3 to 4.0 mV rms noise, 0.3 ps rms jitter |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 41.11 | 41.29 | 41.11 | 41.11 | 50 | model |
+| eye height at the slicer input, noise off (mVppd) | 83.3 | 60.9 | 87.6 | 75.8 | | model |
+| eye width at zero threshold, noise off (UI) | 0.69 | 0.63 | 0.69 | 0.74 | | model |
+| timing margin at an estimated 1e-12 error rate (UI) | 0.33 | 0.25 | 0.32 | 0.35 | 0.2 (stretch) | model; 3.3 to 4.0 mV rms noise, 0.3 ps rms jitter |
 | logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
 The mismatch benches draw 20 fixed seeds at every corner, a threshold offset of 12 mV sigma at
 two fins scaled as 1/sqrt(nfin/2) over all the fins of a device. The slicer trim bench runs the
-logic's trim sequence from TRIM_SUM to RETRIM2 on the measured front of each seed and measures
-the offset left at the final codes on transistors. The supply-rejection bench puts a 2.5 GHz
-ripple on the on-chip supply of termination, bias, delay line, taps and summing node, with no
-package or decoupling in front, and divides it by the differential voltage it makes at the
-slicer input, with the summing-node trim at code 32. In the `sign-off` run one seed at ss_cold lost its operating
-point under KLU, which voided that corner's supply figures; the ss_cold figure below is from
-`signoff sim signoff/loctapline.toml psrr` on the deck that takes the sparse solver (commit
-73cdb41), which gives the other three corners unchanged.
+logic's trim sequence from TRIM_SUM to RETRIM2 on the measured front of each seed, RETRIM and
+RETRIM2 nulling the summing node again with the weights held, and measures the offset left at
+the final codes on transistors. The supply-rejection bench puts a 2.5 GHz ripple on the on-chip
+supply of termination, bias, delay line, taps and summing node, with no package or decoupling in
+front, and divides it by the differential voltage it makes at the slicer input, with the
+summing-node trim at code 32.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | 20.9 | 13.9 | 28.3 | 23.1 | 8 | schematic |
-| seeds whose trims end in FAIL, of 20 (failed trim states) | 3 (8) | 2 (4) | 3 (8) | 1 (4) | | schematic |
-| slicer input shift from the trained weights, largest of 20 seeds (mV) | +38.5 | +32.1 | +43.4 | +40.9 | | schematic |
-| supply rejection at 2.5 GHz, worst of 20 seeds (dB) | 20.05 | 14.18 | 15.90 | 18.48 | 20 | schematic |
+| slicer offset after trim, worst of 20 seeds (mV) | 2.63 | 2.83 | 2.16 | 2.56 | 8 | schematic |
+| trim states ending in FAIL, over the 20 seeds | 0 | 0 | 0 | 0 | | schematic |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) | 38.4 | 29.8 | 29.0 | 40.9 | | schematic |
+| least margin of any trim to its range end (mV) | 10.3 | 5.7 | 4.1 | 2.3 | | schematic |
+| supply rejection at 2.5 GHz, worst of 20 seeds (dB) | 20.48 | 14.62 | 16.88 | 18.48 | 20 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -111,33 +108,26 @@ point under KLU, which voided that corner's supply figures; the ss_cold figure b
 | channel loss at 5 GHz (dB) | 13.98 | | | | 13.5 to 14.5 | channel model |
 | channel pulse against the FFT of S21 (% of peak) | 0.05 | | | | 5 | channel model |
 
-The `.ci/run` of commit 446de1f in a clean clone with an empty HOME passed `make test` (537
-tests) and ran every bench and fault in 80 minutes on 8 cores (4819 s wall, 8.1 CPU hours),
-against the 30 minutes aimed at. It ended in SIGNOFF FAIL, for three failures of the solver
-rather than of the design. The supply bench lost one seed's operating point at ss_cold under
-KLU, so its seed-count and sigma rows had no value there, and the two circuit faults lost their
-operating points under KLU, so neither could move its row (the logic fault was caught). The
-supply, delay-cell and front-end decks take the sparse solver since commits 73cdb41 and
-0a15c7f. After them `signoff sim signoff/loctapline.toml psrr` measured every corner, but the
-whole `.ci/run` was not run again, and the faults were not rerun. The lanes cost 1288 to 1364
-CPU s each, about half again as much as before the junctions. Rows left open stand in
-`signoff/pending` with their reasons: slicer offset and supply rejection, the faults found in
-the review of release 0.3 by part, and the flow of release 1.0.
+The `.ci/run` of commit b5aad49 in a clean clone with an empty HOME passed `make test` (548
+tests) and ran every bench and fault in 79 minutes on 8 cores (4766 s wall, 8.1 CPU hours of
+the machine with nothing else running), against the 30 minutes aimed at. It ended in SIGNOFF
+OPEN: 34 of 39 spec items met, the three planted faults each caught, and every item left open
+listed in `signoff/pending` (supply rejection at three corners, and the four flow rows of
+release 1.0). The run before it, of commit 5fe5849, gave the same figures and missed only the
+uncrossed-pair fault, because the delay-cell bench printed its fringe sweep's gain-window miss as
+an error line and signoff voided the run's ripple at ss_hot (design notes).
 
 Open in this release, each in `signoff/pending` with its reason and attempts:
 
-- The slicer offset after trim misses 8 mV at every corner on the re-sized delay line. The
-  trained weights move the slicer input by up to 43.4 mV over the seeds (29 mV before), and
-  RETRIM puts that shift on data slicers of +-40 mV, so 4 to 8 trim states a corner end at a
-  range end. The release 0.2 cells met the row on a bench that still counted seeds whose trims
-  had failed. The fix is the RETRIM summing-node null with the slicers returned to mid-code, a
-  sequence change that is reviewed and built with the calibration part of release 0.3.
-- Supply rejection misses 20 dB at ss_hot, ss_cold and ff_cold (it meets at tt). The summing node's own
-  supply path is 17 dB alone, and the re-sized delay line terminates node 1 with resistors to
-  vdd, so its common mode follows the supply. Common-mode rejection in the summing node is the
-  next attempt.
+- Supply rejection misses 20 dB at ss_hot, ss_cold and ff_cold (it meets at tt). The summing
+  node's own supply path is 12.8 to 18.6 dB alone, and the re-sized delay line terminates node 1
+  with resistors to vdd, so its common mode follows the supply. Common-mode rejection in the
+  summing node is the next attempt.
 - The re-sized delay cell keeps 4 mV beyond vdsat on its node 2 load at ss_hot, and the tap
   DACs sit below vdsat at rest. Both are for the taps and summing node part.
+- The trims still null a muted state that DATA never runs in, and the slicer trim bench runs a
+  Python copy of the trim sequence rather than the logic itself. Both are for the calibration
+  part, with the rest of the review's calibration faults.
 - The crossed corners in the design notes are those of the release 0.2 cells. The re-sized
   cell was run at X1, X2 and X4 at one code each (X2 compresses 4.5 to 4.8 %, 12.7 % before).
 - The margin table at wire scale 1 and 2 (`make margins`) is built and tested, and its first
@@ -153,10 +143,12 @@ Open in this release, each in `signoff/pending` with its reason and attempts:
 
 The training trace is written by `python3 -m loctapline.plots.training` and the bathtub by
 `python3 -m loctapline.plots.bathtub`, from the run that `python3 -m loctapline.benches.model
---corner tt` leaves in `build/runs/model_tt`. The channel plot is written by
+--corner tt` leaves in `build/runs/model_tt`. Those above come from a run on the recorded
+parameters (`--params model/params/tt.txt`), which trains the same codes as the sign-off run's
+model at tt. The channel plot is written by
 `python3 -m loctapline.plots.channel`, and `python3 -m loctapline.plots.eye` draws the eye of the
 last `make lane` (`make plots` runs all four). The eye above was drawn from the sign-off run's
-lane at tt (commit 446de1f), with `--source` pointing at its `eye.npz`.
+lane at tt (commit b5aad49), with `--source` pointing at its `eye.npz`.
 
 ## Running it
 
