@@ -187,33 +187,23 @@ module rx_sequencer
             state_words <= '0;
           end
 
-          TRIM_SUM: if (search_done) begin
+          // RETRIM and RETRIM2 open with the summing node's null again, because the trained
+          // weights move the slicer input by more than a slicer's own range. There a null at
+          // a range end is kept rather than failed, since the slicers take the rest and fail
+          // at their own ends.
+          TRIM_SUM, TRIM_EVEN, TRIM_ODD, TRIM_ERROR, RETRIM, RETRIM2:
+          if (search_done && target == TARGET_STRIM) begin
             nulls[part] <= search_code;
-            if (search_fail) begin
+            if (search_fail && state == TRIM_SUM) begin
               state      <= FAIL;
               fail_cause <= CAUSE_SUM_RANGE;
               fail_state <= state;
             end else if (part == 2'd2) begin
               strim       <= middle;
               part        <= '0;
-              state       <= TRIM_EVEN;
-              state_words <= '0;
-            end else begin
-              part <= part + 2'd1;
-            end
-          end
-
-          // The trained weights move the slicer input by more than a slicer's own range,
-          // so the summing node takes that shift again before the slicers are trimmed. A
-          // null at a range end is kept rather than failed, because the slicers take the
-          // rest and fail at their own ends.
-          RETRIM, RETRIM2: if (search_done && renull) begin
-            nulls[part] <= search_code;
-            if (part == 2'd2) begin
-              strim       <= middle;
-              part        <= '0;
               renull      <= 1'b0;
               state_words <= '0;
+              if (state == TRIM_SUM) state <= TRIM_EVEN;
             end else begin
               part <= part + 2'd1;
             end
@@ -230,44 +220,22 @@ module rx_sequencer
             end else begin
               if (slicer == SLICER_ERROR) rtrim <= error_target[6:0];
 
-              if (part != 2'd2) begin
+              if ((state == RETRIM || state == RETRIM2) && part != 2'd2) begin
                 part <= part + 2'd1;
               end else begin
                 part        <= '0;
                 state_words <= '0;
-                if (state == RETRIM) begin
-                  state      <= ADAPT2;
-                  lms_resume <= 1'b1;
-                end else begin
-                  state <= DATA;
-                end
-                mute <= 1'b0;
+                case (state)
+                  TRIM_EVEN:  state <= TRIM_ODD;
+                  TRIM_ODD:   state <= TRIM_ERROR;
+                  TRIM_ERROR: state <= ADAPT;
+                  RETRIM:     state <= ADAPT2;
+                  default:    state <= DATA;
+                endcase
+                if (state == TRIM_ERROR) lms_load   <= 1'b1;
+                if (state == RETRIM)     lms_resume <= 1'b1;
+                mute <= state == TRIM_EVEN || state == TRIM_ODD;
               end
-            end
-          end
-
-          TRIM_EVEN, TRIM_ODD, TRIM_ERROR: if (search_done) begin
-            if (search_fail) begin
-              state      <= FAIL;
-              fail_cause <= slicer == SLICER_EVEN ? CAUSE_EVEN_RANGE
-                          : slicer == SLICER_ODD  ? CAUSE_ODD_RANGE : CAUSE_ERROR_RANGE;
-              fail_state <= state;
-            end else if (slicer == SLICER_ERROR && error_target[7]) begin
-              state      <= FAIL;
-              fail_cause <= CAUSE_TARGET_RANGE;
-              fail_state <= state;
-            end else begin
-              if (slicer == SLICER_ERROR) rtrim <= error_target[6:0];
-
-              part        <= '0;
-              state_words <= '0;
-              case (state)
-                TRIM_EVEN: state <= TRIM_ODD;
-                TRIM_ODD:  state <= TRIM_ERROR;
-                default:   state <= ADAPT;
-              endcase
-              if (state == TRIM_ERROR) lms_load <= 1'b1;
-              mute <= state != TRIM_ERROR;
             end
           end
 
