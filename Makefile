@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/loctapline.toml
 
-.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins trained-weights deser-stimulus clean
+.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins crossings crossing-codes trained-weights deser-stimulus clean
 
 all: netlist
 
@@ -71,6 +71,15 @@ deser-stimulus: setup
 margins: setup netlist
 	$(PYTHON) -m loctapline.margins $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN)); status=$$?; \
 		$(PYTHON) -m loctapline.plots.margins && exit $$status
+
+# each block's shortest bench at the locked corners and the crossings X1 to X4, into
+# doc/crossings.rst; CROSSINGS_RUNS=DIR keeps the runs outside the tree
+crossings: setup netlist
+	$(PYTHON) -m loctapline.crossings $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS))
+
+# the delay-cell codes at the crossings, into data/crossing_codes.json
+crossing-codes: setup netlist
+	$(PYTHON) -m loctapline.crossings --sweep-codes $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS))
 
 plots: setup
 	$(PYTHON) -m loctapline.plots.channel

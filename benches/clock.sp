@@ -100,7 +100,10 @@ foreach runs 3 2
     alterparam offset4 = $&offset4
     alterparam offset5 = $&offset5
     reset
-    tran 1p 1.2n 0 1p
+    * The run lasts the deserialiser's 400 ps of settling, one 800 ps period of ck1g25 and
+    * 100 ps for a launch, so a fall of ck1g25 and its launch always lie inside it. At
+    * 1.2 ns a divider that started late put its only late fall too near the end.
+    tran 1p 1.3n 0 1p
     meas tran decision1 find v(d_even) at=387.5p
     meas tran decision2 find v(d_even) at=587.5p
     meas tran decision3 find v(d_even) at=787.5p

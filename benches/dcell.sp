@@ -32,10 +32,10 @@ xdummy nextp nextn vcm vbd vdd 0 dload
 xtap outp outn sump sumn 0 0 0 0 0 0 vbf vdd 0 gilbert
 xsum sump sumn sp sn vdd 0 0 0 0 0 vbf vdd 0 sumnode
 
-* The bias cell's start-up can stall an operating point. A 1 Tohm shunt on every node
-* frees it and draws under 1 pA. KLU lost the operating point of the cell with its node 2
+* The bias cell's start-up can stall an operating point. A 1 Gohm shunt on every node
+* frees it and draws under 1 nA. KLU lost the operating point of the cell with its node 2
 * pair drawn uncrossed, which the sparse solver's own pivoting finds.
-.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 set wr_singlescale
 op

@@ -39,10 +39,10 @@ xdummy d2p d2n vcm vbd vdd 0 dload
 xtap0 inp inn sump sumn 0 0 0 0 0 0 vbf vdd 0 gilbert
 xsum sump sumn outp outn vdd 0 0 0 0 0 vbf vdd 0 sumnode
 
-* The bias cell's start-up can stall an operating point. A 1 Tohm shunt on every node
-* frees it and draws under 1 pA. KLU lost the operating point with the summing-node trim
+* The bias cell's start-up can stall an operating point. A 1 Gohm shunt on every node
+* frees it and draws under 1 nA. KLU lost the operating point with the summing-node trim
 * reversed, which the sparse solver finds; the pulse moves by 11 uV of 61.5 mV against KLU.
-.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 save v(inp) v(inn) v(vcm)
 op

@@ -2,6 +2,10 @@
 
 .include codes.inc
 
+* start.inc holds nodesets from a nearby operating point. From scratch every operating point
+* falls back to gmin stepping, about 700 Newton steps, and from the nodesets it takes under 10.
+.include start.inc
+
 * SUPPLY
 * The ripple is applied straight to the on-chip supply of term, bias, delay line, taps and
 * summing node, with no package or decap in front of it, because that is the worst case the
@@ -55,12 +59,17 @@ xsa_odd slp sln ck180 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0 d_odd d_o
 xsa_error slp sln ck0 rtrim6 rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 e_even e_evenb vdd_slicer 0 strongarm
 .nodeset v(d_even)=0 v(d_evenb)={vdd} v(d_odd)=0 v(d_oddb)={vdd} v(e_even)=0 v(e_evenb)={vdd}
 
-* The bias cell's start-up can stall an operating point. A 1 Tohm shunt on every node
-* frees it and draws under 1 pA. KLU lost the operating point of one mismatch seed at ss_cold
+* The bias cell's start-up can stall an operating point. A 1 Gohm shunt on every node
+* frees it and draws under 1 nA. KLU lost the operating point of one mismatch seed at ss_cold
 * that the sparse solver's own pivoting finds, so this deck takes the latter.
-.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 set wr_singlescale
+set filetype=ascii
+
+* operating point
+op
+write point.raw
 
 * supply ripple alone
 ac lin 1 2.5g 2.5g

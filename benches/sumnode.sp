@@ -39,8 +39,8 @@ xsa_error outp outn 0 0 0 one 0 one 0 one qr qrb vdd 0 strongarm
 .nodeset v(qe)=0 v(qeb)=0.7 v(qo)=0 v(qob)=0.7 v(qr)=0 v(qrb)=0.7
 
 * KLU breaks .noise, so this deck keeps the default solver. The bias cell's start-up can
-* stall an operating point. A 1 Tohm shunt on every node frees it and draws under 1 pA.
-.options abstol=1e-10 vntol=1e-5 rshunt=1e12
+* stall an operating point. A 1 Gohm shunt on every node frees it and draws under 1 nA.
+.options abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 set wr_singlescale
 

@@ -29,11 +29,19 @@ xdut inp inn tapp tapn w5 w4 w3 w2 w1 w0 vbf vdd 0 gilbert
 vsensep tapp busp 0
 vsensen tapn busn 0
 
-* OTHER TAPS AT CODE 0
-xtap1 vcm vcm busp busn 0 0 0 0 0 0 vbf vdd 0 gilbert
-xtap2 vcm vcm busp busn 0 0 0 0 0 0 vbf vdd 0 gilbert
-xtap3 vcm vcm busp busn 0 0 0 0 0 0 vbf vdd 0 gilbert
-xtap4 vcm vcm busp busn 0 0 0 0 0 0 vbf vdd 0 gilbert
+* OTHER TAPS
+* At code 0 but for the saturation margin, which sets them to full scale as well.
+vrest rest 0 dc 0
+brest5 rest5 0 v = {supply} * (v(rest) < 0 ? 1 : 0)
+brest4 rest4 0 v = {supply} * (floor(abs(v(rest)) / 16 + 1e-3) - 2 * floor(abs(v(rest)) / 32 + 1e-3))
+brest3 rest3 0 v = {supply} * (floor(abs(v(rest)) / 8 + 1e-3) - 2 * floor(abs(v(rest)) / 16 + 1e-3))
+brest2 rest2 0 v = {supply} * (floor(abs(v(rest)) / 4 + 1e-3) - 2 * floor(abs(v(rest)) / 8 + 1e-3))
+brest1 rest1 0 v = {supply} * (floor(abs(v(rest)) / 2 + 1e-3) - 2 * floor(abs(v(rest)) / 4 + 1e-3))
+brest0 rest0 0 v = {supply} * (floor(abs(v(rest)) + 1e-3) - 2 * floor(abs(v(rest)) / 2 + 1e-3))
+xtap1 vcm vcm busp busn rest5 rest4 rest3 rest2 rest1 rest0 vbf vdd 0 gilbert
+xtap2 vcm vcm busp busn rest5 rest4 rest3 rest2 rest1 rest0 vbf vdd 0 gilbert
+xtap3 vcm vcm busp busn rest5 rest4 rest3 rest2 rest1 rest0 vbf vdd 0 gilbert
+xtap4 vcm vcm busp busn rest5 rest4 rest3 rest2 rest1 rest0 vbf vdd 0 gilbert
 
 * SUMMING NODE
 * Trim at code 32. Every analysis here is DC, where the slicers draw nothing, so they are
@@ -41,19 +49,45 @@ xtap4 vcm vcm busp busn 0 0 0 0 0 0 vbf vdd 0 gilbert
 vone one 0 {supply}
 xsum busp busn outp outn one 0 0 0 0 0 vbf vdd 0 sumnode
 
-* The bias cell's start-up can stall an operating point. A 1 Tohm shunt on every node
-* frees it and draws under 1 pA. KLU lost the operating point after the supply-step reset at
+* The bias cell's start-up can stall an operating point. A 1 Gohm shunt on every node
+* frees it and draws under 1 nA. KLU lost the operating point after the supply-step reset at
 * ss_hot, where the sparse solver's own pivoting finds it, so this short deck takes the latter.
-.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e9
+* At ss_cold a fresh operating point at code 31 ran out of iterations at the bias start-up
+* node with reltol 1e-4. These DC figures need three digits, so the deck solves to 1e-3.
+.options reltol=1e-3
 .control
 set wr_singlescale
 
-* bus and output common mode at +31
+* bus and output common mode at +31, with the node voltages and device operating points
+* that the saturation margin reads
 op
+print all > sat_nodes_31.txt
+show all : vdssat ids > sat_show_31.txt
 let bus = (v(busp) + v(busn)) / 2
 let cm = (v(outp) + v(outn)) / 2
 echo "bus_v = $&bus"
 echo "output_cm_v = $&cm"
+
+* the same at rest at -31 and 0
+* ngspice reads $code.txt as one variable's name, so the file names take {$code}.
+foreach code -31 0
+  alter vcode dc = $code
+  op
+  print all > sat_nodes_{$code}.txt
+  show all : vdssat ids > sat_show_{$code}.txt
+end
+
+* every tap at full scale, the tap supply's largest current
+foreach code -31 31
+  alter vcode dc = $code
+  alter vrest dc = $code
+  op
+  print all > sat_nodes_all{$code}.txt
+  show all : vdssat ids > sat_show_all{$code}.txt
+end
+alter vrest dc = 0
+alter vcode dc = 31
 
 * full-scale curves at +31, tap current and summing-node output
 dc vdiff -0.3 0.3 0.01

@@ -26,7 +26,7 @@ xsum bus_p bus_n slp sln strim5 strim4 strim3 strim2 strim1 strim0 vbf vdd 0 sum
 * and stops the sweep, which Sparse does not.
 vx x 0 0
 
-.options abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 set wr_singlescale
 dc vx 0 63 $&code_step

@@ -36,11 +36,11 @@ btest_n sln 0 i = {test_current} * (abs(v(x) - 3) < 0.5)
 .include front.inc
 .nodeset v(qe)=0 v(qeb)={vdd} v(qo)=0 v(qob)={vdd} v(qr)=0 v(qrb)={vdd}
 
-* The bias cell's start-up can stall an operating point. A 1 Tohm shunt on every node
-* frees it and draws under 1 pA. solver.inc asks for KLU, unless a first run found a node
+* The bias cell's start-up can stall an operating point. A 1 Gohm shunt on every node
+* frees it and draws under 1 nA. solver.inc asks for KLU, unless a first run found a node
 * singular.
 .include solver.inc
-.options abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 set wr_singlescale
 dc vx 0 $&last 1

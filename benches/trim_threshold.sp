@@ -68,7 +68,7 @@ vvbf vbf 0 {bias_level}
 * A 1 ps step: at 2 ps the loop's decisions near the threshold differ from those at 1 and
 * 0.5 ps, which agree. solver.inc asks for KLU, unless a first run found a node singular.
 .include solver.inc
-.options abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 set wr_singlescale
 tran 1p $&stop 0 1p

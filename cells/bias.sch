@@ -54,18 +54,45 @@ C {lab_pin.sym} 580 400 0 0 {name=l26 lab=vst}
 C {lab_pin.sym} 620 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l28 lab=vss}
 T {pulls vbp low from the zero-current state, 2 fins so that it still wins against the stacked mirrors} 660 380 0 0 0.15 0.15 {}
-C {pfet.sym} 900 0 0 0 {name=Nfp model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l30 lab=vbp}
+C {pfet.sym} 900 0 0 0 {name=Nfpa model=pmos_lvt l=20n nfin=8 inner=s}
+C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=fp_s1}
+C {lab_pin.sym} 880 0 0 0 {name=l30 lab=vpg}
 C {lab_pin.sym} 920 30 0 0 {name=l31 lab=vbf}
 C {lab_pin.sym} 920 0 0 0 {name=l32 lab=vdd}
-T {20 uA} 960 -20 0 0 0.15 0.15 {}
-C {nfet.sym} 900 200 0 0 {name=Nfd model=nmos_lvt l=20n nfin=2}
+T {copy of the vbd mirror, so vbf carries 0.25 VDD / (7.0 kohm rscale), 24.5 uA at tt} 960 -20 0 0 0.15 0.15 {}
+C {pfet.sym} 900 -160 0 0 {name=Nfpb model=pmos_lvt l=20n nfin=8 inner=sd}
+C {lab_pin.sym} 920 -190 0 0 {name=nfpbt lab=fp_s2}
+C {lab_pin.sym} 880 -160 0 0 {name=nfpbg lab=vpg}
+C {lab_pin.sym} 920 -130 0 0 {name=nfpbu lab=fp_s1}
+C {lab_pin.sym} 920 -160 0 0 {name=nfpbb lab=vdd}
+T {as Nfpa, in series} 960 -180 0 0 0.15 0.15 {}
+C {pfet.sym} 900 -320 0 0 {name=Nfpc model=pmos_lvt l=20n nfin=8 inner=sd}
+C {lab_pin.sym} 920 -350 0 0 {name=nfpct lab=fp_s3}
+C {lab_pin.sym} 880 -320 0 0 {name=nfpcg lab=vpg}
+C {lab_pin.sym} 920 -290 0 0 {name=nfpcu lab=fp_s2}
+C {lab_pin.sym} 920 -320 0 0 {name=nfpcb lab=vdd}
+T {as Nfpa, in series} 960 -340 0 0 0.15 0.15 {}
+C {pfet.sym} 900 -480 0 0 {name=Nfpd model=pmos_lvt l=20n nfin=8 inner=d}
+C {lab_pin.sym} 920 -510 0 0 {name=nfpdt lab=vdd}
+C {lab_pin.sym} 880 -480 0 0 {name=nfpdg lab=vpg}
+C {lab_pin.sym} 920 -450 0 0 {name=nfpdu lab=fp_s3}
+C {lab_pin.sym} 920 -480 0 0 {name=nfpdb lab=vdd}
+T {as Nfpa, in series} 960 -500 0 0 0.15 0.15 {}
+C {capa.sym} 1100 -160 0 0 {name=Cw_fp_s1 value='0.15f*cscale*wire_scale'}
+C {lab_pin.sym} 1100 -190 0 0 {name=lwfp_s1a lab=fp_s1}
+C {lab_pin.sym} 1100 -130 0 0 {name=lwfp_s1b lab=vss}
+C {capa.sym} 1100 -320 0 0 {name=Cw_fp_s2 value='0.15f*cscale*wire_scale'}
+C {lab_pin.sym} 1100 -350 0 0 {name=lwfp_s2a lab=fp_s2}
+C {lab_pin.sym} 1100 -290 0 0 {name=lwfp_s2b lab=vss}
+C {capa.sym} 1100 -480 0 0 {name=Cw_fp_s3 value='0.15f*cscale*wire_scale'}
+C {lab_pin.sym} 1100 -510 0 0 {name=lwfp_s3a lab=fp_s3}
+C {lab_pin.sym} 1100 -450 0 0 {name=lwfp_s3b lab=vss}
+C {nfet.sym} 900 200 0 0 {name=Nfd model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 920 170 0 0 {name=l33 lab=vbf}
 C {lab_pin.sym} 880 200 0 0 {name=l34 lab=vbf}
 C {lab_pin.sym} 920 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l36 lab=vss}
-T {vbf diode} 960 180 0 0 0.15 0.15 {}
+T {vbf diode, 12 fins at 2 uA a fin, so the tap and summing-node mirrors run at low density and keep their headroom} 960 180 0 0 0.15 0.15 {}
 T {mirror of the 10 uA reference} 360 -20 0 0 0.15 0.15 {}
 T {as Nrp1, diode side} 360 180 0 0 0.15 0.15 {}
 C {res.sym} 1200 0 0 0 {name=Rk1 value='150k*rscale'}
@@ -362,11 +389,11 @@ C {lab_pin.sym} 3020 200 0 0 {name=l84 lab=vss}
 T {vbd diode, 2 x 10 fins, a dcell tail of n fins carries n/20 of its current} 3060 180 0 0 0.15 0.15 {}
 T {CONSTANT-GM REFERENCE} 0 -200 0 0 0.3 0.3 {}
 T {START-UP} 600 -200 0 0 0.3 0.3 {}
-T {VBF} 900 -200 0 0 0.3 0.3 {}
-T {V/R REFERENCE FOR VBD} 1200 -200 0 0 0.3 0.3 {}
+T {VBF} 900 -640 0 0 0.3 0.3 {}
+T {V/R REFERENCE FOR VBD AND VBF} 1200 -200 0 0 0.3 0.3 {}
 T {WIRE LOADS} 3600 -200 0 0 0.3 0.3 {}
 T {The vbd diode carries 0.25 VDD / (7.0 kohm rscale), 24.5 uA at tt, so the delay-cell currents follow
-the supply and 1/R and not the corner of the transistors. vbf stays on the constant-gm reference.
+the supply and 1/R and not the corner of the transistors. vbf is a second copy of the same mirror.
 The amplifier takes its tail from the constant-gm reference, whose start-up acts first. With vr at 0 V
 the pair pulls vao up and Nvn on, so the loop itself has no zero-current state.
 Nvn works at the density of Nam1, so vao rests where the mirror load balances and the loop keeps
@@ -419,5 +446,5 @@ C {capa.sym} 4300 200 0 0 {name=Cdec_vbd value='2p*cscale'}
 C {lab_pin.sym} 4300 170 0 0 {name=l113 lab=vbd}
 C {lab_pin.sym} 4300 230 0 0 {name=l114 lab=vss}
 T {same for the delay-line tails, sized like vbf} 4340 180 0 0 0.15 0.15 {}
-C {code_shown.sym} 3200 -400 0 0 {name=nodeset only_toplevel=false value=".nodeset v(vbn)=0.35 v(vbp)=0.37 v(vao)=0.34 v(vam)=0.34 v(vat)=0.50 v(vpg)=0.22 v(vr)=0.17 v(vrs)=0.10 v(vbd)=0.27 v(vbf)=0.41"}
+C {code_shown.sym} 3200 -400 0 0 {name=nodeset only_toplevel=false value=".nodeset v(vbn)=0.35 v(vbp)=0.37 v(vao)=0.34 v(vam)=0.34 v(vat)=0.50 v(vpg)=0.22 v(vr)=0.17 v(vrs)=0.10 v(vbd)=0.27 v(vbf)=0.30"}
 T {Starting guesses for the two references at their mid-corner operating point. Without them a Newton solve from zero, as at the first point of a DC sweep or after a supply change, can stall in the references' feedback loops.} 3200 -500 0 0 0.15 0.15 {}

@@ -18,48 +18,38 @@ C {iopin.sym} -300 400 0 0 {name=p11 lab=vbf}
 C {iopin.sym} -300 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 480 0 0 {name=p13 lab=vss}
 T {TAP SUPPLY} 0 -140 0 0 0.3 0.3 {}
-T {supplies the taps' DC current, about 1.3 mA a side} 0 -105 0 0 0.15 0.15 {}
-C {pfet.sym} 80 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=12 nf=40 inner=d}
+T {supplies the taps' DC current, up to 0.75 mA a side with every tap at full scale} 0 -105 0 0 0.15 0.15 {}
+C {pfet.sym} 80 0 0 0 {name=Nbp model=pmos_slvt l=20n nfin=12 nf=48}
 C {lab_pin.sym} 100 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 100 30 0 1 {name=l2 lab=stack_p}
+C {lab_pin.sym} 100 30 0 1 {name=l2 lab=inp}
 C {lab_pin.sym} 60 0 0 0 {name=l3 lab=supply_gate}
 C {lab_pin.sym} 100 0 0 1 {name=l4 lab=vdd}
-T {stack of two, because the drain conductance of a single device took a third of the signal, each 40 fingers of 12 fins} 60 48 0 0 0.15 0.15 {}
-C {pfet.sym} 340 0 0 0 {name=N2 model=pmos_slvt l=20n nfin=12 nf=40 inner=s}
-C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=stack_p}
-C {lab_pin.sym} 360 30 0 1 {name=l6 lab=inp}
-C {lab_pin.sym} 320 0 0 0 {name=l7 lab=supply_gate}
-C {lab_pin.sym} 360 0 0 1 {name=l8 lab=vdd}
-C {pfet.sym} 600 0 0 0 {name=N3 model=pmos_slvt l=20n nfin=12 nf=40 inner=d}
+T {one device, 48 fingers of 12 fins: vdd - bus is about 0.24 V at 0.665 V, so a cascode has no room, and at 1.3 uA a fin it keeps 30 mV beyond vdssat at X3 with every tap at full scale} 60 48 0 0 0.15 0.15 {}
+C {pfet.sym} 600 0 0 0 {name=Nbn model=pmos_slvt l=20n nfin=12 nf=48}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=stack_n}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=supply_gate}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-C {pfet.sym} 860 0 0 0 {name=N4 model=pmos_slvt l=20n nfin=12 nf=40 inner=s}
-C {lab_pin.sym} 880 -30 0 1 {name=l13 lab=stack_n}
-C {lab_pin.sym} 880 30 0 1 {name=l14 lab=inn}
-C {lab_pin.sym} 840 0 0 0 {name=l15 lab=supply_gate}
-C {lab_pin.sym} 880 0 0 1 {name=l16 lab=vdd}
 T {TRANSIMPEDANCE STAGES} 1160 -140 0 0 0.3 0.3 {}
 T {inp drives outn, so current drawn out of inn raises outp - outn} 1160 -105 0 0 0.15 0.15 {}
-C {nfet.sym} 1240 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=10 nf=8}
+C {nfet.sym} 1240 0 0 0 {name=Nap model=nmos_rvt l=20n nfin=10 nf=7}
 C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} 1260 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 1260 0 0 1 {name=l20 lab=vss}
-T {rvt sets the input near 0.42 V for the taps, 8 fingers of 10 fins} 1220 48 0 0 0.15 0.15 {}
-C {nfet.sym} 1500 0 0 0 {name=N6 model=nmos_rvt l=20n nfin=10 nf=8}
+T {rvt at 6 uA a fin sets the bus near 0.42 V, between the quads' headroom at X4 and the tap supply's at X3, 7 fingers of 10 fins} 1220 48 0 0 0.15 0.15 {}
+C {nfet.sym} 1500 0 0 0 {name=Nan model=nmos_rvt l=20n nfin=10 nf=7}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vss}
-C {pfet.sym} 1760 0 0 0 {name=N7 model=pmos_lvt l=20n nfin=12 nf=4}
+C {pfet.sym} 1760 0 0 0 {name=Nlp model=pmos_lvt l=20n nfin=12 nf=16}
 C {lab_pin.sym} 1780 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1780 30 0 1 {name=l26 lab=outn}
 C {lab_pin.sym} 1740 0 0 0 {name=l27 lab=load_bias}
 C {lab_pin.sym} 1780 0 0 1 {name=l28 lab=vdd}
-T {4 fingers of 12 fins, about 0.43 mA a side} 1740 48 0 0 0.15 0.15 {}
-C {pfet.sym} 2020 0 0 0 {name=N8 model=pmos_lvt l=20n nfin=12 nf=4}
+T {16 fingers of 12 fins, about 0.4 mA a side at 2 uA a fin, so vdd - out of 0.29 V keeps it 120 mV beyond vdssat} 1740 48 0 0 0.15 0.15 {}
+C {pfet.sym} 2020 0 0 0 {name=Nln model=pmos_lvt l=20n nfin=12 nf=16}
 C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 2040 30 0 1 {name=l30 lab=outp}
 C {lab_pin.sym} 2000 0 0 0 {name=l31 lab=load_bias}
@@ -95,7 +85,7 @@ C {lab_pin.sym} 2680 160 0 1 {name=l49 lab=cm_mirror}
 C {lab_pin.sym} 2680 220 0 1 {name=l50 lab=cm_tail}
 C {lab_pin.sym} 2640 190 0 0 {name=l51 lab=cm_ref}
 C {lab_pin.sym} 2680 190 0 1 {name=l52 lab=vss}
-C {nfet.sym} 2920 190 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 2920 190 0 0 {name=N11 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2940 160 0 1 {name=l53 lab=cm_tail}
 C {lab_pin.sym} 2940 220 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 2900 190 0 0 {name=l55 lab=vbf}
@@ -115,17 +105,17 @@ C {lab_pin.sym} 2660 350 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2660 410 0 0 {name=l66 lab=supply_gate}
 T {dominant pole of the loop, and holds the supply Vgs against vdd noise, 2 pF for 2.5 GHz ripple} 2640 428 0 0 0.15 0.15 {}
 T {BIAS} 3480 -140 0 0 0.3 0.3 {}
-C {nfet.sym} 3560 0 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 3560 0 0 0 {name=N14 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 3580 -30 0 1 {name=l67 lab=load_bias}
 C {lab_pin.sym} 3580 30 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 3540 0 0 0 {name=l69 lab=vbf}
 C {lab_pin.sym} 3580 0 0 1 {name=l70 lab=vss}
-C {pfet.sym} 3820 0 0 0 {name=N15 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 3820 0 0 0 {name=N15 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 3840 -30 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 3840 30 0 1 {name=l72 lab=load_bias}
 C {lab_pin.sym} 3800 0 0 0 {name=l73 lab=load_bias}
 C {lab_pin.sym} 3840 0 0 1 {name=l74 lab=vdd}
-C {pfet.sym} 4080 0 0 0 {name=N16 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 4080 0 0 0 {name=N16 model=pmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 4100 -30 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 4100 30 0 1 {name=l76 lab=trim_bias}
 C {lab_pin.sym} 4060 0 0 0 {name=l77 lab=load_bias}
@@ -325,15 +315,9 @@ C {lab_pin.sym} 6780 150 0 0 {name=l224 lab=vss}
 C {capa.sym} 6940 120 0 0 {name=Cw_vdd value='0.15f*cscale*wire_scale'}
 C {lab_pin.sym} 6940 90 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 6940 150 0 0 {name=l226 lab=vss}
-C {capa.sym} 6140 240 0 0 {name=Cw_stack_p value='0.15f*cscale*wire_scale'}
-C {lab_pin.sym} 6140 210 0 0 {name=l227 lab=stack_p}
-C {lab_pin.sym} 6140 270 0 0 {name=l228 lab=vss}
 C {capa.sym} 6300 240 0 0 {name=Cw_supply_gate value='0.15f*cscale*wire_scale'}
 C {lab_pin.sym} 6300 210 0 0 {name=l229 lab=supply_gate}
 C {lab_pin.sym} 6300 270 0 0 {name=l230 lab=vss}
-C {capa.sym} 6460 240 0 0 {name=Cw_stack_n value='0.15f*cscale*wire_scale'}
-C {lab_pin.sym} 6460 210 0 0 {name=l231 lab=stack_n}
-C {lab_pin.sym} 6460 270 0 0 {name=l232 lab=vss}
 C {capa.sym} 6620 240 0 0 {name=Cw_load_bias value='0.15f*cscale*wire_scale'}
 C {lab_pin.sym} 6620 210 0 0 {name=l233 lab=load_bias}
 C {lab_pin.sym} 6620 270 0 0 {name=l234 lab=vss}

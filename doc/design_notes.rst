@@ -311,9 +311,11 @@ output by the review's count. That would take the ss_hot fringe code from 3 to a
 
 At the crossings the re-sized cell was run at one code each, with no code search: X1 43.7 ps
 and 1.0 ps of ripple at dcode 8, X2 53.6 ps and 3.7 ps at dcode 23 (gcode 2), X4 43.0 ps and
-4.7 ps at dcode 8, with 2.1 to 4.8 % compression (12.7 % at X2 before). X1 and X4 need about
-dcode 12 for 50 ps, so X4's ripple at its code is not known yet. The crossings table is remade
-with the taps and summing node.
+4.7 ps at dcode 8, with 2.1 to 4.8 % compression (12.7 % at X2 before). The code sweep has
+since run at the crossings (``make crossing-codes``). X1 takes dcode 11 and gcode 5, X2 20 and
+1, and X4 12 and 7, where its ripple is 2.38 ps. X3 reaches no gcode within 1 dB of tt's gain
+and runs at gcode 0 (-1.55 dB). The cell's figures at these codes are in the crossed-corner
+tables.
 
 Taps and summing node
 ---------------------
@@ -537,6 +539,41 @@ Supply rejection
   one, and every offset in the gyrator turns a share of it into differential. This is not
   counted as an attempt on the row. The summing node's common-mode rejection comes first, then
   the line's own supply common mode.
+- **Operating points from scratch.** On the re-sized cells every operating point of the deck
+  falls back to gmin stepping, about 700 Newton steps and 10 s, and each ``ac`` repeats it, so
+  a seed took about 22 s. The bench now takes seed 0 at code 32 once from scratch and starts
+  every other run from the nodesets of a nearby point, which takes an operating point in under
+  10 Newton steps. A trim bit's gate moved in one step still sends Newton to gmin stepping, so
+  each bit is moved in a DC sweep of 40 steps, about 3 Newton steps a point.
+- **Supply rejection at code 32 (P1).** The row was measured with the summing-node trim at
+  code 32, a state the lane never runs in. The bench now trims each seed as the null that opens
+  RETRIM does, with the trained weights held, and the row reads the trimmed state. The slicer
+  input at code 32 and with each trim bit moved alone predicts it at every code, the logic's
+  search runs on the prediction, and the code it picks is confirmed by its own operating point.
+  A confirmed level more than a mean trim step from its prediction sends the search to exact
+  operating points. The null is weighed against zero, so the data slicers' own offsets are left
+  to the slicer trims. It is also taken unmuted, not in the muted state that the logic trims in
+  (``trim_in_data_state``).
+
+  ========================================  =====  ======
+  figure (worst of 20 seeds)                tt     ss_hot
+  ========================================  =====  ======
+  rejection, trimmed (dB)                   26.03  21.87
+  rejection at code 32 (dB)                 20.48  14.62
+  input over supply gain, trimmed (dB)      22.96  15.78
+  slicer input left by the trim (mV)        4.89   4.37
+  prediction miss at the chosen code (mV)   0.90   0.63
+  ========================================  =====  ======
+
+  The worst trimmed seed is 16 at code 37 at tt, where the delay line's own path reads 29.9 dB
+  and the summing node's 33.6 dB alone, and 9 at code 29 at ss_hot, where the summing node's
+  path reads 23.7 dB. The trim leaves up to 4.9 mV because the mismatched DAC has steps wider
+  than its mean of 2.1 mV and is not monotonic. At tt seed 17 the major carry from code 31 to
+  32 is a 5.1 mV step, code 31 reads -0.19 mV, and the search stops at 32. No seed needed the
+  exact search, but at tt seed 9 a miss of 0.43 mV left the chosen code 27 at -0.24 mV, where
+  the logic's decisions would ask for a higher code. A corner takes about 4 minutes on two
+  runs at once and 370 to 400 CPU seconds of ngspice, less than the 22 s a seed of the bench at
+  code 32.
 
 Slicer trim bench
 -----------------
@@ -586,145 +623,37 @@ Slicer trim bench
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once, outside CI, at the four crossings of the
-specification's ranges (X1 to X4, as in the delay-line table) and at the locked corners for
-reference, on commit 706e0d0 (later commits up to the margin runner change none of the cells or
-decks used). The driver that ran them is not in the tree yet (``crossed_corners`` in
-``signoff/pending``). The delay cells run at the codes recorded for each corner and crossing,
-and no bench here reads trained weights. The bias decoupling of attempt 2 was in place.
+The specification's ranges also allow slow transistors with fast passives and fast
+transistors with slow passives. We name these crossings X1 to X4 and define them in
+``loctapline/crossings.py``, outside the locked limits. ``make crossings`` runs each block's
+shortest bench once at every locked corner and crossing and writes ``doc/crossings.rst``,
+included below. A full run takes about 90 CPU minutes, or 30 minutes with three simulations at
+once. A deck that fails at any corner fails the target with the deck and corner named, and the
+file is then left as it was.
 
-Every block works at every crossing. The delay cell stays within 49.6 to 50.8 ps and 3.85 ps of
-ripple, and the deserialiser makes no error in 104 data and 52 flag bits with at least 381 ps of
-setup margin. Three figures fall outside the spread of the locked corners, and two decks stop at
-a crossing. Each is noted below the tables.
+- The delay-cell codes at the crossings come from the project's code sweep, run at each
+  crossing with tt's gain as the reference (``make crossing-codes``, 4 to 6 CPU minutes a
+  crossing) and recorded in ``data/crossing_codes.json``. Where no gcode reaches the gain
+  window, the gcode nearest it is recorded with the reason, and the table says so.
+- Termination and bias have no bench of their own under signoff, so the target adds two short
+  decks. ``benches/term.sp`` drives the pads with a differential AC current, with the loads of
+  ``front.sp``, and ``benches/bias.sp`` runs the bias cell alone. The termination's coupling,
+  VCM and pulse figures come from ``front.sp``.
 
-Termination, loaded by DCELL1, DCELL2 and tap 0 (return loss against 100 ohm):
+.. include:: crossings.rst
 
-======================= === ======== ======== ===== ======== ====== =======
-corner                  Zin RL       RL       VCM   coupling VCM    pulse
-                        ohm 1 GHz dB 5 GHz dB / VDD tau ns   tau us peak mV
-======================= === ======== ======== ===== ======== ====== =======
-tt                      100 -32.4    -18.5    0.708 101.7    1.00   61.5
-ss_hot, ss_cold, X1, X4 115 -22.5    -16.2    0.708 109.2    1.15   65.8
-ff_cold, X2, X3         85  -21.6    -17.9    0.708 94.2     0.85   56.4
-======================= === ======== ======== ===== ======== ====== =======
+On the committed cells every deck runs at every crossing. Two results are open:
 
-Bias cell alone:
+- **Summing-node transresistance at X3 (open).** 586 ohm, 63 % of ss_hot's 937 ohm, where the
+  project holds it within 25 %. The trim spans +-52 mV (+-70 mV at ss_hot) and the full-scale
+  path gain is 1.11 against 1.49. The cause and the proposed fix are those of the first note
+  below.
+- **Delay-cell gain at X3 (open).** No gcode comes within 1 dB of tt's gain. gcode 0, the end
+  of the gm3 trim, gives -1.55 dB at dcode 17 for 49.4 ps and 2.21 ps of ripple, so the X3 cell
+  runs there.
 
-======= ==== ======= ==== ======
-corner  vbd  vbd to  vbf  supply
-        uA   nominal uA   uA
-======= ==== ======= ==== ======
-tt      24.5 0.980   20.6 132
-ss_hot  20.5 0.990   21.4 122
-ss_cold 20.0 0.970   15.8 106
-ff_cold 30.4 0.984   23.4 158
-X1      22.3 0.977   17.3 117
-X2      27.8 0.995   29.2 165
-X3      27.5 0.985   29.4 170
-X4      22.5 0.987   16.2 113
-======= ==== ======= ==== ======
-
-Delay cell at the codes recorded for each corner and crossing:
-
-======= ===== ====== =========== ======= =======
-corner  delay ripple compression DC gain current
-        ps    ps     %           dB      mA
-======= ===== ====== =========== ======= =======
-tt      50.51 2.09   8.0         +0.16   3.61
-ss_hot  50.03 2.82   9.8         -0.65   2.99
-ss_cold 50.47 3.33   6.2         +0.16   2.85
-ff_cold 49.55 0.98   7.7         +0.55   4.53
-X1      50.71 3.03   6.3         +0.50   3.27
-X2      50.21 1.44   12.7        -0.26   4.17
-X3      49.63 0.75   9.9         -0.43   3.90
-X4      50.84 3.85   8.4         +0.94   3.42
-======= ===== ====== =========== ======= =======
-
-Taps into the summing node (path gain and compression at full scale, 300 mVppd):
-
-======= ========= ======== ========== ========= ======== =========
-corner  gm at +31 tap      tap        path gain path     gm change
-        mS        compr. % current mA at +31    compr. % 1/V
-======= ========= ======== ========== ========= ======== =========
-tt      1.937     6.4      0.506      2.10      13.4     -0.15
-ss_hot  1.547     4.4      0.430      1.49      9.6      +0.21
-ss_cold 1.693     5.8      0.375      2.28      11.9     +0.41
-ff_cold 2.289     7.3      0.618      2.01      14.3     -0.84
-X1      1.716     6.2      0.440      2.30      12.6     -0.09
-X2      2.079     4.9      0.624      1.42      11.0     -0.36
-X3      1.859     3.8      0.498      1.09      6.9      +0.54
-X4 (a)  1.703     7.2      0.456      1.77      13.1     -1.81
-======= ========= ======== ========== ========= ======== =========
-
-(a) The tap deck as committed stops at X4 under KLU. This row is from the same deck on the
-sparse solver.
-
-Summing node with five taps at code 0 and three slicers:
-
-======= ==== ========= ====== ========== =========== ====== =============
-corner  Rt   bandwidth output trim range trim step   noise  offset change
-        ohm  GHz       CM V   mV         mV (least)  mV rms mV/V
-======= ==== ========= ====== ========== =========== ====== =============
-tt      1050 26.5      0.398  -79/+79    2.50 (2.35) 3.74   +1.2
-ss_hot  936  21.8      0.376  -66/+66    2.09 (1.93) 3.25   +3.3
-ss_cold 1332 22.8      0.378  -72/+72    2.29 (2.14) 3.95   +3.3
-ff_cold 837  33.9      0.418  -76/+75    2.39 (2.27) 3.42   -1.6
-X1      1311 23.4      0.418  -83/+83    2.64 (2.50) 4.05   +1.5
-X2      645  31.3      0.375  -67/+66    2.11 (1.95) 2.96   +0.6
-X3      575  28.4      0.374  -48/+48    1.53 (1.41) 2.33   +3.7
-X4      962  28.9      0.418  -64/+63    2.01 (1.94) 3.67   -4.2
-======= ==== ========= ====== ========== =========== ====== =============
-
-Data slicer threshold against trim code at the summing node's output common mode:
-
-======= ===== ========= ========== =========== =========== ===========
-corner  input threshold threshold  threshold   step        threshold
-        CM V  code 0 mV code 21 mV code 127 mV mV (least)  change mV/V
-======= ===== ========= ========== =========== =========== ===========
-tt      0.398 -46.8     1.7        273.5       2.52 (2.20) 6.0
-ss_hot  0.376 -42.7     2.0        242.1       2.24 (1.97) 6.8
-ss_cold 0.378 -42.8     1.6        250.7       2.31 (1.99) 6.2
-ff_cold 0.418 -51.7     1.6        306.1       2.82 (2.48) 6.1
-X1      0.418 -47.6     1.7        275.7       2.55 (2.19) 5.4
-X2      0.375 -45.9     1.8        265.6       2.45 (2.17) 6.8
-X3      0.374 -42.6     2.7        247.8       2.29 (1.95) 9.2
-X4      0.418 -51.6     1.2        302.2       2.79 (2.48) 4.5
-======= ===== ========= ========== =========== =========== ===========
-
-Clock path:
-
-======= ========== =========== ========== ======== ============ ===========
-corner  clock path ckbuf delay ckbuf skew ck0 duty deser launch ckbuf power
-        ps         ps          ps         %        ps           uW
-======= ========== =========== ========== ======== ============ ===========
-tt      15.65      13.55       -0.10      50.8     5.73         47.3
-ss_hot  21.89      17.59       -0.19      50.9     12.44        41.7
-ss_cold 20.11      16.30       -0.13      51.0     8.33         40.4
-ff_cold 13.54      11.14       -0.07      50.7     6.64         56.0
-X1 (b)  19.20      15.01       -0.14      50.9     5.52         50.9
-X2      15.77      12.76       -0.08      50.7     4.54         45.6
-X3      20.90      16.54       -0.14      50.8     7.70         38.3
-X4      14.53      11.65       -0.08      50.7     5.74         60.1
-======= ========== =========== ========== ======== ============ ===========
-
-(b) The clock deck as committed stops at X1. The launch is from the same deck run to 1.3 ns.
-
-Deserialiser:
-
-======= =========== =========== ============ ============= =========== =====
-corner  data errors flag errors setup margin latest launch ck625 delay power
-        of 104      of 52       ps           ps            ps          uW
-======= =========== =========== ============ ============= =========== =====
-tt      0           0           387.1        10.6          16.4        53.1
-ss_hot  0           0           381.4        14.3          22.7        46.9
-ss_cold 0           0           382.8        13.8          21.0        44.4
-ff_cold 0           0           390.5        8.2           12.7        63.6
-X1      0           0           385.2        12.2          18.6        55.8
-X2      0           0           388.2        9.5           15.1        53.5
-X3      0           0           382.7        13.2          21.2        44.3
-X4      0           0           389.9        8.8           13.4        66.7
-======= =========== =========== ============ ============= =========== =====
+The notes below come from the first run of these benches, made outside CI on the release 0.2
+cells at commit 706e0d0 before the driver was in the tree, and quote that run's figures.
 
 - **Summing-node gain lost to the taps at X3 (open).** At X3 the transresistance is 575 ohm
   against 936 ohm at ss_hot and 1050 ohm at tt. The trim spans +-48 mV (+-66 mV at ss_hot), and
@@ -736,23 +665,106 @@ X4      0           0           389.9        8.8           13.4        66.7
   a higher output resistance of the taps at the bus (longer quad devices or more DAC headroom)
   or a lower input impedance of the summing node. No lane, model or trim mismatch run has been
   made at X3.
-- **Delay-cell compression at X2 (open).** The cell compresses 12.7 % at 300 mVppd against the
-  plan's 10 % (9.8 % at ss_hot). Most of it is in gm0, whose slvt pair sits 26 mV above
-  threshold at ff and 100 C (44 mV at tt). The tail still carries 2.6 times the peak signal
-  current. The proposed fix, not built, is a higher current density in the gm0 and gyrator pairs.
+- **Delay-cell compression at X2 (closed).** The cell compressed 12.7 % at 300 mVppd against the
+  plan's 10 % (9.8 % at ss_hot). Most of it was in gm0, whose slvt pair sat 26 mV above
+  threshold at ff and 100 C (44 mV at tt). The re-sized cell compresses 5.9 % at X2 in the
+  tables above.
 - **Tap headroom at X4.** The bus sits at the summing node's NMOS Vgs, lowest at ff and 0 C, so
   at X4 the full-scale quad has 115 mV across it (185 mV at tt), and its gm falls 7.8 % for a
   35 mV supply step. Gain and compression are otherwise inside the locked spread.
-- **Tap deck stopped at X4 under KLU (open).** Each ``dc`` in the code loop solves its operating
-  point afresh, and at X4 with w1 set that solve fails ("trouble with node xbias.vbn"). The
-  sparse solver runs the deck at X4 and gives the same figures at tt to four digits. The deck
-  is to drop ``klu``.
-- **Clock deck missed the launch at X1 (open).** The dividers start so that ck1g25 falls at 395
-  and 1196 ps, so the run leaves no launch after the 400 ps settling window. Run to 1.3 ns the
-  deck gives 5.5 ps at X1 and unchanged figures at tt. The deck is to stop at 1.3 ns.
+- **Tap deck stopped at X4 under KLU (closed).** Each ``dc`` in the code loop solves its
+  operating point afresh, and at X4 with w1 set that solve failed ("trouble with node
+  xbias.vbn"). The deck has run on the sparse solver since the bias start-up repair and runs at
+  every crossing.
+- **Clock deck missed the launch at X1 (closed).** The dividers started so that ck1g25 fell at
+  395 and 1196 ps, so the run left no launch after the 400 ps settling window. The deck now runs
+  to 1.3 ns, which holds the settling window, one 800 ps period of ck1g25 and 100 ps for its
+  launch, whatever the dividers' phase. At tt every figure is unchanged to six digits. At X1 on
+  the present cells the launch reads 8.08 ps against 7.69 ps at 1.2 ns, because a second fall
+  of ck1g25 now lies inside the run.
 - **Bias start-up with the decoupling.** With 2 pF on vbf and vbd, vbd is still 7.7 mV low at
   40 ns at X1 (16 mV at ss_cold), and every corner is within 1 uV of its operating point at
   200 ns, far inside BIAS_WAIT.
 - **Bias current at fast passives.** The constant-gm branch goes roughly as 1/rscale^2, so vbf
   carries 29.4 uA at X3 (20.6 uA at tt) and the cell draws 165 to 170 uA at X2 and X3 against
   the plan's 0.15 mA.
+
+Taps and summing node with headroom
+-----------------------------------
+
+The taps and the summing node were re-sized together in release 0.3 so that every signal-path
+device keeps 25 mV beyond the model's vdssat at rest. The plan and its review are in the design
+review (R1 to R9). The figures below are from standalone runs of the schematic (``signoff sim``
+of one bench at one corner, or the design's own scratch decks where noted).
+
+- **Tap DAC in triode (G13).** At ss_hot the DAC mirror of the offset-binary tap had 0.103 V
+  across it against a vdssat of 0.186 V (-83 mV). It ran at about 10 uA a fin, under 56 mV of
+  degeneration drop and 53 mV across the series tail switch. The tap is now a sign-magnitude DAC
+  of five segments (1 to 16 units). Each quad device has its own tail, the degeneration resistor
+  joins the two sources of a pair so no DC current flows in it, and the tail's gate is switched
+  between vbf and vss in place of a switch in series. Tails run at 2 uA a fin, quads at two fins
+  a unit, so each input still drives 124 gate fins. At ss_hot the least tail margin is 110 mV
+  and the least quad margin 88 mV.
+- **Tap supply and loads at the edge of saturation.** The cascoded PMOS supply of the bus had
+  -156 mV on its lower device and the output loads +3 mV at ss_hot. vdd - bus is about 0.24 V at
+  0.665 V, which leaves no room for a cascode, so the supply is one device a side of 576 fins,
+  sized for every tap at full scale at X3. The loads grow from 48 to 192 fins at about 2 uA a
+  fin. The least margin of the summing node at ss_hot is 78 mV, on the supply with the tap under
+  test at full scale.
+- **vbf on the V/R reference.** vbf moved from the constant-gm branch (current as 1/R^2) to a
+  second copy of vbd's V/R mirror, so tap and summing-node currents follow 0.25 VDD / R. The
+  vbf diode has 12 fins, so every mirror of it runs at about 2 uA a fin. The 2 pF decoupling on
+  vbf holds the dip when a 16-unit segment's tail gates switch on to about 1 mV by charge
+  sharing.
+- **Common-mode sink made supply rejection worse (attempt 3 of supply rejection).** A diode and
+  a cross-coupled pair of rvt devices on each bus side absorb common-mode current at 2.5 GHz
+  (common-mode transresistance 398 against 1253 ohm differential at ss_hot in a scratch deck).
+  On the scratch cells at ss_hot, 20 seeds at trim code 32, the worst seed read 17.84 dB with
+  the sink and 20.68 dB without it, as the review predicted (R1): the sink takes the
+  transimpedance stage's common-mode feedback away, so the output's common-mode impedance and
+  the supply's drain current both rise. The sink is not built. Without it the summing node's own
+  path read 22.7 dB at ss_hot in the scratch run, against 12.8 to 18.6 dB over the corners on
+  the earlier sizes.
+- **Supply rejection met (attempt 3).** On the re-sized taps and summing node, with each seed
+  trimmed as the null that opens RETRIM leaves it, the worst of 20 seeds reads 22.9 dB at tt,
+  25.1 at ss_hot, 22.5 at ss_cold and 21.7 at ff_cold (standalone ``signoff sim ... psrr`` at
+  each corner), and 23.1, 22.4, 20.8 and 22.6 dB at trim code 32. At ss_hot the summing node's
+  own path reads 37.3 dB alone on the worst seed and the delay line's 25.4 dB, so the line is
+  now the larger share.
+- **Bus between X3 and X4.** The bus sits at the rvt amplifier's Vgs, lowest at ff and 0 C, where
+  the quads' gates (VCM, 0.71 VDD) are highest, while X3 (ss, 0.665 V, 100 C) needs it low for
+  the supply's headroom. With 80 amplifier fins X4's quad kept 22 mV, with 60 fins X3's supply
+  went into triode. 70 fins keep the quad at 30 mV at X4 and the supply at 30 mV at X3 with
+  every tap at full scale (scratch decks).
+- **Tap table no longer superposes.** A unit's gm falls by about 1.8 % from 1 to 31 units on,
+  so the table built from the magnitude bits missed the measured code 31 by 1.2 %, past the
+  model's 1 % check. The table now takes the gm of one unit at each magnitude bit and at 31 and
+  interpolates it in the magnitude; codes 21 and -11 agree within 0.03 %.
+- **Operating points at ss_cold.** With the new cells fresh operating points at ss_cold ran
+  out of iterations (the tap deck at code 31 and with every tap at full scale, the supply
+  bench's seed 0, the lane's pulse of tap 2 at full scale), naming the bias start-up node or a
+  pad. A segment that is switched off leaves the sources of its quad held only by leakage,
+  which is a few femtoamperes at 0 C, so those nodes were held by the 1 Tohm shunt alone. Every
+  deck now shunts each node with 1 Gohm (under 1 nA), and the lane's pulse that had failed
+  converges in one gmin-stepping pass. The tap deck also solves to reltol 1e-3, which its
+  three-digit DC figures allow, and the supply bench finds seed 0 at 1e-3 first and solves it
+  again at the full tolerance from there.
+- **Target levels on the re-sized taps.** A weight code is worth more on the new taps (the
+  summing node's transresistance rose from 936 to 1426 ohm at ss_hot and from 1332 to 1672 ohm at
+  ss_cold), so the rule of the earlier target levels was run again from reset at each corner on
+  the new parameters, noise seeds 1 to 4. Cursor weight w2, largest weight and model eye (noise
+  off) of seed 1, with the least eye of seeds 1 to 4:
+
+  ======== ================= ================= ================= ================= =================
+  corner   20                24                28                32                36
+  ======== ================= ================= ================= ================= =================
+  tt       13, 13, 80 (46)   15, 15, 60 (60)   18, 18, 109 (48)  19, 19, 115 (101)
+  ss_hot   17, 17, 65 (50)   21, 21, 82 (56)   24, 24, 99 (86)   27, 27, 102 (102)
+  ss_cold  10, 10, 69 (48)   11, 11, 84 (47)   12, 12, 51 (51)   14, 14, 108 (52)  16, 16, 114 (72)
+  ff_cold  15, 15, 82 (67)   19, 19, 103 (69)  21, 21, 108 (99)  24, 24, 129 (117)
+  ======== ================= ================= ================= ================= =================
+
+  The rule gives 24 at tt, 20 at ss_hot, 36 at ss_cold and 20 at ff_cold. At ss_hot the least
+  eye of the four seeds at DLEV 20 is 50.4 mVppd, just inside the rule. ss_cold needed 40 and 44
+  as well to see the trend (w2 of 17 and 19). The trained weights were recorded again on these
+  levels (``make trained-weights``).

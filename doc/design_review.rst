@@ -266,10 +266,11 @@ planned capacitor. Attempt 2 took the paths below into account, and the row stay
        offset plus the delay line's offset through the weights, so a seed can read better on
        the bench than in the lane.
      - serious
-     - Open. The bench is to trim each seed as TRIM_SUM does and hold the worse of the two
-       states. A trimmed trial raised tt seed 3 from 16.5 to 22.1 dB and ff_cold seed 3 to
-       15.5 dB, so at present code 32 gives the lower figure.
-     - ``supply_rejection`` (pending).
+     - The bench trims each seed as the null that opens RETRIM does, with the trained
+       weights held, and the row reads that state. Code 32 is printed beside it rather than
+       held as the row, because the lane never runs there. A trimmed trial had raised tt seed
+       3 from 16.5 to 22.1 dB and ff_cold seed 3 to 15.5 dB.
+     - ``psrr`` bench (``untrimmed_rejection_db`` beside the row), ``tests/test_psrr.py``.
    * - P2
      - At tt seed 3 the delay-line and summing-node paths cancel (16.8 and 15.5 dB alone, 32.5
        dB together), so a total can pass by cancellation.
@@ -567,3 +568,132 @@ and passed the logic cases named below in its ``make test``.
      - minor
      - Expected codes are taken from each corner's own tables, with one code of tolerance.
      - ``tests/rtl/test_logic_top.py``.
+
+Taps and summing-node plan of release 0.3
+-----------------------------------------
+
+G12 to G14 change the topology of the tap and the summing node, so their plan was read before it
+was built by a reviewer who had no part in it and had only the specification and the plan. The
+reviewer built stand-ins of the planned summing node and one tap segment on the kit (tt and ss at
+100 C, no junctions or wire loads), injected supply and bus currents in AC, shifted thresholds
+by 1 mV to get offset sensitivities, swept a segment's input and ran a transient of a segment
+switching on. Their findings are R1 to R9. The last column names what covers each.
+
+The faults of the review of release 0.2 that this part repairs are G12 to G14:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G12
+     - Supply rejection had no common-mode rejection behind it, and the row read the summing
+       node at trim code 32, a state the lane never runs in.
+     - serious
+     - The supply bench trims each seed as the null that opens RETRIM does and prints the
+       untrimmed figure beside it. The summing node's supply devices and loads are saturated
+       with margin. A common-mode sink was tried and made supply rejection worse (R1), so the
+       node's common-mode rejection at 2.5 GHz is not built.
+     - ``supply_rejection`` (``psrr.rejection_db``, with ``untrimmed_rejection_db`` and
+       ``input_rejection_db``) at every corner; ``sumnode_common_mode`` in
+       ``signoff/pending``.
+   * - G13
+     - Every tap DAC sat below vdssat at rest (-84 mV at ss_hot), and the summing node's
+       supply and loads at the edge.
+     - serious
+     - Sign-magnitude segments with split tails, source-to-source degeneration and
+       gate-switched tails at 2 uA a fin; one supply device a side and four times the load
+       fins.
+     - ``taps.saturation_margin_mv`` (row ``saturation_margin``) at every corner.
+   * - G14
+     - At X3 the constant-gm bias pushed 1/R^2 currents into devices with no headroom, and the
+       transresistance fell to 575 ohm against 935 at ss_hot.
+     - serious
+     - vbf on the V/R reference, and headroom at X3 for every signal-path device.
+     - ``make crossings`` (``doc/crossings.rst``), run on these cells.
+
+The plan's review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The planned common-mode sink on the bus takes away the transimpedance stage's
+       common-mode feedback and draws its current through the bus supply. In the stand-in it
+       made the output common mode 7.8 times larger under supply ripple and, with a 2 mV offset
+       on the supply device, the differential ripple 8.4 dB larger.
+     - serious
+     - The sink was built in scratch decks and the supply bench run with and without it at
+       ss_hot (20 seeds, code 32): 17.84 dB with it, 20.68 dB without. It is not built. The
+       headroom repair carries the supply-rejection attempt.
+     - ``supply_rejection`` at every corner, each path alone (``psrr`` bench); design note
+       "Common-mode sink made supply rejection worse".
+   * - R2
+     - The sink's four devices would add about 22 mV sigma of output offset, and a bus supply
+       carrying three times its current another 19 mV, against a trim sized only for the new
+       vbf density.
+     - serious
+     - No sink. The bus supply carries the taps' current only, which in a sign-magnitude tap
+       is the sum of the magnitudes. The trim range and the failed seeds are judged by the
+       slicer trim bench.
+     - ``slicer_offset`` and ``slicer_trim.range_margin_mv`` at every corner.
+   * - R3
+     - The sink's current was missing from the budgets and would double the bus's noise
+       current.
+     - moderate
+     - No sink. The bus supply is sized for every tap at full scale at X3 (576 fins).
+     - ``energy_per_bit`` at tt; ``sum_noise_v`` in the model parameters.
+   * - R4
+     - With a sign-magnitude DAC the taps' offset depends on the weights, so a trim taken
+       before LMS does not hold after it.
+     - moderate
+     - RETRIM and RETRIM2 null the summing node again with the trained weights held (S1 to
+       S10), and the supply bench trims each seed at the weights it measures with.
+     - ``slicer_offset`` at every corner; ``psrr.residual_offset_mv``.
+   * - R5
+     - Turning on a 16-unit segment pulled vbf down 34 mV for 110 ps in a stand-in with no
+       decoupling.
+     - moderate
+     - vbf carries 2 pF of decoupling in the bias cell, which holds the dip to about 1 mV by
+       charge sharing with a segment's tail gates. A bench that steps the code while the lane
+       runs is not built.
+     - Open: no bench steps a weight under signal.
+   * - R6
+     - The margin at rest misses the signal swing (the rising quad falls to 20 mV at +200 mV)
+       and the bus supply with every tap at full scale.
+     - moderate
+     - The figure is taken at rest with the tap under test at -31, 0 and +31 and with every
+       tap at -31 and +31. The swing is carried by the tap's measured compression into the
+       model and is not part of the figure.
+     - ``taps.saturation_margin_mv`` (row ``saturation_margin``) at every corner; the tap
+       supply at X3 in ``doc/crossings.rst``.
+   * - R7
+     - Removing the always-on segment was taken to halve the quads' gate fins and so the delay
+       line's load.
+     - moderate
+     - The quads take two fins a unit, so each input still drives 124 gate fins. The tap's
+       input capacitance at 5 GHz moved from about 3.9 to 3.1 fF with the split sources, and
+       the delay-cell bench runs with the new tap as its load.
+     - ``delay_value``, ``delay_ripple`` and the fringe rows at every corner.
+   * - R8
+     - The plan left out the logic and the model.
+     - minor
+     - The weight registers were already sign and magnitude, and the decode lies in the cell,
+       so the logic does not change. The model's tap table is measured again at every corner,
+       now with the gm of one unit interpolated in the magnitude.
+     - ``tests/test_model_measure.py``; model parameters of every corner.
+   * - R9
+     - Trimming every seed in the supply bench costs CPU.
+     - minor
+     - The trim takes about ten DC operating points a seed, started from nodesets.
+     - ``psrr`` bench CPU in the sign-off run.

@@ -54,9 +54,11 @@ With a positive weight (``w5`` = 0) a rise of ``inp - inn`` at a tap's input rai
 
 - ``gilbert``: with ``w5`` = 0 and ``inp > inn``, the current drawn into the ``outn`` pin
   rises above that drawn into ``outp``. The differential transconductance
-  ``(I(outn) - I(outp)) / (v(inp) - v(inn))`` is 2 mS at magnitude 31 and scales with the
-  magnitude ``w4..w0``. ``w5`` = 1 inverts it. Both tails together stay constant over the
-  code, so the common-mode current drawn from the summing node does not move.
+  ``(I(outn) - I(outp)) / (v(inp) - v(inn))`` is about 1.9 mS at magnitude 31 at tt and
+  scales with the magnitude ``w4..w0``. ``w5`` = 1 inverts it. A tap draws current only for the
+  units that its magnitude turns on, so the common-mode current drawn from the summing node
+  follows the sum of the magnitudes, and the summing node's common-mode feedback holds its
+  output against it.
 - ``sumnode``: current drawn out of ``inn`` (relative to ``inp``) raises ``outp - outn``.
   The transresistance ``(v(outp) - v(outn)) / (I_out(inn) - I_out(inp))`` is about 1 kohm.
 

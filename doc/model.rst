@@ -259,7 +259,10 @@ parameter                deck            circuit, stimulus and reading
 ``dcell_gain_per_v``     ``dcell.sp``    gain at 10 MHz at both supplies
 ``tap_gm``               ``tap.sp``      slope over +-5 mV of the current that the tap under
                                          test draws from the bus, through 0 V sense sources,
-                                         other taps at code 0
+                                         other taps at code 0; the gm of one unit at each
+                                         magnitude bit and at 31 of either sign,
+                                         interpolated in the magnitude (it falls by about
+                                         1.8 % from 1 to 31 units), times the code
 ``tap_curve_*``          ``tap.sp``      DC sweep at +31, -0.3 to +0.3 V, less the current at
                                          zero input, divided by the full-scale gm
 ``tap_gm_per_v``         ``tap.sp``      full-scale gm at both supplies

@@ -100,3 +100,214 @@ def test_each_block_is_rippled_alone():
         rippled = [line.split("[")[0].split("_", 1)[1] for line in text.splitlines()
                    if line.startswith("alter") and line.endswith("= 1")]
         assert rippled == [block]
+
+
+# SUMMING-NODE TRIM
+
+STEP = 2e-3
+
+
+def linear(crossing):
+    """A slicer input that rises by STEP a code and crosses zero at a code plus a half."""
+    return lambda code: STEP * (code - crossing)
+
+
+def binary_prediction(rest_level, unit):
+    """A prediction whose trim DAC is exactly binary weighted, unit volts a code."""
+    rest = {"slp": 0.4 + rest_level, "sln": 0.4, "vbf": 0.3}
+    moved = []
+    for bit in range(psrr.STRIM_BITS):
+        sign = -1 if psrr.SUMMING_TRIM >> bit & 1 else 1
+        moved.append({"slp": rest["slp"] + sign * unit * 2 ** bit, "sln": 0.4,
+                      "vbf": 0.3 + 1e-4 * bit})
+    return psrr.Prediction(rest, tuple(moved))
+
+
+def point(code, level):
+    return psrr.Point(code, level, {}, 0.1, 1.0)
+
+
+def test_votes_ask_for_a_higher_code_below_zero():
+    assert psrr.votes(-5e-3) == 64
+    assert psrr.votes(5e-3) == 0
+    assert psrr.votes(-1e-3) > 32 > psrr.votes(1e-3)
+
+
+@pytest.mark.parametrize("crossing, code", [(20.5, 21), (44.5, 45), (31.5, 32)])
+def test_null_stops_where_a_rising_level_crosses_zero(crossing, code):
+    assert psrr.null_code(linear(crossing)) == code
+
+
+def test_null_of_an_offset_of_the_other_sign_is_mirrored():
+    offset = 7.5 * STEP
+    assert psrr.null_code(lambda code: offset + STEP * (code - 32)) == 25
+    assert psrr.null_code(lambda code: -offset + STEP * (code - 32)) == 40
+
+
+def test_null_that_never_crosses_ends_at_the_range_end():
+    assert psrr.null_code(lambda code: 0.2 + STEP * (code - 32)) == 0
+    assert psrr.null_code(lambda code: -0.2 + STEP * (code - 32)) == 63
+
+
+def test_null_of_a_level_that_is_not_finite_fails():
+    with pytest.raises(psrr.PsrrError):
+        psrr.null_code(lambda code: float("nan"))
+
+
+def test_prediction_adds_the_moved_bits():
+    prediction = binary_prediction(5e-3, 2.2e-3)
+    for code in [0, 1, 24, 31, 32, 33, 48, 63]:
+        assert prediction.level(code) == pytest.approx(5e-3 + 2.2e-3 * (code - 32), abs=1e-12)
+    assert prediction.nodes(32) == prediction.rest
+    assert prediction.nodes(0)["vbf"] == pytest.approx(0.3 + 5e-4)
+    assert prediction.nodes(35)["vbf"] == pytest.approx(0.3 + 1e-4)
+    assert prediction.step() == pytest.approx(2.2e-3)
+    with pytest.raises(psrr.PsrrError):
+        prediction.nodes(64)
+
+
+def test_trim_takes_a_confirmed_prediction():
+    prediction = binary_prediction(15.5 * STEP, STEP)
+    measured = []
+
+    def measure(code):
+        measured.append(code)
+        return point(code, prediction.level(code) + 0.3 * STEP)
+
+    def exact(code):
+        raise AssertionError("no exact level is needed")
+
+    found, again = psrr.trim(prediction, measure, exact)
+    assert (found.strim, again, measured) == (17, False, [17])
+
+
+def test_trim_searches_again_when_the_level_misses_its_prediction():
+    prediction = binary_prediction(15.5 * STEP, STEP)
+    actual = linear(40.5)
+    exact_codes = []
+
+    def exact(code):
+        exact_codes.append(code)
+        return actual(code)
+
+    found, again = psrr.trim(prediction, lambda code: point(code, actual(code)), exact)
+    assert (found.strim, again) == (41, True)
+    assert found.level == pytest.approx(actual(41))
+    assert 17 not in exact_codes and len(set(exact_codes)) == len(exact_codes) > 3
+
+
+def test_trim_fails_when_the_point_disagrees_with_its_exact_level():
+    prediction = binary_prediction(15.5 * STEP, STEP)
+    with pytest.raises(psrr.PsrrError):
+        psrr.trim(prediction, lambda code: point(code, 0.1), linear(40.5))
+
+
+def test_trim_without_a_working_dac_fails():
+    prediction = binary_prediction(5e-3, 0.0)
+    with pytest.raises(psrr.PsrrError):
+        psrr.trim(prediction, lambda code: point(code, 5e-3), linear(20.5))
+
+
+def test_largest_offset_in_either_order_and_sign():
+    assert psrr.largest_offset({3: -2e-3, 7: 1e-3}) == (3, -2e-3)
+    assert psrr.largest_offset({3: 1e-3, 7: -2e-3}) == (7, -2e-3)
+    assert psrr.largest_offset({3: 0.5e-3, 7: 1.5e-3}) == (7, 1.5e-3)
+    with pytest.raises(psrr.PsrrError):
+        psrr.largest_offset({})
+    with pytest.raises(psrr.PsrrError):
+        psrr.largest_offset({3: 1e-3, 7: float("nan")})
+
+
+# OPERATING-POINT OUTPUT
+
+def raw_text(names, rows):
+    lines = ["Title: psrr", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]}")
+        lines += [f"\t{value}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+NAMES = ["v(slp)", "v(sln)", "v(xsum.tail)", "i(vsup_sum)", "v(strim0)"]
+
+
+def test_operating_point_is_read(tmp_path):
+    path = tmp_path / "point.raw"
+    path.write_text(raw_text(NAMES, [[0.41, 0.4, 0.2, -1e-3, 0.0]]))
+    nodes = psrr.read_operating_point(path)
+    assert psrr.level_of(nodes) == pytest.approx(0.01)
+    assert set(nodes) == {"slp", "sln", "xsum.tail", "strim0"}
+
+
+@pytest.mark.parametrize("names, rows", [
+    (NAMES, [[0.41, 0.4, 0.2, -1e-3, "garbled"]]),
+    (NAMES, [[0.41, 0.4, 0.2, -1e-3, "nan"]]),
+    (NAMES, [[0.41, 0.4, 0.2, -1e-3]]),
+    (NAMES, [[0.41, 0.4, 0.2, -1e-3, 0.0], [0.41, 0.4, 0.2, -1e-3, 0.0]]),
+    (NAMES, []),
+    (["v(slp)", "v(xsum.tail)"], [[0.41, 0.2]]),
+])
+def test_bad_operating_point_fails(tmp_path, names, rows):
+    path = tmp_path / "point.raw"
+    path.write_text(raw_text(names, rows))
+    with pytest.raises(psrr.PsrrError):
+        psrr.read_operating_point(path)
+
+
+def test_missing_or_cut_operating_point_fails(tmp_path):
+    with pytest.raises(psrr.PsrrError):
+        psrr.read_operating_point(tmp_path / "point.raw")
+    path = tmp_path / "point.raw"
+    path.write_text(raw_text(NAMES, [[0.41, 0.4, 0.2, -1e-3, 0.0]]).split("Values:")[0])
+    with pytest.raises(psrr.PsrrError):
+        psrr.read_operating_point(path)
+
+
+def test_sweep_end_is_the_moved_bit(tmp_path):
+    path = tmp_path / "bit0.raw"
+    rows = [[0.41, 0.4, 0.2, 0.0, 0.0], [0.411, 0.4, 0.21, 0.0, 0.35],
+            [0.412, 0.4, 0.22, 0.0, 0.7]]
+    path.write_text(raw_text(NAMES, rows))
+    rest = {"slp": 0.41, "sln": 0.4, "xsum.tail": 0.2}
+    assert psrr.sweep_end(path, 0, 0.7, rest) == {"slp": 0.412, "sln": 0.4,
+                                                  "xsum.tail": 0.22}
+    with pytest.raises(psrr.PsrrError):
+        psrr.sweep_end(path, 0, 0.735, rest)
+    with pytest.raises(psrr.PsrrError):
+        psrr.sweep_end(path, 5, 0.7, rest)
+    with pytest.raises(psrr.PsrrError):
+        psrr.sweep_end(path, 0, 0.7, {**rest, "xsum.other": 0.1})
+
+
+# DECKS FOR THE TRIM
+
+def test_each_bit_is_swept_from_code_32_to_its_other_level():
+    sweeps = [line.split() for line in psrr.bits_control(0.7).splitlines()
+              if line.startswith("dc ")]
+    assert [words[1] for words in sweeps] == [f"vstrim{bit}" for bit in range(6)]
+    for bit, words in enumerate(sweeps):
+        start, end, step = map(float, words[2:])
+        assert (start, end) == ((0.7, 0.0) if bit == 5 else (0.0, 0.7))
+        assert (end - start) / step == pytest.approx(psrr.SWEEP_STEPS)
+
+
+def strim_levels(text):
+    levels = {line.split()[1]: line.split()[3] for line in text.splitlines()}
+    return [levels[f"strim{bit}"] for bit in range(5, -1, -1)]
+
+
+def test_codes_put_the_trim_on_its_bits():
+    corner = spice.Corner()
+    high = "{vdd}"
+    assert strim_levels(psrr.codes_include(corner, 24)) == ["0", high, high, "0", "0", "0"]
+    assert strim_levels(psrr.codes_include(corner)) == [high, "0", "0", "0", "0", "0"]
+
+
+def test_start_sets_and_saves_the_nodes():
+    text = psrr.start_include({"slp": 0.41, "xsum.tail": 0.2}, ["slp"])
+    assert text.splitlines() == [".nodeset v(slp)=0.41", ".nodeset v(xsum.tail)=0.2",
+                                 ".save v(slp)"]
+    assert psrr.start_include() == ""

@@ -167,12 +167,12 @@ def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs,
 
     # Looser abstol and vntol cut the Newton iterations fourfold on this many small devices,
     # for under 0.1 uV at the slicer input. KLU is twice as fast as Sparse here. The V/R bias
-    # has a zero-current state that stalls the operating point at ss_cold, and 1 Tohm from every
-    # node (under 1 pA) lets Newton leave it, as in the model's decks.
+    # has a zero-current state that stalls the operating point at ss_cold, and 1 Gohm from every
+    # node (under 1 nA) lets Newton leave it, as in the model's decks.
     # A 2 ps largest step, against 1 ps, takes 65 % of the CPU time at tt and moves the eye
     # by 0.1 mV and 0.002 UI and the energy by 0.003 % (design notes); at 4 ps the T line's
     # node stalls the step.
-    lines.append(".options method=gear klu abstol=1e-10 vntol=1e-5 rshunt=1e12")
+    lines.append(".options method=gear klu abstol=1e-10 vntol=1e-5 rshunt=1e9")
     lines.append(".control")
     lines.append(f"tran {STEP:.0e} {t_stop:.4e} 0 {STEP:.0e}")
     lines.append("set wr_singlescale")

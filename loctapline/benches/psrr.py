@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import resource
 import sys
@@ -8,9 +9,10 @@ from typing import NamedTuple
 
 import numpy as np
 
-from loctapline import mismatch, spice
-from loctapline.benches import lane, model
+from loctapline import mismatch, spice, trim_logic
+from loctapline.benches import lane, model, slicer_trim
 from loctapline.model import weights
+from loctapline.model.measure import SLICER_NOISE_V
 
 DECK = spice.ROOT / "benches/psrr.sp"
 CELLS = ["term", "bias", "dcell", "dload", "gilbert", "sumnode", "strongarm"]
@@ -21,16 +23,31 @@ SLICER_TRIM = 21                # zero code of the data slicers
 RIPPLED = ["term", "bias", "line", "taps", "sum"]
 BLOCKS = RIPPLED + ["slicer"]   # each supply source of the deck, vsup_<block>
 PARALLEL_RUNS = 2
+STRIM_BITS = 6
+SWEEP_STEPS = 40                # a trim bit's gate moved in one step sends Newton to gmin stepping
+ROUGH_RELTOL = 1e-3            # tolerance of the first solve from scratch
+SWEEP_TOLERANCE = 1e-6          # V, a sweep's end against the code level
 
 
 class PsrrError(RuntimeError):
     pass
 
 
-class Response(NamedTuple):
-    seed: int
+class Point(NamedTuple):
+    strim: int
+    level: float                # slicer input at rest, differential
+    nodes: dict                 # every plain node of the operating point
     supply_gain: complex        # slicer input over supply ripple
     input_gain: complex         # slicer input over termination input
+
+
+class Seed(NamedTuple):
+    seed: int
+    untrimmed: Point            # at code 32
+    trimmed: Point              # at the null's code
+    predicted: float            # slicer input predicted at that code
+    searched_again: bool        # the prediction missed, so the null was found on exact levels
+    devices: list
 
 
 # FIGURES
@@ -61,6 +78,18 @@ def worst(by_seed):
     return seed, values[seed]
 
 
+def largest_offset(by_seed):
+    """(seed, level) of the slicer input left furthest from zero after the trim."""
+    if not by_seed:
+        raise PsrrError("no seeds to pick from")
+    values = {seed: float(value) for seed, value in by_seed.items()}
+    bad = [seed for seed, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise PsrrError(f"seeds {bad} have no finite offset")
+    seed = max(values, key=lambda seed: abs(values[seed]))
+    return seed, values[seed]
+
+
 # AC OUTPUT
 
 def read_point(path, names):
@@ -77,14 +106,128 @@ def read_point(path, names):
     return {name: complex(data[f"{name}_re"][0], data[f"{name}_im"][0]) for name in names}
 
 
+# OPERATING POINTS
+
+def read_nodes(path):
+    """The plain nodes of every point of an ASCII raw file, one dict a point."""
+    try:
+        names, table = slicer_trim.read_raw(path)
+    except slicer_trim.TrimError as error:
+        raise PsrrError(str(error)) from None
+    if len(table) == 0:
+        raise PsrrError(f"{path} holds no point")
+    if not np.all(np.isfinite(table)):
+        raise PsrrError(f"{path}: values that are not finite")
+    rows = [slicer_trim.solution_at(names, row) for row in table]
+    missing = [node for node in ("slp", "sln") if node not in rows[0]]
+    if missing:
+        raise PsrrError(f"{path} has no {', '.join(missing)}")
+    return rows
+
+
+def read_operating_point(path):
+    rows = read_nodes(path)
+    if len(rows) != 1:
+        raise PsrrError(f"{path}: {len(rows)} points, expected one operating point")
+    return rows[0]
+
+
+def level_of(nodes):
+    return nodes["slp"] - nodes["sln"]
+
+
+# SUMMING-NODE TRIM
+# The null is weighed against a threshold of zero, so the data slicers' own offsets are not in
+# it. The slicer trims take them afterwards. The null is also taken unmuted with tap 0 at its
+# weight, the DATA state measured here, where the logic nulls with DCELL1's gm0 off and tap 0
+# at zero.
+
+def votes(level):
+    """Decisions of the 64 weighed that ask for a higher strim, with the slicer input at level."""
+    return trim_logic.expected_votes(-level, SLICER_NOISE_V)
+
+
+def null_code(level_at):
+    """The strim where the null that opens RETRIM stops, on the slicer input level_at(code)."""
+    levels = {}
+
+    def sum_votes(slicer, code):
+        if code not in levels:
+            levels[code] = float(level_at(code))
+            if not np.isfinite(levels[code]):
+                raise PsrrError(f"a slicer input that is not finite at strim {code}")
+        return votes(levels[code])
+
+    strim, _, _, _ = trim_logic.sum_trim(sum_votes, "RETRIM2", keep_end=True)
+    return strim
+
+
+class Prediction(NamedTuple):
+    """Nodes at any strim from those at code 32 and with each bit moved alone, on the binary
+    weighting of the trim DAC."""
+    rest: dict
+    moved: tuple                # bit 0 first
+
+    def nodes(self, code):
+        if not 0 <= code <= trim_logic.STRIM_MAX:
+            raise PsrrError(f"strim {code} is outside its range")
+        changed = [self.moved[bit] for bit in range(STRIM_BITS)
+                   if (code ^ SUMMING_TRIM) >> bit & 1]
+        return {node: volts + sum(moved[node] - volts for moved in changed)
+                for node, volts in self.rest.items()}
+
+    def level(self, code):
+        return level_of(self.nodes(code))
+
+    def step(self):
+        """Mean volts a code over the whole range."""
+        return abs(self.level(trim_logic.STRIM_MAX) - self.level(0)) / trim_logic.STRIM_MAX
+
+
+def trim(prediction, measure, exact):
+    """(point, searched again) at the null's code. measure(code) gives the point at a code and
+    exact(code) the slicer input of an operating point alone. A measured level more than a mean
+    trim step from its prediction sends the search to exact levels, and a miss there fails."""
+    step = prediction.step()
+    if not step > 0:
+        raise PsrrError("the summing-node trim does not move the slicer input")
+    code = null_code(prediction.level)
+    point = measure(code)
+    if abs(point.level - prediction.level(code)) <= step:
+        return point, False
+
+    known = {code: point.level}
+
+    def exact_level(code):
+        if code not in known:
+            known[code] = exact(code)
+        return known[code]
+
+    code = null_code(exact_level)
+    if code != point.strim:
+        point = measure(code)
+    if abs(point.level - known[code]) > step:
+        raise PsrrError(f"strim {code}: the slicer input reads {point.level * 1e3:.3f} mV with the "
+                        f"AC runs and {known[code] * 1e3:.3f} mV alone")
+    return point, True
+
+
 # DECKS
 
-def codes_include(corner):
+def codes_include(corner, strim=SUMMING_TRIM):
     dcode, gcode = model.delay_codes(corner)
     codes = {"dcode": dcode, "gcode": gcode, "taps": weights.weights(corner),
-             "strim": SUMMING_TRIM, "etrim": SLICER_TRIM, "otrim": SLICER_TRIM, "rtrim": SLICER_TRIM}
+             "strim": strim, "etrim": SLICER_TRIM, "otrim": SLICER_TRIM, "rtrim": SLICER_TRIM}
     levels = lane.code_levels(codes, 1)
     return "".join(f"v{name} {name} 0 {'{vdd}' if level else 0}\n" for name, level in levels.items())
+
+
+def start_include(nodes=None, saved=(), rough=False):
+    lines = [f".nodeset v({node})={volts:.9g}" for node, volts in (nodes or {}).items()]
+    if rough:
+        lines.append(f".options reltol={ROUGH_RELTOL:g}")
+    lines += [f".save v({node})" for node in saved]
+    return "".join(line + "\n" for line in lines)
 
 
 def deck_text(corner, seed, control=None):
@@ -101,6 +244,26 @@ def deck_text(corner, seed, control=None):
     return text, devices
 
 
+def operating_point_control():
+    return "set filetype=ascii\nop\nwrite point.raw\n.endc\n.end\n"
+
+
+def bit_levels(bit, vdd):
+    """(level at code 32, level moved) of a strim bit's gate."""
+    start = vdd * (SUMMING_TRIM >> bit & 1)
+    return start, vdd - start
+
+
+def bits_control(vdd):
+    """Each strim bit swept alone from its level at code 32 to the other."""
+    lines = ["set filetype=ascii"]
+    for bit in range(STRIM_BITS):
+        start, end = bit_levels(bit, vdd)
+        lines += [f"dc vstrim{bit} {start:.9g} {end:.9g} {(end - start) / SWEEP_STEPS:.9g}",
+                  f"write bit{bit}.raw"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def blocks_control():
     """One AC run for each block's supply alone."""
     lines = ["set wr_singlescale"]
@@ -111,12 +274,13 @@ def blocks_control():
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def _run(corner, seed, folder, control=None, outputs=()):
+def _run(corner, seed, folder, strim, start, control=None, outputs=(), saved=(), rough=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    (folder / "codes.inc").write_text(codes_include(corner))
+    (folder / "codes.inc").write_text(codes_include(corner, strim))
+    (folder / "start.inc").write_text(start_include(start, saved, rough))
     text, devices = deck_text(corner, seed, control)
     spice.run(text, folder, "psrr")
     return devices
@@ -124,53 +288,149 @@ def _run(corner, seed, folder, control=None, outputs=()):
 
 # RUNS
 
-def measure_seed(corner, seed, folder):
-    devices = _run(corner, seed, folder, outputs=["supply.txt", "input.txt"])
-    supply = read_point(Path(folder) / "supply.txt", ["ripple", "slicer"])
-    signal = read_point(Path(folder) / "input.txt", ["slicer", "termination"])
+def measure_point(corner, seed, folder, strim, start):
+    """The operating point and both AC responses at a strim, started from the nodes start."""
+    folder = Path(folder)
+    devices = _run(corner, seed, folder, strim, start,
+                   outputs=["point.raw", "supply.txt", "input.txt"])
+    nodes = read_operating_point(folder / "point.raw")
+    supply = read_point(folder / "supply.txt", ["ripple", "slicer"])
+    signal = read_point(folder / "input.txt", ["slicer", "termination"])
     if abs(signal["termination"]) == 0 or abs(supply["ripple"]) == 0:
         raise PsrrError(f"seed {seed}: no signal at the termination input or on the supply")
-    response = Response(seed, supply["slicer"] / supply["ripple"],
-                        signal["slicer"] / signal["termination"])
-    return response, devices
+    point = Point(strim, level_of(nodes), nodes, supply["slicer"] / supply["ripple"],
+                  signal["slicer"] / signal["termination"])
+    return point, devices
 
 
-def measure_blocks(corner, seed, folder):
-    """Rejection with one block's supply rippled at a time."""
+def operating_point(corner, seed, folder, strim, start=None, rough=False):
+    _run(corner, seed, folder, strim, start, operating_point_control(), ["point.raw"], rough=rough)
+    return read_operating_point(Path(folder) / "point.raw")
+
+
+def sweep_end(path, bit, vdd, rest):
+    """The nodes at the end of a bit's sweep, once the sweep is shown to span the bit."""
+    rows = read_nodes(path)
+    start, end = bit_levels(bit, vdd)
+    gate = f"strim{bit}"
+    if (len(rows) < 2 or gate not in rows[0]
+            or abs(rows[0][gate] - start) > SWEEP_TOLERANCE
+            or abs(rows[-1][gate] - end) > SWEEP_TOLERANCE):
+        raise PsrrError(f"{path}: the sweep does not take {gate} from {start:g} V to {end:g} V")
+    missing = [node for node in rest if node not in rows[-1]]
+    if missing:
+        raise PsrrError(f"{path} lacks {len(missing)} nodes of the point at code 32")
+    return {node: rows[-1][node] for node in rest}
+
+
+def moved_bits(corner, seed, folder, rest):
+    """Nodes with each strim bit moved alone from code 32, started from the nodes rest."""
+    folder = Path(folder)
+    outputs = [f"bit{bit}.raw" for bit in range(STRIM_BITS)]
+    _run(corner, seed, folder, SUMMING_TRIM, rest, bits_control(corner.vdd), outputs, rest)
+    moved = []
+    for bit, name in enumerate(outputs):
+        moved.append(sweep_end(folder / name, bit, corner.vdd, rest))
+        # each sweep holds every node at 41 points, about 1 MB, of which only the end is used
+        (folder / name).unlink()
+    return tuple(moved)
+
+
+def measure_seed(corner, seed, folder, start):
+    """The seed at code 32, then at the code where the null that opens RETRIM leaves it."""
+    folder = Path(folder)
+    rest, devices = measure_point(corner, seed, folder / f"strim{SUMMING_TRIM}", SUMMING_TRIM,
+                                  start)
+    prediction = Prediction(rest.nodes, moved_bits(corner, seed, folder / "bits", rest.nodes))
+
+    def measure(code):
+        if code == SUMMING_TRIM:
+            return rest
+        return measure_point(corner, seed, folder / f"strim{code}", code, prediction.nodes(code))[0]
+
+    def exact(code):
+        return level_of(operating_point(corner, seed, folder / f"exact{code}", code,
+                                        prediction.nodes(code)))
+
+    trimmed, searched_again = trim(prediction, measure, exact)
+    return Seed(seed, rest, trimmed, prediction.level(trimmed.strim), searched_again, devices)
+
+
+def measure_blocks(corner, seed, folder, point):
+    """Rejection with one block's supply rippled at a time, at the point's strim."""
     outputs = [f"{block}.txt" for block in BLOCKS]
-    _run(corner, seed, folder, blocks_control(), outputs)
+    _run(corner, seed, folder, point.strim, point.nodes, blocks_control(), outputs)
     figures = {}
     for block in BLOCKS:
-        point = read_point(Path(folder) / f"{block}.txt", ["ripple", "slicer"])
-        figures[block] = rejection_db(point["ripple"], point["slicer"])
+        found = read_point(Path(folder) / f"{block}.txt", ["ripple", "slicer"])
+        figures[block] = rejection_db(found["ripple"], found["slicer"])
     return figures
 
 
 def measure(corner, folder):
     folder = Path(folder)
+
+    # seed 0 from scratch, the start of every other run
+    # At ss_cold the new taps' operating point does not converge from scratch under reltol
+    # 1e-4, so it is found at 1e-3 first and then solved again at the full tolerance from there.
+    rough = operating_point(corner, 0, folder / "rough", SUMMING_TRIM, rough=True)
+    start = operating_point(corner, 0, folder / "start", SUMMING_TRIM, rough)
     seeds = [0] + list(mismatch.SEEDS)
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        results = list(pool.map(lambda seed: measure_seed(corner, seed, folder / f"seed{seed}"),
-                                seeds))
-    responses = {response.seed: response for response, _ in results}
-    pooled = [device for response, devices in results if response.seed for device in devices]
+        results = list(pool.map(
+            lambda seed: measure_seed(corner, seed, folder / f"seed{seed}", start), seeds))
+    by_seed = {result.seed: result for result in results}
+    pooled = [device for result in results if result.seed for device in result.devices]
 
-    rejection = {seed: rejection_db(1.0, responses[seed].supply_gain) for seed in mismatch.SEEDS}
-    referred = {seed: input_referred_db(responses[seed].input_gain, responses[seed].supply_gain)
-                for seed in mismatch.SEEDS}
-    worst_seed, worst_db = worst(rejection)
-    _, worst_referred_db = worst(referred)
-    blocks = measure_blocks(corner, worst_seed, folder / f"blocks{worst_seed}")
+    def figure(value):
+        return {seed: value(by_seed[seed]) for seed in mismatch.SEEDS}
+
+    trimmed = figure(lambda result: rejection_db(1.0, result.trimmed.supply_gain))
+    untrimmed = figure(lambda result: rejection_db(1.0, result.untrimmed.supply_gain))
+    referred = figure(lambda result: input_referred_db(result.trimmed.input_gain,
+                                                       result.trimmed.supply_gain))
+    worst_seed, worst_db = worst(trimmed)
+    untrimmed_seed, untrimmed_db = worst(untrimmed)
+    _, referred_db = worst(referred)
+    offset_seed, offset = largest_offset(figure(lambda result: result.trimmed.level))
+    worst_point = by_seed[worst_seed].trimmed
+    nominal = by_seed[0].trimmed
+    blocks = measure_blocks(corner, worst_seed, folder / f"blocks{worst_seed}", worst_point)
     return {
         "rejection_db": worst_db,
-        "input_rejection_db": worst_referred_db,
+        "untrimmed_rejection_db": untrimmed_db,
+        "input_rejection_db": referred_db,
         "worst_seed": worst_seed,
-        "nominal_rejection_db": rejection_db(1.0, responses[0].supply_gain),
-        "input_gain_db": 20 * math.log10(abs(responses[worst_seed].input_gain)),
+        "worst_strim": worst_point.strim,
+        "untrimmed_worst_seed": untrimmed_seed,
+        "residual_offset_mv": abs(offset) * 1e3,
+        "residual_offset_seed": offset_seed,
+        "nominal_rejection_db": rejection_db(1.0, nominal.supply_gain),
+        "nominal_strim": nominal.strim,
+        "input_gain_db": 20 * math.log10(abs(worst_point.input_gain)),
         "blocks": blocks,
-        "seeds": len(rejection),
+        "prediction_miss_mv": max(abs(result.trimmed.level - result.predicted)
+                                  for result in results) * 1e3,
+        "searched_again": sum(result.searched_again for result in results),
+        "seeds": len(trimmed),
         "sigma_mv": mismatch.check_sigma(pooled),
-    }
+    }, results
+
+
+def report(results):
+    """One comment line a seed."""
+    lines = []
+    for result in results:
+        trimmed, untrimmed = result.trimmed, result.untrimmed
+        again = ", searched again on exact levels" if result.searched_again else ""
+        lines.append(
+            f"# seed {result.seed}: strim {trimmed.strim}, slicer input "
+            f"{trimmed.level * 1e3:+.3f} mV (predicted {result.predicted * 1e3:+.3f} mV, "
+            f"code 32: {untrimmed.level * 1e3:+.3f} mV), "
+            f"{rejection_db(1.0, trimmed.supply_gain):.2f} dB "
+            f"(code 32: {rejection_db(1.0, untrimmed.supply_gain):.2f} dB), input "
+            f"{input_referred_db(trimmed.input_gain, trimmed.supply_gain):.2f} dB{again}")
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -182,20 +442,30 @@ def main(argv=None):
         corner = spice.corner_from(args)
         folder = Path(args.folder or spice.run_folder(f"psrr_{corner.name}"))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures = measure(corner, folder)
+        figures, results = measure(corner, folder)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
     except (PsrrError, spice.SimulationError, mismatch.MismatchError, ValueError, KeyError,
             OSError) as error:
         print(f"Error: psrr: {error}", file=sys.stderr)
         return 1
 
-    print(f"rejection_db = {figures['rejection_db']:.2f}")
-    print(f"input_rejection_db = {figures['input_rejection_db']:.2f}")
-    print(f"worst_seed = {figures['worst_seed']}")
+    print(report(results))
+    print("# Each seed is measured where the summing-node null that opens RETRIM leaves it, with")
+    print("# the trained weights held and the null weighed against zero. The data slicers' own")
+    print("# offsets are not in this null, because the slicer trims take them afterwards.")
+    for name in ["rejection_db", "untrimmed_rejection_db", "input_rejection_db"]:
+        print(f"{name} = {figures[name]:.2f}")
+    for name in ["worst_seed", "worst_strim", "untrimmed_worst_seed"]:
+        print(f"{name} = {figures[name]}")
+    print(f"residual_offset_mv = {figures['residual_offset_mv']:.3f}")
+    print(f"residual_offset_seed = {figures['residual_offset_seed']}")
     print(f"nominal_rejection_db = {figures['nominal_rejection_db']:.2f}")
+    print(f"nominal_strim = {figures['nominal_strim']}")
     print(f"input_gain_db = {figures['input_gain_db']:.2f}")
     for block, value in figures["blocks"].items():
         print(f"{block}_rejection_db = {value:.2f}")
+    print(f"prediction_miss_mv = {figures['prediction_miss_mv']:.3f}")
+    print(f"searched_again = {figures['searched_again']}")
     print(f"seeds = {figures['seeds']}")
     print(f"sigma_mv = {figures['sigma_mv']:g}")
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")

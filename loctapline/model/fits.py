@@ -130,27 +130,36 @@ def fit_two_poles(freq, response, band=(1e7, 4e10)):
 # TABLES BUILT FROM BIT WEIGHTS
 
 def signed_table(measured, full_scale=31, check_tolerance=0.01):
-    """gm of every signed code from the zero code and the weight of each magnitude bit of
-    either sign; every other measured code is a check, within check_tolerance of full scale."""
+    """gm of every signed code: the zero code plus the code times the gm of one unit, which
+    is taken at each magnitude bit and at full scale of either sign and interpolated in the
+    magnitude between them, because a unit's gm falls slightly as more units draw current
+    from the bus. Every measured code is a check, within check_tolerance of full scale."""
     measured = {int(code): float(value) for code, value in measured.items()}
     _finite("tap table", list(measured.values()))
     bits = [1 << k for k in range(int(full_scale).bit_length())]
-    needed = [0] + bits + [-bit for bit in bits]
+    magnitudes = sorted(set(bits + [full_scale]))
+    needed = [0] + magnitudes + [-magnitude for magnitude in magnitudes]
     missing = [code for code in needed if code not in measured]
     if missing:
         raise FitError(f"tap table: codes {missing} were not measured")
     zero = measured[0]
 
+    def unit(sign, magnitude):
+        units = [(measured[sign * m] - zero) / (sign * m) for m in magnitudes]
+        return float(np.interp(magnitude, magnitudes, units))
+
     def built(code):
-        sign = 1 if code >= 0 else -1
-        return zero + sum(measured[sign * bit] - zero for bit in bits if abs(code) & bit)
+        if code == 0:
+            return zero
+        sign = 1 if code > 0 else -1
+        return zero + code * unit(sign, abs(code))
 
     table = np.array([built(code) for code in range(-full_scale, full_scale + 1)])
     scale = abs(built(full_scale))
     for code, value in measured.items():
         if abs(built(code) - value) > check_tolerance * scale:
             raise FitError(f"tap table: code {code} measured {value:.6g}, "
-                           f"built from the bits {built(code):.6g}")
+                           f"interpolated {built(code):.6g}")
     codes = np.arange(-full_scale, full_scale + 1)
     if np.any(np.sign(table[codes != 0]) != np.sign(codes[codes != 0])):
         raise FitError("tap table: a code has the wrong sign")

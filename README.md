@@ -83,8 +83,9 @@ logic's trim sequence from TRIM_SUM to RETRIM2 on the measured front of each see
 RETRIM2 nulling the summing node again with the weights held, and measures the offset left at
 the final codes on transistors. The supply-rejection bench puts a 2.5 GHz ripple on the on-chip
 supply of termination, bias, delay line, taps and summing node, with no package or decoupling in
-front, and divides it by the differential voltage it makes at the slicer input, with the
-summing-node trim at code 32.
+front, and divides it by the differential voltage it makes at the slicer input. The run below
+held the summing-node trim at code 32. The bench now trims each seed first, as the null that
+opens RETRIM leaves it, and reads 26.03 dB at tt and 21.87 dB at ss_hot in standalone runs.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -128,8 +129,9 @@ Open in this release, each in `signoff/pending` with its reason and attempts:
 - The trims still null a muted state that DATA never runs in, and the slicer trim bench runs a
   Python copy of the trim sequence rather than the logic itself. Both are for the calibration
   part, with the rest of the review's calibration faults.
-- The crossed corners in the design notes are those of the release 0.2 cells. The re-sized
-  cell was run at X1, X2 and X4 at one code each (X2 compresses 4.5 to 4.8 %, 12.7 % before).
+- `make crossings` runs each block at the locked corners and the crossings X1 to X4
+  (`doc/crossings.rst`). At X3 the summing node keeps 586 ohm, 63 % of its transresistance at
+  ss_hot where 75 % is held, and no delay-cell gcode comes within 1 dB of tt's gain.
 - The margin table at wire scale 1 and 2 (`make margins`) is built and tested, and its first
   run has not been made. The sign-off run's doubled-wire eye is in the first table.
 
