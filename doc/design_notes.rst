@@ -749,6 +749,21 @@ of one bench at one corner, or the design's own scratch decks where noted).
   converges in one gmin-stepping pass. The tap deck also solves to reltol 1e-3, which its
   three-digit DC figures allow, and the supply bench finds seed 0 at 1e-3 first and solves it
   again at the full tolerance from there.
+- **Every tap at full scale at X1 (open).** ``make crossings`` on these cells ran every deck at
+  every locked corner and crossing except the tap deck at X1 (ss, 0.735 V, 0 C), whose two
+  operating points with every tap at full scale ended in NaN node voltages ("trouble with node
+  xbias.vbn"), so the target failed and ``doc/crossings.rst`` still holds the run on the earlier
+  cells. The run took 89 minutes of wall time beside the sign-off run. In it the summing node
+  reads 1063 ohm at X3 against 1412 ohm at ss_hot, 75 % of it, where the project holds 75 % or
+  more; the rest of its figures are not tabulated. The bias start-up is the node named in every
+  failure at 0 C, and a start-up that cannot stall an operating point is the next repair.
+- **Slicer trim bench on the new summing node (open).** The bench's model of the summing-node
+  trim, built from the trim bits, misses the front by up to 7 mV on the new node (3.7 mV at
+  ss_cold), so more of the search's decisions must be checked on the front. In the sign-off
+  run of commit 3e64e6e three rounds of checks were not enough at tt (seed 19) and ff_cold (seed
+  14), and the bench stopped. It now allows six. Standalone, ff_cold then reads 2.58 mV with no
+  trim failing, and tt stops at seed 6, where the replica rests 23.8 uV from the front against
+  the bench's 20 uV check.
 - **Target levels on the re-sized taps.** A weight code is worth more on the new taps (the
   summing node's transresistance rose from 936 to 1426 ohm at ss_hot and from 1332 to 1672 ohm at
   ss_cold), so the rule of the earlier target levels was run again from reset at each corner on

@@ -579,7 +579,10 @@ reviewer built stand-ins of the planned summing node and one tap segment on the 
 by 1 mV to get offset sensitivities, swept a segment's input and ran a transient of a segment
 switching on. Their findings are R1 to R9. The last column names what covers each.
 
-The faults of the review of release 0.2 that this part repairs are G12 to G14:
+The faults of the review of release 0.2 that this part repairs are G12 to G14. The sign-off run
+of commit 3e64e6e (``.ci/run`` in a clean clone) met ``saturation_margin`` (57.5 to 105.7 mV) and
+``supply_rejection`` (21.66 to 25.06 dB) at every locked corner. ``make crossings`` on the same
+commit stopped at the tap deck at X1, so G14's crossing table is not remade.
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loctapline import spice
+from loctapline import mismatch, spice
 from loctapline.benches import clock_path, delay_cell, deser, taps
 from loctapline.benches.code_sweep import GainWindowError, Search, sweep
 from loctapline.margins import MarginError, commit_name
@@ -147,14 +147,12 @@ def spice_options():
 
 
 def leaf_netlist(cells, path):
-    text = []
-    for cell in cells:
-        built = spice.ROOT / "build/netlist" / f"{cell}.spice"
-        if not built.exists():
-            raise CrossingError(f"{built} is missing: run make netlist")
-        text.append(spice.leaf_subckt(built).read_text())
+    try:
+        text = mismatch.library_text(spice.Corner(), cells)
+    except mismatch.MismatchError as error:
+        raise CrossingError(str(error)) from None
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(text))
+    path.write_text(text)
     return path
 
 
@@ -224,9 +222,7 @@ def tap_figures(corner, folder):
     change = blocks.figure(log, "gm_high") - blocks.figure(log, "gm_low")
 
     # the saturation margin reads the leaf subcircuits beside the deck
-    leaves = [spice.leaf_subckt(spice.ROOT / "build/netlist" / f"{cell}.spice").read_text()
-              for cell in ("bias", "gilbert", "sumnode")]
-    (Path(folder) / "cells.spice").write_text("\n".join(leaves))
+    leaf_netlist(("bias", "gilbert", "sumnode"), Path(folder) / "cells.spice")
     margin = taps.saturation(folder, deck="tap.sp")
     return dict(found, gm_change_per_v=change / (2 * SUPPLY_STEP * full_scale),
                 saturation_margin_mv=margin.worst.margin * 1e3)

@@ -588,7 +588,7 @@ def trim_shape(corner, folder, rest, solution):
 
 MODEL_MARGIN = 0.2e-3               # V the summing-node model may miss the front by near code 32
 MODEL_SPREAD = 0.005                # and more, in proportion to the distance from code 32
-ROUNDS = 3                          # of runs on the front, or of threshold runs, a seed
+ROUNDS = 6                          # of runs on the front, or of threshold runs, a seed
 FAR_CODES = 3                       # from code 21, for a measured code to scale the shape
 
 

@@ -49,31 +49,32 @@ Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the 
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
 figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
-`.ci/run` made it in a clean clone with an empty HOME (commit b5aad49). The lane
-runs compare 160 bits each, and a short noiseless transient proves no error rate.
+`.ci/run` made it in a clean clone with an empty HOME (commit 3e64e6e), unless its row says
+otherwise. The lane runs compare 160 bits each, and a short noiseless transient proves no error
+rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 85.0 | 61.0 | 86.5 | 85.9 | 50 at the slow corners | schematic |
-| eye width at zero threshold at the slicer input (UI) | 0.69 | 0.62 | 0.68 | 0.74 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 46.2 | 74.8 | | 40 at the slow corners (stretch) | schematic |
-| energy, clock buffer included (pJ/bit) | 1.21 | 0.97 | 0.91 | 1.57 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 83.3 | 60.9 | 87.6 | 75.8 | | model |
-| model agreement on eye height | 1.9 % | 0.2 % | 1.2 % | 11.8 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -7 5 18 2 -12 | -8 7 22 2 -17 | -6 4 15 2 -10 | -7 5 18 3 -11 | | model |
-| strim, etrim, otrim, rtrim from the logic | 32 21 21 46 | 33 22 22 42 | 32 21 21 50 | 32 21 21 42 | | model |
-| dcode, gcode, DLEV (recorded) | 15, 4, 24 | 9, 2, 20 | 10, 4, 28 | 24, 5, 20 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 1042 CPU s, 5.0 s a bit | 1009 CPU s, 4.8 s a bit | 1070 CPU s, 5.1 s a bit | 1072 CPU s, 5.1 s a bit | | schematic |
+| eye height at the slicer input (mVppd) | 92.6 | 60.0 | 115.0 | 77.4 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.76 | 0.56 | 0.76 | 0.64 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 47.9 | 115.1 | | 40 at the slow corners (stretch) | schematic |
+| energy, clock buffer included (pJ/bit) | 1.07 | 0.86 | 0.82 | 1.40 | 2.0 at tt | schematic |
+| model's eye height at the same codes (mVppd) | 101.1 | 67.6 | 128.3 | 79.3 | | model |
+| model agreement on eye height | 9.2 % | 12.7 % | 11.6 % | 2.5 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -6 5 16 2 -10 | -7 5 18 1 -13 | -6 5 16 2 -10 | -7 4 16 2 -10 | | model |
+| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 33 23 23 43 | 32 22 22 58 | 32 22 22 42 | | model |
+| dcode, gcode, DLEV (recorded) | 15, 4, 24 | 9, 2, 20 | 10, 4, 36 | 24, 5, 20 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 1447 CPU s, 6.9 s a bit | 1393 CPU s, 6.6 s a bit | 1494 CPU s, 7.1 s a bit | 1442 CPU s, 6.9 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 | transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 41.11 | 41.29 | 41.11 | 41.11 | 50 | model |
-| eye height at the slicer input, noise off (mVppd) | 83.3 | 60.9 | 87.6 | 75.8 | | model |
-| eye width at zero threshold, noise off (UI) | 0.69 | 0.63 | 0.69 | 0.74 | | model |
-| timing margin at an estimated 1e-12 error rate (UI) | 0.33 | 0.25 | 0.32 | 0.35 | 0.2 (stretch) | model; 3.3 to 4.0 mV rms noise, 0.3 ps rms jitter |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 41.24 | 41.21 | 41.24 | 41.24 | 50 | model |
+| eye height at the slicer input, noise off (mVppd) | 101.1 | 67.6 | 128.3 | 79.1 | | model |
+| eye width at zero threshold, noise off (UI) | 0.76 | 0.57 | 0.76 | 0.63 | | model |
+| timing margin at an estimated 1e-12 error rate (UI) | 0.52 | 0.32 | 0.55 | 0.42 | 0.2 (stretch) | model |
 | logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
@@ -83,55 +84,65 @@ logic's trim sequence from TRIM_SUM to RETRIM2 on the measured front of each see
 RETRIM2 nulling the summing node again with the weights held, and measures the offset left at
 the final codes on transistors. The supply-rejection bench puts a 2.5 GHz ripple on the on-chip
 supply of termination, bias, delay line, taps and summing node, with no package or decoupling in
-front, and divides it by the differential voltage it makes at the slicer input. The run below
-held the summing-node trim at code 32. The bench now trims each seed first, as the null that
-opens RETRIM leaves it, and reads 26.03 dB at tt and 21.87 dB at ss_hot in standalone runs.
+front, and divides it by the differential voltage it makes at the slicer input. It first trims
+each seed's summing node as the null that opens RETRIM leaves it (the data slicers' own offsets
+are not in that null), and the row holds that figure. The figure at trim code 32 and the one
+referred to the input are printed beside it.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | 2.63 | 2.83 | 2.16 | 2.56 | 8 | schematic |
-| trim states ending in FAIL, over the 20 seeds | 0 | 0 | 0 | 0 | | schematic |
-| slicer input shift from the trained weights, largest of 20 seeds (mV) | 38.4 | 29.8 | 29.0 | 40.9 | | schematic |
-| least margin of any trim to its range end (mV) | 10.3 | 5.7 | 4.1 | 2.3 | | schematic |
-| supply rejection at 2.5 GHz, worst of 20 seeds (dB) | 20.48 | 14.62 | 16.88 | 18.48 | 20 | schematic |
+| slicer offset after trim, worst of 20 seeds (mV) | not measured | 2.32 | 2.23 | 2.58 | 8 | schematic; ff_cold from the standalone run with six rounds |
+| trim states ending in FAIL, over the 20 seeds |  | 0 | 0 | 0 | | schematic; ff_cold from the standalone run with six rounds |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) |  | 32.0 | 40.3 | 45.3 | | schematic; ff_cold from the standalone run with six rounds |
+| least margin of any trim to its range end (mV) |  | 11.1 | 3.6 | 2.5 | | schematic; ff_cold from the standalone run with six rounds |
+| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.90 | 25.06 | 22.50 | 21.66 | 20 | schematic |
+| the same at summing-node trim code 32 (dB) | 23.14 | 22.36 | 20.84 | 22.64 | | schematic |
+| differential input gain over supply gain, trimmed, worst seed (dB) | 19.49 | 19.57 | 20.29 | 18.15 | | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| delay-cell group delay at 0.1 GHz (ps) | 49.45 | 50.25 | 49.25 | 50.38 | 47.5 to 52.5 | schematic |
-| delay-cell group-delay ripple to 5 GHz (ps) | 1.43 | 2.21 | 0.97 | 1.77 | 5 | schematic |
-| the same with 16 aF a fin of contact fringe: dcode, delay (ps), ripple (ps) | 9, 49.39, 3.48 | 3, 49.58, 4.09 | 5, 49.59, 3.28 | 19, 49.50, 3.22 | code 2 to 29, 47.5 to 52.5, 5 | schematic |
+| delay-cell group delay at 0.1 GHz (ps) | 49.33 | 50.13 | 49.14 | 50.24 | 47.5 to 52.5 | schematic |
+| delay-cell group-delay ripple to 5 GHz (ps) | 1.38 | 2.16 | 0.91 | 1.71 | 5 | schematic |
+| the same with 16 aF a fin of contact fringe: dcode, delay (ps), ripple (ps) | 9, 49.26, 3.38 | 3, 49.46, 4.02 | 5, 50.02, 3.22 | 19, 49.36, 3.14 | code 2 to 29, 47.5 to 52.5, 5 | schematic |
 | delay-cell DC gain (dB) | -0.05 | -0.95 | +0.26 | +0.10 | within 1 dB of tt | schematic |
 | delay-cell compression at 300 mVppd (%) | 3.6 | 4.8 | 3.2 | 3.4 | | schematic |
-| tap path gain has the sign of its weight at full scale | yes | yes | yes | yes | yes | schematic |
+| least vds - vdssat of the taps and summing node at rest (mV) | 81.2 | 78.0 | 105.7 | 57.5 | 25 | schematic |
+| tap path gain at full scale, and its sign | 2.46, yes | 2.08, yes | 2.74, yes | 2.31, yes | the weight's sign | schematic |
 | deserialiser errors, of 104 data and 52 flag bits | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 | deserialiser setup margin to the capturing ck1g25 rise (ps) | 384.3 | 377.2 | 378.8 | 388.5 | 0 | schematic |
 | ck0 duty cycle at the slicers (%) | 50.8 | 51.0 | 51.0 | 50.7 | 45 to 55 | schematic |
 | channel loss at 5 GHz (dB) | 13.98 | | | | 13.5 to 14.5 | channel model |
 | channel pulse against the FFT of S21 (% of peak) | 0.05 | | | | 5 | channel model |
 
-The `.ci/run` of commit b5aad49 in a clean clone with an empty HOME passed `make test` (548
-tests) and ran every bench and fault in 79 minutes on 8 cores (4766 s wall, 8.1 CPU hours of
-the machine with nothing else running), against the 30 minutes aimed at. It ended in SIGNOFF
-OPEN: 34 of 39 spec items met, the three planted faults each caught, and every item left open
-listed in `signoff/pending` (supply rejection at three corners, and the four flow rows of
-release 1.0). The run before it, of commit 5fe5849, gave the same figures and missed only the
-uncrossed-pair fault, because the delay-cell bench printed its fringe sweep's gain-window miss as
-an error line and signoff voided the run's ripple at ss_hot (design notes).
+The slicer trim bench stopped in the sign-off run at tt (seed 19) and ff_cold (seed 14) with
+"the summing-node trim still moved after 3 rounds": on the new summing node its bench model of
+the trim misses the front by up to 7 mV, and three rounds of checks on the front were not
+enough. The bench now allows six rounds. Run standalone after that change (`python3 -m
+loctapline.benches.slicer_trim`), ff_cold reads 2.58 mV with no trim failing, which the table
+gives, and tt stops at seed 6, where the replica rests 23.8 uV from the front against the
+bench's 20 uV check (open in `signoff/pending`).
 
-Open in this release, each in `signoff/pending` with its reason and attempts:
+The `.ci/run` of commit 3e64e6e in a clean clone with an empty HOME passed `make test` (617
+tests) and `make lint`. Its sign-off run met 33 of 40 spec items in 5588 s: every row of the
+lane, the taps' saturation margin and supply rejection at every corner among them. The seven
+it missed are the four flow rows of release 1.0 and the three slicer-offset rows at tt and
+ff_cold above, so the run ends in SIGNOFF FAIL. The whole run took longer than the 30 minutes
+aimed at, and `make crossings` ran beside it.
 
-- Supply rejection misses 20 dB at ss_hot, ss_cold and ff_cold (it meets at tt). The summing
-  node's own supply path is 12.8 to 18.6 dB alone, and the re-sized delay line terminates node 1
-  with resistors to vdd, so its common mode follows the supply. Common-mode rejection in the
-  summing node is the next attempt.
-- The re-sized delay cell keeps 4 mV beyond vdsat on its node 2 load at ss_hot, and the tap
-  DACs sit below vdsat at rest. Both are for the taps and summing node part.
+Open in this release, each in `signoff/pending` with its reason:
+
+- The summing node has no common-mode rejection of its own at 2.5 GHz. A common-mode sink on
+  the bus was tried and made supply rejection worse, so it was left out, and supply rejection
+  is met without it, carried by the saturated tap supply and loads.
+- `make crossings` runs each block at the locked corners and the crossings X1 to X4. On these
+  cells every deck ran except the tap deck at X1, whose operating points with every tap at full
+  scale did not converge, so `doc/crossings.rst` still holds the run on the earlier cells. In
+  the new run the summing node keeps 75 % of its ss_hot transresistance at X3.
+- The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
+  saturation-margin row covers the taps and the summing node.
 - The trims still null a muted state that DATA never runs in, and the slicer trim bench runs a
   Python copy of the trim sequence rather than the logic itself. Both are for the calibration
   part, with the rest of the review's calibration faults.
-- `make crossings` runs each block at the locked corners and the crossings X1 to X4
-  (`doc/crossings.rst`). At X3 the summing node keeps 586 ohm, 63 % of its transresistance at
-  ss_hot where 75 % is held, and no delay-cell gcode comes within 1 dB of tt's gain.
 - The margin table at wire scale 1 and 2 (`make margins`) is built and tested, and its first
   run has not been made. The sign-off run's doubled-wire eye is in the first table.
 
