@@ -126,8 +126,9 @@ The `.ci/run` of commit 3e64e6e in a clean clone with an empty HOME passed `make
 tests) and `make lint`. Its sign-off run met 33 of 40 spec items in 5588 s: every row of the
 lane, the taps' saturation margin and supply rejection at every corner among them. The seven
 it missed are the four flow rows of release 1.0 and the three slicer-offset rows at tt and
-ff_cold above, so the run ends in SIGNOFF FAIL. The whole run took longer than the 30 minutes
-aimed at, and `make crossings` ran beside it.
+ff_cold above, so the run ends in SIGNOFF FAIL. The three planted faults were each caught. The
+whole run took 108 minutes of wall time with `make crossings` running beside it, against the 30
+minutes aimed at.
 
 Open in this release, each in `signoff/pending` with its reason:
 
