@@ -66,26 +66,27 @@ def input_referred_db(input_gain, supply_gain):
     return rejection_db(input_gain, supply_gain)
 
 
-def worst(by_seed):
-    """(seed, figure) of the least figure over the seeds."""
+def finite_by_seed(by_seed, what):
+    """The seeds' values as floats; no seed or a value that is not finite is an error."""
     if not by_seed:
         raise PsrrError("no seeds to pick from")
     values = {seed: float(value) for seed, value in by_seed.items()}
     bad = [seed for seed, value in values.items() if not np.isfinite(value)]
     if bad:
-        raise PsrrError(f"seeds {bad} have no finite figure")
+        raise PsrrError(f"seeds {bad} have no finite {what}")
+    return values
+
+
+def worst(by_seed):
+    """(seed, figure) of the least figure over the seeds."""
+    values = finite_by_seed(by_seed, "figure")
     seed = min(values, key=values.get)
     return seed, values[seed]
 
 
 def largest_offset(by_seed):
     """(seed, level) of the slicer input left furthest from zero after the trim."""
-    if not by_seed:
-        raise PsrrError("no seeds to pick from")
-    values = {seed: float(value) for seed, value in by_seed.items()}
-    bad = [seed for seed, value in values.items() if not np.isfinite(value)]
-    if bad:
-        raise PsrrError(f"seeds {bad} have no finite offset")
+    values = finite_by_seed(by_seed, "offset")
     seed = max(values, key=lambda seed: abs(values[seed]))
     return seed, values[seed]
 
