@@ -316,7 +316,7 @@ def saturation(folder, codes=tuple(SATURATION_STATES), deck="run.sp"):
     instances = read_instances(folder / deck, cells)
     for cell in SIGNAL_PATH:
         if not any(used == cell for _, used in instances.values()):
-            raise ValueError(f"run.sp has no instance of {cell}")
+            raise ValueError(f"{deck} has no instance of {cell}")
     instances = {name: value for name, value in instances.items() if value[1] in SIGNAL_PATH}
 
     measured, off = [], []
