@@ -3,8 +3,10 @@
 .param dvdd=0 supply={vdd+dvdd}
 
 * SUPPLY AND BIAS
-vsupply vdd 0 {supply}
-vvcm vcm 0 {0.71*supply}
+* Supply and input common mode follow vpower, so that a DC sweep of it powers the slice up.
+vpower power 0 dc 1
+esupply vdd 0 power 0 {supply}
+evcm vcm 0 power 0 {0.71*supply}
 xbias vbd vbf vdd 0 bias
 
 * SOURCE
@@ -49,32 +51,43 @@ xtap4 vcm vcm busp busn rest5 rest4 rest3 rest2 rest1 rest0 vbf vdd 0 gilbert
 vone one 0 {supply}
 xsum busp busn outp outn one 0 0 0 0 0 vbf vdd 0 sumnode
 
-* The bias cell's start-up can stall an operating point. A 1 Gohm shunt on every node
-* frees it and draws under 1 nA. KLU lost the operating point after the supply-step reset at
-* ss_hot, where the sparse solver's own pivoting finds it, so this short deck takes the latter.
-.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e9
+* The sources of a segment switched off, and the inner nodes of its gate's NAND, are held by
+* leakage alone. With a 1 Gohm shunt on every node, a fresh operating point still ended in NaN
+* after every fallback for some codes (code -1 at X1, the first point at +31 at ss_hot), while
+* with 300 Mohm every one converges in its first gmin stepping at the four corners and X1 to X4.
+* The shunts draw about 3 nA a node, and those on the bias cell and on the tail gates lower the
+* tap current by 0.24 % at tt against 1 Gohm (gm at full scale 0.11 %, path gain 0.15 %).
+* KLU lost the operating point after the supply-step reset at ss_hot, where the sparse
+* solver's own pivoting finds it, so this short deck takes the latter.
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=3e8
 * At ss_cold a fresh operating point at code 31 ran out of iterations at the bias start-up
 * node with reltol 1e-4. These DC figures need three digits, so the deck solves to 1e-3.
 .options reltol=1e-3
 .control
 set wr_singlescale
 
-* bus and output common mode at +31, with the node voltages and device operating points
-* that the saturation margin reads
-op
-print all > sat_nodes_31.txt
+* The operating points that the saturation margin reads are the last points of power-up
+* sweeps at their codes (vpower from 0 to 1 in steps of 0.025, each point starting from the
+* last one), written as ASCII raw files (sat_nodes_*.txt) beside the show of their devices. A fresh operating
+* point with every tap at full scale ended in NaN at X1 on a 1 Gohm shunt.
+set filetype=ascii
+
+* +31 on the tap under test, with the bus and output common mode
+dc vpower 0 1 0.025
+write sat_nodes_31.txt
 show all : vdssat ids > sat_show_31.txt
-let bus = (v(busp) + v(busn)) / 2
-let cm = (v(outp) + v(outn)) / 2
+let last = length(v(busp)) - 1
+let bus = (v(busp)[last] + v(busn)[last]) / 2
+let cm = (v(outp)[last] + v(outn)[last]) / 2
 echo "bus_v = $&bus"
 echo "output_cm_v = $&cm"
 
-* the same at rest at -31 and 0
+* the same at -31 and 0
 * ngspice reads $code.txt as one variable's name, so the file names take {$code}.
 foreach code -31 0
   alter vcode dc = $code
-  op
-  print all > sat_nodes_{$code}.txt
+  dc vpower 0 1 0.025
+  write sat_nodes_{$code}.txt
   show all : vdssat ids > sat_show_{$code}.txt
 end
 
@@ -82,8 +95,8 @@ end
 foreach code -31 31
   alter vcode dc = $code
   alter vrest dc = $code
-  op
-  print all > sat_nodes_all{$code}.txt
+  dc vpower 0 1 0.025
+  write sat_nodes_all{$code}.txt
   show all : vdssat ids > sat_show_all{$code}.txt
 end
 alter vrest dc = 0

@@ -29,13 +29,12 @@ CROSSINGS = {
 }
 
 BENCHES = spice.ROOT / "benches"
-CONFIG = spice.ROOT / "signoff" / "loctapline.toml"
 CODES = spice.ROOT / "data" / "crossing_codes.json"
 DOC = spice.ROOT / "doc" / "crossings.rst"
 COMMAND = "make crossings"
 SWEEP_COMMAND = "python3 -m loctapline.crossings --sweep-codes"
 SIMULATIONS = 3
-SEED = 1
+SEED = spice.SEED
 
 SUPPLY_STEP = blocks.SUPPLY_STEP
 RETURN_LOSS_OHM = 100.0
@@ -141,11 +140,6 @@ def steps_mv(table, top):
 
 # RUNS
 
-def spice_options():
-    with open(CONFIG, "rb") as handle:
-        return tomllib.load(handle).get("spice", {}).get("options", "")
-
-
 def leaf_netlist(cells, path):
     try:
         text = mismatch.library_text(spice.Corner(), cells)
@@ -156,13 +150,13 @@ def leaf_netlist(cells, path):
     return path
 
 
-def bench_corner(base, deck, folder, options):
+def bench_corner(base, deck, folder):
     """The corner with a header and leaf netlist as signoff sim writes them: the models,
     temperature and parameters, seed 1 and the configuration's options, and the deck's cells."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(base.header_text() + f".option seed={SEED} {options}\n")
+    header.write_text(base.header_text())
     out = copy.copy(base)
     out.header = header
     out.netlist = leaf_netlist(DECKS[deck], folder / "cells.spice")
@@ -290,7 +284,6 @@ def run_all(folder, names=None, decks=None, simulations=SIMULATIONS):
     folder = Path(folder)
     names = names or corner_names()
     decks = decks or list(DECKS)
-    options = spice_options()
     started = time.monotonic()
     slots = threading.Semaphore(simulations)
     gate_pool = ThreadPoolExecutor(simulations * len(names))
@@ -309,7 +302,7 @@ def run_all(folder, names=None, decks=None, simulations=SIMULATIONS):
 
     def measure(deck, name):
         place = folder / name / deck
-        bench = bench_corner(corner(name), deck, place, options)
+        bench = bench_corner(corner(name), deck, place)
         if deck == "slicer":
             summing = futures.get(("sumnode", name))
             if summing is None:

@@ -16,8 +16,24 @@ OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
+CONFIG = ROOT / "signoff" / "loctapline.toml"
+SEED = 1                      # signoff's seed of a run without mismatch
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def configuration_options():
+    """The ngspice options that signoff puts in every header, from the configuration."""
+    try:
+        with open(CONFIG, "rb") as handle:
+            options = tomllib.load(handle).get("spice", {}).get("options")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the options of {CONFIG}: {error}") from None
+    if not isinstance(options, str):
+        raise SimulationError(f"{CONFIG} has no [spice] options")
+    return options
 
 
 class Corner:
@@ -53,12 +69,15 @@ class Corner:
         )
 
     def header_text(self):
+        """signoff's header, or a standalone one with the same models, parameters, seed and
+        options, so that a standalone run solves as the signoff run does."""
         if self.header is not None:
             return f".include {self.header}\n"
         model = PDK_ROOT / "asap7/models/ngspice" / MODEL_FILES[self.process]
         return (f".include {model}\n.temp {self.temp}\n.param vdd={self.vdd}\n"
                 f".param rscale={self.rscale}\n.param cscale={self.cscale}\n"
-                f".param wire_scale={self.wire_scale}\n")
+                f".param wire_scale={self.wire_scale}\n"
+                f".option seed={SEED} {configuration_options()}\n")
 
     def netlist_text(self, cells=None):
         """Include lines for the leaf cells: signoff's netlist, or the built ones."""

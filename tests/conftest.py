@@ -15,3 +15,21 @@ def full_params():
         out.update(changes)
         return out
     return make
+
+
+def ascii_raw(names, rows):
+    """An ASCII raw file of ngspice: one row of values a point, the first its scale."""
+    lines = ["Title: test", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]}")
+        lines += [f"\t{value}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def raw_text():
+    """The writer of an ASCII raw file, as text."""
+    return ascii_raw

@@ -176,7 +176,7 @@ def test_a_failing_deck_fails_the_run_by_name(tmp_path, monkeypatch, capsys):
     def broken(corner, folder):
         raise spice.SimulationError("ngspice failed: Timestep too small")
 
-    monkeypatch.setattr(crossings, "bench_corner", lambda base, deck, folder, options: base)
+    monkeypatch.setattr(crossings, "bench_corner", lambda base, deck, folder: base)
     monkeypatch.setitem(crossings.MEASURES, "bias", broken)
     monkeypatch.setattr(crossings, "DOC", tmp_path / "crossings.rst")
     status = crossings.main(["--folder", str(tmp_path), "--deck", "bias", "--corner", "X4"])
@@ -189,7 +189,7 @@ def test_the_slicer_fails_when_the_summing_node_failed(tmp_path, monkeypatch):
     def broken(corner, folder):
         raise spice.SimulationError("ngspice failed")
 
-    monkeypatch.setattr(crossings, "bench_corner", lambda base, deck, folder, options: base)
+    monkeypatch.setattr(crossings, "bench_corner", lambda base, deck, folder: base)
     monkeypatch.setitem(crossings.MEASURES, "sumnode", broken)
     found, failed = crossings.run_all(tmp_path, ["X1"], ["sumnode", "slicer"], 1)
     assert sorted((deck, name) for deck, name, _ in failed) == [("slicer", "X1"), ("sumnode", "X1")]

@@ -220,21 +220,10 @@ def test_largest_offset_in_either_order_and_sign():
 
 # OPERATING-POINT OUTPUT
 
-def raw_text(names, rows):
-    lines = ["Title: psrr", "Plotname: Operating Point", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for index, row in enumerate(rows):
-        lines.append(f" {index}\t{row[0]}")
-        lines += [f"\t{value}" for value in row[1:]]
-    return "\n".join(lines) + "\n"
-
-
 NAMES = ["v(slp)", "v(sln)", "v(xsum.tail)", "i(vsup_sum)", "v(strim0)"]
 
 
-def test_operating_point_is_read(tmp_path):
+def test_operating_point_is_read(tmp_path, raw_text):
     path = tmp_path / "point.raw"
     path.write_text(raw_text(NAMES, [[0.41, 0.4, 0.2, -1e-3, 0.0]]))
     nodes = psrr.read_operating_point(path)
@@ -250,14 +239,14 @@ def test_operating_point_is_read(tmp_path):
     (NAMES, []),
     (["v(slp)", "v(xsum.tail)"], [[0.41, 0.2]]),
 ])
-def test_bad_operating_point_fails(tmp_path, names, rows):
+def test_bad_operating_point_fails(tmp_path, names, rows, raw_text):
     path = tmp_path / "point.raw"
     path.write_text(raw_text(names, rows))
     with pytest.raises(psrr.PsrrError):
         psrr.read_operating_point(path)
 
 
-def test_missing_or_cut_operating_point_fails(tmp_path):
+def test_missing_or_cut_operating_point_fails(tmp_path, raw_text):
     with pytest.raises(psrr.PsrrError):
         psrr.read_operating_point(tmp_path / "point.raw")
     path = tmp_path / "point.raw"
@@ -266,7 +255,7 @@ def test_missing_or_cut_operating_point_fails(tmp_path):
         psrr.read_operating_point(path)
 
 
-def test_sweep_end_is_the_moved_bit(tmp_path):
+def test_sweep_end_is_the_moved_bit(tmp_path, raw_text):
     path = tmp_path / "bit0.raw"
     rows = [[0.41, 0.4, 0.2, 0.0, 0.0], [0.411, 0.4, 0.21, 0.0, 0.35],
             [0.412, 0.4, 0.22, 0.0, 0.7]]

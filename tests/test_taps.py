@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import ascii_raw
 
 from loctapline import spice
 from loctapline.benches import taps
@@ -167,8 +168,11 @@ def write_saturation(folder, load_vdssat, sink_current=-2e-9, cells=CELLS):
     for code in taps.SATURATION_STATES:
         nodes = {"busp": 0.45, "busn": 0.68, "vdd": 0.7, "vbf": 0.35, "inp": 0.4, "inn": 0.4,
                  "xdut.tail": TAIL[code], "outp": 0.39, "outn": 0.39}
-        (folder / f"sat_nodes_{code}.txt").write_text(
-            "".join(f"{name} = {value:.6e}\n" for name, value in nodes.items()) + "vsupply#branch = -1e-3\n")
+        names = [f"v({name})" for name in nodes] + ["i(vsupply)"]
+        last = [*nodes.values(), -1e-3]
+        # the states with every tap at full scale end a sweep whose first point is far off
+        rows = [[0.0] * len(last), last] if code.startswith("all") else [last]
+        (folder / f"sat_nodes_{code}.txt").write_text(ascii_raw(names, rows))
         mos = {
             "n.xdut.nq1": {"model": "nmos_slvt", "vdssat": "0.1", "ids": "1e-4"},
             "n.xdut.nt1": {"model": "nmos_lvt", "vdssat": "0.07", "ids": "2e-4"},
@@ -232,6 +236,7 @@ def test_an_off_segment_is_left_out_and_counted(tmp_path):
 @pytest.mark.parametrize("damage", [
     "no vdssat", "device not shown", "no node", "garbled node", "short show row",
     "no nodes file", "no show file", "no cells", "unknown model", "no sumnode instance",
+    "sweep ends in nan",
 ])
 def test_a_broken_saturation_input_fails(tmp_path, damage):
     write_saturation(tmp_path, LOAD_WORST)
@@ -243,7 +248,7 @@ def test_a_broken_saturation_input_fails(tmp_path, damage):
     elif damage == "no node":
         nodes.write_text(nodes.read_text().replace("xdut.tail", "xdut.tails"))
     elif damage == "garbled node":
-        nodes.write_text(nodes.read_text().replace("busn = ", "busn = x"))
+        nodes.write_text(nodes.read_text().replace("\t0.68\n", "\t0.68x\n"))
     elif damage == "short show row":
         show.write_text(show.read_text().replace("-4e-4", ""))
     elif damage == "no nodes file":
@@ -252,6 +257,9 @@ def test_a_broken_saturation_input_fails(tmp_path, damage):
         (tmp_path / "sat_show_-31.txt").unlink()
     elif damage == "no cells":
         (tmp_path / "cells.spice").unlink()
+    elif damage == "sweep ends in nan":
+        sweep = tmp_path / "sat_nodes_all-31.txt"
+        sweep.write_text(sweep.read_text().replace("\t0.68\n", "\tnan\n"))
     elif damage == "unknown model":
         (tmp_path / "cells.spice").write_text(CELLS.replace("nmos_slvt", "slvt"))
     else:
@@ -268,16 +276,17 @@ def test_a_cell_without_signal_path_names_fails(tmp_path):
 
 
 def test_saturation_of_a_real_ngspice_run():
-    # checks.txt holds the margins that the run itself printed from @n...[vdssat] and v()
+    # checks.txt holds the margins that the run itself printed from @n...[vdssat] and v(), at an
+    # op and at the last point of a DC sweep, whose first point gives other margins
     folder = Path(__file__).parent / "cases" / "saturation"
     expected = {}
     for line in (folder / "checks.txt").read_text().splitlines():
-        _, device, vdssat, margin = line.split()
-        expected[device] = (float(vdssat), float(margin))
-    found = taps.saturation(folder, codes=["0"])
-    assert sorted(device.label for device in found.measured) == ["xdut.nq1", "xsum.nl1"]
+        _, code, device, vdssat, margin = line.split()
+        expected[device, code] = (float(vdssat), float(margin))
+    found = taps.saturation(folder, codes=["0", "all31"])
+    assert sorted((device.label, device.code) for device in found.measured) == sorted(expected)
     for device in found.measured:
-        vdssat, margin = expected[device.label]
+        vdssat, margin = expected[device.label, device.code]
         assert device.vdssat == pytest.approx(vdssat, rel=1e-6)
         assert device.margin == pytest.approx(margin, abs=2e-6)
-    assert found.worst.label == "xsum.nl1"
+    assert (found.worst.label, found.worst.code) == ("xsum.nl1", "all31")

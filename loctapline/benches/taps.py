@@ -8,6 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from loctapline import spice
+from loctapline.benches import slicer_trim
 from loctapline.model import measure as blocks
 
 FULL_SCALE = 31
@@ -195,21 +196,17 @@ def read_instances(path, cells):
 
 
 def read_nodes(path):
-    """Node voltages from 'print all' after an op: every line 'name = value'."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path} is missing")
-    nodes = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3 or fields[1] != "=":
-            raise ValueError(f"{path}: cannot read {line.strip()!r}")
-        try:
-            nodes[fields[0].lower()] = float(fields[2])
-        except ValueError:
-            raise ValueError(f"{path}: cannot read {line.strip()!r}") from None
+    """Node voltages of the last point of an ASCII raw file: an op's one point, or the end of
+    the DC sweep that reaches the state with every tap at full scale."""
+    try:
+        names, table = slicer_trim.read_raw(path)
+    except slicer_trim.TrimError as error:
+        raise ValueError(str(error)) from None
+    if len(table) == 0:
+        raise ValueError(f"{path} holds no point")
+    if not np.all(np.isfinite(table[-1])):
+        raise ValueError(f"{path}: its last point holds values that are not finite")
+    nodes = slicer_trim.solution_at(names, table[-1])
     if not nodes:
         raise ValueError(f"{path} holds no node voltages")
     return nodes
