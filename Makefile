@@ -73,9 +73,10 @@ margins: setup netlist
 		$(PYTHON) -m loctapline.plots.margins && exit $$status
 
 # each block's shortest bench at the locked corners and the crossings X1 to X4, into
-# doc/crossings.rst; CROSSINGS_RUNS=DIR keeps the runs outside the tree
+# doc/crossings.rst; CROSSINGS_RUNS=DIR keeps the runs outside the tree, and
+# CROSSINGS_SIMULATIONS=N runs N simulations at once (3 unless given)
 crossings: setup netlist
-	$(PYTHON) -m loctapline.crossings $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS))
+	$(PYTHON) -m loctapline.crossings $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS)) $(if $(CROSSINGS_SIMULATIONS),--simulations $(CROSSINGS_SIMULATIONS))
 
 # the delay-cell codes at the crossings, into data/crossing_codes.json
 crossing-codes: setup netlist
