@@ -749,21 +749,39 @@ of one bench at one corner, or the design's own scratch decks where noted).
   converges in one gmin-stepping pass. The tap deck also solves to reltol 1e-3, which its
   three-digit DC figures allow, and the supply bench finds seed 0 at 1e-3 first and solves it
   again at the full tolerance from there.
-- **Every tap at full scale at X1 (open).** ``make crossings`` on these cells ran every deck at
-  every locked corner and crossing except the tap deck at X1 (ss, 0.735 V, 0 C), whose two
-  operating points with every tap at full scale ended in NaN node voltages ("trouble with node
-  xbias.vbn"), so the target failed and ``doc/crossings.rst`` still holds the run on the earlier
-  cells. The run took 89 minutes of wall time beside the sign-off run. In it the summing node
-  reads 1063 ohm at X3 against 1412 ohm at ss_hot, 75 % of it, where the project holds 75 % or
-  more; the rest of its figures are not tabulated. The bias start-up is the node named in every
-  failure at 0 C, and a start-up that cannot stall an operating point is the next repair.
-- **Slicer trim bench on the new summing node (open).** The bench's model of the summing-node
-  trim, built from the trim bits, misses the front by up to 7 mV on the new node (3.7 mV at
-  ss_cold), so more of the search's decisions must be checked on the front. In the sign-off
-  run of commit 3e64e6e three rounds of checks were not enough at tt (seed 19) and ff_cold (seed
-  14), and the bench stopped. It now allows six. Standalone, ff_cold then reads 2.58 mV with no
-  trim failing, and tt stops at seed 6, where the replica rests 23.8 uV from the front against
-  the bench's 20 uV check.
+- **Every tap at full scale at X1 (closed).** ``make crossings`` on commit 3e64e6e ran every
+  deck at every locked corner and crossing except the tap deck, which failed at X1 (ss, 0.735 V,
+  0 C) and at ss_hot. At X1 the two operating points with every tap at full scale, and at ss_hot
+  the first one at +31, ended in NaN node voltages after every fallback. The error named
+  ``xbias.vbn``, but that is only the first node of the deck's list: every node was NaN, and the
+  bias cell was not the cause. Two things make such a solve fragile. The sources of a segment
+  that is switched off, and the inner nodes of its gate's NAND, are held by leakage alone, which
+  is femtoamperes at 0 C. And a fresh solve starts from nothing, whatever was solved before it.
+  The same deck with one more source in it converged at ss_hot where it had failed, so the
+  outcome followed the ordering of the matrix and not the circuit. Two changes fix it. The five
+  operating points of the saturation margin are now each the last point of a power-up sweep at
+  their codes: the supply and input common mode rise from 0 in steps of 2.5 %, and each point
+  starts from the last. The deck also shunts each node with 300 Mohm instead of 1 Gohm. With
+  those, every solve of the deck converges in its first gmin stepping at the four corners and X1
+  to X4 (scratch runs of the deck on the crossings' netlists). On 1 Gohm with power-up sweeps,
+  code -1 of the gm loop still failed at X1 and ss_hot needed ngspice's transient fallback.
+  Power-up sweeps for every DC figure took 5 to 11 minutes a corner, against under 2 with the
+  300 Mohm shunt. The shunts draw about 3 nA a node. Those on the bias cell and on the tail
+  gates lower the tap current by 0.24 % at tt against 1 Gohm, the full-scale gm by 0.11 % and the
+  path gain by 0.15 %. The saturation margin moves from 81.2 to 80.8 mV at tt. The committed model
+  parameters were measured on the 1 Gohm deck, so their tap table is that much above the deck's
+  figures now. 0.11 % of full scale is about 0.03 of a code, so they are not recorded again.
+- **Slicer trim bench on the new summing node (closed).** The bench's model of the
+  summing-node trim, built from the trim bits, misses the front by up to 7 mV on the new node
+  (3.7 mV at ss_cold), so more of the search's decisions must be checked on the front. In the
+  sign-off run of commit 3e64e6e, three rounds of checks were not enough at tt (seed 19) and at
+  ff_cold (seed 14), and the bench stopped. It now allows six. The sign-off run of commit d42d9ca
+  met the three slicer-offset rows at every corner. Standalone, tt had stopped at seed 6, where
+  the replica rested 23.8 uV from the front against the bench's 20 uV check. That run lacked
+  signoff's options: a standalone header had the corner's models and parameters but not the
+  configuration's ``reltol=1e-4`` and seed. Standalone headers now carry both
+  (``loctapline.spice``). Under ``signoff sim`` at tt the bench reads 2.69 mV over 20 seeds, with
+  no trim failing.
 - **Target levels on the re-sized taps.** A weight code is worth more on the new taps (the
   summing node's transresistance rose from 936 to 1426 ohm at ss_hot and from 1332 to 1672 ohm at
   ss_cold), so the rule of the earlier target levels was run again from reset at each corner on

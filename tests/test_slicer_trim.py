@@ -310,6 +310,25 @@ def test_raw_solution_keeps_the_nodes_of_one_point(tmp_path):
     assert slicer_trim.solution_at(names, table[1]) == {"x": 1.0, "xsum.stack_p": 0.62}
 
 
+def test_raw_solutions_keep_every_point_in_order(tmp_path):
+    (tmp_path / "a.raw").write_text(RAW)
+    assert slicer_trim.raw_solutions(tmp_path / "a.raw") == [
+        {"x": 0.0, "xsum.stack_p": 0.61}, {"x": 1.0, "xsum.stack_p": 0.62}]
+
+
+@pytest.mark.parametrize("damage", ["nan in the first point", "nan in the last point", "no point"])
+def test_raw_solutions_without_a_finite_point_fail(tmp_path, damage):
+    if damage == "no point":
+        text = RAW.replace("No. Points: 2", "No. Points: 0").split("Values:")[0] + "Values:\n"
+    elif damage == "nan in the first point":
+        text = RAW.replace("0.61", "nan")
+    else:
+        text = RAW.replace("0.62", "nan")
+    (tmp_path / "a.raw").write_text(text)
+    with pytest.raises(slicer_trim.TrimError):
+        slicer_trim.raw_solutions(tmp_path / "a.raw")
+
+
 def test_garbled_raw_fails(tmp_path):
     (tmp_path / "a.raw").write_text(RAW.replace("0.62", "?"))
     with pytest.raises(slicer_trim.TrimError):

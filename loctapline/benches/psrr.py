@@ -112,14 +112,9 @@ def read_point(path, names):
 def read_nodes(path):
     """The plain nodes of every point of an ASCII raw file, one dict a point."""
     try:
-        names, table = slicer_trim.read_raw(path)
+        rows = slicer_trim.raw_solutions(path)
     except slicer_trim.TrimError as error:
         raise PsrrError(str(error)) from None
-    if len(table) == 0:
-        raise PsrrError(f"{path} holds no point")
-    if not np.all(np.isfinite(table)):
-        raise PsrrError(f"{path}: values that are not finite")
-    rows = [slicer_trim.solution_at(names, row) for row in table]
     missing = [node for node in ("slp", "sln") if node not in rows[0]]
     if missing:
         raise PsrrError(f"{path} has no {', '.join(missing)}")

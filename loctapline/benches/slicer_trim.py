@@ -193,6 +193,16 @@ def read_raw(path):
     return names, table
 
 
+def raw_solutions(path):
+    """The plain nodes of every point of an ASCII raw file, one dict a point, every value finite."""
+    names, table = read_raw(path)
+    if len(table) == 0:
+        raise TrimError(f"{path} holds no point")
+    if not np.all(np.isfinite(table)):
+        raise TrimError(f"{path}: values that are not finite")
+    return [solution_at(names, row) for row in table]
+
+
 def solution_at(names, row):
     """The plain nodes of one point: a device's inner nodes and branch currents are left out."""
     out = {}

@@ -196,17 +196,12 @@ def read_instances(path, cells):
 
 
 def read_nodes(path):
-    """Node voltages of the last point of an ASCII raw file: an op's one point, or the end of
-    the DC sweep that reaches the state with every tap at full scale."""
+    """Node voltages of the last point of an ASCII raw file, the end of a state's power-up
+    sweep."""
     try:
-        names, table = slicer_trim.read_raw(path)
+        nodes = slicer_trim.raw_solutions(path)[-1]
     except slicer_trim.TrimError as error:
         raise ValueError(str(error)) from None
-    if len(table) == 0:
-        raise ValueError(f"{path} holds no point")
-    if not np.all(np.isfinite(table[-1])):
-        raise ValueError(f"{path}: its last point holds values that are not finite")
-    nodes = slicer_trim.solution_at(names, table[-1])
     if not nodes:
         raise ValueError(f"{path} holds no node voltages")
     return nodes
