@@ -20,8 +20,8 @@ locked corners and at ``data/crossing_codes.json`` at the crossings, and no benc
 reads trained weights. A deck that fails at any corner fails the whole run, so no table
 is written with a gap.
 
-The tables below come from commit 2213abf. The run took 89 CPU minutes
-and 30 minutes of wall time with 3 simulations at once.
+The tables below come from commit ff90f87. The run took 85 CPU minutes
+and 12 minutes of wall time with 7 simulations at once.
 
 Termination, loaded by DCELL1, DCELL2 and tap 0 (return loss against 100 ohm):
 
@@ -45,14 +45,14 @@ Bias cell alone (vbd against 0.25 VDD / (7.0 kohm rscale)):
 corner  vbd  vbd to  vbf  supply
         uA   nominal uA   uA
 ======= ==== ======= ==== ======
-tt      24.7 0.987   20.9 134
-ss_hot  20.8 1.005   21.6 123
-ss_cold 20.3 0.982   16.0 107
-ff_cold 30.5 0.987   23.8 159
-X1      22.5 0.987   17.6 118
-X2      28.1 1.004   29.5 167
-X3      27.6 0.988   29.6 170
-X4      22.6 0.989   16.5 114
+tt      24.7 0.987   24.6 137
+ss_hot  20.7 1.005   20.6 122
+ss_cold 20.3 0.982   20.2 112
+ff_cold 30.5 0.987   30.4 166
+X1      22.5 0.987   22.5 123
+X2      28.1 1.004   27.9 165
+X3      27.6 0.987   27.3 167
+X4      22.6 0.989   22.5 121
 ======= ==== ======= ==== ======
 
 Delay cell at the codes recorded for each corner and crossing:
@@ -61,33 +61,33 @@ Delay cell at the codes recorded for each corner and crossing:
 corner  dcode gcode delay ripple compression DC gain current
                     ps    ps     %           dB      mA
 ======= ===== ===== ===== ====== =========== ======= =======
-tt      15    4     49.45 1.42   3.6         -0.05   3.09
-ss_hot  9     2     50.25 2.21   4.8         -0.95   2.57
-ss_cold 10    4     49.25 0.97   3.2         +0.26   2.46
-ff_cold 24    5     50.38 1.77   3.4         +0.10   3.86
-X1      11    5     49.65 1.43   2.7         +0.02   2.80
-X2      20    1     50.08 2.12   5.9         -0.49   3.57
-X3      17    0     49.43 2.21   4.2         -1.55   3.33
-X4      12    7     49.06 2.38   3.8         +0.24   2.91
+tt      15    4     49.33 1.38   3.6         -0.05   3.09
+ss_hot  9     2     50.13 2.16   4.8         -0.95   2.57
+ss_cold 10    4     49.14 0.91   3.2         +0.26   2.46
+ff_cold 24    5     50.24 1.71   3.4         +0.10   3.86
+X1      11    5     49.54 1.39   2.7         +0.02   2.80
+X2      20    1     49.96 2.06   5.9         -0.49   3.57
+X3      17    0     49.29 2.15   4.2         -1.55   3.33
+X4      12    7     48.93 2.27   3.8         +0.24   2.91
 ======= ===== ===== ===== ====== =========== ======= =======
 
 At X3 the code sweep finds no gcode within 1.0 dB of -0.05 dB (gains -1.55, -1.89, -2.23, -2.55, -2.86, -3.16, -3.46, -3.74), so the cell runs there at the gcode whose gain lies nearest tt's.
 
 Taps into the summing node (path gain and compression at full scale, 300 mVppd):
 
-======= ========= ======== ========== ========= ======== =========
-corner  gm at +31 tap      tap        path gain path     gm change
-        mS        compr. % current mA at +31    compr. % 1/V
-======= ========= ======== ========== ========= ======== =========
-tt      1.935     6.4      0.510      2.08      13.5     -0.18
-ss_hot  1.543     4.5      0.431      1.49      9.8      +0.18
-ss_cold 1.695     5.8      0.378      2.28      11.9     +0.41
-ff_cold 2.284     7.2      0.624      1.98      14.2     -0.89
-X1      1.717     6.2      0.444      2.29      12.7     -0.11
-X2      2.068     4.9      0.626      1.40      11.0     -0.42
-X3      1.854     3.9      0.498      1.11      7.1      +0.52
-X4      1.697     7.0      0.462      1.72      12.8     -1.88
-======= ========= ======== ========== ========= ======== =========
+======= ========= ======== ========== ========= ======== ========= ==========
+corner  gm at +31 tap      tap        path gain path     gm change saturation
+        mS        compr. % current mA at +31    compr. % 1/V       margin mV
+======= ========= ======== ========== ========= ======== ========= ==========
+tt      1.952     6.5      0.165      2.46      12.7     -0.18     81
+ss_hot  1.530     5.2      0.138      2.08      11.6     -0.03     79
+ss_cold 1.738     5.8      0.132      2.73      10.3     +0.27     106
+ff_cold 2.350     7.1      0.207      2.31      13.8     -0.63     57
+X1      1.752     5.9      0.150      2.70      10.9     -0.07     96
+X2      2.014     5.0      0.192      1.61      10.6     -0.56     46
+X3      1.906     4.2      0.180      1.90      9.5      +0.37     31
+X4      1.795     7.3      0.155      1.99      13.3     -1.23     30
+======= ========= ======== ========== ========= ======== ========= ==========
 
 Summing node with five taps at code 0 and three slicers:
 
@@ -95,14 +95,14 @@ Summing node with five taps at code 0 and three slicers:
 corner  Rt   bandwidth output trim range trim step   noise  offset change
         ohm  GHz       CM V   mV         mV (least)  mV rms mV/V
 ======= ==== ========= ====== ========== =========== ====== =============
-tt      1039 21.8      0.398  -84/+83    2.65 (2.48) 3.65   +1.1
-ss_hot  937  17.9      0.376  -70/+70    2.22 (2.05) 3.18   +3.3
-ss_cold 1326 18.7      0.378  -77/+77    2.45 (2.28) 3.84   +3.5
-ff_cold 822  28.4      0.418  -80/+79    2.51 (2.38) 3.34   -1.9
-X1      1299 19.2      0.418  -89/+88    2.81 (2.65) 3.94   +1.5
-X2      635  26.3      0.375  -70/+69    2.20 (2.03) 2.90   +0.3
-X3      586  23.1      0.374  -52/+52    1.66 (1.51) 2.33   +3.8
-X4      937  24.8      0.418  -66/+66    2.10 (2.02) 3.58   -4.6
+tt      1324 20.0      0.385  -122/+121  3.85 (3.57) 2.08   +1.0
+ss_hot  1426 16.0      0.349  -109/+108  3.44 (3.16) 2.39   +1.2
+ss_cold 1672 17.4      0.370  -116/+116  3.68 (3.41) 2.25   +4.5
+ff_cold 1022 25.0      0.407  -122/+120  3.83 (3.57) 1.84   -3.2
+X1      1629 17.8      0.408  -134/+133  4.24 (3.95) 2.23   +2.8
+X2      817  24.2      0.346  -90/+89    2.86 (2.63) 2.02   -3.0
+X3      1070 18.5      0.348  -104/+103  3.28 (2.97) 1.99   +3.9
+X4      1102 21.7      0.408  -102/+101  3.22 (3.04) 2.18   -8.1
 ======= ==== ========= ====== ========== =========== ====== =============
 
 Data slicer threshold against trim code at the summing node's output common mode:
@@ -111,14 +111,14 @@ Data slicer threshold against trim code at the summing node's output common mode
 corner  input threshold threshold  threshold   step        threshold
         CM V  code 0 mV code 21 mV code 127 mV mV (least)  change mV/V
 ======= ===== ========= ========== =========== =========== ===========
-tt      0.398 -44.4     1.6        245.9       2.29 (2.02) 5.2
-ss_hot  0.376 -41.1     1.9        223.6       2.08 (1.87) 6.3
-ss_cold 0.378 -41.0     1.6        227.0       2.11 (1.82) 5.5
-ff_cold 0.418 -48.5     1.5        276.8       2.56 (2.24) 5.2
-X1      0.418 -45.6     1.6        246.9       2.30 (2.03) 4.8
-X2      0.375 -43.4     1.7        242.3       2.25 (2.00) 5.9
-X3      0.374 -40.8     2.6        227.1       2.11 (1.83) 8.2
-X4      0.418 -48.7     1.1        273.5       2.54 (2.24) 3.8
+tt      0.385 -47.6     1.7        266.0       2.47 (2.19) 5.4
+ss_hot  0.349 -48.0     2.2        264.6       2.46 (2.19) 6.7
+ss_cold 0.370 -43.2     1.7        241.3       2.24 (1.97) 5.6
+ff_cold 0.407 -51.4     1.6        295.1       2.73 (2.41) 5.4
+X1      0.408 -48.0     1.7        262.7       2.45 (2.17) 4.9
+X2      0.346 -51.7     2.1        289.4       2.69 (2.43) 6.6
+X3      0.348 -47.4     3.0        266.7       2.47 (2.15) 9.2
+X4      0.408 -51.4     1.2        290.6       2.69 (2.41) 3.9
 ======= ===== ========= ========== =========== =========== ===========
 
 Clock path:
@@ -153,4 +153,4 @@ X3      0 of 104    0 of 52     378.4        16.8          25.9        58.6
 X4      0 of 104    0 of 52     387.9        10.7          15.8        83.9
 ======= =========== =========== ============ ============= =========== =====
 
-At X3 the summing-node transresistance is 586 ohm, 63 % of 937 ohm at ss_hot, so it is not within 25 % of ss_hot's.
+At X3 the summing-node transresistance is 1070 ohm, 75 % of 1426 ohm at ss_hot, so it is within 25 % of ss_hot's.
