@@ -3,15 +3,19 @@
 .param dvdd=0 supply={vdd+dvdd}
 
 * SUPPLY AND BIAS
-* Supply and input common mode follow vpower, so that a DC sweep of it powers the slice up.
+* Supply and input common mode rise with vpower from 0 to 1 and hold above it, so that a DC
+* sweep of vpower powers the slice up and every point starts from the last one.
 vpower power 0 dc 1
-esupply vdd 0 power 0 {supply}
-evcm vcm 0 power 0 {0.71*supply}
+bsupply vdd 0 v = {supply} * min(v(power), 1)
+bvcm vcm 0 v = {0.71*supply} * min(v(power), 1)
 xbias vbd vbf vdd 0 bias
 
 * SOURCE
-* The L-pad's 25 ohm shunt leg a side, as tap 0 sees it.
-vdiff diff 0 dc 0 ac 1
+* The L-pad's 25 ohm shunt leg a side, as tap 0 sees it. vdiff sets the differential input of
+* the full-scale curve and of the AC analysis. Above vpower = 1.0125 bstep adds 5 mV for each
+* 0.025 of vpower, so a sweep of vpower from 0 to 1.075 ends at -5, 0 and +5 mV at full supply.
+vdiff diff0 0 dc 0 ac 1
+bstep diff diff0 v = v(power) > 1.0125 ? 0.2 * (v(power) - 1.05) : 0
 ep srcp vcm diff 0 0.5
 en srcn vcm diff 0 -0.5
 rsp srcp inp 25
@@ -52,14 +56,13 @@ vone one 0 {supply}
 xsum busp busn outp outn one 0 0 0 0 0 vbf vdd 0 sumnode
 
 * The sources of a segment switched off, and the inner nodes of its gate's NAND, are held by
-* leakage alone. With a 1 Gohm shunt on every node, a fresh operating point still ended in NaN
-* after every fallback for some codes (code -1 at X1, the first point at +31 at ss_hot), while
-* with 300 Mohm every one converges in its first gmin stepping at the four corners and X1 to X4.
-* The shunts draw about 3 nA a node, and those on the bias cell and on the tail gates lower the
-* tap current by 0.24 % at tt against 1 Gohm (gm at full scale 0.11 %, path gain 0.15 %).
-* KLU lost the operating point after the supply-step reset at ss_hot, where the sparse
-* solver's own pivoting finds it, so this short deck takes the latter.
-.options sparse abstol=1e-10 vntol=1e-5 rshunt=3e8
+* leakage alone, and a fresh operating point of this deck converged or ended in NaN after every
+* fallback depending on the code and on the order of the matrix (code -1 at X1, the first point
+* at +31 and then the supply step at ss_hot). So every DC figure is read at the end of a power-up
+* sweep, and only the full-scale curve and the two AC points solve afresh. A 1 Gohm shunt on
+* every node draws under 1 nA. KLU lost the operating point after the supply-step reset at
+* ss_hot, where the sparse solver's own pivoting finds it, so this short deck takes the latter.
+.options sparse abstol=1e-10 vntol=1e-5 rshunt=1e9
 * At ss_cold a fresh operating point at code 31 ran out of iterations at the bias start-up
 * node with reltol 1e-4. These DC figures need three digits, so the deck solves to 1e-3.
 .options reltol=1e-3
@@ -67,9 +70,8 @@ xsum busp busn outp outn one 0 0 0 0 0 vbf vdd 0 sumnode
 set wr_singlescale
 
 * The operating points that the saturation margin reads are the last points of power-up
-* sweeps at their codes (vpower from 0 to 1 in steps of 0.025, each point starting from the
-* last one), written as ASCII raw files (sat_nodes_*.txt) beside the show of their devices. A fresh operating
-* point with every tap at full scale ended in NaN at X1 on a 1 Gohm shunt.
+* sweeps at their codes (vpower from 0 to 1 in steps of 0.025), written as ASCII raw files
+* (sat_nodes_*.txt) beside the show of their devices.
 set filetype=ascii
 
 * +31 on the tap under test, with the bus and output common mode
@@ -108,15 +110,19 @@ wrdata curve.txt i(vsensep)-i(vsensen)
 wrdata path.txt v(outp)-v(outn)
 
 * small-signal gm, tap current and path gain at zero, at each magnitude bit of either sign,
-* at full scale and at two codes that check the superposition
+* at full scale and at two codes that check the superposition; each from the last three points
+* of a power-up sweep, at -5, 0 and +5 mV
 foreach code 0 1 2 4 8 16 31 21 -1 -2 -4 -8 -16 -31 -11
   alter vcode dc = $code
-  dc vdiff -5m 5m 5m
-  let gm = (i(vsensep)[2] - i(vsensen)[2] - i(vsensep)[0] + i(vsensen)[0]) / 0.01
+  dc vpower 0 1.075 0.025
+  let hi = length(v(power)) - 1
+  let mid = hi - 1
+  let lo = hi - 2
+  let gm = (i(vsensep)[hi] - i(vsensen)[hi] - i(vsensep)[lo] + i(vsensen)[lo]) / 0.01
   echo "GM $code $&gm"
-  let drawn = -(i(vsensep)[1] + i(vsensen)[1])
+  let drawn = -(i(vsensep)[mid] + i(vsensen)[mid])
   echo "CURRENT $code $&drawn"
-  let gain = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0]) / 0.01
+  let gain = (v(outp)[hi] - v(outn)[hi] - v(outp)[lo] + v(outn)[lo]) / 0.01
   echo "PATH $code $&gain"
 end
 
@@ -128,16 +134,20 @@ foreach code 31 0
   echo "CAP $code $&cap"
 end
 
-* full-scale gm 35 mV either side of the supply
+* full-scale gm 35 mV either side of the supply, at +31 as the deck states it
 alterparam dvdd=0.035
 reset
-dc vdiff -0.005 0.005 0.005
-let gm = (i(vsensep)[2] - i(vsensen)[2] - i(vsensep)[0] + i(vsensen)[0]) / 0.01
+dc vpower 0 1.075 0.025
+let hi = length(v(power)) - 1
+let lo = hi - 2
+let gm = (i(vsensep)[hi] - i(vsensen)[hi] - i(vsensep)[lo] + i(vsensen)[lo]) / 0.01
 echo "gm_high = $&gm"
 alterparam dvdd=-0.035
 reset
-dc vdiff -0.005 0.005 0.005
-let gm = (i(vsensep)[2] - i(vsensen)[2] - i(vsensep)[0] + i(vsensen)[0]) / 0.01
+dc vpower 0 1.075 0.025
+let hi = length(v(power)) - 1
+let lo = hi - 2
+let gm = (i(vsensep)[hi] - i(vsensen)[hi] - i(vsensep)[lo] + i(vsensen)[lo]) / 0.01
 echo "gm_low = $&gm"
 .endc
 .end

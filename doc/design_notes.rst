@@ -761,20 +761,20 @@ of one bench at one corner, or the design's own scratch decks where noted).
   bias cell was not the cause. Two things make such a solve fragile. The sources of a segment
   that is switched off, and the inner nodes of its gate's NAND, are held by leakage alone, which
   is femtoamperes at 0 C. And a fresh solve starts from nothing, whatever was solved before it.
-  The same deck with one more source in it converged at ss_hot where it had failed, so the
-  outcome followed the ordering of the matrix and not the circuit. Two changes fix it. The five
-  operating points of the saturation margin are now each the last point of a power-up sweep at
-  their codes: the supply and input common mode rise from 0 in steps of 2.5 %, and each point
-  starts from the last. The deck also shunts each node with 300 Mohm instead of 1 Gohm. With
-  those, every solve of the deck converges in its first gmin stepping at the four corners and X1
-  to X4 (scratch runs of the deck on the crossings' netlists). On 1 Gohm with power-up sweeps,
-  code -1 of the gm loop still failed at X1 and ss_hot needed ngspice's transient fallback.
-  Power-up sweeps for every DC figure took 5 to 11 minutes a corner, against under 2 with the
-  300 Mohm shunt. The shunts draw about 3 nA a node. Those on the bias cell and on the tail
-  gates lower the tap current by 0.24 % at tt against 1 Gohm, the full-scale gm by 0.11 % and the
-  path gain by 0.15 %. The saturation margin moves from 81.2 to 80.8 mV at tt. The committed model
-  parameters were measured on the 1 Gohm deck, so their tap table is that much above the deck's
-  figures now. 0.11 % of full scale is about 0.03 of a code, so they are not recorded again.
+  Whether it converged followed the code and the order of the matrix, not the circuit: the same
+  deck with one more source in it converged at ss_hot where it had failed. A first repair read
+  the saturation margin from power-up sweeps and shunted every node with 300 Mohm, and every
+  solve converged in scratch runs at the four corners and X1 to X4; in the sign-off run that
+  followed, the fresh solve of the supply step at ss_hot still failed on signoff's own netlist,
+  so the taps, model and lane benches stopped there. Now every DC figure of the deck is read at
+  the end of a power-up sweep: the supply and the input common mode rise from 0 in steps of 2.5 %,
+  each point starting from the last, and for the gm figures three more points step the input by
+  -5, 0 and +5 mV at full supply. Only the full-scale curve and the two AC points solve afresh.
+  On the 1 Gohm shunt the deck then converges at the four corners, X1 to X4 and on the netlists
+  of the sign-off run's taps, model and lane benches at ss_hot, in about 70 s a run, and its
+  figures agree with the fresh solves where those converged (gm at full scale within 0.04 %).
+  The gm at code 0, a leakage figure, is the one figure that follows the path
+  of the solve (0.0002 uS at tt after the sweep, 0.011 uS from a fresh solve).
 - **Slicer trim bench on the new summing node (closed).** The bench's model of the
   summing-node trim, built from the trim bits, misses the front by up to 7 mV on the new node
   (3.7 mV at ss_cold), so more of the search's decisions must be checked on the front. In the
