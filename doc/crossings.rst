@@ -20,8 +20,8 @@ locked corners and at ``data/crossing_codes.json`` at the crossings, and no benc
 reads trained weights. A deck that fails at any corner fails the whole run, so no table
 is written with a gap.
 
-The tables below come from commit ff90f87. The run took 85 CPU minutes
-and 12 minutes of wall time with 7 simulations at once.
+The tables below come from commit 18076a4. The run took 83 CPU minutes
+and 11 minutes of wall time with 8 simulations at once.
 
 Termination, loaded by DCELL1, DCELL2 and tap 0 (return loss against 100 ohm):
 
@@ -79,14 +79,14 @@ Taps into the summing node (path gain and compression at full scale, 300 mVppd):
 corner  gm at +31 tap      tap        path gain path     gm change saturation
         mS        compr. % current mA at +31    compr. % 1/V       margin mV
 ======= ========= ======== ========== ========= ======== ========= ==========
-tt      1.952     6.5      0.165      2.46      12.7     -0.18     81
-ss_hot  1.530     5.2      0.138      2.08      11.6     -0.03     79
-ss_cold 1.738     5.8      0.132      2.73      10.3     +0.27     106
-ff_cold 2.350     7.1      0.207      2.31      13.8     -0.63     57
-X1      1.752     5.9      0.150      2.70      10.9     -0.07     96
-X2      2.014     5.0      0.192      1.61      10.6     -0.56     46
-X3      1.906     4.2      0.180      1.90      9.5      +0.37     31
-X4      1.795     7.3      0.155      1.99      13.3     -1.23     30
+tt      1.954     6.5      0.166      2.46      12.7     -0.18     81
+ss_hot  1.532     5.2      0.139      2.08      11.6     -0.03     78
+ss_cold 1.740     5.8      0.132      2.74      10.3     +0.26     106
+ff_cold 2.352     7.1      0.207      2.32      13.8     -0.63     57
+X1      1.755     5.9      0.150      2.71      10.9     -0.08     96
+X2      2.017     4.9      0.192      1.61      10.6     -0.56     47
+X3      1.908     4.2      0.180      1.90      9.5      +0.36     31
+X4      1.797     7.3      0.155      2.00      13.3     -1.23     30
 ======= ========= ======== ========== ========= ======== ========= ==========
 
 Summing node with five taps at code 0 and three slicers:

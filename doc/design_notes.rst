@@ -623,13 +623,14 @@ Slicer trim bench
 Crossed corners
 ---------------
 
-The specification's ranges also allow slow transistors with fast passives and fast
-transistors with slow passives. We name these crossings X1 to X4 and define them in
+The specification's ranges also allow slow transistors with fast passives and fast transistors
+with slow passives. We name these crossings X1 to X4 and define them in
 ``loctapline/crossings.py``, outside the locked limits. ``make crossings`` runs each block's
 shortest bench once at every locked corner and crossing and writes ``doc/crossings.rst``,
-included below. A full run takes about 85 CPU minutes: 12 minutes of wall time with seven
-simulations at once (``CROSSINGS_SIMULATIONS=7``), about 30 with the default three. A deck that fails at any corner fails the target with the deck and corner named, and the
-file is then left as it was.
+included below. A full run takes about 85 CPU minutes: 11 minutes of wall time with eight
+simulations at once (``CROSSINGS_SIMULATIONS=8``), about 30 with the default three. A deck that
+fails at any corner fails the target with the deck and corner named, and the file is then left
+as it was.
 
 - The delay-cell codes at the crossings come from the project's code sweep, run at each
   crossing with tt's gain as the reference (``make crossing-codes``, 4 to 6 CPU minutes a
@@ -642,16 +643,16 @@ file is then left as it was.
 
 .. include:: crossings.rst
 
-On the committed cells every deck runs at every crossing (commit ff90f87, 85 CPU minutes, 12
-minutes with seven simulations at once). One result is open:
+On the committed cells every deck runs at every crossing (commit 18076a4, 83 CPU minutes, 11
+minutes with eight simulations at once). One result is open:
 
 - **Summing-node transresistance at X3 (closed).** 1070 ohm, 75 % of ss_hot's 1426 ohm, where
   the project holds it within 25 %. On the release 0.3 part 1 cells it was 586 ohm, 63 % of
   937 ohm. The taps and summing node were re-sized together and vbf moved to the V/R reference
   (section "Taps and summing node with headroom"). The trim spans +-104 mV at X3 (+-109 mV at
   ss_hot), and the full-scale path gain is 1.90 against 2.08. The saturation margin of the taps
-  and summing node is least at X4 (30 mV) and X3 (31 mV), against 25 mV held at the locked
-  corners; X2's path gain, 1.61, is the least of the table.
+  and summing node is least at X4 (30 mV) and X3 (31 mV), above the 25 mV that its row holds at
+  the locked corners; X2's path gain, 1.61, is the least of the table.
 - **Delay-cell gain at X3 (open).** No gcode comes within 1 dB of tt's gain. gcode 0, the end
   of the gm3 trim, gives -1.55 dB at dcode 17 for 49.3 ps and 2.15 ps of ripple, so the X3 cell
   runs there.

@@ -581,12 +581,12 @@ switching on. Their findings are R1 to R9. The last column names what covers eac
 
 The faults of the review of release 0.2 that this part repairs are G12 to G14. The sign-off run
 of commit 3e64e6e (``.ci/run`` in a clean clone) met ``saturation_margin`` (57.5 to 105.7 mV)
-and ``supply_rejection`` (21.66 to 25.06 dB) at every locked corner; the sign-off run of commit
-3caf523 is given in the README. ``make crossings`` on commit 3e64e6e stopped at the tap deck at
-X1 and ss_hot, whose fresh operating points ended in NaN. The deck now reaches them by power-up
-sweeps with a 300 Mohm shunt on every node, and ``make crossings`` on commit ff90f87 ran every
-deck at every corner and crossing: X3's transresistance is 1070 ohm, 75 % of ss_hot's, and the
-saturation margin is 30 mV or more at X1 to X4.
+and ``supply_rejection`` (21.66 to 25.06 dB) at every locked corner; the README gives the last
+sign-off run. ``make crossings`` on commit 3e64e6e stopped at the tap deck at X1 and ss_hot,
+whose fresh operating points ended in NaN. The deck now reads every DC figure at the end of a
+power-up sweep, and ``make crossings`` on commit 18076a4 ran every deck at every corner and
+crossing: X3's transresistance is 75 % of ss_hot's, and the saturation margin is 30 mV or more
+at X1 to X4 (``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
