@@ -765,28 +765,30 @@ of one bench at one corner, or the design's own scratch decks where noted).
   Whether it converged followed the code and the order of the matrix, not the circuit: the same
   deck with one more source in it converged at ss_hot where it had failed. A first repair read
   the saturation margin from power-up sweeps and shunted every node with 300 Mohm, and every
-  solve converged in scratch runs at the four corners and X1 to X4; in the sign-off run that
-  followed, the fresh solve of the supply step at ss_hot still failed on signoff's own netlist,
-  so the taps, model and lane benches stopped there. Now every DC figure of the deck is read at
-  the end of a power-up sweep: the supply and the input common mode rise from 0 in steps of 2.5 %,
-  each point starting from the last, and for the gm figures three more points step the input by
-  -5, 0 and +5 mV at full supply. Only the full-scale curve and the two AC points solve afresh.
-  On the 1 Gohm shunt the deck then converges at the four corners, X1 to X4 and on the netlists
-  of the sign-off run's taps, model and lane benches at ss_hot, in about 70 s a run, and its
-  figures agree with the fresh solves where those converged (gm at full scale within 0.04 %).
-  The gm at code 0, a leakage figure, is the one figure that follows the path
-  of the solve (0.0002 uS at tt after the sweep, 0.011 uS from a fresh solve).
-- **Slicer trim bench on the new summing node (closed).** The bench's model of the
-  summing-node trim, built from the trim bits, misses the front by up to 7 mV on the new node
-  (3.7 mV at ss_cold), so more of the search's decisions must be checked on the front. In the
-  sign-off run of commit 3e64e6e, three rounds of checks were not enough at tt (seed 19) and at
-  ff_cold (seed 14), and the bench stopped. It now allows six. The sign-off run of commit d42d9ca
-  met the three slicer-offset rows at every corner. Standalone, tt had stopped at seed 6, where
-  the replica rested 23.8 uV from the front against the bench's 20 uV check. That run lacked
-  signoff's options: a standalone header had the corner's models and parameters but not the
-  configuration's ``reltol=1e-4`` and seed. Standalone headers now carry both
-  (``loctapline.spice``). Under ``signoff sim`` at tt the bench reads 2.69 mV over 20 seeds, with
-  no trim failing.
+  solve converged in scratch runs at the four corners and X1 to X4. In the ``.ci/run`` of that
+  deck (commit 3caf523, stopped once this was seen) the fresh solve of the supply step at ss_hot
+  still failed on signoff's own netlist, so the taps, model and lane benches failed there. Now
+  every DC figure of the deck is read at the end of a power-up sweep: the supply and the input
+  common mode rise from 0 in steps of 2.5 %, each point starting from the last, and for the gm
+  figures three more points step the input by -5, 0 and +5 mV at full supply. Only the
+  full-scale curve and the two AC points solve afresh. On the 1 Gohm shunt the deck then
+  converges at the four corners, at X1 to X4 and on the netlists of that run's taps, model and
+  lane benches at ss_hot, in about 70 s a run, and in the sign-off run of commit 6cdae41 at
+  every corner. Its figures agree with the fresh solves where those converged (gm at full scale
+  within 0.04 %). The gm at code 0, a leakage figure, is the one figure that follows the path of
+  the solve (0.0002 uS at tt after the sweep, 0.011 uS from a fresh solve).
+- **Slicer trim bench on the new summing node (closed).** The bench's model of the summing-node
+  trim, built from the trim bits, misses the front by up to 7 mV on the new node (3.7 mV at
+  ss_cold), so more of the search's decisions must be checked on the front. In the sign-off run
+  of commit 3e64e6e, three rounds of checks were not enough at tt (seed 19) and at ff_cold (seed
+  14), and the bench stopped. It now allows six. The sign-off runs of commits d42d9ca and
+  6cdae41 met the three slicer-offset rows at every corner (2.69, 2.32, 2.23 and 2.40 mV in the
+  latter). Standalone, tt had stopped at seed 6, where the replica rested 23.8 uV from the front
+  against the bench's 20 uV check. That run's header differed from signoff's: it had the
+  corner's models and parameters but not the configuration's ``reltol=1e-4`` and seed, the
+  likely cause. Standalone headers now carry both (``loctapline.spice``); the standalone run has
+  not been made again on them. Under ``signoff sim`` at tt the bench reads 2.69 mV over 20
+  seeds, with no trim failing.
 - **Target levels on the re-sized taps.** A weight code is worth more on the new taps (the
   summing node's transresistance rose from 936 to 1426 ohm at ss_hot and from 1332 to 1672 ohm at
   ss_cold), so the rule of the earlier target levels was run again from reset at each corner on

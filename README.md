@@ -49,32 +49,32 @@ Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the 
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
 figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
-`.ci/run` made it in a clean clone with an empty HOME (commit 3e64e6e), unless its row says
+`.ci/run` made it in a clean clone with an empty HOME (commit 6cdae41), unless its row says
 otherwise. The lane runs compare 160 bits each, and a short noiseless transient proves no error
 rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 92.6 | 60.0 | 115.0 | 77.4 | 50 at the slow corners | schematic |
-| eye width at zero threshold at the slicer input (UI) | 0.76 | 0.56 | 0.76 | 0.64 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 47.9 | 115.1 | | 40 at the slow corners (stretch) | schematic |
+| eye height at the slicer input (mVppd) | 92.6 | 64.2 | 115.0 | 80.2 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.76 | 0.59 | 0.76 | 0.69 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 64.6 | 87.7 | | 40 at the slow corners (stretch) | schematic |
 | energy, clock buffer included (pJ/bit) | 1.07 | 0.86 | 0.82 | 1.40 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 101.1 | 67.6 | 128.3 | 79.3 | | model |
-| model agreement on eye height | 9.2 % | 12.7 % | 11.6 % | 2.5 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -6 5 16 2 -10 | -7 5 18 1 -13 | -6 5 16 2 -10 | -7 4 16 2 -10 | | model |
+| model's eye height at the same codes (mVppd) | 101.1 | 71.8 | 128.3 | 81.8 | | model |
+| model agreement on eye height | 9.2 % | 11.9 % | 11.6 % | 2.0 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -6 5 16 2 -10 | -6 6 17 1 -14 | -6 5 16 2 -10 | -6 5 15 2 -10 | | model |
 | strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 33 23 23 43 | 32 22 22 58 | 32 22 22 42 | | model |
 | dcode, gcode, DLEV (recorded) | 15, 4, 24 | 9, 2, 20 | 10, 4, 36 | 24, 5, 20 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 1447 CPU s, 6.9 s a bit | 1393 CPU s, 6.6 s a bit | 1494 CPU s, 7.1 s a bit | 1442 CPU s, 6.9 s a bit | | schematic |
+| lane simulation, one ngspice thread | 1075 CPU s, 5.1 s a bit | 1020 CPU s, 4.9 s a bit | 1109 CPU s, 5.3 s a bit | 1057 CPU s, 5.0 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 | transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 41.24 | 41.21 | 41.24 | 41.24 | 50 | model |
-| eye height at the slicer input, noise off (mVppd) | 101.1 | 67.6 | 128.3 | 79.1 | | model |
-| eye width at zero threshold, noise off (UI) | 0.76 | 0.57 | 0.76 | 0.63 | | model |
-| timing margin at an estimated 1e-12 error rate (UI) | 0.52 | 0.32 | 0.55 | 0.42 | 0.2 (stretch) | model |
+| eye height at the slicer input, noise off (mVppd) | 101.1 | 71.8 | 128.3 | 81.8 | | model |
+| eye width at zero threshold, noise off (UI) | 0.76 | 0.59 | 0.76 | 0.68 | | model |
+| timing margin at an estimated 1e-12 error rate (UI) | 0.52 | 0.35 | 0.55 | 0.47 | 0.2 (stretch) | model |
 | logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
@@ -91,10 +91,10 @@ referred to the input are printed beside it.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | not measured | 2.32 | 2.23 | 2.58 | 8 | schematic; ff_cold from the standalone run with six rounds |
-| trim states ending in FAIL, over the 20 seeds |  | 0 | 0 | 0 | | schematic; ff_cold from the standalone run with six rounds |
-| slicer input shift from the trained weights, largest of 20 seeds (mV) |  | 32.0 | 40.3 | 45.3 | | schematic; ff_cold from the standalone run with six rounds |
-| least margin of any trim to its range end (mV) |  | 11.1 | 3.6 | 2.5 | | schematic; ff_cold from the standalone run with six rounds |
+| slicer offset after trim, worst of 20 seeds (mV) | 2.69 | 2.32 | 2.23 | 2.40 | 8 | schematic |
+| trim states ending in FAIL, over the 20 seeds | 0 | 0 | 0 | 0 | | schematic |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) | 41.6 | 32.0 | 40.3 | 45.2 | | schematic |
+| least margin of any trim to its range end (mV) | 18.2 | 11.1 | 3.6 | 2.5 | | schematic |
 | supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.90 | 25.06 | 22.50 | 21.66 | 20 | schematic |
 | the same at summing-node trim code 32 (dB) | 23.14 | 22.36 | 20.84 | 22.64 | | schematic |
 | differential input gain over supply gain, trimmed, worst seed (dB) | 19.49 | 19.57 | 20.29 | 18.15 | | schematic |
@@ -114,31 +114,33 @@ referred to the input are printed beside it.
 | channel loss at 5 GHz (dB) | 13.98 | | | | 13.5 to 14.5 | channel model |
 | channel pulse against the FFT of S21 (% of peak) | 0.05 | | | | 5 | channel model |
 
-The slicer trim bench stopped in the sign-off run at tt (seed 19) and ff_cold (seed 14) with
-"the summing-node trim still moved after 3 rounds": on the new summing node its bench model of
-the trim misses the front by up to 7 mV, and three rounds of checks on the front were not
-enough. The bench now allows six rounds. Run standalone after that change (`python3 -m
-loctapline.benches.slicer_trim`), ff_cold reads 2.58 mV with no trim failing, which the table
-gives, and tt stops at seed 6, where the replica rests 23.8 uV from the front against the
-bench's 20 uV check (open in `signoff/pending`).
+The slicer trim bench allows six rounds of checks on the front a seed, since on the re-sized
+summing node its model of the trim misses the front by up to 7 mV. In the sign-off run it met
+every corner with no trim failing.
 
-The `.ci/run` of commit 3e64e6e in a clean clone with an empty HOME passed `make test` (617
-tests) and `make lint`. Its sign-off run met 33 of 40 spec items in 5588 s: every row of the
-lane, the taps' saturation margin and supply rejection at every corner among them. The seven
-it missed are the four flow rows of release 1.0 and the three slicer-offset rows at tt and
-ff_cold above, so the run ends in SIGNOFF FAIL. The three planted faults were each caught. The
-whole run took 108 minutes of wall time with `make crossings` running beside it, against the 30
-minutes aimed at.
+The `.ci/run` of commit 6cdae41 in a clean clone with an empty HOME passed `make test` (628
+tests) and `make lint`. Its sign-off run met 36 of 40 spec items in 3663 s, every row of the
+lane, the slicer offset, the taps' saturation margin and supply rejection at every corner among
+them. The four it missed are the flow rows of release 1.0, each in `signoff/pending`, so the run
+ends in SIGNOFF OPEN. The three planted faults were each caught (687 s). The whole run took 74
+minutes of wall time (4421 s) and 7.3 CPU hours, read from the machine's counters over the run
+with nothing else running, against the 30 minutes aimed at. At ss_hot and ff_cold the logic
+froze other weights than in the sign-off run of commit 3e64e6e (w0 to w4 -6 6 17 1 -14 against
+-7 5 18 1 -13 at ss_hot), although the re-built tap deck reads the same tap figures as the
+earlier one to 0.005 % (scratch runs at tt and ss_cold): DATA freezes one sample of the
+sign-sign dither (`lms_frozen_mean` in `signoff/pending`).
+
+`make crossings` (commit 18076a4, `doc/crossings.rst`) runs each block's shortest bench at the
+locked corners and the crossings X1 to X4, and every deck runs at every one. The summing node
+keeps 75 % of its ss_hot transresistance at X3, and the taps and summing node keep 30 mV or more
+beyond vdssat at every crossing.
 
 Open in this release, each in `signoff/pending` with its reason:
 
 - The summing node has no common-mode rejection of its own at 2.5 GHz. A common-mode sink on
   the bus was tried and made supply rejection worse, so it was left out, and supply rejection
   is met without it, carried by the saturated tap supply and loads.
-- `make crossings` runs each block at the locked corners and the crossings X1 to X4. On these
-  cells every deck ran except the tap deck at X1, whose operating points with every tap at full
-  scale did not converge, so `doc/crossings.rst` still holds the run on the earlier cells. In
-  the new run the summing node keeps 75 % of its ss_hot transresistance at X3.
+- At X3 no gcode brings the delay cell within 1 dB of tt's gain; gcode 0 gives -1.55 dB.
 - The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
   saturation-margin row covers the taps and the summing node.
 - The trims still null a muted state that DATA never runs in, and the slicer trim bench runs a
