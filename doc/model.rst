@@ -155,45 +155,74 @@ Model bench
 -----------
 
 ``python3 -m loctapline.benches.model`` runs the measurement step at its corner (through
-``Corner.from_env()`` under signoff, or with ``--corner NAME``), builds the harness, trains for
-40,000 words with the supply step, and runs the trained codes open loop for the eye and the
-pulse. It prints:
+``Corner.from_env()`` under signoff, or with ``--corner NAME``) and builds the harness once.
+On that parameter file and build it trains for 40,000 words with the supply step under each of
+the noise seeds 1 to 8, four Verilator runs at a time, each seed in its own folder
+(``seed1`` to ``seed8``). Every seed's frozen codes are run open loop with noise off for the eye.
 
-==========================  =================================================================
-figure                      meaning
-==========================  =================================================================
-``settle_us``               settle time from reset release
-``settled``                 1 when the rule above is met inside the run
-``eye_height_mv``           inner eye height at the slicer input over four PRBS7 periods,
-                            noise off, the lane's measurement
-``eye_width_ui``            width of the same eye open at zero threshold
-``timing_margin_ui``        statistical eye width at an estimated 1e-12
-``clock_jitter_ps``         jitter assumed there
-``noise_mv``                noise assumed there
-``cursor_delay_ps``         ``t_c`` from the starting pulse
-``eye_centre_ps``           trained eye centre
-``clock_path_ps``           ``sa_clock_path_s``
-``bench_clock_delay_ps``    eye centre less the clock path
-``weight0`` .. ``weight4``  trained signed weights
-``strim`` .. ``rtrim``      trained trims
-``dcode``, ``gcode``        codes written at the start
-``final_state``             state at the end of the run
-``loop_assertion_errors``   loop checks that failed
-==========================  =================================================================
+The frozen eye depends on the seed, because sign-sign LMS dithers and DATA freezes the weights
+at one point of it. We therefore take the worst seed, the one with the least eye (the lower
+seed on a tie), for every figure that describes one trained lane: settle time, eye, timing
+margin and codes. A seed that ends outside DATA, has an assertion error, stops or has no eye
+fails the bench with an ``Error:`` line after the per-seed figures are printed, and is never
+left out of the worst.
 
-``loctapline.benches.model.lane_comparison(corner, folder)`` trains the model the same way and
-returns the trained codes, the bench clock phase and the model's eye height on the 210-bit run
-that the transistor lane sends, measured exactly as the lane measures its own.
+At the worst seed's codes, each odd tap is also moved by -2, -1, +1 and +2 codes (held within
+-31 to 31) and the eye is measured again, noise off. The odd taps settle at the mean of their
+neighbours rather than at a direction of their own, and these eyes show what that costs.
+
+The bench prints:
+
+==============================  =============================================================
+figure                          meaning
+==============================  =============================================================
+``eye_height_worst_mv``         least frozen eye over the eight seeds
+``eye_height_spread_mv``        largest frozen eye less the least
+``worst_seed``                  seed of the least eye
+``seeds``                       seeds trained and measured
+``eye_height_seedN_mv``         frozen eye of seed N
+``seedN_weight0`` ..            frozen weights and trims of seed N
+``seedN_rtrim``
+``odd_tapK_minus2_eye_mv`` ..   eye with weight K (1 or 3) moved by -2, -1, +1 or +2 codes
+``odd_tapK_plus2_eye_mv``
+``settle_us``                   settle time from reset release
+``settled``                     1 when the rule above is met inside the run
+``eye_height_mv``               inner eye height at the slicer input over four PRBS7 periods,
+                                noise off, the lane's measurement
+``eye_width_ui``                width of the same eye open at zero threshold
+``timing_margin_ui``            statistical eye width at an estimated 1e-12
+``clock_jitter_ps``             jitter assumed there
+``noise_mv``                    noise assumed there
+``cursor_delay_ps``             ``t_c`` from the starting pulse
+``eye_centre_ps``               trained eye centre
+``clock_path_ps``               ``sa_clock_path_s``
+``bench_clock_delay_ps``        eye centre less the clock path
+``weight0`` .. ``weight4``      trained signed weights
+``strim`` .. ``rtrim``          trained trims
+``dcode``, ``gcode``            codes written at the start
+``final_state``                 state at the end of the run
+``loop_assertion_errors``       loop checks that failed
+==============================  =============================================================
+
+Every figure from ``settle_us`` down is taken on the worst seed, and the printout says which
+seed that is in a comment line ahead of them.
+
+``loctapline.benches.model.lane_comparison(corner, folder)`` trains the same eight seeds, picks
+the worst by the same frozen eye and returns its seed, its codes, the bench clock phase and the
+model's eye height on the 210-bit run that the transistor lane sends, measured exactly as the
+lane measures its own.
 
 The harness takes 45 to 55 s to build with Verilator on two jobs, longer than the 10 to 20 s we
 aimed at, because the Verilator runtime and the timing scheduler are compiled with every build.
-A 40,000-word run takes about 30 s.
+A 40,000-word run takes about 30 s, so the eight seeds add about a minute on four cores to a
+bench that used to train once. On recorded parameters the whole bench took 83 s at tt and 89 s
+at ss_hot on an 8-core machine shared with other runs, against 57 s for one seed.
 
 .. image:: img/training.png
 
-``python3 -m loctapline.plots.training`` draws the trace of the tt run and
-``python3 -m loctapline.plots.bathtub`` its statistical eye, from the folder that the model bench
-leaves.
+``python3 -m loctapline.plots.training`` draws the trace of seed 1 of the tt run and
+``python3 -m loctapline.plots.bathtub`` the statistical eye of its worst seed, from the folder
+that the model bench leaves.
 
 .. image:: img/bathtub.png
 
@@ -201,10 +230,10 @@ Agreement with the transistors
 ------------------------------
 
 The lane bench (``python3 -m loctapline.benches.lane``) trains the logic on the model at its
-corner through ``lane_comparison`` and runs the corner's transistor lane with exactly the trained
-codes, its bench clock at the model's eye centre less the clock path. Both eyes are measured by
-the lane's eye measurement on the same 210-bit PRBS7 run and the same bits, with the model's
-noise off. Each height is the largest inner height at the slicer input over one UI of phases
+corner through ``lane_comparison`` and runs the corner's transistor lane with exactly the codes
+of the worst seed (printed as ``model_seed``), its bench clock at the model's eye centre less the
+clock path. Both eyes are measured by the lane's eye measurement on the same 210-bit PRBS7 run
+and the same bits, with the model's noise off. Each height is the largest inner height at the slicer input over one UI of phases
 centred on the model's eye centre. The agreement is
 
 ``model_agreement_pct = 100 x |model eye height - transistor eye height| / transistor eye height``

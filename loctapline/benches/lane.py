@@ -300,7 +300,7 @@ def main(argv=None):
         print(f"tap_polarity_errors = {len(inverted)}")
         raise spice.SimulationError(f"taps {inverted} respond with the wrong sign at code +31")
 
-    # codes and clock phase from the logic trained on the model
+    # codes and clock phase of the worst noise seed on the model
     codes = lane_codes(comparison["codes"])
     centre = comparison["eye_centre_s"]
     clock_path = comparison["clock_path_s"]
@@ -357,6 +357,7 @@ def main(argv=None):
     for name in ["strim", "etrim", "otrim", "rtrim", "dcode", "gcode"]:
         figures[name] = codes[name]
     figures["dlev"] = comparison["codes"]["dlev"]
+    figures["model_seed"] = comparison["seed"]
     figures["model_settled"] = int(comparison["settled"])
     figures["model_final_state"] = comparison["codes"]["state"]
     figures["model_eye_height_mv"] = 1e3 * comparison["eye_height_v"]

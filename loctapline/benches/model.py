@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -25,6 +26,12 @@ HISTOGRAM_STEP_V = 50e-6
 DELAY_CODES = spice.ROOT / "data/delay_codes.json"
 TARGET_LEVELS = spice.ROOT / "data/target_levels.json"
 DLEV_MAX = 127                   # DLEV is a 7-bit register
+SEEDS = tuple(range(1, 9))       # noise seeds of the closed loop
+SEED_WORKERS = 4                 # Verilator runs at once
+ODD_TAPS = (1, 3)
+ODD_STEPS = {"minus2": -2, "minus1": -1, "plus1": 1, "plus2": 2}
+WEIGHT_MAX = 31
+TRIM_NAMES = ("strim", "etrim", "otrim", "rtrim")
 
 
 # STATISTICAL EYE
@@ -142,6 +149,16 @@ def measured_params(corner, folder):
 
 # RUNS
 
+class Harness(NamedTuple):
+    binary: Path
+    params: dict
+    params_file: Path
+    dcode: int
+    gcode: int
+    dlev: int
+    supply_step_v: float
+
+
 class Training(NamedTuple):
     binary: Path
     params: dict
@@ -154,8 +171,8 @@ class Training(NamedTuple):
     supply_step_v: float
 
 
-def train(corner, folder, params_file=None, dlev=None, words=40000, seed=1):
-    """Measure the blocks, build the harness and train the logic on the model."""
+def harness(corner, folder, params_file=None, dlev=None):
+    """Measure the blocks (unless a parameter file is given) and build the harness."""
     folder = Path(folder)
     if params_file is None:
         params_file = measured_params(corner, folder / "params")
@@ -166,13 +183,23 @@ def train(corner, folder, params_file=None, dlev=None, words=40000, seed=1):
     dcode, gcode = delay_codes(corner)
     if dlev is None:
         dlev = target_level(corner)
-    step = supply_step(corner)
-    trace, start, log = loop.run_loop(binary, params_file, folder / "loop", dcode, gcode, step,
-                                      words=words, seed=seed, dlev=dlev)
+    return Harness(binary, params, Path(params_file), dcode, gcode, dlev, supply_step(corner))
+
+
+def train_on(setup, folder, words=40000, seed=1):
+    """Train the logic on the built harness with one noise seed."""
+    trace, start, log = loop.run_loop(setup.binary, setup.params_file, Path(folder) / "loop",
+                                      setup.dcode, setup.gcode, setup.supply_step_v,
+                                      words=words, seed=seed, dlev=setup.dlev)
     codes = loop.trained_codes(trace)
-    codes.update(dcode=dcode, gcode=gcode, dlev=dlev)
-    return Training(binary, params, Path(params_file), trace, loop.settle(trace), codes, start,
-                    loop.assertion_errors(log), step)
+    codes.update(dcode=setup.dcode, gcode=setup.gcode, dlev=setup.dlev)
+    return Training(setup.binary, setup.params, setup.params_file, trace, loop.settle(trace), codes,
+                    start, loop.assertion_errors(log), setup.supply_step_v)
+
+
+def train(corner, folder, params_file=None, dlev=None, words=40000, seed=1):
+    """Measure the blocks, build the harness and train the logic on the model."""
+    return train_on(harness(corner, folder, params_file, dlev), folder, words, seed)
 
 
 def prbs_eye(training, folder, ui_count, name):
@@ -205,23 +232,132 @@ def timing_margin(training, folder):
     return worst, sigma, jitter, (t, pulse, t_cursor)
 
 
-def lane_comparison(corner, folder, params_file=None):
-    """Trained codes, bench clock phase and the model's eye on the lane's own 210-bit run.
+# NOISE SEEDS
 
-    The eye is measured as the lane bench measures its own, noise off, at the trained codes,
-    so the two heights can be compared.
+class SeedRun(NamedTuple):
+    seed: int
+    training: Training
+    eye_result: eye.EyeResult
+    start: loop.StartUp
+
+
+def run_seed(setup, folder, seed):
+    """Train with one noise seed in its own folder and measure the frozen eye, noise off."""
+    seed_folder = Path(folder) / f"seed{seed}"
+    training = train_on(setup, seed_folder, seed=seed)
+    result, start, _ = prbs_eye(training, seed_folder / "open", EYE_UI, "prbs")
+    return SeedRun(seed, training, result, start)
+
+
+def run_seeds(setup, folder, seeds=SEEDS, workers=SEED_WORKERS):
+    """Every seed's run by seed, or the error that stopped it."""
+    def one(seed):
+        try:
+            return run_seed(setup, folder, seed)
+        except (loop.ModelError, rtl.LogicError, OSError, ValueError) as error:
+            return error
+
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(zip(seeds, pool.map(one, seeds)))
+
+
+def seed_failure(run):
+    """Why a seed's training failed, or None."""
+    if isinstance(run, BaseException):
+        return f"the run stopped: {run}"
+    reasons = []
+    if run.training.codes["state"] != loop.DATA_STATE:
+        reasons.append(f"state {run.training.codes['state']} at the end, not DATA")
+    if run.training.assertion_errors:
+        reasons.append(f"{run.training.assertion_errors} assertion errors")
+    return " and ".join(reasons) or None
+
+
+def worst_seed(runs, seeds=SEEDS):
+    """The seed of least frozen eye (the lower seed on a tie) and every seed's eye height.
+
+    Every seed must have trained into DATA without an assertion error and must have a finite
+    eye height. Otherwise the selection fails and names each seed that did not.
+    """
+    problems = []
+    heights = {}
+    for seed in seeds:
+        if seed not in runs:
+            problems.append(f"seed {seed}: no run")
+            continue
+        reason = seed_failure(runs[seed])
+        if reason:
+            problems.append(f"seed {seed}: {reason}")
+            continue
+        height = getattr(runs[seed].eye_result, "height_v", None)
+        if not isinstance(height, (float, np.floating)) or not np.isfinite(height):
+            problems.append(f"seed {seed}: no eye height ({height!r})")
+            continue
+        heights[seed] = float(height)
+    if problems:
+        raise loop.ModelError("; ".join(problems))
+    if not heights:
+        raise loop.ModelError("no seed to choose from")
+    return min(heights, key=lambda seed: (heights[seed], seed)), heights
+
+
+def stepped_codes(codes, tap, step):
+    """Codes with one weight moved by step, held inside the weight range."""
+    name = f"weight{tap}"
+    moved = int(np.clip(codes[name] + step, -WEIGHT_MAX, WEIGHT_MAX))
+    return dict(codes, **{name: moved})
+
+
+def odd_tap_eyes(training, folder):
+    """Eye, noise off, with each odd tap moved off its frozen code; heights by figure name."""
+    eyes = {}
+    for tap in ODD_TAPS:
+        for label, step in ODD_STEPS.items():
+            name = f"odd_tap{tap}_{label}"
+            moved = training._replace(codes=stepped_codes(training.codes, tap, step))
+            result, _, _ = prbs_eye(moved, folder, EYE_UI, name)
+            eyes[f"{name}_eye_mv"] = result.height_v * 1e3
+    return eyes
+
+
+def lane_comparison(corner, folder, params_file=None):
+    """Codes of the worst seed, bench clock phase and the model's eye on the lane's 210-bit run.
+
+    Every seed is trained and its frozen eye measured as the model bench measures it. The lane
+    eye of the worst seed is then measured as the lane bench measures its own, noise off, so the
+    two heights can be compared.
     """
     folder = Path(folder)
-    training = train(corner, folder, params_file)
-    result, start, _ = prbs_eye(training, folder / "open", LANE_UI, "lane_run")
+    setup = harness(corner, folder, params_file)
+    runs = run_seeds(setup, folder)
+    seed, _ = worst_seed(runs)
+    training = runs[seed].training
+    result, start, _ = prbs_eye(training, folder / f"seed{seed}" / "open", LANE_UI, "lane_run")
     centre = start.cursor_delay_s + result.best_phase_s
-    return {"codes": training.codes, "settled": training.settle.settled,
+    return {"seed": seed, "codes": training.codes, "settled": training.settle.settled,
             "eye_height_v": result.height_v, "eye_centre_s": centre,
             "clock_path_s": start.clock_path_s,
             "bench_clock_delay_s": centre - start.clock_path_s}
 
 
 # BENCH
+
+def seed_figures(runs):
+    """Each seed's frozen eye and codes, for the seeds that ran."""
+    figures = {}
+    for seed, run in runs.items():
+        if isinstance(run, BaseException):
+            continue
+        figures[f"eye_height_seed{seed}_mv"] = run.eye_result.height_v * 1e3
+        for name in [f"weight{tap}" for tap in range(5)] + list(TRIM_NAMES):
+            figures[f"seed{seed}_{name}"] = run.training.codes[name]
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
@@ -230,7 +366,6 @@ def main(argv=None):
     parser.add_argument("--params", help="a parameter file to use instead of measuring the blocks")
     parser.add_argument("--dlev", type=int,
                         help="DLEV written before training, in place of data/target_levels.json")
-    parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
 
     corner = spice.corner_named(args.corner) if args.corner else spice.Corner.from_env()
@@ -238,13 +373,34 @@ def main(argv=None):
         raise spice.SimulationError("--params is for standalone runs only")
     folder = Path(args.folder or spice.run_folder(f"model_{corner.name}"))
 
-    training = train(corner, folder, args.params, args.dlev, seed=args.seed)
+    # every seed on one parameter file and one build
+    setup = harness(corner, folder, args.params, args.dlev)
+    runs = run_seeds(setup, folder)
+    per_seed = seed_figures(runs)
+    try:
+        seed, heights = worst_seed(runs)
+    except loop.ModelError:
+        print_figures(per_seed)
+        raise
+
+    # worst seed
+    worst = runs[seed]
+    training = worst.training
+    eye_result, start = worst.eye_result, worst.start
     run_words = len(training.trace["word"])
-    eye_result, start, _ = prbs_eye(training, folder / "open", EYE_UI, "prbs")
-    stat, sigma, jitter, _ = timing_margin(training, folder / "open")
+    seed_folder = folder / f"seed{seed}"
+    stat, sigma, jitter, _ = timing_margin(training, seed_folder / "open")
     centre = start.cursor_delay_s + eye_result.best_phase_s
 
     figures = {
+        "eye_height_worst_mv": heights[seed] * 1e3,
+        "eye_height_spread_mv": (max(heights.values()) - min(heights.values())) * 1e3,
+        "worst_seed": seed,
+        "seeds": len(heights),
+    }
+    figures.update(per_seed)
+    figures.update(odd_tap_eyes(training, seed_folder / "odd_taps"))
+    worst_figures = {
         "settle_us": loop.settle_us(training.settle, run_words),
         "settled": int(training.settle.settled),
         "run_words": run_words,
@@ -260,15 +416,18 @@ def main(argv=None):
         "final_state": training.codes["state"],
         "loop_assertion_errors": training.assertion_errors,
     }
-    for name in ("weight0", "weight1", "weight2", "weight3", "weight4", "strim", "etrim", "otrim",
-                 "rtrim", "dcode", "gcode", "dlev"):
-        figures[name] = training.codes[name]
+    for name in [f"weight{tap}" for tap in range(5)] + list(TRIM_NAMES) + ["dcode", "gcode", "dlev"]:
+        worst_figures[name] = training.codes[name]
+    figures.update(worst_figures)
+
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     np.savez_compressed(folder / "bathtub.npz", phases_s=stat.phases_s, error_rate=stat.error_rate,
                         width_ui=stat.width_ui, sigma_v=sigma, jitter_s=jitter, target=TARGET_BER,
-                        corner=corner.name)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+                        corner=corner.name, seed=seed)
+    print_figures({name: figures[name] for name in figures if name not in worst_figures})
+    print(f"# settle, eye, timing and codes below are those of seed {seed}, the worst frozen eye "
+          f"of {len(heights)}")
+    print_figures(worst_figures)
     return 0
 
 

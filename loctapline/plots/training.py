@@ -46,7 +46,7 @@ def plot(source, target, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--source", default=str(spice.ROOT / "build/runs/model_tt/loop/trace.txt"))
+    parser.add_argument("--source", default=str(spice.ROOT / "build/runs/model_tt/seed1/loop/trace.txt"))
     parser.add_argument("--target", default=str(spice.ROOT / "doc/img/training.png"))
     parser.add_argument("--title", default="Training on the model at tt, 35 mV supply step")
     args = parser.parse_args(argv)

@@ -1,0 +1,236 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from loctapline import spice
+from loctapline.benches import model
+from loctapline.measure.eye import EyeResult
+from loctapline.model import loop
+
+START = loop.StartUp("tt", 3.4e-9, 20e-12, 3.38e-9)
+CODES = {"weight0": -6, "weight1": 4, "weight2": 15, "weight3": 2, "weight4": -11,
+         "strim": 32, "etrim": 22, "otrim": 22, "rtrim": 46, "state": 10,
+         "dcode": 15, "gcode": 4, "dlev": 24}
+
+
+def eye_of(height_v):
+    return EyeResult(height_v, 0.5, 0.0, height_v)
+
+
+def seed_run(seed, height_v, state=loop.DATA_STATE, assertion_errors=0, codes=None):
+    codes = dict(codes or CODES, state=state)
+    settle = loop.Settle(True, 100, {}, {})
+    training = model.Training(Path("binary"), {}, Path("params.txt"), {"word": np.arange(10)},
+                              settle, codes, START, assertion_errors, 0.035)
+    return model.SeedRun(seed, training, eye_of(height_v), START)
+
+
+def runs_of(heights_mv, changes=None):
+    runs = {}
+    for seed, height in heights_mv.items():
+        runs[seed] = seed_run(seed, height * 1e-3, **(changes or {}).get(seed, {}))
+    return runs
+
+
+# WORST SEED
+
+@pytest.mark.parametrize("heights", [
+    {1: 69.2, 2: 64.1, 3: 45.1, 4: 63.8},
+    {1: 45.1, 2: 64.1, 3: 69.2, 4: 63.8},
+])
+def test_worst_is_the_least_eye_in_either_order(heights):
+    seed, found = model.worst_seed(runs_of(heights), seeds=(1, 2, 3, 4))
+    assert heights[seed] == 45.1
+    assert found[seed] == pytest.approx(45.1e-3)
+    assert len(found) == 4
+
+
+def test_worst_over_eight_seeds_and_insertion_order():
+    heights = dict(zip(model.SEEDS, [69.2, 64.1, 53.0, 63.8, 64.1, 45.2, 45.1, 69.2]))
+    forward = model.worst_seed(runs_of(heights))
+    backward = model.worst_seed(runs_of(dict(reversed(list(heights.items())))))
+    assert forward[0] == backward[0] == 7
+
+
+def test_a_closed_eye_is_the_worst():
+    seed, _ = model.worst_seed(runs_of({1: 12.0, 2: -3.0}), seeds=(1, 2))
+    assert seed == 2
+
+
+def test_a_tie_goes_to_the_lower_seed():
+    heights = {6: 45.1, 3: 45.1, 1: 69.2}
+    seed, _ = model.worst_seed(runs_of(heights), seeds=(1, 3, 6))
+    assert seed == 3
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"state": 15}, "state 15"),
+    ({"assertion_errors": 2}, "2 assertion errors"),
+])
+def test_a_failed_seed_fails_even_with_the_best_eye(change, message):
+    heights = {1: 45.1, 2: 90.0, 3: 60.0}
+    runs = runs_of(heights, {2: change})
+    with pytest.raises(loop.ModelError, match=f"seed 2: .*{message}"):
+        model.worst_seed(runs, seeds=(1, 2, 3))
+
+
+def test_a_seed_whose_run_stopped_fails():
+    runs = runs_of({1: 45.1, 2: 60.0})
+    runs[2] = loop.ModelError("loop_top ended without $finish")
+    with pytest.raises(loop.ModelError, match="seed 2: the run stopped: loop_top ended"):
+        model.worst_seed(runs, seeds=(1, 2))
+
+
+def test_every_failed_seed_is_named():
+    runs = runs_of({1: 45.1, 2: 60.0, 3: 70.0}, {1: {"state": 15}, 3: {"assertion_errors": 1}})
+    with pytest.raises(loop.ModelError, match="seed 1: .*seed 3: "):
+        model.worst_seed(runs, seeds=(1, 2, 3))
+
+
+def test_a_missing_seed_fails():
+    runs = runs_of({1: 60.0, 2: 45.1})
+    with pytest.raises(loop.ModelError, match="seed 3: no run"):
+        model.worst_seed(runs, seeds=(1, 2, 3))
+
+
+@pytest.mark.parametrize("height", [None, float("nan"), float("inf"), "45.1"])
+def test_a_missing_or_garbled_eye_fails(height):
+    runs = runs_of({1: 60.0, 2: 45.1})
+    runs[2] = runs[2]._replace(eye_result=EyeResult(height, 0.5, 0.0, 0.0))
+    with pytest.raises(loop.ModelError, match="seed 2: no eye height"):
+        model.worst_seed(runs, seeds=(1, 2))
+
+
+def test_no_seeds_fails():
+    with pytest.raises(loop.ModelError):
+        model.worst_seed({}, seeds=())
+
+
+# SEED RUNS
+
+def test_each_seed_runs_in_its_own_folder(tmp_path, monkeypatch):
+    calls = []
+
+    def train_on(setup, folder, words=40000, seed=1):
+        calls.append((Path(folder), seed))
+        return seed_run(seed, 0.05).training
+
+    def prbs_eye(training, folder, ui_count, name):
+        assert ui_count == model.EYE_UI
+        return eye_of(0.05), START, None
+
+    monkeypatch.setattr(model, "train_on", train_on)
+    monkeypatch.setattr(model, "prbs_eye", prbs_eye)
+    runs = model.run_seeds(None, tmp_path)
+    assert sorted(runs) == list(model.SEEDS)
+    assert sorted(calls) == [(tmp_path / f"seed{seed}", seed) for seed in model.SEEDS]
+
+
+def test_a_seed_that_stops_is_kept_as_its_error(tmp_path, monkeypatch):
+    def run_seed(setup, folder, seed):
+        if seed == 5:
+            raise loop.ModelError("loop_top failed (exit 1)")
+        return seed_run(seed, 0.05 + seed * 1e-3)
+
+    monkeypatch.setattr(model, "run_seed", run_seed)
+    runs = model.run_seeds(None, tmp_path)
+    assert isinstance(runs[5], loop.ModelError)
+    with pytest.raises(loop.ModelError, match="seed 5: the run stopped"):
+        model.worst_seed(runs)
+
+
+# ODD TAPS
+
+@pytest.mark.parametrize("weight, step, moved", [
+    (4, -2, 2), (4, 1, 5), (30, 2, 31), (31, 1, 31), (-30, -2, -31), (-31, -1, -31),
+])
+def test_stepped_codes_move_one_weight_inside_the_range(weight, step, moved):
+    codes = dict(CODES, weight3=weight)
+    stepped = model.stepped_codes(codes, 3, step)
+    assert stepped["weight3"] == moved
+    assert codes["weight3"] == weight
+    assert {name: value for name, value in stepped.items() if name != "weight3"} == \
+        {name: value for name, value in codes.items() if name != "weight3"}
+
+
+def test_odd_tap_eyes_follow_the_moved_weight(tmp_path, monkeypatch):
+    seen = []
+
+    def prbs_eye(training, folder, ui_count, name):
+        codes = training.codes
+        seen.append((name, ui_count))
+        return eye_of(1e-3 * (50 + codes["weight1"] - CODES["weight1"])
+                      + 1e-4 * (codes["weight3"] - CODES["weight3"])), START, None
+
+    monkeypatch.setattr(model, "prbs_eye", prbs_eye)
+    eyes = model.odd_tap_eyes(seed_run(1, 0.05).training, tmp_path)
+    assert eyes["odd_tap1_minus2_eye_mv"] == pytest.approx(48.0)
+    assert eyes["odd_tap1_plus1_eye_mv"] == pytest.approx(51.0)
+    assert eyes["odd_tap3_minus1_eye_mv"] == pytest.approx(49.9)
+    assert eyes["odd_tap3_plus2_eye_mv"] == pytest.approx(50.2)
+    assert len(eyes) == 8
+    assert {ui for _, ui in seen} == {model.EYE_UI}
+
+
+# FIGURES AND THE BENCH
+
+def test_seed_figures_name_each_seed_and_skip_a_stopped_one():
+    runs = runs_of({1: 60.0, 2: 45.1})
+    runs[3] = loop.ModelError("stopped")
+    figures = model.seed_figures(runs)
+    assert figures["eye_height_seed1_mv"] == pytest.approx(60.0)
+    assert figures["eye_height_seed2_mv"] == pytest.approx(45.1)
+    assert figures["seed2_weight4"] == -11 and figures["seed1_rtrim"] == 46
+    assert "eye_height_seed3_mv" not in figures and "seed3_weight0" not in figures
+
+
+def test_bench_fails_on_a_failed_seed(tmp_path, monkeypatch, capsys):
+    def run_seed(setup, folder, seed):
+        return seed_run(seed, 0.06, state=15 if seed == 8 else loop.DATA_STATE)
+
+    monkeypatch.setattr(model, "harness", lambda *args: None)
+    monkeypatch.setattr(model, "run_seed", run_seed)
+    with pytest.raises(loop.ModelError, match="seed 8: state 15"):
+        model.main(["--corner", "tt", "--params", "unused.txt", "--folder", str(tmp_path)])
+    assert "eye_height_seed8_mv = 60" in capsys.readouterr().out
+    assert not (tmp_path / "figures.json").exists()
+
+
+# LANE SELECTION
+
+@pytest.mark.parametrize("heights, worst", [
+    ([69.2, 64.1, 45.1, 63.8, 64.1, 45.2, 53.0, 69.2], 3),
+    ([45.2, 53.0, 69.2, 69.2, 64.1, 63.8, 45.1, 64.1], 7),
+])
+def test_lane_takes_the_codes_of_the_worst_seed(tmp_path, monkeypatch, heights, worst):
+    measured = []
+
+    def run_seed(setup, folder, seed):
+        codes = dict(CODES, weight2=10 + seed)
+        return seed_run(seed, heights[seed - 1] * 1e-3, codes=codes)
+
+    def prbs_eye(training, folder, ui_count, name):
+        measured.append((training.codes["weight2"], ui_count, Path(folder)))
+        return EyeResult(0.048, 0.5, -7e-12, 0.047), START, None
+
+    monkeypatch.setattr(model, "harness", lambda *args: None)
+    monkeypatch.setattr(model, "run_seed", run_seed)
+    monkeypatch.setattr(model, "prbs_eye", prbs_eye)
+    result = model.lane_comparison(spice.corner_named("tt"), tmp_path)
+    assert result["seed"] == worst
+    assert result["codes"]["weight2"] == 10 + worst
+    assert measured == [(10 + worst, model.LANE_UI, tmp_path / f"seed{worst}" / "open")]
+    assert result["eye_height_v"] == pytest.approx(0.048)
+    assert result["eye_centre_s"] == pytest.approx(3.4e-9 - 7e-12)
+    assert result["bench_clock_delay_s"] == pytest.approx(3.4e-9 - 7e-12 - 20e-12)
+
+
+def test_lane_fails_on_a_failed_seed(tmp_path, monkeypatch):
+    def run_seed(setup, folder, seed):
+        return seed_run(seed, 0.05, assertion_errors=3 if seed == 2 else 0)
+
+    monkeypatch.setattr(model, "harness", lambda *args: None)
+    monkeypatch.setattr(model, "run_seed", run_seed)
+    with pytest.raises(loop.ModelError, match="seed 2: 3 assertion errors"):
+        model.lane_comparison(spice.corner_named("tt"), tmp_path)
