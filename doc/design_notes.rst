@@ -619,6 +619,17 @@ Slicer trim bench
   code whose threshold reaches the slicer input. The bench still runs a Python copy of the
   sequence, and the trims still null the muted state (``failed_trim_seeds`` and
   ``trim_in_data_state`` in ``signoff/pending``).
+- **Trim sequence run on the logic (fixed).** The bench found each seed's codes with a Python
+  copy of the sequencer's searches, and a seed whose trims ended in FAIL was still measured as
+  an offset. It now runs ``rx_sequencer`` itself in Verilator (``benches/trim_sequence.sv``)
+  from reset to DATA or FAIL, on tables of the decision counts at every strim and slicer code,
+  and still takes every decision that the summing-node model could get wrong on the front. A
+  seed that ends in FAIL is reported with its state and cause, counted in
+  ``slicer_trim.failed_seeds`` (row ``slicer_failed_seeds``, at most 0) and kept out of every
+  other figure. The threshold at the code where a slicer's trim failed is simulated before the
+  seed counts as failed. Under ``signoff sim`` at tt the 20 seeds end on the codes of the
+  Python copy, and the worst offset is still 2.69 mV with no seed failing. The trims still
+  null the muted state (``trim_in_data_state``).
 
 Crossed corners
 ---------------

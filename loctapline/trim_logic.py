@@ -59,16 +59,6 @@ class Step(NamedTuple):
     summing: bool = False       # the summing node's null against that slicer
 
 
-class Trims(NamedTuple):
-    strim: int                  # in DATA, from RETRIM2's null
-    first_strim: int            # from TRIM_SUM
-    nulls: tuple                # TRIM_SUM's null against each slicer
-    codes: tuple                # even, odd and the error slicer's null after RETRIM2
-    target: int                 # rtrim in DATA: the error null plus dlev
-    steps: tuple                # every search in the order the sequencer runs them
-    fails: tuple                # (state, cause) of every failure, in order
-
-
 def run(steps, fails, state, slicer, high, votes, summing=False, keep_end=False):
     found = search(0, high, votes)
     steps.append(Step(state, slicer, found, summing))
@@ -87,37 +77,6 @@ def sum_trim(sum_votes: Callable, state="TRIM_SUM", keep_end=False):
                       lambda code, s=slicer: sum_votes(s, code), True, keep_end)
                   for slicer in range(3))
     return (min(nulls) + max(nulls)) >> 1, nulls, steps, fails
-
-
-def sequence(sum_votes: Callable, slicer_votes: Callable, dlev: int):
-    """The trims of rx_sequencer from TRIM_SUM to RETRIM2.
-
-    sum_votes(slicer, strim, trained) gives the votes for a higher strim with every slicer at
-    code 21, and slicer_votes(slicer, code, trained) the votes for a higher slicer code, which
-    raises its threshold. RETRIM and RETRIM2 return the slicers to code 21 and null the summing
-    node again with the weights held before they trim the slicers. The logic stops at its first
-    failure, but here every state runs, so that the codes it would have reached are still
-    known. A failure at a range end is cause 1 to 4 as in rx_pkg, a target above 127 cause 5."""
-    first_strim, nulls, steps, fails = sum_trim(lambda slicer, code: sum_votes(slicer, code, False))
-    strim = first_strim
-    target = None
-    for state, trained in [("TRIM_EVEN", False), ("TRIM_ODD", False), ("TRIM_ERROR", False),
-                           ("RETRIM", True), ("RETRIM2", True)]:
-        slicers = {"TRIM_EVEN": [0], "TRIM_ODD": [1], "TRIM_ERROR": [2]}.get(state, [0, 1, 2])
-        if trained:
-            strim, _, renull_steps, _ = sum_trim(
-                lambda slicer, code: sum_votes(slicer, code, True), state, keep_end=True)
-            steps += renull_steps
-        codes = []
-        for slicer in slicers:
-            codes.append(run(steps, fails, state, slicer, SLICER_MAX,
-                             lambda code, s=slicer, t=trained: slicer_votes(s, code, t)))
-            if slicer == 2:
-                target = codes[-1] + dlev
-                if target > TARGET_MAX:
-                    fails.append((state, 5))
-    final = tuple(step.search.code for step in steps[-3:])
-    return Trims(strim, first_strim, nulls, final, target, tuple(steps), tuple(fails))
 
 
 def expected_votes(margin, noise):

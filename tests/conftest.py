@@ -33,3 +33,10 @@ def ascii_raw(names, rows):
 def raw_text():
     """The writer of an ASCII raw file, as text."""
     return ascii_raw
+
+
+@pytest.fixture(scope="session")
+def trim_harness(tmp_path_factory):
+    """The trim sequence harness on the logic's sequencer, built once."""
+    from loctapline import trim_sequence
+    return trim_sequence.build(tmp_path_factory.mktemp("trim_sequence"))

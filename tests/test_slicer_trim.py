@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from loctapline import rtl, spice, trim_logic
+from loctapline import rtl, spice, trim_logic, trim_sequence
 from loctapline.benches import slicer_trim
 
 HERE = Path(__file__).resolve().parent
@@ -99,18 +99,10 @@ def test_expected_votes():
         trim_logic.expected_votes(0.0, 0.0)
 
 
-# SEQUENCE
+# SUMMING-NODE NULL
 
 def nulls_of(nulls):
     return lambda slicer, strim: 64 if strim < nulls[slicer] else 0
-
-
-def sum_nulls(first, trained):
-    return lambda slicer, strim, on: 64 if strim < (trained if on else first)[slicer] else 0
-
-
-def slicers_at(codes):
-    return lambda slicer, code, trained: 64 if code < codes[trained][slicer] else 0
 
 
 def test_summing_node_takes_the_midpoint_rounded_down():
@@ -120,47 +112,6 @@ def test_summing_node_takes_the_midpoint_rounded_down():
     assert fails == []
     assert trim_logic.sum_trim(nulls_of((12, 11, 12)))[0] == 11
     assert trim_logic.sum_trim(nulls_of((40, 3, 20)))[0] == 21
-
-
-def test_sequence_nulls_the_summing_node_again_with_the_weights_and_adds_dlev():
-    codes = {False: (10, 30, 12), True: (25, 17, 33)}
-    trims = trim_logic.sequence(sum_nulls((30, 32, 34), (40, 44, 46)), slicers_at(codes), dlev=24)
-    assert trims.first_strim == 32
-    assert trims.strim == 43
-    assert trims.nulls == (30, 32, 34)
-    assert trims.codes == (25, 17, 33)
-    assert trims.target == 57
-    assert trims.fails == ()
-    states = [(step.state, step.summing) for step in trims.steps]
-    assert states == ([("TRIM_SUM", True)] * 3 + [("TRIM_EVEN", False), ("TRIM_ODD", False),
-                                                  ("TRIM_ERROR", False)]
-                      + [("RETRIM", True)] * 3 + [("RETRIM", False)] * 3
-                      + [("RETRIM2", True)] * 3 + [("RETRIM2", False)] * 3)
-    assert [step.search.code for step in trims.steps[3:6]] == [10, 30, 12]
-    assert [step.search.code for step in trims.steps[6:9]] == [40, 44, 46]
-
-
-def test_sequence_names_each_failure():
-    codes = {False: (43, 20, 0), True: (20, 20, 20)}
-    trims = trim_logic.sequence(sum_nulls((64, 32, 32), (32, 32, 32)), slicers_at(codes), dlev=20)
-    assert trims.fails == (("TRIM_SUM", 1), ("TRIM_EVEN", 2), ("TRIM_ERROR", 4))
-    high_target = trim_logic.sequence(sum_nulls((32, 32, 32), (32, 32, 32)), slicers_at(
-        {False: (21, 21, 21), True: (21, 21, 40)}), dlev=100)
-    assert high_target.target == 140
-    assert ("RETRIM", 5) in high_target.fails and ("RETRIM2", 5) in high_target.fails
-
-
-@pytest.mark.parametrize("trained, strim", [((64, 64, 60), 61), ((-1, 3, 5), 2)])
-def test_a_summing_null_at_a_range_end_in_retrim_stands_without_failing(trained, strim):
-    # a null past either end stops there, unbalanced, and the slicers take the rest
-    codes = {False: (21, 21, 21), True: (21, 21, 21)}
-    trims = trim_logic.sequence(sum_nulls((30, 32, 34), trained), slicers_at(codes), dlev=20)
-    assert trims.strim == strim
-    assert trims.fails == ()
-    ends = [step.search for step in trims.steps if step.summing and step.state == "RETRIM"]
-    assert any(found.fail for found in ends)
-    first = trim_logic.sequence(sum_nulls(trained, trained), slicers_at(codes), dlev=20)
-    assert first.fails[0] == ("TRIM_SUM", 1)
 
 
 # DECK OUTPUTS
@@ -366,8 +317,11 @@ def test_table_scales_the_shape_through_a_measured_code():
 
 # WORST OVER THE SEEDS
 
+REACHED_DATA = trim_sequence.Sequence((), (), "DATA", "RESET", 0, (32, 21, 21, 41))
+
+
 def result(seed, offsets, margins=()):
-    return slicer_trim.SeedResult(seed, None, 0.0, tuple(offsets), (2e-3,) * 3, 0.0,
+    return slicer_trim.SeedResult(seed, REACHED_DATA, 0.0, tuple(offsets), (2e-3,) * 3, 0.0,
                                   list(margins), 0.39, 0.0, 0.0, [])
 
 
@@ -396,35 +350,151 @@ def test_nothing_to_pick_or_nan_fails():
         slicer_trim.worst_margin([result(1, [0.0] * 3, [("x", 1, math.nan)])])
 
 
-# SUMMING-NODE NULL WITH THE WEIGHTS
+
+
+# ROUNDS ON THE FRONT
+# A front away from its model (curved, and moved by the weights) and slicers steeper than their
+# shape: the rounds must end where the logic ends on the front's own levels and thresholds.
+
+ZERO = [0.0, 5e-3, -6e-3]
+MODELLED = (np.arange(64) - 32) * 2.4e-3
+LINEAR_SHAPE = slicer_trim.Shape(np.array([0.0, 1.9e-3, 0.0]))
+
 
 def true_level(code, on, shift):
     return (code - 32) * 2.4e-3 + 0.02e-3 * (code - 32) ** 2 / 32 + (shift if on else 0.0)
 
 
-def front(shift, asked):
-    def exact_states(wanted, _):
-        asked.extend(wanted)
-        return [slicer_trim.State(true_level(code, on, shift), 0.4, np.zeros(2), np.zeros(2))
+def true_threshold(slicer, code, zero=ZERO):
+    return zero[slicer] + 1.96e-3 * (code - 21) + 0.004e-3 * (code - 21) ** 2
+
+
+class Front:
+    def __init__(self, shift, zero=ZERO):
+        self.shift, self.zero = shift, zero
+        self.states, self.checks = [], []
+
+    def exact_states(self, wanted, _):
+        self.states.extend(wanted)
+        return [slicer_trim.State(true_level(code, on, self.shift), 0.4, np.zeros(2), np.zeros(2))
                 for code, on in wanted]
-    return exact_states
+
+    def thresholds(self, state, checks, _):
+        self.checks.extend(checks)
+        return [true_threshold(check.slicer, check.code, self.zero) for check in checks]
+
+
+def sequence_runner(harness, folder, zero=ZERO):
+    def sequence_of(levels, thresholds, index):
+        found = trim_sequence.tables(levels, zero, thresholds, slicer_trim.blocks.SLICER_NOISE_V)
+        return trim_sequence.run(harness, folder, found, 20, f"round{index}")
+    return sequence_of
+
+
+def on_the_front(harness, folder, shift, zero=ZERO):
+    """The logic on the front's own levels and thresholds at every code."""
+    levels = [[true_level(code, on, shift) for code in range(64)] for on in (False, True)]
+    thresholds = [[true_threshold(slicer, code, zero) for code in range(43)] for slicer in range(3)]
+    found = trim_sequence.tables(levels, zero, thresholds, slicer_trim.blocks.SLICER_NOISE_V)
+    return trim_sequence.run(harness, folder, found, 20, "truth")
+
+
+def rounds(harness, folder, shift, zero=ZERO, guess=0.0):
+    front = Front(shift, zero)
+    tables = [slicer_trim.Table(zero[slicer], LINEAR_SHAPE) for slicer in range(3)]
+    found = slicer_trim.trim_rounds(1, MODELLED, zero, guess, tables,
+                                    sequence_runner(harness, folder, zero), front.exact_states,
+                                    front.thresholds)
+    return found, front, tables
 
 
 @pytest.mark.parametrize("shift", [21.3e-3, -33.0e-3, 0.2])
-def test_the_retrim_null_follows_the_front_with_the_weights(shift):
-    zero = [0.0, 5e-3, -6e-3]
-    modelled = (np.arange(64) - 32) * 2.4e-3
-    asked, exact = [], {}
-    first, _ = slicer_trim.sum_trim(1, modelled, zero, front(shift, asked), exact)
-    moved = exact[(first, True)].level - exact[(first, False)].level
-    strim, votes = slicer_trim.sum_trim(1, modelled + moved, zero, front(shift, asked), exact, True)
-
-    def truth(slicer, code):
-        return trim_logic.expected_votes(zero[slicer] - true_level(code, True, shift),
-                                         slicer_trim.blocks.SLICER_NOISE_V)
-    expected = trim_logic.sum_trim(truth, keep_end=True)[0]
-    assert strim == expected
-    assert (strim, True) in exact
-    assert strim != first
+def test_rounds_end_where_the_logic_ends_on_the_front(trim_harness, tmp_path, shift):
+    found, front, tables = rounds(trim_harness, tmp_path, shift)
+    truth = on_the_front(trim_harness, tmp_path, shift)
+    assert found.sequence.codes == truth.codes
+    assert [search.code for search in found.sequence.searches] == [
+        search.code for search in truth.searches]
+    assert found.shift == pytest.approx(shift)
+    assert (found.sequence.codes[0], True) in found.exact
+    assert (found.sequence.first_strim, False) in found.exact
+    assert found.sequence.codes[0] != found.sequence.first_strim
     if shift > 0.1:
-        assert strim == 0
+        # past the summing node's range, and then past the even slicer's
+        assert found.sequence.codes[:2] == (0, 42)
+        assert (found.sequence.fail_state, found.sequence.cause) == ("RETRIM", 2)
+        assert 42 in tables[0].measured
+    else:
+        assert found.sequence.state == "DATA"
+        for slicer in range(3):
+            assert found.sequence.final(slicer).code in tables[slicer].measured
+
+
+def test_a_seed_that_reaches_data_gives_offsets_at_its_measured_codes(trim_harness, tmp_path):
+    found, _, tables = rounds(trim_harness, tmp_path, 21.3e-3)
+    result = slicer_trim.seed_result(4, found, MODELLED, tables, [])
+    assert not result.failed
+    level = true_level(found.sequence.codes[0], True, 21.3e-3)
+    assert result.rest == pytest.approx(level)
+    finals = [found.sequence.final(slicer).code for slicer in range(3)]
+    assert result.offsets == pytest.approx(
+        [level - true_threshold(slicer, code) for slicer, code in enumerate(finals)])
+    assert all(-2.1e-3 < offset <= 0 for offset in result.offsets)
+
+
+MARGINS = [("TRIM_SUM even", 10, 24e-3), ("RETRIM odd", 9, 17e-3)]
+
+
+def failed_seed(harness, folder, zero, shift, seed):
+    found, front, tables = rounds(harness, folder, shift, zero)
+    return slicer_trim.seed_result(seed, found, MODELLED, tables, []), front
+
+
+def test_a_seed_that_fails_in_trim_even_is_failed_and_kept_out(trim_harness, tmp_path):
+    # the midpoint of the nulls leaves the even slicer about 45 mV above its threshold
+    failed, front = failed_seed(trim_harness, tmp_path, [-45e-3, 0.0, 45e-3], 21.3e-3, 7)
+    assert failed.failed and failed.offsets is None
+    assert (failed.sequence.fail_state, failed.sequence.cause) == ("TRIM_EVEN", 2)
+    # the failing end is simulated, not taken from the shape
+    assert [(check.slicer, check.code, check.trained) for check in front.checks] == [(0, 42, False)]
+    good = result(3, [1.0e-3, -2.5e-3, 0.5e-3], MARGINS)
+    for results in ([good, failed], [failed, good]):
+        found = slicer_trim.figures(results)
+        assert found["failed_seeds"] == 1
+        assert found["worst_seed"] == 3
+        assert found["offset_mv"] == pytest.approx(2.5)
+    line = slicer_trim.report([failed]).splitlines()[0]
+    assert line.startswith("# seed 7: FAIL in TRIM_EVEN, cause 2 (even range)")
+    assert "offsets" not in line
+
+
+def test_a_seed_that_fails_in_retrim_is_failed_and_kept_out(trim_harness, tmp_path):
+    # every RETRIM null stops at code 0 and the even slicer runs out of range above it
+    failed, _ = failed_seed(trim_harness, tmp_path, ZERO, 0.2, 9)
+    assert failed.failed and failed.offsets is None
+    assert (failed.sequence.fail_state, failed.sequence.cause) == ("RETRIM", 2)
+    good = result(2, [0.3e-3, -0.4e-3, 0.2e-3], MARGINS)
+    for results in ([good, failed], [failed, good]):
+        found = slicer_trim.figures(results)
+        assert found["failed_seeds"] == 1
+        assert found["offset_mv"] == pytest.approx(0.4)
+    assert "FAIL in RETRIM, cause 2" in slicer_trim.report([failed])
+
+
+def test_every_seed_failing_fails(trim_harness, tmp_path, monkeypatch, capsys):
+    failed, _ = failed_seed(trim_harness, tmp_path, ZERO, 0.2, 9)
+    with pytest.raises(slicer_trim.TrimError):
+        slicer_trim.figures([failed, failed._replace(seed=10)])
+    monkeypatch.setattr(slicer_trim, "measure", lambda *args: [failed, failed._replace(seed=10)])
+    assert slicer_trim.main(["--corner", "tt", "--folder", str(tmp_path / "bench")]) == 1
+    out, err = capsys.readouterr()
+    assert "Error: slicer_trim:" in err
+    assert "failed_seeds" not in out and "offset_mv" not in out
+
+
+def test_a_garbled_harness_output_fails_the_bench(tmp_path, monkeypatch, capsys):
+    def garbled(*args):
+        return trim_sequence.read("search 0 TRIM_SUM 0 1 29 0 29 21 21 21 2 31:0\nend\n")
+    monkeypatch.setattr(slicer_trim, "measure", garbled)
+    assert slicer_trim.main(["--corner", "tt", "--folder", str(tmp_path / "bench")]) == 1
+    assert "Error: slicer_trim:" in capsys.readouterr().err

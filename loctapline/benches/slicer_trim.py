@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from loctapline import mismatch, spice, trim_logic
+from loctapline import mismatch, spice, trim_logic, trim_sequence
 from loctapline.benches import lane, model
 from loctapline.model import measure as blocks
 from loctapline.model import weights
@@ -157,12 +157,21 @@ def code_levels(corner, codes):
                             corner.vdd)
 
 
+# MUTED STATE
+# The trims run muted, with DCELL1's gm0 off (vmute in trim_rest.sp) and tap 0 at zero. These
+# are the front's codes in the first trims and in RETRIM, every trim at its midpoint.
+
 def muted_weights(corner):
     """The trained weights with tap 0 at zero, as the logic holds it while muted."""
     return (0,) + tuple(weights.weights(corner))[1:]
 
 
 ZERO_CODES = Codes(STRIM_ZERO, tuple(ZERO_WEIGHTS), (trim_logic.SLICER_ZERO,) * 3)
+
+
+def muted_codes(corner):
+    """The front's codes without (False) and with (True) the trained weights."""
+    return {False: ZERO_CODES, True: ZERO_CODES._replace(taps=muted_weights(corner))}
 
 
 # OPERATING POINTS
@@ -638,7 +647,7 @@ class Table:
 
 class SeedResult(NamedTuple):
     seed: int
-    trims: trim_logic.Trims
+    sequence: trim_sequence.Sequence
     rest: float                     # slicer input at the final strim and trained weights
     offsets: tuple                  # rest less each slicer's threshold at its final code
     steps: tuple                    # each slicer's trim step at its final code, where measured
@@ -648,6 +657,10 @@ class SeedResult(NamedTuple):
     model_error: float              # summing-node model against the front at the final strim
     table_error: float              # predicted against measured threshold at the final codes
     devices: list
+
+    @property
+    def failed(self):
+        return self.sequence.failed
 
 
 def strim_step(levels, code):
@@ -666,46 +679,133 @@ def unsure(margin, allowance, end):
     return any(low <= limit < high for limit in limits)
 
 
-def sum_trim(seed, modelled, zero, exact_states, exact, trained=False):
-    """The summing node's null on its model, with every decision that the model could get
-    wrong taken on the front instead: TRIM_SUM without the weights, or the null that opens
-    RETRIM with them, whose model is the one without them moved by the weights' shift.
-    exact_states(codes) gives the front's states at a list of (strim, trained) pairs, and is
-    called until nothing is left to check. exact holds the states found so far."""
-    widen = 1.0
+class Check(NamedTuple):
+    """A slicer threshold that the trims' outcome rests on, to be simulated on the front."""
+    slicer: int
+    code: int
+    codes: tuple                    # even, odd and error codes of the replica
+    strim: int
+    trained: bool
+    expected: float                 # the table's threshold at code
 
-    def allowance(code):
-        return widen * (MODEL_MARGIN + MODEL_SPREAD * abs(modelled[code] - modelled[STRIM_ZERO]))
 
-    def votes(slicer, code):
-        level = exact[(code, trained)].level if (code, trained) in exact else modelled[code]
-        return trim_logic.expected_votes(zero[slicer] - level, blocks.SLICER_NOISE_V)
+def threshold_checks(sequence, tables):
+    """The final code of each slicer in DATA, or the range end where a slicer's trim failed."""
+    if sequence.failed:
+        last = sequence.searches[-1] if sequence.searches else None
+        if last is None or last.summing or not last.fail:
+            return []
+        codes = tuple(min(code, trim_logic.SLICER_MAX) for code in last.codes[1:])
+        return [Check(last.slicer, last.code, codes, last.strim, last.trained,
+                      tables[last.slicer].level(last.code))]
+    even, odd, null = (sequence.final(slicer).code for slicer in range(3))
+    target = sequence.codes[3]
+    codes = [(even, odd, target), (even, odd, target), (even, odd, null)]
+    return [Check(slicer, code, codes[slicer], sequence.codes[0], True, tables[slicer].level(code))
+            for slicer, code in enumerate((even, odd, null))]
 
-    for round_index in range(ROUNDS + 1):
-        strim, _, steps, _ = trim_logic.sum_trim(votes, keep_end=trained)
-        close = {code for step in steps for code in step.search.weighed
-                 if (code, trained) not in exact
-                 and unsure(zero[step.slicer] - modelled[code], allowance(code),
+
+class Rounds(NamedTuple):
+    sequence: trim_sequence.Sequence
+    exact: dict                     # (strim, trained) -> State on the front
+    shift: float
+    table_error: float
+
+
+HARNESS_RUNS = 4 * ROUNDS + 4       # every front round, and a run again for each new shift
+
+
+def trim_rounds(seed, modelled, zero, shift, tables, sequence_of, exact_states, front_thresholds):
+    """The logic's trims on tables of the summing-node model and the slicers' threshold tables,
+    with every decision that the model could get wrong taken on the front, run again until
+    nothing is left to check.
+
+    modelled is the slicer input at each strim without the weights, and with them it is moved by
+    shift, which the front's states at TRIM_SUM's code replace as soon as both are known.
+    sequence_of(levels, thresholds, index) runs the logic, exact_states(wanted, index) gives the
+    front's states at a list of (strim, trained) pairs, and front_thresholds(state, checks,
+    index) the thresholds of checks that share one strim and one set of weights."""
+    exact = {}
+    widen = {False: 1.0, True: 1.0}
+    rounds = {False: 0, True: 0, "thresholds": 0}
+    shift_at = None
+    table_error = 0.0
+
+    def model_level(code, on):
+        return modelled[code] + (shift if on else 0.0)
+
+    def allowance(code, on):
+        spread = MODEL_SPREAD * abs(modelled[code] - modelled[STRIM_ZERO])
+        return widen[on] * (MODEL_MARGIN + spread)
+
+    def summing_wanted(sequence, on):
+        close = {code for search in sequence.searches if search.summing and search.trained == on
+                 for code, _ in search.weighed
+                 if (code, on) not in exact
+                 and unsure(zero[search.slicer] - model_level(code, on), allowance(code, on),
                             code in (0, trim_logic.STRIM_MAX))}
-        finals = [(strim, True)] if trained else [(strim, False), (strim, True)]
-        wanted = [(code, trained) for code in sorted(close)] + [
-            state for state in finals if state not in exact]
-        if not wanted:
-            return strim, votes
-        if round_index == ROUNDS:
-            raise TrimError(f"seed {seed}: the summing-node trim still moved after {ROUNDS} rounds")
-        exact.update(zip(wanted, exact_states(wanted, round_index)))
-        missed = max(abs(exact[state].level - modelled[state[0]]) / allowance(state[0])
-                     for state in exact if state[1] == trained)
-        widen *= max(1.0, 2 * missed)
+        finals = {(search.strim, on) for search in sequence.searches
+                  if not search.summing and search.trained == on}
+        if not on and sequence.first_strim is not None:
+            finals.add((sequence.first_strim, True))
+        return [(code, on) for code in sorted(close)] + sorted(
+            state for state in finals if state not in exact)
+
+    for index in range(HARNESS_RUNS):
+        levels = [[exact[(code, on)].level if (code, on) in exact else model_level(code, on)
+                   for code in range(STRIM_CODES)] for on in (False, True)]
+        thresholds = [[table.level(code) for code in range(trim_logic.SLICER_MAX + 1)]
+                      for table in tables]
+        sequence = sequence_of(levels, thresholds, index)
+
+        # the weights' shift at TRIM_SUM's code, once the front gives both states there
+        first = sequence.first_strim
+        if (first is not None and first != shift_at and (first, False) in exact
+                and (first, True) in exact):
+            shift = exact[(first, True)].level - exact[(first, False)].level
+            shift_at = first
+            continue
+
+        # summing-node nulls without the weights, then with them
+        for on in (False, True):
+            wanted = summing_wanted(sequence, on)
+            if wanted:
+                break
+        if wanted:
+            if rounds[on] == ROUNDS:
+                raise TrimError(f"seed {seed}: the summing-node trim still moved after {ROUNDS} "
+                                "rounds")
+            rounds[on] += 1
+            exact.update(zip(wanted, exact_states(wanted, index)))
+            missed = max(abs(exact[state].level - model_level(*state)) / allowance(*state)
+                         for state in exact if state[1] == on)
+            widen[on] *= max(1.0, 2 * missed)
+            continue
+
+        # The first round measures every final code at once. A later one measures only a
+        # slicer that the measured thresholds moved, beside a code already measured.
+        checks = [check for check in threshold_checks(sequence, tables)
+                  if check.code not in tables[check.slicer].measured]
+        if not checks:
+            return Rounds(sequence, exact, shift, table_error)
+        if rounds["thresholds"] == ROUNDS:
+            raise TrimError(f"seed {seed}: the slicer trims still moved after {ROUNDS} rounds")
+        for strim, on in sorted({(check.strim, check.trained) for check in checks}):
+            group = [check for check in checks if (check.strim, check.trained) == (strim, on)]
+            found = front_thresholds(exact[(strim, on)], group, rounds["thresholds"])
+            for check, level in zip(group, found):
+                table_error = max(table_error, abs(level - check.expected))
+                tables[check.slicer].measured[check.code] = level
+        rounds["thresholds"] += 1
+    raise TrimError(f"seed {seed}: the trims did not settle in {HARNESS_RUNS} runs of the logic")
 
 
-def measure_seed(corner, seed, folder, nominal, shape_job):
+def measure_seed(corner, seed, folder, nominal, shape_job, binary):
     """nominal holds the nodes of the cells as drawn, without and with the trained weights."""
     folder = Path(folder)
     circuit = seed_circuit(corner, seed)
     dlev = model.target_level(corner)
-    codes = {False: ZERO_CODES, True: ZERO_CODES._replace(taps=muted_weights(corner))}
+    codes = muted_codes(corner)
 
     # rest levels without and with the trained weights, the summing node's trim without them
     rests, fronts = {}, {}
@@ -728,84 +828,69 @@ def measure_seed(corner, seed, folder, nominal, shape_job):
     check_rest(found, modelled[near_zero], f"seed {seed}, code 21")
     zero = [threshold.level for threshold in found]
 
-    # summing-node trim, every close decision taken on the front. The summing node's nodes
-    # without the weights are close enough to start the front with them.
+    # The logic's own sequence. The summing node's nodes without the weights are close enough
+    # to start the front with them.
+    def sequence_of(levels, thresholds, index):
+        found = trim_sequence.tables(levels, zero, thresholds, blocks.SLICER_NOISE_V)
+        return trim_sequence.run(binary, folder / "sequence", found, dlev, f"round{index}")
+
     def exact_states(wanted, _):
         return [point(corner, circuit, folder / f"point_{code}_{int(on)}",
                       codes[on]._replace(strim=code), merged(fronts[on], nodes, code))
                 for code, on in wanted]
 
-    exact = {}
-    first_strim, first_votes = sum_trim(seed, modelled, zero, exact_states, exact)
-    model_error = abs(exact[(first_strim, False)].level - modelled[first_strim])
+    def front_thresholds(state, checks, index):
+        strim, on = checks[0].strim, checks[0].trained
+        rest = rests[on]._replace(level=state.level, draw=state.draw, taps=state.taps)
+        context = Context(strim, rest, merged(fronts[on], nodes, strim))
+        replicas = [Replica(check.slicer, check.codes, check.expected - state.level)
+                    for check in checks]
+        found = measured_thresholds(corner, circuit, folder / f"final{index}_{strim}_{int(on)}",
+                                    context, replicas, FINAL_PLAN if index == 0 else NEXT_PLAN,
+                                    FINAL_WIDER)
+        check_rest(found, state.level, f"seed {seed}, strim {strim}")
+        return [threshold.level for threshold in found]
 
-    # the null that opens RETRIM, on the model moved by the weights' shift at TRIM_SUM's code
-    shift = exact[(first_strim, True)].level - exact[(first_strim, False)].level
-    strim, trained_votes = sum_trim(seed, modelled + shift, zero, exact_states, exact, True)
-
-    def sum_votes(slicer, code, on):
-        return (trained_votes if on else first_votes)(slicer, code)
-
-    # slicer trims, every final code measured
     shape = shape_job.result()
     tables = [Table(zero[slicer], shape) for slicer in range(3)]
-    final_state = exact[(strim, True)]
-    final_rest = rests[True]._replace(level=final_state.level, draw=final_state.draw,
-                                      taps=final_state.taps)
-    context = Context(strim, final_rest, merged(fronts[True], nodes, strim))
-    levels = {False: exact[(first_strim, False)].level, True: final_state.level}
-
-    def slicer_votes(slicer, code, on):
-        return trim_logic.expected_votes(levels[on] - tables[slicer].level(code),
-                                         blocks.SLICER_NOISE_V)
-
-    table_error = 0.0
-    for round_index in range(ROUNDS + 1):
-        trims = trim_logic.sequence(sum_votes, slicer_votes, dlev)
-        even, odd, null = trims.codes
-        wanted = [slicer for slicer, (code, table) in enumerate(zip(trims.codes, tables))
-                  if code not in table.measured]
-        if not wanted:
-            break
-        if round_index == ROUNDS:
-            raise TrimError(f"seed {seed}: the slicer trims still moved after {ROUNDS} rounds")
-
-        # The first round measures all three at once. A later one measures only a slicer
-        # that the measured thresholds moved, beside a code already measured.
-        target = min(trims.target, trim_logic.TARGET_MAX)
-        finals = [(even, odd, target), (even, odd, target), (even, odd, null)]
-        expected = {slicer: tables[slicer].level(trims.codes[slicer]) for slicer in wanted}
-        replicas = [Replica(slicer, finals[slicer], expected[slicer] - final_state.level)
-                    for slicer in wanted]
-        found = measured_thresholds(corner, circuit, folder / f"final{round_index}", context,
-                                    replicas, FINAL_PLAN if round_index == 0 else NEXT_PLAN,
-                                    FINAL_WIDER)
-        check_rest(found, final_state.level, f"seed {seed}, final codes")
-        for slicer, threshold in zip(wanted, found):
-            table_error = max(table_error, abs(threshold.level - expected[slicer]))
-            tables[slicer].measured[trims.codes[slicer]] = threshold.level
-
-    offsets = tuple(final_state.level - table.measured[code]
-                    for code, table in zip(trims.codes, tables))
-    steps = tuple(table.measured_step(code) for code, table in zip(trims.codes, tables))
-    return SeedResult(seed, trims, final_state.level, offsets, steps, shift,
-                      range_margins(trims, modelled, tables), final_state.common_mode,
-                      model_error, table_error, circuit.devices)
+    found = trim_rounds(seed, modelled, zero, rests[True].level - rests[False].level, tables,
+                        sequence_of, exact_states, front_thresholds)
+    return seed_result(seed, found, modelled, tables, circuit.devices)
 
 
-def range_margins(trims, modelled, tables):
+def seed_result(seed, found, modelled, tables, devices):
+    """A seed's figures after its rounds. A seed that ends in FAIL carries none but the model
+    error at TRIM_SUM's code."""
+    sequence, exact = found.sequence, found.exact
+    first = sequence.first_strim
+    model_error = None if first is None else abs(exact[(first, False)].level - modelled[first])
+    if sequence.failed:
+        return SeedResult(seed, sequence, None, None, None, None, None, None, model_error,
+                          found.table_error, devices)
+
+    # offsets at the final codes, every one measured
+    final_state = exact[(sequence.codes[0], True)]
+    finals = [sequence.final(slicer).code for slicer in range(3)]
+    offsets = tuple(final_state.level - table.measured[code] for code, table in zip(finals, tables))
+    steps = tuple(table.measured_step(code) for code, table in zip(finals, tables))
+    return SeedResult(seed, sequence, final_state.level, offsets, steps, found.shift,
+                      range_margins(sequence, modelled, tables), final_state.common_mode,
+                      model_error, found.table_error, devices)
+
+
+def range_margins(sequence, modelled, tables):
     """(name, codes, volts) from every code the trims reached to the end of its range."""
     out = []
-    for step in trims.steps:
-        found = step.search
-        codes = min(found.code - found.low, found.high - found.code)
-        if step.summing:
-            volts = codes * strim_step(modelled, found.code)
+    for search in sequence.searches:
+        codes = min(search.code, search.high - search.code)
+        if search.summing:
+            volts = codes * strim_step(modelled, search.code)
         else:
-            volts = codes * tables[step.slicer].step(found.code)
-        out.append((f"{step.state} {trim_logic.SLICERS[step.slicer]}", codes, volts))
-    codes = trim_logic.TARGET_MAX - trims.target
-    out.append(("error target", codes, codes * tables[2].step(trims.target)))
+            volts = codes * tables[search.slicer].step(search.code)
+        out.append((f"{search.state} {trim_logic.SLICERS[search.slicer]}", codes, volts))
+    target = sequence.codes[3]
+    codes = trim_logic.TARGET_MAX - target
+    out.append(("error target", codes, codes * tables[2].step(target)))
     return out
 
 
@@ -833,6 +918,14 @@ def worst_margin(results):
 
 
 def figures(results):
+    """Figures over the seeds whose trims reach DATA. A seed that ends in FAIL only counts as
+    failed, and with every seed failed there is nothing to report."""
+    if not results:
+        raise TrimError("no seed was measured")
+    failed = [result for result in results if result.failed]
+    results = [result for result in results if not result.failed]
+    if not results:
+        raise TrimError(f"the trims of every seed end in FAIL ({len(failed)} seeds)")
     seed, slicer, offset = worst_offset(results)
     margin_seed, margin_name, _, margin_volts = worst_margin(results)
     data_steps = [step for result in results for step in result.steps[:2] if step is not None]
@@ -848,7 +941,7 @@ def figures(results):
         "range_margin_mv": margin_volts * 1e3,
         "range_margin_seed": margin_seed,
         "range_margin_trim": margin_name,
-        "failed_trims": sum(len(result.trims.fails) for result in results),
+        "failed_seeds": len(failed),
         "untrained_margin_mv": min(row[3] for row in untrained) * 1e3,
         "weight_shift_mv": max(abs(result.shift) for result in results) * 1e3,
         "trim_step_least_mv": min(data_steps) * 1e3,
@@ -863,39 +956,50 @@ def figures(results):
 def measure(corner, folder, seeds=mismatch.SEEDS):
     folder = Path(folder)
     circuit = nominal_circuit()
-    trained = ZERO_CODES._replace(taps=muted_weights(corner))
+    codes = muted_codes(corner)
+    binary = trim_sequence.build(folder / "sequence")
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        jobs = [pool.submit(rest_level, corner, circuit, folder / name, codes)
-                for name, codes in [("nominal_zero", ZERO_CODES), ("nominal_trained", trained)]]
+        jobs = [pool.submit(rest_level, corner, circuit, folder / name, codes[on])
+                for name, on in [("nominal_zero", False), ("nominal_trained", True)]]
         (nominal_rest, zero), (_, with_weights) = [job.result() for job in jobs]
     nominal = {False: zero, True: with_weights}
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         shape_job = pool.submit(trim_shape, corner, folder / "shape", nominal_rest, zero)
-        jobs = [pool.submit(measure_seed, corner, seed, folder / f"seed{seed}", nominal, shape_job)
+        jobs = [pool.submit(measure_seed, corner, seed, folder / f"seed{seed}", nominal, shape_job,
+                            binary)
                 for seed in seeds]
-        results = [job.result() for job in jobs]
+        return [job.result() for job in jobs]
+
+
+def summary(results):
     found = figures(results)
     found["seeds"] = len(results)
     found["sigma_mv"] = mismatch.check_sigma([device for result in results
                                               for device in result.devices])
-    return found, results
+    return found
 
 
 def report(results):
     """One comment line a seed."""
     lines = []
     for result in results:
-        trims = result.trims
-        fails = ", ".join(f"{state} cause {cause}" for state, cause in trims.fails) or "none"
+        sequence = result.sequence
+        nulls = " ".join(map(str, sequence.nulls))
+        if result.failed:
+            strim, even, odd, error = sequence.codes
+            lines.append(f"# seed {result.seed}: {sequence.describe()}, strim "
+                         f"{sequence.first_strim} (nulls {nulls}), codes at the failure {strim} "
+                         f"{even} {odd} {error}, not counted as an offset")
+            continue
+        finals = " ".join(str(sequence.final(slicer).code) for slicer in range(3))
         steps = ["-" if step is None else f"{step * 1e3:.3f}" for step in result.steps]
         lines.append(
-            f"# seed {result.seed}: strim {trims.first_strim} then {trims.strim} "
-            f"(nulls {' '.join(map(str, trims.nulls))}), "
-            f"codes {' '.join(map(str, trims.codes))}, target {trims.target}, rest "
+            f"# seed {result.seed}: strim {sequence.first_strim} then {sequence.codes[0]} "
+            f"(nulls {nulls}), codes {finals}, target {sequence.codes[3]}, rest "
             f"{result.rest * 1e3:.2f} mV, offsets "
             f"{' '.join(f'{offset * 1e3:+.2f}' for offset in result.offsets)} mV, "
             f"steps {' '.join(steps)} mV, shift {result.shift * 1e3:+.2f} mV, "
-            f"common mode {result.common_mode:.4f} V, fails {fails}")
+            f"common mode {result.common_mode:.4f} V, {sequence.describe()}")
     return "\n".join(lines)
 
 
@@ -921,21 +1025,24 @@ def main(argv=None):
         corner = spice.corner_from(args)
         folder = Path(args.folder or spice.run_folder(f"slicer_trim_{corner.name}"))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        found, results = measure(corner, folder, args.seeds)
+        results = measure(corner, folder, args.seeds)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    except (TrimError, spice.SimulationError, mismatch.MismatchError, ValueError, KeyError,
-            OSError, np.linalg.LinAlgError) as error:
+        print(report(results))
+        found = summary(results)
+    except (TrimError, trim_sequence.SequenceError, spice.SimulationError,
+            mismatch.MismatchError, ValueError, KeyError, OSError,
+            np.linalg.LinAlgError) as error:
         print(f"Error: slicer_trim: {error}", file=sys.stderr)
         return 1
 
-    print(report(results))
     for name in ["offset_mv", "range_margin_mv", "untrained_margin_mv", "weight_shift_mv",
                  "trim_step_least_mv", "trim_step_most_mv", "rest_model_error_mv",
                  "table_error_mv"]:
         print(f"{name} = {found[name]:.3f}")
     for name in ["common_mode_least_v", "common_mode_most_v"]:
         print(f"{name} = {found[name]:.4f}")
-    for name in ["seeds", "worst_seed", "range_margin_codes", "range_margin_seed", "failed_trims"]:
+    for name in ["seeds", "failed_seeds", "worst_seed", "range_margin_codes",
+                 "range_margin_seed"]:
         print(f"{name} = {found[name]}")
     print(f"# worst offset on the {found['worst_slicer']} slicer, "
           f"least margin on {found['range_margin_trim']}")

@@ -80,9 +80,10 @@ rate.
 
 The mismatch benches draw 20 fixed seeds at every corner, a threshold offset of 12 mV sigma at
 two fins scaled as 1/sqrt(nfin/2) over all the fins of a device. The slicer trim bench runs the
-logic's trim sequence from TRIM_SUM to RETRIM2 on the measured front of each seed, RETRIM and
-RETRIM2 nulling the summing node again with the weights held, and measures the offset left at
-the final codes on transistors. The supply-rejection bench puts a 2.5 GHz ripple on the on-chip
+logic's own sequencer in Verilator from reset to DATA or FAIL on the measured front of each
+seed, RETRIM and RETRIM2 nulling the summing node again with the weights held, and measures the
+offset left at the final codes on transistors. A seed whose trims end in FAIL is counted in
+`slicer_trim.failed_seeds` and kept out of the offset. The supply-rejection bench puts a 2.5 GHz ripple on the on-chip
 supply of termination, bias, delay line, taps and summing node, with no package or decoupling in
 front, and divides it by the differential voltage it makes at the slicer input. It first trims
 each seed's summing node as the null that opens RETRIM leaves it (the data slicers' own offsets
@@ -143,9 +144,8 @@ Open in this release, each in `signoff/pending` with its reason:
 - At X3 no gcode brings the delay cell within 1 dB of tt's gain; gcode 0 gives -1.55 dB.
 - The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
   saturation-margin row covers the taps and the summing node.
-- The trims still null a muted state that DATA never runs in, and the slicer trim bench runs a
-  Python copy of the trim sequence rather than the logic itself. Both are for the calibration
-  part, with the rest of the review's calibration faults.
+- The trims still null a muted state that DATA never runs in. This is for the calibration part,
+  with the rest of the review's calibration faults.
 - The margin table at wire scale 1 and 2 (`make margins`) is built and tested, and its first
   run has not been made. The sign-off run's doubled-wire eye is in the first table.
 
@@ -202,7 +202,7 @@ and `signoff`. The Python packages are in `requirements.txt`.
 | `cells/` | leaf cells, one xschem schematic each, netlisted by `make netlist` |
 | `xschem/` | the project's xschemrc and its `nfet` and `pfet` symbols |
 | `spice/` | the levels above the leaves (`ffe.sp`, `rx_lane.sp`) and the behavioural stand-ins |
-| `benches/` | ngspice decks of the block benches, the model's block measurements and the mismatch benches |
+| `benches/` | ngspice decks of the block benches, the model's block measurements and the mismatch benches, and the Verilator harness that runs the trim sequence for the slicer trim bench |
 | `rtl/` | the logic, SystemVerilog, one block a file |
 | `model/` | the real-number model and its closed-loop harness; `model/params/` holds the measured parameter sets, with their generator |
 | `loctapline/` | benches, channel model, model measurement and loop, measurements, budget and plots (Python) |
