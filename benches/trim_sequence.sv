@@ -8,7 +8,7 @@ module trim_sequence;
   localparam int ENTRIES      = SLICERS * 2 * STRIM_CODES * (1 + SLICER_CODES);
   localparam int WORD_LIMIT   = 16384;
   localparam logic [15:0] BIAS_WORDS  = 16'd16;
-  localparam logic [15:0] ADAPT_WORDS = 16'd64;   // ADAPT and ADAPT2, weights held
+  localparam logic [15:0] ADAPT_WORDS = 16'd64;   // each ADAPT, weights held
 
   // TABLES
   // Of the 64 decisions weighed at a step, the number that come out one (slicer input above
@@ -21,13 +21,15 @@ module trim_sequence;
   logic        rst_n = 1'b0;
   logic [15:0] data;
   logic [7:0]  errors;
-  logic [6:0]  dlev;
+  logic [6:0]  dlev, level_used;
+  logic        level_set = 1'b0;
   state_t      state;
   logic [3:0]  fail_cause, fail_state;
   logic        mute;
   logic [5:0]  strim;
-  logic [6:0]  etrim, otrim, rtrim;
+  logic [6:0]  etrim, otrim, rtrim, error_null;
   logic        lms_clear, lms_load, lms_resume, lms_enable, check_enable, check_clear;
+  logic        lms_average, lms_freeze, lms_rescale;
 
   rx_sequencer dut (
     .clk          (clk),
@@ -36,12 +38,15 @@ module trim_sequence;
     .restart      (1'b0),
     .data         (data),
     .errors       (errors),
-    .dlev         (dlev),
+    .dlev         (level_set ? level_used : dlev),
     .bias_words   (BIAS_WORDS),
     .adapt_words  (ADAPT_WORDS),
     .adapt2_words (ADAPT_WORDS),
+    .adapt3_words (ADAPT_WORDS),
     .trim_timeout (TRIM_TIMEOUT_RESET),
-    .cursor       (CURSOR_START),           // positive, so ADAPT ends in RETRIM
+    .track        (1'b0),
+    .lms_busy     (lms_freeze || lms_rescale),
+    .cursor_lost  (1'b0),                   // the cursor holds +16
     .state        (state),
     .fail_cause   (fail_cause),
     .fail_state   (fail_state),
@@ -54,6 +59,10 @@ module trim_sequence;
     .lms_load     (lms_load),
     .lms_resume   (lms_resume),
     .lms_enable   (lms_enable),
+    .lms_average  (lms_average),
+    .lms_freeze   (lms_freeze),
+    .lms_rescale  (lms_rescale),
+    .error_null   (error_null),
     .check_enable (check_enable),
     .check_clear  (check_clear)
   );
@@ -69,9 +78,12 @@ module trim_sequence;
   int   ones [SLICERS];
   logic [7:0] bits [SLICERS];
 
+  // The level used takes over from DLEV where the logic's LMS would set it, at the end of
+  // ADAPT2.
   always @(posedge clk) begin
     word_phase <= (word_phase + 1) % 8;
     if (state == ADAPT) trained <= 1'b1;
+    if (lms_rescale) level_set <= 1'b1;
   end
 
   function automatic logic [7:0] word_bits(int count, int phase);
@@ -174,6 +186,11 @@ module trim_sequence;
     if (!$value$plusargs("dlev=%d", value)) $fatal(1, "trim_sequence: +dlev=N is required");
     if (value < 0 || value > 127) $fatal(1, "trim_sequence: dlev %0d is not a 7-bit code", value);
     dlev = 7'(value);
+    level_used = dlev;
+    if ($value$plusargs("level=%d", value)) begin
+      if (value < 0 || value > 127) $fatal(1, "trim_sequence: level %0d is not a 7-bit code", value);
+      level_used = 7'(value);
+    end
     read_tables(path);
 
     repeat (4) @(negedge clk);

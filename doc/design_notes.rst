@@ -819,3 +819,29 @@ of one bench at one corner, or the design's own scratch decks where noted).
   eye of the four seeds at DLEV 20 is 50.4 mVppd, just inside the rule. ss_cold needed 40 and 44
   as well to see the trend (w2 of 17 and 19). The trained weights were recorded again on these
   levels (``make trained-weights``).
+
+Calibration in DATA's state
+---------------------------
+
+The logic now freezes LMS at the rounded mean of its last blocks, sets the target level from the
+trained cursor and runs a third adapt-and-retrim pass (``doc/training.rst``). The figures below
+are from standalone runs of the model bench and the logic bench on the recorded parameters.
+
+- **Level chosen by the logic.** From DLEV's reset value of 20, seed 1 sets DLEV_USED to 25 at
+  tt, 18 at ss_hot, 33 at ss_cold and 22 at ff_cold, with w2 at 15 to 17 everywhere. The least
+  frozen eye over noise seeds 1 to 8 is 62.2 mVppd at tt, 56.9 at ss_hot, 92.4 at ss_cold and
+  65.7 at ff_cold, with spreads of 34.0, 8.1, 21.6 and 22.6 mVppd. DATA is entered at word
+  24,480 to 24,580, and every seed settles at 39.2 to 39.3 us.
+- **Negative weight shift (open).** The shift cases put a summing-node offset in proportion to
+  the weights on the model, the same size a code on every tap with the sign of its trained
+  weight. +43.4 mV at the trained codes reaches DATA at every corner with the largest weight at
+  16 to 18 codes. -26.1 mV loses the cursor at ss_hot (cause 6 at the end of ADAPT2), reaches
+  DATA at tt and ff_cold with w2 at 31 and 27, and passes only at ss_cold (21 codes). The logic
+  bench holds the ss_hot case. Because the shift grows with the weights, ADAPT trains every
+  weight to about 1 / (1 + s) of its shift-free value, where s is the shift at the trained codes
+  over the cursor target. A RETRIM at those weights leaves the next pass at (1 + s x lambda) /
+  (1 + s), where lambda is the share the last pass reached, so each pass multiplies the error by
+  s / (1 + s). That factor passes -1 at s = -0.5, and at ss_hot (a cursor target of about 41 mV)
+  s is about -0.64, so more passes only make it worse. The passes converge for any shift above
+  half the cursor target, which covers the positive side. A fix needs the shift's own slope,
+  for example from the change of the cursor between the first two passes.

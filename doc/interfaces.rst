@@ -138,7 +138,7 @@ port                                          dir  width  function
 ``weight0`` .. ``weight4``                    out  6      tap weights, sign-magnitude
 ``strim``                                     out  6      summing-node trim
 ``etrim``, ``otrim``                          out  7      SA_EVEN and SA_ODD trims
-``rtrim``                                     out  7      SA_ERROR trim, its null plus dLev
+``rtrim``                                     out  7      SA_ERROR trim, its null plus the level in use
 ``state``                                     out  4      sequencer state
 ``fail_cause``                                out  4      zero unless the state is FAIL
 ============================================  ===  =====  ==============================================
@@ -147,13 +147,13 @@ Codes
 ~~~~~
 
 - Weights are sign-magnitude, as the taps take them: bit 5 set is negative, and bits 4..0 are the
-  magnitude (0 to 31). ``weight0`` is zero whenever ``mute`` is high.
+  magnitude (0 to 31). Every weight stays at its code while ``mute`` is high, tap 0 included.
 - A higher ``strim`` draws more trim current out of the summing node's ``inn``, which raises
   ``outp - outn`` at the slicer input. The trim sweep of the taps bench at tt, with every weight
   at zero, gives -77.2 mV at code 0, +1.2 mV at code 32 and +77.2 mV at code 63.
 - A higher ``etrim``, ``otrim`` or ``rtrim`` raises that slicer's threshold by about 1.9 mV a
   code, from zero at code 21. The data slicers use 0 to 42. ``rtrim`` is the error slicer's null
-  plus DLEV, at most 127.
+  plus the level in use (DLEV, then DLEV_USED from the end of ADAPT2), at most 127.
 - A slicer that decides too many ones therefore needs a higher slicer code, or a lower
   ``strim``. The trim search depends on these two signs, and the model must keep them.
 - In the logic's 16-bit word, bit 0 is the earliest, even bits come from SA_EVEN and odd bits
@@ -170,10 +170,11 @@ zero and ignore writes, as do writes to read-only registers.
 =========  ============  ====  =====  ====================================================
 address    register      type  reset  contents
 =========  ============  ====  =====  ====================================================
-0x00       CTRL          rw    1      bit 0 enable, bit 1 restart (reads 0)
+0x00       CTRL          rw    1      bit 0 enable, bit 1 restart (reads 0), bit 2 track
 0x01       DCODE         rw    13     [4:0] delay code
 0x02       GCODE         rw    5      [2:0] termination trim code
-0x03       DLEV          rw    20     [6:0] error-slicer target in trim codes above its null
+0x03       DLEV          rw    20     [6:0] starting error-slicer target, trim codes above
+                                      its null
 0x04       LMS_STEP      rw    64     [9:0] sign products for one weight step (0 acts as 1)
 0x05       LEAK          rw    16     [7:0] leakage in sixteenths of a sign product a block
                                       for each code of weight
@@ -185,15 +186,19 @@ address    register      type  reset  contents
 0x11       STATUS        r     0      [3:0] state, [7:4] fail cause, [11:8] state that failed
 0x12       PRBS_ERRORS   r     0      [15:0] checker errors in DATA, saturating
 0x13       BIAS_WORDS    rw    3750   words of BIAS_WAIT
-0x14       ADAPT_WORDS   rw    16000  words of ADAPT
-0x15       ADAPT2_WORDS  rw    4000   words of ADAPT2
+0x14       ADAPT_WORDS   rw    6000   words of ADAPT
+0x15       ADAPT2_WORDS  rw    8000   words of ADAPT2
 0x16       TRIM_TIMEOUT  rw    1024   words a trim state may take before FAIL
+0x17       ADAPT3_WORDS  rw    4000   words of ADAPT3
+0x18       DLEV_USED     r     20     [6:0] level in use, DLEV until the end of ADAPT2 sets it
 =========  ============  ====  =====  ====================================================
 
 - DCODE and GCODE reset to the codes recorded for tt. The bench writes the codes recorded for
   its corner before the sequencer leaves BIAS_WAIT.
 - While enable is low the sequencer is held in RESET, with the trims at their zero codes and the
   weights at zero. A restart sends it to RESET from any state, FAIL included.
+- With track set, LMS keeps running in DATA. It is off at reset, and the product holds LMS in
+  DATA. The model bench sets it in a second run of each seed to measure the settle time.
 
 States and fail causes
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -212,6 +217,8 @@ code   state
 8      ADAPT2
 9      RETRIM2
 10     DATA
+11     ADAPT3
+12     RETRIM3
 15     FAIL
 =====  ==========
 
@@ -224,9 +231,9 @@ code   fail cause
 3      SA_ODD trim at an end of its range, decisions unbalanced
 4      SA_ERROR null at an end of its range, decisions unbalanced
 5      SA_ERROR null plus DLEV above 127
-6      cursor weight (tap 2) zero or negative at the end of an ADAPT
-7      a trim state (or either phase of RETRIM and RETRIM2) ran past TRIM_TIMEOUT words
+6      rounded mean of the cursor weight (tap 2) zero or negative at the end of an ADAPT
+7      a trim state (or either phase of a RETRIM) ran past TRIM_TIMEOUT words
 =====  ================================================================
 
-STATUS[11:8] holds the state in which the failure happened, which tells a failure in RETRIM or
-RETRIM2 from one in the first trims.
+STATUS[11:8] holds the state in which the failure happened, which tells a failure in a RETRIM
+from one in the first trims.

@@ -89,15 +89,19 @@ plusarg                   default   meaning
 ``+pattern=prbs|pulse``   prbs      pulse sends a single +1 symbol at 4 UI
 ``+offset_sum_v=V``       0         added offset at the summing node output
 ``+offset_even_v=V``      0         added threshold of SA_EVEN (also ``_odd_``, ``_error_``)
+``+weight_offsetK_v=V``   0         summing-node offset a code of tap K (0 to 4), signed code
 ========================  ========  ===========================================================
 
 Closed loop
 -----------
 
 ``model/loop_top.sv`` holds the model and ``rx_logic``. In loop mode it releases reset at 1 ns,
-before the first word clock, writes DCODE, GCODE and DLEV of the corner through
-the register port, then reads PRBS_ERRORS every two words. It writes one trace line a word:
-word, state, fail cause, the five signed weights, the four trims, the PRBS error count and mute.
+before the first word clock, writes DCODE and GCODE of the corner through the register port,
+then reads PRBS_ERRORS and DLEV_USED in turn, each every four words. DLEV keeps its reset value
+unless ``+dlev=N`` is given, ``+track=1`` sets CTRL.track, and ``+adapt_words``,
+``+adapt2_words`` and ``+adapt3_words`` write the lengths of the three ADAPT states. It writes
+one trace line a word: word, state, fail cause, the five signed weights, the four trims, the PRBS
+error count, mute and the level in use.
 Words are counted in ck625 cycles from reset release. The supply step is applied at word 8,192,
 down at tt and ff_cold and up at ss_hot and ss_cold.
 
@@ -125,11 +129,14 @@ trace and its settle figure fails plainly. The bench prints their count as
 Settle time
 -----------
 
-The final value of a weight is the mode of its last 5,000 words (a tie goes to the value held at
-the end). The settle word is the first word from which every weight stays within two codes of
-its final value, the state stays DATA, and the PRBS error count no longer rises. The settle time
-is that word times 1.6 ns. A run that has not settled by its last word reads as its length plus
-one word (above the 50 us limit for the standard 40,000-word run).
+Every seed is run twice from reset: the product run, with LMS held in DATA, and a tracking run
+with CTRL.track set, where LMS keeps running. The final value of a weight is the mode of the
+tracking run's last 5,000 words (a tie goes to the value held at the end). The settle word is the
+first word from which every tracking weight stays within two codes of its final value while the
+product run is in DATA and its PRBS error count no longer rises. The product run's frozen weights
+must each lie within two codes of the final values, or the run is not settled. The settle time is
+that word times 1.6 ns. A run that has not settled by its last word reads as its length plus one
+word (above the 50 us limit for the standard 40,000-word run).
 
 Statistical eye
 ---------------
@@ -157,13 +164,13 @@ Model bench
 ``python3 -m loctapline.benches.model`` runs the measurement step at its corner (through
 ``Corner.from_env()`` under signoff, or with ``--corner NAME``) and builds the harness once.
 On that parameter file and build it trains for 40,000 words with the supply step under each of
-the noise seeds 1 to 8, four Verilator runs at a time, each seed in its own folder
-(``seed1`` to ``seed8``). Every seed's frozen codes are run open loop with noise off for the eye.
+the noise seeds 1 to 8, four seeds at a time (``--workers``), each seed in its own folder
+(``seed1`` to ``seed8``) with its product run (``loop``) and tracking run (``track``). Every
+seed's frozen codes are run open loop with noise off for the eye.
 
-The frozen eye depends on the seed, because sign-sign LMS dithers and DATA freezes the weights
-at one point of it. We therefore take the worst seed, the one with the least eye (the lower
-seed on a tie), for every figure that describes one trained lane: settle time, eye, timing
-margin and codes. A seed that ends outside DATA, has an assertion error, stops or has no eye
+The frozen eye depends on the seed through the dither that each ADAPT averages. We take the worst
+seed, the one with the least eye (the lower seed on a tie), for every figure that describes one
+trained lane: eye, timing margin and codes. The settle time is the worst over the eight seeds. A seed that ends outside DATA, has an assertion error, stops or has no eye
 fails the bench with an ``Error:`` line after the per-seed figures are printed, and is never
 left out of the worst.
 
@@ -183,10 +190,14 @@ figure                          meaning
 ``eye_height_seedN_mv``         frozen eye of seed N
 ``seedN_weight0`` ..            frozen weights and trims of seed N
 ``seedN_rtrim``
+``seedN_dlev``                  level the logic set for seed N (DLEV_USED)
+``seedN_settle_us``             settle time of seed N
 ``odd_tapK_minus2_eye_mv`` ..   eye with weight K (1 or 3) moved by -2, -1, +1 or +2 codes
 ``odd_tapK_plus2_eye_mv``
-``settle_us``                   settle time from reset release
-``settled``                     1 when the rule above is met inside the run
+``settle_us``                   settle time from reset release, the worst seed's
+``settled``                     1 when every seed meets the rule above inside the run
+``settle_worst_seed``           seed of that settle time
+``cpu_s``                       CPU seconds of the bench and its runs
 ``eye_height_mv``               inner eye height at the slicer input over four PRBS7 periods,
                                 noise off, the lane's measurement
 ``eye_width_ui``                width of the same eye open at zero threshold
@@ -200,12 +211,13 @@ figure                          meaning
 ``weight0`` .. ``weight4``      trained signed weights
 ``strim`` .. ``rtrim``          trained trims
 ``dcode``, ``gcode``            codes written at the start
+``dlev``                        level the logic set (DLEV_USED)
 ``final_state``                 state at the end of the run
 ``loop_assertion_errors``       loop checks that failed
 ==============================  =============================================================
 
-Every figure from ``settle_us`` down is taken on the worst seed, and the printout says which
-seed that is in a comment line ahead of them.
+Every figure from ``eye_height_mv`` down is taken on the worst-eye seed, and the printout says
+which seed that is in a comment line ahead of them.
 
 ``loctapline.benches.model.lane_comparison(corner, folder)`` trains the same eight seeds, picks
 the worst by the same frozen eye and returns its seed, its codes, the bench clock phase and the

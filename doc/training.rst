@@ -11,9 +11,10 @@ Sequencer
 ---------
 
 The sequencer runs RESET, BIAS_WAIT, TRIM_SUM, TRIM_EVEN, TRIM_ODD, TRIM_ERROR, ADAPT, RETRIM,
-ADAPT2, RETRIM2 and DATA. It leaves RESET on its own while CTRL.enable is set, which is its reset
-value. Every step is limited by a count of words, and a step that cannot finish falls to FAIL
-with a cause in STATUS (the codes are in the "Logic" section of the block interfaces).
+ADAPT2, RETRIM2, ADAPT3, RETRIM3 and DATA. It leaves RESET on its own while CTRL.enable is set,
+which is its reset value. Every step is limited by a count of words, and a step that cannot
+finish falls to FAIL with a cause in STATUS (the codes are in the "Logic" section of the block
+interfaces).
 
 =============  ===============  ====  =====================================================
 state          words (reset)    mute  what it does
@@ -22,34 +23,41 @@ BIAS_WAIT      3,750            on    waits for VCM, the coupling capacitors and
 TRIM_SUM       336              on    nulls the summing node against each slicer
 TRIM_EVEN      98 to 112        on    trims SA_EVEN
 TRIM_ODD       98 to 112        on    trims SA_ODD
-TRIM_ERROR     98 to 112        on    finds SA_ERROR's null and adds dLev
-ADAPT          16,000           off   LMS from +16 on tap 2
+TRIM_ERROR     98 to 112        on    finds SA_ERROR's null and adds DLEV
+ADAPT          6,000 + 22       off   LMS from +16 on tap 2, frozen at the means
 RETRIM         630 to 672       on    nulls the summing node again, then trims the slicers
-ADAPT2         4,000            off   LMS from the trained weights
-RETRIM2        630 to 672       on    as RETRIM, weights held
-DATA                            off   LMS held, PRBS checker counting
+ADAPT2         8,000 + 42       off   LMS from the means, then the level from the cursor
+RETRIM2        630 to 672       on    as RETRIM, at the scaled weights and the level used
+ADAPT3         4,000 + 22       off   LMS at the level used, frozen at the means
+RETRIM3        630 to 672       on    as RETRIM
+DATA                            off   LMS held (or tracking), PRBS checker counting
 =============  ===============  ====  =====================================================
 
-With the reset values DATA is reached about 25,800 words (41 us) after reset, inside the
-specification's 31,250. The lengths of BIAS_WAIT, ADAPT and ADAPT2 are registers, and each trim
-state may take TRIM_TIMEOUT words (1,024) before it fails. In RETRIM and RETRIM2 the count
-starts again when the slicers' phase begins, so each phase has the whole timeout.
+With the reset values DATA is reached 24,480 to 24,580 words (39.2 to 39.3 us) after reset on
+the model at the four corners, inside the specification's 31,250. The lengths of BIAS_WAIT and
+the three ADAPT states are registers, and each trim state may take TRIM_TIMEOUT words (1,024)
+before it fails. In each RETRIM the count starts again when the slicers' phase begins, so each
+phase has the whole timeout. The words after each ADAPT's count are the freeze's divisions.
 
-- While muted, ``mute`` turns DCELL1's gm0 off and ``weight0`` is held at zero, because tap 0
-  takes the input ahead of the delay line. The delay line's own offsets are then trimmed out
-  with the rest.
+- While muted, a switch in the termination shorts the input ahead of DCELL1 and tap 0, and
+  every tap stays at its code. The offsets of the taps and the delay line at those codes,
+  tap 0's and gm0's included, are then trimmed out with the rest, as DATA sees them. The first
+  trims run with every weight at zero, and each RETRIM at the frozen weights.
 - TRIM_SUM finds the summing-node null code against all three slicers, with the slicer trims at
   code 21, and sets the midpoint of the lowest and highest null. No single slicer's offset is
   moved onto the others. The slicer ranges are sized for the remaining difference.
-- RETRIM and RETRIM2 return the three slicer trims to code 21 and null the summing node again
-  with the weights held, as TRIM_SUM does, before they trim the slicers. The trained weights
+- Each RETRIM returns the three slicer trims to code 21 and nulls the summing node again
+  with the weights held, as TRIM_SUM does, before it trims the slicers. The trained weights
   carry the delay line's offsets to the slicer input (-26 to +43 mV over 20 mismatch seeds at
   the locked corners), which is more than a slicer's own range, and the summing node's trim
   takes that shift (case C2). A null that ends at a range end stays there without a failure,
   because the slicers take the rest and fail at their own ends.
-- After RETRIM, a second and shorter ADAPT and a final RETRIM run before DATA, so the gain is
-  trained around the offset that stays (case C3). LMS is held in DATA.
-- An ADAPT step whose cursor weight ends at zero or below fails, because the loop has slipped.
+- ADAPT trains with the weights' shift still on the slicer input, so its cursor is biased by
+  the shift. RETRIM trims the shift out at ADAPT's means, ADAPT2 trains around what stays, and
+  the level is set from ADAPT2's cursor. RETRIM2 trims at the scaled weights, ADAPT3 refines at
+  the level used and RETRIM3 trims at its means. LMS is held in DATA unless CTRL.track is set.
+- An ADAPT whose cursor's rounded mean is zero or below fails with cause 6, because the loop
+  has slipped. No division by that cursor is made.
 
 Offset trims
 ------------
@@ -64,9 +72,32 @@ slicers' 43 codes when the search ends early.
 - A trim fails only when its code sits at an end of the range and the decisions stay unbalanced,
   which we take as more than 48 of 64 asking to go further (R10).
 - The error slicer's null is found in the data range first, and RTRIM is then set to the null
-  plus DLEV (20 at reset, about 46 mV at tt, where a code is about 2.3 mV). A sum above 127
-  fails. DLEV is recorded for each corner beside dcode and gcode (``data/target_levels.json``)
-  and written before training, so that the cursor weight lands near the middle of its range.
+  plus the level in use: DLEV (20 at reset, about 46 mV at tt, where a code is about 2.3 mV) up
+  to the end of ADAPT2, and DLEV_USED after it. A sum above 127 fails with cause 5.
+
+Freeze and target level
+-----------------------
+
+Sign-sign LMS dithers a weight by a code or two, so no single word of it is the trained value.
+Each ADAPT therefore freezes every weight at the rounded mean of its last blocks.
+
+- During the last 2,048 words of each ADAPT, LMS adds every weight at each block end into a
+  total of its own and counts the block ends. A window of continuous updates holds exactly 32
+  ends. A state shorter than the window averages all of its ends and divides by their count,
+  and a state with no end in it keeps the weights as they are.
+- At the state's last word LMS stops, and each weight is loaded with round(total / count),
+  halves away from zero (16.5 freezes at 17, -0.5 at -1). The sequencer waits in the state
+  while the division runs: a restoring divider a weight, 18 quotient bits, 22 words in all.
+- At the end of ADAPT2 the level is set from the cursor's total first:
+  DLEV_USED = round(DLEV x 16 x count / total), held to 8 .. 127 - null, where null is the
+  error slicer's null of RETRIM. Every weight is then loaded with
+  round(total x DLEV_USED / (DLEV x count)), held to +-31, so the cursor lands near 16 codes and
+  every other weight in proportion. This takes 42 words. The divisions use the totals, never a
+  rounded mean, so a coarse level at a slow corner is not rounded twice.
+- Sign-sign LMS trains the cursor sample to the error slicer's target, and the weights scale
+  with it. One proportional step therefore brings w2 close to 16, and ADAPT3 corrects the rest.
+  No level is recorded for a corner: every corner starts from DLEV's reset value, and
+  DLEV_USED reads the level chosen.
 
 Sign-sign LMS
 -------------
@@ -83,8 +114,8 @@ end of a block a sum at or above LMS_STEP (64) steps the weight down by one, and
 below -LMS_STEP steps it up. The sum less the step carries over to the next block, clamped below
 one step so that a saturated weight holds no backlog. Weights saturate at +-31.
 
-- ADAPT starts with +16 on tap 2 and zero elsewhere (R4). ADAPT2 keeps the weights and clears
-  the sums.
+- ADAPT starts with +16 on tap 2 and zero elsewhere (R4). ADAPT2 and ADAPT3 start from the
+  frozen weights with the sums cleared.
 - Leakage is proportional to each weight, not one code per block. Every block adds
   ``weight x LEAK / 16`` sign products to the sum of its tap (LEAK is 16 at reset), and the sums
   carry over, so small sums still act. With one-code leakage the odd taps' sums vanish at
@@ -139,11 +170,19 @@ trim search                        codes within one of the expected code for off
 LMS                                the sign of every tap's update for a high and a low cursor
                                    and a pre- and post-cursor of each sign, and the exact
                                    leakage trajectory
+LMS freeze                         a weight dithering between two codes freezes at the
+                                   rounded mean, halves away from zero in both signs; other
+                                   means and short states against a Python reference
+target level                       the level and scaled weights with the cursor at, above
+                                   and below 16, at the upper limit and at 8; a cursor mean
+                                   at zero, below zero or at -0.5 fails and is not divided
 gearbox                            an unbroken bit stream and error k paired with data bit 2k
                                    for both ``ck625`` phases
 whole logic (Verilator)            DATA with 0 PRBS errors, trims at the expected codes with
-                                   the slicer offsets in both orders, w0 and w4 negative and
-                                   w1 non-zero, FAIL with causes 1 and 2
+                                   the slicer offsets in both orders, the level raised and
+                                   w2 within 2 of 16, w0 and w4 negative and w1 non-zero,
+                                   weights held in DATA and moving with CTRL.track, FAIL
+                                   with causes 1 and 2
 reset (Icarus)                     no output bit unknown from reset to 400 words after it
 =================================  ==========================================================
 
@@ -155,8 +194,10 @@ Logic bench
 
 ``python3 -m loctapline.benches.logic`` trains the logic on the model of every locked corner,
 each with its committed parameter file (``model/params/CORNER.txt``) and the dcode and gcode
-recorded for it. The harness is built once and the runs go three at a time with seed 1. Every
-case is judged in Python from the trace, and the harness's own assertions are counted with it.
+recorded for it. DLEV keeps its reset value. The harness is built once and the runs go three at
+a time with seed 1. Every case is judged in Python from the trace, and the harness's own
+assertions are counted with it. The far end sends PRBS7 from the start of every run, through
+the trims as well.
 The bench also runs the Icarus reset test and prints ``cases``, ``failures``,
 ``reset_unknown_outputs`` and one figure a case (``case_tt_settle_us``). It exits non-zero only
 when it cannot run, for example on a build failure, a missing parameter file or a crash. A case
@@ -167,7 +208,8 @@ case                          run                                      passes wh
 ============================  =======================================  ===========================================
 tt, ss_hot, ss_cold, ff_cold  40,000 words from reset, 35 mV supply    DATA at the end, no PRBS error, settled by
                               step at word 8,192 (down at tt and       word 31,250 by the model bench's rule, no
-                              ff_cold, up at ss_hot and ss_cold)       weight at +-31 in DATA, no assertion error
+                              ff_cold, up at ss_hot and ss_cold), and  weight at +-31 in DATA, no assertion error
+                              a tracking run of each
 sum_range                     tt, summing-node offset 30 mV past the   FAIL with cause 1, raised in TRIM_SUM and
                               reach of strim code 0                    asserted by the harness
 even_range                    tt, SA_EVEN and SA_ODD offsets 15 mV     FAIL with cause 2, raised in TRIM_EVEN and
@@ -180,6 +222,18 @@ c1_w1, c1_w3                  the tt run                               the train
                                                                        sign of its reference
 c2_a, c2_b                    tt, 6,000 words, unequal slicer offsets  strim on entering TRIM_EVEN within one code
                                                                        of the expected midpoint
+short_schedule                tt, ADAPT 600, ADAPT2 300 and ADAPT3     DATA at the end, and not settled
+                              300 words, and its tracking run
+shift_low, shift_high         ss_hot, a summing-node offset in         DATA at the end, no PRBS error, every
+                              proportion to the weights, -26.1 and     weight inside 23 codes in DATA, no
+                              +43.4 mV at ss_hot's trained codes       assertion error
+channel_12db, channel_16db    tt on channels of 12 and 16 dB at 5 GHz  as shift_low
+frozen_mean                   the tt run                               the weights of RETRIM2 and DATA and the
+                                                                       level equal those computed from the block
+                                                                       ends of ADAPT2 and ADAPT3 on the trace
+live_trims                    the tt run, and tt with the far end      mute in every trim state and out of every
+                              quiet after one pulse (6,000 words)      other, DATA without errors, and the trims
+                                                                       entering ADAPT within 2 codes of each other
 ============================  =======================================  ===========================================
 
 The two failing calibrations take their offsets from the tt trim tables, so they stay beyond the
@@ -187,7 +241,34 @@ range whatever the tables hold. In even_range the summing node can still null bo
 the failure falls to SA_EVEN's own trim.
 
 The step at word 8,192 lands in ADAPT, so the corner cases show the weights and trims recovering
-from it. The supply_step case puts it in DATA, where LMS and the trims are held, and shows that
+from it.
+
+Settle time
+~~~~~~~~~~~
+
+The settle time is taken on LMS itself, from two runs of the same seed: the product run, where
+LMS is held in DATA, and a tracking run with CTRL.track set, where it keeps running. The two are
+the same word for word up to DATA. The final value of each weight is the mode of the tracking
+run's last 5,000 words. The loop has settled from the first word after which every tracking
+weight stays within two codes of its final value while the product run is in DATA with its PRBS
+error count still. The product run's frozen weights must also lie within two codes of the final
+values, or the run is not settled. A schedule that freezes LMS before it converges therefore
+never reads as settled (case short_schedule), however early it reaches DATA.
+
+Weight shift and other channels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's ``weight_offsetK_v`` plusargs add a summing-node offset of so many volts a code of
+tap K, which the taps' and the delay line's mismatch carry to the slicer input in the lane. The
+shift cases give every tap the same size a code, with the sign of its trained weight, so that the
+total at the corner's trained codes (``data/trained_weights.json``) is the worst shift of each
+sign that the slicer trim bench measured.
+
+The other channels are the project's FR-4 and twinax with both lengths scaled until the loss at
+5 GHz is 12 or 16 dB (factors 0.858 and 1.145). ``python3 -m loctapline.model.channels`` moves the
+tt front pulse behind the new channel by the ratio of the two channels' transfers into the
+termination (50 ohm beside the pad's 150 fF a side) and writes ``model/params/channels/``, with
+the command in each file's first line. The supply_step case puts it in DATA, where LMS and the trims are held, and shows that
 the trained codes carry the link through it.
 
 Odd taps (case C1)

@@ -29,8 +29,14 @@ DIELECTRIC_POLES = (1.5e8, 8e8, 4e9, 2e10, 1e11)   # Hz, corner of each R-C bran
 FIT_BAND = (5e7, 3e10)           # Hz
 
 LIGHT_SPEED = 299792458.0
-TOTAL_DELAY = sum(seg.length * np.sqrt(seg.eps_eff) / LIGHT_SPEED for seg in SEGMENTS)
-DELAY_S = TOTAL_DELAY - LADDER_DELAY                 # s, the T line
+
+
+def line_delay(segments=SEGMENTS):
+    """The T line's delay: the segments' whole delay less what the ladder keeps."""
+    return sum(seg.length * np.sqrt(seg.eps_eff) / LIGHT_SPEED for seg in segments) - LADDER_DELAY
+
+
+DELAY_S = line_delay()                               # s, the T line
 
 NETLIST = Path(__file__).resolve().parents[1] / "spice" / "channel.sp"
 GENERATOR = "python3 -m loctapline.channel"
@@ -94,12 +100,12 @@ class Section(NamedTuple):
         return y
 
 
-def build_section():
-    resistance = sum(seg.r_dc * seg.length for seg in SEGMENTS) / SECTIONS
-    skin = _skin_branches(sum(seg.r_skin * seg.length for seg in SEGMENTS) / SECTIONS)
-    capacitances = [seg.length * np.sqrt(seg.eps_eff) / LIGHT_SPEED / IMPEDANCE for seg in SEGMENTS]
+def build_section(segments=SEGMENTS):
+    resistance = sum(seg.r_dc * seg.length for seg in segments) / SECTIONS
+    skin = _skin_branches(sum(seg.r_skin * seg.length for seg in segments) / SECTIONS)
+    capacitances = [seg.length * np.sqrt(seg.eps_eff) / LIGHT_SPEED / IMPEDANCE for seg in segments]
     dielectric = _dielectric_branches(
-        sum(seg.tan_delta * c for seg, c in zip(SEGMENTS, capacitances)) / SECTIONS)
+        sum(seg.tan_delta * c for seg, c in zip(segments, capacitances)) / SECTIONS)
 
     # The branches add their own L and C. Take their share at MATCH_FREQUENCY out of the
     # ladder so it stays at IMPEDANCE in the band that carries the data.
@@ -184,13 +190,14 @@ def netlist_file_text():
 
 
 # ANALYTIC RESPONSE
-def abcd(freqs, with_delay=True):
-    """ABCD matrices of one side, shape (2, 2, len(freqs))."""
+def abcd(freqs, with_delay=True, section=SECTION, delay_s=DELAY_S):
+    """ABCD matrices of one side, shape (2, 2, len(freqs)). section and delay_s give a channel
+    of other lengths (build_section and line_delay of its segments)."""
     freqs = _frequencies(freqs)
     ones, zeros = np.ones(len(freqs), complex), np.zeros(len(freqs), complex)
     total = np.array([[ones, zeros], [zeros, ones]])
-    series = SECTION.series(freqs)
-    shunt = SECTION.shunt(freqs)
+    series = section.series(freqs)
+    shunt = section.shunt(freqs)
     for kind, scale in stages():
         if kind == "series":
             stage = np.array([[ones, scale * series], [zeros, ones]])
@@ -198,16 +205,16 @@ def abcd(freqs, with_delay=True):
             stage = np.array([[ones, zeros], [shunt, ones]])
         total = np.einsum("ijf,jkf->ikf", total, stage)
     if with_delay:
-        theta = 2 * np.pi * freqs * DELAY_S
+        theta = 2 * np.pi * freqs * delay_s
         line = np.array([[np.cos(theta), 1j * IMPEDANCE * np.sin(theta)],
                          [1j * np.sin(theta) / IMPEDANCE, np.cos(theta)]])
         total = np.einsum("ijf,jkf->ikf", total, line)
     return total
 
 
-def s21(freqs, with_delay=True):
+def s21(freqs, with_delay=True, section=SECTION, delay_s=DELAY_S):
     """S21 between 50 ohm ports a side, equal to the 100 ohm differential S21."""
-    (a, b), (c, d) = abcd(freqs, with_delay)
+    (a, b), (c, d) = abcd(freqs, with_delay, section, delay_s)
     return 2 / (a + b / IMPEDANCE + c * IMPEDANCE + d)
 
 

@@ -10,6 +10,7 @@ STRIM_MAX = 63
 SLICER_MAX = 42
 SLICER_ZERO = 21
 TARGET_MAX = 127                # rtrim is a 7-bit code
+DLEV_RESET = 20
 WEIGHS_MAX = 9                  # a 7-bit range halves to one code in 7 steps, then the check
 SLICERS = ("even", "odd", "error")
 
@@ -71,7 +72,7 @@ def sum_trim(sum_votes: Callable, state="TRIM_SUM", keep_end=False):
     """The summing node's null against each slicer at code 21: (strim, nulls, steps, fails).
     sum_votes(slicer, strim) gives the votes for a higher strim; a higher strim raises the
     slicer input. With keep_end a null at a range end stands and fails nothing, as in RETRIM
-    and RETRIM2, where the slicers take the rest."""
+    and every later RETRIM, where the slicers take the rest."""
     steps, fails = [], []
     nulls = tuple(run(steps, fails, state, slicer, STRIM_MAX,
                       lambda code, s=slicer: sum_votes(s, code), True, keep_end)

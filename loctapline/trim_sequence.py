@@ -12,7 +12,7 @@ STRIM_CODES = trim_logic.STRIM_MAX + 1
 SLICER_CODES = trim_logic.SLICER_MAX + 1
 CAUSES = {1: "summing-node range", 2: "even range", 3: "odd range", 4: "error range",
           5: "error target range", 6: "cursor lost", 7: "time-out"}
-TRAINED_STATES = ("RETRIM", "RETRIM2")
+TRAINED_STATES = ("RETRIM", "RETRIM2", "RETRIM3")
 
 
 class SequenceError(RuntimeError):
@@ -72,19 +72,22 @@ def build(folder):
         raise SequenceError(str(error)) from None
 
 
-def run(binary, folder, found, dlev, name="sequence"):
-    """The sequence on the tables, read back from the harness."""
+def run(binary, folder, found, dlev, name="sequence", level=None):
+    """The sequence on the tables, read back from the harness. The error trims add dlev up to
+    ADAPT2 and level (dlev unless given) after it, as the logic adds the level it sets."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.tables"
     path.write_text(table_text(found))
-    return run_file(binary, folder, path, dlev, name)
+    return run_file(binary, folder, path, dlev, name, level)
 
 
-def run_file(binary, folder, path, dlev, name="sequence"):
+def run_file(binary, folder, path, dlev, name="sequence", level=None):
+    plusargs = [f"+tables={Path(path).resolve()}", f"+dlev={dlev}"]
+    if level is not None:
+        plusargs.append(f"+level={level}")
     try:
-        text = rtl.execute(binary, folder, [f"+tables={Path(path).resolve()}", f"+dlev={dlev}"],
-                           f"{name}.log")
+        text = rtl.execute(binary, folder, plusargs, f"{name}.log")
     except (rtl.LogicError, OSError) as error:
         raise SequenceError(str(error)) from None
     return read(text)

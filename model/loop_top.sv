@@ -3,10 +3,16 @@ module loop_top;
   timeunit 1ps;
   timeprecision 1fs;
 
+  localparam logic [5:0] ADDR_CTRL = 6'h00;
   localparam logic [5:0] ADDR_DCODE = 6'h01;
   localparam logic [5:0] ADDR_GCODE = 6'h02;
   localparam logic [5:0] ADDR_DLEV = 6'h03;
   localparam logic [5:0] ADDR_PRBS_ERRORS = 6'h12;
+  localparam logic [5:0] ADDR_ADAPT_WORDS = 6'h14;
+  localparam logic [5:0] ADDR_ADAPT2_WORDS = 6'h15;
+  localparam logic [5:0] ADDR_ADAPT3_WORDS = 6'h17;
+  localparam logic [5:0] ADDR_DLEV_USED = 6'h18;
+  localparam logic [15:0] CTRL_TRACK = 16'h0005;   // enable, LMS left running in DATA
   localparam logic [3:0] DATA = 4'd10;
   localparam logic [3:0] FAIL = 4'd15;
   localparam int SETTLE_LIMIT_WORDS = 31250;
@@ -19,6 +25,8 @@ module loop_top;
   int dcode_arg = -1;
   int gcode_arg = -1;
   int dlev_arg = -1;
+  int track_arg = 0;
+  int adapt_args [3] = '{-1, -1, -1};   // words of ADAPT, ADAPT2 and ADAPT3 to write
   string trace_file, wave_file;
   int trace, wave;
 
@@ -106,6 +114,7 @@ module loop_top;
 
   // SET-UP
   logic [15:0] prbs_errors = 0;
+  logic [15:0] dlev_used = 0;
 
   initial begin
     void'($value$plusargs("mode=%s", mode));
@@ -136,11 +145,15 @@ module loop_top;
       void'($value$plusargs("dcode=%d", dcode_arg));
       void'($value$plusargs("gcode=%d", gcode_arg));
       void'($value$plusargs("dlev=%d", dlev_arg));
+      void'($value$plusargs("track=%d", track_arg));
+      void'($value$plusargs("adapt_words=%d", adapt_args[0]));
+      void'($value$plusargs("adapt2_words=%d", adapt_args[1]));
+      void'($value$plusargs("adapt3_words=%d", adapt_args[2]));
       if (!$value$plusargs("trace=%s", trace_file)) $fatal(1, "loop_top: +trace=FILE is required");
       if (dcode_arg < 0 || gcode_arg < 0) $fatal(1, "loop_top: +dcode and +gcode are required");
       trace = $fopen(trace_file, "w");
       if (trace == 0) $fatal(1, "loop_top: cannot write %s", trace_file);
-      $fwrite(trace, "word state cause w0 w1 w2 w3 w4 strim etrim otrim rtrim prbs_errors mute\n");
+      $fwrite(trace, "word state cause w0 w1 w2 w3 w4 strim etrim otrim rtrim prbs_errors mute level\n");
 
       // Reset is released before the first word clock, so word 1 is the first after release.
       #1000 rst_n = 1;
@@ -149,8 +162,15 @@ module loop_top;
       register_write(ADDR_DCODE, 16'(dcode_arg));
       register_write(ADDR_GCODE, 16'(gcode_arg));
       if (dlev_arg >= 0) register_write(ADDR_DLEV, 16'(dlev_arg));
+      if (track_arg != 0) register_write(ADDR_CTRL, CTRL_TRACK);
+      if (adapt_args[0] >= 0) register_write(ADDR_ADAPT_WORDS, 16'(adapt_args[0]));
+      if (adapt_args[1] >= 0) register_write(ADDR_ADAPT2_WORDS, 16'(adapt_args[1]));
+      if (adapt_args[2] >= 0) register_write(ADDR_ADAPT3_WORDS, 16'(adapt_args[2]));
 
-      forever register_read(ADDR_PRBS_ERRORS, prbs_errors);
+      forever begin
+        register_read(ADDR_PRBS_ERRORS, prbs_errors);
+        register_read(ADDR_DLEV_USED, dlev_used);
+      end
     end
   end
 
@@ -170,10 +190,10 @@ module loop_top;
 
   always @(negedge ck625) if (rst_n && !open_loop) begin
     word++;
-    $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", word, state,
+    $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", word, state,
             fail_cause, signed_code(weight0), signed_code(weight1), signed_code(weight2),
             signed_code(weight3), signed_code(weight4), strim, etrim, otrim, rtrim,
-            prbs_errors, mute);
+            prbs_errors, mute, dlev_used);
 
     if (word == 64)
       assert (dcode == 5'(dcode_arg) && gcode == 3'(gcode_arg))

@@ -38,6 +38,7 @@ module rx_model (
   real offset_even_v = 0.0;
   real offset_odd_v = 0.0;
   real offset_error_v = 0.0;
+  real weight_offset_v [5] = '{0.0, 0.0, 0.0, 0.0, 0.0};   // summing-node offset a code of each tap
   bit noise_on;
   bit settled;
   bit pulse_only;
@@ -107,6 +108,11 @@ module rx_model (
     void'($value$plusargs("offset_even_v=%f", offset_even_v));
     void'($value$plusargs("offset_odd_v=%f", offset_odd_v));
     void'($value$plusargs("offset_error_v=%f", offset_error_v));
+    foreach (weight_offset_v[k]) begin
+      string name;
+      $sformat(name, "weight_offset%0d_v=%%f", k);
+      void'($value$plusargs(name, weight_offset_v[k]));
+    end
     if (pattern != "prbs" && pattern != "pulse") $fatal(1, "rx_model: unknown +pattern=%s", pattern);
     noise_on = (noise_arg != 0);
     settled = (settled_arg != 0);
@@ -138,6 +144,7 @@ module rx_model (
   real line0_v, line1_v, line2_v, line3_v, line4_v;   // tap inputs, termination output first
   real tap0_a, tap1_a, tap2_a, tap3_a, tap4_a;
   real sum_a, summed_v, noise_v;
+  real weight_shift_v;
 
   rx_driver driver (.tick, .sample_index, .pulse_only, .next_symbol);
 
@@ -161,8 +168,13 @@ module rx_model (
 
   assign sum_a = tap0_a + tap1_a + tap2_a + tap3_a + tap4_a;
 
+  // Offset of the taps' and delay line's mismatch, which the weights carry to the slicer
+  assign weight_shift_v = signed_code(weight0) * weight_offset_v[0] + signed_code(weight1) * weight_offset_v[1]
+                        + signed_code(weight2) * weight_offset_v[2] + signed_code(weight3) * weight_offset_v[3]
+                        + signed_code(weight4) * weight_offset_v[4];
+
   rx_sumnode sumnode (.tick, .in_a(sum_a), .strim, .supply_step_v(supply_v),
-                      .extra_offset_v(offset_sum_v), .noise_on, .seed,
+                      .extra_offset_v(offset_sum_v + weight_shift_v), .noise_on, .seed,
                       .out_v(summed_v), .noise_v);
 
   assign slicer_v = summed_v + noise_v;

@@ -35,16 +35,17 @@ module rx_logic
   logic [15:0]     data;
   logic [7:0]      errors;
 
-  logic            enable, restart;
-  logic [6:0]      dlev;
+  logic            enable, restart, track;
+  logic [6:0]      dlev, dlev_used, error_null;
   logic [9:0]      lms_step;
   logic [7:0]      leak;
-  logic [15:0]     bias_words, adapt_words, adapt2_words, trim_timeout;
+  logic [15:0]     bias_words, adapt_words, adapt2_words, adapt3_words, trim_timeout;
 
   state_t          sequencer_state;
   logic [3:0]      fail_state;
   logic            sequencer_mute;
   logic            lms_clear, lms_load, lms_resume, lms_enable;
+  logic            lms_average, lms_freeze, lms_rescale, lms_busy, cursor_lost;
   logic            check_enable, check_clear;
   logic [4:0][5:0] weights, weight_codes;
   logic [15:0]     prbs_errors;
@@ -82,12 +83,15 @@ module rx_logic
     .restart      (restart),
     .data         (data),
     .errors       (errors),
-    .dlev         (dlev),
+    .dlev         (dlev_used),
     .bias_words   (bias_words),
     .adapt_words  (adapt_words),
     .adapt2_words (adapt2_words),
+    .adapt3_words (adapt3_words),
     .trim_timeout (trim_timeout),
-    .cursor       (weights[2]),
+    .track        (track),
+    .lms_busy     (lms_busy),
+    .cursor_lost  (cursor_lost),
     .state        (sequencer_state),
     .fail_cause   (fail_cause),
     .fail_state   (fail_state),
@@ -100,33 +104,44 @@ module rx_logic
     .lms_load     (lms_load),
     .lms_resume   (lms_resume),
     .lms_enable   (lms_enable),
+    .lms_average  (lms_average),
+    .lms_freeze   (lms_freeze),
+    .lms_rescale  (lms_rescale),
+    .error_null   (error_null),
     .check_enable (check_enable),
     .check_clear  (check_clear)
   );
 
   rx_lms lms (
-    .clk     (ck625),
-    .rst_n   (rst_word_n),
-    .clear   (lms_clear),
-    .load    (lms_load),
-    .resume  (lms_resume),
-    .enable  (lms_enable),
-    .data    (data),
-    .errors  (errors),
-    .step    (lms_step),
-    .leak    (leak),
-    .weights (weights)
+    .clk         (ck625),
+    .rst_n       (rst_word_n),
+    .clear       (lms_clear),
+    .load        (lms_load),
+    .resume      (lms_resume),
+    .enable      (lms_enable),
+    .average     (lms_average),
+    .freeze      (lms_freeze),
+    .rescale     (lms_rescale),
+    .data        (data),
+    .errors      (errors),
+    .step        (lms_step),
+    .leak        (leak),
+    .dlev        (dlev),
+    .dlev_limit  (7'd127 - error_null),
+    .weights     (weights),
+    .dlev_used   (dlev_used),
+    .cursor_lost (cursor_lost),
+    .busy        (lms_busy)
   );
 
   assign state = sequencer_state;
 
   // WEIGHT OUTPUTS
-  // Tap 0 takes the input ahead of DCELL1, so it is zeroed while muted. Mute
-  // and the weights leave through one register stage to stay aligned.
-  always_comb begin
+  // Every tap runs at its code while muted, because the mute switch shorts the line ahead
+  // of DCELL1 and tap 0. Mute and the weights leave through one register stage to stay
+  // aligned.
+  always_comb
     for (int k = 0; k < 5; k++) weight_codes[k] = sign_magnitude(weights[k]);
-    if (sequencer_mute) weight_codes[0] = '0;
-  end
 
   always_ff @(posedge ck625 or negedge rst_word_n) begin
     if (!rst_word_n) begin
@@ -158,6 +173,7 @@ module rx_logic
     .reg_rdata    (reg_rdata),
     .enable       (enable),
     .restart      (restart),
+    .track        (track),
     .dcode        (dcode),
     .gcode        (gcode),
     .dlev         (dlev),
@@ -166,6 +182,7 @@ module rx_logic
     .bias_words   (bias_words),
     .adapt_words  (adapt_words),
     .adapt2_words (adapt2_words),
+    .adapt3_words (adapt3_words),
     .trim_timeout (trim_timeout),
     .weights      ({weight4, weight3, weight2, weight1, weight0}),
     .strim        (strim),
@@ -175,7 +192,8 @@ module rx_logic
     .state        (sequencer_state),
     .fail_cause   (fail_cause),
     .fail_state   (fail_state),
-    .prbs_errors  (prbs_errors)
+    .prbs_errors  (prbs_errors),
+    .dlev_used    (dlev_used)
   );
 
 endmodule

@@ -14,6 +14,8 @@ package rx_pkg;
     ADAPT2     = 4'd8,
     RETRIM2    = 4'd9,
     DATA       = 4'd10,
+    ADAPT3     = 4'd11,
+    RETRIM3    = 4'd12,
     FAIL       = 4'd15
   } state_t;
 
@@ -46,6 +48,8 @@ package rx_pkg;
   localparam logic [5:0] ADDR_ADAPT_WORDS  = 6'h14;
   localparam logic [5:0] ADDR_ADAPT2_WORDS = 6'h15;
   localparam logic [5:0] ADDR_TRIM_TIMEOUT = 6'h16;
+  localparam logic [5:0] ADDR_ADAPT3_WORDS = 6'h17;
+  localparam logic [5:0] ADDR_DLEV_USED    = 6'h18;
 
   // RESET VALUES
   localparam logic [4:0]  DCODE_RESET        = 5'd13;   // tt, from the code sweep
@@ -54,8 +58,9 @@ package rx_pkg;
   localparam logic [9:0]  LMS_STEP_RESET     = 10'd64;
   localparam logic [7:0]  LEAK_RESET         = 8'd16;
   localparam logic [15:0] BIAS_WORDS_RESET   = 16'd3750;
-  localparam logic [15:0] ADAPT_WORDS_RESET  = 16'd16000;
-  localparam logic [15:0] ADAPT2_WORDS_RESET = 16'd4000;
+  localparam logic [15:0] ADAPT_WORDS_RESET  = 16'd6000;
+  localparam logic [15:0] ADAPT2_WORDS_RESET = 16'd8000;
+  localparam logic [15:0] ADAPT3_WORDS_RESET = 16'd4000;
   localparam logic [15:0] TRIM_TIMEOUT_RESET = 16'd1024;
 
   // TRIM CODES
@@ -72,6 +77,14 @@ package rx_pkg;
 
   localparam logic signed [5:0] CURSOR_START = 6'sd16;
   localparam logic signed [5:0] WEIGHT_MAX   = 6'sd31;
+
+  // LMS FREEZE AND TARGET LEVEL
+  // A weight freezes at the mean of the block ends of the last AVERAGE_WORDS of its state,
+  // which hold at most AVERAGE_BLOCKS of them.
+  localparam int          AVERAGE_WORDS  = 2048;
+  localparam logic [5:0]  AVERAGE_BLOCKS = 6'd32;
+  localparam logic [4:0]  CURSOR_TARGET  = 5'd16;
+  localparam logic [6:0]  DLEV_USED_MIN  = 7'd8;
 
   // HELPERS
   function automatic logic [4:0] count_ones8(input logic [7:0] bits);

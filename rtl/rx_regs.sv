@@ -14,6 +14,7 @@ module rx_regs
   // SETTINGS
   output logic            enable,
   output logic            restart,     // one cycle
+  output logic            track,
   output logic [4:0]      dcode,
   output logic [2:0]      gcode,
   output logic [6:0]      dlev,
@@ -22,6 +23,7 @@ module rx_regs
   output logic [15:0]     bias_words,
   output logic [15:0]     adapt_words,
   output logic [15:0]     adapt2_words,
+  output logic [15:0]     adapt3_words,
   output logic [15:0]     trim_timeout,
 
   // STATUS
@@ -33,7 +35,8 @@ module rx_regs
   input  logic [3:0]      state,
   input  logic [3:0]      fail_cause,
   input  logic [3:0]      fail_state,
-  input  logic [15:0]     prbs_errors
+  input  logic [15:0]     prbs_errors,
+  input  logic [6:0]      dlev_used
 );
 
   logic        write, read;
@@ -49,6 +52,7 @@ module rx_regs
     if (!rst_n) begin
       enable       <= 1'b1;
       restart      <= 1'b0;
+      track        <= 1'b0;
       dcode        <= DCODE_RESET;
       gcode        <= GCODE_RESET;
       dlev         <= DLEV_RESET;
@@ -57,6 +61,7 @@ module rx_regs
       bias_words   <= BIAS_WORDS_RESET;
       adapt_words  <= ADAPT_WORDS_RESET;
       adapt2_words <= ADAPT2_WORDS_RESET;
+      adapt3_words <= ADAPT3_WORDS_RESET;
       trim_timeout <= TRIM_TIMEOUT_RESET;
     end else begin
       restart <= 1'b0;
@@ -65,6 +70,7 @@ module rx_regs
           ADDR_CTRL: begin
             enable  <= reg_wdata[0];
             restart <= reg_wdata[1];
+            track   <= reg_wdata[2];
           end
           ADDR_DCODE:        dcode        <= reg_wdata[4:0];
           ADDR_GCODE:        gcode        <= reg_wdata[2:0];
@@ -74,6 +80,7 @@ module rx_regs
           ADDR_BIAS_WORDS:   bias_words   <= reg_wdata;
           ADDR_ADAPT_WORDS:  adapt_words  <= reg_wdata;
           ADDR_ADAPT2_WORDS: adapt2_words <= reg_wdata;
+          ADDR_ADAPT3_WORDS: adapt3_words <= reg_wdata;
           ADDR_TRIM_TIMEOUT: trim_timeout <= reg_wdata;
           default: ;
         endcase
@@ -85,7 +92,7 @@ module rx_regs
   always_comb begin
     read_value = '0;
     case (reg_addr)
-      ADDR_CTRL:         read_value = {15'd0, enable};
+      ADDR_CTRL:         read_value = {13'd0, track, 1'b0, enable};
       ADDR_DCODE:        read_value = {11'd0, dcode};
       ADDR_GCODE:        read_value = {13'd0, gcode};
       ADDR_DLEV:         read_value = {9'd0, dlev};
@@ -100,7 +107,9 @@ module rx_regs
       ADDR_BIAS_WORDS:   read_value = bias_words;
       ADDR_ADAPT_WORDS:  read_value = adapt_words;
       ADDR_ADAPT2_WORDS: read_value = adapt2_words;
+      ADDR_ADAPT3_WORDS: read_value = adapt3_words;
       ADDR_TRIM_TIMEOUT: read_value = trim_timeout;
+      ADDR_DLEV_USED:    read_value = {9'd0, dlev_used};
       default:
         if (reg_addr >= ADDR_WEIGHT0 && reg_addr <= ADDR_WEIGHT4)
           read_value = {10'd0, weights[3'(reg_addr - ADDR_WEIGHT0)]};

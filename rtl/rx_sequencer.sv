@@ -8,12 +8,15 @@ module rx_sequencer
   input  logic             restart,
   input  logic [15:0]      data,
   input  logic [7:0]       errors,
-  input  logic [6:0]       dlev,
+  input  logic [6:0]       dlev,            // level in use, DLEV until ADAPT2 sets it
   input  logic [15:0]      bias_words,
   input  logic [15:0]      adapt_words,
   input  logic [15:0]      adapt2_words,
+  input  logic [15:0]      adapt3_words,
   input  logic [15:0]      trim_timeout,
-  input  logic [5:0]       cursor,          // weight of tap 2, two's complement
+  input  logic             track,           // LMS runs on in DATA
+  input  logic             lms_busy,
+  input  logic             cursor_lost,
   output state_t           state,
   output logic [3:0]       fail_cause,
   output logic [3:0]       fail_state,
@@ -26,6 +29,10 @@ module rx_sequencer
   output logic             lms_load,
   output logic             lms_resume,
   output logic             lms_enable,
+  output logic             lms_average,
+  output logic             lms_freeze,
+  output logic             lms_rescale,
+  output logic [6:0]       error_null,      // SA_ERROR's null of the last error trim
   output logic             check_enable,
   output logic             check_clear
 );
@@ -35,11 +42,13 @@ module rx_sequencer
 
   logic [15:0] state_words;
   logic [1:0]  part;                // slicer in turn within TRIM_SUM and RETRIM
-  logic        renull;              // summing-node null that opens RETRIM and RETRIM2
+  logic        renull;              // summing-node null that opens each RETRIM
+  logic        freezing;            // LMS freezes its weights at the end of an ADAPT
   logic        searching;
   logic [6:0]  nulls [3];           // summing-node null code against each slicer
 
-  logic        trimming, last_word, timed_out;
+  logic        trimming, adapting, retrimming, last_word, timed_out;
+  logic [15:0] state_limit;
   slicer_t     slicer;
   target_t     target;
   logic [7:0]  decisions, votes;
@@ -55,17 +64,21 @@ module rx_sequencer
     return {1'b0, count} + 17'd1 >= {1'b0, limit};
   endfunction
 
-  assign trimming  = state == TRIM_SUM || state == TRIM_EVEN || state == TRIM_ODD
-                  || state == TRIM_ERROR || state == RETRIM || state == RETRIM2;
-  assign timed_out = trimming && used_up(state_words, trim_timeout);
+  assign retrimming = state == RETRIM || state == RETRIM2 || state == RETRIM3;
+  assign adapting   = state == ADAPT || state == ADAPT2 || state == ADAPT3;
+  assign trimming   = state == TRIM_SUM || state == TRIM_EVEN || state == TRIM_ODD
+                   || state == TRIM_ERROR || retrimming;
+  assign timed_out  = trimming && used_up(state_words, trim_timeout);
 
   always_comb begin
     case (state)
-      BIAS_WAIT: last_word = used_up(state_words, bias_words);
-      ADAPT:     last_word = used_up(state_words, adapt_words);
-      ADAPT2:    last_word = used_up(state_words, adapt2_words);
-      default:   last_word = 1'b0;
+      BIAS_WAIT: state_limit = bias_words;
+      ADAPT:     state_limit = adapt_words;
+      ADAPT2:    state_limit = adapt2_words;
+      ADAPT3:    state_limit = adapt3_words;
+      default:   state_limit = '0;
     endcase
+    last_word = (state == BIAS_WAIT || adapting) && used_up(state_words, state_limit);
   end
 
   // SEARCH TARGET
@@ -119,8 +132,13 @@ module rx_sequencer
   assign error_target = {1'b0, search_code} + {1'b0, dlev};
 
   // CONTROLS
+  // The means take the block ends of the last AVERAGE_WORDS of each ADAPT, or of the whole
+  // state when it is shorter.
   assign lms_clear    = state == RESET;
-  assign lms_enable   = (state == ADAPT || state == ADAPT2) && state_words >= 16'(PIPELINE_WORDS);
+  assign lms_enable   = state_words >= 16'(PIPELINE_WORDS)
+                     && ((adapting && !freezing) || (state == DATA && track));
+  assign lms_average  = adapting && !freezing
+                     && {1'b0, state_words} + 17'(AVERAGE_WORDS) >= {1'b0, state_limit};
   assign check_enable = state == DATA && state_words >= 16'(PIPELINE_WORDS);
   assign check_clear  = state != DATA;
 
@@ -131,8 +149,10 @@ module rx_sequencer
       state_words <= '0;
       part        <= '0;
       renull      <= 1'b0;
+      freezing    <= 1'b0;
       searching   <= 1'b0;
       for (int i = 0; i < 3; i++) nulls[i] <= '0;
+      error_null  <= '0;
       fail_cause  <= CAUSE_NONE;
       fail_state  <= '0;
       mute        <= 1'b1;
@@ -142,9 +162,13 @@ module rx_sequencer
       rtrim       <= SLICER_ZERO;
       lms_load    <= 1'b0;
       lms_resume  <= 1'b0;
+      lms_freeze  <= 1'b0;
+      lms_rescale <= 1'b0;
     end else begin
-      lms_load   <= 1'b0;
-      lms_resume <= 1'b0;
+      lms_load    <= 1'b0;
+      lms_resume  <= 1'b0;
+      lms_freeze  <= 1'b0;
+      lms_rescale <= 1'b0;
       if (state_words != 16'hFFFF) state_words <= state_words + 16'd1;
 
       if (search_start)     searching <= 1'b1;
@@ -166,6 +190,7 @@ module rx_sequencer
         state_words <= '0;
         part        <= '0;
         renull      <= 1'b0;
+        freezing    <= 1'b0;
         searching   <= 1'b0;
         fail_cause  <= CAUSE_NONE;
         fail_state  <= '0;
@@ -187,11 +212,11 @@ module rx_sequencer
             state_words <= '0;
           end
 
-          // RETRIM and RETRIM2 open with the summing node's null again, because the trained
-          // weights move the slicer input by more than a slicer's own range. There a null at
-          // a range end is kept rather than failed, since the slicers take the rest and fail
-          // at their own ends.
-          TRIM_SUM, TRIM_EVEN, TRIM_ODD, TRIM_ERROR, RETRIM, RETRIM2:
+          // Each RETRIM opens with the summing node's null again, because the trained weights
+          // move the slicer input by more than a slicer's own range. There a null at a range
+          // end is kept rather than failed, since the slicers take the rest and fail at their
+          // own ends.
+          TRIM_SUM, TRIM_EVEN, TRIM_ODD, TRIM_ERROR, RETRIM, RETRIM2, RETRIM3:
           if (search_done && target == TARGET_STRIM) begin
             nulls[part] <= search_code;
             if (search_fail && state == TRIM_SUM) begin
@@ -218,9 +243,12 @@ module rx_sequencer
               fail_cause <= CAUSE_TARGET_RANGE;
               fail_state <= state;
             end else begin
-              if (slicer == SLICER_ERROR) rtrim <= error_target[6:0];
+              if (slicer == SLICER_ERROR) begin
+                rtrim      <= error_target[6:0];
+                error_null <= search_code;
+              end
 
-              if ((state == RETRIM || state == RETRIM2) && part != 2'd2) begin
+              if (retrimming && part != 2'd2) begin
                 part <= part + 2'd1;
               end else begin
                 part        <= '0;
@@ -230,26 +258,40 @@ module rx_sequencer
                   TRIM_ODD:   state <= TRIM_ERROR;
                   TRIM_ERROR: state <= ADAPT;
                   RETRIM:     state <= ADAPT2;
+                  RETRIM2:    state <= ADAPT3;
                   default:    state <= DATA;
                 endcase
                 if (state == TRIM_ERROR) lms_load   <= 1'b1;
-                if (state == RETRIM)     lms_resume <= 1'b1;
+                if (retrimming)          lms_resume <= 1'b1;
                 mute <= state == TRIM_EVEN || state == TRIM_ODD;
               end
             end
           end
 
-          ADAPT, ADAPT2: if (last_word) begin
-            if ($signed(cursor) <= 6'sd0) begin
+          // At its last word an ADAPT stops LMS and waits while the weights are frozen at
+          // their means, which takes a few dozen words of division. ADAPT2 also sets the level
+          // used from the cursor's mean and scales every weight to it.
+          ADAPT, ADAPT2, ADAPT3:
+          if (!freezing) begin
+            if (last_word) begin
+              freezing <= 1'b1;
+              if (state == ADAPT2) lms_rescale <= 1'b1;
+              else                 lms_freeze  <= 1'b1;
+            end
+          end else if (!lms_busy) begin
+            freezing <= 1'b0;
+            mute     <= 1'b1;
+            if (cursor_lost) begin
               state      <= FAIL;
               fail_cause <= CAUSE_CURSOR_LOST;
               fail_state <= state;
-              mute       <= 1'b1;
             end else begin
-              if (state == ADAPT) state <= RETRIM;
-              else                state <= RETRIM2;
+              case (state)
+                ADAPT:   state <= RETRIM;
+                ADAPT2:  state <= RETRIM2;
+                default: state <= RETRIM3;
+              endcase
               state_words <= '0;
-              mute        <= 1'b1;
               renull      <= 1'b1;
               etrim       <= SLICER_ZERO;
               otrim       <= SLICER_ZERO;

@@ -1,3 +1,5 @@
+from fractions import Fraction
+
 import numpy as np
 import pytest
 
@@ -194,14 +196,19 @@ def test_missing_parameter_folder_stops_the_bench(tmp_path):
 
 # JUDGING
 
-def result_of(rows, log=""):
+def as_trace(rows):
     data = np.array(rows)
-    trace = {name: data[:, index] for index, name in enumerate(loop.TRACE_COLUMNS)}
-    return logic.LoopResult(trace, None, log.count("%Error"), log)
+    return {name: data[:, index] for index, name in enumerate(loop.TRACE_COLUMNS)}
 
 
-def row(word, state, cause=0, weights=(0, 0, 16, 0, 0), strim=32, errors=0):
-    return [word, state, cause, *weights, strim, 21, 21, 61, errors, 0]
+def result_of(rows, log="", tracking=None):
+    """A run and, for the settle time, its tracking twin (the same rows unless given)."""
+    return logic.LoopResult(as_trace(rows), None, log.count("%Error"), log,
+                            as_trace(tracking if tracking is not None else rows))
+
+
+def row(word, state, cause=0, weights=(0, 0, 16, 0, 0), strim=32, errors=0, mute=0, level=20):
+    return [word, state, cause, *weights, strim, 21, 21, 61, errors, mute, level]
 
 
 def failing_rows(state_before, cause, words=100):
@@ -277,6 +284,181 @@ def test_judge_supply_step():
         entry[8] = 30
     case = logic.judge_supply_step("x", result_of(rows), 2000)
     assert case.reasons == ["strim moved after the step (30 to 32)"]
+
+
+def test_training_reasons_need_the_tracking_run():
+    result = result_of(trained_rows())._replace(tracking=None)
+    with pytest.raises(loop.ModelError, match="tracking"):
+        logic.training_reasons(result, 6000)
+
+
+def test_training_reasons_on_frozen_weights_off_the_tracking_run():
+    frozen = trained_rows(words=8000)
+    tracked = trained_rows(words=8000, weights=(-12, 8, 26, 3, -22))
+    reasons, settle = logic.training_reasons(result_of(frozen, tracking=tracked), 8000)
+    assert not settle.settled and settle.frozen_offset["w2"] == 3
+    assert reasons == ["settle time 12.8 us, above 50 us"]
+
+
+# SHORT SCHEDULE
+
+def test_short_schedule_must_not_read_settled():
+    frozen = trained_rows(words=8000)
+    tracked = trained_rows(words=8000, weights=(-12, 5, 29, 3, -22))
+    case, settle = logic.judge_short_schedule("x", result_of(frozen, tracking=tracked), 8000)
+    assert case.reasons == [] and not settle.settled
+    case, _ = logic.judge_short_schedule("x", result_of(frozen), 8000)
+    assert case.reasons == ["reads settled at 1.60 us"]
+    never = trained_rows(words=8000, data_from=9000)
+    case, _ = logic.judge_short_schedule("x", result_of(never, tracking=tracked), 8000)
+    assert case.reasons == ["ends in state 6, not DATA"]
+
+
+# WEIGHT SHIFT AND BOUNDS
+
+@pytest.mark.parametrize("shift", [-26.1e-3, 43.4e-3])
+def test_shift_offsets_add_up_at_the_trained_codes(shift):
+    trained = [-7, 5, 17, 2, -13]
+    offsets = logic.shift_offsets(trained, shift)
+    per_code = [offsets[f"weight_offset{tap}_v"] for tap in range(5)]
+    assert sum(a * w for a, w in zip(per_code, trained)) == pytest.approx(shift)
+    # each tap's share follows the size of its weight
+    assert per_code[2] * 17 == pytest.approx(shift * 17 / 44)
+    assert per_code[0] * -7 == pytest.approx(shift * 7 / 44)
+    assert offsets["weight_offset0_v"] == pytest.approx(-offsets["weight_offset1_v"])
+
+
+def test_shift_offsets_refuse_weights_that_carry_nothing():
+    with pytest.raises(ValueError):
+        logic.shift_offsets([0, 0, 0, 0, 0], 0.01)
+    with pytest.raises(ValueError):
+        logic.shift_offsets([1, 2, 3], 0.01)
+
+
+def test_judge_bounded_at_23_codes():
+    assert logic.judge_bounded("x", result_of(trained_rows(weights=(-12, 8, 23, 3, -22)))).reasons == []
+    case = logic.judge_bounded("x", result_of(trained_rows(weights=(-12, 8, 20, 3, -24))))
+    assert case.value == 24 and case.reasons == ["a weight reaches 24 codes in DATA, past 23"]
+    failed = [row(k, 6 if k < 900 else logic.FAIL, weights=(-31, -31, -31, -31, -31) if k > 800
+                  else (0, 0, 16, 0, 0)) for k in range(1, 1001)]
+    case = logic.judge_bounded("x", result_of(failed))
+    assert case.value == 31 and "not DATA" in case.reasons[0]
+    assert case.reasons[1] == "a weight reaches 31 codes in the run, past 23"
+
+
+# FREEZE AT THE MEAN
+
+def test_round_half_away():
+    assert [logic.round_half_away(value) for value in (-2.5, -1.5, -0.5, 0.5, 1.5, 2.5)] == [
+        -3, -2, -1, 1, 2, 3]
+    assert logic.round_half_away(Fraction(-7, 3)) == -2
+
+
+def test_mean_codes_and_level_by_hand():
+    ends = np.array([[-1, 0, 17, 0, -1], [0, 0, 16, 0, 0]] * 16)
+    assert logic.mean_codes(ends) == [-1, 0, 17, 0, -1]
+    # 20 x 16 / 16.5 = 19.4, and every mean scaled by 19 / 20
+    assert logic.level_from(ends, 20, 40) == 19
+    assert logic.mean_codes(ends, 20, 19) == [0, 0, 16, 0, 0]
+    assert logic.mean_codes(np.array([[-31, 0, 20, 0, 31]] * 4), 10, 20) == [-31, 0, 31, 0, 31]
+
+
+def test_level_clamps_and_a_lost_cursor_fails():
+    small = np.array([[0, 0, 2, 0, 0]] * 32)
+    assert logic.level_from(small, 20, 40) == 87          # 160, held to 127 - 40
+    big = np.array([[0, 0, 31, 0, 0]] * 32)
+    assert logic.level_from(big, 12, 40) == 8             # 6.2, held to 8
+    with pytest.raises(loop.ModelError):
+        logic.level_from(np.array([[0, 0, 0, 0, 0], [0, 0, -1, 0, 0]] * 16), 20, 40)
+
+
+def adapt_trace(adapt2_ends, adapt3_ends, held2, held3, level=19):
+    """ADAPT2, RETRIM2, ADAPT3 and DATA, the weights moving at LMS's block ends and only the
+    averaged ends given. rtrim sits at 61, an error-slicer null of 41 below DLEV 20."""
+    rows = [row(1, 7)]
+
+    def adapt(state, limit, ends):
+        weights = (0, 0, 16, 0, 0)
+        listed = iter(ends)
+        first_averaged = (limit - logic.AVERAGE_WORDS - logic.PIPELINE_WORDS + 1) // logic.BLOCK_WORDS
+        for index in range(limit + 30):
+            end = index - logic.PIPELINE_WORDS - logic.BLOCK_WORDS + 1
+            if index < limit and end >= 0 and end % logic.BLOCK_WORDS == 0:
+                if end // logic.BLOCK_WORDS >= first_averaged:
+                    weights = next(listed)
+            rows.append(row(len(rows) + 1, state, weights=weights))
+
+    adapt(logic.ADAPT2, logic.ADAPT2_WORDS, adapt2_ends)
+    rows += [row(len(rows) + k + 1, logic.RETRIM2, weights=held2, level=level) for k in range(600)]
+    adapt(logic.ADAPT3, logic.ADAPT3_WORDS, adapt3_ends)
+    rows += [row(len(rows) + k + 1, logic.DATA, weights=held3, level=level) for k in range(50)]
+    return rows
+
+
+def test_judge_frozen_mean_against_the_block_ends():
+    ends2 = [(-1, 0, 17, 0, -1), (0, 0, 16, 0, 0)] * 16
+    ends3 = [(-6, 4, 16, 2, -11), (-7, 4, 16, 2, -11), (-7, 5, 17, 2, -11), (-7, 4, 16, 2, -12)] * 8
+    rows = adapt_trace(ends2, ends3, held2=(0, 0, 16, 0, 0), held3=(-7, 4, 16, 2, -11))
+    case, level = logic.judge_frozen_mean("x", result_of(rows))
+    assert level == 19
+    assert case.reasons == [] and case.value == 0
+
+    # one code off in DATA, and the level off
+    rows = adapt_trace(ends2, ends3, held2=(0, 0, 16, 0, 0), held3=(-7, 4, 16, 2, -12), level=20)
+    case, _ = logic.judge_frozen_mean("x", result_of(rows))
+    assert case.value == 2
+    assert "w4 frozen at -12 after ADAPT3, its block ends give -11" in case.reasons
+
+
+def test_judge_frozen_mean_fails_a_run_that_stops_early():
+    rows = adapt_trace([(0, 0, 16, 0, 0)] * 32, [(0, 0, 16, 0, 0)] * 32, (0, 0, 16, 0, 0),
+                       (0, 0, 16, 0, 0))
+    case, _ = logic.judge_frozen_mean("x", result_of(rows[:8500]))
+    assert case.reasons == ["the trace never enters state 11"] and case.value == 6
+    lost = adapt_trace([(0, 0, -1, 0, 0), (0, 0, 0, 0, 0)] * 16, [(0, 0, 16, 0, 0)] * 32,
+                       (0, 0, 0, 0, 0), (0, 0, 0, 0, 0))
+    case, _ = logic.judge_frozen_mean("x", result_of(lost))
+    assert case.reasons == ["the cursor's mean is at zero or below"]
+
+
+def test_block_ends_need_the_whole_state():
+    rows = adapt_trace([(0, 0, 16, 0, 0)] * 32, [(0, 0, 16, 0, 0)] * 32, (0, 0, 16, 0, 0),
+                       (0, 0, 16, 0, 0))
+    trace = as_trace(rows[:3000])
+    with pytest.raises(loop.ModelError):
+        logic.block_ends(trace, logic.ADAPT2, logic.ADAPT2_WORDS)
+    with pytest.raises(loop.ModelError, match="never"):
+        logic.block_ends(trace, logic.ADAPT3, logic.ADAPT3_WORDS)
+
+
+# TRIMS WITH THE LINE LIVE
+
+def live_rows(strim=32, unmuted_at=None):
+    states = [1] * 10 + [logic.TRIM_SUM] * 20 + [5] * 20 + [logic.ADAPT] * 40 + [logic.DATA] * 20
+    rows = []
+    for index, state in enumerate(states):
+        muted = 1 if state in logic.TRIM_STATES or state == 1 else 0
+        if index == unmuted_at:
+            muted = 0
+        rows.append(row(index + 1, state, strim=strim, mute=muted))
+    return rows
+
+
+def test_live_trims_match_a_quiet_line_within_two_codes_either_way():
+    for live, quiet in [(32, 34), (34, 32)]:
+        case = logic.judge_live_trims("x", result_of(live_rows(live)), result_of(live_rows(quiet)))
+        assert case.reasons == [] and case.value == 2
+    for live, quiet in [(32, 35), (35, 32)]:
+        case = logic.judge_live_trims("x", result_of(live_rows(live)), result_of(live_rows(quiet)))
+        assert case.value == 3 and case.reasons
+
+
+def test_live_trims_need_mute_in_every_trim_state():
+    case = logic.judge_live_trims("x", result_of(live_rows(unmuted_at=35)), result_of(live_rows()))
+    assert case.reasons == ["unmuted for 1 words of trims"]
+    quiet = live_rows()[:40]
+    case = logic.judge_live_trims("x", result_of(live_rows()), result_of(quiet))
+    assert "a run never reached ADAPT" in case.reasons
 
 
 def test_run_loop_refuses_an_extra_plusarg_it_sets_itself(tmp_path):

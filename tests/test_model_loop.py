@@ -18,7 +18,7 @@ def write_trace(path, rows, header=" ".join(loop.TRACE_COLUMNS)):
 
 
 def trace_rows(words, state_from=1200, final=(-5, 8, 20, 3, -10), start_word=1000,
-               wander=None, error_at=None):
+               wander=None, error_at=None, state_to=None):
     rows = []
     errors = 0
     for word in range(1, words + 1):
@@ -27,8 +27,8 @@ def trace_rows(words, state_from=1200, final=(-5, 8, 20, 3, -10), start_word=100
             weights[1] += 3
         if error_at and word == error_at:
             errors += 1
-        state = 10 if word >= state_from else 6
-        rows.append([word, state, 0, *weights, 30, 20, 22, 60, errors, 0])
+        state = 10 if word >= state_from and (state_to is None or word < state_to) else 6
+        rows.append([word, state, 0, *weights, 30, 20, 22, 60, errors, 0, 20])
     return rows
 
 
@@ -86,47 +86,93 @@ def as_trace(rows):
     return {name: data[:, index] for index, name in enumerate(loop.TRACE_COLUMNS)}
 
 
-def test_settle_at_the_later_of_weights_and_data():
-    result = loop.settle(as_trace(trace_rows(8000, state_from=1200, start_word=1000)), tail=5000)
+def pair(words=8000, frozen=(-5, 8, 20, 3, -10), tracked=(-5, 8, 20, 3, -10), **changes):
+    """A product run frozen at frozen and its tracking twin settling at tracked."""
+    product = {key: value for key, value in changes.items() if key != "wander"}
+    return (as_trace(trace_rows(words, final=frozen, **product)),
+            as_trace(trace_rows(words, final=tracked, **changes)))
+
+
+def test_settle_of_a_pair_at_the_later_of_weights_and_data():
+    result = loop.settle(*pair(state_from=1200, start_word=1000), tail=5000)
     assert result.settled and result.word == 1200
     assert result.final == {"w0": -5, "w1": 8, "w2": 20, "w3": 3, "w4": -10}
+    assert set(result.frozen_offset.values()) == {0}
 
-    result = loop.settle(as_trace(trace_rows(8000, state_from=900, start_word=1500)), tail=5000)
-    assert result.word == 1500
+    result = loop.settle(*pair(state_from=900, start_word=1500), tail=5000)
+    assert result.settled and result.word == 1500
 
 
-def test_settle_waits_for_a_weight_that_wanders_late():
-    result = loop.settle(as_trace(trace_rows(8000, wander=(6000, 6100))), tail=5000)
-    assert result.word == 6100
+def test_frozen_weights_within_two_codes_of_the_tracking_run_settle():
+    for tracked in [(-5, 8, 22, 3, -10), (-3, 8, 20, 3, -10), (-5, 8, 20, 1, -12)]:
+        result = loop.settle(*pair(tracked=tracked), tail=5000)
+        assert result.settled and result.word == 1200
+
+
+@pytest.mark.parametrize("tracked", [(-5, 8, 23, 3, -10), (-5, 5, 20, 3, -10), (-5, 8, 20, 3, -13)])
+def test_a_schedule_too_short_freezes_three_codes_off_and_is_not_settled(tracked):
+    # LMS froze too early, so the tracking run goes on three codes further, either way
+    result = loop.settle(*pair(tracked=tracked), tail=5000)
+    assert not result.settled
+    assert sorted(abs(offset) for offset in result.frozen_offset.values())[-1] == 3
+    assert loop.settle_us(result, 8000) > 8000 * 1.6e-3
+
+
+def test_a_tracking_run_that_never_settles_is_not_settled():
+    # the tracking run swings three codes either side of the frozen cursor to the end
+    product, tracking = pair()
+    tracking["w2"][3500:] = 20 + np.where(np.arange(4500) % 200 < 100, 3, -3)
+    result = loop.settle(product, tracking, tail=5000)
+    assert not result.settled
+    assert result.last_unsettled["w2"] >= 7900
+
+
+def test_settle_waits_for_a_tracking_weight_that_wanders_late():
+    result = loop.settle(*pair(wander=(6000, 6100)), tail=5000)
+    assert result.settled and result.word == 6100
     assert result.last_unsettled["w1"] == 6099
 
     # two codes away is still inside the band
-    rows = trace_rows(8000)
-    for row in rows[5999:6099]:
-        row[4] += 2
-    assert loop.settle(as_trace(rows), tail=5000).word == 1200
+    product, tracking = pair()
+    tracking["w1"][5999:6099] += 2
+    assert loop.settle(product, tracking, tail=5000).word == 1200
 
 
-def test_settle_waits_for_prbs_errors():
-    result = loop.settle(as_trace(trace_rows(8000, error_at=4321)), tail=5000)
-    assert result.word == 4322
+def test_settle_waits_for_prbs_errors_of_the_product_run():
+    result = loop.settle(*pair(error_at=4321), tail=5000)
+    assert result.settled and result.word == 4322
+    product, tracking = pair()
+    tracking["prbs_errors"][4320:] += 1
+    assert loop.settle(product, tracking, tail=5000).word == 1200
 
 
-def test_never_settled_reads_above_the_run():
-    trace = as_trace(trace_rows(8000, state_from=9000))
-    result = loop.settle(trace, tail=5000)
+def test_never_in_data_reads_above_the_run():
+    result = loop.settle(*pair(state_from=9000), tail=5000)
     assert not result.settled
     assert loop.settle_us(result, 8000) > 8000 * 1.6e-3
-    assert loop.settle_us(loop.settle(as_trace(trace_rows(8000)), tail=5000), 8000) == pytest.approx(1.92)
+    assert loop.settle_us(loop.settle(*pair(), tail=5000), 8000) == pytest.approx(1.92)
 
 
-def test_settle_missing_column_or_short_trace_fails():
-    trace = as_trace(trace_rows(8000))
-    del trace["w4"]
-    with pytest.raises(loop.ModelError, match="w4"):
-        loop.settle(trace, tail=5000)
+def test_a_tracking_run_that_leaves_data_is_not_settled():
+    product, tracking = pair()
+    tracking["state"][-10:] = 15
+    assert not loop.settle(product, tracking, tail=5000).settled
+    assert loop.settle(tracking, product, tail=5000).settled is False
+
+
+def test_settle_missing_column_short_trace_or_unequal_runs_fail():
+    product, tracking = pair()
+    del tracking["w4"]
+    with pytest.raises(loop.ModelError, match="tracking trace has no column w4"):
+        loop.settle(product, tracking, tail=5000)
+    with pytest.raises(loop.ModelError, match="product trace has no column w4"):
+        loop.settle(tracking, product, tail=5000)
     with pytest.raises(loop.ModelError):
-        loop.settle(as_trace(trace_rows(4000)), tail=5000)
+        loop.settle(*pair(words=4000), tail=5000)
+    product, _ = pair()
+    _, shorter = pair(words=7999)
+    with pytest.raises(loop.ModelError, match="same words"):
+        loop.settle(product, shorter, tail=5000)
 
 
 def test_final_code_is_the_mode_and_a_tie_goes_to_the_end():

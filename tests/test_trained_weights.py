@@ -36,3 +36,22 @@ def test_weights_outside_the_register_fail(tmp_path, values):
 def test_the_recorded_table_covers_the_locked_corners():
     for name in spice.corner_table():
         assert len(weights.weights(spice.corner_named(name))) == 5
+
+
+def test_each_corner_reads_the_level_the_logic_set(tmp_path):
+    path = write(tmp_path, {"tt": {"weights": [0, 0, 16, 0, 0], "dlev": 25},
+                            "ss_hot": {"weights": [0, 0, 16, 0, 0], "dlev": 18}})
+    assert weights.level(spice.corner_named("tt"), path) == 25
+    assert weights.level(spice.corner_named("ss_hot"), path) == 18
+
+
+@pytest.mark.parametrize("level", [128, -1, 20.5, "20", True, None])
+def test_a_level_outside_the_register_fails(tmp_path, level):
+    path = write(tmp_path, {"tt": {"weights": [0, 0, 16, 0, 0], "dlev": level}})
+    with pytest.raises(spice.SimulationError):
+        weights.level(spice.corner_named("tt"), path)
+
+
+def test_the_recorded_levels_cover_the_locked_corners():
+    for name in spice.corner_table():
+        assert 8 <= weights.level(spice.corner_named(name)) <= 127

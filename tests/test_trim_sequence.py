@@ -18,8 +18,8 @@ def linear_tables(rest, shift, zero):
     return trim_sequence.tables([untrained, untrained + shift], zero, thresholds, NOISE)
 
 
-def run(harness, folder, rest, shift, zero, dlev=DLEV):
-    return trim_sequence.run(harness, folder, linear_tables(rest, shift, zero), dlev)
+def run(harness, folder, rest, shift, zero, dlev=DLEV, level=None):
+    return trim_sequence.run(harness, folder, linear_tables(rest, shift, zero), dlev, level=level)
 
 
 def own_trims(sequence, state):
@@ -45,13 +45,16 @@ def test_offsets_above_zero(trim_harness, tmp_path):
     assert own_trims(found, "TRIM_EVEN") + own_trims(found, "TRIM_ODD") == [22, 25]
     assert own_trims(found, "TRIM_ERROR") == [20]
     assert found.entered("ADAPT") == 29
-    assert nulls(found, "RETRIM") == nulls(found, "RETRIM2") == [16, 14, 18]
-    assert own_trims(found, "RETRIM") == own_trims(found, "RETRIM2") == [22, 24, 19]
+    for state in ("RETRIM", "RETRIM2", "RETRIM3"):
+        assert nulls(found, state) == [16, 14, 18]
+        assert own_trims(found, state) == [22, 24, 19]
     assert found.state == "DATA" and found.cause == 0
     assert found.codes == (16, 22, 24, 19 + DLEV)
     assert [search.state for search in found.searches] == (
         ["TRIM_SUM"] * 3 + ["TRIM_EVEN", "TRIM_ODD", "TRIM_ERROR"] + ["RETRIM"] * 6
-        + ["RETRIM2"] * 6)
+        + ["RETRIM2"] * 6 + ["RETRIM3"] * 6)
+    assert [entry[0] for entry in found.entries][-6:] == [
+        "ADAPT", "RETRIM", "ADAPT2", "RETRIM2", "ADAPT3", "RETRIM3"]
 
 
 def test_offsets_below_zero(trim_harness, tmp_path):
@@ -60,9 +63,18 @@ def test_offsets_below_zero(trim_harness, tmp_path):
     assert found.first_strim == 36
     assert own_trims(found, "TRIM_EVEN") + own_trims(found, "TRIM_ODD") == [22, 19]
     assert own_trims(found, "TRIM_ERROR") == [24]
-    assert nulls(found, "RETRIM2") == [49, 51, 47]
-    assert own_trims(found, "RETRIM2") == [22, 20, 25]
+    assert nulls(found, "RETRIM3") == [49, 51, 47]
+    assert own_trims(found, "RETRIM3") == [22, 20, 25]
     assert found.codes == (49, 22, 20, 25 + DLEV)
+
+
+def test_the_level_set_after_adapt2_moves_the_last_two_error_targets(trim_harness, tmp_path):
+    found = run(trim_harness, tmp_path, 10e-3, 30e-3, [1e-3, -4e-3, 6e-3], level=33)
+    rtrim = {entry[0]: entry[4] for entry in found.entries}
+    assert rtrim["ADAPT"] == 20 + DLEV
+    assert rtrim["ADAPT2"] == 19 + DLEV
+    assert rtrim["ADAPT3"] == 19 + 33
+    assert found.codes == (16, 22, 24, 19 + 33)
 
 
 def test_the_weighed_codes_are_those_of_the_binary_search(trim_harness, tmp_path):
@@ -73,7 +85,7 @@ def test_the_weighed_codes_are_those_of_the_binary_search(trim_harness, tmp_path
     # votes for a higher strim: all below the null, few from it up
     assert [votes for _, votes in even.weighed][:4] == [0, 64, 64, 64]
     error = found.final(2)
-    assert (error.state, error.slicer, error.summing) == ("RETRIM2", 2, False)
+    assert (error.state, error.slicer, error.summing) == ("RETRIM3", 2, False)
     assert [code for code, _ in error.weighed] == [21, 10, 16, 19, 18, 19]
 
 
@@ -166,7 +178,7 @@ def good_output(trim_harness, tmp_path_factory):
 def test_the_harness_log_reads_back(good_output):
     found = trim_sequence.read(good_output)
     assert found.state == "DATA"
-    assert len(found.searches) == 18
+    assert len(found.searches) == 24
 
 
 def damaged(text, damage):

@@ -1,7 +1,9 @@
 import argparse
 import json
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
 from pathlib import Path
 from typing import NamedTuple
 
@@ -9,10 +11,11 @@ import numpy as np
 
 from loctapline import logic_reset, rtl, spice
 from loctapline.benches import model as model_bench
-from loctapline.model import loop
+from loctapline.model import loop, weights
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 PARAMS = spice.ROOT / "model/params"
+CHANNELS = {"channel_12db": "channels/tt_12db.txt", "channel_16db": "channels/tt_16db.txt"}
 UI = 100e-12
 PROCESSES = 3
 SEED = 1
@@ -24,19 +27,44 @@ DATA_STEP_WORD = 32768           # well inside DATA, with 7,232 words after it
 SETTLE_LIMIT_WORDS = 31250
 CLOCK_OFFSETS = {"clock_late": 12.5e-12, "clock_early": -12.5e-12}
 PULSE_UI = 80
+SHORT_SCHEDULE = {"adapt_words": 600, "adapt2_words": 300, "adapt3_words": 300}
+TRIM_TOLERANCE = 2               # codes between the trims of a live and a quiet line
+
+# The summing-node offset that the weights carry, at the trained codes of SHIFT_CORNER: the
+# extremes of either sign over the mismatch seeds of the slicer trim bench.
+SHIFT_CORNER = "ss_hot"
+WEIGHT_SHIFTS = {"shift_low": -26.1e-3, "shift_high": 43.4e-3}
+WEIGHT_LIMIT = 23                # codes, on another channel or under the shift
 
 WEIGHT_END = 31
 SLICER_ZERO = 21
 SLICER_MAX = 42
+SLICER_CODE_MAX = 127
 CURSOR_TAP = 2
 
 # states and fail causes of the sequencer
 TRIM_SUM = 2
 TRIM_EVEN = 3
+ADAPT = 6
+ADAPT2 = 8
+RETRIM2 = 9
 DATA = 10
+ADAPT3 = 11
 FAIL = 15
+TRIM_STATES = (2, 3, 4, 5, 7, 9, 12)
+ADAPT_STATES = (6, 8, 11)
 CAUSE_SUM_RANGE = 1
 CAUSE_EVEN_RANGE = 2
+
+# LMS and its freeze, as rx_pkg sets them
+PIPELINE_WORDS = 8
+BLOCK_WORDS = 64
+AVERAGE_WORDS = 2048
+ADAPT2_WORDS = 8000
+ADAPT3_WORDS = 4000
+DLEV_RESET = 20
+CURSOR_TARGET = 16
+DLEV_USED_MIN = 8
 
 # how far the offset of a failing calibration lies past the trim range
 BEYOND_SUM_V = 0.030
@@ -64,6 +92,7 @@ class LoopResult(NamedTuple):
     start: loop.StartUp
     assertion_errors: int
     log: str
+    tracking: dict = None        # trace of the same run with LMS left running in DATA
 
 
 # PARAMETER FILES
@@ -191,14 +220,71 @@ def sign_reasons(name, trained, reference):
     return []
 
 
+# WEIGHT SHIFT
+
+def shift_offsets(trained, shift_v):
+    """Summing-node offset a code of each tap that adds up to shift_v at the trained codes, each
+    tap's share in proportion to the size of its weight."""
+    trained = [int(code) for code in trained]
+    total = sum(abs(code) for code in trained)
+    if len(trained) != 5 or total == 0:
+        raise ValueError(f"trained weights {trained} cannot carry a shift")
+    return {f"weight_offset{tap}_v": shift_v * float(np.sign(code)) / total
+            for tap, code in enumerate(trained)}
+
+
+# FREEZE AT THE MEAN
+
+def round_half_away(value):
+    value = Fraction(value)
+    magnitude = math.floor(abs(value) + Fraction(1, 2))
+    return magnitude if value >= 0 else -magnitude
+
+
+def block_ends(trace, state, limit):
+    """Every weight at each block end that LMS averages in the last AVERAGE_WORDS of a state.
+
+    LMS runs from PIPELINE_WORDS into the state, in blocks of BLOCK_WORDS, and a weight moves
+    only at a block's end. Each end is read a few words later, once the weight outputs have
+    taken it and before the next end or the freeze.
+    """
+    indices = np.flatnonzero(trace["state"] == state)
+    if indices.size == 0:
+        raise loop.ModelError(f"the trace never enters state {state}")
+    first = int(indices[0])
+    ends = [end for end in range(PIPELINE_WORDS + BLOCK_WORDS - 1, limit, BLOCK_WORDS)
+            if end >= limit - AVERAGE_WORDS]
+    reads = [first + end + 4 for end in ends]
+    if not ends or reads[-1] >= len(trace["state"]) or np.any(trace["state"][reads] != state):
+        raise loop.ModelError(f"state {state} does not hold its {limit} words on the trace")
+    return np.array([[int(trace[name][index]) for name in loop.WEIGHTS] for index in reads])
+
+
+def mean_codes(ends, dlev=None, level=None):
+    """Rounded means of the block ends, halves away from zero, scaled by level / dlev when given
+    and held to +-31."""
+    count = len(ends)
+    scale = Fraction(1) if level is None else Fraction(level, dlev)
+    return [max(-WEIGHT_END, min(WEIGHT_END, round_half_away(Fraction(int(total), count) * scale)))
+            for total in np.sum(ends, axis=0)]
+
+
+def level_from(ends, dlev, error_null):
+    """The level that the logic sets from the cursor's block ends."""
+    total = int(np.sum(ends[:, CURSOR_TAP]))
+    if 2 * total < len(ends):
+        raise loop.ModelError("the cursor's mean is at zero or below")
+    level = round_half_away(Fraction(dlev * CURSOR_TARGET * len(ends), total))
+    return max(DLEV_USED_MIN, min(SLICER_CODE_MAX - error_null, level))
+
+
 # RUNS
 
 def closed_loop(binary, params_file, folder, corner, step_v, words=RUN_WORDS, step_word=STEP_WORD,
-                extra=None):
+                extra=None, track=False):
     dcode, gcode = model_bench.delay_codes(corner)
-    dlev = model_bench.target_level(corner)
     trace, start, log = loop.run_loop(binary, params_file, folder, dcode, gcode, step_v, words=words,
-                                      seed=SEED, step_word=step_word, dlev=dlev, extra=extra)
+                                      seed=SEED, step_word=step_word, extra=extra, track=track)
     if len(trace["word"]) != words:
         raise loop.ModelError(f"{folder}: the trace holds {len(trace['word'])} words, not {words}")
     if start.corner != corner.name:
@@ -227,15 +313,23 @@ def tap_responses(binary, params_file, folder, step_v):
 
 # JUDGING
 
-def training_reasons(result, run_words=RUN_WORDS):
-    """What stops a run from counting as trained: DATA, errors, settling, rails, assertions."""
+def data_reasons(result):
     trace = result.trace
     reasons = []
     if not np.any(trace["state"] == DATA) or trace["state"][-1] != DATA:
         reasons.append(f"ends in state {trace['state'][-1]}, not DATA")
     if trace["prbs_errors"][-1] != 0:
         reasons.append(f"{trace['prbs_errors'][-1]} PRBS errors")
-    settle = loop.settle(trace)
+    return reasons
+
+
+def training_reasons(result, run_words=RUN_WORDS):
+    """What stops a run from counting as trained: DATA, errors, settling, rails, assertions."""
+    trace = result.trace
+    reasons = data_reasons(result)
+    if result.tracking is None:
+        raise loop.ModelError("settling needs the tracking run beside the run")
+    settle = loop.settle(trace, result.tracking)
     if not settle.settled or settle.word > SETTLE_LIMIT_WORDS:
         reasons.append(f"settle time {loop.settle_us(settle, run_words):.1f} us, above 50 us")
     in_data = trace["state"] == DATA
@@ -305,7 +399,7 @@ def judge_supply_step(name, result, step_word):
 
 
 def judge_odd_taps(result, offsets, responses):
-    settle = loop.settle(result.trace)
+    settle = loop.settle(result.trace, result.tracking)
     trained = [settle.final[name] for name in loop.WEIGHTS]
     reference = odd_tap_reference(offsets, responses, trained)
     untrained = [] if result.trace["state"][-1] == DATA else ["the tt run did not end in DATA"]
@@ -328,6 +422,100 @@ def judge_midpoint(name, result, expected):
     return Case(name, "strim_error_codes", error, reasons)
 
 
+def judge_short_schedule(name, result, run_words=RUN_WORDS):
+    """A schedule too short to converge reaches DATA and must not read as settled."""
+    reasons = [] if result.trace["state"][-1] == DATA else [
+        f"ends in state {result.trace['state'][-1]}, not DATA"]
+    settle = loop.settle(result.trace, result.tracking)
+    if settle.settled:
+        reasons.append(f"reads settled at {loop.settle_us(settle, run_words):.2f} us")
+    return Case(name, "settle_us", loop.settle_us(settle, run_words), reasons), settle
+
+
+def judge_bounded(name, result):
+    """DATA without PRBS errors and every weight inside WEIGHT_LIMIT codes throughout DATA. The
+    figure is the largest weight in DATA, or in the whole run when DATA was never reached."""
+    reasons = data_reasons(result)
+    in_data = result.trace["state"] == DATA
+    where = "in DATA"
+    if not np.any(in_data):
+        in_data = np.ones(in_data.shape, dtype=bool)
+        where = "in the run"
+    largest = max(int(np.max(np.abs(result.trace[column][in_data]))) for column in loop.WEIGHTS)
+    if largest > WEIGHT_LIMIT:
+        reasons.append(f"a weight reaches {largest} codes {where}, past {WEIGHT_LIMIT}")
+    if result.assertion_errors:
+        reasons.append(f"{result.assertion_errors} assertion errors")
+    return Case(name, "largest_weight", largest, reasons)
+
+
+def judge_frozen_mean(name, result):
+    """ADAPT2's freeze and DATA's weights against the means of their block ends on the trace.
+
+    The end of ADAPT2 sets the level from the cursor's block ends and scales every mean by
+    level / DLEV, and RETRIM2 holds the result. DATA holds the plain means of ADAPT3.
+    """
+    trace = result.trace
+    reasons = []
+    try:
+        ends = block_ends(trace, ADAPT2, ADAPT2_WORDS)
+        error_null = int(trace["rtrim"][np.flatnonzero(trace["state"] == ADAPT2)[0]]) - DLEV_RESET
+        level = level_from(ends, DLEV_RESET, error_null)
+        expected = {"ADAPT2": mean_codes(ends, DLEV_RESET, level),
+                    "ADAPT3": mean_codes(block_ends(trace, ADAPT3, ADAPT3_WORDS))}
+        for holder in (RETRIM2, DATA):
+            if not np.any(trace["state"] == holder):
+                raise loop.ModelError(f"the trace never enters state {holder}")
+    except loop.ModelError as error:
+        return Case(name, "mismatched_codes", len(loop.WEIGHTS) + 1, [str(error)]), 0
+    held = {}
+    for state, holder in (("ADAPT2", RETRIM2), ("ADAPT3", DATA)):
+        index = int(np.flatnonzero(trace["state"] == holder)[0]) + 4
+        held[state] = [int(trace[column][index]) for column in loop.WEIGHTS]
+    misses = 0
+    for state in expected:
+        for tap, (found, wanted) in enumerate(zip(held[state], expected[state])):
+            if found != wanted:
+                misses += 1
+                reasons.append(f"w{tap} frozen at {found} after {state}, its block ends give {wanted}")
+    found_level = int(trace["level"][np.flatnonzero(trace["state"] == RETRIM2)[-1]])
+    if found_level != level:
+        misses += 1
+        reasons.append(f"level used {found_level}, ADAPT2's cursor gives {level}")
+    return Case(name, "mismatched_codes", misses, reasons), level
+
+
+def judge_live_trims(name, live, quiet):
+    """Trims with the far end sending: mute in every trim state and out of it elsewhere, and
+    the first trims within TRIM_TOLERANCE of those with the far end quiet."""
+    reasons = []
+    trace = live.trace
+    state, mute = trace["state"], trace["mute"]
+    # the mute output leaves one register stage after the state
+    steady = np.concatenate([[False, False], (state[2:] == state[1:-1]) & (state[1:-1] == state[:-2])])
+    trimming = np.isin(state, TRIM_STATES) & steady
+    running = (np.isin(state, ADAPT_STATES) | (state == DATA)) & steady
+    if not np.all(mute[trimming] == 1):
+        reasons.append(f"unmuted for {int(np.count_nonzero(mute[trimming] != 1))} words of trims")
+    if not np.all(mute[running] == 0):
+        reasons.append(f"muted for {int(np.count_nonzero(mute[running] != 0))} words of ADAPT or DATA")
+    reasons += data_reasons(live)
+
+    largest = 0
+    entries = []
+    for result in (live, quiet):
+        entered = np.flatnonzero(result.trace["state"] == ADAPT)
+        entries.append(None if entered.size == 0 else
+                       [int(result.trace[column][entered[0]]) for column in ("strim", "etrim", "otrim", "rtrim")])
+    if None in entries:
+        reasons.append("a run never reached ADAPT")
+    else:
+        largest = max(abs(a - b) for a, b in zip(*entries))
+        if largest > TRIM_TOLERANCE:
+            reasons.append(f"trims {entries[0]} with the line live, {entries[1]} with it quiet")
+    return Case(name, "trim_difference_codes", largest, reasons)
+
+
 # BENCH
 
 def offsets_past_range(params):
@@ -348,39 +536,62 @@ def offsets_past_range(params):
 def run_bench(folder, params_folder=PARAMS):
     folder = Path(folder).resolve()
     files = parameter_files(params_folder)
+    channel_files = {name: Path(params_folder) / path for name, path in CHANNELS.items()}
+    for name, path in channel_files.items():
+        if loop.read_params(path).get("corner") != "tt":
+            raise loop.ModelError(f"{path} is not a tt parameter file")
     params = {name: loop.read_params(path) for name, path in files.items()}
     corners = {name: spice.corner_named(name) for name in CORNERS}
     steps = {name: model_bench.supply_step(corners[name]) for name in CORNERS}
     tt, tt_file, tt_step = corners["tt"], files["tt"], steps["tt"]
     sum_offset, slicer_offset = offsets_past_range(params["tt"])
+    shifted = corners[SHIFT_CORNER]
+    trained = weights.weights(shifted)
 
     pool = ThreadPoolExecutor(max_workers=PROCESSES)
     try:
         reset = pool.submit(logic_reset.run, folder / "reset")
         binary = loop.build(folder / "build")
 
-        runs = {}
+        runs, tracking = {}, {}
+
+        def submit(name, params_file, corner, step_v, tracked=False, **settings):
+            runs[name] = pool.submit(closed_loop, binary, params_file, folder / name, corner,
+                                     step_v, **settings)
+            if tracked:
+                tracking[name] = pool.submit(closed_loop, binary, params_file,
+                                             folder / f"{name}_tracking", corner, step_v,
+                                             track=True, **settings)
+
         for name in CORNERS:
-            runs[name] = pool.submit(closed_loop, binary, files[name], folder / name, corners[name],
-                                     steps[name])
+            submit(name, files[name], corners[name], steps[name], tracked=True)
         for name, offset in CLOCK_OFFSETS.items():
-            runs[name] = pool.submit(closed_loop, binary, tt_file, folder / name, tt, tt_step,
-                                     extra={"clock_offset_s": offset})
-        runs["supply_step"] = pool.submit(closed_loop, binary, tt_file, folder / "supply_step", tt,
-                                          tt_step, step_word=DATA_STEP_WORD)
-        runs["sum_range"] = pool.submit(closed_loop, binary, tt_file, folder / "sum_range", tt, 0.0,
-                                        words=SHORT_WORDS, extra={"offset_sum_v": sum_offset})
-        runs["even_range"] = pool.submit(closed_loop, binary, tt_file, folder / "even_range", tt, 0.0,
-                                         words=SHORT_WORDS,
-                                         extra={"offset_even_v": slicer_offset,
-                                                "offset_odd_v": -slicer_offset})
+            submit(name, tt_file, tt, tt_step, tracked=True, extra={"clock_offset_s": offset})
+        submit("short_schedule", tt_file, tt, tt_step, tracked=True, extra=SHORT_SCHEDULE)
+        submit("supply_step", tt_file, tt, tt_step, step_word=DATA_STEP_WORD)
+        for name, shift in WEIGHT_SHIFTS.items():
+            submit(name, files[SHIFT_CORNER], shifted, steps[SHIFT_CORNER],
+                   extra=shift_offsets(trained, shift))
+        for name, path in channel_files.items():
+            submit(name, path, tt, tt_step)
+        submit("quiet_line", tt_file, tt, 0.0, words=SHORT_WORDS, extra={"pattern": "pulse"})
+        submit("sum_range", tt_file, tt, 0.0, words=SHORT_WORDS, extra={"offset_sum_v": sum_offset})
+        submit("even_range", tt_file, tt, 0.0, words=SHORT_WORDS,
+               extra={"offset_even_v": slicer_offset, "offset_odd_v": -slicer_offset})
         for name, offsets in MIDPOINT_OFFSETS.items():
-            runs[name] = pool.submit(closed_loop, binary, tt_file, folder / name, tt, 0.0,
-                                     words=SHORT_WORDS,
-                                     extra={f"offset_{slicer}_v": value for slicer, value in offsets.items()})
+            submit(name, tt_file, tt, 0.0, words=SHORT_WORDS,
+                   extra={f"offset_{slicer}_v": value for slicer, value in offsets.items()})
         pulses = pool.submit(tap_responses, binary, tt_file, folder / "pulses", tt_step)
 
-        results = {name: future.result() for name, future in runs.items()}
+        results = {}
+        for name, future in runs.items():
+            result = future.result()
+            if name in tracking:
+                twin = tracking[name].result()
+                result = result._replace(tracking=twin.trace,
+                                         assertion_errors=result.assertion_errors
+                                         + twin.assertion_errors)
+            results[name] = result
         offsets, responses = pulses.result()
         reset_figures = reset.result()
     finally:
@@ -402,9 +613,23 @@ def run_bench(folder, params_folder=PARAMS):
                                          slicer_offsets, base)
         cases.append(judge_midpoint(name, results[name], expected[name]))
 
+    short, short_settle = judge_short_schedule("short_schedule", results["short_schedule"])
+    cases.append(short)
+    cases.extend(judge_bounded(name, results[name]) for name in list(WEIGHT_SHIFTS) + list(CHANNELS))
+    frozen, level = judge_frozen_mean("frozen_mean", results["tt"])
+    cases.append(frozen)
+    cases.append(judge_live_trims("live_trims", results["tt"], results["quiet_line"]))
+
     notes = {"c1_w1_reference": reference[0], "c1_w3_reference": reference[1],
              "c2_a_midpoint": expected["c2_a"], "c2_b_midpoint": expected["c2_b"],
-             "sum_range_offset_mv": sum_offset * 1e3, "even_range_offset_mv": slicer_offset * 1e3}
+             "sum_range_offset_mv": sum_offset * 1e3, "even_range_offset_mv": slicer_offset * 1e3,
+             "frozen_mean_level": level}
+    for column, offset in short_settle.frozen_offset.items():
+        notes[f"short_schedule_frozen_{column}_off"] = offset
+    for name in CORNERS + list(WEIGHT_SHIFTS) + list(CHANNELS):
+        notes[f"{name}_dlev_used"] = int(results[name].trace["level"][-1])
+        for column in loop.WEIGHTS:
+            notes[f"{name}_{column}"] = int(results[name].trace[column][-1])
     return cases, reset_figures["reset_unknown_outputs"], notes
 
 

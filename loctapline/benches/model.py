@@ -1,5 +1,6 @@
 import argparse
 import json
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +25,6 @@ TARGET_BER = 1e-12
 GAUSS_HERMITE = 9
 HISTOGRAM_STEP_V = 50e-6
 DELAY_CODES = spice.ROOT / "data/delay_codes.json"
-TARGET_LEVELS = spice.ROOT / "data/target_levels.json"
 DLEV_MAX = 127                   # DLEV is a 7-bit register
 SEEDS = tuple(range(1, 9))       # noise seeds of the closed loop
 SEED_WORKERS = 4                 # Verilator runs at once
@@ -124,15 +124,6 @@ def delay_codes(corner, path=DELAY_CODES):
     return int(entry["dcode"]), int(entry["gcode"])
 
 
-def target_level(corner, path=TARGET_LEVELS):
-    """DLEV written before training at this corner."""
-    level = corner_entry(corner, path, "target level")
-    if isinstance(level, bool) or not isinstance(level, int) or not 0 <= level <= DLEV_MAX:
-        raise spice.SimulationError(f"{path}: the target level for {corner.name} is {level!r}, "
-                                    f"not a code of 0 to {DLEV_MAX}")
-    return level
-
-
 def supply_step(corner):
     """Toward the middle of the supply range: down at tt and ff, up at ss."""
     if corner.process == "ss":
@@ -155,7 +146,7 @@ class Harness(NamedTuple):
     params_file: Path
     dcode: int
     gcode: int
-    dlev: int
+    dlev: int                    # written before training, or None for the reset value
     supply_step_v: float
 
 
@@ -169,6 +160,7 @@ class Training(NamedTuple):
     start: loop.StartUp
     assertion_errors: int
     supply_step_v: float
+    tracking: dict = None        # trace of the same seed with LMS left running in DATA
 
 
 def harness(corner, folder, params_file=None, dlev=None):
@@ -181,20 +173,25 @@ def harness(corner, folder, params_file=None, dlev=None):
         raise loop.ModelError(f"{params_file} is for corner {params.get('corner')}, not {corner.name}")
     binary = loop.build(folder / "build")
     dcode, gcode = delay_codes(corner)
-    if dlev is None:
-        dlev = target_level(corner)
     return Harness(binary, params, Path(params_file), dcode, gcode, dlev, supply_step(corner))
 
 
 def train_on(setup, folder, words=40000, seed=1):
-    """Train the logic on the built harness with one noise seed."""
-    trace, start, log = loop.run_loop(setup.binary, setup.params_file, Path(folder) / "loop",
-                                      setup.dcode, setup.gcode, setup.supply_step_v,
-                                      words=words, seed=seed, dlev=setup.dlev)
+    """Train the logic on the built harness with one noise seed, and again with LMS left
+    running in DATA for the settle time."""
+    runs = {}
+    for name, track in (("loop", False), ("track", True)):
+        runs[name] = loop.run_loop(setup.binary, setup.params_file, Path(folder) / name,
+                                   setup.dcode, setup.gcode, setup.supply_step_v, words=words,
+                                   seed=seed, dlev=setup.dlev, track=track)
+    trace, start, log = runs["loop"]
+    tracking = runs["track"][0]
     codes = loop.trained_codes(trace)
-    codes.update(dcode=setup.dcode, gcode=setup.gcode, dlev=setup.dlev)
-    return Training(setup.binary, setup.params, setup.params_file, trace, loop.settle(trace), codes,
-                    start, loop.assertion_errors(log), setup.supply_step_v)
+    codes.update(dcode=setup.dcode, gcode=setup.gcode, dlev=int(trace["level"][-1]))
+    return Training(setup.binary, setup.params, setup.params_file, trace,
+                    loop.settle(trace, tracking), codes, start,
+                    loop.assertion_errors(log) + loop.assertion_errors(runs["track"][2]),
+                    setup.supply_step_v, tracking)
 
 
 def train(corner, folder, params_file=None, dlev=None, words=40000, seed=1):
@@ -349,8 +346,10 @@ def seed_figures(runs):
         if isinstance(run, BaseException):
             continue
         figures[f"eye_height_seed{seed}_mv"] = run.eye_result.height_v * 1e3
-        for name in [f"weight{tap}" for tap in range(5)] + list(TRIM_NAMES):
+        for name in [f"weight{tap}" for tap in range(5)] + list(TRIM_NAMES) + ["dlev"]:
             figures[f"seed{seed}_{name}"] = run.training.codes[name]
+        figures[f"seed{seed}_settle_us"] = loop.settle_us(run.training.settle,
+                                                          len(run.training.trace["word"]))
     return figures
 
 
@@ -364,8 +363,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="run standalone at this corner of the corner table")
     parser.add_argument("--folder")
     parser.add_argument("--params", help="a parameter file to use instead of measuring the blocks")
-    parser.add_argument("--dlev", type=int,
-                        help="DLEV written before training, in place of data/target_levels.json")
+    parser.add_argument("--dlev", type=int, help="DLEV written before training, in place of its reset value")
+    parser.add_argument("--workers", type=int, default=SEED_WORKERS, help="Verilator runs at once")
     args = parser.parse_args(argv)
 
     corner = spice.corner_named(args.corner) if args.corner else spice.Corner.from_env()
@@ -375,7 +374,7 @@ def main(argv=None):
 
     # every seed on one parameter file and one build
     setup = harness(corner, folder, args.params, args.dlev)
-    runs = run_seeds(setup, folder)
+    runs = run_seeds(setup, folder, workers=args.workers)
     per_seed = seed_figures(runs)
     try:
         seed, heights = worst_seed(runs)
@@ -392,17 +391,22 @@ def main(argv=None):
     stat, sigma, jitter, _ = timing_margin(training, seed_folder / "open")
     centre = start.cursor_delay_s + eye_result.best_phase_s
 
+    # settle is the worst over the seeds
+    settles = {number: per_seed[f"seed{number}_settle_us"] for number in heights}
+    slowest = max(settles, key=lambda number: (settles[number], -number))
+
     figures = {
         "eye_height_worst_mv": heights[seed] * 1e3,
         "eye_height_spread_mv": (max(heights.values()) - min(heights.values())) * 1e3,
         "worst_seed": seed,
         "seeds": len(heights),
+        "settle_us": settles[slowest],
+        "settled": int(all(runs[number].training.settle.settled for number in heights)),
+        "settle_worst_seed": slowest,
     }
     figures.update(per_seed)
     figures.update(odd_tap_eyes(training, seed_folder / "odd_taps"))
     worst_figures = {
-        "settle_us": loop.settle_us(training.settle, run_words),
-        "settled": int(training.settle.settled),
         "run_words": run_words,
         "eye_height_mv": eye_result.height_v * 1e3,
         "eye_width_ui": eye_result.width_ui,
@@ -420,12 +424,15 @@ def main(argv=None):
         worst_figures[name] = training.codes[name]
     figures.update(worst_figures)
 
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_s"] = sum(use.ru_utime + use.ru_stime for use in usage)
+
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     np.savez_compressed(folder / "bathtub.npz", phases_s=stat.phases_s, error_rate=stat.error_rate,
                         width_ui=stat.width_ui, sigma_v=sigma, jitter_s=jitter, target=TARGET_BER,
                         corner=corner.name, seed=seed)
     print_figures({name: figures[name] for name in figures if name not in worst_figures})
-    print(f"# settle, eye, timing and codes below are those of seed {seed}, the worst frozen eye "
+    print(f"# eye, timing and codes below are those of seed {seed}, the worst frozen eye "
           f"of {len(heights)}")
     print_figures(worst_figures)
     return 0

@@ -804,7 +804,7 @@ def measure_seed(corner, seed, folder, nominal, shape_job, binary):
     """nominal holds the nodes of the cells as drawn, without and with the trained weights."""
     folder = Path(folder)
     circuit = seed_circuit(corner, seed)
-    dlev = model.target_level(corner)
+    level = weights.level(corner)
     codes = muted_codes(corner)
 
     # rest levels without and with the trained weights, the summing node's trim without them
@@ -832,7 +832,8 @@ def measure_seed(corner, seed, folder, nominal, shape_job, binary):
     # to start the front with them.
     def sequence_of(levels, thresholds, index):
         found = trim_sequence.tables(levels, zero, thresholds, blocks.SLICER_NOISE_V)
-        return trim_sequence.run(binary, folder / "sequence", found, dlev, f"round{index}")
+        return trim_sequence.run(binary, folder / "sequence", found, trim_logic.DLEV_RESET,
+                                 f"round{index}", level)
 
     def exact_states(wanted, _):
         return [point(corner, circuit, folder / f"point_{code}_{int(on)}",

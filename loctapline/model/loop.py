@@ -13,7 +13,7 @@ BLOCKS = ["rx_params.sv", "rx_driver.sv", "rx_channel.sv", "rx_term.sv", "rx_dce
           "rx_tap.sv", "rx_sumnode.sv", "rx_slicer.sv", "rx_deser.sv", "rx_model.sv"]
 WORD_S = 1.6e-9                  # one 16-bit word at 625 MHz
 TRACE_COLUMNS = ["word", "state", "cause", "w0", "w1", "w2", "w3", "w4", "strim", "etrim",
-                 "otrim", "rtrim", "prbs_errors", "mute"]
+                 "otrim", "rtrim", "prbs_errors", "mute", "level"]
 WEIGHTS = ["w0", "w1", "w2", "w3", "w4"]
 DATA_STATE = 10
 TAIL_WORDS = 5000                # the final value is the mode over this many last words
@@ -116,8 +116,9 @@ def read_trace(path):
 class Settle(NamedTuple):
     settled: bool
     word: int                    # first word from which every condition holds
-    final: dict                  # final code of each weight
-    last_unsettled: dict         # latest word outside the band, per weight (0 if none)
+    final: dict                  # final code of each weight, from the tracking run
+    last_unsettled: dict         # latest tracking word outside the band, per weight (0 if none)
+    frozen_offset: dict = None   # frozen code of the product run less the final code
 
 
 def final_code(values):
@@ -139,34 +140,46 @@ def _first_word_after(words, bad):
     return int(words[np.flatnonzero(bad)[-1]]) + 1
 
 
-def settle(trace, tail=TAIL_WORDS, band=BAND):
-    """Word from which every weight stays within band of its final value, the sequencer is in
-    DATA and the PRBS error count no longer rises. Not settled when no such word lies inside
-    the trace."""
-    for name in ["word", "state", "prbs_errors"] + WEIGHTS:
-        if name not in trace:
-            raise ModelError(f"the trace has no column {name}")
-    words = trace["word"]
+def settle(product, tracking, tail=TAIL_WORDS, band=BAND):
+    """Settling of LMS from a product run and a tracking run of the same seed.
+
+    The final value of each weight is the mode of the tracking run's tail, where LMS still
+    runs in DATA. The loop has settled from the first word after which every tracking weight
+    stays within band of its final value while the product run is in DATA with its PRBS error
+    count still. The product run's frozen weights must also lie within band of the final
+    values, so a schedule that freezes LMS too early never reads as settled.
+    """
+    for trace, run in ((product, "product"), (tracking, "tracking")):
+        for name in ["word", "state", "prbs_errors"] + WEIGHTS:
+            if name not in trace:
+                raise ModelError(f"the {run} trace has no column {name}")
+    words = product["word"]
+    if not np.array_equal(words, tracking["word"]):
+        raise ModelError("the product and tracking traces do not cover the same words")
     if len(words) <= tail:
         raise ModelError(f"the trace holds {len(words)} words, not more than the {tail} of its tail")
 
     final = {}
     latest = {}
+    frozen = {}
     candidates = []
     for name in WEIGHTS:
-        values = trace[name]
+        values = tracking[name]
         final[name] = final_code(values[-tail:])
         outside = np.abs(values - final[name]) > band
         latest[name] = int(words[np.flatnonzero(outside)[-1]]) if np.any(outside) else 0
         candidates.append(_first_word_after(words, outside))
+        frozen[name] = int(product[name][-1]) - final[name]
 
-    candidates.append(_first_word_after(words, trace["state"] != DATA_STATE))
-    rises = np.concatenate([[False], np.diff(trace["prbs_errors"]) > 0])
+    candidates.append(_first_word_after(words, product["state"] != DATA_STATE))
+    rises = np.concatenate([[False], np.diff(product["prbs_errors"]) > 0])
     candidates.append(_first_word_after(words, rises))
 
     word = max(candidates)
-    settled = word <= int(words[-1]) and trace["state"][-1] == DATA_STATE
-    return Settle(bool(settled), word, final, latest)
+    settled = (word <= int(words[-1]) and product["state"][-1] == DATA_STATE
+               and tracking["state"][-1] == DATA_STATE
+               and all(abs(offset) <= band for offset in frozen.values()))
+    return Settle(bool(settled), word, final, latest, frozen)
 
 
 def settle_us(result, run_words):
@@ -193,9 +206,10 @@ def read_params(path):
 # CLOSED LOOP AND OPEN-LOOP RUNS
 
 def run_loop(binary, params_file, folder, dcode, gcode, supply_step_v, words=40000, seed=1,
-             step_word=8192, dlev=None, extra=None):
+             step_word=8192, dlev=None, extra=None, track=False):
     """Train the logic on the model; the trace, the model's start-up figures and the log.
 
+    DLEV keeps its reset value unless dlev is given, and track leaves LMS running in DATA.
     extra holds further plusargs of the model by name (offset_sum_v, clock_offset_s).
     """
     folder = Path(folder)
@@ -207,6 +221,8 @@ def run_loop(binary, params_file, folder, dcode, gcode, supply_step_v, words=400
                 "supply_step_word": step_word, "supply_step_v": f"{supply_step_v:.6g}"}
     if dlev is not None:
         plusargs["dlev"] = dlev
+    if track:
+        plusargs["track"] = 1
     for key, value in (extra or {}).items():
         if key in plusargs or key == "mode":
             raise ModelError(f"plusarg {key} is set by run_loop itself")

@@ -24,9 +24,10 @@ def record(folder, path=OUT):
                          "dlev": training.codes["dlev"]}
     Path(path).write_text(json.dumps({
         "generator": COMMAND,
-        "about": ("Weights that the logic trains on the model from reset, on the recorded "
-                  "parameters of each corner (model/params). The mismatch benches hold the taps "
-                  "at these codes."),
+        "about": ("Weights that the logic trains on the model from reset with noise seed 1, on "
+                  "the recorded parameters of each corner (model/params), and the target level "
+                  "(dlev) that it set from the cursor. The mismatch benches hold the taps at "
+                  "these codes."),
         "corners": corners}, indent=2) + "\n")
 
 
@@ -39,6 +40,16 @@ def weights(corner, path=OUT):
         raise spice.SimulationError(f"{path}: the weights for {corner.name} are {values!r}, "
                                     "not five codes of -31 to 31")
     return values
+
+
+def level(corner, path=OUT):
+    """The target level that the logic set from the cursor at the corner."""
+    entry = model.corner_entry(corner, path, "trained weights")
+    value = entry.get("dlev") if isinstance(entry, dict) else None
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= model.DLEV_MAX:
+        raise spice.SimulationError(f"{path}: the level for {corner.name} is {value!r}, "
+                                    f"not a code of 0 to {model.DLEV_MAX}")
+    return value
 
 
 def main(argv=None):

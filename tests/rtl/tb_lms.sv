@@ -13,8 +13,9 @@ module tb_lms;
   int              symbols [0:17];
 
   rx_lms lms (.clk(clk), .rst_n(rst_n), .clear(1'b0), .load(load), .resume(1'b0),
-              .enable(enable), .data(data), .errors(errors), .step(step), .leak(leak),
-              .weights(weights));
+              .enable(enable), .average(1'b0), .freeze(1'b0), .rescale(1'b0), .data(data),
+              .errors(errors), .step(step), .leak(leak), .dlev(7'd20), .dlev_limit(7'd127),
+              .weights(weights), .dlev_used(), .cursor_lost(), .busy());
 
   always #800 clk = ~clk;
 

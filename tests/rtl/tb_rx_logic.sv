@@ -57,9 +57,10 @@ module tb_rx_logic;
     return total;
   endfunction
 
+  // Mute shorts the line ahead of tap 0 and the delay line, whose offsets stay
   task automatic decide(input int parity, output logic data_bit, output logic error_bit);
     real y;
-    y = signed_code(weight0) * line(0)
+    y = signed_code(weight0) * (mute ? 0.0 : line(0))
       + signed_code(weight1) * ((mute ? 0.0 : line(1)) + line_offset[1])
       + signed_code(weight2) * ((mute ? 0.0 : line(2)) + line_offset[2])
       + signed_code(weight3) * ((mute ? 0.0 : line(3)) + line_offset[3])
@@ -109,8 +110,10 @@ module tb_rx_logic;
   endtask
 
   // RUN
-  int words, bias_words, adapt_words, adapt2_words, limit, trace;
-  logic [15:0] value;
+  int words, bias_words, adapt_words, adapt2_words, adapt3_words, track, limit, trace;
+  int data_changes;
+  logic [15:0] value, control, level;
+  logic [29:0] data_weights;
   logic [6:0] first_trims [4];
   logic first_seen = 1'b0;
 
@@ -138,14 +141,17 @@ module tb_rx_logic;
     if (!$value$plusargs("bias_words=%d", bias_words)) bias_words = 200;
     if (!$value$plusargs("adapt_words=%d", adapt_words)) adapt_words = 6000;
     if (!$value$plusargs("adapt2_words=%d", adapt2_words)) adapt2_words = 2000;
+    if (!$value$plusargs("adapt3_words=%d", adapt3_words)) adapt3_words = 2000;
+    if (!$value$plusargs("track=%d", track)) track = 0;
     if (!$value$plusargs("trace=%d", trace)) trace = 0;
-    limit = bias_words + adapt_words + adapt2_words + 3000;
+    limit = bias_words + adapt_words + adapt2_words + adapt3_words + 4000;
 
     #(3 * FAST_PS + 123) rst_n = 1'b1;
     write_register(ADDR_BIAS_WORDS, 16'(bias_words));
     write_register(ADDR_ADAPT_WORDS, 16'(adapt_words));
     write_register(ADDR_ADAPT2_WORDS, 16'(adapt2_words));
-    write_register(ADDR_CTRL, 16'h0003);
+    write_register(ADDR_ADAPT3_WORDS, 16'(adapt3_words));
+    write_register(ADDR_CTRL, track != 0 ? 16'h0007 : 16'h0003);
 
     words = 0;
     while (state != DATA && state != FAIL && words < limit) begin
@@ -156,13 +162,26 @@ module tb_rx_logic;
                  signed_code(weight0), signed_code(weight1), signed_code(weight2),
                  signed_code(weight3), signed_code(weight4), strim, etrim, otrim, rtrim);
     end
-    repeat (2000) @(posedge ck625);
+
+    // Weight changes in DATA, which only tracking allows
+    data_weights = {weight0, weight1, weight2, weight3, weight4};
+    data_changes = 0;
+    repeat (2000) begin
+      @(posedge ck625);
+      if ({weight0, weight1, weight2, weight3, weight4} != data_weights) data_changes++;
+      data_weights = {weight0, weight1, weight2, weight3, weight4};
+    end
 
     read_register(ADDR_PRBS_ERRORS, value);
+    read_register(ADDR_CTRL, control);
+    read_register(ADDR_DLEV_USED, level);
     $display("final_state = %0d", state);
     $display("fail_cause = %0d", fail_cause);
     $display("words_to_data = %0d", words);
     $display("prbs_errors = %0d", value);
+    $display("control = %0d", control);
+    $display("dlev_used = %0d", level);
+    $display("data_weight_changes = %0d", data_changes);
     $display("weight0 = %0d", int'(signed_code(weight0)));
     $display("weight1 = %0d", int'(signed_code(weight1)));
     $display("weight2 = %0d", int'(signed_code(weight2)));

@@ -1,6 +1,7 @@
 import math
 import shutil
 import subprocess
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -144,7 +145,7 @@ def test_trim_without_noise_is_exact(tmp_path):
 
 def lms_weights(tmp_path, folder=rtl.RTL, **settings):
     plusargs = [f"+{name}={value}" for name, value in settings.items()]
-    text = simulate(tmp_path, "tb_lms", ["rx_lms"], plusargs, folder=folder)
+    text = simulate(tmp_path, "tb_lms", ["rx_divider", "rx_lms"], plusargs, folder=folder)
     figures = rtl.figures(text, [f"weight{k}" for k in range(5)])
     return np.array([figures[f"weight{k}"] for k in range(5)])
 
@@ -231,6 +232,123 @@ def test_lms_wrong_sign_fault_is_caught(tmp_path):
     weights = lms_weights(tmp_path / "run", folder=copy, words=1024, **settings)
     with pytest.raises(AssertionError):
         check_lms_signs(weights, signs)
+
+
+# FREEZE AT THE MEAN AND TARGET LEVEL
+# In tb_lms_freeze each block moves the cursor up (u) or down (d) by one code and taps 0 and 4
+# the other way, or holds every weight (h). The block ends of the last blocks are averaged.
+
+def round_half_away(value):
+    value = Fraction(value)
+    magnitude = math.floor(abs(value) + Fraction(1, 2))
+    return magnitude if value >= 0 else -magnitude
+
+
+def clipped(code):
+    return max(-31, min(31, code))
+
+
+def freeze_reference(moves, averaged, dlev=20, limit=127, rescale=False):
+    """Frozen weights, level used and cursor lost, from the block ends the logic averages."""
+    weights = [0, 0, 16, 0, 0]
+    ends = []
+    for index, move in enumerate(moves):
+        step = {"u": 1, "d": -1, "h": 0}[move]
+        weights[2] = clipped(weights[2] + step)
+        weights[0] = weights[4] = clipped(weights[0] - step)
+        if index >= len(moves) - averaged:
+            ends.append(list(weights))
+    if not ends:
+        return weights, dlev, weights[2] <= 0
+    count = len(ends)
+    totals = [sum(end[tap] for end in ends) for tap in range(5)]
+    lost = 2 * totals[2] < count
+    if rescale and not lost and dlev:
+        level = min(max(round_half_away(Fraction(dlev * 16 * count, totals[2])), 8), limit)
+        frozen = [clipped(round_half_away(Fraction(total * level, dlev * count))) for total in totals]
+        return frozen, level, lost
+    return [round_half_away(Fraction(total, count)) for total in totals], dlev, lost
+
+
+def frozen_state(tmp_path, moves, averaged, **settings):
+    plusargs = [f"+moves={moves}", f"+averaged={averaged}"]
+    plusargs += ["+rescale"] if settings.pop("rescale", False) else []
+    plusargs += [f"+{name}={value}" for name, value in settings.items()]
+    text = simulate(tmp_path, "tb_lms_freeze", ["rx_divider", "rx_lms"], plusargs)
+    names = [f"held{k}" for k in range(5)] + [f"weight{k}" for k in range(5)]
+    figures = rtl.figures(text, names + ["dlev_used", "cursor_lost", "freeze_words"])
+    assert figures["freeze_words"] <= 48
+    return ([figures[f"held{k}"] for k in range(5)], [figures[f"weight{k}"] for k in range(5)],
+            figures["dlev_used"], figures["cursor_lost"])
+
+
+def test_round_half_away_by_hand():
+    assert [round_half_away(Fraction(n, 2)) for n in (-5, -3, -1, 1, 3, 5)] == [-3, -2, -1, 1, 2, 3]
+    assert round_half_away(Fraction(-7, 3)) == -2 and round_half_away(Fraction(7, 3)) == 2
+
+
+@pytest.mark.parametrize("moves, cursor, side", [("ud" * 20, 17, -1), ("du" * 20, 16, 1)])
+def test_a_dithering_weight_freezes_at_its_rounded_mean(tmp_path, moves, cursor, side):
+    # The cursor dithers about 16.5 or 15.5 and taps 0 and 4 about -0.5 or +0.5: every half
+    # goes away from zero, and the last sample held is the other code.
+    held, frozen, level, lost = frozen_state(tmp_path, moves, 32)
+    assert frozen == [side, 0, cursor, 0, side]
+    assert frozen == freeze_reference(moves, 32)[0]
+    assert held[2] == 16 and held[0] == 0
+    assert (level, lost) == (20, 0)
+
+
+@pytest.mark.parametrize("moves, averaged", [("uuhd" * 10, 32), ("dddh" * 4 + "uhdd" * 8, 32),
+                                             ("u" * 9 + "hd" * 3, 5), ("d" * 14 + "udd", 3)])
+def test_frozen_weights_follow_the_mean_of_the_block_ends(tmp_path, moves, averaged):
+    # fractions that are not halves, and states shorter than the window
+    _, frozen, level, lost = frozen_state(tmp_path, moves, averaged)
+    expected, _, expected_lost = freeze_reference(moves, averaged)
+    assert frozen == expected
+    assert (level, lost) == (20, int(expected_lost))
+
+
+def test_no_block_end_in_the_window_keeps_the_weights(tmp_path):
+    held, frozen, _, lost = frozen_state(tmp_path, "uuu", 0)
+    assert frozen == held == [-3, 0, 19, 0, -3]
+    assert lost == 0
+
+
+# The level used is round(DLEV x 16 / mean cursor), clamped to 8 .. limit, and every weight
+# is scaled by level / DLEV.
+@pytest.mark.parametrize("moves, dlev, limit, level", [
+    ("h" * 32, 20, 127, 20),                 # cursor at the start level
+    ("uuuu" + "h" * 32, 20, 127, 16),        # cursor above it
+    ("dddd" + "h" * 32, 20, 127, 27),        # cursor below it
+    ("d" * 13 + "h" * 32, 20, 90, 90),       # level at the limit, w0 and w4 at +31
+    ("u" * 15 + "h" * 32, 12, 127, 8),       # level at its floor
+    ("ud" * 20, 20, 127, 19),                # unrounded mean 16.5
+])
+def test_level_from_the_cursor_scales_every_weight(tmp_path, moves, dlev, limit, level):
+    _, frozen, found_level, lost = frozen_state(tmp_path, moves, 32, dlev=dlev, limit=limit,
+                                                rescale=True)
+    expected, expected_level, _ = freeze_reference(moves, 32, dlev, limit, rescale=True)
+    assert expected_level == level
+    assert (found_level, lost) == (level, 0)
+    assert frozen == expected
+    assert abs(frozen[2] - 16) <= 2 or level in (8, limit)
+
+
+@pytest.mark.parametrize("moves", ["d" * 16 + "h" * 32, "d" * 20 + "h" * 32, "d" * 16 + "du" * 16])
+def test_a_cursor_at_zero_or_below_is_lost_and_not_divided(tmp_path, moves):
+    # zero, negative, and a mean of -0.5, which rounds away from zero
+    _, frozen, level, lost = frozen_state(tmp_path, moves, 32, rescale=True)
+    expected, _, expected_lost = freeze_reference(moves, 32, rescale=True)
+    assert expected_lost and lost == 1
+    assert level == 20
+    assert frozen == expected
+
+
+def test_a_cursor_mean_of_one_half_is_kept(tmp_path):
+    moves = "d" * 15 + "du" * 16
+    _, frozen, level, lost = frozen_state(tmp_path, moves, 32, rescale=True, limit=100)
+    assert lost == 0 and level == 100
+    assert frozen == freeze_reference(moves, 32, limit=100, rescale=True)[0]
 
 
 # GEARBOX

@@ -15,7 +15,8 @@ LINE_OFFSETS = [0.0, 3.0e-3, -2.0e-3, 4.0e-3, -1.0e-3]
 PULSE = {-2: 0.010, -1: 0.035, 0: 0.060, 1: 0.050, 2: 0.030}
 DLEV = 20
 
-FIGURES = ["final_state", "fail_cause", "words_to_data", "prbs_errors",
+FIGURES = ["final_state", "fail_cause", "words_to_data", "prbs_errors", "control", "dlev_used",
+           "data_weight_changes",
            "strim", "etrim", "otrim", "rtrim",
            "first_strim", "first_etrim", "first_otrim", "first_rtrim",
            "weight0", "weight1", "weight2", "weight3", "weight4"]
@@ -39,13 +40,13 @@ def slicer_code(threshold_zero, level):
     return math.ceil(21 + (level - threshold_zero) / SLICER_STEP)
 
 
-def expected_trims(sum_offset, slicer_offsets, line_offset=0.0):
+def expected_trims(sum_offset, slicer_offsets, line_offset=0.0, dlev=DLEV):
     # Null of the summing node against each slicer at its zero code, then the midpoint
     nulls = [math.ceil(32 + (offset - sum_offset) / STRIM_STEP) for offset in slicer_offsets]
     strim = (min(nulls) + max(nulls)) // 2
     level = sum_offset + (strim - 32) * STRIM_STEP + line_offset
     even, odd, error = (slicer_code(offset, level) for offset in slicer_offsets)
-    return strim, even, odd, error + DLEV
+    return strim, even, odd, error + dlev
 
 
 def near(found, expected):
@@ -63,19 +64,35 @@ def test_bring_up_reaches_data_with_trims_and_weights(bench, even, odd):
     first = [figures[f"first_{name}"] for name in ["strim", "etrim", "otrim", "rtrim"]]
     assert near(first, expected_trims(20e-3, [even, odd, 5e-3]))
 
-    # RETRIM2 nulls the summing node again with the line offsets through the trained weights
+    # RETRIM3 nulls the summing node again with the line offsets through the trained weights,
+    # and the error slicer's target is the level set from the cursor
     weights = [figures[f"weight{k}"] for k in range(5)]
     line = TAP_GAIN * sum(weight * offset for weight, offset in zip(weights[1:], LINE_OFFSETS[1:]))
     final = [figures[name] for name in ["strim", "etrim", "otrim", "rtrim"]]
-    assert near(final, expected_trims(20e-3 + line, [even, odd, 5e-3]))
+    level = figures["dlev_used"]
+    assert near(final, expected_trims(20e-3 + line, [even, odd, 5e-3], dlev=level))
 
-    # Tap k meets the cursor at pulse[2 - k]. Proportional leakage holds the cursor a little
-    # below the error slicer's target, so three slicer codes are allowed.
+    # Tap k meets the cursor at pulse[2 - k]. At DLEV 20 the stand-in's cursor trains to about
+    # 10 codes, so the level rises and brings it back near 16. Proportional leakage holds the
+    # cursor a little below the error slicer's target, so three slicer codes are allowed.
     cursor = TAP_GAIN * sum(weight * PULSE[2 - k] for k, weight in enumerate(weights))
-    assert abs(cursor - DLEV * SLICER_STEP) < 3 * SLICER_STEP
-    assert weights[2] != 16
+    assert abs(cursor - level * SLICER_STEP) < 3 * SLICER_STEP
+    assert level > DLEV + 5
+    assert abs(weights[2] - 16) <= 2
     assert weights[0] < -2 and weights[4] < -2
     assert weights[1] != 0
+
+    # LMS is held in DATA
+    assert figures["control"] == 1
+    assert figures["data_weight_changes"] == 0
+
+
+def test_tracking_keeps_lms_running_in_data(bench):
+    figures = run(bench, sum_offset=20e-3, track=1)
+    assert figures["final_state"] == 10
+    assert figures["prbs_errors"] == 0
+    assert figures["control"] == 5
+    assert figures["data_weight_changes"] > 0
 
 
 @pytest.mark.parametrize("even, odd", [(34e-3, -34e-3), (-34e-3, 34e-3)])

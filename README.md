@@ -38,8 +38,9 @@ path.
 
 Each delay cell sets its delay with a 5-bit capacitor trim on all three ladder nodes (dcode),
 at a current fixed by a V/R reference, and gcode trims its resistor terminations. The codes are
-recorded at each corner in `data/delay_codes.json`, and the error slicers' target level (DLEV)
-in `data/target_levels.json`, both written to the registers before training. Every transistor
+recorded at each corner in `data/delay_codes.json` and written to the registers before training.
+The error slicer's target level starts from the DLEV register's reset value at every corner, and
+the logic sets the level it uses from the trained cursor weight. Every transistor
 is drawn at the kit's 20 nm gate, in fingers of at most 12 fins, and carries the junction areas
 and perimeters of its fingers.
 
@@ -204,9 +205,9 @@ and `signoff`. The Python packages are in `requirements.txt`.
 | `spice/` | the levels above the leaves (`ffe.sp`, `rx_lane.sp`) and the behavioural stand-ins |
 | `benches/` | ngspice decks of the block benches, the model's block measurements and the mismatch benches, and the Verilator harness that runs the trim sequence for the slicer trim bench |
 | `rtl/` | the logic, SystemVerilog, one block a file |
-| `model/` | the real-number model and its closed-loop harness; `model/params/` holds the measured parameter sets, with their generator |
+| `model/` | the real-number model and its closed-loop harness; `model/params/` holds the measured parameter sets, and `model/params/channels/` the tt set on channels of other loss, each with its generator |
 | `loctapline/` | benches, channel model, model measurement and loop, measurements, budget and plots (Python) |
-| `data/` | recorded delay-cell codes and trained weights, with their generators, and the target level of each corner |
+| `data/` | recorded delay-cell codes and trained weights with the target level the logic set, with their generators |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | interfaces, training, model, design review, design notes, plots |
 | `tests/` | tests of the logic and of the measurement code; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
