@@ -464,3 +464,43 @@ def test_live_trims_need_mute_in_every_trim_state():
 def test_run_loop_refuses_an_extra_plusarg_it_sets_itself(tmp_path):
     with pytest.raises(loop.ModelError, match="words"):
         loop.run_loop(tmp_path / "none", tmp_path / "p.txt", tmp_path, 12, 2, 0.0, extra={"words": 5})
+
+
+# LISTED MISSES
+
+def lines_of(cases, listed):
+    return logic.report(cases, 0, {}, listed)
+
+
+def figure(lines, name):
+    values = [line.split(" = ")[1] for line in lines if line.startswith(f"{name} = ")]
+    assert len(values) == 1
+    return int(values[0])
+
+
+def test_a_listed_case_that_fails_is_a_miss_not_a_failure():
+    cases = [logic.Case("a", "x", 1, ["too high"]), logic.Case("b", "x", 0, [])]
+    lines = lines_of(cases, {"a": "known"})
+    assert figure(lines, "failures") == 0
+    assert figure(lines, "listed_misses") == 1
+    assert any(line.startswith("case a missed, listed (known)") for line in lines)
+
+
+def test_an_unlisted_failure_still_fails_beside_a_listed_miss():
+    cases = [logic.Case("a", "x", 1, ["too high"]), logic.Case("b", "x", 2, ["too low"])]
+    for order in (cases, cases[::-1]):
+        lines = lines_of(order, {"a": "known"})
+        assert figure(lines, "failures") == 1
+        assert figure(lines, "listed_misses") == 1
+
+
+def test_a_listed_case_that_passes_is_a_failure():
+    lines = lines_of([logic.Case("a", "x", 0, [])], {"a": "known"})
+    assert figure(lines, "failures") == 1
+    assert figure(lines, "listed_misses") == 0
+
+
+def test_a_listed_name_with_no_case_is_a_failure():
+    lines = lines_of([logic.Case("a", "x", 0, [])], {"gone": "known"})
+    assert figure(lines, "failures") == 1
+

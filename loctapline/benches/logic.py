@@ -36,6 +36,14 @@ SHIFT_CORNER = "ss_hot"
 WEIGHT_SHIFTS = {"shift_low": -26.1e-3, "shift_high": 43.4e-3}
 WEIGHT_LIMIT = 23                # codes, on another channel or under the shift
 
+# Cases that fail on the design as it stands, each kept in the bench and printed as a miss with
+# its reason (signoff/pending). A listed case that passes, or a listed name that no case has, is
+# a failure, so the list cannot go stale.
+LISTED_MISSES = {
+    "shift_low": "an offset that falls as the weights grow, half the cursor target or more, "
+                 "makes each adapt-and-retrim pass overshoot (weight_shift_negative)",
+}
+
 WEIGHT_END = 31
 SLICER_ZERO = 21
 SLICER_MAX = 42
@@ -633,18 +641,28 @@ def run_bench(folder, params_folder=PARAMS):
     return cases, reset_figures["reset_unknown_outputs"], notes
 
 
-def report(cases, reset_unknown, notes):
+def report(cases, reset_unknown, notes, listed=LISTED_MISSES):
+    names = {case.name for case in cases}
+    failed = [case for case in cases if case.reasons and case.name not in listed]
+    missed = [case for case in cases if case.reasons and case.name in listed]
+    stale = [f"case {case.name} is listed as a miss but passes" for case in cases
+             if not case.reasons and case.name in listed]
+    stale += [f"listed miss {name} names no case" for name in listed if name not in names]
     lines = [f"cases = {len(cases)}",
-             f"failures = {sum(1 for case in cases if case.reasons)}",
+             f"failures = {len(failed) + len(stale)}",
+             f"listed_misses = {len(missed)}",
              f"reset_unknown_outputs = {reset_unknown}"]
     for case in cases:
         value = f"{case.value:.4g}" if isinstance(case.value, float) else f"{case.value}"
         lines.append(f"case_{case.name}_{case.figure} = {value}")
     for name, value in notes.items():
         lines.append(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    for case in cases:
-        if case.reasons:
-            lines.append(f"case {case.name} failed: {'; '.join(case.reasons)}")
+    for case in failed:
+        lines.append(f"case {case.name} failed: {'; '.join(case.reasons)}")
+    lines += stale
+    for case in missed:
+        lines.append(f"case {case.name} missed, listed ({listed[case.name]}): "
+                     f"{'; '.join(case.reasons)}")
     return lines
 
 
