@@ -20,7 +20,8 @@ ccp chp rxp {ccouple}
 ccn chn rxn {ccouple}
 
 * TERMINATION
-xterm rxp rxn inp inn vcm vdd 0 term
+* Mute low, so the switch is open as in DATA.
+xterm rxp rxn inp inn vcm 0 vdd 0 term
 
 * LOADS
 * DCELL1 with its next stage and tap 0 into the summing node, as in the lane.

@@ -1,11 +1,11 @@
 * Lane front end for the trim benches: termination, bias, delay line, taps, summing node, slicers
 
 * TERMINATION AND BIAS
-xterm rxp rxn inp inn vcm vdd 0 term
+xterm rxp rxn inp inn vcm mute vdd 0 term
 xbias vbd vbf vdd 0 bias
 
 * DELAY LINE
-xdcell1 inp inn d1p d1n vcm mute dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vdd 0 dcell
+xdcell1 inp inn d1p d1n vcm 0 dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vdd 0 dcell
 xdcell2 d1p d1n d2p d2n vcm 0 dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vdd 0 dcell
 xdcell3 d2p d2n d3p d3n vcm 0 dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vdd 0 dcell
 xdcell4 d3p d3n d4p d4n vcm 0 dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vdd 0 dcell

@@ -4,6 +4,7 @@
 .include codes.inc
 
 * SUPPLY AND MUTE
+* The mute switch shorts the termination's output, and DCELL1's gm0 runs as in DATA.
 vsupply vdd 0 {vdd}
 vmute mute 0 {vdd}
 

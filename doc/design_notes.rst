@@ -647,10 +647,11 @@ as it was.
   crossing with tt's gain as the reference (``make crossing-codes``, 4 to 6 CPU minutes a
   crossing) and recorded in ``data/crossing_codes.json``. Where no gcode reaches the gain
   window, the gcode nearest it is recorded with the reason, and the table says so.
-- Termination and bias have no bench of their own under signoff, so the target adds two short
-  decks. ``benches/term.sp`` drives the pads with a differential AC current, with the loads of
-  ``front.sp``, and ``benches/bias.sp`` runs the bias cell alone. The termination's coupling,
-  VCM and pulse figures come from ``front.sp``.
+- The bias cell has no bench of its own under signoff, so the target adds ``benches/bias.sp``,
+  which runs it alone. It also runs ``benches/term.sp``, the deck of the term bench, which drives
+  the pads with a differential AC current, with the loads of ``front.sp``, and gives the mute
+  switch's leak, loss and closing time as well. The termination's coupling, VCM and pulse
+  figures come from ``front.sp``.
 
 .. include:: crossings.rst
 
@@ -819,3 +820,83 @@ of one bench at one corner, or the design's own scratch decks where noted).
   eye of the four seeds at DLEV 20 is 50.4 mVppd, just inside the rule. ss_cold needed 40 and 44
   as well to see the trend (w2 of 17 and 19). The trained weights were recorded again on these
   levels (``make trained-weights``).
+
+Mute switch
+-----------
+
+The trims used to run with DCELL1's gm0 turned off and tap 0 at zero, a state that DATA never
+runs in. The termination now carries a transmission gate across ``outp`` and ``outn`` and a
+three-inverter buffer from a ``mute`` port. While ``mute`` is high the gate shorts the
+differential input of DCELL1 and tap 0, and their common mode stays at ``vcm`` through the
+shunt arms. DCELL1's gm0 runs in every state (its ``mute`` pin is tied low), so the trims see
+the offsets of gm0 and of tap 0 at its code.
+
+We sized the gate for the leak of a live input, which is about ``R_on / (R_on + Z)`` with ``Z``
+the L-pad's differential output impedance on the 100 ohm line, 37.5 ohm times rscale. The
+binding case is X3 (slow devices, 0.665 V, 100 C, rscale 0.85), where ``Z`` is 32 ohm, and
+3 % needs about 1 ohm. On-resistance of one fin at ``vcm`` (operating point, 1 mV across the
+device, kohm):
+
+=========  ======  ======  =======  =======
+device     tt      ss_hot  ss_cold  ff_cold
+=========  ======  ======  =======  =======
+nmos_slvt  35.6    44.1    77.9     23.9
+pmos_slvt  8.8     13.3    11.1     6.4
+=========  ======  ======  =======  =======
+
+The n device has under 0.1 V of overdrive at ``vcm`` and a fin of it costs the same capacitance
+as a fin of the p device, so we made the n half a third of the p half: 360 x 12 fins against
+1100 x 12, about 0.92 ohm at ss_hot and X3. The n half carries 4 to 9 % of the conductance and
+holds the short while ``vcm`` is still low at power-up. In a scratch deck on the bare L-pad,
+equal halves of 850 x 12 fins leaked 2.98 % at X3 with 16 % more fins, where these halves leak
+2.73 %. The buffer's last stage (24 fins) drives the p half's gate, about 0.3 pF.
+
+The term bench (``benches/term.sp``, ``loctapline/benches/term.py``) runs the cell beside a bare
+copy of its L-pad, each loaded by DCELL1, DCELL2 and tap 0 as in ``front.sp``. The leak is taken
+at 2.5 GHz from the 100 ohm line, the return loss against 100 ohm with the switch off, the added
+loss at 5 GHz against the bare L-pad, and the closing time on 100 mV of DC input as the time
+from the rise of ``mute`` until the output stays within 1 % of its open level of where it
+settles. The fringe case puts 16 aF a fin on every source and drain of the switch.
+
+======== ====== ========== ========== ========== ========== ======== ========== ========== ======== ======= =======
+corner   leak   RL 2.5GHz  RL 5GHz    bare 2.5   bare 5     loss 5   fringe 2.5 fringe 5   fringe   off     closing
+         %      dB         dB         dB         dB         dB       dB         dB         loss dB  uS      ns
+======== ====== ========== ========== ========== ========== ======== ========== ========== ======== ======= =======
+tt       1.63   -21.8      -15.9      -24.5      -18.5      0.12     -19.4      -13.7      0.47     0.21    0.43
+ss_hot   2.15   -18.8      -14.4      -20.1      -16.2      0.14     -17.3      -12.6      0.61     12.6    0.61
+ss_cold  1.90   -18.8      -14.4      -20.1      -16.2      0.14     -17.3      -12.6      0.61     0.053   0.54
+ff_cold  1.36   -19.3      -15.8      -20.5      -17.9      0.10     -18.1      -13.9      0.34     0.064   0.33
+======== ====== ========== ========== ========== ========== ======== ========== ========== ======== ======= =======
+
+At X3 (``make crossings``' term deck, run alone) the leak is 2.74 %, the return loss at 5 GHz
+-16.0 dB, the added loss 0.09 dB and the closing time 0.64 ns. The row ``mute_leak`` holds the
+leak at 3 % at the locked corners. No row holds the return loss. Against the bare L-pad the
+switch's devices cost 1.8 to 2.6 dB of return loss at 5 GHz and 0.10 to 0.14 dB of loss, and
+with the layout's fringe 3.6 to 4.9 dB and 0.34 to 0.61 dB, so the layout of the switch decides
+the match. The off conductance is largest at ss_hot, where the p half leaks below threshold,
+and is still 0.05 % of the output's conductance.
+
+- **One point from ac lin 2.** The first deck asked for ``ac lin 2 2.5g 5g`` and read only
+  2.5 GHz, because ngspice returns one point for a count of 2. The deck takes ``ac lin 3`` and
+  reads the first and last points, and the script checks the frequencies it reads.
+- **Stand-in switch open in AC.** The behavioural term first took an ngspice ``sw`` element
+  for the switch. It closed in the operating point but stayed open in the AC analysis, so the
+  stand-in lane's muted state would have carried the whole input. The stand-in now draws
+  ``1.25 (v(outp) - v(outn))`` through a logistic function of ``mute``, 0.8 ohm when closed, which
+  a small-signal analysis linearises.
+- **Mismatch seeds draw afresh.** A mismatch deck gives its offsets in the order in which it
+  walks the hierarchy, and ``xterm`` comes first. Its eight new transistors shift every later
+  draw, so seed N now holds another realisation than before, and seed-by-seed figures of earlier
+  runs are not comparable, although they come from the same spread. At tt, seed 2 of the supply
+  bench now has a 33.6 mV step of its summing-node trim between codes 31 and 32, so its null
+  stops at 32 with 24.3 mV left for the slicer trims (``psrr.residual_offset_mv``).
+- **Model eye over noise seeds with the leak.** The model bench at tt reads a worst frozen eye
+  of 44.6 mVppd over seeds 1 to 8 (spread 55.0 mV) with the leak in the model, where the parent
+  commit read 63.0 mVppd (spread 38.1 mV). On the recorded tt parameters the eight seeds give a
+  worst eye of 59.1 mVppd with the leak and 46.6 mVppd with ``mute_leak`` set to zero, and the
+  seeds move either way between the two. At fixed codes the switch moves the eye by under
+  0.01 mV: -7 4 15 1 -11 gives 44.63 mVppd on the tt parameters with and without the switch,
+  and -6 4 15 1 -11 gives 62.97 and 62.98 mVppd. The spread therefore follows where the
+  sign-sign dither freezes (``lms_frozen_mean``), one code of w0 moving the eye by 18 mV, and the
+  leak only reshuffles the seeds. The transistor lane at tt runs on the worst seed's codes
+  (-7 4 15 1 -11) with no PRBS7 error in 160 bits and a 46.4 mVppd eye.

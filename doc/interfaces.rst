@@ -68,13 +68,16 @@ Ports
 =========  =====================================================================  ===========================================
 cell       ports, in order                                                        function
 =========  =====================================================================  ===========================================
-term       rxp rxn outp outn vcm vdd vss                                          L-pad, 25 ohm series and 25 ohm shunt a side
+term       rxp rxn outp outn vcm mute vdd vss                                     L-pad, 25 ohm series and 25 ohm shunt a side
                                                                                   to ``vcm``; VCM divider of 0.5 kohm Thevenin
                                                                                   with decap; 150 fF pad capacitance on
-                                                                                  ``rxp`` and ``rxn``
+                                                                                  ``rxp`` and ``rxn``; ``mute`` high closes a
+                                                                                  transmission gate across ``outp`` and
+                                                                                  ``outn``
 bias       vbd vbf vdd vss                                                        V/R reference with start-up
 dcell      inp inn outp outn vcm mute dcode4 dcode3 dcode2 dcode1 dcode0           third-order OTA-C delay cell, 50 ps;
-           gcode2 gcode1 gcode0 vbd vdd vss                                       ``mute`` high turns gm0 off
+           gcode2 gcode1 gcode0 vbd vdd vss                                       ``mute`` high turns gm0 off (tied low in
+                                                                                  every instance)
 dload      inp inn vcm vbd vdd vss                                                dummy gm0 input stage behind DCELL4
 gilbert    inp inn outp outn w5 w4 w3 w2 w1 w0 vbf vdd vss                        sign-magnitude tap
 sumnode    inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 vbf vdd vss      transimpedance summing node, offset trim
@@ -134,7 +137,7 @@ port                                          dir  width  function
 ``reg_rdata``                                 out  16     read data
 ``dcode``                                     out  5      delay-bias code
 ``gcode``                                     out  3      termination trim code
-``mute``                                      out  1      turns DCELL1's gm0 off
+``mute``                                      out  1      closes the termination's mute switch
 ``weight0`` .. ``weight4``                    out  6      tap weights, sign-magnitude
 ``strim``                                     out  6      summing-node trim
 ``etrim``, ``otrim``                          out  7      SA_EVEN and SA_ODD trims

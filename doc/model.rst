@@ -26,7 +26,8 @@ channel         ``rx_channel.sv``   ``y[m] = sum_j s[k - D - j] h[16 j + p]`` wi
                                     moved late by the part of ``channel_delay_s`` below one UI, and
                                     ``D`` is the whole UI of the delay.
 termination     ``rx_term.sv``      high-pass ``y = x - c``, ``c += (T_s / coupling_tau_s) y``,
-                                    then ``y (1 - exp(-t / vcm_tau_s))``
+                                    then ``y (1 - exp(-t / vcm_tau_s))``; the line takes
+                                    ``mute_leak y`` while ``mute`` is high (``rx_model.sv``)
 delay cell      ``rx_dcell.sv``     ``u = f(x) (1 + dcell_gain_per_v ΔV)`` with ``f`` the DC curve,
                                     then the third-order IIR (transposed direct form II)
 tap             ``rx_tap.sv``       ``i = tap_gm[c] g(x) (1 + tap_gm_per_v ΔV)`` with ``g`` the
@@ -40,8 +41,9 @@ deserialiser    ``rx_deser.sv``     word ``j`` holds symbols ``8j`` to ``8j + 7`
 
 Notes on the blocks:
 
-- Mute zeroes the termination output ahead of DCELL1 and tap 0, because DCELL1's gm0 and tap 0
-  are off in the circuit.
+- Mute scales the termination output ahead of DCELL1 and tap 0 by ``mute_leak``, flat in
+  frequency, because the switch across the output leaves that much of a live input there. DCELL1's
+  gm0 and tap 0 keep running at their codes, so their offsets stay in the trimmed state.
 - The curves are copied onto a uniform grid of 1025 points at time zero and held flat beyond
   their last measured point.
 - Each slicer samples its symbols at ``k UI + t_c + clock_offset_s`` with Gaussian jitter of
@@ -282,6 +284,9 @@ parameter                deck            circuit, stimulus and reading
                                          median over the points where ``|r|`` is 0.3 to 0.95
 ``vcm_tau_s``            ``front.sp``    35 mV supply step with the capacitors in place; time
                                          to 63.2 % of the change of ``vcm`` after 8 us
+``mute_leak``            ``term.sp``     AC at 2.5 GHz from the 100 ohm line, same loads as
+                                         ``front.sp``; ``|outp - outn|`` with ``mute`` high
+                                         over that with ``mute`` low
 ``dcell_curve_*``        ``dcell.sp``    DC sweep of the input, -0.3 to +0.3 V in 10 mV steps
 ``dcell_iir_*``          ``dcell.sp``    AC, 10 MHz to 40 GHz, 50 points a decade, at the
                                          recorded codes, fitted over 0.1 to 20 GHz

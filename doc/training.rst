@@ -35,9 +35,9 @@ specification's 31,250. The lengths of BIAS_WAIT, ADAPT and ADAPT2 are registers
 state may take TRIM_TIMEOUT words (1,024) before it fails. In RETRIM and RETRIM2 the count
 starts again when the slicers' phase begins, so each phase has the whole timeout.
 
-- While muted, ``mute`` turns DCELL1's gm0 off and ``weight0`` is held at zero, because tap 0
-  takes the input ahead of the delay line. The delay line's own offsets are then trimmed out
-  with the rest.
+- While muted, ``mute`` closes the switch across the termination's output, ahead of DCELL1 and
+  tap 0, and the logic holds ``weight0`` at zero. The delay line's own offsets, gm0's included,
+  are then trimmed out with the rest.
 - TRIM_SUM finds the summing-node null code against all three slicers, with the slicer trims at
   code 21, and sets the midpoint of the lowest and highest null. No single slicer's offset is
   moved onto the others. The slicer ranges are sized for the remaining difference.

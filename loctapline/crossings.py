@@ -12,6 +12,7 @@ import numpy as np
 
 from loctapline import mismatch, spice
 from loctapline.benches import clock_path, delay_cell, deser, taps
+from loctapline.benches import term as term_bench
 from loctapline.benches.code_sweep import GainWindowError, Search, sweep
 from loctapline.margins import MarginError, commit_name
 from loctapline.model import fits
@@ -57,7 +58,7 @@ DECKS = {
     "sumnode": blocks.CELLS["sumnode"],
     "slicer": blocks.CELLS["slicer"],
     "dcell": blocks.CELLS["dcell"],
-    "term": ["term", "bias", "dcell", "dload", "gilbert", "sumnode"],
+    "term": term_bench.CELLS,
     "bias": ["bias"],
 }
 CODED = ["dcell", "front", "term"]         # decks that run the delay cells at their codes
@@ -179,13 +180,20 @@ def run_deck(deck, corner, folder, includes=None, outputs=()):
 
 
 def term_figures(corner, folder, codes):
-    log = run_deck("term", corner, folder, {"codes.inc": codes}, ["impedance.txt"])
+    log = run_deck("term", corner, folder, {"codes.inc": codes}, term_bench.OUTPUTS)
     freq, impedance = blocks.complex_data(Path(folder) / "impedance.txt")
     low, high = RETURN_LOSS_HZ
+    try:
+        mute = term_bench.figures(folder)
+    except term_bench.TermError as error:
+        raise CrossingError(str(error)) from None
     return {"zin_ohm": impedance_at(freq, impedance, freq[0]).real,
             "return_loss_low_db": return_loss_db(freq, impedance, low),
             "return_loss_high_db": return_loss_db(freq, impedance, high),
-            "vcm_ratio": blocks.figure(log, "vcm_op") / corner.vdd}
+            "vcm_ratio": blocks.figure(log, "vcm_op") / corner.vdd,
+            "mute_leak_pct": mute["mute_leak"] * 100,
+            "added_loss_db": mute["added_loss_5g_db"],
+            "mute_close_ns": mute["mute_close_s"] * 1e9}
 
 
 def front_figures(corner, folder, codes):
@@ -350,11 +358,15 @@ CROSSING_COLUMNS = [
 
 # block, caption, then columns: heading, unit, figures, format
 TABLES = [
-    ("term", "Termination, loaded by DCELL1, DCELL2 and tap 0 (return loss against 100 ohm):", [
+    ("term", "Termination, loaded by DCELL1, DCELL2 and tap 0 (return loss against 100 ohm, "
+     "mute switch off; its leak at 2.5 GHz, its loss against a bare L-pad at 5 GHz):", [
         ("Zin", "ohm", ["term.zin_ohm"], "{:.0f}"),
         ("RL", "1 GHz dB", ["term.return_loss_low_db"], "{:.1f}"),
         ("RL", "5 GHz dB", ["term.return_loss_high_db"], "{:.1f}"),
         ("VCM", "/ VDD", ["term.vcm_ratio"], "{:.3f}"),
+        ("mute", "leak %", ["term.mute_leak_pct"], "{:.2f}"),
+        ("switch", "loss dB", ["term.added_loss_db"], "{:.2f}"),
+        ("closing", "ns", ["term.mute_close_ns"], "{:.2f}"),
         ("coupling", "tau ns", ["front.coupling_tau_ns"], "{:.1f}"),
         ("VCM", "tau us", ["front.vcm_tau_us"], "{:.2f}"),
         ("pulse", "peak mV", ["front.pulse_peak_mv"], "{:.1f}"),

@@ -145,19 +145,20 @@ module rx_model (
 
   rx_term term (.tick, .sample_index, .settled, .in_v(channel_v), .out_v(front_v));
 
-  // Mute turns off gm0 of DCELL1 and tap 0, so the whole line carries no signal.
-  assign line0_v = mute ? 0.0 : front_v;
+  // Mute closes the switch across the termination's output, which leaves mute_leak of the live
+  // input on the line. DCELL1's gm0 and tap 0 keep running at their codes.
+  assign line0_v = mute ? mute_leak * front_v : front_v;
 
   rx_dcell #(.STAGE(1)) dcell1 (.tick, .in_v(line0_v), .supply_step_v(supply_v), .out_v(line1_v));
   rx_dcell #(.STAGE(2)) dcell2 (.tick, .in_v(line1_v), .supply_step_v(supply_v), .out_v(line2_v));
   rx_dcell #(.STAGE(3)) dcell3 (.tick, .in_v(line2_v), .supply_step_v(supply_v), .out_v(line3_v));
   rx_dcell #(.STAGE(4)) dcell4 (.tick, .in_v(line3_v), .supply_step_v(supply_v), .out_v(line4_v));
 
-  rx_tap tap0 (.in_v(line0_v), .weight(weight0), .muted(mute), .supply_step_v(supply_v), .out_a(tap0_a));
-  rx_tap tap1 (.in_v(line1_v), .weight(weight1), .muted(1'b0), .supply_step_v(supply_v), .out_a(tap1_a));
-  rx_tap tap2 (.in_v(line2_v), .weight(weight2), .muted(1'b0), .supply_step_v(supply_v), .out_a(tap2_a));
-  rx_tap tap3 (.in_v(line3_v), .weight(weight3), .muted(1'b0), .supply_step_v(supply_v), .out_a(tap3_a));
-  rx_tap tap4 (.in_v(line4_v), .weight(weight4), .muted(1'b0), .supply_step_v(supply_v), .out_a(tap4_a));
+  rx_tap tap0 (.in_v(line0_v), .weight(weight0), .supply_step_v(supply_v), .out_a(tap0_a));
+  rx_tap tap1 (.in_v(line1_v), .weight(weight1), .supply_step_v(supply_v), .out_a(tap1_a));
+  rx_tap tap2 (.in_v(line2_v), .weight(weight2), .supply_step_v(supply_v), .out_a(tap2_a));
+  rx_tap tap3 (.in_v(line3_v), .weight(weight3), .supply_step_v(supply_v), .out_a(tap3_a));
+  rx_tap tap4 (.in_v(line4_v), .weight(weight4), .supply_step_v(supply_v), .out_a(tap4_a));
 
   assign sum_a = tap0_a + tap1_a + tap2_a + tap3_a + tap4_a;
 

@@ -11,6 +11,7 @@ package rx_params;
   real channel_delay_s;
   real coupling_tau_s;
   real vcm_tau_s;
+  real mute_leak;                  // of the termination's output that passes the closed switch
   real dcell_gain_per_v;
   real tap_gm_per_v;
   real sum_rt_ohm;
@@ -95,7 +96,8 @@ package rx_params;
 
   function automatic void expected_counts(ref int counts[string]);
     counts = '{"vdd": SCALAR, "sample_s": SCALAR, "front_pulse": ANY, "channel_delay_s": SCALAR,
-      "coupling_tau_s": SCALAR, "vcm_tau_s": SCALAR, "dcell_curve_in": ANY, "dcell_curve_out": ANY,
+      "coupling_tau_s": SCALAR, "vcm_tau_s": SCALAR, "mute_leak": SCALAR, "dcell_curve_in": ANY,
+      "dcell_curve_out": ANY,
       "dcell_iir_b": 4, "dcell_iir_a": 4, "dcell_gain_per_v": SCALAR, "tap_gm": 63,
       "tap_curve_in": ANY, "tap_curve_out": ANY, "tap_gm_per_v": SCALAR, "sum_rt_ohm": SCALAR,
       "sum_poles_hz": 2, "sum_trim": 64, "sum_supply_v_per_v": SCALAR, "sum_noise_v": SCALAR,
@@ -178,6 +180,7 @@ package rx_params;
     channel_delay_s = values["channel_delay_s"][0];
     coupling_tau_s = values["coupling_tau_s"][0];
     vcm_tau_s = values["vcm_tau_s"][0];
+    mute_leak = values["mute_leak"][0];
     dcell_gain_per_v = values["dcell_gain_per_v"][0];
     tap_gm_per_v = values["tap_gm_per_v"][0];
     sum_rt_ohm = values["sum_rt_ohm"][0];
@@ -214,6 +217,8 @@ package rx_params;
     if (dcell_iir_a[0] != 1.0) $fatal(1, "%s: dcell_iir_a must start with a0 = 1", path);
     if (tap_gm[62] * sum_rt_ohm <= 0.0)
       $fatal(1, "%s: tap code +31 does not raise the slicer input (tap_gm x sum_rt_ohm <= 0)", path);
+    if (mute_leak < 0.0 || mute_leak >= 1.0)
+      $fatal(1, "%s: mute_leak %g does not lie from 0 to below 1", path, mute_leak);
     if (coupling_tau_s <= 0.0 || vcm_tau_s <= 0.0 || sum_poles_hz[0] <= 0.0 || sum_poles_hz[1] <= 0.0)
       $fatal(1, "%s: time constants and poles must be positive", path);
     loaded = 1;

@@ -2,7 +2,6 @@
 module rx_tap (
   input  real         in_v,
   input  logic [5:0]  weight,      // sign-magnitude, bit 5 set for negative
-  input  bit          muted,
   input  real         supply_step_v,
   output real         out_a        // differential current into the summing node
 );
@@ -26,7 +25,7 @@ module rx_tap (
   always_comb begin
     index = 0;
     position = (in_v - curve_low) / curve_step;
-    if (muted || !loaded) shaped = 0.0;
+    if (!loaded) shaped = 0.0;
     else if (position <= 0.0) shaped = curve[0];
     else if (position >= CURVE_POINTS - 1) shaped = curve[CURVE_POINTS - 1];
     else begin

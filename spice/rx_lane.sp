@@ -19,9 +19,9 @@ lvss vss_l vss 0.5n
 + d_even d_odd e_even slp sln vdd vss
 
 * FRONT END
-xterm rxp rxn inp inn vcm vdd vss term
+xterm rxp rxn inp inn vcm mute vdd vss term
 xbias vbd vbf vdd vss bias
-xffe inp inn slp sln vcm mute
+xffe inp inn slp sln vcm
 + dcode4 dcode3 dcode2 dcode1 dcode0 gcode2 gcode1 gcode0 vbd vbf
 + t0w5 t0w4 t0w3 t0w2 t0w1 t0w0 t1w5 t1w4 t1w3 t1w2 t1w1 t1w0 t2w5 t2w4 t2w3 t2w2 t2w1 t2w0 t3w5 t3w4 t3w3 t3w2 t3w1 t3w0 t4w5 t4w4 t4w3 t4w2 t4w1 t4w0
 + strim5 strim4 strim3 strim2 strim1 strim0 vdd vss ffe

@@ -1,7 +1,7 @@
 * Behavioural stand-ins of the leaf cells, for closing the lane before the transistors
 * Same names and ports as the leaves. Never part of the IP netlist.
 
-.subckt term rxp rxn outp outn vcm vdd vss
+.subckt term rxp rxn outp outn vcm mute vdd vss
 cpadp rxp vss '150f*cscale'
 cpadn rxn vss '150f*cscale'
 rsp rxp outp '25*rscale'
@@ -11,6 +11,8 @@ rhn outn vcm '25*rscale'
 rtop vdd vcm '704*rscale'
 rbot vcm vss '1724*rscale'
 cvcm vcm vss '20p*cscale'
+* mute switch: 0.8 ohm while mute is high; a sw element would stay open in AC analysis
+bsw outp outn i = 1.25 * (v(outp) - v(outn)) / (1 + exp(-(v(mute, vss) - 0.35) / 0.01))
 .ends term
 
 .subckt bias vbd vbf vdd vss

@@ -251,7 +251,7 @@ def params_text():
     curve = np.linspace(-0.3, 0.3, 7)
     lines = ["# written by the test", "corner tt", "vdd 0.7", "sample_s 6.25e-12",
              table("front_pulse", [0, 0.01, 0.05, 0.02, 0.0]), "channel_delay_s 3.3e-9",
-             "coupling_tau_s 1e-7", "vcm_tau_s 1e-6", table("dcell_curve_in", curve),
+             "coupling_tau_s 1e-7", "vcm_tau_s 1e-6", "mute_leak 0.026", table("dcell_curve_in", curve),
              table("dcell_curve_out", 0.9 * curve), table("dcell_iir_b", [0.1, 0.2, 0.0, 0.0]),
              table("dcell_iir_a", [1.0, -0.7, 0.0, 0.0]), "dcell_gain_per_v 0.5",
              table("tap_gm", 2e-3 * np.arange(-31, 32) / 31), table("tap_curve_in", curve),
@@ -282,11 +282,14 @@ def reader(tmp_path_factory):
 def test_reader_takes_a_whole_file(reader):
     code, output = reader(params_text())
     assert code == 0, output
-    assert "corner tt front_pulse 5 tap_gm_top 0.002 sa_threshold_21 0" in output
+    assert "corner tt front_pulse 5 tap_gm_top 0.002 sa_threshold_21 0 mute_leak 0.026" in output
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("vcm_tau_s 1e-6\n", ""), "vcm_tau_s is missing"),
+    (lambda text: text.replace("mute_leak 0.026\n", ""), "mute_leak is missing"),
+    (lambda text: text.replace("mute_leak 0.026", "mute_leak 1.5"), "mute_leak 1.5 does not lie"),
+    (lambda text: text.replace("mute_leak 0.026", "mute_leak -0.01"), "does not lie"),
     (lambda text: text.replace("sum_poles_hz 2 ", "sum_poles_hz 3 "), "count"),
     (lambda text: text.replace("sum_rt_ohm 1000", "sum_rt_ohm 1k"), "not a number"),
     (lambda text: text.replace("vdd 0.7", "vdd 0.7 0.8"), "one value"),

@@ -222,6 +222,34 @@ def test_parameter_file_rejects_bad_input(tmp_path, full_params):
         params.parse(text.replace("\ndcell_iir_b 4 ", "\ndcell_iir_b 3 "))
 
 
+def test_parameter_file_carries_the_mute_leak(full_params):
+    text = params.format_params(full_params(mute_leak=0.026), "command")
+    assert "\nmute_leak 2.600000e-02\n" in text
+    assert params.parse(text)["mute_leak"] == pytest.approx(0.026)
+    with pytest.raises(params.ParameterError, match="missing: mute_leak"):
+        params.parse(text.replace("mute_leak 2.600000e-02\n", ""))
+    for value in ["1.000000e+00", "-1.000000e-03", "nan"]:
+        with pytest.raises(params.ParameterError, match="mute_leak"):
+            params.parse(text.replace("mute_leak 2.600000e-02", f"mute_leak {value}"))
+
+
+def test_term_leak_of_the_deck(tmp_path, monkeypatch):
+    from loctapline.benches import term as term_bench
+
+    monkeypatch.setattr(term_bench, "run", lambda corner, folder, codes: {"mute_leak": 0.027})
+    assert measure.term(None, tmp_path, "") == {"mute_leak": 0.027}
+    monkeypatch.setattr(term_bench, "run", lambda corner, folder, codes: {"mute_leak": 1.2})
+    with pytest.raises(measure.MeasureError, match="mute leak"):
+        measure.term(None, tmp_path, "")
+
+    def broken(corner, folder, codes):
+        raise term_bench.TermError("muted.txt is missing")
+
+    monkeypatch.setattr(term_bench, "run", broken)
+    with pytest.raises(measure.MeasureError, match="muted.txt"):
+        measure.term(None, tmp_path, "")
+
+
 # WHOLE CHAIN
 
 def test_model_pulse_scales_with_the_code_and_keeps_its_sign():

@@ -101,6 +101,16 @@ def test_fringe_on_every_source_and_drain_by_fins_and_fingers():
     assert netlist.subcircuits(text)["leafa"][1][-1].startswith("Cfs_N2")
 
 
+def test_fringe_on_named_devices_only():
+    text = netlist.add_fringe(CASE, ["leafa"], 16e-18, devices=["n2"])
+    lines = text.splitlines()
+    assert "Cfs_N2 vdd vss '3.2e-17*cscale'" in lines
+    assert "Cfd_N2 out vss '3.2e-17*cscale'" in lines
+    assert not any(line.startswith(("Cfd_N1", "Cfs_N1")) for line in lines)
+    with pytest.raises(ValueError, match="n9"):
+        netlist.add_fringe(CASE, ["leafa"], 16e-18, devices=["n2", "n9"])
+
+
 @pytest.mark.parametrize("text, cells", [
     (CASE, ["nocell"]),
     (CASE.replace("N2 out in vdd vdd pmos_lvt l=20n nfin=2", "N2 out in vdd vdd pmos_lvt l=20n"), ["leafa"]),

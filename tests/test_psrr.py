@@ -93,6 +93,31 @@ def test_deck_connects_the_ffe_as_the_lane_does():
     assert {"xterm", "xbias", "xsa_even", "xsa_odd", "xsa_error"} <= set(deck)
 
 
+def test_deck_connects_the_termination_as_the_lane_does():
+    lane = netlist.subcircuits((spice.ROOT / "spice/rx_lane.sp").read_text())["rx_front"][1]
+    lane_term = [line.split() for line in lane if line.split()[0] == "xterm"][0]
+    deck_term = [line.split() for line in psrr.DECK.read_text().splitlines()
+                 if line.split()[:1] == ["xterm"]][0]
+    nets = {"vdd": "vdd_term", "vss": "0"}
+    assert deck_term == [nets.get(word, word) for word in lane_term]
+    assert deck_term[6] == "mute"
+
+
+def test_trimmed_state_holds_tap_0_at_its_code_with_the_switch_open(monkeypatch):
+    monkeypatch.setattr(psrr.weights, "weights", lambda corner: [-7, 4, 15, 2, -11])
+    levels = {}
+    for line in psrr.codes_include(spice.corner_named("tt"), 40).splitlines():
+        name, node, ground, level = line.split()
+        assert (name, ground) == (f"v{node}", "0")
+        levels[node] = level
+    assert levels["mute"] == "0"
+    # -7: sign bit set, magnitude 00111
+    assert [levels[f"t0w{bit}"] for bit in range(5, -1, -1)] == ["{vdd}", "0", "0", "{vdd}",
+                                                                    "{vdd}", "{vdd}"]
+    assert [levels[f"strim{bit}"] for bit in range(5, -1, -1)] == ["{vdd}", "0", "{vdd}", "0",
+                                                                      "0", "0"]
+
+
 def test_each_block_is_rippled_alone():
     runs = psrr.blocks_control().split("ac lin")[:-1]
     assert len(runs) == len(psrr.BLOCKS)

@@ -498,3 +498,32 @@ def test_a_garbled_harness_output_fails_the_bench(tmp_path, monkeypatch, capsys)
     monkeypatch.setattr(slicer_trim, "measure", garbled)
     assert slicer_trim.main(["--corner", "tt", "--folder", str(tmp_path / "bench")]) == 1
     assert "Error: slicer_trim:" in capsys.readouterr().err
+
+
+# MUTED STATE
+
+def test_retrims_hold_every_trained_weight_tap_0_included(monkeypatch):
+    trained = [-7, 4, 15, 2, -11]
+    monkeypatch.setattr(slicer_trim.weights, "weights", lambda corner: list(trained))
+    corner = spice.corner_named("tt")
+    assert slicer_trim.muted_weights(corner) == tuple(trained)
+    codes = slicer_trim.muted_codes(corner)
+    assert codes[True].taps == tuple(trained)
+    assert codes[False] == slicer_trim.ZERO_CODES
+    assert codes[False].taps == (0, 0, 0, 0, 0)
+    assert codes[True].strim == codes[False].strim == slicer_trim.STRIM_ZERO
+
+
+def instance(text, name):
+    lines = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_trim_front_shorts_the_input_with_gm0_on():
+    front = slicer_trim.FRONT.read_text()
+    assert instance(front, "xterm")[6] == "mute"
+    assert instance(front, "xdcell1")[6] == "0"
+    rest = (slicer_trim.BENCHES / "trim_rest.sp").read_text()
+    assert instance(rest, "vmute") == ["vmute", "mute", "0", "{vdd}"]
+    assert "mute" not in slicer_trim.code_sources({"mute": 0.0, "t0w5": 0.7})

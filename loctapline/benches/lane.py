@@ -58,7 +58,7 @@ def code_levels(codes, vdd):
 
     put("dcode", 5, codes["dcode"])
     put("gcode", 3, codes["gcode"])
-    levels["mute"] = 0
+    levels["mute"] = 0              # mute switch open, as in DATA
     if len(codes["taps"]) != TAPS:
         raise ValueError(f"{len(codes['taps'])} tap codes given, the lane has {TAPS}")
     for tap, code in enumerate(codes["taps"]):

@@ -134,9 +134,9 @@ def level_of(nodes):
 
 # SUMMING-NODE TRIM
 # The null is weighed against a threshold of zero, so the data slicers' own offsets are not in
-# it. The slicer trims take them afterwards. The null is also taken unmuted with tap 0 at its
-# weight, the DATA state measured here, where the logic nulls with DCELL1's gm0 off and tap 0
-# at zero.
+# it. The slicer trims take them afterwards. The logic nulls with the input shorted by the mute
+# switch and every weight, tap 0 included, at its code. Here the switch is open with the far end
+# quiet, as in DATA, which leaves the same DC level at the slicer input.
 
 def votes(level):
     """Decisions of the 64 weighed that ask for a higher strim, with the slicer input at level."""

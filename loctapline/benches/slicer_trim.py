@@ -158,12 +158,14 @@ def code_levels(corner, codes):
 
 
 # MUTED STATE
-# The trims run muted, with DCELL1's gm0 off (vmute in trim_rest.sp) and tap 0 at zero. These
-# are the front's codes in the first trims and in RETRIM, every trim at its midpoint.
+# The trims run with the termination's output shorted by the mute switch (vmute in
+# trim_rest.sp) and DCELL1's gm0 on. The first trims hold every weight at zero, and the retrims
+# every trained weight, tap 0 included, which is DATA's configuration with the input shorted.
+# Each trim starts from its midpoint.
 
 def muted_weights(corner):
-    """The trained weights with tap 0 at zero, as the logic holds it while muted."""
-    return (0,) + tuple(weights.weights(corner))[1:]
+    """The five trained weights, tap 0 first, as the logic holds them in a retrim."""
+    return tuple(weights.weights(corner))
 
 
 ZERO_CODES = Codes(STRIM_ZERO, tuple(ZERO_WEIGHTS), (trim_logic.SLICER_ZERO,) * 3)

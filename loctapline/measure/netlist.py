@@ -132,9 +132,12 @@ def _count_long(lines):
     return count
 
 
-def add_fringe(text, cells, farad_per_fin, reference="vss"):
+def add_fringe(text, cells, farad_per_fin, reference="vss", devices=None):
     """The netlist with a capacitor of farad_per_fin a fin from every source and every drain of
-    the transistors of the named subcircuits to the reference, scaled with cscale."""
+    the transistors of the named subcircuits to the reference, scaled with cscale. With devices,
+    only the transistors of those names (any case) take it, and each must be found."""
+    wanted = None if devices is None else {name.lower() for name in devices}
+    taken = set()
     lines = text.splitlines()
     out = []
     current = None
@@ -156,7 +159,8 @@ def add_fringe(text, cells, farad_per_fin, reference="vss"):
         elif keyword == ".ends" and current is not None:
             out.extend(added)
             current, added = None, []
-        elif current is not None and keyword[:1] == "n":
+        elif current is not None and keyword[:1] == "n" and (wanted is None or keyword in wanted):
+            taken.add(keyword)
             if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
                 raise ValueError(f"{words[0]} continues on another line")
             parameters = _parameters(raw)
@@ -172,6 +176,8 @@ def add_fringe(text, cells, farad_per_fin, reference="vss"):
     missing = set(cells) - found
     if missing:
         raise ValueError(f"no subcircuit {', '.join(sorted(missing))} in the netlist")
+    if wanted is not None and wanted - taken:
+        raise ValueError(f"no transistor {', '.join(sorted(wanted - taken))} in {', '.join(cells)}")
     return "\n".join(out) + "\n"
 
 

@@ -38,6 +38,7 @@ IIR_GAIN_TOLERANCE_DB = 0.3
 
 CELLS = {
     "front": ["term", "bias", "dcell", "dload", "gilbert", "sumnode"],
+    "term": ["term", "bias", "dcell", "dload", "gilbert", "sumnode"],
     "dcell": ["bias", "dcell", "dload", "gilbert", "sumnode"],
     "tap": ["bias", "gilbert", "sumnode"],
     "sumnode": ["bias", "gilbert", "sumnode", "strongarm"],
@@ -152,6 +153,20 @@ def front(corner, folder, codes):
         "coupling_tau_s": fits.high_pass_tau(freq, coupled, shorted),
         "vcm_tau_s": fits.step_tau(vcm["x"], vcm["vcm"], VCM_STEP_TIME),
     }
+
+
+def term(corner, folder, codes):
+    """The mute switch's leak: the termination's output closed over open, live input, 2.5 GHz."""
+    # the term bench runs its deck through this module, so it is imported here
+    from loctapline.benches import term as term_bench
+
+    try:
+        found = term_bench.run(corner, folder, codes)
+    except term_bench.TermError as error:
+        raise MeasureError(f"term: {error}") from None
+    if not 0 < found["mute_leak"] < 1:
+        raise MeasureError(f"term: a mute leak of {found['mute_leak']:g}")
+    return {"mute_leak": found["mute_leak"]}
 
 
 def dcell(corner, folder, codes):
@@ -300,7 +315,8 @@ def measure(corner, folder, log=print):
         summing = pool.submit(keep, "sumnode", sumnode, corner, folder / "sumnode")
         clocks = pool.submit(keep, "clock", clock_path, corner, folder / "clock")
         others = [pool.submit(keep, "tap", tap, corner, folder / "tap"),
-                  pool.submit(keep, "dcell", dcell, corner, folder / "dcell", codes)]
+                  pool.submit(keep, "dcell", dcell, corner, folder / "dcell", codes),
+                  pool.submit(keep, "term", term, corner, folder / "term", codes)]
         common_mode = summing.result()["sum_output_cm_v"]
         thresholds = drivers.submit(keep, "slicer", slicer, corner, folder / "slicer",
                                     common_mode, pool)

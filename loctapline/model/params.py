@@ -10,6 +10,7 @@ SCHEMA = [
     ("channel_delay_s", 1),
     ("coupling_tau_s", 1),
     ("vcm_tau_s", 1),
+    ("mute_leak", 1),
     ("dcell_curve_in", None),
     ("dcell_curve_out", None),
     ("dcell_iir_b", 4),
@@ -72,6 +73,8 @@ def check(params):
             raise ParameterError(f"{name} has {len(values)} values, expected {count}")
         if not values:
             raise ParameterError(f"{name} is empty")
+    if not 0 <= float(params["mute_leak"]) < 1:
+        raise ParameterError(f"mute_leak must lie from 0 to below 1, got {params['mute_leak']}")
     for first, second in PAIRS:
         if len(params[first]) != len(params[second]):
             raise ParameterError(f"{first} and {second} differ in length")

@@ -19,7 +19,7 @@ path.
 ```
  bench TX ─ channel ─ 1 nF ─┬─ RXP/RXN pads (150 fF each)
  (600 mVppd, 100 ohm,       │
-  15 ps edges)              TERM: 100 ohm L-pad to VCM, -6 dB
+  15 ps edges)              TERM: 100 ohm L-pad to VCM, -6 dB, mute switch across its output
                             │
                             ├──────────────── tap 0 ─┐
                             DCELL1 ── tap 1 ─────────┤
