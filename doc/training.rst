@@ -39,7 +39,8 @@ the three ADAPT states are registers, and each trim state may take TRIM_TIMEOUT 
 before it fails. In each RETRIM the count starts again when the slicers' phase begins, so each
 phase has the whole timeout. The words after each ADAPT's count are the freeze's divisions.
 
-- While muted, a switch in the termination shorts the input ahead of DCELL1 and tap 0, and
+- While muted, ``mute`` closes a switch across the termination's output, ahead of DCELL1 and
+  tap 0, and
   every tap stays at its code. The offsets of the taps and the delay line at those codes,
   tap 0's and gm0's included, are then trimmed out with the rest, as DATA sees them. The first
   trims run with every weight at zero, and each RETRIM at the frozen weights.
