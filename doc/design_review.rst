@@ -350,10 +350,10 @@ Review of release 0.2 and the first half of release 0.3
 The lane was read again as netlists, waveforms and logic after the first half of release 0.3,
 with junctions added in scratch copies, the trim front taken unmuted and the logic run over
 noise seeds. Fifteen faults came out of it, G1 to G15. Those below are repaired in this part.
-G4 to G8, G10 and G12 to G15 concern the taps, the summing node, supply rejection and the
-calibration, and stand open in ``signoff/pending`` with those parts. Of G5, the summing-node
-null in RETRIM is built here, because the re-sized line's shift made the offset row miss
-(review S1 to S10 below), and the bench that fails a seed whose trims fail stays open. Every
+G12 to G14 concern the taps, the summing node and supply rejection, and G4 to G8, G10 and G15
+the calibration; each has its own section below. Of G5, the summing-node null in RETRIM was
+built with this part, because the re-sized line's shift made the offset row miss (review S1 to
+S10 below). Every
 row named in the last column below was met at every locked corner in the sign-off run of
 commit b5aad49 (``.ci/run`` in a clean clone). G11 (CI's CPU time) is
 taken with release 1.0.
@@ -704,3 +704,147 @@ The plan's review:
      - minor
      - The trim takes about ten DC operating points a seed, started from nodesets.
      - ``psrr`` bench CPU in the sign-off run.
+
+Calibration of release 0.3
+--------------------------
+
+The faults of the review of release 0.2 that this part repairs are below. The figures in the last
+column are those of the sign-off run of commit CICOMMIT (``.ci/run`` in a clean clone) unless a
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G4
+     - The trims nulled a muted state (DCELL1's gm0 off, tap 0 at zero) that DATA never runs
+       in, and tap 0's offset at its trained code reached 21.6 mV at tt.
+     - serious
+     - A transmission gate in the termination shorts the input ahead of DCELL1 and tap 0, gm0
+       runs in every state and the logic no longer zeroes tap 0. The slicer trim and supply
+       benches trim and measure with the five weights at their codes.
+     - ``slicer_offset`` and ``supply_rejection`` at every corner; ``mute_leak``.
+   * - G5
+     - A seed whose trims ended in FAIL was measured as an offset.
+     - serious
+     - The slicer trim bench runs ``rx_sequencer`` itself (``benches/trim_sequence.sv``) on
+       each seed's decision tables, and a seed that ends in FAIL is counted apart.
+     - ``slicer_failed_seeds`` at every corner; ``tests/test_trim_sequence.py``.
+   * - G6
+     - DATA froze one sample of the sign-sign dither, and the frozen eye at ss_hot spanned 45
+       to 69 mVppd over noise seeds.
+     - serious
+     - Every ADAPT freezes each weight at the rounded mean of the block ends of its last 2,048
+       words. The model bench trains noise seeds 1 to 8 and the lane runs the worst seed's
+       codes.
+     - ``model_eye_worst`` at ss_hot and ss_cold; ``tests/rtl/tb_lms_freeze.sv``.
+   * - G7
+     - settle read DATA's entry plus one word.
+     - moderate
+     - settle is taken on a tracking run of the same seed (CTRL bit ``track`` keeps LMS running
+       in DATA), and the frozen weights must lie within two codes of where LMS settles.
+     - ``settle`` at every corner; logic case ``short_schedule`` reads not settled.
+   * - G8
+     - The odd taps settle at their neighbours' mean, and one code of w3 moved the eye by 20
+       mVppd.
+     - moderate
+     - The model bench prints the eye with each odd tap one and two codes either side. A
+       regressor of their own is a later mode.
+     - ``model.odd_tap*_eye_mv`` at every corner; the datasheet (release 1.0).
+   * - G10
+     - The target level came from a corner table and only rose from it.
+     - moderate
+     - The logic sets the level from ADAPT2's mean cursor, scales the weights to it and refines
+       in ADAPT3. The table is removed.
+     - Logic cases ``channel_12db`` and ``channel_16db``.
+   * - G15
+     - Muted, the live input leaked 0.024 of the L-pad output to the slicer, and the model
+       zeroed the line.
+     - moderate
+     - The switch leaks at most 3 % at the slow corners and X3, the model drives the line with
+       the measured leak while muted, and the trims run with the far end sending.
+     - ``mute_leak`` at every corner (``term`` bench); logic case ``live_trims``.
+
+G4 to G8, G10 and G15 change a block (a mute switch in the termination) and the logic's
+sequence, so the plan was read before it was built by a reviewer who had no part in it and had
+the specification and the plan. The reviewer simulated the switch on the kit (slvt devices with
+junctions, the L-pad and pads as ideal elements) at tt, ss_hot, ss_cold and ff_cold, and ran the
+project's model and logic in scratch copies with the plan's changes: the mean freeze, the level
+rule, tap 0 running while muted, a tracking bit, a 2 % leak, and a summing-node offset in
+proportion to the cursor standing in for mismatch. Its findings are M1 to M8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The level rule took the cursor from ADAPT, which trains with the weights' offset shift
+       not yet trimmed. A shift x trains the cursor to about DLEV - x, so the level and every
+       weight inherit it. With -1.0 mV a cursor code (about -17 mV at the ss_hot codes) the
+       planned logic froze eyes of 2.9 and -135.6 mVppd at ss_hot.
+     - serious
+     - One more adapt-and-retrim pass. ADAPT trains on the first trims, RETRIM trims at its
+       mean, ADAPT2 trains with the shift trimmed and sets the level from its tail, every
+       weight is scaled to the new level, RETRIM2 trims at the scaled codes, ADAPT3 refines and
+       RETRIM3 trims before DATA. The model takes an offset in proportion to the weights.
+     - Logic cases ``shift_high`` (met) and ``shift_low``, which still loses the cursor at
+       ss_hot: a pass that runs LMS to its end multiplies the error by s / (1 + s), which
+       diverges once the shift is half the cursor target. It is a listed miss of the logic
+       bench and stands open as ``weight_shift_negative`` in ``signoff/pending``.
+   * - M2
+     - Sized at tt, the switch leaked more at the slow corner (10.2 kohm a fin at ss_hot
+       against 7.1 at tt). At 12,000 fins a type its off capacitance of 312 fF a side took the
+       return loss at 5 GHz from -18.4 to -15.0 dB at tt and added 0.22 to 0.26 dB of loss.
+     - moderate
+     - Sized for at most 3 % of leak at ss_hot and X3. The term bench prints return loss and
+       added loss with and without the switch, and with the layout's fringe.
+     - ``mute_leak`` at every corner; ``term`` bench figures.
+   * - M3
+     - The slicer trim bench holds the model's trained codes for every seed, while the level
+       and codes follow the seed's shift.
+     - moderate
+     - With M1 the level is set after the shift is trimmed, so the codes follow the seed only
+       through the trim residual. The bench keeps the model's codes.
+     - ``slicer_offset`` and ``slicer_failed_seeds``.
+   * - M4
+     - Eight product and eight tracking loops a corner, and the lane's own eight, cost 35 to 40
+       CPU minutes that were not stated.
+     - moderate
+     - The seeds run four at once inside a bench, and the model bench prints its CPU time.
+     - ``ci_cpu_time`` in ``signoff/pending``; README.
+   * - M5
+     - At ss_cold a rounded cursor mean of 8 to 11 gave levels of 29 to 40, and the cursor does
+       not grow in proportion to the level there.
+     - minor
+     - The level divides by the unrounded sum, and ADAPT3 refines after the scaling.
+     - Logic cases on the 12 and 16 dB channels; ``model_eye_worst`` at ss_cold.
+   * - M6
+     - A truncating signed division moves negative means toward zero (10 of 12 runs froze w0 or
+       w4 one code small), and the dividers at 625 MHz were not specified.
+     - minor
+     - Rounding half away from zero, tested in both signs and at the halves; sequential
+       dividers; the cursor-lost check uses the mean.
+     - ``tests/rtl`` cases of the LMS freeze and the level rule.
+   * - M7
+     - The switch's gate charge (198 fC NMOS, 326 fC PMOS at 12,000 fins) was not budgeted
+       against the 8 words a trim waits.
+     - minor
+     - A buffer in the term cell, sized so that the switch closes within 12.8 ns at ss_cold.
+     - ``term.mute_close_ns`` at every corner.
+   * - M8
+     - The plan named one deck where six instantiate the termination, and the supply bench
+       still trimmed the old muted state.
+     - minor
+     - Every deck carries the mute port. The supply bench and the slicer trim bench trim with
+       tap 0 at its code and gm0 on.
+     - ``supply_rejection`` and ``slicer_offset`` at every corner.
