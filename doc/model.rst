@@ -172,9 +172,11 @@ seed's frozen codes are run open loop with noise off for the eye.
 
 The frozen eye depends on the seed through the dither that each ADAPT averages. We take the worst
 seed, the one with the least eye (the lower seed on a tie), for every figure that describes one
-trained lane: eye, timing margin and codes. The settle time is the worst over the eight seeds. A seed that ends outside DATA, has an assertion error, stops or has no eye
-fails the bench with an ``Error:`` line after the per-seed figures are printed, and is never
-left out of the worst.
+trained lane: eye, timing margin and codes. The settle time is the worst over the eight seeds.
+A seed that ends outside DATA or has an assertion error is a measured failure: it reads as not
+settled, counts in ``failed_seeds``, and ranks as the worst seed ahead of every seed that
+reached DATA, so the lane runs its codes. A seed whose run stops or leaves no eye cannot be
+judged and fails the bench with an ``Error:`` line after the per-seed figures are printed.
 
 At the worst seed's codes, each odd tap is also moved by -2, -1, +1 and +2 codes (held within
 -31 to 31) and the eye is measured again, noise off. The odd taps settle at the mean of their

@@ -20,7 +20,7 @@ def eye_of(height_v):
 
 def seed_run(seed, height_v, state=loop.DATA_STATE, assertion_errors=0, codes=None):
     codes = dict(codes or CODES, state=state)
-    settle = loop.Settle(True, 100, {}, {})
+    settle = loop.Settle(state == loop.DATA_STATE, 100, {}, {})
     training = model.Training(Path("binary"), {}, Path("params.txt"), {"word": np.arange(10)},
                               settle, codes, START, assertion_errors, 0.035)
     return model.SeedRun(seed, training, eye_of(height_v), START)
@@ -40,7 +40,7 @@ def runs_of(heights_mv, changes=None):
     {1: 45.1, 2: 64.1, 3: 69.2, 4: 63.8},
 ])
 def test_worst_is_the_least_eye_in_either_order(heights):
-    seed, found = model.worst_seed(runs_of(heights), seeds=(1, 2, 3, 4))
+    seed, found, _ = model.worst_seed(runs_of(heights), seeds=(1, 2, 3, 4))
     assert heights[seed] == 45.1
     assert found[seed] == pytest.approx(45.1e-3)
     assert len(found) == 4
@@ -54,13 +54,13 @@ def test_worst_over_eight_seeds_and_insertion_order():
 
 
 def test_a_closed_eye_is_the_worst():
-    seed, _ = model.worst_seed(runs_of({1: 12.0, 2: -3.0}), seeds=(1, 2))
+    seed, _, _ = model.worst_seed(runs_of({1: 12.0, 2: -3.0}), seeds=(1, 2))
     assert seed == 2
 
 
 def test_a_tie_goes_to_the_lower_seed():
     heights = {6: 45.1, 3: 45.1, 1: 69.2}
-    seed, _ = model.worst_seed(runs_of(heights), seeds=(1, 3, 6))
+    seed, _, _ = model.worst_seed(runs_of(heights), seeds=(1, 3, 6))
     assert seed == 3
 
 
@@ -68,11 +68,12 @@ def test_a_tie_goes_to_the_lower_seed():
     ({"state": 15}, "state 15"),
     ({"assertion_errors": 2}, "2 assertion errors"),
 ])
-def test_a_failed_seed_fails_even_with_the_best_eye(change, message):
+def test_a_failed_seed_is_the_worst_even_with_the_best_eye(change, message):
     heights = {1: 45.1, 2: 90.0, 3: 60.0}
-    runs = runs_of(heights, {2: change})
-    with pytest.raises(loop.ModelError, match=f"seed 2: .*{message}"):
-        model.worst_seed(runs, seeds=(1, 2, 3))
+    seed, found, failed = model.worst_seed(runs_of(heights, {2: change}), seeds=(1, 2, 3))
+    assert seed == 2
+    assert set(found) == {1, 2, 3}
+    assert list(failed) == [2] and message in failed[2]
 
 
 def test_a_seed_whose_run_stopped_fails():
@@ -82,10 +83,16 @@ def test_a_seed_whose_run_stopped_fails():
         model.worst_seed(runs, seeds=(1, 2))
 
 
-def test_every_failed_seed_is_named():
-    runs = runs_of({1: 45.1, 2: 60.0, 3: 70.0}, {1: {"state": 15}, 3: {"assertion_errors": 1}})
-    with pytest.raises(loop.ModelError, match="seed 1: .*seed 3: "):
-        model.worst_seed(runs, seeds=(1, 2, 3))
+@pytest.mark.parametrize("heights, worst", [
+    ({1: 45.1, 2: 30.0, 3: 70.0}, 1),
+    ({1: 70.0, 2: 30.0, 3: 45.1}, 3),
+])
+def test_every_failed_seed_is_named_and_the_least_failed_eye_is_the_worst(heights, worst):
+    runs = runs_of(heights, {1: {"state": 15}, 3: {"assertion_errors": 1}})
+    seed, _, failed = model.worst_seed(runs, seeds=(1, 2, 3))
+    assert seed == worst
+    assert set(failed) == {1, 3}
+    assert "state 15" in failed[1] and "1 assertion errors" in failed[3]
 
 
 def test_a_missing_seed_fails():
@@ -185,16 +192,22 @@ def test_seed_figures_name_each_seed_and_skip_a_stopped_one():
     assert "eye_height_seed3_mv" not in figures and "seed3_weight0" not in figures
 
 
-def test_bench_fails_on_a_failed_seed(tmp_path, monkeypatch, capsys):
+def test_bench_reports_a_failed_seed_as_unsettled(tmp_path, monkeypatch, capsys):
     def run_seed(setup, folder, seed):
-        return seed_run(seed, 0.06, state=15 if seed == 8 else loop.DATA_STATE)
+        return seed_run(seed, 0.06 if seed == 8 else 0.05,
+                        state=15 if seed == 8 else loop.DATA_STATE)
 
+    stat = model.StatisticalEye(np.zeros(3), np.zeros(3), 0.3, 0.0)
     monkeypatch.setattr(model, "harness", lambda *args: None)
     monkeypatch.setattr(model, "run_seed", run_seed)
-    with pytest.raises(loop.ModelError, match="seed 8: state 15"):
-        model.main(["--corner", "tt", "--params", "unused.txt", "--folder", str(tmp_path)])
-    assert "eye_height_seed8_mv = 60" in capsys.readouterr().out
-    assert not (tmp_path / "figures.json").exists()
+    monkeypatch.setattr(model, "timing_margin", lambda *args: (stat, 1e-3, 3e-13, None))
+    monkeypatch.setattr(model, "odd_tap_eyes", lambda *args: {})
+    assert model.main(["--corner", "tt", "--params", "unused.txt", "--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "# seed 8 failed: state 15 at the end, not DATA" in out
+    assert "failed_seeds = 1" in out and "worst_seed = 8" in out and "settled = 0" in out
+    assert f"settle_us = {loop.settle_us(loop.Settle(False, 0, {}, {}), 10):.6g}" in out
+    assert "Error" not in out
 
 
 # LANE SELECTION
@@ -226,11 +239,15 @@ def test_lane_takes_the_codes_of_the_worst_seed(tmp_path, monkeypatch, heights, 
     assert result["bench_clock_delay_s"] == pytest.approx(3.4e-9 - 7e-12 - 20e-12)
 
 
-def test_lane_fails_on_a_failed_seed(tmp_path, monkeypatch):
+def test_lane_takes_the_codes_of_a_failed_seed(tmp_path, monkeypatch):
     def run_seed(setup, folder, seed):
-        return seed_run(seed, 0.05, assertion_errors=3 if seed == 2 else 0)
+        codes = dict(CODES, weight2=10 + seed)
+        return seed_run(seed, 0.05 if seed == 2 else 0.04, codes=codes,
+                        assertion_errors=3 if seed == 2 else 0)
 
     monkeypatch.setattr(model, "harness", lambda *args: None)
     monkeypatch.setattr(model, "run_seed", run_seed)
-    with pytest.raises(loop.ModelError, match="seed 2: 3 assertion errors"):
-        model.lane_comparison(spice.corner_named("tt"), tmp_path)
+    monkeypatch.setattr(model, "prbs_eye",
+                        lambda *args: (EyeResult(0.05, 0.5, 0.0, 0.05), START, None))
+    result = model.lane_comparison(spice.corner_named("tt"), tmp_path)
+    assert result["seed"] == 2 and result["codes"]["weight2"] == 12

@@ -271,31 +271,37 @@ def seed_failure(run):
 
 
 def worst_seed(runs, seeds=SEEDS):
-    """The seed of least frozen eye (the lower seed on a tie) and every seed's eye height.
+    """The worst seed, every seed's eye height and the reason of each seed that failed.
 
-    Every seed must have trained into DATA without an assertion error and must have a finite
-    eye height. Otherwise the selection fails and names each seed that did not.
+    A seed that trained but ended outside DATA or with an assertion error is a measured failure:
+    it ranks as worse than every seed that reached DATA, the least eye first among the failed.
+    Otherwise the least frozen eye is the worst, the lower seed on a tie. A seed with no run or
+    no finite eye height cannot be judged, so the selection fails and names each one.
     """
     problems = []
     heights = {}
+    failed = {}
     for seed in seeds:
         if seed not in runs:
             problems.append(f"seed {seed}: no run")
             continue
-        reason = seed_failure(runs[seed])
-        if reason:
-            problems.append(f"seed {seed}: {reason}")
+        if isinstance(runs[seed], BaseException):
+            problems.append(f"seed {seed}: {seed_failure(runs[seed])}")
             continue
         height = getattr(runs[seed].eye_result, "height_v", None)
         if not isinstance(height, (float, np.floating)) or not np.isfinite(height):
             problems.append(f"seed {seed}: no eye height ({height!r})")
             continue
         heights[seed] = float(height)
+        reason = seed_failure(runs[seed])
+        if reason:
+            failed[seed] = reason
     if problems:
         raise loop.ModelError("; ".join(problems))
     if not heights:
         raise loop.ModelError("no seed to choose from")
-    return min(heights, key=lambda seed: (heights[seed], seed)), heights
+    seed = min(heights, key=lambda number: (number not in failed, heights[number], number))
+    return seed, heights, failed
 
 
 def stepped_codes(codes, tap, step):
@@ -327,7 +333,7 @@ def lane_comparison(corner, folder, params_file=None):
     folder = Path(folder)
     setup = harness(corner, folder, params_file)
     runs = run_seeds(setup, folder)
-    seed, _ = worst_seed(runs)
+    seed, _, _ = worst_seed(runs)
     training = runs[seed].training
     result, start, _ = prbs_eye(training, folder / f"seed{seed}" / "open", LANE_UI, "lane_run")
     centre = start.cursor_delay_s + result.best_phase_s
@@ -377,7 +383,7 @@ def main(argv=None):
     runs = run_seeds(setup, folder, workers=args.workers)
     per_seed = seed_figures(runs)
     try:
-        seed, heights = worst_seed(runs)
+        seed, heights, failed = worst_seed(runs)
     except loop.ModelError:
         print_figures(per_seed)
         raise
@@ -403,6 +409,7 @@ def main(argv=None):
         "settle_us": settles[slowest],
         "settled": int(all(runs[number].training.settle.settled for number in heights)),
         "settle_worst_seed": slowest,
+        "failed_seeds": len(failed),
     }
     figures.update(per_seed)
     figures.update(odd_tap_eyes(training, seed_folder / "odd_taps"))
@@ -431,6 +438,8 @@ def main(argv=None):
     np.savez_compressed(folder / "bathtub.npz", phases_s=stat.phases_s, error_rate=stat.error_rate,
                         width_ui=stat.width_ui, sigma_v=sigma, jitter_s=jitter, target=TARGET_BER,
                         corner=corner.name, seed=seed)
+    for number, reason in failed.items():
+        print(f"# seed {number} failed: {reason}")
     print_figures({name: figures[name] for name in figures if name not in worst_figures})
     print(f"# eye, timing and codes below are those of seed {seed}, the worst frozen eye "
           f"of {len(heights)}")
