@@ -926,3 +926,15 @@ and is still 0.05 % of the output's conductance.
   sign-sign dither freezes (``lms_frozen_mean``), one code of w0 moving the eye by 18 mV, and the
   leak only reshuffles the seeds. The transistor lane at tt runs on the worst seed's codes
   (-7 4 15 1 -11) with no PRBS7 error in 160 bits and a 46.4 mVppd eye.
+
+Model bench and the planted trim fault
+--------------------------------------
+
+- **A fault caught as an error is not caught.** In the sign-off run of commit 3246045 the
+  reversed summing-node trim (``tests/faults/sumnode_trim_reversed.patch``) sent every noise seed
+  to FAIL, and the model bench stopped with an ``Error:`` line because a seed outside DATA was
+  treated as a run that could not be judged. The settle row then had no value at any corner,
+  and the fault check does not count a run with no value as a catch. A seed that trains to its
+  end and stops outside DATA is a measurement of the design, so the bench now reads it as not
+  settled, counts it in ``failed_seeds`` and takes it as the worst seed. Only a run that stops
+  or leaves no eye fails the bench.

@@ -709,7 +709,7 @@ Calibration of release 0.3
 --------------------------
 
 The faults of the review of release 0.2 that this part repairs are below. The figures in the last
-column are those of the sign-off run of commit CICOMMIT (``.ci/run`` in a clean clone) unless a
+column are those of the sign-off run of commit 3246045 (``.ci/run`` in a clean clone) unless a
 run is named.
 
 .. list-table::

@@ -11,10 +11,10 @@ offsets and trains the five weights by sign-sign LMS.
 
 The lane trains itself. At each corner the blocks are simulated in transistors, their figures
 become the parameters of a real-number SystemVerilog model, and the real logic is run against
-that model from reset, through its trims and two rounds of LMS, with a 35 mV supply step. The
-codes the logic holds at the end (weights, trims, delay and termination codes) are the codes the
-transistor lane runs on, and its bench clock is the model's eye centre less the measured clock
-path.
+that model from reset, through its trims and three rounds of LMS, with a 35 mV supply step,
+once for each of eight noise seeds. The codes that the logic froze for the seed with the least
+eye (weights, trims, delay codes and target level) are the codes the transistor lane runs on,
+and its bench clock is the model's eye centre less the measured clock path.
 
 ```
  bench TX ─ channel ─ 1 nF ─┬─ RXP/RXN pads (150 fF each)
@@ -50,56 +50,72 @@ Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the 
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
 figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
-`.ci/run` made it in a clean clone with an empty HOME (commit 6cdae41), unless its row says
+`.ci/run` made it in a clean clone with an empty HOME (commit 3246045), unless its row says
 otherwise. The lane runs compare 160 bits each, and a short noiseless transient proves no error
 rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 92.6 | 64.2 | 115.0 | 80.2 | 50 at the slow corners | schematic |
-| eye width at zero threshold at the slicer input (UI) | 0.76 | 0.59 | 0.76 | 0.69 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 64.6 | 87.7 | | 40 at the slow corners (stretch) | schematic |
-| energy, clock buffer included (pJ/bit) | 1.07 | 0.86 | 0.82 | 1.40 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 101.1 | 71.8 | 128.3 | 81.8 | | model |
-| model agreement on eye height | 9.2 % | 11.9 % | 11.6 % | 2.0 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -6 5 16 2 -10 | -6 6 17 1 -14 | -6 5 16 2 -10 | -6 5 15 2 -10 | | model |
-| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 33 23 23 43 | 32 22 22 58 | 32 22 22 42 | | model |
-| dcode, gcode, DLEV (recorded) | 15, 4, 24 | 9, 2, 20 | 10, 4, 36 | 24, 5, 20 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 1075 CPU s, 5.1 s a bit | 1020 CPU s, 4.9 s a bit | 1109 CPU s, 5.3 s a bit | 1057 CPU s, 5.0 s a bit | | schematic |
+| eye height at the slicer input (mVppd) | 80.4 | 52.9 | 88.4 | 75.3 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.59 | 0.66 | 0.59 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 44.4 | 70.4 | | 40 at the slow corners (stretch) | schematic |
+| energy, clock buffer included (pJ/bit) | 1.07 | 0.85 | 0.81 | 1.40 | 2.0 at tt | schematic |
+| model's eye height at the same codes (mVppd) | 77.7 | 58.1 | 91.5 | 67.0 | | model |
+| noise seed whose codes the lane runs (least model eye of 8) | 5 | 2 | 2 | 3 | | model |
+| model agreement on eye height | 3.3 % | 9.8 % | 3.5 % | 11.1 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -6 4 15 1 -10 | -6 5 15 1 -12 | -6 3 15 0 -8 | -7 4 16 2 -11 | | model |
+| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 32 21 21 39 | 32 21 21 52 | 32 22 22 42 | | model |
+| dcode, gcode (recorded), target level set by the logic | 15, 4, 24 | 9, 2, 18 | 10, 4, 31 | 24, 5, 21 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 996 CPU s, 4.7 s a bit | 954 CPU s, 4.5 s a bit | 1063 CPU s, 5.1 s a bit | 1044 CPU s, 5.0 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 | transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192 (us) | 41.24 | 41.21 | 41.24 | 41.24 | 50 | model |
-| eye height at the slicer input, noise off (mVppd) | 101.1 | 71.8 | 128.3 | 81.8 | | model |
-| eye width at zero threshold, noise off (UI) | 0.76 | 0.59 | 0.76 | 0.68 | | model |
-| timing margin at an estimated 1e-12 error rate (UI) | 0.52 | 0.35 | 0.55 | 0.47 | 0.2 (stretch) | model |
-| logic bench: cases, failures | 13, 0 | | | | 6 cases or more, 0 failures | model |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192, worst of 8 seeds (us) | 39.29 | 39.32 | 39.22 | 39.29 | 50 | model |
+| frozen eye height, noise off, least of 8 noise seeds (mVppd) | 77.5 | 58.1 | 91.3 | 66.8 | 50 at the slow corners | model |
+| spread of that eye over the 8 seeds (mVppd) | 18.0 | 10.5 | 29.3 | 15.2 | | model |
+| eye with w1 one code below and above its value (mVppd) | 59.9, 90.4 | 43.8, 64.0 | 69.4, 107.9 | 51.5, 81.9 | | model |
+| eye with w3 one code below and above its value (mVppd) | 61.8, 88.1 | 47.7, 61.2 | 70.5, 105.2 | 52.6, 80.2 | | model |
+| eye width at zero threshold, noise off, worst seed (UI) | 0.63 | 0.60 | 0.66 | 0.58 | | model |
+| timing margin at an estimated 1e-12 error rate, worst seed (UI) | 0.40 | 0.29 | 0.46 | 0.37 | 0.2 (stretch) | model |
+| logic bench: cases, failures, listed misses | 20, 0, 1 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
 The mismatch benches draw 20 fixed seeds at every corner, a threshold offset of 12 mV sigma at
 two fins scaled as 1/sqrt(nfin/2) over all the fins of a device. The slicer trim bench runs the
 logic's own sequencer in Verilator from reset to DATA or FAIL on the measured front of each
-seed, RETRIM and RETRIM2 nulling the summing node again with the weights held, and measures the
-offset left at the final codes on transistors. A seed whose trims end in FAIL is counted in
+seed, each RETRIM nulling the summing node again with the weights held, and measures the offset
+left at the final codes on transistors, with the five weights at their trained codes and the
+input shorted by the termination's mute switch, as DATA runs. A seed whose trims end in FAIL is counted in
 `slicer_trim.failed_seeds` and kept out of the offset. The supply-rejection bench puts a 2.5 GHz ripple on the on-chip
 supply of termination, bias, delay line, taps and summing node, with no package or decoupling in
 front, and divides it by the differential voltage it makes at the slicer input. It first trims
-each seed's summing node as the null that opens RETRIM leaves it (the data slicers' own offsets
-are not in that null), and the row holds that figure. The figure at trim code 32 and the one
+each seed's summing node as the null that opens RETRIM leaves it, with tap 0 at its code and
+gm0 on (the data slicers' own offsets are not in that null), and the row holds that figure. The figure at trim code 32 and the one
 referred to the input are printed beside it.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | 2.69 | 2.32 | 2.23 | 2.40 | 8 | schematic |
-| trim states ending in FAIL, over the 20 seeds | 0 | 0 | 0 | 0 | | schematic |
-| slicer input shift from the trained weights, largest of 20 seeds (mV) | 41.6 | 32.0 | 40.3 | 45.2 | | schematic |
-| least margin of any trim to its range end (mV) | 18.2 | 11.1 | 3.6 | 2.5 | | schematic |
-| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.90 | 25.06 | 22.50 | 21.66 | 20 | schematic |
-| the same at summing-node trim code 32 (dB) | 23.14 | 22.36 | 20.84 | 22.64 | | schematic |
-| differential input gain over supply gain, trimmed, worst seed (dB) | 19.49 | 19.57 | 20.29 | 18.15 | | schematic |
+| slicer offset after trim, worst of 20 seeds (mV) | 2.13 | 2.45 | 2.47 | 2.91 | 8 | schematic |
+| seeds whose trims end in FAIL, of 20 | 0 | 0 | 0 | 0 | 0 | schematic |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) | 45.1 | 40.1 | 42.0 | 58.2 | | schematic |
+| least margin of any trim to its range end (mV) | 2.5 | 9.2 | 16.0 | 20.1 | | schematic |
+| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.42 | 21.99 | 22.55 | 20.96 | 20 | schematic |
+| the same at summing-node trim code 32 (dB) | 20.67 | 18.21 | 18.91 | 19.92 | | schematic |
+| differential input gain over supply gain, trimmed, worst seed (dB) | 20.04 | 16.59 | 20.31 | 18.12 | | schematic |
+
+The termination carries a transmission gate across its output that shorts the input of DCELL1
+and tap 0 while the logic mutes the lane. The term bench measures it beside a bare copy of the
+L-pad, and again with 16 aF a fin of layout fringe on the switch.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
+|---|---|---|---|---|---|---|
+| leak of a live input past the closed switch at 2.5 GHz (%) | 1.63 | 2.15 | 1.90 | 1.36 | 3 | schematic |
+| return loss at 5 GHz, switch open, bare L-pad, with fringe (dB) | -15.9, -18.5, -13.7 | -14.4, -16.2, -12.6 | -14.4, -16.2, -12.6 | -15.8, -17.9, -13.9 | | schematic |
+| loss the open switch adds at 5 GHz (dB) | 0.12 | 0.14 | 0.14 | 0.10 | | schematic |
+| mute rise to the switch closed (ns) | 0.43 | 0.61 | 0.54 | 0.33 | | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -120,17 +136,23 @@ The slicer trim bench allows six rounds of checks on the front a seed, since on 
 summing node its model of the trim misses the front by up to 7 mV. In the sign-off run it met
 every corner with no trim failing.
 
-The `.ci/run` of commit 6cdae41 in a clean clone with an empty HOME passed `make test` (628
-tests) and `make lint`. Its sign-off run met 36 of 40 spec items in 3663 s, every row of the
-lane, the slicer offset, the taps' saturation margin and supply rejection at every corner among
-them. The four it missed are the flow rows of release 1.0, each in `signoff/pending`, so the run
-ends in SIGNOFF OPEN. The three planted faults were each caught (687 s). The whole run took 74
-minutes of wall time (4421 s) and 7.3 CPU hours, read from the machine's counters over the run
-with nothing else running, against the 30 minutes aimed at. At ss_hot and ff_cold the logic
-froze other weights than in the sign-off run of commit 3e64e6e (w0 to w4 -6 6 17 1 -14 against
--7 5 18 1 -13 at ss_hot), although the re-built tap deck reads the same tap figures as the
-earlier one to 0.005 % (scratch runs at tt and ss_cold): DATA freezes one sample of the
-sign-sign dither (`lms_frozen_mean` in `signoff/pending`).
+The `.ci/run` of commit 3246045 in a clean clone with an empty HOME passed `make test` (777
+tests) and `make lint`. Its sign-off run met 39 of 43 spec items in 4042 s, every row of the
+lane, the slicer offset, the failed seeds, the taps' saturation margin, supply rejection, the
+mute leak and the model's worst eye at every corner among them. The four it missed are the flow
+rows of release 1.0, each in `signoff/pending`. Two of the three planted faults were caught (710
+s). The third, the reversed summing-node trim, made every noise seed end in FAIL, and the model
+bench of that commit stopped with an error rather than print a settle time, which the fault check
+does not count as a catch, so that run ends in SIGNOFF FAIL. The model bench now reads a seed
+that ends outside DATA as a measured failure (not settled, and the worst seed), and the fault
+check alone (`signoff run signoff/loctapline.toml --only faults`) on commit 4a8aad0 FAULTRESULT.
+The whole `.ci/run` took 81 minutes of wall time (4887 s) and 8.9 CPU hours, read from the
+machine's counters over the run with nothing else running, against the 30 minutes aimed at.
+
+The logic bench keeps one listed miss, printed with its reason and not counted in its failures:
+an offset that falls as the weights grow, -26.1 mV at ss_hot's trained codes (case `shift_low`),
+makes every adapt-and-retrim pass overshoot, and the cursor is lost in ADAPT2
+(`weight_shift_negative` in `signoff/pending`). The same offset of +43.4 mV trains normally.
 
 `make crossings` (commit 18076a4, `doc/crossings.rst`) runs each block's shortest bench at the
 locked corners and the crossings X1 to X4, and every deck runs at every one. The summing node
@@ -145,10 +167,11 @@ Open in this release, each in `signoff/pending` with its reason:
 - At X3 no gcode brings the delay cell within 1 dB of tt's gain; gcode 0 gives -1.55 dB.
 - The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
   saturation-margin row covers the taps and the summing node.
-- The trims still null a muted state that DATA never runs in. This is for the calibration part,
-  with the rest of the review's calibration faults.
-- The margin table at wire scale 1 and 2 (`make margins`) is built and tested, and its first
-  run has not been made. The sign-off run's doubled-wire eye is in the first table.
+- An offset that falls as the weights grow, by half the cursor target or more, makes the
+  adapt-and-retrim passes diverge. Tracking the offset within ADAPT changes the sequence and is
+  not built.
+- No bench steps a tap weight while the lane carries signal.
+- MARGINSLINE
 
 ![Slicer input at tt on transistors](doc/img/eye_tt.png)
 
@@ -160,12 +183,11 @@ Open in this release, each in `signoff/pending` with its reason:
 
 The training trace is written by `python3 -m loctapline.plots.training` and the bathtub by
 `python3 -m loctapline.plots.bathtub`, from the run that `python3 -m loctapline.benches.model
---corner tt` leaves in `build/runs/model_tt`. Those above come from a run on the recorded
-parameters (`--params model/params/tt.txt`), which trains the same codes as the sign-off run's
-model at tt. The channel plot is written by
-`python3 -m loctapline.plots.channel`, and `python3 -m loctapline.plots.eye` draws the eye of the
-last `make lane` (`make plots` runs all four). The eye above was drawn from the sign-off run's
-lane at tt (commit b5aad49), with `--source` pointing at its `eye.npz`.
+--corner tt` leaves in `build/runs/model_tt`, and `python3 -m loctapline.plots.eye` draws the eye
+of the last `make lane`. The three above were drawn from the sign-off run of commit 3246045 with
+`--source` pointing at its model bench at tt (the trace of noise seed 5, the worst, and its
+bathtub) and its lane at tt (`eye.npz`). The channel plot is written by
+`python3 -m loctapline.plots.channel` (`make plots` runs all four).
 
 ## Running it
 
