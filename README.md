@@ -144,8 +144,11 @@ rows of release 1.0, each in `signoff/pending`. Two of the three planted faults 
 s). The third, the reversed summing-node trim, made every noise seed end in FAIL, and the model
 bench of that commit stopped with an error rather than print a settle time, which the fault check
 does not count as a catch, so that run ends in SIGNOFF FAIL. The model bench now reads a seed
-that ends outside DATA as a measured failure (not settled, and the worst seed), and the fault
-check alone (`signoff run signoff/loctapline.toml --only faults`) on commit 4a8aad0 FAULTRESULT.
+that ends outside DATA as a measured failure (not settled, and the worst seed). On commit
+4a8aad0 with the trim fault applied to a copy, `signoff sim signoff/loctapline.toml model
+--corner tt` reads settle 64.0 us against the 50 of the row, with all eight seeds failed and no
+error line. The whole fault check was started on that commit and stopped before its end,
+because it first repeats the clean sign-off run, so it has not been run since.
 The whole `.ci/run` took 81 minutes of wall time (4887 s) and 8.9 CPU hours, read from the
 machine's counters over the run with nothing else running, against the 30 minutes aimed at.
 
@@ -171,7 +174,15 @@ Open in this release, each in `signoff/pending` with its reason:
   adapt-and-retrim passes diverge. Tracking the offset within ADAPT changes the sequence and is
   not built.
 - No bench steps a tap weight while the lane carries signal.
-- MARGINSLINE
+
+`make margins` on commit 3246045 (`doc/margins.rst`, `doc/img/margins.png`) ran every margin at
+wire scale 1 and 2 at the four corners, reading the sign-off run's logs where that run made the
+bench. Every run passed with 0 lane errors. Doubled wire loads cost 0.3 to 18.0 mVppd of eye
+(44.4 mVppd at ss_hot) and 0.01 to 0.16 UI of width, move the delay by up to 1.5 ps and the
+ripple by up to 0.7 ps, and leave supply rejection, the offset after trim and the energy within
+0.6 dB, 0.3 mV and 0.003 pJ/bit.
+
+![Margin scan at wire scale 1 and 2](doc/img/margins.png)
 
 ![Slicer input at tt on transistors](doc/img/eye_tt.png)
 
