@@ -833,19 +833,24 @@ are from standalone runs of the model bench and the logic bench on the recorded 
   frozen eye over noise seeds 1 to 8 is 62.2 mVppd at tt, 56.9 at ss_hot, 92.4 at ss_cold and
   65.7 at ff_cold, with spreads of 34.0, 8.1, 21.6 and 22.6 mVppd. DATA is entered at word
   24,480 to 24,580, and every seed settles at 39.2 to 39.3 us.
-- **Negative weight shift (open).** The shift cases put a summing-node offset in proportion to
+- **Negative weight shift.** The shift cases put a summing-node offset in proportion to
   the weights on the model, the same size a code on every tap with the sign of its trained
-  weight. +43.4 mV at the trained codes reaches DATA at every corner with the largest weight at
-  16 to 18 codes. -26.1 mV loses the cursor at ss_hot (cause 6 at the end of ADAPT2), reaches
-  DATA at tt and ff_cold with w2 at 31 and 27, and passes only at ss_cold (21 codes). The logic
-  bench holds the ss_hot case. Because the shift grows with the weights, ADAPT trains every
-  weight to about 1 / (1 + s) of its shift-free value, where s is the shift at the trained codes
-  over the cursor target. A RETRIM at those weights leaves the next pass at (1 + s x lambda) /
-  (1 + s), where lambda is the share the last pass reached, so each pass multiplies the error by
-  s / (1 + s). That factor passes -1 at s = -0.5, and at ss_hot (a cursor target of about 41 mV)
-  s is about -0.64, so more passes only make it worse. The passes converge for any shift above
-  half the cursor target, which covers the positive side. A fix needs the shift's own slope,
-  for example from the change of the cursor between the first two passes.
+  weight. +43.4 mV at the trained codes reached DATA at every corner with the largest weight at
+  16 to 18 codes. -26.1 mV lost the cursor at ss_hot (cause 6 at the end of ADAPT2), reached
+  DATA at tt and ff_cold with w2 at 31 and 27, and passed only at ss_cold (21 codes). Cause:
+  the shift grows with the weights, so an ADAPT that runs to its end trains every weight to
+  about 1 / (1 + s) of its shift-free value, where s is the shift at the trained codes over the
+  cursor target, and each adapt-and-retrim pass multiplies the error by s / (1 + s). That
+  factor passes -1 at s = -0.5, and at ss_hot s is about -0.64, so more passes only made it
+  worse. Fix: tracks inside each ADAPT (``doc/training.rst``). A first plan nulled the summing
+  node fully every 1,024 LMS words. Its review ran it on the model and found a swing from track
+  to track (strim 39, 44, 36, 43, 38 in ADAPT2, w2 between 13 and 29), because LMS reaches its
+  end point within a pass. Each track now moves strim half the change found. The logic bench
+  with tracks trains shift_low to -6, 5, 15, 1, -12 and shift_high to -7, 5, 17, 1, -13 against
+  -6, 5, 17, 1, -13 without a shift, and DATA comes 810 words later than before (40.5 to
+  40.6 us). Two more runs of the model's loop at ss_hot on the same codes place the edge: -31 mV
+  (s about -0.76) reaches DATA at -5, 4, 14, 1, -11, and -36 mV loses the cursor (cause 6), as
+  the half move's bound of s = -0.75 predicts. The worst shift of the mismatch run is -26.1 mV.
 
 Mute switch
 -----------

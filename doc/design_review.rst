@@ -797,10 +797,9 @@ proportion to the cursor standing in for mismatch. Its findings are M1 to M8.
        mean, ADAPT2 trains with the shift trimmed and sets the level from its tail, every
        weight is scaled to the new level, RETRIM2 trims at the scaled codes, ADAPT3 refines and
        RETRIM3 trims before DATA. The model takes an offset in proportion to the weights.
-     - Logic cases ``shift_high`` (met) and ``shift_low``, which still loses the cursor at
-       ss_hot: a pass that runs LMS to its end multiplies the error by s / (1 + s), which
-       diverges once the shift is half the cursor target. It is a listed miss of the logic
-       bench and stands open as ``weight_shift_negative`` in ``signoff/pending``.
+     - Logic cases ``shift_high`` and ``shift_low``. A pass that runs LMS to its end
+       multiplies the error by s / (1 + s), which diverges once the shift is half the cursor
+       target, so ``shift_low`` lost the cursor at ss_hot until the tracks of T1 were built.
    * - M2
      - Sized at tt, the switch leaked more at the slow corner (10.2 kohm a fin at ss_hot
        against 7.1 at tt). At 12,000 fins a type its off capacitance of 312 fF a side took the
@@ -848,3 +847,81 @@ proportion to the cursor standing in for mismatch. Its findings are M1 to M8.
      - Every deck carries the mute port. The supply bench and the slicer trim bench trim with
        tap 0 at its code and gm0 on.
      - ``supply_rejection`` and ``slicer_offset`` at every corner.
+
+Tracks in ADAPT
+---------------
+
+A summing-node offset that falls as the weights grow (-26.1 mV at ss_hot's trained codes) made
+every adapt-and-retrim pass overshoot, and the logic bench kept that case as a listed miss. The
+plan added a summing-node null every 1,024 LMS words inside each ADAPT, with LMS and the state's
+count held through it. This changes the logic's sequence, so before it was built a reviewer who
+had no part in it read the specification and the plan. The reviewer built the plan in a scratch
+copy of the logic and made 30 runs of the model's closed loop (40,000 words, noise seed 1) at the
+four corners and in both shift cases, most with a tracking twin, and judged them with the logic
+bench's own functions. It did not run the whole logic bench, the unit testbenches, the transistor
+lane or a time-out variant. Its findings are T1 to T7. The figures in the last column are from
+the logic bench at tt (``signoff sim``) on the built logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With a full null at each track, shift_low swung from track to track instead of
+       converging: strim 39, 44, 36, 43, 38, 45 and 37 in ADAPT2, w2 between 13 and 29, the
+       level set to 13 and DATA at -3, 1, 10, 0, -7. LMS reaches its end point within a pass
+       (w2 16 to 24 in about 800 words), so the plan's bound on LMS's rate did not hold.
+     - serious
+     - Each track moves strim half the change found, truncated toward its code. A pass then
+       multiplies the error by 1 - 0.5 / (1 + s), stable for s above -0.75 at any LMS rate.
+     - Logic cases ``shift_low`` (-6, 5, 15, 1, -12) and ``shift_high`` (-7, 5, 17, 1, -13)
+       against ss_hot's -6, 5, 17, 1, -13; ``tests/rtl`` checks each track's half move.
+   * - T2
+     - The shift cases' criteria (DATA, no PRBS error, weights inside 23 codes) passed T1's
+       swinging run, so the listed miss would have been dropped on a broken loop.
+     - serious
+     - Each shift case must also end within two codes of the unshifted ss_hot run.
+     - Logic cases ``shift_low`` and ``shift_high``; ``tests/test_logic_bench.py``.
+   * - T3
+     - LMS left running in DATA (CTRL.track) with a negative shift settles 1 / (1 + s) times the
+       freeze's error away, on the far side of the answer: frozen w2 = 15 became 19 with one
+       PRBS error in the reviewer's run. DATA cannot be muted for a track.
+     - moderate
+     - Stated in the training notes as a limit of the tracking mode. The settle rows are taken
+       on the corners' own parameters, where the model has no weight shift, and the shift
+       cases are judged on the frozen weights.
+     - ``doc/training.rst``; not measured by a row.
+   * - T4
+     - Two bench cases failed on the plan: live_trims counted the tracks' mute as mute in
+       ADAPT, and frozen_mean read the block ends as if LMS never paused.
+     - moderate
+     - The bench counts LMS words through the tracks, and live_trims allows mute in each ADAPT
+       only for its 3, 5 and 1 tracks of at most 100 words.
+     - Logic cases ``frozen_mean`` and ``live_trims``; ``tests/test_logic_bench.py``.
+   * - T5
+     - The plan took a strim code as 2.3 mV. It is 3.2 to 5.2 mV on the model's tables (a
+       slicer code is about 2.3), so the window spans about -27 to +24 mV at ss_hot and a full
+       null is only as fine as 1.3 cursor codes, which moved strim a code at every track.
+     - minor
+     - Figures corrected. The truncated half move keeps a one-code change from moving strim.
+     - ``doc/training.rst``.
+   * - T6
+     - A track inside the 2,048 words that the means average mixed blocks from before and after
+       a null, and the plan's passes were not all 1,024 words.
+     - minor
+     - No track starts inside the averaged words: 3, 5 and 1 tracks at the reset lengths.
+     - ``tests/rtl`` (track counts); logic case ``live_trims``.
+   * - T7
+     - Three traps: the first track falls at word 1,024, equal to TRIM_TIMEOUT, and a time-out
+       tied to the widened trim flag would fail at once; the window computed in 6 bits wraps
+       near codes 0 and 63; the shift cases took their stimulus from trained weights that the
+       change makes again.
+     - minor
+     - The time-out covers the trim states only; the window is computed in 7 bits and cut at 0
+       and 63; the shift codes are fixed in the bench.
+     - ``tests/rtl`` cases of the track window at both range ends and of the reset lengths.

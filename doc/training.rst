@@ -24,20 +24,23 @@ TRIM_SUM       336              on    nulls the summing node against each slicer
 TRIM_EVEN      98 to 112        on    trims SA_EVEN
 TRIM_ODD       98 to 112        on    trims SA_ODD
 TRIM_ERROR     98 to 112        on    finds SA_ERROR's null and adds DLEV
-ADAPT          6,000 + 22       off   LMS from +16 on tap 2, frozen at the means
+ADAPT          6,000 + 270 + 22 off   LMS from +16 on tap 2 with 3 tracks, frozen at the means
 RETRIM         630 to 672       on    nulls the summing node again, then trims the slicers
-ADAPT2         8,000 + 42       off   LMS from the means, then the level from the cursor
+ADAPT2         8,000 + 450 + 42 off   LMS from the means with 5 tracks, then the level from the
+                                      cursor
 RETRIM2        630 to 672       on    as RETRIM, at the scaled weights and the level used
-ADAPT3         4,000 + 22       off   LMS at the level used, frozen at the means
+ADAPT3         4,000 + 90 + 22  off   LMS at the level used with 1 track, frozen at the means
 RETRIM3        630 to 672       on    as RETRIM
 DATA                            off   LMS held (or tracking), PRBS checker counting
 =============  ===============  ====  =====================================================
 
-With the reset values DATA is reached 24,480 to 24,580 words (39.2 to 39.3 us) after reset on
-the model at the four corners, inside the specification's 31,250. The lengths of BIAS_WAIT and
+With the reset values DATA is reached 25,304 to 25,384 words (40.5 to 40.6 us) after reset on
+the model at the four corners (the logic bench's corner cases), inside the specification's
+31,250. The lengths of BIAS_WAIT and
 the three ADAPT states are registers, and each trim state may take TRIM_TIMEOUT words (1,024)
 before it fails. In each RETRIM the count starts again when the slicers' phase begins, so each
-phase has the whole timeout. The words after each ADAPT's count are the freeze's divisions.
+phase has the whole timeout. The words after each ADAPT's count are its tracks (muted, 90 words each) and
+the freeze's divisions.
 
 - While muted, ``mute`` closes a switch across the termination's output, ahead of DCELL1 and
   tap 0, and
@@ -53,10 +56,11 @@ phase has the whole timeout. The words after each ADAPT's count are the freeze's
   the locked corners), which is more than a slicer's own range, and the summing node's trim
   takes that shift (case C2). A null that ends at a range end stays there without a failure,
   because the slicers take the rest and fail at their own ends.
-- ADAPT trains with the weights' shift still on the slicer input, so its cursor is biased by
-  the shift. RETRIM trims the shift out at ADAPT's means, ADAPT2 trains around what stays, and
-  the level is set from ADAPT2's cursor. RETRIM2 trims at the scaled weights, ADAPT3 refines at
-  the level used and RETRIM3 trims at its means. LMS is held in DATA unless CTRL.track is set.
+- ADAPT trains with the weights' shift on the slicer input, and its tracks take most of it out
+  as the weights grow (below). RETRIM trims the rest at ADAPT's means, ADAPT2 trains around
+  what stays, and the level is set from ADAPT2's cursor. RETRIM2 trims at the scaled weights,
+  ADAPT3 refines at the level used and RETRIM3 trims at its means. LMS is held in DATA unless
+  CTRL.track is set.
 - An ADAPT whose cursor's rounded mean is zero or below fails with cause 6, because the loop
   has slipped. No division by that cursor is made.
 
@@ -75,6 +79,39 @@ slicers' 43 codes when the search ends early.
 - The error slicer's null is found in the data range first, and RTRIM is then set to the null
   plus the level in use: DLEV (20 at reset, about 46 mV at tt, where a code is about 2.3 mV) up
   to the end of ADAPT2, and DLEV_USED after it. A sum above 127 fails with cause 5.
+
+Tracks in ADAPT
+---------------
+
+The taps and the delay line carry their mismatch offsets to the slicer input in proportion to
+the weights, so the summing node's null drifts while LMS trains. The error slicer compares with
++dLev on ones only, so an offset ``o`` at the slicer input moves the cursor's end point to where
+``a w + o = dLev``. With ``o`` growing as ``s`` times the cursor target over the weights' travel,
+an ADAPT that runs to its end multiplies the weights' error by ``s / (1 + s)``. That passes -1
+at ``s = -0.5``, and the worst shift of the mismatch run, -26.1 mV at ss_hot where the cursor
+target is about 41 mV, gives ``s`` of about -0.64. Without tracks that shift lost the cursor in
+ADAPT2.
+
+Each ADAPT therefore stops LMS after every 1,024 of its words, outside the 2,048 words that the
+means average, and makes a short null of the summing node (a track):
+
+- The input is muted and strim is searched against SA_EVEN, with the slicer trims held, in a
+  window of 16 codes around its code (8 below, 7 above, cut at 0 and 63). The search takes 4
+  halvings and the final check, 82 words in all, and a search that ends at a window end is
+  kept without a failure.
+- strim then moves half the change found, truncated toward where it was. LMS is fast against
+  a pass (a weight can move a code every 64-word block, 16 codes a pass), so a pass ends near
+  its end point and the full move would keep the overshoot. The half move makes each pass
+  multiply the error by ``1 - 0.5 / (1 + s)``, which is stable for ``s`` above -0.75, and a
+  change of one code, which is the search's own noise, moves nothing.
+- The input is unmuted and LMS resumes after 8 pipeline words. The state's word count, LMS's
+  block sums and the means' totals hold through the track, so the register lengths count LMS
+  words and the last 2,048 of them still hold 32 block ends.
+
+At the reset lengths ADAPT, ADAPT2 and ADAPT3 make 3, 5 and 1 tracks, 810 words in all. A track
+cannot hang, so it has no time-out of its own. DATA has no tracks because it carries traffic,
+so LMS left running in DATA (CTRL.track) with a weight shift settles ``1 / (1 + s)`` times the
+frozen weights' error away from them, on the far side of the answer.
 
 Freeze and target level
 -----------------------
@@ -226,15 +263,20 @@ c2_a, c2_b                    tt, 6,000 words, unequal slicer offsets  strim on 
 short_schedule                tt, ADAPT 600, ADAPT2 300 and ADAPT3     DATA at the end, and not settled
                               300 words, and its tracking run
 shift_low, shift_high         ss_hot, a summing-node offset in         DATA at the end, no PRBS error, every
-                              proportion to the weights, -26.1 and     weight inside 23 codes in DATA, no
-                              +43.4 mV at ss_hot's trained codes       assertion error
-channel_12db, channel_16db    tt on channels of 12 and 16 dB at 5 GHz  as shift_low
+                              proportion to the weights, -26.1 and     weight inside 23 codes in DATA and within
+                              +43.4 mV at the codes -6, 5, 16, 1, -13  2 codes of the ss_hot run's, no assertion
+                                                                       error
+channel_12db, channel_16db    tt on channels of 12 and 16 dB at 5 GHz  DATA at the end, no PRBS error, every
+                                                                       weight inside 23 codes in DATA, no
+                                                                       assertion error
 frozen_mean                   the tt run                               the weights of RETRIM2 and DATA and the
                                                                        level equal those computed from the block
                                                                        ends of ADAPT2 and ADAPT3 on the trace
-live_trims                    the tt run, and tt with the far end      mute in every trim state and out of every
-                              quiet after one pulse (6,000 words)      other, DATA without errors, and the trims
-                                                                       entering ADAPT within 2 codes of each other
+live_trims                    the tt run, and tt with the far end      mute in every trim state, out of DATA,
+                              quiet after one pulse (6,000 words)      and in each ADAPT only for its 3, 5 and 1
+                                                                       tracks of at most 100 words, DATA without
+                                                                       errors, and the trims entering ADAPT
+                                                                       within 2 codes of each other
 ============================  =======================================  ===========================================
 
 The two failing calibrations take their offsets from the tt trim tables, so they stay beyond the
@@ -261,9 +303,12 @@ Weight shift and other channels
 
 The model's ``weight_offsetK_v`` plusargs add a summing-node offset of so many volts a code of
 tap K, which the taps' and the delay line's mismatch carry to the slicer input in the lane. The
-shift cases give every tap the same size a code, with the sign of its trained weight, so that the
-total at the corner's trained codes (``data/trained_weights.json``) is the worst shift of each
-sign that the slicer trim bench measured.
+shift cases give every tap the same size a code, with the sign of its weight, so that the total
+at the codes -6, 5, 16, 1 and -13 is the worst shift of each sign that the slicer trim bench
+measured at the ss_hot codes of that run. The codes are fixed in the bench, so that new trained
+weights do not move the stimulus. Each shift case must end within two codes of the unshifted
+ss_hot run, so a loop that settles into a swing from track to track fails even when it stays in
+range.
 
 The other channels are the project's FR-4 and twinax with both lengths scaled until the loss at
 5 GHz is 12 or 16 dB (factors 0.858 and 1.145). ``python3 -m loctapline.model.channels`` moves the

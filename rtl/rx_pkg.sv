@@ -75,6 +75,14 @@ package rx_pkg;
   // Words after the input is unmuted before its decisions are used
   localparam int PIPELINE_WORDS = 8;
 
+  // SUMMING-NODE TRACKING IN ADAPT
+  // Every TRACK_WORDS of LMS a short null of the summing node is made in a window around its
+  // code, and the code moves half the change it finds, so that an offset which moves with the
+  // weights cannot make the passes overshoot.
+  localparam int TRACK_WORDS = 1024;
+  localparam int TRACK_BELOW = 8;
+  localparam int TRACK_ABOVE = 7;
+
   localparam logic signed [5:0] CURSOR_START = 6'sd16;
   localparam logic signed [5:0] WEIGHT_MAX   = 6'sd31;
 

@@ -46,6 +46,10 @@ module rx_sequencer
   logic        freezing;            // LMS freezes its weights at the end of an ADAPT
   logic        searching;
   logic [6:0]  nulls [3];           // summing-node null code against each slicer
+  logic        tracking;            // summing-node null between passes of an ADAPT
+  logic        resuming;            // pipeline words after a track
+  logic [3:0]  resume_words;
+  logic [5:0]  track_start;         // summing-node code as the track began
 
   logic        trimming, adapting, retrimming, last_word, timed_out;
   logic [15:0] state_limit;
@@ -58,6 +62,9 @@ module rx_sequencer
   logic [6:0]  lowest, highest;
   logic [5:0]  middle;
   logic [7:0]  error_target;
+  logic        track_due;
+  logic [6:0]  track_low, track_high, search_low;
+  logic signed [7:0] track_change, track_half;
 
   // WORD LIMITS
   function automatic logic used_up(input logic [15:0] count, input logic [15:0] limit);
@@ -69,6 +76,18 @@ module rx_sequencer
   assign trimming   = state == TRIM_SUM || state == TRIM_EVEN || state == TRIM_ODD
                    || state == TRIM_ERROR || retrimming;
   assign timed_out  = trimming && used_up(state_words, trim_timeout);
+
+  // TRACKS
+  // A track is due at each TRACK_WORDS of LMS, outside the words that the means average.
+  assign track_due = adapting && !freezing && !tracking && !resuming
+                  && state_words != '0 && state_words % 16'(TRACK_WORDS) == '0
+                  && {1'b0, state_words} + 17'(AVERAGE_WORDS) < {1'b0, state_limit};
+
+  assign track_low    = {1'b0, strim} >= 7'(TRACK_BELOW) ? {1'b0, strim} - 7'(TRACK_BELOW) : 7'd0;
+  assign track_high   = {1'b0, strim} + 7'(TRACK_ABOVE) > STRIM_MAX
+                      ? STRIM_MAX : {1'b0, strim} + 7'(TRACK_ABOVE);
+  assign track_change = $signed({1'b0, search_code}) - $signed({2'b0, track_start});
+  assign track_half   = (track_change + $signed({7'd0, track_change[7]})) >>> 1;
 
   always_comb begin
     case (state)
@@ -90,7 +109,7 @@ module rx_sequencer
       default:    slicer = slicer_t'(part);
     endcase
 
-    if (state == TRIM_SUM || renull) target = TARGET_STRIM;
+    if (state == TRIM_SUM || renull || tracking) target = TARGET_STRIM;
     else                             target = target_t'(slicer + 2'd1);
 
     case (slicer)
@@ -103,15 +122,16 @@ module rx_sequencer
   // A higher strim code raises the slicer input, while a higher slicer code
   // raises its threshold, so a decision of one asks for a lower strim code.
   assign votes        = target == TARGET_STRIM ? ~decisions : decisions;
-  assign search_high  = target == TARGET_STRIM ? STRIM_MAX : SLICER_MAX;
-  assign search_start = trimming && !searching && !timed_out;
+  assign search_low   = tracking ? track_low : 7'd0;
+  assign search_high  = tracking ? track_high : target == TARGET_STRIM ? STRIM_MAX : SLICER_MAX;
+  assign search_start = (trimming || tracking) && !searching && !timed_out;
 
   rx_trim_search search (
     .clk    (clk),
     .rst_n  (rst_n),
     .start  (search_start),
-    .cancel (!trimming),
-    .low    (7'd0),
+    .cancel (!trimming && !tracking),
+    .low    (search_low),
     .high   (search_high),
     .votes  (votes),
     .code   (search_code),
@@ -136,7 +156,7 @@ module rx_sequencer
   // state when it is shorter.
   assign lms_clear    = state == RESET;
   assign lms_enable   = state_words >= 16'(PIPELINE_WORDS)
-                     && ((adapting && !freezing) || (state == DATA && track));
+                     && ((adapting && !freezing && !tracking && !resuming) || (state == DATA && track));
   assign lms_average  = adapting && !freezing
                      && {1'b0, state_words} + 17'(AVERAGE_WORDS) >= {1'b0, state_limit};
   assign check_enable = state == DATA && state_words >= 16'(PIPELINE_WORDS);
@@ -151,6 +171,10 @@ module rx_sequencer
       renull      <= 1'b0;
       freezing    <= 1'b0;
       searching   <= 1'b0;
+      tracking    <= 1'b0;
+      resuming    <= 1'b0;
+      resume_words <= '0;
+      track_start <= '0;
       for (int i = 0; i < 3; i++) nulls[i] <= '0;
       error_null  <= '0;
       fail_cause  <= CAUSE_NONE;
@@ -169,7 +193,7 @@ module rx_sequencer
       lms_resume  <= 1'b0;
       lms_freeze  <= 1'b0;
       lms_rescale <= 1'b0;
-      if (state_words != 16'hFFFF) state_words <= state_words + 16'd1;
+      if (state_words != 16'hFFFF && !tracking && !resuming) state_words <= state_words + 16'd1;
 
       if (search_start)     searching <= 1'b1;
       else if (search_done) searching <= 1'b0;
@@ -192,6 +216,8 @@ module rx_sequencer
         renull      <= 1'b0;
         freezing    <= 1'b0;
         searching   <= 1'b0;
+        tracking    <= 1'b0;
+        resuming    <= 1'b0;
         fail_cause  <= CAUSE_NONE;
         fail_state  <= '0;
         mute        <= 1'b1;
@@ -271,8 +297,27 @@ module rx_sequencer
           // At its last word an ADAPT stops LMS and waits while the weights are frozen at
           // their means, which takes a few dozen words of division. ADAPT2 also sets the level
           // used from the cursor's mean and scales every weight to it.
+          //
+          // A track holds the state's word count and LMS, mutes the input and searches the
+          // summing-node code against SA_EVEN. The code then moves half the change found,
+          // rounded toward where it was, and LMS resumes after the pipeline words.
           ADAPT, ADAPT2, ADAPT3:
-          if (!freezing) begin
+          if (tracking) begin
+            if (search_done) begin
+              tracking     <= 1'b0;
+              resuming     <= 1'b1;
+              resume_words <= '0;
+              mute         <= 1'b0;
+              strim        <= 6'($signed({2'b0, track_start}) + track_half);
+            end
+          end else if (resuming) begin
+            resume_words <= resume_words + 4'd1;
+            if (resume_words == 4'(PIPELINE_WORDS - 1)) resuming <= 1'b0;
+          end else if (track_due) begin
+            tracking    <= 1'b1;
+            track_start <= strim;
+            mute        <= 1'b1;
+          end else if (!freezing) begin
             if (last_word) begin
               freezing <= 1'b1;
               if (state == ADAPT2) lms_rescale <= 1'b1;

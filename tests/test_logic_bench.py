@@ -335,6 +335,21 @@ def test_shift_offsets_refuse_weights_that_carry_nothing():
         logic.shift_offsets([1, 2, 3], 0.01)
 
 
+def test_judge_shift_against_the_unshifted_run_in_either_order():
+    near = result_of(trained_rows(weights=(-6, 5, 16, 1, -13)))
+    far = result_of(trained_rows(weights=(-6, 5, 13, 1, -13)))
+    assert logic.judge_shift("x", near, result_of(trained_rows(weights=(-6, 4, 15, 1, -12)))).reasons == []
+    for found, wanted, text in [(far, near, "weights [-6, 5, 13, 1, -13] with the shift, "
+                                            "[-6, 5, 16, 1, -13] without it"),
+                                (near, far, "weights [-6, 5, 16, 1, -13] with the shift, "
+                                            "[-6, 5, 13, 1, -13] without it")]:
+        case = logic.judge_shift("x", found, wanted)
+        assert case.reasons == [text]
+    lost = result_of(trained_rows(weights=(-12, 8, 29, 3, -24)))
+    case = logic.judge_shift("x", lost, near)
+    assert case.reasons[0] == "a weight reaches 29 codes in DATA, past 23" and len(case.reasons) == 2
+
+
 def test_judge_bounded_at_23_codes():
     assert logic.judge_bounded("x", result_of(trained_rows(weights=(-12, 8, 23, 3, -22)))).reasons == []
     case = logic.judge_bounded("x", result_of(trained_rows(weights=(-12, 8, 20, 3, -24))))
@@ -372,9 +387,11 @@ def test_level_clamps_and_a_lost_cursor_fails():
         logic.level_from(np.array([[0, 0, 0, 0, 0], [0, 0, -1, 0, 0]] * 16), 20, 40)
 
 
-def adapt_trace(adapt2_ends, adapt3_ends, held2, held3, level=19):
+def adapt_trace(adapt2_ends, adapt3_ends, held2, held3, level=19, track_words=0):
     """ADAPT2, RETRIM2, ADAPT3 and DATA, the weights moving at LMS's block ends and only the
-    averaged ends given. rtrim sits at 61, an error-slicer null of 41 below DLEV 20."""
+    averaged ends given. rtrim sits at 61, an error-slicer null of 41 below DLEV 20. With
+    track_words, each track mutes for that many words after every TRACK_WORDS of LMS outside
+    the averaged words, and the count holds through it and the pipeline words after it."""
     rows = [row(1, 7)]
 
     def adapt(state, limit, ends):
@@ -387,6 +404,11 @@ def adapt_trace(adapt2_ends, adapt3_ends, held2, held3, level=19):
                 if end // logic.BLOCK_WORDS >= first_averaged:
                     weights = next(listed)
             rows.append(row(len(rows) + 1, state, weights=weights))
+            if (track_words and index > 0 and index % logic.TRACK_WORDS == 0
+                    and index + logic.AVERAGE_WORDS < limit):
+                for held in range(track_words + logic.PIPELINE_WORDS):
+                    rows.append(row(len(rows) + 1, state, weights=weights,
+                                    mute=int(held < track_words)))
 
     adapt(logic.ADAPT2, logic.ADAPT2_WORDS, adapt2_ends)
     rows += [row(len(rows) + k + 1, logic.RETRIM2, weights=held2, level=level) for k in range(600)]
@@ -408,6 +430,25 @@ def test_judge_frozen_mean_against_the_block_ends():
     case, _ = logic.judge_frozen_mean("x", result_of(rows))
     assert case.value == 2
     assert "w4 frozen at -12 after ADAPT3, its block ends give -11" in case.reasons
+
+
+def test_judge_frozen_mean_counts_lms_words_through_the_tracks():
+    # Five tracks in ADAPT2 and one in ADAPT3 move every later block end by 88 words
+    ends2 = [(-1, 0, 17, 0, -1), (0, 0, 16, 0, 0)] * 16
+    ends3 = [(-6, 4, 16, 2, -11), (-7, 4, 16, 2, -11), (-7, 5, 17, 2, -11), (-7, 4, 16, 2, -12)] * 8
+    rows = adapt_trace(ends2, ends3, held2=(0, 0, 16, 0, 0), held3=(-7, 4, 16, 2, -11), track_words=80)
+    trace = as_trace(rows)
+    assert [length for _, length in logic.track_runs(trace, logic.ADAPT2)] == [80] * 5
+    assert len(logic.track_runs(trace, logic.ADAPT3)) == 1
+    case, level = logic.judge_frozen_mean("x", result_of(rows))
+    assert level == 19
+    assert case.reasons == [] and case.value == 0
+
+
+def test_expected_tracks_at_the_reset_lengths():
+    assert [logic.expected_tracks(words) for words in (6000, 8000, 4000)] == [3, 5, 1]
+    assert logic.expected_tracks(3072) == 0 and logic.expected_tracks(3073) == 1
+    assert logic.expected_tracks(600) == 0
 
 
 def test_judge_frozen_mean_fails_a_run_that_stops_early():
@@ -433,32 +474,58 @@ def test_block_ends_need_the_whole_state():
 
 # TRIMS WITH THE LINE LIVE
 
-def live_rows(strim=32, unmuted_at=None):
+TRACKS = {logic.ADAPT: 1}
+
+
+def live_rows(strim=32, unmuted_at=None, track=(60, 10), data_muted_at=None):
+    """Trims, an ADAPT with one track of track[1] words at track[0], and DATA."""
     states = [1] * 10 + [logic.TRIM_SUM] * 20 + [5] * 20 + [logic.ADAPT] * 40 + [logic.DATA] * 20
     rows = []
     for index, state in enumerate(states):
         muted = 1 if state in logic.TRIM_STATES or state == 1 else 0
-        if index == unmuted_at:
-            muted = 0
+        if track and track[0] <= index < track[0] + track[1]:
+            muted = 1
+        if index in (unmuted_at, data_muted_at):
+            muted = 1 - muted
         rows.append(row(index + 1, state, strim=strim, mute=muted))
     return rows
 
 
+def live_case(live, quiet, tracks=TRACKS):
+    return logic.judge_live_trims("x", result_of(live), result_of(quiet), tracks)
+
+
 def test_live_trims_match_a_quiet_line_within_two_codes_either_way():
     for live, quiet in [(32, 34), (34, 32)]:
-        case = logic.judge_live_trims("x", result_of(live_rows(live)), result_of(live_rows(quiet)))
+        case = live_case(live_rows(live), live_rows(quiet))
         assert case.reasons == [] and case.value == 2
     for live, quiet in [(32, 35), (35, 32)]:
-        case = logic.judge_live_trims("x", result_of(live_rows(live)), result_of(live_rows(quiet)))
+        case = live_case(live_rows(live), live_rows(quiet))
         assert case.value == 3 and case.reasons
 
 
 def test_live_trims_need_mute_in_every_trim_state():
-    case = logic.judge_live_trims("x", result_of(live_rows(unmuted_at=35)), result_of(live_rows()))
+    case = live_case(live_rows(unmuted_at=35), live_rows())
     assert case.reasons == ["unmuted for 1 words of trims"]
     quiet = live_rows()[:40]
-    case = logic.judge_live_trims("x", result_of(live_rows()), result_of(quiet))
+    case = live_case(live_rows(), quiet)
     assert "a run never reached ADAPT" in case.reasons
+
+
+def test_live_trims_allow_mute_in_adapt_only_for_its_tracks():
+    case = live_case(live_rows(data_muted_at=100), live_rows())
+    assert case.reasons == ["muted for 1 words of DATA"]
+    case = live_case(live_rows(track=None), live_rows())
+    assert case.reasons == ["0 muted stretches in state 6, not its 1 tracks"]
+    case = live_case(live_rows(), live_rows(), tracks={logic.ADAPT: 2})
+    assert case.reasons == ["1 muted stretches in state 6, not its 2 tracks"]
+    long_rows = [row(k + 1, 1 if k < 5 else logic.ADAPT if k < 300 else logic.DATA,
+                     mute=1 if k < 5 or 100 <= k < 100 + logic.TRACK_MUTE_MAX + 1 else 0)
+                 for k in range(320)]
+    case = live_case(long_rows, long_rows)
+    assert case.reasons == [f"a track of state 6 mutes for {logic.TRACK_MUTE_MAX + 1} words"]
+    case = live_case(live_rows(), live_rows(), tracks={logic.ADAPT3: 0})
+    assert case.reasons == ["the trace never enters state 11"]
 
 
 def test_run_loop_refuses_an_extra_plusarg_it_sets_itself(tmp_path):

@@ -11,7 +11,7 @@ import numpy as np
 
 from loctapline import logic_reset, rtl, spice
 from loctapline.benches import model as model_bench
-from loctapline.model import loop, weights
+from loctapline.model import loop
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 PARAMS = spice.ROOT / "model/params"
@@ -30,19 +30,19 @@ PULSE_UI = 80
 SHORT_SCHEDULE = {"adapt_words": 600, "adapt2_words": 300, "adapt3_words": 300}
 TRIM_TOLERANCE = 2               # codes between the trims of a live and a quiet line
 
-# The summing-node offset that the weights carry, at the trained codes of SHIFT_CORNER: the
-# extremes of either sign over the mismatch seeds of the slicer trim bench.
+# The summing-node offset that the weights carry, at SHIFT_CODES: the extremes of either sign
+# over the mismatch seeds of the slicer trim bench at the ss_hot codes that it was measured on.
+# The codes are fixed here so that new trained weights do not move the stimulus.
 SHIFT_CORNER = "ss_hot"
+SHIFT_CODES = [-6, 5, 16, 1, -13]
 WEIGHT_SHIFTS = {"shift_low": -26.1e-3, "shift_high": 43.4e-3}
 WEIGHT_LIMIT = 23                # codes, on another channel or under the shift
+SHIFT_TOLERANCE = 2              # codes from the unshifted run's weights in DATA
 
 # Cases that fail on the design as it stands, each kept in the bench and printed as a miss with
 # its reason (signoff/pending). A listed case that passes, or a listed name that no case has, is
 # a failure, so the list cannot go stale.
-LISTED_MISSES = {
-    "shift_low": "an offset that falls as the weights grow, half the cursor target or more, "
-                 "makes each adapt-and-retrim pass overshoot (weight_shift_negative)",
-}
+LISTED_MISSES = {}
 
 WEIGHT_END = 31
 SLICER_ZERO = 21
@@ -64,10 +64,13 @@ ADAPT_STATES = (6, 8, 11)
 CAUSE_SUM_RANGE = 1
 CAUSE_EVEN_RANGE = 2
 
-# LMS and its freeze, as rx_pkg sets them
+# LMS, its tracks and its freeze, as rx_pkg sets them
 PIPELINE_WORDS = 8
 BLOCK_WORDS = 64
 AVERAGE_WORDS = 2048
+TRACK_WORDS = 1024
+TRACK_MUTE_MAX = 100             # words, four halvings and a check of 16 words each, with margin
+ADAPT_WORDS = 6000
 ADAPT2_WORDS = 8000
 ADAPT3_WORDS = 4000
 DLEV_RESET = 20
@@ -249,20 +252,46 @@ def round_half_away(value):
     return magnitude if value >= 0 else -magnitude
 
 
+def expected_tracks(limit):
+    """Tracks in an ADAPT of limit LMS words: one every TRACK_WORDS outside the means' words."""
+    return max(0, (limit - AVERAGE_WORDS - 1) // TRACK_WORDS)
+
+
+def track_runs(trace, state):
+    """Start index and length of every muted stretch that lies wholly inside a state."""
+    indices = np.flatnonzero(trace["state"] == state)
+    if indices.size == 0:
+        raise loop.ModelError(f"the trace never enters state {state}")
+    first, last = int(indices[0]), int(indices[-1])
+    muted = np.asarray(trace["mute"][first:last + 1]) == 1
+    edges = np.diff(np.concatenate([[0], muted.astype(int), [0]]))
+    rises, falls = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)
+    return [(first + int(rise), int(fall - rise)) for rise, fall in zip(rises, falls)
+            if rise > 0 and fall < muted.size]
+
+
 def block_ends(trace, state, limit):
     """Every weight at each block end that LMS averages in the last AVERAGE_WORDS of a state.
 
     LMS runs from PIPELINE_WORDS into the state, in blocks of BLOCK_WORDS, and a weight moves
-    only at a block's end. Each end is read a few words later, once the weight outputs have
-    taken it and before the next end or the freeze.
+    only at a block's end. The state's count holds through each track and the PIPELINE_WORDS
+    after it, so each track delays the later ends by its muted words and those. Each end is
+    read a few words later, once the weight outputs have taken it and before the next end or
+    the freeze.
     """
     indices = np.flatnonzero(trace["state"] == state)
     if indices.size == 0:
         raise loop.ModelError(f"the trace never enters state {state}")
     first = int(indices[0])
+    runs = track_runs(trace, state)
     ends = [end for end in range(PIPELINE_WORDS + BLOCK_WORDS - 1, limit, BLOCK_WORDS)
             if end >= limit - AVERAGE_WORDS]
-    reads = [first + end + 4 for end in ends]
+    reads, delay, taken = [], 0, 0
+    for end in ends:
+        while taken < len(runs) and runs[taken][0] <= first + end + 4 + delay:
+            delay += runs[taken][1] + PIPELINE_WORDS
+            taken += 1
+        reads.append(first + end + 4 + delay)
     if not ends or reads[-1] >= len(trace["state"]) or np.any(trace["state"][reads] != state):
         raise loop.ModelError(f"state {state} does not hold its {limit} words on the trace")
     return np.array([[int(trace[name][index]) for name in loop.WEIGHTS] for index in reads])
@@ -457,6 +486,19 @@ def judge_bounded(name, result):
     return Case(name, "largest_weight", largest, reasons)
 
 
+def judge_shift(name, result, unshifted):
+    """As judge_bounded, with every weight in DATA within SHIFT_TOLERANCE codes of the run
+    without the shift."""
+    case = judge_bounded(name, result)
+    reasons = list(case.reasons)
+    found = [int(result.trace[column][-1]) for column in loop.WEIGHTS]
+    wanted = [int(unshifted.trace[column][-1]) for column in loop.WEIGHTS]
+    apart = max(abs(a - b) for a, b in zip(found, wanted))
+    if apart > SHIFT_TOLERANCE:
+        reasons.append(f"weights {found} with the shift, {wanted} without it")
+    return case._replace(reasons=reasons)
+
+
 def judge_frozen_mean(name, result):
     """ADAPT2's freeze and DATA's weights against the means of their block ends on the trace.
 
@@ -493,20 +535,35 @@ def judge_frozen_mean(name, result):
     return Case(name, "mismatched_codes", misses, reasons), level
 
 
-def judge_live_trims(name, live, quiet):
-    """Trims with the far end sending: mute in every trim state and out of it elsewhere, and
-    the first trims within TRIM_TOLERANCE of those with the far end quiet."""
+def judge_live_trims(name, live, quiet, tracks=None):
+    """Trims with the far end sending: mute in every trim state, out of it in DATA and in ADAPT
+    but for its tracks, and the first trims within TRIM_TOLERANCE of those with the far end
+    quiet."""
     reasons = []
     trace = live.trace
     state, mute = trace["state"], trace["mute"]
     # the mute output leaves one register stage after the state
     steady = np.concatenate([[False, False], (state[2:] == state[1:-1]) & (state[1:-1] == state[:-2])])
     trimming = np.isin(state, TRIM_STATES) & steady
-    running = (np.isin(state, ADAPT_STATES) | (state == DATA)) & steady
+    running = (state == DATA) & steady
     if not np.all(mute[trimming] == 1):
         reasons.append(f"unmuted for {int(np.count_nonzero(mute[trimming] != 1))} words of trims")
     if not np.all(mute[running] == 0):
-        reasons.append(f"muted for {int(np.count_nonzero(mute[running] != 0))} words of ADAPT or DATA")
+        reasons.append(f"muted for {int(np.count_nonzero(mute[running] != 0))} words of DATA")
+    if tracks is None:
+        tracks = {adapt: expected_tracks(words)
+                  for adapt, words in zip(ADAPT_STATES, (ADAPT_WORDS, ADAPT2_WORDS, ADAPT3_WORDS))}
+    for adapt, count in tracks.items():
+        try:
+            runs = track_runs(trace, adapt)
+        except loop.ModelError as error:
+            reasons.append(str(error))
+            continue
+        if len(runs) != count:
+            reasons.append(f"{len(runs)} muted stretches in state {adapt}, not its {count} tracks")
+        longest = max((length for _, length in runs), default=0)
+        if longest > TRACK_MUTE_MAX:
+            reasons.append(f"a track of state {adapt} mutes for {longest} words")
     reasons += data_reasons(live)
 
     largest = 0
@@ -554,7 +611,6 @@ def run_bench(folder, params_folder=PARAMS):
     tt, tt_file, tt_step = corners["tt"], files["tt"], steps["tt"]
     sum_offset, slicer_offset = offsets_past_range(params["tt"])
     shifted = corners[SHIFT_CORNER]
-    trained = weights.weights(shifted)
 
     pool = ThreadPoolExecutor(max_workers=PROCESSES)
     try:
@@ -579,7 +635,7 @@ def run_bench(folder, params_folder=PARAMS):
         submit("supply_step", tt_file, tt, tt_step, step_word=DATA_STEP_WORD)
         for name, shift in WEIGHT_SHIFTS.items():
             submit(name, files[SHIFT_CORNER], shifted, steps[SHIFT_CORNER],
-                   extra=shift_offsets(trained, shift))
+                   extra=shift_offsets(SHIFT_CODES, shift))
         for name, path in channel_files.items():
             submit(name, path, tt, tt_step)
         submit("quiet_line", tt_file, tt, 0.0, words=SHORT_WORDS, extra={"pattern": "pulse"})
@@ -623,7 +679,8 @@ def run_bench(folder, params_folder=PARAMS):
 
     short, short_settle = judge_short_schedule("short_schedule", results["short_schedule"])
     cases.append(short)
-    cases.extend(judge_bounded(name, results[name]) for name in list(WEIGHT_SHIFTS) + list(CHANNELS))
+    cases.extend(judge_shift(name, results[name], results[SHIFT_CORNER]) for name in WEIGHT_SHIFTS)
+    cases.extend(judge_bounded(name, results[name]) for name in CHANNELS)
     frozen, level = judge_frozen_mean("frozen_mean", results["tt"])
     cases.append(frozen)
     cases.append(judge_live_trims("live_trims", results["tt"], results["quiet_line"]))

@@ -117,6 +117,38 @@ module tb_rx_logic;
   logic [6:0] first_trims [4];
   logic first_seen = 1'b0;
 
+  // TRACKS IN ADAPT
+  // A track's move must be half the change its search found, truncated toward the start, and
+  // its search must stay inside the window around the start.
+  int tracks = 0, track_words = 0, longest_track = 0, track_faults = 0, track_moves = 0;
+  int found, expected;
+  logic [6:0] window_low, window_high;
+  logic [5:0] start_code;
+
+  always @(posedge ck625) begin
+    if (dut.sequencer.tracking) begin
+      if (track_words == 0) begin
+        tracks++;
+        start_code  = dut.sequencer.track_start;
+        window_low  = start_code >= 6'd8 ? 7'(start_code) - 7'd8 : 7'd0;
+        window_high = start_code <= 6'd56 ? 7'(start_code) + 7'd7 : 7'd63;
+      end
+      track_words++;
+      if (dut.sequencer.search_busy
+          && (7'(strim) < window_low || 7'(strim) > window_high)) track_faults++;
+      if (dut.sequencer.search_done) begin
+        found = int'(dut.sequencer.search_code);
+        expected = int'(start_code) + (found - int'(start_code)) / 2;
+        @(posedge ck625);
+        if (int'(strim) != expected) track_faults++;
+        if (int'(strim) != int'(start_code)) track_moves++;
+      end
+    end else if (track_words != 0) begin
+      if (track_words > longest_track) longest_track = track_words;
+      track_words = 0;
+    end
+  end
+
   // Trims as ADAPT starts, before any weight acts on the line offsets
   always @(posedge ck625)
     if (state == ADAPT && !first_seen) begin
@@ -195,6 +227,10 @@ module tb_rx_logic;
     $display("first_etrim = %0d", first_seen ? first_trims[1] : -1);
     $display("first_otrim = %0d", first_seen ? first_trims[2] : -1);
     $display("first_rtrim = %0d", first_seen ? first_trims[3] : -1);
+    $display("tracks = %0d", tracks);
+    $display("longest_track = %0d", longest_track);
+    $display("track_faults = %0d", track_faults);
+    $display("track_moves = %0d", track_moves);
     $finish;
   end
 

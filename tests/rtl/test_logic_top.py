@@ -19,7 +19,8 @@ FIGURES = ["final_state", "fail_cause", "words_to_data", "prbs_errors", "control
            "data_weight_changes",
            "strim", "etrim", "otrim", "rtrim",
            "first_strim", "first_etrim", "first_otrim", "first_rtrim",
-           "weight0", "weight1", "weight2", "weight3", "weight4"]
+           "weight0", "weight1", "weight2", "weight3", "weight4",
+           "tracks", "longest_track", "track_faults", "track_moves"]
 
 
 @pytest.fixture(scope="module")
@@ -138,3 +139,42 @@ def test_slicer_beyond_its_range_fails_in_trim_even(bench):
 def test_expected_trims_by_hand():
     # nulls 27, 19, 26 give strim 23, and the node then sits 1.06 mV below zero
     assert expected_trims(20e-3, [8e-3, -12e-3, 5e-3]) == (23, 17, 27, 38)
+
+
+def test_tracks_between_passes_of_each_adapt(bench):
+    # At the reset lengths, tracks come every 1,024 LMS words outside the last 2,048 of each
+    # ADAPT: 3, 5 and 1. The first falls at word 1,024, equal to TRIM_TIMEOUT, and must not
+    # time out.
+    figures = run(bench, sum_offset=20e-3, line_scale=10,
+                  adapt_words=6000, adapt2_words=8000, adapt3_words=4000)
+    assert figures["final_state"] == 10
+    assert figures["fail_cause"] == 0
+    assert figures["tracks"] == 9
+    assert 0 < figures["longest_track"] <= 100
+    assert figures["track_faults"] == 0
+    assert figures["track_moves"] > 0
+
+
+def test_no_track_in_an_adapt_shorter_than_a_pass_and_its_means(bench):
+    figures = run(bench, sum_offset=20e-3, adapt_words=3000, adapt2_words=2000, adapt3_words=2000)
+    assert figures["final_state"] == 10
+    assert figures["tracks"] == 0
+
+
+@pytest.mark.parametrize("sum_offset, line_scale, slicer_sign", [(-64e-3, 10, 1), (64e-3, -10, -1)])
+def test_track_window_clamps_at_the_summing_node_range_ends(bench, sum_offset, line_scale,
+                                                           slicer_sign):
+    # The first nulls sit within eight codes of an end and the shift pushes toward it, so each
+    # window is cut at code 0 or 63 and the search stays inside it. The second case mirrors the
+    # first, slicer offsets included.
+    figures = run(bench, sum_offset=sum_offset, line_scale=line_scale,
+                  even_offset=slicer_sign * 8e-3, odd_offset=slicer_sign * -12e-3,
+                  error_offset=slicer_sign * 5e-3)
+    assert figures["final_state"] == 10
+    assert figures["fail_cause"] == 0
+    assert figures["tracks"] == 3
+    assert figures["track_faults"] == 0
+    if sum_offset < 0:
+        assert figures["first_strim"] >= 56
+    else:
+        assert figures["first_strim"] <= 7
