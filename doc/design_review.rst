@@ -860,7 +860,7 @@ copy of the logic and made 30 runs of the model's closed loop (40,000 words, noi
 four corners and in both shift cases, most with a tracking twin, and judged them with the logic
 bench's own functions. It did not run the whole logic bench, the unit testbenches, the transistor
 lane or a time-out variant. Its findings are T1 to T7. The figures in the last column are from
-the logic bench at tt (``signoff sim``) on the built logic.
+the logic bench in the sign-off run of commit c54891b (``.ci/run`` in a clean clone).
 
 .. list-table::
    :header-rows: 1

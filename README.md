@@ -50,37 +50,37 @@ Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the 
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
 figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
-`.ci/run` made it in a clean clone with an empty HOME (commit 3246045), unless its row says
+`.ci/run` made it in a clean clone with an empty HOME (commit c54891b), unless its row says
 otherwise. The lane runs compare 160 bits each, and a short noiseless transient proves no error
 rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 80.4 | 52.9 | 88.4 | 75.3 | 50 at the slow corners | schematic |
-| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.59 | 0.66 | 0.59 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 44.4 | 70.4 | | 40 at the slow corners (stretch) | schematic |
-| energy, clock buffer included (pJ/bit) | 1.07 | 0.85 | 0.81 | 1.40 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 77.7 | 58.1 | 91.5 | 67.0 | | model |
-| noise seed whose codes the lane runs (least model eye of 8) | 5 | 2 | 2 | 3 | | model |
-| model agreement on eye height | 3.3 % | 9.8 % | 3.5 % | 11.1 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -6 4 15 1 -10 | -6 5 15 1 -12 | -6 3 15 0 -8 | -7 4 16 2 -11 | | model |
-| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 32 21 21 39 | 32 21 21 52 | 32 22 22 42 | | model |
-| dcode, gcode (recorded), target level set by the logic | 15, 4, 24 | 9, 2, 18 | 10, 4, 31 | 24, 5, 21 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 996 CPU s, 4.7 s a bit | 954 CPU s, 4.5 s a bit | 1063 CPU s, 5.1 s a bit | 1044 CPU s, 5.0 s a bit | | schematic |
+| eye height at the slicer input (mVppd) | 80.4 | 55.9 | 89.2 | 75.2 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.57 | 0.65 | 0.59 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 43.4 | 70.1 | | 40 at the slow corners (stretch) | schematic |
+| energy, clock buffer included (pJ/bit) | 1.07 | 0.86 | 0.81 | 1.40 | 2.0 at tt | schematic |
+| model's eye height at the same codes (mVppd) | 77.7 | 56.9 | 92.5 | 67.0 | | model |
+| noise seed whose codes the lane runs (least model eye of 8) | 6 | 1 | 3 | 3 | | model |
+| model agreement on eye height | 3.3 % | 1.7 % | 3.7 % | 11.0 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -6 4 15 1 -10 | -7 5 17 1 -13 | -6 3 15 1 -9 | -7 4 16 2 -11 | | model |
+| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 32 21 21 40 | 32 21 21 53 | 32 22 22 43 | | model |
+| dcode, gcode (recorded), target level set by the logic | 15, 4, 24 | 9, 2, 19 | 10, 4, 32 | 24, 5, 21 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 578 CPU s, 2.8 s a bit | 548 CPU s, 2.6 s a bit | 603 CPU s, 2.9 s a bit | 585 CPU s, 2.8 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 | transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192, worst of 8 seeds (us) | 39.29 | 39.32 | 39.22 | 39.29 | 50 | model |
-| frozen eye height, noise off, least of 8 noise seeds (mVppd) | 77.5 | 58.1 | 91.3 | 66.8 | 50 at the slow corners | model |
-| spread of that eye over the 8 seeds (mVppd) | 18.0 | 10.5 | 29.3 | 15.2 | | model |
-| eye with w1 one code below and above its value (mVppd) | 59.9, 90.4 | 43.8, 64.0 | 69.4, 107.9 | 51.5, 81.9 | | model |
-| eye with w3 one code below and above its value (mVppd) | 61.8, 88.1 | 47.7, 61.2 | 70.5, 105.2 | 52.6, 80.2 | | model |
-| eye width at zero threshold, noise off, worst seed (UI) | 0.63 | 0.60 | 0.66 | 0.58 | | model |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192, worst of 8 seeds (us) | 40.54 | 40.62 | 40.49 | 40.62 | 50 | model |
+| frozen eye height, noise off, least of 8 noise seeds (mVppd) | 77.5 | 56.7 | 92.2 | 66.8 | 50 at the slow corners | model |
+| spread of that eye over the 8 seeds (mVppd) | 18.6 | 4.7 | 19.3 | 21.3 | | model |
+| eye with w1 one code below and above its value (mVppd) | 59.9, 90.4 | 42.5, 67.5 | 70.4, 109.9 | 51.5, 81.9 | | model |
+| eye with w3 one code below and above its value (mVppd) | 61.8, 88.1 | 46.3, 64.0 | 71.5, 107.8 | 52.6, 80.2 | | model |
+| eye width at zero threshold, noise off, worst seed (UI) | 0.63 | 0.57 | 0.65 | 0.58 | | model |
 | timing margin at an estimated 1e-12 error rate, worst seed (UI) | 0.40 | 0.29 | 0.46 | 0.37 | 0.2 (stretch) | model |
-| logic bench: cases, failures, listed misses | 20, 0, 1 | | | | 6 cases or more, 0 failures | model |
+| logic bench: cases, failures, listed misses | 20, 0, 0 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
 The mismatch benches draw 20 fixed seeds at every corner, a threshold offset of 12 mV sigma at
@@ -98,13 +98,13 @@ referred to the input are printed beside it.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | 2.13 | 2.45 | 2.47 | 2.91 | 8 | schematic |
+| slicer offset after trim, worst of 20 seeds (mV) | 2.13 | 2.66 | 2.35 | 2.61 | 8 | schematic |
 | seeds whose trims end in FAIL, of 20 | 0 | 0 | 0 | 0 | 0 | schematic |
-| slicer input shift from the trained weights, largest of 20 seeds (mV) | 45.1 | 40.1 | 42.0 | 58.2 | | schematic |
-| least margin of any trim to its range end (mV) | 2.5 | 9.2 | 16.0 | 20.1 | | schematic |
-| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.42 | 21.99 | 22.55 | 20.96 | 20 | schematic |
-| the same at summing-node trim code 32 (dB) | 20.67 | 18.21 | 18.91 | 19.92 | | schematic |
-| differential input gain over supply gain, trimmed, worst seed (dB) | 20.04 | 16.59 | 20.31 | 18.12 | | schematic |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) | 45.1 | 39.7 | 46.1 | 58.7 | | schematic |
+| least margin of any trim to its range end (mV) | 2.5 | 9.2 | 11.9 | 18.9 | | schematic |
+| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.42 | 21.96 | 22.04 | 21.48 | 20 | schematic |
+| the same at summing-node trim code 32 (dB) | 20.67 | 18.17 | 18.49 | 19.99 | | schematic |
+| differential input gain over supply gain, trimmed, worst seed (dB) | 20.04 | 16.93 | 19.84 | 18.54 | | schematic |
 
 The termination carries a transmission gate across its output that shorts the input of DCELL1
 and tap 0 while the logic mutes the lane. The term bench measures it beside a bare copy of the
@@ -136,26 +136,21 @@ The slicer trim bench allows six rounds of checks on the front a seed, since on 
 summing node its model of the trim misses the front by up to 7 mV. In the sign-off run it met
 every corner with no trim failing.
 
-The `.ci/run` of commit 3246045 in a clean clone with an empty HOME passed `make test` (777
-tests) and `make lint`. Its sign-off run met 39 of 43 spec items in 4042 s, every row of the
+The `.ci/run` of commit c54891b in a clean clone with an empty HOME passed `make test` (786
+tests) and `make lint`. Its sign-off run met 39 of 43 spec items in 2149 s, every row of the
 lane, the slicer offset, the failed seeds, the taps' saturation margin, supply rejection, the
 mute leak and the model's worst eye at every corner among them. The four it missed are the flow
-rows of release 1.0, each in `signoff/pending`. Two of the three planted faults were caught (710
-s). The third, the reversed summing-node trim, made every noise seed end in FAIL, and the model
-bench of that commit stopped with an error rather than print a settle time, which the fault check
-does not count as a catch, so that run ends in SIGNOFF FAIL. The model bench now reads a seed
-that ends outside DATA as a measured failure (not settled, and the worst seed). On commit
-4a8aad0 with the trim fault applied to a copy, `signoff sim signoff/loctapline.toml model
---corner tt` reads settle 64.0 us against the 50 of the row, with all eight seeds failed and no
-error line. The whole fault check was started on that commit and stopped before its end,
-because it first repeats the clean sign-off run, so it has not been run since.
-The whole `.ci/run` took 81 minutes of wall time (4887 s) and 8.9 CPU hours, read from the
-machine's counters over the run with nothing else running, against the 30 minutes aimed at.
+rows of release 1.0, each in `signoff/pending`. All three planted faults were caught (375 s), and
+the run ends in SIGNOFF OPEN, with only pending rows open. The whole `.ci/run` took 43 minutes
+of wall time (2592 s) and 4.7 CPU hours (16,780 s of user and system time of its processes),
+against the 30 minutes aimed at.
 
-The logic bench keeps one listed miss, printed with its reason and not counted in its failures:
-an offset that falls as the weights grow, -26.1 mV at ss_hot's trained codes (case `shift_low`),
-makes every adapt-and-retrim pass overshoot, and the cursor is lost in ADAPT2
-(`weight_shift_negative` in `signoff/pending`). The same offset of +43.4 mV trains normally.
+The weights carry the taps' and the delay line's mismatch offsets to the slicer input, so the
+summing node's null drifts while LMS trains. Each ADAPT stops LMS after every 1,024 of its words
+for a short null of the summing node (a track, 90 words with the input muted) and moves its trim
+half the change found, so that an offset that falls as the weights grow no longer makes the
+passes overshoot. The logic bench's shift cases, -26.1 and +43.4 mV at ss_hot, the extremes of
+the mismatch run, both end within two codes of the unshifted run (`doc/training.rst`).
 
 `make crossings` (commit 18076a4, `doc/crossings.rst`) runs each block's shortest bench at the
 locked corners and the crossings X1 to X4, and every deck runs at every one. The summing node
@@ -170,9 +165,6 @@ Open in this release, each in `signoff/pending` with its reason:
 - At X3 no gcode brings the delay cell within 1 dB of tt's gain; gcode 0 gives -1.55 dB.
 - The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
   saturation-margin row covers the taps and the summing node.
-- An offset that falls as the weights grow, by half the cursor target or more, makes the
-  adapt-and-retrim passes diverge. Tracking the offset within ADAPT changes the sequence and is
-  not built.
 - No bench steps a tap weight while the lane carries signal.
 
 `make margins` on commit 3246045 (`doc/margins.rst`, `doc/img/margins.png`) ran every margin at
@@ -180,7 +172,10 @@ wire scale 1 and 2 at the four corners, reading the sign-off run's logs where th
 bench. Every run passed with 0 lane errors. Doubled wire loads cost 0.3 to 18.0 mVppd of eye
 (44.4 mVppd at ss_hot) and 0.01 to 0.16 UI of width, move the delay by up to 1.5 ps and the
 ripple by up to 0.7 ps, and leave supply rejection, the offset after trim and the energy within
-0.6 dB, 0.3 mV and 0.003 pJ/bit.
+0.6 dB, 0.3 mV and 0.003 pJ/bit. The cells of that commit are those of the table above. Its logic
+had no tracks in ADAPT, and its lanes ran on codes that differ from the present ones by up to two
+codes at ss_hot and ss_cold (the sign-off run of c54891b gives 43.4 and 70.1 mVppd with doubled
+wire loads at those corners); `make margins` has not been run again.
 
 ![Margin scan at wire scale 1 and 2](doc/img/margins.png)
 
@@ -195,9 +190,9 @@ ripple by up to 0.7 ps, and leave supply rejection, the offset after trim and th
 The training trace is written by `python3 -m loctapline.plots.training` and the bathtub by
 `python3 -m loctapline.plots.bathtub`, from the run that `python3 -m loctapline.benches.model
 --corner tt` leaves in `build/runs/model_tt`, and `python3 -m loctapline.plots.eye` draws the eye
-of the last `make lane`. The three above were drawn from the sign-off run of commit 3246045 with
-`--source` pointing at its model bench at tt (the trace of noise seed 5, the worst, and its
-bathtub) and its lane at tt (`eye.npz`). The channel plot is written by
+of the last `make lane`. The three above were drawn from the sign-off run of commit c54891b with
+`--source` pointing at its model bench at tt (the trace of noise seed 6, the worst, and its
+bathtub) and its lane at tt (`eye.npz`). The short blips of strim in ADAPT are its tracks. The channel plot is written by
 `python3 -m loctapline.plots.channel` (`make plots` runs all four).
 
 ## Running it
