@@ -174,8 +174,8 @@ zero and ignore writes, as do writes to read-only registers.
 address    register      type  reset  contents
 =========  ============  ====  =====  ====================================================
 0x00       CTRL          rw    1      bit 0 enable, bit 1 restart (reads 0), bit 2 track
-0x01       DCODE         rw    13     [4:0] delay code
-0x02       GCODE         rw    5      [2:0] termination trim code
+0x01       DCODE         rw    15     [4:0] delay code
+0x02       GCODE         rw    4      [2:0] termination trim code
 0x03       DLEV          rw    20     [6:0] starting error-slicer target, trim codes above
                                       its null
 0x04       LMS_STEP      rw    64     [9:0] sign products for one weight step (0 acts as 1)
@@ -233,7 +233,7 @@ code   fail cause
 2      SA_EVEN trim at an end of its range, decisions unbalanced
 3      SA_ODD trim at an end of its range, decisions unbalanced
 4      SA_ERROR null at an end of its range, decisions unbalanced
-5      SA_ERROR null plus DLEV above 127
+5      SA_ERROR null plus the level in use (DLEV, or DLEV_USED from RETRIM2) above 127
 6      rounded mean of the cursor weight (tap 2) zero or negative at the end of an ADAPT
 7      a trim state (or either phase of a RETRIM) ran past TRIM_TIMEOUT words
 =====  ================================================================

@@ -20,17 +20,17 @@ interfaces).
 state          words (reset)    mute  what it does
 =============  ===============  ====  =====================================================
 BIAS_WAIT      3,750            on    waits for VCM, the coupling capacitors and the bias
-TRIM_SUM       336              on    nulls the summing node against each slicer
-TRIM_EVEN      98 to 112        on    trims SA_EVEN
-TRIM_ODD       98 to 112        on    trims SA_ODD
-TRIM_ERROR     98 to 112        on    finds SA_ERROR's null and adds DLEV
+TRIM_SUM       342              on    nulls the summing node against each slicer
+TRIM_EVEN      98 or 114        on    trims SA_EVEN
+TRIM_ODD       98 or 114        on    trims SA_ODD
+TRIM_ERROR     98 or 114        on    finds SA_ERROR's null and adds DLEV
 ADAPT          6,000 + 270 + 22 off   LMS from +16 on tap 2 with 3 tracks, frozen at the means
-RETRIM         630 to 672       on    nulls the summing node again, then trims the slicers
+RETRIM         636 to 684       on    nulls the summing node again, then trims the slicers
 ADAPT2         8,000 + 450 + 42 off   LMS from the means with 5 tracks, then the level from the
                                       cursor
-RETRIM2        630 to 672       on    as RETRIM, at the scaled weights and the level used
+RETRIM2        636 to 684       on    as RETRIM, at the scaled weights and the level used
 ADAPT3         4,000 + 90 + 22  off   LMS at the level used with 1 track, frozen at the means
-RETRIM3        630 to 672       on    as RETRIM
+RETRIM3        636 to 684       on    as RETRIM
 DATA                            off   LMS held (or tracking), PRBS checker counting
 =============  ===============  ====  =====================================================
 
@@ -72,12 +72,14 @@ Each trim is a binary search over its range (strim 0 to 63, slicer codes 0 to 42
 moves up when more than 32 of them ask for a higher code. A slicer asks for a higher code with a
 one, and the summing node with a zero, because a higher strim raises the slicer input. After the
 last step the result is weighed once more, so a search takes 7 steps (112 words), or 6 on the
-slicers' 43 codes when the search ends early.
+slicers' 43 codes when the search ends early, and two words of handshake between the sequencer
+and the search come on top (114 or 98 words a slicer trim, 342 for TRIM_SUM's three nulls).
 
 - A trim fails only when its code sits at an end of the range and the decisions stay unbalanced,
   which we take as more than 48 of 64 asking to go further (R10).
 - The error slicer's null is found in the data range first, and RTRIM is then set to the null
-  plus the level in use: DLEV (20 at reset, about 46 mV at tt, where a code is about 2.3 mV) up
+  plus the level in use: DLEV (20 at reset, about 46 mV at tt, where a code is about 2.3 mV on the model's table and 1.6
+  to 2.8 mV over the slicer trim bench's seeds and corners) up
   to the end of ADAPT2, and DLEV_USED after it. A sum above 127 fails with cause 5.
 
 Tracks in ADAPT

@@ -52,8 +52,8 @@ package rx_pkg;
   localparam logic [5:0] ADDR_DLEV_USED    = 6'h18;
 
   // RESET VALUES
-  localparam logic [4:0]  DCODE_RESET        = 5'd13;   // tt, from the code sweep
-  localparam logic [2:0]  GCODE_RESET        = 3'd5;
+  localparam logic [4:0]  DCODE_RESET        = 5'd15;   // tt, data/delay_codes.json
+  localparam logic [2:0]  GCODE_RESET        = 3'd4;
   localparam logic [6:0]  DLEV_RESET         = 7'd20;   // about 46 mV above the null at tt
   localparam logic [9:0]  LMS_STEP_RESET     = 10'd64;
   localparam logic [7:0]  LEAK_RESET         = 8'd16;
