@@ -45,8 +45,8 @@ Analog die
 ~~~~~~~~~~
 
 A bus ``name[k:0]`` is written in the netlist as separate pins ``namek`` .. ``name0``, most
-significant bit first. Every code pin is a static logic level (0 V or VDD) driven by the logic
-output of the same name, which changes on ``ck625``.
+significant bit first. Every code pin is a static logic level (0 V or VDD) driven by a logic
+output (next table), which changes on ``ck625``.
 
 ==================================  ===  ========  =====================================================
 pin                                 dir  domain    meaning
@@ -126,7 +126,7 @@ address  register      field   width  reset   access  meaning
 0x01     DCODE         4:0     5      13      rw      delay-cell capacitor trim
 0x02     GCODE         2:0     3      5       rw      delay-cell termination trim
 0x03     DLEV          6:0     7      20      rw      starting error-slicer target, in trim codes above its
-                                                      null (about 2.3 mV a code at tt)
+                                                      null
 0x04     LMS_STEP      9:0     10     64      rw      sign products for one weight step (0 acts as 1)
 0x05     LEAK          7:0     8      16      rw      leakage in sixteenths of a sign product a block for
                                                       each code of weight
@@ -159,8 +159,10 @@ writes them four words after reset release. Alternatively CTRL.enable is cleared
 written and enable set again.
 
 Weights are sign-magnitude: bit 5 set is negative and bits 4..0 are the magnitude, 0 to 31.
-A higher ``etrim``, ``otrim`` or ``rtrim`` raises that slicer's threshold by about 1.9 mV a code
-from zero at code 21, and the data slicers use codes 0 to 42. ``rtrim`` is at most 127.
+A higher ``etrim``, ``otrim`` or ``rtrim`` raises that slicer's threshold from zero at code 21,
+and the data slicers use codes 0 to 42. ``rtrim`` is at most 127. The step is 1.6 to 2.8 mV a
+code over the 20 mismatch seeds and the four corners (schematic, slicer_trim bench of the
+sign-off run of commit c54891b).
 
 Bring-up sequence
 -----------------
