@@ -123,8 +123,8 @@ address  register      field   width  reset   access  meaning
 0x00     CTRL          1       1      0       w       restart: a one sends the sequencer to RESET from any
                                                       state, FAIL included (reads 0)
 0x00     CTRL          2       1      0       rw      track: LMS keeps running in DATA
-0x01     DCODE         4:0     5      13      rw      delay-cell capacitor trim
-0x02     GCODE         2:0     3      5       rw      delay-cell termination trim
+0x01     DCODE         4:0     5      15      rw      delay-cell capacitor trim
+0x02     GCODE         2:0     3      4       rw      delay-cell termination trim
 0x03     DLEV          6:0     7      20      rw      starting error-slicer target, in trim codes above its
                                                       null
 0x04     LMS_STEP      9:0     10     64      rw      sign products for one weight step (0 acts as 1)
@@ -152,9 +152,9 @@ address  register      field   width  reset   access  meaning
                                                       sets it
 =======  ============  ======  =====  ======  ======  ====================================================
 
-The DCODE and GCODE reset values are not the codes of any corner. The delay cell's codes are
-recorded for each corner by the code sweep (tt 15 and 4, ss_hot 9 and 2, ss_cold 10 and 4,
-ff_cold 24 and 5) and must be written before the sequencer leaves BIAS_WAIT. The model harness
+DCODE and GCODE reset to the codes recorded for tt. The delay cell's codes are recorded for
+each corner by the code sweep (tt 15 and 4, ss_hot 9 and 2, ss_cold 10 and 4, ff_cold 24 and
+5), and the other corners' codes must be written before the sequencer leaves BIAS_WAIT. The model harness
 writes them four words after reset release. Alternatively CTRL.enable is cleared, the codes
 written and enable set again.
 
