@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/loctapline.toml
 
-.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins crossings crossing-codes trained-weights deser-stimulus clean
+.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins crossings crossing-codes design-note trained-weights deser-stimulus clean
 
 all: netlist
 
@@ -77,6 +77,12 @@ margins: setup netlist
 # CROSSINGS_SIMULATIONS=N runs N simulations at once (3 unless given)
 crossings: setup netlist
 	$(PYTHON) -m loctapline.crossings $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS)) $(if $(CROSSINGS_SIMULATIONS),--simulations $(CROSSINGS_SIMULATIONS))
+
+# operating points at ss_hot and tt and the loop gains of doc/design_note.rst, into
+# data/design_note.json; the tap margins at full scale come from a sign-off run's taps bench
+# (SIGNOFF_RUN=build/signoff/loctapline of the same commit)
+design-note: setup netlist
+	$(PYTHON) -m loctapline.design_note $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN))
 
 # the delay-cell codes at the crossings, into data/crossing_codes.json
 crossing-codes: setup netlist
