@@ -392,14 +392,15 @@ def library_paths(folder):
         [Path(folder) / "ffe.sp"]
 
 
-def run_front(corner_name, folder):
+def run_front(corner_name, folder, deck="front_op"):
+    """An operating-point deck (front_op or dcell_op) at a corner's recorded codes."""
     corner = spice.corner_named(corner_name)
     dcode, gcode = prepare(folder, corner_name)
     for name in ("front_op.raw", "front_show.txt"):
         (Path(folder) / name).unlink(missing_ok=True)
-    log = spice.run(deck_text("front_op.sp", corner), folder, "front_op")
+    log = spice.run(deck_text(f"{deck}.sp", corner), folder, deck)
     current = spice.measured(log, "supply_current")
-    flat, nodes, show = operating_point(folder, library_paths(folder), "front_op.sp")
+    flat, nodes, show = operating_point(folder, library_paths(folder), f"{deck}.sp")
     return corner, flat, devices(flat, nodes, show), dict(dcode=dcode, gcode=gcode, supply_current=current)
 
 
@@ -442,7 +443,21 @@ def headroom(folder):
                   margin_mv=(row["vds"] - row["vdssat"]) * 1e3, ids_ua=row["ids"] * 1e6)
              for row in rows if row["saturated"] and row["ids"] >= OFF_DENSITY * row["fins"]
              and row["cell"] in ("dcell", "dload", "bias", "sumnode")]
-    return dict(corner=HEADROOM_CORNER, **found, least=table, devices=sorted(every, key=lambda r: r["margin_mv"]))
+    _, _, cell_rows, cell_found = run_front(HEADROOM_CORNER, Path(folder) / f"dcell_{HEADROOM_CORNER}", "dcell_op")
+    alone = least_margins([row for row in cell_rows if row["path"] == "xdut"])["dcell"]
+    vcm = dict(front_v=volts(front_nodes(folder), "vcm"),
+               dcell_bench_v=volts(front_nodes(folder, "dcell"), "vcm"))
+    return dict(corner=HEADROOM_CORNER, **found, least=table,
+                dcell_bench=dict(device=alone["name"], role=alone["role"], margin_mv=alone["margin"] * 1e3,
+                                 vds_mv=alone["vds"] * 1e3, vdssat_mv=alone["vdssat"] * 1e3, **vcm),
+                devices=sorted(every, key=lambda r: r["margin_mv"]))
+
+
+def front_nodes(folder, deck="front"):
+    try:
+        return slicer_trim.raw_solutions(Path(folder) / f"{deck}_{HEADROOM_CORNER}" / "front_op.raw")[-1]
+    except slicer_trim.TrimError as error:
+        raise NoteError(str(error)) from None
 
 
 def signoff_taps(run=SIGNOFF_RUN, corner=HEADROOM_CORNER):
@@ -547,6 +562,8 @@ def main(argv=None):
     Path(args.out).write_text(json.dumps(found, indent=1) + "\n")
     for row in found["headroom"]["least"]:
         print(f"{row['block']}: {row['device']} ({row['role']}) {row['margin_mv']:.1f} mV")
+    alone = found["headroom"]["dcell_bench"]
+    print(f"dcell alone: {alone['device']} ({alone['role']}) {alone['margin_mv']:.1f} mV")
     for row in found["loops"]:
         print(f"{row['loop']} {row['corner']}: {row['unity_hz']} Hz, {row['phase_margin_deg']} deg")
     return 0

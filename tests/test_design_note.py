@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -168,3 +169,67 @@ def test_flatten_names_nodes_as_ngspice_does(tmp_path):
     names = {fields[0]: fields[1:4] for _cell, path, kind, fields in flat if kind == "n"}
     assert names["nlpa"] == ("in", "xf.xd1.vcm", "xf.xd1.s1")
     assert names["nlpb"] == ("xf.xd1.s1", "xf.xd1.vcm", "vdd")
+
+
+def test_every_transistor_of_the_cells_has_a_role():
+    netlists = Path(__file__).resolve().parents[1] / "build" / "netlist"
+    paths = [spice.leaf_subckt(netlists / f"{cell}.spice") for cell in note.CELLS]
+    cells = note.read_library(paths)
+    assert set(note.CELLS) <= set(cells)
+    for cell in note.CELLS:
+        for device in cells[cell][1]:
+            note.role(cell, device[0])
+
+
+SHOW = """ bsimcmg_va: A simulator independent device loaded with OSDI
+     device            n.xf.xd1.ngm0p        n.xf.xd1.nln2pa
+      model                 nmos_slvt               pmos_lvt
+        ids                  3.0e-04               -4.0e-04
+     vdssat                     0.10                   0.13
+         gm                  4.0e-03                3.0e-03
+{caps}
+"""
+
+
+def write_point(folder, raw_text, drain_p, n2p):
+    caps = "\n".join(f"{name:>11} {1e-16:>24} {2e-16:>22}" for name in
+                     ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css"))
+    (folder / "front_show.txt").write_text(SHOW.format(caps=caps))
+    (folder / "front_op.raw").write_text(raw_text(
+        ["v(v-sweep)", "v(xf.xd1.n1n)", "v(xf.xd1.sgm0p)", "v(xf.xd1.n2p)", "v(xf.xd1.ln2p_s1)", "v(vdd)"],
+        [[0, drain_p, 0.12, n2p, 0.64, 0.665]]))
+    library = folder / "cells.sp"
+    library.write_text(".subckt dcell n1n inp n2p vdd vss\n"
+                       "Ngm0p n1n inp sgm0p vss nmos_slvt l=20n nfin=10 nf=8\n"
+                       "Nln2pa n2p vcmfbn2 ln2p_s1 vdd pmos_lvt l=20n nfin=12 nf=46\n"
+                       ".ends\n.subckt ffe a b c vdd\nxd1 a b c vdd 0 dcell\n.ends\n")
+    (folder / "deck.sp").write_text("title\nxf xf.xd1.n1n in xf.xd1.n2p vdd ffe\n")
+    return library
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_from_an_operating_point(tmp_path, raw_text, order):
+    # the pair keeps 0.40 - 0.12 - 0.10 and the PMOS stack's drain gate 0.64 - 0.50 - 0.13
+    library = write_point(tmp_path, raw_text, 0.40, 0.50)
+    flat, nodes, show = note.operating_point(tmp_path, [library], "deck.sp")
+    rows = note.devices(flat, nodes, show)[::order]
+    margins = {row["name"]: row["vds"] - row["vdssat"] for row in rows}
+    assert margins["ngm0p"] == pytest.approx(0.18)
+    assert margins["nln2pa"] == pytest.approx(0.01)
+    assert note.least_margins(rows)["dcell"]["name"] == "nln2pa"
+    assert all(row["ids"] > 0 for row in rows)
+
+
+def test_a_missing_node_fails(tmp_path, raw_text):
+    library = write_point(tmp_path, raw_text, 0.40, 0.50)
+    (tmp_path / "front_op.raw").write_text(raw_text(["v(v-sweep)", "v(vdd)"], [[0, 0.665]]))
+    flat, nodes, show = note.operating_point(tmp_path, [library], "deck.sp")
+    with pytest.raises(note.NoteError, match="no voltage"):
+        note.devices(flat, nodes, show)
+
+
+def test_a_missing_show_fails(tmp_path, raw_text):
+    library = write_point(tmp_path, raw_text, 0.40, 0.50)
+    (tmp_path / "front_show.txt").unlink()
+    with pytest.raises(ValueError):
+        note.operating_point(tmp_path, [library], "deck.sp")

@@ -164,7 +164,8 @@ Open in this release, each in `signoff/pending` with its reason:
   is met without it, carried by the saturated tap supply and loads.
 - At X3 no gcode brings the delay cell within 1 dB of tt's gain; gcode 0 gives -1.55 dB.
 - The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
-  saturation-margin row covers the taps and the summing node.
+  saturation-margin row covers the taps and the summing node. `doc/design_note.rst` gives the
+  headroom of every block at ss_hot.
 - No bench steps a tap weight while the lane carries signal.
 
 `make margins` on commit 3246045 (`doc/margins.rst`, `doc/img/margins.png`) ran every margin at
@@ -218,7 +219,9 @@ dcode and gcode at each corner, and again with the layout's contact fringe, writ
 `make margins` (every margin at wire scale 1 and 2, written to `doc/margins.rst` and
 `doc/img/margins.png`), `make deser-stimulus` (the PWL cards of `benches/deser.sp`),
 `make budget` (loss, ripple and offset allotted over the link beside what the blocks measure),
-`make lane-standins` and `make plots`.
+`make design-note` (the operating points, margins, node capacitances and common-mode loop gains
+of `doc/design_note.rst`, written to `data/design_note.json`), `make lane-standins` and
+`make plots`.
 
 Tools the project needs, as installed on the machine: ngspice 45 with the OSDI BSIM-CMG model
 of the PDK, xschem, Verilator 5, Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3.11
@@ -235,7 +238,7 @@ and `signoff`. The Python packages are in `requirements.txt`.
 | `rtl/` | the logic, SystemVerilog, one block a file |
 | `model/` | the real-number model and its closed-loop harness; `model/params/` holds the measured parameter sets, and `model/params/channels/` the tt set on channels of other loss, each with its generator |
 | `loctapline/` | benches, channel model, model measurement and loop, measurements, budget and plots (Python) |
-| `data/` | recorded delay-cell codes and trained weights with the target level the logic set, with their generators |
+| `data/` | recorded delay-cell codes, trained weights with the target level the logic set, and the design note's operating points and loop gains, with their generators |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | interfaces, training, model, design review, design notes, plots |
+| `doc/` | interfaces, training, model, design review, design notes, the design note on headroom, sizing and common-mode feedback, plots |
 | `tests/` | tests of the logic and of the measurement code; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
