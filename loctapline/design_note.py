@@ -2,7 +2,6 @@
 front, for the design note."""
 
 import argparse
-import cmath
 import json
 import math
 import re
