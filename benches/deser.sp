@@ -79,7 +79,10 @@ cck625 ck625 0 0.5f
 * The dividers have no reset, so they start from a defined state.
 .nodeset v(xdut.div1_s_x)=0 v(xdut.div2_s_x)=0 v(xdut.div3_s_x)=0
 
-.options noinit
+* The lane's solver settings: KLU, looser abstol and vntol, and reltol at ngspice's default
+* rather than the header's 1e-4. They take a quarter off the run and move the launch delays
+* by 0.01 ps.
+.options noinit klu reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
 save v(vdd) v(d_even_src) v(d_odd_src) v(e_even_src) v(ck1g25) v(ck625) v(data0) v(data1)
 + v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(error0) v(error1) v(error2) v(error3)

@@ -119,7 +119,7 @@ def test_no_seeds_fails():
 def test_each_seed_runs_in_its_own_folder(tmp_path, monkeypatch):
     calls = []
 
-    def train_on(setup, folder, words=40000, seed=1):
+    def train_on(setup, folder, words=40000, seed=1, track=True):
         calls.append((Path(folder), seed))
         return seed_run(seed, 0.05).training
 
@@ -134,8 +134,60 @@ def test_each_seed_runs_in_its_own_folder(tmp_path, monkeypatch):
     assert sorted(calls) == [(tmp_path / f"seed{seed}", seed) for seed in model.SEEDS]
 
 
+def trace_rows(state=loop.DATA_STATE):
+    trace = {"word": np.arange(6000), "state": np.full(6000, state), "level": np.full(6000, 24),
+             "prbs_errors": np.zeros(6000)}
+    for name, code in CODES.items():
+        if name.startswith("weight") or name in model.TRIM_NAMES:
+            trace[name.replace("weight", "w")] = np.full(6000, code)
+    return trace
+
+
+def fake_loop(calls, log=""):
+    def run_loop(binary, params_file, folder, dcode, gcode, step, words, seed, dlev, track):
+        calls.append(track)
+        return trace_rows(), START, log
+    return run_loop
+
+
+def setup_of():
+    return model.Harness(Path("binary"), {}, Path("params.txt"), 15, 4, None, 0.035)
+
+
+def test_training_runs_the_tracking_twin_by_default(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "run_loop", fake_loop(calls))
+    training = model.train_on(setup_of(), tmp_path)
+    assert calls == [False, True]
+    assert training.tracking is not None and training.settle is not None
+
+
+def test_training_without_tracking_runs_once_and_has_no_settle(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "run_loop", fake_loop(calls))
+    training = model.train_on(setup_of(), tmp_path, track=False)
+    assert calls == [False]
+    assert training.tracking is None and training.settle is None
+    assert training.codes["weight2"] == 15 and training.codes["dlev"] == 24
+
+
+def test_the_lane_comparison_trains_without_tracking(tmp_path, monkeypatch):
+    tracks = []
+
+    def run_seed(setup, folder, seed, track=True):
+        tracks.append(track)
+        return seed_run(seed, 0.05 + seed * 1e-3)
+
+    monkeypatch.setattr(model, "harness", lambda corner, folder, params_file=None: None)
+    monkeypatch.setattr(model, "run_seed", run_seed)
+    monkeypatch.setattr(model, "prbs_eye", lambda training, folder, ui_count, name: (eye_of(0.05), START, None))
+    found = model.lane_comparison(None, tmp_path)
+    assert tracks == [False] * len(model.SEEDS)
+    assert found["seed"] == 1 and "settled" not in found
+
+
 def test_a_seed_that_stops_is_kept_as_its_error(tmp_path, monkeypatch):
-    def run_seed(setup, folder, seed):
+    def run_seed(setup, folder, seed, track=True):
         if seed == 5:
             raise loop.ModelError("loop_top failed (exit 1)")
         return seed_run(seed, 0.05 + seed * 1e-3)
@@ -193,7 +245,7 @@ def test_seed_figures_name_each_seed_and_skip_a_stopped_one():
 
 
 def test_bench_reports_a_failed_seed_as_unsettled(tmp_path, monkeypatch, capsys):
-    def run_seed(setup, folder, seed):
+    def run_seed(setup, folder, seed, track=True):
         return seed_run(seed, 0.06 if seed == 8 else 0.05,
                         state=15 if seed == 8 else loop.DATA_STATE)
 
@@ -219,7 +271,7 @@ def test_bench_reports_a_failed_seed_as_unsettled(tmp_path, monkeypatch, capsys)
 def test_lane_takes_the_codes_of_the_worst_seed(tmp_path, monkeypatch, heights, worst):
     measured = []
 
-    def run_seed(setup, folder, seed):
+    def run_seed(setup, folder, seed, track=True):
         codes = dict(CODES, weight2=10 + seed)
         return seed_run(seed, heights[seed - 1] * 1e-3, codes=codes)
 
@@ -240,7 +292,7 @@ def test_lane_takes_the_codes_of_the_worst_seed(tmp_path, monkeypatch, heights, 
 
 
 def test_lane_takes_the_codes_of_a_failed_seed(tmp_path, monkeypatch):
-    def run_seed(setup, folder, seed):
+    def run_seed(setup, folder, seed, track=True):
         codes = dict(CODES, weight2=10 + seed)
         return seed_run(seed, 0.05 if seed == 2 else 0.04, codes=codes,
                         assertion_errors=3 if seed == 2 else 0)

@@ -20,6 +20,7 @@ TX_SWING = 0.3            # V a side into the line, 600 mVppd differential into 
 TX_COMMON = 0.35
 IDLE_UI = model.IDLE_UI
 PULSE_WINDOW = 1.8e-9
+POLARITY_WINDOW = 1.2e-9  # every tap's peak lies 0.5 to 0.7 ns after the launch
 LANE_UI = model.LANE_UI   # bits simulated, the run the model's eye is measured on
 FIRST_BIT = model.FIRST_BIT
 MIN_COMPARED = 127
@@ -172,7 +173,10 @@ def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs,
     # A 2 ps largest step, against 1 ps, takes 65 % of the CPU time at tt and moves the eye
     # by 0.1 mV and 0.002 UI and the energy by 0.003 % (design notes); at 4 ps the T line's
     # node stalls the step.
-    lines.append(".options method=gear klu abstol=1e-10 vntol=1e-5 rshunt=1e9")
+    # reltol is relaxed here from the header's 1e-4 to ngspice's default of 1e-3. The 2 ps
+    # largest step already holds the truncation error on 15 ps edges, so the tighter value
+    # costs a third of the CPU time and moves the eye by under 0.05 mV (doc/ci_cost.rst).
+    lines.append(".options method=gear klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9")
     lines.append(".control")
     lines.append(f"tran {STEP:.0e} {t_stop:.4e} 0 {STEP:.0e}")
     lines.append("set wr_singlescale")
@@ -194,8 +198,8 @@ def complete(result, t_stop):
 
 def pulse_responses(corner, codes, folder, standins):
     """Slicer-input response to one 300 mV bit, for each tap alone at full scale."""
-    symbols = [1] + [0] * int(PULSE_WINDOW / UI)
-    t_stop = IDLE_UI * UI + PULSE_WINDOW
+    symbols = [1] + [0] * int(POLARITY_WINDOW / UI)
+    t_stop = IDLE_UI * UI + POLARITY_WINDOW
     cases = [[0] * TAPS] + [[FULL_SCALE if tap == index else 0 for tap in range(TAPS)]
                             for index in range(TAPS)]
 
@@ -358,7 +362,6 @@ def main(argv=None):
         figures[name] = codes[name]
     figures["dlev"] = comparison["codes"]["dlev"]
     figures["model_seed"] = comparison["seed"]
-    figures["model_settled"] = int(comparison["settled"])
     figures["model_final_state"] = comparison["codes"]["state"]
     figures["model_eye_height_mv"] = 1e3 * comparison["eye_height_v"]
 

@@ -176,18 +176,24 @@ def harness(corner, folder, params_file=None, dlev=None):
     return Harness(binary, params, Path(params_file), dcode, gcode, dlev, supply_step(corner))
 
 
-def train_on(setup, folder, words=40000, seed=1):
+def train_on(setup, folder, words=40000, seed=1, track=True):
     """Train the logic on the built harness with one noise seed, and again with LMS left
-    running in DATA for the settle time."""
+    running in DATA for the settle time. With track false the second run is left out, and
+    the training carries no settle time."""
     runs = {}
-    for name, track in (("loop", False), ("track", True)):
+    for name, tracking_run in (("loop", False), ("track", True)):
+        if tracking_run and not track:
+            continue
         runs[name] = loop.run_loop(setup.binary, setup.params_file, Path(folder) / name,
                                    setup.dcode, setup.gcode, setup.supply_step_v, words=words,
-                                   seed=seed, dlev=setup.dlev, track=track)
+                                   seed=seed, dlev=setup.dlev, track=tracking_run)
     trace, start, log = runs["loop"]
-    tracking = runs["track"][0]
     codes = loop.trained_codes(trace)
     codes.update(dcode=setup.dcode, gcode=setup.gcode, dlev=int(trace["level"][-1]))
+    if not track:
+        return Training(setup.binary, setup.params, setup.params_file, trace, None, codes, start,
+                        loop.assertion_errors(log), setup.supply_step_v)
+    tracking = runs["track"][0]
     return Training(setup.binary, setup.params, setup.params_file, trace,
                     loop.settle(trace, tracking), codes, start,
                     loop.assertion_errors(log) + loop.assertion_errors(runs["track"][2]),
@@ -238,19 +244,19 @@ class SeedRun(NamedTuple):
     start: loop.StartUp
 
 
-def run_seed(setup, folder, seed):
+def run_seed(setup, folder, seed, track=True):
     """Train with one noise seed in its own folder and measure the frozen eye, noise off."""
     seed_folder = Path(folder) / f"seed{seed}"
-    training = train_on(setup, seed_folder, seed=seed)
+    training = train_on(setup, seed_folder, seed=seed, track=track)
     result, start, _ = prbs_eye(training, seed_folder / "open", EYE_UI, "prbs")
     return SeedRun(seed, training, result, start)
 
 
-def run_seeds(setup, folder, seeds=SEEDS, workers=SEED_WORKERS):
+def run_seeds(setup, folder, seeds=SEEDS, workers=SEED_WORKERS, track=True):
     """Every seed's run by seed, or the error that stopped it."""
     def one(seed):
         try:
-            return run_seed(setup, folder, seed)
+            return run_seed(setup, folder, seed, track)
         except (loop.ModelError, rtl.LogicError, OSError, ValueError) as error:
             return error
 
@@ -330,14 +336,16 @@ def lane_comparison(corner, folder, params_file=None):
     eye of the worst seed is then measured as the lane bench measures its own, noise off, so the
     two heights can be compared.
     """
+    # The choice of seed takes the frozen eyes and final states alone, so the tracking runs,
+    # which only time the settling that the model bench judges, are left out here.
     folder = Path(folder)
     setup = harness(corner, folder, params_file)
-    runs = run_seeds(setup, folder)
+    runs = run_seeds(setup, folder, track=False)
     seed, _, _ = worst_seed(runs)
     training = runs[seed].training
     result, start, _ = prbs_eye(training, folder / f"seed{seed}" / "open", LANE_UI, "lane_run")
     centre = start.cursor_delay_s + result.best_phase_s
-    return {"seed": seed, "codes": training.codes, "settled": training.settle.settled,
+    return {"seed": seed, "codes": training.codes,
             "eye_height_v": result.height_v, "eye_centre_s": centre,
             "clock_path_s": start.clock_path_s,
             "bench_clock_delay_s": centre - start.clock_path_s}
