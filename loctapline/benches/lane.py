@@ -175,7 +175,7 @@ def bench_deck(corner, codes, symbols, t_stop, clock_delay, with_delay, outputs,
     # node stalls the step.
     # reltol is relaxed here from the header's 1e-4 to ngspice's default of 1e-3. The 2 ps
     # largest step already holds the truncation error on 15 ps edges, so the tighter value
-    # costs a third of the CPU time and moves the eye by under 0.05 mV (doc/ci_cost.rst).
+    # costs a third of the CPU time and moves the eye by 0.05 mV at most (doc/ci_cost.rst).
     lines.append(".options method=gear klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9")
     lines.append(".control")
     lines.append(f"tran {STEP:.0e} {t_stop:.4e} 0 {STEP:.0e}")
