@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/loctapline.toml
 
-.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins crossings crossing-codes trained-weights deser-stimulus clean
+.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins spacing crossings crossing-codes trained-weights deser-stimulus clean
 
 all: netlist
 
@@ -71,6 +71,12 @@ deser-stimulus: setup
 margins: setup netlist
 	$(PYTHON) -m loctapline.margins $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN)); status=$$?; \
 		$(PYTHON) -m loctapline.plots.margins && exit $$status
+
+# the tap-spacing study on the model at tt and the slow corners, into data/tap_spacing.json
+# and doc/img/tap_spacing.png, about 15 minutes on two cores
+spacing: setup
+	$(PYTHON) -m loctapline.spacing
+	$(PYTHON) -m loctapline.plots.spacing
 
 # each block's shortest bench at the locked corners and the crossings X1 to X4, into
 # doc/crossings.rst; CROSSINGS_RUNS=DIR keeps the runs outside the tree, and
