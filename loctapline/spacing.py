@@ -29,15 +29,17 @@ AGREEMENT_PS = 0.1                                   # fitted cell against its t
 NOMINAL = "nominal"
 VARIANTS = [
     ("delay_minus10", "delay", -0.10, True, True),
+    ("delay_minus7", "delay", -0.075, False, True),
     ("delay_minus5", "delay", -0.05, False, True),
     ("delay_minus2", "delay", -0.02, False, True),
     ("delay_plus2", "delay", 0.02, False, True),
     ("delay_plus5", "delay", 0.05, False, True),
+    ("delay_plus7", "delay", 0.075, False, True),
     ("delay_plus10", "delay", 0.10, True, True),
     ("ripple_peaked", "ripple", RIPPLE_PS, True, True),
     ("ripple_drooped", "ripple", -RIPPLE_PS, True, True),
-    ("t_spaced_one_cell", "delay", 1.0, False, False),
-    ("t_spaced_two_cells", "two_cells", None, False, False),
+    ("t_spaced_one_cell", "delay", 1.0, True, False),
+    ("t_spaced_two_cells", "two_cells", None, True, False),
 ]
 SPACINGS = {NOMINAL: 1, "t_spaced_one_cell": 1, "t_spaced_two_cells": 2}   # cells ahead of each tap
 WEIGHT_MAX = 31
