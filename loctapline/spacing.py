@@ -11,6 +11,7 @@ from scipy.optimize import brentq, linprog
 
 from loctapline import rtl, spice
 from loctapline.benches import model as model_bench
+from loctapline.measure import eye, prbs
 from loctapline.measure.group_delay import delay_at, group_delay, ripple
 from loctapline.model import chain, fits, loop, params
 
@@ -44,7 +45,7 @@ VARIANTS = [
 SPACINGS = {NOMINAL: 1, "t_spaced_one_cell": 1, "t_spaced_two_cells": 2}   # cells ahead of each tap
 WEIGHT_MAX = 31
 CURSOR_TAP = 2
-SEARCH_PHASES = 8                                    # samples either side of the cursor instant
+SEARCH_PHASES = 8                                    # half a UI of samples
 
 class SpacingError(RuntimeError):
     pass
@@ -192,9 +193,11 @@ def pulse_eye(values, pulses, codes, instant, samples_per_ui):
     return 2 * (response[cursor] - np.sum(np.abs(np.delete(response, cursor))))
 
 
-def best_codes(values, pulses, budget):
-    """Codes of the largest pulse eye within SEARCH_PHASES samples of the cursor tap's peak,
-    each within +-31 and their magnitudes summing to budget at most.
+def best_codes(values, pulses, budget, anywhere=True):
+    """Codes of the largest pulse eye at any instant from half a UI before tap 0's peak to
+    half a UI after tap 4's, so that any tap can carry the cursor (or, without anywhere,
+    within half a UI of tap 2's peak, where the logic trains the cursor), each code within
+    +-31 and their magnitudes summing to budget at most.
 
     The eye grows with every weight, so the sum of the magnitudes (the tap current that the
     summing node carries) is held to that of the trained codes to compare like with like. A
@@ -203,8 +206,11 @@ def best_codes(values, pulses, budget):
     """
     samples_per_ui = int(round(model_bench.UI / values["sample_s"]))
     peak = int(np.argmax(pulses[CURSOR_TAP]))
+    first = int(np.argmax(pulses[0] if anywhere else pulses[CURSOR_TAP])) - SEARCH_PHASES
+    last = int(np.argmax(pulses[-1] if anywhere else pulses[CURSOR_TAP])) + SEARCH_PHASES
+    first, last = max(first, 0), min(last, pulses.shape[1] - 1)
     best = None
-    for instant in range(peak - SEARCH_PHASES, peak + SEARCH_PHASES + 1):
+    for instant in range(first, last + 1):
         cursor, samples = cursor_samples(pulses, instant, samples_per_ui)
         unit = samples / WEIGHT_MAX
         others = np.delete(unit, cursor, axis=1).T
@@ -228,7 +234,7 @@ def best_codes(values, pulses, budget):
         if best is None or height > best[0]:
             best = (height, codes, instant - peak)
     return {"pulse_eye_mv": best[0] * 1e3, "weights": [int(code) for code in best[1]],
-            "phase_samples": best[2]}
+            "offset_samples": best[2]}
 
 
 def walk(values, pulses, codes, instant, samples_per_ui, budget):
@@ -303,10 +309,23 @@ def training_of(binary, params_file, values, codes):
     return model_bench.Training(binary, values, Path(params_file), None, None, codes, None, 0, 0.0)
 
 
-def eye_at(binary, params_file, values, codes, folder, name):
-    """Eye of the model at fixed codes, noise off, as the model bench measures it."""
-    result, _, _ = model_bench.prbs_eye(training_of(binary, params_file, values, codes), folder,
-                                        model_bench.EYE_UI, name)
+def eye_at(binary, params_file, values, codes, folder, name, shift_ui=0):
+    """Eye of the model at fixed codes, noise off, as the model bench measures it.
+
+    shift_ui moves the sampling instants by whole UI from the model's cursor instant, for
+    codes whose cursor is carried by another tap than tap 2.
+    """
+    if shift_ui == 0:
+        result, _, _ = model_bench.prbs_eye(training_of(binary, params_file, values, codes), folder,
+                                            model_bench.EYE_UI, name)
+    else:
+        t, v, start = loop.run_open(binary, params_file, folder, codes, model_bench.EYE_UI, name)
+        t_first = model_bench.IDLE_UI * model_bench.UI + start.cursor_delay_s + shift_ui * model_bench.UI
+        last_bit = int((t[-1] - t_first) / model_bench.UI) - 2
+        sent = prbs.prbs7(last_bit + 1)
+        first = model_bench.FIRST_BIT
+        result = eye.eye_metrics(t, v, sent[first:last_bit], t_first + first * model_bench.UI,
+                                 model_bench.UI)
     return {"eye_height_mv": result.height_v * 1e3, "eye_width_ui": result.width_ui}
 
 
@@ -395,11 +414,15 @@ def run_corner(name, folder, binaries, seeds, workers):
     trims = {name: held["codes"][name] for name in model_bench.TRIM_NAMES}
     for variant, cells_a_tap in SPACINGS.items():
         binary, path, values, _, _ = cases[variant]
-        best = best_codes(values, tap_pulses(values, cells_a_tap), budget)
-        codes = dict(trims, **{f"weight{k}": code for k, code in enumerate(best["weights"])})
-        best.update(eye_at(binary, path, values, codes, folder / variant / "best", "prbs"))
-        best["budget"] = budget
-        result[variant]["best"] = best
+        pulses = tap_pulses(values, cells_a_tap)
+        for key, anywhere in (("best", True), ("best_cursor_tap2", False)):
+            best = best_codes(values, pulses, budget, anywhere)
+            codes = dict(trims, **{f"weight{k}": code for k, code in enumerate(best["weights"])})
+            best["shift_ui"] = int(round(best["offset_samples"] * values["sample_s"] / model_bench.UI))
+            best.update(eye_at(binary, path, values, codes, folder / variant / key, "prbs",
+                               best["shift_ui"]))
+            best["budget"] = budget
+            result[variant][key] = best
     nominal_pulses = tap_pulses(nominal, 1)
     samples_per_ui = int(round(model_bench.UI / nominal["sample_s"]))
     peak = int(np.argmax(nominal_pulses[CURSOR_TAP]))

@@ -92,16 +92,33 @@ def test_pulse_eye_of_a_known_pulse():
         15 / 31 * 2 * (0.1 - 0.02))
 
 
-def test_best_codes_cancel_a_post_cursor_within_the_budget():
+def test_best_codes_may_put_the_cursor_on_an_earlier_tap():
     pulses = np.zeros((5, 200))
     pulses[2, 80], pulses[2, 96] = 0.1, 0.04
-    pulses[4, 96] = 0.1                           # tap 4 one UI later, without a tail
+    pulses[0, 64] = 0.12                          # tap 0 alone is a cleaner pulse one UI earlier
+    pulses[4, 96] = 0.01
     best = spacing.best_codes(linear_values(), pulses, 30)
-    assert best["phase_samples"] == 0
+    assert best["offset_samples"] == -16
+    assert best["weights"] == [30, 0, 0, 0, 0]
+    held = spacing.best_codes(linear_values(), pulses, 30, anywhere=False)
+    assert abs(held["offset_samples"]) <= spacing.SEARCH_PHASES and held["weights"][2] > 0
+
+
+def test_best_codes_beat_every_tap_alone_within_the_budget():
+    pulses = np.zeros((5, 200))
+    pulses[2, 80], pulses[2, 96] = 0.1, 0.04
+    pulses[4, 80], pulses[4, 96] = -0.09, 0.1     # tap 4 alone is nearly closed by its pre-cursor
+    values = linear_values()
+    best = spacing.best_codes(values, pulses, 30)
     assert sum(abs(code) for code in best["weights"]) <= 30
-    assert best["weights"][2] in (21, 22) and best["weights"][4] in (-8, -9)
-    alone = spacing.pulse_eye(linear_values(), pulses, [0, 0, 30, 0, 0], 80, 16)
-    assert best["pulse_eye_mv"] > 1e3 * alone
+    instant = 80 + best["offset_samples"]
+    assert 1e3 * spacing.pulse_eye(values, pulses, best["weights"], instant, 16) == pytest.approx(
+        best["pulse_eye_mv"])
+    for tap in range(5):
+        alone = [30 if k == tap else 0 for k in range(5)]
+        heights = [spacing.pulse_eye(values, pulses, alone, at, 16) for at in range(60, 130)]
+        assert best["pulse_eye_mv"] > 1e3 * max(heights)
+    assert best["offset_samples"] == 0 and best["weights"] == [0, 0, 21, 0, -9]
 
 
 # SEEDS
