@@ -13,8 +13,11 @@ from loctapline import spacing, spice
 DELAYS = [("delay_minus10", -10), ("delay_minus7", -7.5), ("delay_minus5", -5), ("delay_minus2", -2),
           (spacing.NOMINAL, 0), ("delay_plus2", 2), ("delay_plus5", 5), ("delay_plus7", 7.5),
           ("delay_plus10", 10)]
-LINES = [(spacing.NOMINAL, "T/2, 4 cells"), ("t_spaced_two_cells", "T, 8 cells"),
-         ("t_spaced_one_cell", "T, 4 cells of 100 ps")]
+BARS = [("trained T/2", lambda entries: entries[spacing.NOMINAL]["held"]),
+        ("best T/2, cursor tap 2", lambda entries: entries[spacing.NOMINAL]["best_cursor_tap2"]),
+        ("best T, cursor tap 2", lambda entries: entries["t_spaced_two_cells"]["best_cursor_tap2"]),
+        ("best T/2, any cursor", lambda entries: entries[spacing.NOMINAL]["best"]),
+        ("best T, any cursor", lambda entries: entries["t_spaced_two_cells"]["best"])]
 
 
 def held_series(results, corner):
@@ -28,23 +31,27 @@ def plot(source, target):
     corners = [corner for corner in spacing.CORNERS if corner in results]
     if not corners:
         raise ValueError(f"{source} holds no corner")
-    figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.0), dpi=80)
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=80)
 
     for corner in corners:
         changes, heights = zip(*held_series(results, corner))
         axes[0].plot(changes, heights, marker="o", label=corner)
-    axes[0].set_xlabel("delay of every cell (%)")
+    axes[0].set_xlabel("delay of every cell against its own (%)")
     axes[0].set_ylabel("eye height at trained codes (mVppd)", fontsize=8)
     axes[0].legend(fontsize=7)
 
-    width = 0.8 / len(LINES)
-    for index, (name, label) in enumerate(LINES):
-        heights = [results[corner][name]["best"]["eye_height_mv"] for corner in corners]
-        axes[1].bar([k + (index - 1) * width for k in range(len(corners))], heights, width, label=label)
+    width = 0.85 / len(BARS)
+    tallest = 0.0
+    for index, (label, pick) in enumerate(BARS):
+        heights = [pick(results[corner])["eye_height_mv"] for corner in corners]
+        places = [k + (index - (len(BARS) - 1) / 2) * width for k in range(len(corners))]
+        axes[1].bar(places, heights, width, label=label)
+        tallest = max(tallest, *heights)
+    axes[1].set_ylim(0, 1.45 * tallest)
     axes[1].set_xticks(range(len(corners)))
     axes[1].set_xticklabels(corners)
-    axes[1].set_ylabel("eye height at best codes (mVppd)", fontsize=8)
-    axes[1].legend(fontsize=7)
+    axes[1].set_ylabel("eye height (mVppd)", fontsize=8)
+    axes[1].legend(fontsize=6, ncol=2, loc="upper left")
 
     figure.suptitle("Tap spacing on the model, noise off", fontsize=9)
     figure.text(0.01, 0.01, f"model, {table['generator']} at commit {table['commit']}; "
