@@ -73,7 +73,7 @@ margins: setup netlist
 		$(PYTHON) -m loctapline.plots.margins && exit $$status
 
 # the tap-spacing study on the model at tt and the slow corners, into data/tap_spacing.json
-# and doc/img/tap_spacing.png, about 15 minutes on two cores
+# and doc/img/tap_spacing.png, about 20 minutes on two cores
 spacing: setup
 	$(PYTHON) -m loctapline.spacing
 	$(PYTHON) -m loctapline.plots.spacing

@@ -7,9 +7,10 @@ two taps on either side. Here we weigh that spacing against taps a whole UI apar
 project's channel, and we give what the cell's delay error, its group-delay ripple and the step
 of the delay code cost in eye.
 
-Every figure in this section comes from the real-number model, in the run ``make spacing``
-(``python3 -m loctapline.spacing``) on commit 3199c25, which wrote ``data/tap_spacing.json``.
-``python3 -m loctapline.plots.spacing`` draws the figure from that file.
+Every figure in this section comes from the real-number model, in the run
+``python3 -m loctapline.spacing`` (the first step of ``make spacing``) on commit 3199c25, which
+wrote ``data/tap_spacing.json`` in 18 minutes on two cores. ``python3 -m loctapline.plots.spacing``
+draws the figure from that file.
 
 How the study runs
 ------------------
