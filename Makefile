@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/loctapline.toml
 
-.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins crossings crossing-codes trained-weights deser-stimulus clean
+.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins crossings crossing-codes trained-weights deser-stimulus deser-timing flow clean
 
 all: netlist
 
@@ -65,6 +65,15 @@ trained-weights: setup
 
 deser-stimulus: setup
 	$(PYTHON) -m loctapline.benches.deser_stimulus
+
+# the deserialiser's launch window and ck625 offset at every locked corner, for the flow's SDC
+deser-timing: setup netlist
+	$(PYTHON) -m loctapline.deser_timing
+
+# the logic through the kit's OpenROAD flow in build/runs/flow, and its picture
+flow: setup
+	$(PYTHON) -m loctapline.benches.flow --folder build/runs/flow
+	$(PYTHON) -m loctapline.plots.flow_layout build/runs/flow
 
 # every margin at wire scale 1 and 2, about an hour on 8 cores; doc/margins.rst records the run.
 # SIGNOFF_RUN=build/signoff/loctapline of a signoff run of the same commit lends its bench logs.
