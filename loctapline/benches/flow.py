@@ -199,14 +199,12 @@ def figures(work):
     report = read(paths["reports"] / "6_corners.rpt")
     setup = corner_slacks(report, "setup")
     hold = corner_slacks(report, "hold")
-    setup_corner, setup_worst = worst(setup)
-    hold_corner, hold_worst = worst(hold)
+    _, setup_worst = worst(setup)
+    _, hold_worst = worst(hold)
     found = {
         "route_violations": route_violations(read(paths["logs"] / "5_2_route.log")),
         "setup_slack_ns": setup_worst / 1000,
         "hold_slack_ns": hold_worst / 1000,
-        "setup_worst_corner": setup_corner,
-        "hold_worst_corner": hold_corner,
         "derate_pct": derate_pct(read(paths["results"] / "6_final.sdc")),
     }
     for corner in CORNERS:
@@ -220,8 +218,6 @@ def figures(work):
 
 
 def format_value(value):
-    if isinstance(value, str):
-        return value
     if isinstance(value, int):
         return f"{value}"
     return f"{value:.4g}"
@@ -240,8 +236,8 @@ def main(argv=None):
     folder = Path(args.folder) if args.folder else rtl.run_folder("flow")
     work = folder.resolve() / "orfs"
     values = constraints(deser_timing.load(args.timing))
-    lines = [f"{name} = {format_value(value)}" for name, value in values.items()]
-    lines.append(f"ck625_period_ps = {format_value(2 * values['ck1g25_period_ps'])}")
+    lines = [f"{name} = {value:.3f}" for name, value in values.items()]
+    lines.append(f"ck625_period_ps = {2 * values['ck1g25_period_ps']:.3f}")
     if not args.reports:
         wall, cpu = run_flow(work, values, args.cores)
         lines += [f"wall_s = {wall:.0f}", f"cpu_s = {cpu:.0f}", f"cores = {args.cores}"]
@@ -250,8 +246,12 @@ def main(argv=None):
         lines.append(f"{name} = {format_value(value)}")
     if not args.reports:
         command = " ".join(["python3 -m loctapline.benches.flow"] + list(argv or sys.argv[1:]))
+        try:
+            commit = commit_name()
+        except MarginError:
+            commit = "none (not a git checkout)"
         (folder / "run.json").write_text(json.dumps(
-            {"commit": commit_name(), "command": command, "cells": found["cells"],
+            {"commit": commit, "command": command, "cells": found["cells"],
              "core_area_um2": found["core_area_um2"]}, indent=1) + "\n")
     print("\n".join(lines))
     return 0
@@ -260,6 +260,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FlowError, deser_timing.TimingDataError, MarginError, OSError, KeyError) as error:
+    except (FlowError, deser_timing.TimingDataError, OSError, KeyError) as error:
         print(f"Error: flow: {error}", file=sys.stderr)
         sys.exit(1)

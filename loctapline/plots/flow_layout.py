@@ -16,18 +16,27 @@ from loctapline import spice
 from loctapline.benches import flow
 
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
-LAYERS = flow.FLOW_HOME / "platforms/asap7/KLayout/asap7.lyp"
-PIXELS = 900
-COLOURS = 96
+PIXELS = 700
+COLOURS = 48
 
-# klayout's own Python draws the layout; this one adds the caption
+# klayout's own Python draws the layout; this one adds the caption. Only the routing metals
+# are drawn, solid and half transparent, because the kit's hatched layers wash out at this scale.
 RENDER = """
 import sys
 import klayout.lay as lay
-gds, layers, png, pixels = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4])
+gds, png, pixels = sys.argv[1], sys.argv[2], int(sys.argv[3])
+metals = [(19, "#9a9a9a"), (20, "#3a7bd5"), (30, "#2ca02c"), (40, "#d62728"), (50, "#9467bd"),
+          (60, "#ff7f0e"), (70, "#8c564b")]
 view = lay.LayoutView()
 view.load_layout(gds, True)
-view.load_layer_props(layers)
+view.clear_layers()
+for layer, colour in metals:
+    node = lay.LayerPropertiesNode()
+    node.source = f"{layer}/0@1"
+    node.fill_color = node.frame_color = int(colour[1:], 16)
+    node.dither_pattern = 0
+    node.transparent = True
+    view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -38,8 +47,8 @@ view.save_image(png, pixels, pixels)
 
 
 def render(gds, target):
-    result = subprocess.run([PYTHON_EXE, "-c", RENDER, str(gds), str(LAYERS), str(target),
-                             str(PIXELS)], capture_output=True, text=True)
+    result = subprocess.run([PYTHON_EXE, "-c", RENDER, str(gds), str(target), str(PIXELS)],
+                            capture_output=True, text=True)
     if result.returncode != 0 or not Path(target).is_file():
         raise OSError(f"klayout could not draw {gds}: {result.stderr.strip()[-400:]}")
 
@@ -54,7 +63,7 @@ def plot(folder, target):
         raw = Path(scratch) / "layout.png"
         render(gds, raw)
         image = plt.imread(raw)
-    figure = plt.figure(figsize=(6.0, 6.4), dpi=100)
+    figure = plt.figure(figsize=(5.6, 6.0), dpi=100)
     axis = figure.add_axes([0.02, 0.07, 0.96, 0.88])
     axis.imshow(image)
     axis.set_axis_off()

@@ -217,11 +217,15 @@ dcode and gcode at each corner, and again with the layout's contact fringe, writ
 (the weights that the mismatch benches hold, written to `data/trained_weights.json`),
 `make margins` (every margin at wire scale 1 and 2, written to `doc/margins.rst` and
 `doc/img/margins.png`), `make deser-stimulus` (the PWL cards of `benches/deser.sp`),
+`make deser-timing` (the deserialiser's launch window and ck625 offset at every locked corner,
+written to `data/deser_timing.json`), `make flow` (the logic through the kit's OpenROAD flow,
+`doc/flow.rst`, `doc/img/flow_layout.png`),
 `make budget` (loss, ripple and offset allotted over the link beside what the blocks measure),
 `make lane-standins` and `make plots`.
 
 Tools the project needs, as installed on the machine: ngspice 45 with the OSDI BSIM-CMG model
-of the PDK, xschem, Verilator 5, Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3.11
+of the PDK, xschem, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts for asap7 in
+`$FLOW_HOME` (`/opt/orfs/flow`) with KLayout's Python module in `$PYTHON_EXE`, GNU make, Python 3.11
 and `signoff`. The Python packages are in `requirements.txt`.
 
 ## Layout of the repository
@@ -233,9 +237,10 @@ and `signoff`. The Python packages are in `requirements.txt`.
 | `spice/` | the levels above the leaves (`ffe.sp`, `rx_lane.sp`) and the behavioural stand-ins |
 | `benches/` | ngspice decks of the block benches, the model's block measurements and the mismatch benches, and the Verilator harness that runs the trim sequence for the slicer trim bench |
 | `rtl/` | the logic, SystemVerilog, one block a file |
+| `flow/` | the logic's design configuration, SDC and step scripts for the OpenROAD flow |
 | `model/` | the real-number model and its closed-loop harness; `model/params/` holds the measured parameter sets, and `model/params/channels/` the tt set on channels of other loss, each with its generator |
 | `loctapline/` | benches, channel model, model measurement and loop, measurements, budget and plots (Python) |
-| `data/` | recorded delay-cell codes and trained weights with the target level the logic set, with their generators |
+| `data/` | recorded delay-cell codes, trained weights with the target level the logic set, and the deserialiser's timing for the flow, with their generators |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | interfaces, training, model, design review, design notes, plots |
 | `tests/` | tests of the logic and of the measurement code; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
