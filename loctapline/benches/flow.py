@@ -3,6 +3,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -177,7 +178,10 @@ def read(path):
 def run_flow(work, values, cores=CORES):
     if not (FLOW_HOME / "Makefile").is_file():
         raise FlowError(f"the flow is not installed under {FLOW_HOME}")
-    work.mkdir(parents=True, exist_ok=True)
+
+    # make would take an earlier run's steps as done, so every run starts empty
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}"]
     started = time.monotonic()
