@@ -164,4 +164,11 @@ Fault
 optimistic. The signoff fault ``flow_derate_swapped`` expects the row ``flow_derate`` to
 fail.
 
-FAULT
+We applied the patch to a copy of commit 860374c and ran the flow bench there
+(``python3 -m loctapline.benches.flow --folder build/runs/flow``, 1,314 s of wall time on
+2 cores). The flow finished, and the run stopped at its last step, the run record,
+because the copy is not a git checkout; the bench of commit b264792, which records such a
+run without a commit, then read the same reports with ``--reports``. The written SDC
+carries ``set_timing_derate -early 1.0500`` and ``-late 0.9500``, so ``flow.derate_pct``
+is -5 and the row fails. The swap also hides timing: the slow corner's setup slack reads
+-1.214 ns against -1.517 ns with the right derates, while routing stays clean.
