@@ -736,39 +736,41 @@ model, and netlist (a count over the schematic netlist).
      - logic, 400 words from reset, met
    * - detailed-route violations of the logic (flow_violations)
      - 0
-     - not built at commit c54891b; the flow bench is being added
+     - 0 (14,706 cells, 45.7 % utilisation); flow bench in the sign-off run of commit 09eb4f1, slow and fast
      -
      -
      -
      -
-     - pending: the script taking the logic through the stock OpenROAD flow is not built yet
+     - met
    * - worst setup slack, slow and fast corners, ns (flow_setup_slack)
      - 0 or more
-     - not built at commit c54891b; the flow bench is being added
+     - -1.518 (slow -1.518, fast +0.159); flow bench in the sign-off run of commit 09eb4f1, slow and fast
      -
      -
      -
      -
-     - pending: the OpenROAD flow script for the logic is not built yet
+     - pending: missed by 1.518 ns at slow in the LMS update of rx_lms, which needs pipelining in the RTL
    * - worst hold slack, slow and fast corners, ns (flow_hold_slack)
      - 0 or more
-     - not built at commit c54891b; the flow bench is being added
+     - 0.022 (slow 0.055, fast 0.022); flow bench in the sign-off run of commit 09eb4f1, slow and fast
      -
      -
      -
      -
-     - pending: the OpenROAD flow script for the logic is not built yet
+     - met
    * - on-chip variation derate, early and late, % (flow_derate)
      - 5 or more
-     - not built at commit c54891b; the flow bench is being added
+     - 5, read back from the flow's final SDC; flow bench in the sign-off run of commit 09eb4f1, slow and fast
      -
      -
      -
      -
-     - pending: the OpenROAD flow script for the logic is not built yet
+     - met
 
-signoff counts 43 items in this run and met 39 of them. The four it missed are the flow rows,
-each in ``signoff/pending``, so the run ends in SIGNOFF OPEN. The two stretch rows are met and
+signoff counts 43 items in the run of c54891b and met 39 of them. The four it missed are the flow
+rows, which that commit had not built. The flow rows above are from the sign-off run of commit
+09eb4f1 (``doc/flow.rst``), in which 42 of 43 items were met; the setup slack is the one missed
+and stands in ``signoff/pending``. The two stretch rows are met and
 gate nothing.
 
 Trained codes
@@ -792,8 +794,11 @@ Open items
 
 These stand in ``signoff/pending`` with their reasons:
 
-- The flow rows above, and the flow itself with its input delays and ``ck625`` offset taken
-  from the deserialiser bench, and a layout fault in its setup (release 1.0).
+- The flow's setup slack at the slow corner (-1.518 ns), which needs the LMS update pipelined.
+- The summing node's CMFB output device and the bias amplifier's pair sit in triode at ss_hot,
+  and the delay cell's output common-mode loop has 1.5 to 4.2 dB of gain (``doc/design_note.rst``).
+- On the model the cursor on tap 0 with one post-cursor tap would give about twice the trained
+  eye (``doc/design_note.rst``, Tap spacing); the logic trains the cursor on tap 2.
 - At crossing X3 no gcode brings the delay cell within 1 dB of tt's gain, and gcode 0 gives
   -1.55 dB. The cell runs there.
 - The delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot at rest. The

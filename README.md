@@ -46,6 +46,22 @@ and perimeters of its fingers.
 
 ## Results
 
+The headline of `doc/datasheet.rst`, from the sign-off run of commit 09eb4f1 (`.ci/run` in a
+clean clone with an empty HOME; the lane rows are schematic, settle and the worst frozen eye come
+from the model, the flow rows from the kit's OpenROAD flow at its slow and fast corners):
+
+| figure | worst of tt, ss_hot, ss_cold, ff_cold | limit | met |
+|---|---|---|---|
+| PRBS7 errors at the deserialiser, 160 bits a corner | 0 | 0 | yes |
+| eye height at the slicer input (mVppd) | 55.9 (ss_hot) | 50 at the slow corners | yes |
+| trims and LMS settled from reset (us) | 40.62 (ss_hot, ff_cold) | 50 | yes |
+| slicer offset after trim, 20 mismatch seeds (mV) | 2.66 (ss_hot) | 8 | yes |
+| supply rejection at 2.5 GHz, 20 seeds (dB) | 21.48 (ff_cold) | 20 | yes |
+| energy at tt (pJ/bit) | 1.07 | 2.0 | yes |
+| logic setup slack after routing, slow and fast (ns) | -1.518 (slow) | 0 | no, pending |
+| logic hold slack after routing (ns), route violations | 0.022, 0 | 0, 0 | yes |
+| CI (`.ci/run`): wall time, CPU total | 66 minutes (3958 s), 5.2 CPU hours (18,729 s) | 30 minutes aimed at | no, pending |
+
 Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the junctions of
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
@@ -135,6 +151,12 @@ L-pad, and again with 16 aF a fin of layout fringe on the switch.
 The slicer trim bench allows six rounds of checks on the front a seed, since on the re-sized
 summing node its model of the trim misses the front by up to 7 mV. In the sign-off run it met
 every corner with no trim failing.
+
+The `.ci/run` of commit 09eb4f1 (the flow bench, the CPU cuts, the datasheet and the design note
+added) passed `make test` and `make lint`; its sign-off met 42 of 43 spec items, the flow's setup
+slack at the slow corner (-1.518 ns) being the one missed and pending, caught all four planted
+faults, the layout fault among them, and ended in SIGNOFF OPEN after 3958 s of wall time and
+18,729 CPU s. The lane and the other tables above are from c54891b.
 
 The `.ci/run` of commit c54891b in a clean clone with an empty HOME passed `make test` (786
 tests) and `make lint`. Its sign-off run met 39 of 43 spec items in 2149 s, every row of the
