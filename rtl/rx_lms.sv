@@ -32,11 +32,26 @@ module rx_lms
   logic                last_bit;
   logic [16:0]         bits;
   logic signed [4:0]   word_sum [TAPS];
-  sum_t                sums [TAPS];
-  sum_t                next_sums [TAPS];
-  logic [4:0][5:0]     next_weights;
-  sum_t                threshold;
+  sum_t                threshold, double_threshold;
+  sum_t                negative_threshold, negative_double;
+  logic [4:0][5:0]     lowered, raised;  // each weight a code down and up, held at the ends
   logic signed [14:0]  leakage [TAPS];
+
+  // PIPELINE
+  logic signed [4:0]   products [TAPS];  // sign products of the word before
+  logic                word_valid, word_average;
+  sum_t                sums [TAPS];      // this block's words and the carry
+  sum_t                next_sums [TAPS];
+  sum_t                block_totals [TAPS];  // leakage joins a clock after the block end
+  logic                block_valid, block_average;
+  logic                leaked_valid, leaked_average;
+  sum_t                carries [TAPS];   // remainder of the last step
+  logic                carry_waiting;
+  logic [4:0][5:0]     next_weights;
+  sum_t                remainders [TAPS];
+  logic                step_valid, step_average;
+  logic                in_flight;
+  logic                freeze_waiting, rescale_waiting;
 
   // FREEZE ARITHMETIC
   localparam int NUMERATOR_BITS   = 18;
@@ -51,24 +66,28 @@ module rx_lms
   logic                block_end;
   phase_t              phase;
   logic                scaled;          // MEAN divides by the level ratio as well
-  logic                divide;          // starts the dividers of the phase
+  logic                divide;          // the operands of the phase are formed
+  logic                dividing;        // a clock later, the dividers start on them
   logic                level_set;
   logic [6:0]          level;
   logic                lost;
-  numerator_t          level_numerator;
-  denominator_t        level_denominator;
+  numerator_t          level_numerator, level_dividend;
+  denominator_t        level_denominator, level_divisor;
   numerator_t          level_quotient;
   logic                level_busy;
   numerator_t          mean_numerator [TAPS];
-  denominator_t        mean_denominator;
+  numerator_t          mean_dividend [TAPS];
+  denominator_t        mean_denominator, mean_divisor;
   numerator_t          mean_quotient [TAPS];
   logic [TAPS-1:0]     mean_busy;
   logic [6:0]          level_next;
+  logic [9:0]          magnitudes [TAPS];
+  logic [12:0]         level_count;     // dlev x count
   logic [4:0][5:0]     frozen;
 
   // Sums are kept in sixteenths of a sign product so that the leakage of a
-  // small weight is not lost to rounding.
-  assign threshold = sum_t'({(step == 10'd0) ? 10'd1 : step, 4'd0});
+  // small weight is not lost to rounding. The thresholds are registered, so a new step
+  // takes effect a clock after it is written.
 
   // SIGN PRODUCTS OF ONE WORD
   // bits[2j] is d[n-1], bits[2j+1] is d[n] and bits[2j+2] is d[n+1] for the
@@ -94,32 +113,32 @@ module rx_lms
     end
   end
 
-  // INTEGRATION AND STEPS
-  // A positive sum means the weight is too high.
+  // INTEGRATION
+  // The words of a block are summed apart from the remainder of the step before, which
+  // joins the sum three clocks after its block end and so always before the next one.
   always_comb begin
-    sum_t              total;
-    logic signed [5:0] weight;
+    for (int k = 0; k < TAPS; k++)
+      next_sums[k] = sums[k] + sum_t'(products[k]) * sum_t'(16)
+                   + (carry_waiting ? carries[k] : sum_t'(0));
+  end
+
+  // STEPS
+  // A positive total means the weight is too high. Less than one step is carried, so a
+  // saturated weight builds no backlog. The compares with one and two steps run side by
+  // side with both sums, which keeps the step to one adder deep.
+  always_comb begin
     for (int k = 0; k < TAPS; k++) begin
-      weight          = $signed(weights[k]);
       next_weights[k] = weights[k];
-      total           = sums[k] + sum_t'(word_sum[k]) * sum_t'(16);
-
-      if (block_words == 6'd63) begin
-        total = total + sum_t'(leakage[k]);
-        if (total >= threshold) begin
-          total = total - threshold;
-          if (weight > -WEIGHT_MAX) next_weights[k] = weight - 6'sd1;
-        end else if (total <= -threshold) begin
-          total = total + threshold;
-          if (weight < WEIGHT_MAX) next_weights[k] = weight + 6'sd1;
-        end
-
-        // Carry less than one step, so a saturated weight builds no backlog
-        if (total >= threshold)       total = threshold - sum_t'(1);
-        else if (total <= -threshold) total = sum_t'(1) - threshold;
+      remainders[k]   = block_totals[k];
+      if (block_totals[k] >= threshold) begin
+        next_weights[k] = lowered[k];
+        remainders[k]   = block_totals[k] >= double_threshold ? threshold - sum_t'(1)
+                                                               : block_totals[k] - threshold;
+      end else if (block_totals[k] <= negative_threshold) begin
+        next_weights[k] = raised[k];
+        remainders[k]   = block_totals[k] <= negative_double ? sum_t'(1) - threshold
+                                                              : block_totals[k] + threshold;
       end
-
-      next_sums[k] = total;
     end
   end
 
@@ -128,7 +147,7 @@ module rx_lms
   // sets the level used to round(DLEV x CURSOR_TARGET x count / total of the cursor), so
   // the cursor's mean lands on CURSOR_TARGET, and then divides every total by
   // count x DLEV / level used. Every division takes a numerator of 2 |total| + divisor / 2.
-  assign block_end = enable && block_words == 6'd63;
+  assign block_end = word_valid && block_words == 6'd63;
 
   assign level_numerator   = (numerator_t'(dlev) * numerator_t'(CURSOR_TARGET) * numerator_t'(count) << 1)
                            + numerator_t'(totals[2]);
@@ -137,23 +156,21 @@ module rx_lms
                                     : denominator_t'({count, 1'b0});
 
   always_comb begin
-    logic [9:0] magnitude;
     for (int k = 0; k < TAPS; k++) begin
-      magnitude = totals[k][10] ? 10'(-totals[k]) : totals[k][9:0];
       if (scaled)
-        mean_numerator[k] = numerator_t'({magnitude, 1'b0}) * numerator_t'(level)
-                          + numerator_t'(dlev) * numerator_t'(count);
+        mean_numerator[k] = numerator_t'({magnitudes[k], 1'b0}) * numerator_t'(level)
+                          + numerator_t'(level_count);
       else
-        mean_numerator[k] = numerator_t'({magnitude, 1'b0}) + numerator_t'(count);
+        mean_numerator[k] = numerator_t'({magnitudes[k], 1'b0}) + numerator_t'(count);
     end
   end
 
   rx_divider #(.NUMERATOR_BITS(NUMERATOR_BITS), .DENOMINATOR_BITS(DENOMINATOR_BITS)) level_divider (
     .clk         (clk),
     .rst_n       (rst_n),
-    .start       (divide && phase == LEVEL),
-    .numerator   (level_numerator),
-    .denominator (level_denominator),
+    .start       (dividing && phase == LEVEL),
+    .numerator   (level_dividend),
+    .denominator (level_divisor),
     .quotient    (level_quotient),
     .busy        (level_busy)
   );
@@ -162,9 +179,9 @@ module rx_lms
     rx_divider #(.NUMERATOR_BITS(NUMERATOR_BITS), .DENOMINATOR_BITS(DENOMINATOR_BITS)) divider (
       .clk         (clk),
       .rst_n       (rst_n),
-      .start       (divide && phase == MEAN),
-      .numerator   (mean_numerator[k]),
-      .denominator (mean_denominator),
+      .start       (dividing && phase == MEAN),
+      .numerator   (mean_dividend[k]),
+      .denominator (mean_divisor),
       .quotient    (mean_quotient[k]),
       .busy        (mean_busy[k])
     );
@@ -184,39 +201,149 @@ module rx_lms
   assign lost        = count == '0 ? $signed(weights[2]) <= 6'sd0
                                    : $signed({totals[2], 1'b0}) < $signed({6'd0, count});
   assign dlev_used   = level_set ? level : dlev;
-  assign busy        = freeze || rescale || phase != IDLE;
+  assign in_flight   = word_valid || block_valid || leaked_valid || step_valid;
+  assign busy        = freeze || rescale || freeze_waiting || rescale_waiting
+                    || phase != IDLE || in_flight;
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      block_words <= '0;
-      last_bit    <= 1'b0;
-      weights     <= '0;
-      count       <= '0;
-      phase       <= IDLE;
-      scaled      <= 1'b0;
-      divide      <= 1'b0;
-      level_set   <= 1'b0;
-      level       <= '0;
-      cursor_lost <= 1'b0;
+      block_words     <= '0;
+      last_bit        <= 1'b0;
+      weights         <= '0;
+      count           <= '0;
+      phase           <= IDLE;
+      scaled          <= 1'b0;
+      divide          <= 1'b0;
+      dividing        <= 1'b0;
+      level_dividend  <= '0;
+      level_count     <= '0;
+      threshold          <= '0;
+      double_threshold   <= '0;
+      negative_threshold <= '0;
+      negative_double    <= '0;
+      lowered            <= '0;
+      raised             <= '0;
+      level_divisor   <= '0;
+      mean_divisor    <= '0;
+      level_set       <= 1'b0;
+      level           <= '0;
+      cursor_lost     <= 1'b0;
+      word_valid      <= 1'b0;
+      word_average    <= 1'b0;
+      block_valid     <= 1'b0;
+      block_average   <= 1'b0;
+      leaked_valid    <= 1'b0;
+      leaked_average  <= 1'b0;
+      step_valid      <= 1'b0;
+      step_average    <= 1'b0;
+      carry_waiting   <= 1'b0;
+      freeze_waiting  <= 1'b0;
+      rescale_waiting <= 1'b0;
       for (int k = 0; k < TAPS; k++) begin
-        sums[k]    <= '0;
-        leakage[k] <= '0;
-        totals[k]  <= '0;
+        products[k]     <= '0;
+        sums[k]         <= '0;
+        block_totals[k] <= '0;
+        carries[k]      <= '0;
+        leakage[k]      <= '0;
+        totals[k]       <= '0;
+        mean_dividend[k] <= '0;
+        magnitudes[k]    <= '0;
       end
     end else begin
       last_bit <= data[15];
       divide   <= 1'b0;
+      dividing <= divide;
 
-      // Weights move only at the end of a block, so the product can be
-      // registered a cycle ahead to keep the multiplier off the sum path.
+      // The products of the means are registered ahead of the dividers, to keep the
+      // multipliers out of the dividers' first step.
+      threshold        <= sum_t'({(step == 10'd0) ? 10'd1 : step, 4'd0});
+      double_threshold <= sum_t'({(step == 10'd0) ? 10'd1 : step, 5'd0});
+      negative_threshold <= -sum_t'({(step == 10'd0) ? 10'd1 : step, 4'd0});
+      negative_double    <= -sum_t'({(step == 10'd0) ? 10'd1 : step, 5'd0});
+
+      // The stepped weights are ready a clock after every change of the weights, long
+      // before the next step.
+      for (int k = 0; k < TAPS; k++) begin
+        lowered[k] <= $signed(weights[k]) > -WEIGHT_MAX ? weights[k] - 6'd1 : weights[k];
+        raised[k]  <= $signed(weights[k]) < WEIGHT_MAX ? weights[k] + 6'd1 : weights[k];
+      end
+      level_count      <= 13'(dlev) * 13'(count);
+      for (int k = 0; k < TAPS; k++)
+        magnitudes[k] <= totals[k][10] ? 10'(-totals[k]) : totals[k][9:0];
+
+      level_dividend <= level_numerator;
+      level_divisor  <= level_denominator;
+      mean_divisor   <= mean_denominator;
+      for (int k = 0; k < TAPS; k++) mean_dividend[k] <= mean_numerator[k];
+
+      // Weights move only at a step, so the product can be registered a clock ahead to keep
+      // the multiplier off the sum path.
       for (int k = 0; k < TAPS; k++)
         leakage[k] <= 15'($signed(weights[k])) * $signed({7'd0, leak});
 
+      // SIGN PRODUCTS
+      // A word counts only where the present logic would have integrated it at once.
+      for (int k = 0; k < TAPS; k++) products[k] <= word_sum[k];
+      word_valid   <= enable && phase == IDLE && !(clear || load || resume)
+                   && !(freeze || rescale || freeze_waiting || rescale_waiting);
+      word_average <= average;
+
+      // BLOCK SUMS
+      block_valid <= 1'b0;
+      if (word_valid) begin
+        block_words   <= block_words + 6'd1;
+        carry_waiting <= 1'b0;
+        for (int k = 0; k < TAPS; k++) sums[k] <= next_sums[k];
+        if (block_end) begin
+          block_valid   <= 1'b1;
+          block_average <= word_average;
+          for (int k = 0; k < TAPS; k++) begin
+            block_totals[k] <= next_sums[k];
+            sums[k]         <= '0;
+          end
+        end
+      end
+
+      // LEAKAGE
+      leaked_valid <= 1'b0;
+      if (block_valid) begin
+        leaked_valid   <= 1'b1;
+        leaked_average <= block_average;
+        for (int k = 0; k < TAPS; k++) block_totals[k] <= block_totals[k] + sum_t'(leakage[k]);
+      end
+
+      // STEP
+      step_valid <= 1'b0;
+      if (leaked_valid) begin
+        weights       <= next_weights;
+        carry_waiting <= 1'b1;
+        step_valid    <= 1'b1;
+        step_average  <= leaked_average;
+        for (int k = 0; k < TAPS; k++) carries[k] <= remainders[k];
+      end
+
+      // TOTALS FOR THE MEANS
+      if (step_valid && step_average && count < AVERAGE_BLOCKS) begin
+        count <= count + 6'd1;
+        for (int k = 0; k < TAPS; k++)
+          totals[k] <= totals[k] + 11'($signed(weights[k]));
+      end
+
+      // FREEZE
+      // A freeze or rescale that comes with words in flight waits until their block ends
+      // have reached the totals.
       if (clear || load || resume) begin
-        block_words <= '0;
-        count       <= '0;
-        phase       <= IDLE;
+        block_words     <= '0;
+        count           <= '0;
+        phase           <= IDLE;
+        word_valid      <= 1'b0;
+        block_valid     <= 1'b0;
+        leaked_valid    <= 1'b0;
+        step_valid      <= 1'b0;
+        carry_waiting   <= 1'b0;
+        freeze_waiting  <= 1'b0;
+        rescale_waiting <= 1'b0;
         for (int k = 0; k < TAPS; k++) begin
           sums[k]   <= '0;
           totals[k] <= '0;
@@ -227,17 +354,24 @@ module rx_lms
           cursor_lost <= 1'b0;
         end
         if (load) weights <= {6'd0, 6'd0, CURSOR_START, 6'd0, 6'd0};
-      end else if (phase == IDLE && (freeze || rescale)) begin
-        // A cursor lost is left unscaled, so no division by its total is made.
-        cursor_lost <= lost;
-        scaled      <= 1'b0;
-        if (count != '0) begin
-          divide <= 1'b1;
-          if (rescale && !lost && dlev != '0) phase <= LEVEL;
-          else                                phase <= MEAN;
+      end else if (phase == IDLE && (freeze || rescale || freeze_waiting || rescale_waiting)) begin
+        if (in_flight) begin
+          freeze_waiting  <= freeze_waiting || freeze;
+          rescale_waiting <= rescale_waiting || rescale;
+        end else begin
+          // A cursor lost is left unscaled, so no division by its total is made.
+          freeze_waiting  <= 1'b0;
+          rescale_waiting <= 1'b0;
+          cursor_lost     <= lost;
+          scaled          <= 1'b0;
+          if (count != '0) begin
+            divide <= 1'b1;
+            if ((rescale || rescale_waiting) && !lost && dlev != '0) phase <= LEVEL;
+            else                                                      phase <= MEAN;
+          end
         end
       end else if (phase == LEVEL) begin
-        if (!divide && !level_busy) begin
+        if (!divide && !dividing && !level_busy) begin
           level     <= level_next;
           level_set <= 1'b1;
           scaled    <= 1'b1;
@@ -245,20 +379,11 @@ module rx_lms
           phase     <= MEAN;
         end
       end else if (phase == MEAN) begin
-        if (!divide && mean_busy == '0) begin
+        if (!divide && !dividing && mean_busy == '0) begin
           weights <= frozen;
           count   <= '0;
           phase   <= IDLE;
           for (int k = 0; k < TAPS; k++) totals[k] <= '0;
-        end
-      end else if (enable) begin
-        block_words <= block_words + 6'd1;
-        weights     <= next_weights;
-        for (int k = 0; k < TAPS; k++) sums[k] <= next_sums[k];
-        if (block_end && average && count < AVERAGE_BLOCKS) begin
-          count <= count + 6'd1;
-          for (int k = 0; k < TAPS; k++)
-            totals[k] <= totals[k] + 11'($signed(next_weights[k]));
         end
       end
     end

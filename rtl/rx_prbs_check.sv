@@ -16,6 +16,8 @@ module rx_prbs_check
   logic [15:0] expected, mismatch;
   logic [4:0]  mismatches, word_errors;
   logic        resync, stuck;
+  logic [4:0]  counted;              // errors of the word before
+  logic        counting;
   logic [16:0] total;
 
   rx_prbs_gen generator (
@@ -39,12 +41,21 @@ module rx_prbs_check
   assign word_errors = stuck ? 5'd16 : mismatches;
 
   // COUNT
-  assign total = {1'b0, error_count} + {12'd0, word_errors};
+  // A word's errors are registered before they are added, to keep the popcount and the
+  // 17-bit add in separate clocks.
+  assign total = {1'b0, error_count} + {12'd0, counted};
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)            error_count <= '0;
-    else if (clear)        error_count <= '0;
-    else if (count_enable) error_count <= total[16] ? 16'hFFFF : total[15:0];
+    if (!rst_n) begin
+      counted     <= '0;
+      counting    <= 1'b0;
+      error_count <= '0;
+    end else begin
+      counted  <= word_errors;
+      counting <= count_enable && !clear;
+      if (clear)         error_count <= '0;
+      else if (counting) error_count <= total[16] ? 16'hFFFF : total[15:0];
+    end
   end
 
 endmodule

@@ -56,6 +56,8 @@ module rx_sequencer
   slicer_t     slicer;
   target_t     target;
   logic [7:0]  decisions, votes;
+  slicer_t     vote_slicer;         // slicer and sense of the votes, a clock late
+  logic        vote_invert;
   logic [6:0]  search_high;
   logic        search_start, search_busy, search_done, search_fail;
   logic [6:0]  search_code;
@@ -112,7 +114,7 @@ module rx_sequencer
     if (state == TRIM_SUM || renull || tracking) target = TARGET_STRIM;
     else                             target = target_t'(slicer + 2'd1);
 
-    case (slicer)
+    case (vote_slicer)
       SLICER_EVEN: for (int j = 0; j < 8; j++) decisions[j] = data[2 * j];
       SLICER_ODD:  for (int j = 0; j < 8; j++) decisions[j] = data[2 * j + 1];
       default:     decisions = errors;
@@ -121,7 +123,19 @@ module rx_sequencer
 
   // A higher strim code raises the slicer input, while a higher slicer code
   // raises its threshold, so a decision of one asks for a lower strim code.
-  assign votes        = target == TARGET_STRIM ? ~decisions : decisions;
+  // The selection is registered to keep the state decode off the search's vote count. It
+  // changes only as a search starts, and every search settles for TRIM_SETTLE_WORDS first.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      vote_slicer <= SLICER_EVEN;
+      vote_invert <= 1'b1;
+    end else begin
+      vote_slicer <= slicer;
+      vote_invert <= target == TARGET_STRIM;
+    end
+  end
+
+  assign votes        = vote_invert ? ~decisions : decisions;
   assign search_low   = tracking ? track_low : 7'd0;
   assign search_high  = tracking ? track_high : target == TARGET_STRIM ? STRIM_MAX : SLICER_MAX;
   assign search_start = (trimming || tracking) && !searching && !timed_out;

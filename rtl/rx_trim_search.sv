@@ -29,22 +29,26 @@ module rx_trim_search
   logic [6:0] up_votes;
 
   logic [6:0] total;
+  logic [4:0] word_votes;
+  logic       higher;
   logic [6:0] next_bottom, next_top;
-  logic [6:0] middle;
+  logic [6:0] middle, middle_up, middle_down;
 
   assign busy = phase != IDLE;
 
   // STEP DECISION
-  assign total = up_votes + {2'd0, count_ones8(votes)};
+  // The word's votes are weighed against what the count still needs, and both next middles
+  // are formed from the registers alone, so that the vote count only selects at the end of
+  // the slow-corner path.
+  assign word_votes = count_ones8(votes);
+  assign total      = up_votes + {2'd0, word_votes};
+  assign higher     = $signed({4'd0, word_votes}) > $signed({1'b0, HALF}) - $signed({1'b0, up_votes});
 
-  always_comb begin
-    next_bottom = bottom;
-    next_top    = top;
-    if (total > HALF) next_bottom = code + 7'd1;
-    else              next_top    = code;
-  end
-
-  assign middle = 7'(({1'b0, next_bottom} + {1'b0, next_top}) >> 1);
+  assign middle_up   = 7'(({1'b0, code} + 8'd1 + {1'b0, top}) >> 1);
+  assign middle_down = 7'(({1'b0, bottom} + {1'b0, code}) >> 1);
+  assign next_bottom = higher ? code + 7'd1 : bottom;
+  assign next_top    = higher ? top : code;
+  assign middle      = higher ? middle_up : middle_down;
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin

@@ -24,6 +24,7 @@ RUN_WORDS = 40000
 SHORT_WORDS = 6000               # long enough for every first trim
 STEP_WORD = 8192
 DATA_STEP_WORD = 32768           # well inside DATA, with 7,232 words after it
+END_READ_WORDS = 8              # a block end reaches the weight outputs 5 words later
 SETTLE_LIMIT_WORDS = 31250
 CLOCK_OFFSETS = {"clock_late": 12.5e-12, "clock_early": -12.5e-12}
 PULSE_UI = 80
@@ -276,8 +277,8 @@ def block_ends(trace, state, limit):
     LMS runs from PIPELINE_WORDS into the state, in blocks of BLOCK_WORDS, and a weight moves
     only at a block's end. The state's count holds through each track and the PIPELINE_WORDS
     after it, so each track delays the later ends by its muted words and those. Each end is
-    read a few words later, once the weight outputs have taken it and before the next end or
-    the freeze.
+    read END_READ_WORDS later, once the weight outputs have taken it through the LMS pipeline
+    and before the next end or the freeze.
     """
     indices = np.flatnonzero(trace["state"] == state)
     if indices.size == 0:
@@ -288,10 +289,10 @@ def block_ends(trace, state, limit):
             if end >= limit - AVERAGE_WORDS]
     reads, delay, taken = [], 0, 0
     for end in ends:
-        while taken < len(runs) and runs[taken][0] <= first + end + 4 + delay:
+        while taken < len(runs) and runs[taken][0] <= first + end + END_READ_WORDS + delay:
             delay += runs[taken][1] + PIPELINE_WORDS
             taken += 1
-        reads.append(first + end + 4 + delay)
+        reads.append(first + end + END_READ_WORDS + delay)
     if not ends or reads[-1] >= len(trace["state"]) or np.any(trace["state"][reads] != state):
         raise loop.ModelError(f"state {state} does not hold its {limit} words on the trace")
     return np.array([[int(trace[name][index]) for name in loop.WEIGHTS] for index in reads])

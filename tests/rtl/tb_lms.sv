@@ -8,6 +8,7 @@ module tb_lms;
   logic [9:0]      step;
   logic [7:0]      leak;
   logic [4:0][5:0] weights;
+  logic            busy;
   real             cursor, pre, post, level;
   int              words, seed = 3, step_value, leak_value, quiet;
   int              symbols [0:17];
@@ -15,7 +16,7 @@ module tb_lms;
   rx_lms lms (.clk(clk), .rst_n(rst_n), .clear(1'b0), .load(load), .resume(1'b0),
               .enable(enable), .average(1'b0), .freeze(1'b0), .rescale(1'b0), .data(data),
               .errors(errors), .step(step), .leak(leak), .dlev(7'd20), .dlev_limit(7'd127),
-              .weights(weights), .dlev_used(), .cursor_lost(), .busy());
+              .weights(weights), .dlev_used(), .cursor_lost(), .busy(busy));
 
   always #800 clk = ~clk;
 
@@ -61,6 +62,7 @@ module tb_lms;
     end
     enable = 1'b0;
     @(negedge clk);
+    while (busy) @(negedge clk);
     for (int k = 0; k < 5; k++) $display("weight%0d = %0d", k, $signed(weights[k]));
     $finish;
   end

@@ -55,6 +55,8 @@ module tb_lms_freeze;
     end
     enable = 1'b0;
     average = 1'b0;
+    @(negedge clk);
+    while (busy) @(negedge clk);
     for (int k = 0; k < 5; k++) $display("held%0d = %0d", k, $signed(weights[k]));
 
     if ($test$plusargs("rescale")) rescale = 1'b1;
