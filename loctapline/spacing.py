@@ -345,7 +345,8 @@ def train_seed(binary, params_file, values, corner, folder, seed):
 
 def least_eye(runs):
     """The seed with the least eye; a seed that ends outside DATA or with an assertion error
-    ranks first, as the model bench ranks it. The lower seed wins a tie."""
+    ranks first. The lower seed wins a tie of heights, which the model bench breaks on the eye
+    width instead."""
     if not runs:
         raise SpacingError("no seed ran")
     for run in runs:

@@ -14,22 +14,23 @@ CODES = {"weight0": -6, "weight1": 4, "weight2": 15, "weight3": 2, "weight4": -1
          "dcode": 15, "gcode": 4, "dlev": 24}
 
 
-def eye_of(height_v):
-    return EyeResult(height_v, 0.5, 0.0, height_v)
+def eye_of(height_v, width_ui=0.5):
+    return EyeResult(height_v, width_ui, 0.0, height_v)
 
 
-def seed_run(seed, height_v, state=loop.DATA_STATE, assertion_errors=0, codes=None):
+def seed_run(seed, height_v, state=loop.DATA_STATE, assertion_errors=0, codes=None, width_ui=0.5):
     codes = dict(codes or CODES, state=state)
     settle = loop.Settle(state == loop.DATA_STATE, 100, {}, {})
     training = model.Training(Path("binary"), {}, Path("params.txt"), {"word": np.arange(10)},
                               settle, codes, START, assertion_errors, 0.035)
-    return model.SeedRun(seed, training, eye_of(height_v), START)
+    return model.SeedRun(seed, training, eye_of(height_v, width_ui), START)
 
 
-def runs_of(heights_mv, changes=None):
+def runs_of(heights_mv, changes=None, widths=None):
     runs = {}
     for seed, height in heights_mv.items():
-        runs[seed] = seed_run(seed, height * 1e-3, **(changes or {}).get(seed, {}))
+        runs[seed] = seed_run(seed, height * 1e-3, width_ui=(widths or {}).get(seed, 0.5),
+                              **(changes or {}).get(seed, {}))
     return runs
 
 
@@ -47,7 +48,7 @@ def test_worst_is_the_least_eye_in_either_order(heights):
 
 
 def test_worst_over_eight_seeds_and_insertion_order():
-    heights = dict(zip(model.SEEDS, [69.2, 64.1, 53.0, 63.8, 64.1, 45.2, 45.1, 69.2]))
+    heights = dict(zip(model.SEEDS, [69.2, 64.1, 53.0, 63.8, 64.1, 45.3, 45.1, 69.2]))
     forward = model.worst_seed(runs_of(heights))
     backward = model.worst_seed(runs_of(dict(reversed(list(heights.items())))))
     assert forward[0] == backward[0] == 7
@@ -62,6 +63,41 @@ def test_a_tie_goes_to_the_lower_seed():
     heights = {6: 45.1, 3: 45.1, 1: 69.2}
     seed, _, _ = model.worst_seed(runs_of(heights), seeds=(1, 3, 6))
     assert seed == 3
+
+
+@pytest.mark.parametrize("widths, worst", [
+    ({1: 0.569, 5: 0.569, 7: 0.511}, 7),
+    ({1: 0.511, 5: 0.569, 7: 0.569}, 1),
+])
+def test_a_tie_on_height_goes_to_the_narrowest_eye(widths, worst):
+    heights = {1: 56.7394, 5: 56.7394, 7: 56.7394, 2: 58.06}
+    seed, _, _ = model.worst_seed(runs_of(heights, widths={**widths, 2: 0.3}),
+                                  seeds=(1, 2, 5, 7))
+    assert seed == worst
+
+
+@pytest.mark.parametrize("heights, widths, worst", [
+    ({1: 56.70, 2: 56.79}, {1: 0.60, 2: 0.52}, 2),
+    ({1: 56.79, 2: 56.70}, {1: 0.52, 2: 0.60}, 1),
+    ({1: 56.70, 2: 56.81}, {1: 0.60, 2: 0.52}, 1),
+    ({1: 56.81, 2: 56.70}, {1: 0.52, 2: 0.60}, 2),
+])
+def test_heights_within_the_resolution_tie(heights, widths, worst):
+    seed, found, _ = model.worst_seed(runs_of(heights, widths=widths), seeds=(1, 2))
+    assert seed == worst
+    assert found == pytest.approx({number: height * 1e-3 for number, height in heights.items()})
+
+
+@pytest.mark.parametrize("widths, worst", [
+    ({3: 0.515, 6: 0.522}, 3),
+    ({3: 0.522, 6: 0.515}, 3),
+    ({3: 0.515, 6: 0.528}, 3),
+    ({3: 0.528, 6: 0.515}, 6),
+])
+def test_widths_within_the_resolution_go_to_the_lower_seed(widths, worst):
+    runs = runs_of({3: 56.7394, 6: 56.7394, 8: 56.7394}, widths={**widths, 8: 0.560})
+    seed, _, _ = model.worst_seed(runs, seeds=(3, 6, 8))
+    assert seed == worst
 
 
 @pytest.mark.parametrize("change, message", [
@@ -107,6 +143,21 @@ def test_a_missing_or_garbled_eye_fails(height):
     runs[2] = runs[2]._replace(eye_result=EyeResult(height, 0.5, 0.0, 0.0))
     with pytest.raises(loop.ModelError, match="seed 2: no eye height"):
         model.worst_seed(runs, seeds=(1, 2))
+
+
+@pytest.mark.parametrize("width", [None, float("nan"), float("inf"), "0.5"])
+def test_a_missing_or_garbled_eye_width_fails(width):
+    runs = runs_of({1: 60.0, 2: 45.1})
+    runs[1] = runs[1]._replace(eye_result=EyeResult(0.06, width, 0.0, 0.06))
+    with pytest.raises(loop.ModelError, match="seed 1: no eye width"):
+        model.worst_seed(runs, seeds=(1, 2))
+
+
+def test_failed_seeds_are_ranked_alone_by_the_same_rule():
+    runs = runs_of({1: 45.0, 2: 60.00, 3: 60.05}, {2: {"state": 15}, 3: {"state": 15}},
+                   widths={1: 0.2, 2: 0.6, 3: 0.5})
+    seed, _, failed = model.worst_seed(runs, seeds=(1, 2, 3))
+    assert seed == 3 and set(failed) == {2, 3}
 
 
 def test_no_seeds_fails():
@@ -262,11 +313,29 @@ def test_bench_reports_a_failed_seed_as_unsettled(tmp_path, monkeypatch, capsys)
     assert "Error" not in out
 
 
+def test_bench_prints_the_least_eye_and_the_seed_that_the_width_picks(tmp_path, monkeypatch, capsys):
+    def run_seed(setup, folder, seed, track=True):
+        if seed == 2:
+            return seed_run(seed, 0.05679, width_ui=0.52)
+        return seed_run(seed, 0.05670 if seed == 1 else 0.06, width_ui=0.60)
+
+    stat = model.StatisticalEye(np.zeros(3), np.zeros(3), 0.3, 0.0)
+    monkeypatch.setattr(model, "harness", lambda *args: None)
+    monkeypatch.setattr(model, "run_seed", run_seed)
+    monkeypatch.setattr(model, "timing_margin", lambda *args: (stat, 1e-3, 3e-13, None))
+    monkeypatch.setattr(model, "odd_tap_eyes", lambda *args: {})
+    assert model.main(["--corner", "ss_hot", "--params", "unused.txt", "--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "worst_seed = 2" in out and "eye_height_worst_mv = 56.7\n" in out
+    assert "eye_width_seed2_ui = 0.52\n" in out and "eye_width_seed1_ui = 0.6\n" in out
+    assert "eye_height_mv = 56.79\n" in out
+
+
 # LANE SELECTION
 
 @pytest.mark.parametrize("heights, worst", [
-    ([69.2, 64.1, 45.1, 63.8, 64.1, 45.2, 53.0, 69.2], 3),
-    ([45.2, 53.0, 69.2, 69.2, 64.1, 63.8, 45.1, 64.1], 7),
+    ([69.2, 64.1, 45.1, 63.8, 64.1, 45.3, 53.0, 69.2], 3),
+    ([45.3, 53.0, 69.2, 69.2, 64.1, 63.8, 45.1, 64.1], 7),
 ])
 def test_lane_takes_the_codes_of_the_worst_seed(tmp_path, monkeypatch, heights, worst):
     measured = []

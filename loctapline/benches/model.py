@@ -28,6 +28,8 @@ DELAY_CODES = spice.ROOT / "data/delay_codes.json"
 DLEV_MAX = 127                   # DLEV is a 7-bit register
 SEEDS = tuple(range(1, 9))       # noise seeds of the closed loop
 SEED_WORKERS = 4                 # Verilator runs at once
+HEIGHT_RESOLUTION_V = 1e-4       # seeds this close to the least eye tie on height
+WIDTH_RESOLUTION_UI = 0.01       # and this close to the narrowest tie on width
 ODD_TAPS = (1, 3)
 ODD_STEPS = {"minus2": -2, "minus1": -1, "plus1": 1, "plus2": 2}
 WEIGHT_MAX = 31
@@ -276,16 +278,31 @@ def seed_failure(run):
     return " and ".join(reasons) or None
 
 
+def _finite(value):
+    return isinstance(value, (float, np.floating)) and bool(np.isfinite(value))
+
+
+def rank_seeds(heights, widths):
+    """The worst of the seeds given: the narrowest eye among those whose height lies within
+    HEIGHT_RESOLUTION_V of the least, then the lower seed among widths within WIDTH_RESOLUTION_UI
+    of the narrowest."""
+    least = min(heights.values())
+    low = [seed for seed in heights if heights[seed] <= least + HEIGHT_RESOLUTION_V]
+    narrowest = min(widths[seed] for seed in low)
+    return min(seed for seed in low if widths[seed] <= narrowest + WIDTH_RESOLUTION_UI)
+
+
 def worst_seed(runs, seeds=SEEDS):
     """The worst seed, every seed's eye height and the reason of each seed that failed.
 
-    A seed that trained but ended outside DATA or with an assertion error is a measured failure:
-    it ranks as worse than every seed that reached DATA, the least eye first among the failed.
-    Otherwise the least frozen eye is the worst, the lower seed on a tie. A seed with no run or
-    no finite eye height cannot be judged, so the selection fails and names each one.
+    A seed that trained but ended outside DATA or with an assertion error is a measured failure,
+    and the failed seeds are ranked alone whenever there is one. Within a group the worst is
+    chosen by rank_seeds on the frozen eye's height and width. A seed with no run or no finite
+    eye height or width cannot be judged, so the selection fails and names each one.
     """
     problems = []
     heights = {}
+    widths = {}
     failed = {}
     for seed in seeds:
         if seed not in runs:
@@ -295,10 +312,15 @@ def worst_seed(runs, seeds=SEEDS):
             problems.append(f"seed {seed}: {seed_failure(runs[seed])}")
             continue
         height = getattr(runs[seed].eye_result, "height_v", None)
-        if not isinstance(height, (float, np.floating)) or not np.isfinite(height):
+        width = getattr(runs[seed].eye_result, "width_ui", None)
+        if not _finite(height):
             problems.append(f"seed {seed}: no eye height ({height!r})")
             continue
+        if not _finite(width):
+            problems.append(f"seed {seed}: no eye width ({width!r})")
+            continue
         heights[seed] = float(height)
+        widths[seed] = float(width)
         reason = seed_failure(runs[seed])
         if reason:
             failed[seed] = reason
@@ -306,7 +328,8 @@ def worst_seed(runs, seeds=SEEDS):
         raise loop.ModelError("; ".join(problems))
     if not heights:
         raise loop.ModelError("no seed to choose from")
-    seed = min(heights, key=lambda number: (number not in failed, heights[number], number))
+    group = failed or heights
+    seed = rank_seeds({number: heights[number] for number in group}, widths)
     return seed, heights, failed
 
 
@@ -360,6 +383,7 @@ def seed_figures(runs):
         if isinstance(run, BaseException):
             continue
         figures[f"eye_height_seed{seed}_mv"] = run.eye_result.height_v * 1e3
+        figures[f"eye_width_seed{seed}_ui"] = run.eye_result.width_ui
         for name in [f"weight{tap}" for tap in range(5)] + list(TRIM_NAMES) + ["dlev"]:
             figures[f"seed{seed}_{name}"] = run.training.codes[name]
         figures[f"seed{seed}_settle_us"] = loop.settle_us(run.training.settle,
@@ -410,7 +434,7 @@ def main(argv=None):
     slowest = max(settles, key=lambda number: (settles[number], -number))
 
     figures = {
-        "eye_height_worst_mv": heights[seed] * 1e3,
+        "eye_height_worst_mv": min(heights.values()) * 1e3,
         "eye_height_spread_mv": (max(heights.values()) - min(heights.values())) * 1e3,
         "worst_seed": seed,
         "seeds": len(heights),
