@@ -173,6 +173,12 @@ without tracking runs, the eight seeds give exactly c54891b's heights and codes,
 picked again (a scratch script calling ``model.run_seeds`` with tracking off at ss_hot on
 commit 84a40a7, 110 CPU s, model).
 
+The tied seeds had frozen the same weights, and the model's eye height cannot see the
+trims in which they differ. The model bench now breaks such a tie on the model's eye width at
+zero threshold, which does see the summing node's trim, and takes the seed number only after
+that (Real-number model, Model bench). Of the two seeds above, seed 1 of c54891b had strim 32
+and seed 7 of the sign-off run had strim 33, with the narrower lane eye.
+
 Lane: a shorter tap-polarity window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -171,12 +171,47 @@ the noise seeds 1 to 8, four seeds at a time (``--workers``), each seed in its o
 seed's frozen codes are run open loop with noise off for the eye.
 
 The frozen eye depends on the seed through the dither that each ADAPT averages. We take the worst
-seed, the one with the least eye (the lower seed on a tie), for every figure that describes one
-trained lane: eye, timing margin and codes. The settle time is the worst over the eight seeds.
+seed for every figure that describes one trained lane: eye, timing margin and codes. The settle
+time is the worst over the eight seeds. The worst seed is chosen in three steps:
+
+- Every seed whose frozen eye height lies within 0.1 mV of the least height is a candidate.
+- Among the candidates, the narrowest eye width at zero threshold is found, and every candidate
+  within 0.01 UI of it stays.
+- The lowest seed number that stays is the worst seed.
+
+Seeds often freeze the same five weights and differ only in their trims and DLEV, and then their
+heights are equal to the last bit. The height is the lowest one less the highest zero at the
+slicer input, so the summing node's trim, which adds a constant there, cancels out of it, and the
+slicer trims and DLEV do not reach the slicer input at all. The width is taken at the zero
+threshold that the transistor lane's eye is measured at, so it does see the summing node's trim.
+The narrower eye is the worse one for the lane. A tie is therefore broken on a figure that the
+lane will see, and two heights or widths that differ only in their last digits always fall in
+the same band unless one of them lies right at its edge.
+
+We ran the bench at ss_hot and tt on commit 5462a27 (``signoff sim signoff/loctapline.toml model
+--corner ss_hot``, then ``--corner tt``, model on freshly measured parameters). Both show such
+ties, though neither falls at the least eye:
+
+======  ==========  ===============  ========================================================
+corner  worst seed  eye, width       equal heights
+======  ==========  ===============  ========================================================
+ss_hot  7           56.7398 mVppd,   seeds 3, 4, 6 and 8 at 61.4559 mVppd with w0 to w4 =
+                    0.516 UI         -6 5 16 1 -13. Seed 6 has etrim 22 against 23 and reads
+                                     0.539 UI like seeds 3 and 4. Seed 8 alone has strim 32
+                                     against 33, and lower slicer trims, and reads 0.599 UI.
+tt      6           77.4836 mVppd,   seeds 1 and 4 at 78.6599 mVppd (etrim and DLEV apart,
+                    0.630 UI         both 0.619 UI), seeds 3 and 5 at 92.8820 mVppd
+                                     (rtrim and DLEV apart, both 0.665 UI)
+======  ==========  ===============  ========================================================
+
+The next height above the worst lies 1.32 mV higher at ss_hot and 1.18 mV higher at tt, so the
+width did not decide either choice.
+
 A seed that ends outside DATA or has an assertion error is a measured failure: it reads as not
-settled, counts in ``failed_seeds``, and ranks as the worst seed ahead of every seed that
-reached DATA, so the lane runs its codes. A seed whose run stops or leaves no eye cannot be
-judged and fails the bench with an ``Error:`` line after the per-seed figures are printed.
+settled and counts in ``failed_seeds``. The failed seeds are then ranked alone by the same three
+steps, so one of them is the worst seed and the lane runs its codes. A seed whose run stops or
+leaves no finite eye height or width cannot be judged and fails the bench with an ``Error:``
+line after the per-seed figures are printed.
 
 At the worst seed's codes, each odd tap is also moved by -2, -1, +1 and +2 codes (held within
 -31 to 31) and the eye is measured again, noise off. The odd taps settle at the mean of their
@@ -189,9 +224,10 @@ figure                          meaning
 ==============================  =============================================================
 ``eye_height_worst_mv``         least frozen eye over the eight seeds
 ``eye_height_spread_mv``        largest frozen eye less the least
-``worst_seed``                  seed of the least eye
+``worst_seed``                  seed chosen by the three steps above
 ``seeds``                       seeds trained and measured
 ``eye_height_seedN_mv``         frozen eye of seed N
+``eye_width_seedN_ui``          width of that eye at zero threshold
 ``seedN_weight0`` ..            frozen weights and trims of seed N
 ``seedN_rtrim``
 ``seedN_dlev``                  level the logic set for seed N (DLEV_USED)
@@ -220,11 +256,11 @@ figure                          meaning
 ``loop_assertion_errors``       loop checks that failed
 ==============================  =============================================================
 
-Every figure from ``eye_height_mv`` down is taken on the worst-eye seed, and the printout says
+Every figure from ``eye_height_mv`` down is taken on the worst seed, and the printout says
 which seed that is in a comment line ahead of them.
 
 ``loctapline.benches.model.lane_comparison(corner, folder)`` trains the same eight seeds, picks
-the worst by the same frozen eye and returns its seed, its codes, the bench clock phase and the
+the worst by the same steps and returns its seed, its codes, the bench clock phase and the
 model's eye height on the 210-bit run that the transistor lane sends, measured exactly as the
 lane measures its own.
 
