@@ -925,3 +925,85 @@ the logic bench in the sign-off run of commit c54891b (``.ci/run`` in a clean cl
      - The time-out covers the trim states only; the window is computed in 7 bits and cut at 0
        and 63; the shift codes are fixed in the bench.
      - ``tests/rtl`` cases of the track window at both range ends and of the reset lengths.
+
+LMS pipeline
+------------
+
+The routed logic missed setup at the slow corner by 1.518 ns on the LMS update, which ran from
+the word register through the sign products, the block sum, the step and the means' totals in
+one 1.6 ns clock. The plan split the update into registered stages with the same arithmetic.
+The freeze's handshake with the sequencer changes with it, so before it was built a reviewer who
+had no part in it read the specification, the plan and the logic. The reviewer modelled the plan
+in a scratch module and drove it beside the single-clock module with the same random words (70
+seeds, with load, enable gaps, freeze, rescale, resume and DATA tracking), ran the LMS
+testbenches on both, and timed a floorplan of each with OpenSTA at the slow corner. It did not
+run pytest, the whole logic, the logic bench, training or the full flow. Its findings are P1 to
+P7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - ``tb_lms_freeze`` printed the held weights before the last step reached them, so two
+       freeze tests would fail.
+     - fault
+     - The testbenches wait for ``busy`` to fall before they read the held weights.
+     - ``tests/rtl`` (LMS and freeze tests pass).
+   * - P2
+     - The logic bench read each block end 4 words after it, before the step reaches the weight
+       outputs through the pipeline, so ``frozen_mean`` would compare with a mean shifted by a
+       block.
+     - fault
+     - Block ends are read ``END_READ_WORDS`` (8) after the end.
+     - Logic case ``frozen_mean``, 0 mismatched codes (logic bench at tt on commit 65d1788).
+   * - P3
+     - The dividers' start path (the means' multiply-add) missed 1.6 ns by 78 ps before the
+       change and by 184 ps on the plan.
+     - risk
+     - The dividends, divisors, the weights' magnitudes and DLEV x count are registered, and the
+       dividers start a clock after the operands are formed. A freeze takes 24 words and a
+       rescale 45 (22 and 42 before).
+     - ``tb_lms_freeze`` (at most 48 words); the state lengths in ``doc/training.rst``.
+   * - P4
+     - The other paths were not shown to meet: the trim search's code missed by 423 ps and the
+       PRBS checker's count by 163 ps on the present logic.
+     - risk
+     - The search's vote selection is registered (it changes only as a search starts, ahead of
+       8 settle words), its two next middles are formed from registers and the word's votes are
+       compared with what the count still needs. The checker registers a word's errors before
+       it adds them. The step's thresholds, their negatives and each weight stepped up and down
+       are registered, and the leakage is added in a stage of its own.
+     - Floorplan timing at the slow corner (worst ck625 endpoint -9 ps on a register write
+       path, which repair fixes); the full flow in ``doc/flow.rst``.
+   * - P5
+     - A freeze held while the pipeline drains outlived clear, load and resume.
+     - risk
+     - Clear, load and resume drop a held freeze or rescale; the phase choice tests a held
+       rescale.
+     - Scratch comparison of the single-clock and pipelined modules, 12 random seeds, no
+       mismatch.
+   * - P6
+     - The plan accepted words that the single-clock logic drops, and a resume flushes a step
+       in flight.
+     - note
+     - Words enter only with phase IDLE and no freeze, rescale, clear, load or resume, as
+       before. A resume still flushes a step in flight; the sequencer resumes only at the end
+       of a RETRIM, long after the freeze has drained the pipeline.
+     - Not covered by a test.
+   * - P7
+     - The documents carried the old freeze lengths and time to DATA.
+     - note
+     - Updated from the logic bench's traces: DATA at 25,343 to 25,391 words.
+     - ``doc/training.rst``, ``doc/datasheet.rst``.
+
+With the same words the pipelined update gives the same weights, totals, level and cursor flag
+as the single-clock one, a few clocks later. In the closed loop the weights act on the signal
+later, so a run's path can move: the whole-logic testbench ends at level 25 instead of 28 on its
+noise seed, and over its noise seeds 1 to 24 the level lies between 25 and 31 (mean 27.6) with
+either module. Its bound of five codes above DLEV is kept as a listed miss.

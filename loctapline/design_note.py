@@ -148,16 +148,7 @@ def read_library(paths):
 
 def top_instances(path):
     """Instances at the top of a deck: (name, nodes, subcircuit)."""
-    out, depth = [], 0
-    for fields in taps.netlist_lines(path):
-        if fields[0] == ".subckt":
-            depth += 1
-        elif fields[0] == ".ends":
-            depth -= 1
-        elif depth == 0 and fields[0].startswith("x"):
-            words = [field for field in fields[1:] if "=" not in field]
-            out.append((fields[0], words[:-1], words[-1]))
-    return out
+    return [(name, nodes, cell) for name, (nodes, cell) in taps.read_instances(path).items()]
 
 
 def flatten(cells, instances, prefix="", mapping=None):

@@ -180,8 +180,9 @@ def fins(fields, path):
         raise ValueError(f"{path}: no fin count on the device line {' '.join(fields)!r}") from None
 
 
-def read_instances(path, cells):
-    """Top-level instances of the given subcircuits: instance name to (nodes, subcircuit)."""
+def read_instances(path, cells=None):
+    """Top-level instances of the given subcircuits, or of every one when cells is None:
+    instance name to (nodes, subcircuit)."""
     instances, depth = {}, 0
     for fields in netlist_lines(path):
         if fields[0] == ".subckt":
@@ -190,7 +191,7 @@ def read_instances(path, cells):
             depth -= 1
         elif depth == 0 and fields[0].startswith("x"):
             words = [field for field in fields[1:] if "=" not in field]
-            if words and words[-1] in cells:
+            if words and (cells is None or words[-1] in cells):
                 instances[fields[0]] = (words[:-1], words[-1])
     return instances
 
