@@ -67,7 +67,8 @@ module rx_lms
   phase_t              phase;
   logic                scaled;          // MEAN divides by the level ratio as well
   logic                divide;          // the operands of the phase are formed
-  logic                dividing;        // a clock later, the dividers start on them
+  logic                dividing;        // a clock later, the level divider starts on them
+  logic                means_dividing;  // and a clock after that, the mean dividers
   logic                level_set;
   logic [6:0]          level;
   logic                lost;
@@ -82,6 +83,7 @@ module rx_lms
   logic [TAPS-1:0]     mean_busy;
   logic [6:0]          level_next;
   logic [9:0]          magnitudes [TAPS];
+  numerator_t          scaled_magnitudes [TAPS];  // 2 |total| x level
   logic [12:0]         level_count;     // dlev x count
   logic [4:0][5:0]     frozen;
 
@@ -94,23 +96,23 @@ module rx_lms
   // even bit n = 2j. Only decisions of one are compared with +dLev.
   assign bits = {data, last_bit};
 
+  function automatic logic signed [4:0] signed_count(input logic [7:0] mask, input logic [7:0] signs);
+    return 5'($signed({1'b0, count_ones8(mask & signs), 1'b0}) - $signed({1'b0, count_ones8(mask)}));
+  endfunction
+
+  // Each sum counts its products by the error signs in a tree: 2 x (ones) - (products).
   always_comb begin
-    logic signed [4:0] sign;
-    logic previous, current, next;
-    for (int k = 0; k < TAPS; k++) word_sum[k] = '0;
+    logic [7:0] previous, current, next;
     for (int j = 0; j < 8; j++) begin
-      previous = bits[2 * j];
-      current  = bits[2 * j + 1];
-      next     = bits[2 * j + 2];
-      sign     = errors[j] ? 5'sd1 : -5'sd1;
-      if (current) begin
-        word_sum[0] = word_sum[0] + (next ? sign : -sign);
-        if (next)     word_sum[1] = word_sum[1] + sign;
-        word_sum[2] = word_sum[2] + sign;
-        if (previous) word_sum[3] = word_sum[3] + sign;
-        word_sum[4] = word_sum[4] + (previous ? sign : -sign);
-      end
+      previous[j] = bits[2 * j];
+      current[j]  = bits[2 * j + 1];
+      next[j]     = bits[2 * j + 2];
     end
+    word_sum[0] = signed_count(current & next, errors) - signed_count(current & ~next, errors);
+    word_sum[1] = signed_count(current & next, errors);
+    word_sum[2] = signed_count(current, errors);
+    word_sum[3] = signed_count(current & previous, errors);
+    word_sum[4] = signed_count(current & previous, errors) - signed_count(current & ~previous, errors);
   end
 
   // INTEGRATION
@@ -158,8 +160,7 @@ module rx_lms
   always_comb begin
     for (int k = 0; k < TAPS; k++) begin
       if (scaled)
-        mean_numerator[k] = numerator_t'({magnitudes[k], 1'b0}) * numerator_t'(level)
-                          + numerator_t'(level_count);
+        mean_numerator[k] = scaled_magnitudes[k] + numerator_t'(level_count);
       else
         mean_numerator[k] = numerator_t'({magnitudes[k], 1'b0}) + numerator_t'(count);
     end
@@ -179,7 +180,7 @@ module rx_lms
     rx_divider #(.NUMERATOR_BITS(NUMERATOR_BITS), .DENOMINATOR_BITS(DENOMINATOR_BITS)) divider (
       .clk         (clk),
       .rst_n       (rst_n),
-      .start       (dividing && phase == MEAN),
+      .start       (means_dividing && phase == MEAN),
       .numerator   (mean_dividend[k]),
       .denominator (mean_divisor),
       .quotient    (mean_quotient[k]),
@@ -216,6 +217,7 @@ module rx_lms
       scaled          <= 1'b0;
       divide          <= 1'b0;
       dividing        <= 1'b0;
+      means_dividing  <= 1'b0;
       level_dividend  <= '0;
       level_count     <= '0;
       threshold          <= '0;
@@ -249,16 +251,17 @@ module rx_lms
         totals[k]       <= '0;
         mean_dividend[k] <= '0;
         magnitudes[k]    <= '0;
+        scaled_magnitudes[k] <= '0;
       end
     end else begin
       last_bit <= data[15];
       divide   <= 1'b0;
-      dividing <= divide;
+      dividing       <= divide;
+      means_dividing <= dividing;
 
-      // The products of the means are registered ahead of the dividers, to keep the
-      // multipliers out of the dividers' first step.
-      threshold        <= sum_t'({(step == 10'd0) ? 10'd1 : step, 4'd0});
-      double_threshold <= sum_t'({(step == 10'd0) ? 10'd1 : step, 5'd0});
+      // Step thresholds
+      threshold          <= sum_t'({(step == 10'd0) ? 10'd1 : step, 4'd0});
+      double_threshold   <= sum_t'({(step == 10'd0) ? 10'd1 : step, 5'd0});
       negative_threshold <= -sum_t'({(step == 10'd0) ? 10'd1 : step, 4'd0});
       negative_double    <= -sum_t'({(step == 10'd0) ? 10'd1 : step, 5'd0});
 
@@ -268,14 +271,18 @@ module rx_lms
         lowered[k] <= $signed(weights[k]) > -WEIGHT_MAX ? weights[k] - 6'd1 : weights[k];
         raised[k]  <= $signed(weights[k]) < WEIGHT_MAX ? weights[k] + 6'd1 : weights[k];
       end
-      level_count      <= 13'(dlev) * 13'(count);
-      for (int k = 0; k < TAPS; k++)
-        magnitudes[k] <= totals[k][10] ? 10'(-totals[k]) : totals[k][9:0];
 
+      // The products of the means are registered ahead of the dividers, to keep the
+      // multipliers out of the dividers' first step.
+      level_count <= 13'(dlev) * 13'(count);
+      for (int k = 0; k < TAPS; k++) begin
+        magnitudes[k]        <= totals[k][10] ? 10'(-totals[k]) : totals[k][9:0];
+        scaled_magnitudes[k] <= numerator_t'({magnitudes[k], 1'b0}) * numerator_t'(level);
+        mean_dividend[k]     <= mean_numerator[k];
+      end
       level_dividend <= level_numerator;
       level_divisor  <= level_denominator;
       mean_divisor   <= mean_denominator;
-      for (int k = 0; k < TAPS; k++) mean_dividend[k] <= mean_numerator[k];
 
       // Weights move only at a step, so the product can be registered a clock ahead to keep
       // the multiplier off the sum path.
@@ -379,7 +386,7 @@ module rx_lms
           phase     <= MEAN;
         end
       end else if (phase == MEAN) begin
-        if (!divide && !dividing && mean_busy == '0) begin
+        if (!divide && !dividing && !means_dividing && mean_busy == '0) begin
           weights <= frozen;
           count   <= '0;
           phase   <= IDLE;

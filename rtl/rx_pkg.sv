@@ -95,11 +95,13 @@ package rx_pkg;
   localparam logic [6:0]  DLEV_USED_MIN  = 7'd8;
 
   // HELPERS
+  // Summed as a tree, to keep the count shallow on the slow corner's word paths
   function automatic logic [4:0] count_ones8(input logic [7:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 8; i++) total = total + {4'd0, bits[i]};
-    return total;
+    logic [1:0] pairs [4];
+    logic [2:0] quads [2];
+    for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 2; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    return {2'd0, quads[0]} + {2'd0, quads[1]};
   endfunction
 
   function automatic logic [4:0] count_ones16(input logic [15:0] bits);
