@@ -188,18 +188,18 @@ code  state       length in words                 time (us)        mute  fail ca
 3     TRIM_EVEN   98 or 114, time-out 1,024       0.157 or 0.182   on    2, 7
 4     TRIM_ODD    98 or 114, time-out 1,024       0.157 or 0.182   on    3, 7
 5     TRIM_ERROR  98 or 114, time-out 1,024       0.157 or 0.182   on    4, 5, 7
-6     ADAPT       6,000 + 3 x 90 + 24 = 6,294     10.070           off   6
+6     ADAPT       6,000 + 3 x 90 + 25 = 6,295     10.072           off   6
 7     RETRIM      636 to 684, 1,024 a phase       1.018 to 1.094   on    2, 3, 4, 5, 7
-8     ADAPT2      8,000 + 5 x 90 + 45 = 8,495     13.592           off   6
+8     ADAPT2      8,000 + 5 x 90 + 46 = 8,496     13.594           off   6
 9     RETRIM2     636 to 684, 1,024 a phase       1.018 to 1.094   on    2, 3, 4, 5, 7
-11    ADAPT3      4,000 + 1 x 90 + 24 = 4,114     6.582            off   6
+11    ADAPT3      4,000 + 1 x 90 + 25 = 4,115     6.584            off   6
 12    RETRIM3     636 to 684, 1,024 a phase       1.018 to 1.094   on    2, 3, 4, 5, 7
 10    DATA        until restart or enable low                      off   none
 15    FAIL        until restart or enable low                      on
 ====  ==========  ==============================  ===============  ====  =========================
 
 The ADAPT lengths are the LMS words of the register, the tracks (90 words each, muted for 82 of
-them) and the freeze. With the reset values DATA is entered 25,343 to 25,391 words
+them) and the freeze. With the reset values DATA is entered 25,346 to 25,394 words
 (40.55 to 40.63 us) after reset release at the four corners, against the specification's
 31,250 words (50 us).
 
@@ -257,10 +257,10 @@ Freeze
 
 During the last 2,048 LMS words of each ADAPT every weight is added into a total at each 64-word
 block end (32 block ends). At the last word LMS stops and each weight is loaded with the rounded
-mean of its total, halves away from zero. This takes 24 words. At the end of ADAPT2 the level is
+mean of its total, halves away from zero. This takes 25 words. At the end of ADAPT2 the level is
 set first from the cursor's total, DLEV_USED = round(DLEV x 16 x count / total), held between 8
 and 127 less the error slicer's null of RETRIM, and every weight is then scaled by DLEV_USED /
-DLEV, so the cursor lands near 16 codes. This takes 45 words. A cursor whose rounded mean is
+DLEV, so the cursor lands near 16 codes. This takes 46 words. A cursor whose rounded mean is
 zero or below raises cause 6, and no division by it is made.
 
 DATA and CTRL.track

@@ -301,7 +301,8 @@ How the study runs
   (``model/params/``, made by ``make model-params`` at commit cc71fc2, with no cell changed
   since) and on the recorded dcode and gcode.
 - The logic trains the nominal cell from reset with the supply step, once for each noise seed
-  1 to 8. As in the model bench, the seed with the least eye gives the trained codes: seed 4 at
+  1 to 8. The seed with the least eye gives the trained codes, the lower seed on a tie of heights
+  (the model bench breaks such a tie on the eye width): seed 4 at
   tt (w0 to w4 = -6 4 14 1 -10), seed 5 at ss_hot (-7 5 17 1 -13) and seed 8 at ss_cold
   (-6 3 15 1 -9).
 - The model describes the four cells by one third-order IIR. A delay change stretches every

@@ -403,6 +403,13 @@ Logic
   codes. The update sums are kept in sixteenths of a sign product.
 - **Multiplier on the update path.** The leakage product is registered a cycle ahead, which is safe
   because weights move only at block ends.
+- **Setup missed at the slow corner by 1.5 ns.** The routed logic missed ck625 by 1.518 ns at the
+  kit's SS Liberty on the LMS update, which ran from the word register through the sign products,
+  the block sum, the step and the means' totals in one clock. The update now runs in five
+  registered stages with the same arithmetic (compared word for word with the single-clock
+  update in a scratch testbench, 10 random seeds), and the trim search, the PRBS count and the
+  means' products were re-timed as well (``doc/design_review.rst``, LMS pipeline). Before
+  placement every ck625 path then keeps 136 ps at the slow corner.
 
 Model
 -----

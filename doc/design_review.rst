@@ -961,14 +961,14 @@ P7.
        block.
      - fault
      - Block ends are read ``END_READ_WORDS`` (8) after the end.
-     - Logic case ``frozen_mean``, 0 mismatched codes (logic bench at tt on commit 65d1788).
+     - Logic case ``frozen_mean``, 0 mismatched codes (logic bench at tt on commit e050baf).
    * - P3
      - The dividers' start path (the means' multiply-add) missed 1.6 ns by 78 ps before the
        change and by 184 ps on the plan.
      - risk
      - The dividends, divisors, the weights' magnitudes and DLEV x count are registered, and the
-       dividers start a clock after the operands are formed. A freeze takes 24 words and a
-       rescale 45 (22 and 42 before).
+       mean dividers start two clocks after the operands are formed. A freeze takes 25 words
+       and a rescale 46 (22 and 42 before).
      - ``tb_lms_freeze`` (at most 48 words); the state lengths in ``doc/training.rst``.
    * - P4
      - The other paths were not shown to meet: the trim search's code missed by 423 ps and the
@@ -978,9 +978,10 @@ P7.
        8 settle words), its two next middles are formed from registers and the word's votes are
        compared with what the count still needs. The checker registers a word's errors before
        it adds them. The step's thresholds, their negatives and each weight stepped up and down
-       are registered, and the leakage is added in a stage of its own.
-     - Floorplan timing at the slow corner (worst ck625 endpoint -9 ps on a register write
-       path, which repair fixes); the full flow in ``doc/flow.rst``.
+       are registered, the leakage is added in a stage of its own, and the word's sign products
+       and every 8-bit count are summed as trees.
+     - Floorplan timing at the slow corner on commit e050baf: every ck625 setup path keeps
+       136 ps or more before placement; the full flow in ``doc/flow.rst``.
    * - P5
      - A freeze held while the pipeline drains outlived clear, load and resume.
      - risk
@@ -999,7 +1000,7 @@ P7.
    * - P7
      - The documents carried the old freeze lengths and time to DATA.
      - note
-     - Updated from the logic bench's traces: DATA at 25,343 to 25,391 words.
+     - Updated from the logic bench's traces: DATA at 25,346 to 25,394 words.
      - ``doc/training.rst``, ``doc/datasheet.rst``.
 
 With the same words the pipelined update gives the same weights, totals, level and cursor flag

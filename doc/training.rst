@@ -24,17 +24,17 @@ TRIM_SUM       342              on    nulls the summing node against each slicer
 TRIM_EVEN      98 or 114        on    trims SA_EVEN
 TRIM_ODD       98 or 114        on    trims SA_ODD
 TRIM_ERROR     98 or 114        on    finds SA_ERROR's null and adds DLEV
-ADAPT          6,000 + 270 + 24 off   LMS from +16 on tap 2 with 3 tracks, frozen at the means
+ADAPT          6,000 + 270 + 25 off   LMS from +16 on tap 2 with 3 tracks, frozen at the means
 RETRIM         636 to 684       on    nulls the summing node again, then trims the slicers
-ADAPT2         8,000 + 450 + 45 off   LMS from the means with 5 tracks, then the level from the
+ADAPT2         8,000 + 450 + 46 off   LMS from the means with 5 tracks, then the level from the
                                       cursor
 RETRIM2        636 to 684       on    as RETRIM, at the scaled weights and the level used
-ADAPT3         4,000 + 90 + 24  off   LMS at the level used with 1 track, frozen at the means
+ADAPT3         4,000 + 90 + 25  off   LMS at the level used with 1 track, frozen at the means
 RETRIM3        636 to 684       on    as RETRIM
 DATA                            off   LMS held (or tracking), PRBS checker counting
 =============  ===============  ====  =====================================================
 
-With the reset values DATA is reached 25,343 to 25,391 words (40.55 to 40.63 us) after reset on
+With the reset values DATA is reached 25,346 to 25,394 words (40.55 to 40.63 us) after reset on
 the model at the four corners (the logic bench's corner cases), inside the specification's
 31,250. The lengths of BIAS_WAIT and
 the three ADAPT states are registers, and each trim state may take TRIM_TIMEOUT words (1,024)
@@ -128,12 +128,12 @@ Each ADAPT therefore freezes every weight at the rounded mean of its last blocks
 - At the state's last word LMS stops, and each weight is loaded with round(total / count),
   halves away from zero (16.5 freezes at 17, -0.5 at -1). The sequencer waits in the state
   while the words in LMS's pipeline reach the totals and the division runs: a restoring divider
-  a weight, 18 quotient bits, 24 words in all.
+  a weight, 18 quotient bits, 25 words in all.
 - At the end of ADAPT2 the level is set from the cursor's total first:
   DLEV_USED = round(DLEV x 16 x count / total), held to 8 .. 127 - null, where null is the
   error slicer's null of RETRIM. Every weight is then loaded with
   round(total x DLEV_USED / (DLEV x count)), held to +-31, so the cursor lands near 16 codes and
-  every other weight in proportion. This takes 45 words. The divisions use the totals, never a
+  every other weight in proportion. This takes 46 words. The divisions use the totals, never a
   rounded mean, so a coarse level at a slow corner is not rounded twice.
 - Sign-sign LMS trains the cursor sample to the error slicer's target, and the weights scale
   with it. One proportional step therefore brings w2 close to 16, and ADAPT3 corrects the rest.
