@@ -346,6 +346,115 @@ Taps and summing node
   the sum of the magnitude slices. Drawn as 4 x 8 = 32 fins it left 15 uS at code 0, half a
   step, so it is 2 x 12 fins beside a 7-fin device, exactly 31 fins. The full-scale Gm is 1.93 mS
   at tt and 0.01 uS at code 0.
+- **CMFB mirror and V/R amplifier in triode at ss_hot (attempts 1 to 3, open).** At rest the CMFB
+  mirror output n13 sits between vdd and ``supply_gate``, so its vds is the gate drive of the bus
+  sources nbp and nbn. At ss_hot they carry about 80 uA on 576 fins each, which needs only 86 mV.
+  The kit's vdssat stops falling in weak inversion at about 97 mV at 100 C (n12, n13 and nbp at
+  low density all read 97 to 99 mV), so n13 needs at least 122 mV there. The rest current of nbp
+  is the trim current plus the R1 current, which the bus and the output common mode fix. Its
+  width is held by the full-scale case, where nbp reads 240 mV against a vdssat of 162 mV at
+  ss_hot with every tap at -31 (taps bench on commit 886bc96), and X3 keeps 30 mV (Bus between X3
+  and X4, below). In the bias cell the 4-fin stack of the mirror diode nam1 ran at 1.25 uA a fin
+  and held ``vam`` at 260 mV, which left the pair nap1, nap2 57 to 66 mV. A wider mirror lowers
+  ``vam`` and gives the pair its drain voltage.
+
+  The three attempts change sizes only, in scratch copies of commit 886bc96. Attempt 1 widens
+  Nam1 and Nam2 from 4 fins to 4 x 12 a gate, Nvn from 2 x 10 to 24 x 10 a gate so that it keeps
+  Nam1's density, Nap1 and Nap2 from 8 to 12 fins, and N12 and N13 from 2 fins to 6 x 12, which
+  puts them at 0.09 uA a fin. Attempts 2 and 3 add to it nbp and nbn cut from 48 to 24 and to 14
+  fingers of 12 fins, to raise their gate drive at rest. Margins come from
+  ``benches/front_op.sp`` and loop gains from ``benches/cmfb.sp``, both run through
+  ``loctapline.design_note`` at every locked corner. The row is the saturation-margin row of
+  ``signoff sim signoff/loctapline.toml taps --corner C``. Every figure is from the schematic,
+  and "before" is commit 886bc96 in the same runs.
+
+  ============================== ======= ======= ======= =======
+  figure                         tt      ss_hot  ss_cold ff_cold
+  ============================== ======= ======= ======= =======
+  n13 margin mV, before          -29.1   -120.1  3.5     -0.6
+  n13 margin mV, attempt 1       47.0    -19.8   80.5    65.3
+  n13 margin mV, attempt 2       67.9    6.1     100.7   84.2
+  n13 margin mV, attempt 3       85.6    28.3    118.1   99.9
+  least bias margin mV, before   -9.5    -80.0   -15.1   21.0
+  least bias margin mV, 1 to 3   88.3    31.8    63.7    113.6
+  sumnode loop dB, before        27.5    18.4    33.7    29.4
+  sumnode loop dB, attempt 1     32.5    23.6    36.8    32.2
+  sumnode loop dB, attempt 2     32.4    27.0    36.1    31.7
+  sumnode loop dB, attempt 3     31.9    28.2    35.2    31.1
+  bias V/R loop dB, before       32.0    18.9    31.0    37.6
+  bias V/R loop dB, 1 to 3       46.8    40.5    48.2    48.4
+  bias V/R phase margin, before  77.5    89.0    80.9    71.4
+  bias V/R phase margin, 1 to 3  55.8    65.2    59.6    48.4
+  taps row mV, before            81.22   77.98   105.7   57.46
+  taps row mV, attempt 1         79.62   83.04   107.0   56.09
+  taps row mV, attempt 2         79.01   43.41   74.35   55.52
+  taps row mV, attempt 3         78.28   -3.57   none    54.89
+  ============================== ======= ======= ======= =======
+
+  Attempt 1 meets the rule in the bias cell at every locked corner. The least is the tail nat at
+  ss_hot with 31.8 mV, and the pair nap2a keeps 33.1 mV. The V/R loop gains 21.6 dB at ss_hot,
+  and its phase margin falls to 48.4 degrees at ff_cold because the wider mirror loads ``vam``.
+  vbd's current at ss_hot moves from 20.73 to 20.42 uA, nearer the 20.65 uA of 0.25 VDD / (7.0
+  kohm rscale). The summing-node loop keeps 90 degrees or more. N12 and N13 reach the vdssat
+  floor, and n13 still misses by 19.8 mV at ss_hot. The balanced mirror also brings the output
+  common mode to cm_ref (0.363 to 0.380 V at ss_hot in the taps bench), and the path gain at
+  ss_hot falls from 2.084 to 2.025. The psrr bench at ss_hot reads 22.08 dB against 21.96 dB
+  before. Attempts 2 and 3 trade one case against the other. At 24 fingers n13 keeps 6.1 mV and
+  the taps row 43.4 mV at ss_hot. At 14 fingers n13 keeps 28.3 mV, but the taps row reads -3.6 mV
+  at ss_hot, and at ss_cold the taps deck found no operating point. The two needs cross near 15
+  fingers, where the full-scale case is already under the rule at ss_hot, and X3 (not run) has
+  less. None of the three is kept, because n13 is never in saturation while every tap at full
+  scale keeps 25 mV.
+
+  We conclude that n13 cannot be saturated at ss_hot by sizing alone, because its vds and nbp's
+  full-scale headroom both come from the width of nbp. A higher-threshold bus source would keep
+  nbp's density, and so its full-scale vdssat, and add the threshold step to the rest gate drive.
+  A scratch check on attempt 1's sizes with nbp and nbn as pmos_lvt at 576 fins was made, and it
+  is not counted as an attempt because a threshold flavour is not a size. n13 keeps 107.0, 39.8,
+  140.9 and 125.0 mV at tt, ss_hot, ss_cold and ff_cold, and the summing-node loop has 30.5 dB at
+  ss_hot. The taps row reads 81.93 mV at ss_hot and 55.3 mV at ff_cold, and the psrr bench 22.09
+  dB at ss_hot. The taps deck found no operating point at tt or ss_cold, and X3 was not run, so
+  the change needs its own review first.
+- **Common mode at 2.5 GHz (attempts 2 and 3, open).** The summing node is two shunt-feedback
+  halves, so at 2.5 GHz it passes common-mode current as it passes differential current. In a
+  scratch deck at ss_hot on commit 886bc96, the summing-node bench's circuit at trim code 32, 1 A
+  of common-mode current drawn out of each bus side gives 1476 ohm at the output common mode,
+  against 1402 ohm differential. Only the CMFB loop tells the two apart, and its unity-gain
+  frequency is 22.7 MHz at ss_hot. The common-mode sink recorded under Taps and summing node with
+  headroom, below, is attempt 1. Attempts 2 and 3 widen the loop by sizing, in scratch copies of
+  the same commit:
+
+  ================================= =================== ===================
+  figure                            attempt 2           attempt 3
+  ================================= =================== ===================
+  C1 on ``supply_gate``             0.2 pF              50 fF
+  N9, N10, N11 fins                 4 x 8               8 x 8
+  N12, N13 fins                     8                   2 x 8
+  unity MHz tt, ss_hot              1375, 752           4909, 3122
+  unity MHz ss_cold, ff_cold        1460, 1886          5169, 5934
+  phase margin tt, ss_hot           75.9, 85.9          35.3, 53.9
+  phase margin ss_cold, ff_cold     74.0, 70.3          28.5, 30.3
+  common mode ohm at 2.5 GHz        1587                1091
+  psrr bench dB at ss_hot           22.34               22.67
+  ================================= =================== ===================
+
+  Before, the psrr bench read 21.96 dB at ss_hot in the same run. The loop gains and margins are
+  from ``benches/cmfb.sp`` through ``loctapline.design_note``, the psrr figures from ``signoff
+  sim signoff/loctapline.toml psrr --corner ss_hot``, and every figure is from the schematic.
+  Attempt 2 is not kept, because at 2.5 GHz the common-mode transresistance rose. Attempt 3 takes
+  it 2.2 dB below the differential one, peaks at 2066 ohm at 5 GHz, and has under 45 degrees of
+  phase margin at tt, ss_cold and ff_cold, so it is not kept either.
+
+  A rejection of its own is not reachable within 0.7 V without a change of topology. For 10 dB at
+  2.5 GHz the loop needs a return ratio of 3 there, so about 7.5 GHz of unity-gain frequency with
+  one pole. The stage's own bandwidth (16.0 GHz at ss_hot in the design note, section Sizing) and
+  the mirror pole of the CMFB amplifier lie within about a factor of two of that, and attempt 3
+  already lost its phase margin at 3 to 6 GHz. A tail under Nap and Nan would lift the bus from
+  0.42 V to at least 0.42 + 0.097 + 0.025 = 0.54 V at ss_hot (the taps bench's bus and the vdssat
+  floor above). That leaves nbp at most 0.12 V at 0.665 V, against the 0.124 V it needs at rest
+  and the 0.187 V it needs with every tap at full scale. A sink on the bus removes the
+  common-mode feedback (attempt 1). Supply rejection therefore stays with the saturated supply
+  devices and loads, measured in the trimmed state.
 
 Slicers and clock buffer
 ------------------------
