@@ -541,6 +541,13 @@ Model
   the IIRs started from zero. Each cell now starts in the DC state of its own input at rest, found
   by walking the line from the termination, which leaves under 0.12 uV. The rest check also
   skips the first 0.2 ns, where the summing node's poles settle.
+- **Eye width and strim, not explained yet.** Most noise seeds train strim to 33, yet the eye
+  at zero threshold is wider one code lower. In the model bench at ss_hot on commit 5462a27, seed
+  8 (strim 32) reads 0.599 UI against 0.539 UI for seeds 3, 4 and 6 (strim 33) at equal weights,
+  and the lane read 0.569 UI at strim 32 against 0.511 UI at strim 33 (doc/ci_cost.rst). The
+  height does not see strim, because it cancels a constant. The nulls are taken against the
+  trimmed slicers' own thresholds, so the code that centres the summing node on zero need not be
+  the one that the trims choose; no run has yet separated the two.
 
 Model measurements
 ------------------

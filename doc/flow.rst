@@ -121,38 +121,38 @@ The other ports have no measured partner, so we chose their budgets:
 Results
 -------
 
-We ran ``make flow`` on commit 860374c (``python3 -m loctapline.benches.flow --folder
-build/runs/flow`` on 2 cores, then ``python3 -m loctapline.plots.flow_layout``). The
-figures come from the flow's synthesised and routed netlist, with parasitics extracted by
-OpenRCX:
+We ran the flow bench on commit e050baf (``python3 -m loctapline.benches.flow --folder
+build/runs/flow`` on 2 cores, beside other runs on the same machine). The figures come from
+the flow's synthesised and routed netlist, with parasitics extracted by OpenRCX:
 
 ================================= ============ ==========================
 figure                            value        row
 ================================= ============ ==========================
 route violations                  0            met
-worst setup slack, slow           -1.517 ns    missed
-worst setup slack, fast           0.170 ns
-worst hold slack, slow            0.053 ns
+worst setup slack, slow           0.005 ns     met (worst of the two)
+worst setup slack, fast           0.361 ns
+worst hold slack, slow            0.058 ns
 worst hold slack, fast            0.021 ns     met (worst of the two)
 derate                            5 %          met
-cells (with tree and repair)      14,722
-cell area                         1,603 um2
-core area                         3,506 um2
-utilisation                       45.7 %
-wall time                         1,311 s
-CPU time                          2,381 s
+cells (with tree and repair)      16,257
+cell area                         1,874 um2
+core area                         4,283 um2
+utilisation                       43.8 %
+wall time                         1,622 s
+CPU time                          2,820 s
 ================================= ============ ==========================
 
-The detailed router started from 2,296 violations and ended with none after four
-iterations. It took most of the run.
+The first runs missed setup at the slow corner by 1.518 ns on the LMS update, which went from
+the word register through the sign products, the block sum, the step and the means' totals in
+one clock. The update now runs in five registered stages (``doc/training.rst``), and the trim
+search, the PRBS count and the means' products were re-timed with it. Before placement every
+``ck625`` path then keeps 136 ps at the slow corner. After routing the worst setup path is
+the register port's write (``reg_addr`` to ``registers.lms_step``): its inputs may change
+0 ps after the clock, so hold repair at the fast corner puts a chain of buffers on them,
+and those and the 800 ps input budget leave 5 ps at the slow corner.
 
-Setup misses at the slow corner. The worst path runs from the word register
-(``gearbox.data``) through the LMS update of ``rx_lms``: the sign products of the word,
-the integrator sums, the comparison with the step threshold and the new weight, into
-``totals`` and ``sums``. It takes more than 3 ns at the SS Liberty, twice the 1.6 ns of
-``ck625``, and repair cannot shorten it much. The fix belongs in the RTL, which must split
-the update over pipeline stages, so ``flow_setup_slack`` stays in ``signoff/pending``.
-The run is also well above the few minutes that the CI time allows.
+The detailed router started from about 2,800 violations and ended with none after five
+iterations. It takes most of the run's time.
 
 .. image:: img/flow_layout.png
 

@@ -243,6 +243,11 @@ def main(argv=None):
     lines = [f"{name} = {value:.3f}" for name, value in values.items()]
     lines.append(f"ck625_period_ps = {2 * values['ck1g25_period_ps']:.3f}")
     if not args.reports:
+        # the commit is named before the run, which reads the tree at its start
+        try:
+            commit = commit_name()
+        except MarginError:
+            commit = "none (not a git checkout)"
         wall, cpu = run_flow(work, values, args.cores)
         lines += [f"wall_s = {wall:.0f}", f"cpu_s = {cpu:.0f}", f"cores = {args.cores}"]
     found = figures(work)
@@ -250,10 +255,6 @@ def main(argv=None):
         lines.append(f"{name} = {format_value(value)}")
     if not args.reports:
         command = " ".join(["python3 -m loctapline.benches.flow"] + list(argv or sys.argv[1:]))
-        try:
-            commit = commit_name()
-        except MarginError:
-            commit = "none (not a git checkout)"
         (folder / "run.json").write_text(json.dumps(
             {"commit": commit, "command": command, "cells": found["cells"],
              "core_area_um2": found["core_area_um2"]}, indent=1) + "\n")
