@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/loctapline.toml
 
-.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins spacing crossings crossing-codes design-note trained-weights deser-stimulus deser-timing flow clean
+.PHONY: all setup netlist lint test lane lane-standins model model-params logic budget signoff code-sweep plots margins spacing crossings crossing-codes design-note trained-weights deser-stimulus deser-timing flow weight-step clean
 
 all: netlist
 
@@ -102,6 +102,11 @@ design-note: setup netlist
 # the delay-cell codes at the crossings, into data/crossing_codes.json
 crossing-codes: setup netlist
 	$(PYTHON) -m loctapline.crossings --sweep-codes $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS))
+
+# tap 2 stepped by one code under PRBS7 at the locked corners, into data/weight_step.json;
+# WEIGHT_STEP_CORNERS="tt ss_hot" runs a few, two ngspice runs at once, about 4 minutes a corner
+weight-step: setup netlist
+	$(PYTHON) -m loctapline.weight_step $(if $(WEIGHT_STEP_CORNERS),--corners $(WEIGHT_STEP_CORNERS)) --commit $$(git rev-parse --short HEAD)
 
 plots: setup
 	$(PYTHON) -m loctapline.plots.channel
