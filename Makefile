@@ -104,7 +104,7 @@ crossing-codes: setup netlist
 	$(PYTHON) -m loctapline.crossings --sweep-codes $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS))
 
 # tap 2 stepped by one code under PRBS7 at the locked corners, into data/weight_step.json;
-# WEIGHT_STEP_CORNERS="tt ss_hot" runs a few, two ngspice runs at once, about 4 minutes a corner
+# WEIGHT_STEP_CORNERS="tt ss_hot" runs a few; five runs a corner, two at once
 weight-step: setup netlist
 	$(PYTHON) -m loctapline.weight_step $(if $(WEIGHT_STEP_CORNERS),--corners $(WEIGHT_STEP_CORNERS)) --commit $$(git rev-parse --short HEAD)
 

@@ -117,10 +117,12 @@ xfront rxp rxn ck0 ck180
 .options method=gear klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9
 .tran 2p {stop_time} 0 2p
 .control
-save v(slp) v(sln) v(xfront.vbf) v(xfront.vbd) v(xfront.xbias.vpg) v(xfront.vcm) v(vdd) v(vss) v(xfront.xffe.sump) v(xfront.xffe.sumn)
+save v(slp) v(sln) v(vdd) v(vss) v(xfront.vbf) v(xfront.vbd) v(xfront.xbias.vpg) v(xfront.vcm) v(xfront.xffe.sump) v(xfront.xffe.sumn) v(xfront.xffe.xtap2.ga16) v(xfront.xffe.xtap2.ga8)
 run
 set wr_singlescale
 option numdgt=7
-wrdata result.txt v(slp)-v(sln) v(xfront.vbf) v(xfront.vbd) v(xfront.xbias.vpg) v(xfront.vcm) v(vdd)-v(vss) (v(xfront.xffe.sump)+v(xfront.xffe.sumn))/2
+
+* Bias nodes are read against the die's own rails, which move on the package.
+wrdata result.txt v(slp)-v(sln) v(xfront.vbf)-v(vss) v(xfront.vbd)-v(vss) v(vdd)-v(xfront.xbias.vpg) v(xfront.vcm)-v(vss) v(vdd)-v(vss) (v(xfront.xffe.sump)+v(xfront.xffe.sumn))/2-v(vss) v(xfront.xffe.xtap2.ga16)-v(vss) v(xfront.xffe.xtap2.ga8)-v(vss)
 .endc
 .end

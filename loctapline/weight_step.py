@@ -21,8 +21,8 @@ CELLS = ["term", "bias", "dcell", "dload", "gilbert", "sumnode", "strongarm"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 UI = model.UI
 IDLE_UI = model.IDLE_UI
-STEP_UI = 60                   # the code moves this many UI after the first symbol
-AFTER_UI = 100                 # UI simulated after the step
+STEP_UI = 40                   # the code moves this many UI after the first symbol
+AFTER_UI = 80                  # UI simulated after the step
 SETTLE_UI = 16                 # bits at the start kept out of the eye
 CURSOR_SEARCH_UI = 8           # latest cursor searched for, from the first symbol
 TOLERANCE_V = 1e-3             # recovery band of a bias node
@@ -35,16 +35,10 @@ PARALLEL_RUNS = 2
 # unit segment turns on alone.
 CASES = {"segment": (15, 16), "unit": (16, 17)}
 
-# name in the deck's result file, and whether it is a shared bias or supply node
-SIGNALS = {
-    "slicer": False,
-    "vbf": True,
-    "vbd": True,
-    "vpg": True,
-    "vcm": True,
-    "supply": True,
-    "bus": True,
-}
+# columns of the deck's result file; the shared bias and supply nodes are the first six after
+# the slicer input, and the last two are tap 2's tail gates of its 16- and 8-unit segments
+SIGNALS = ["slicer", "vbf", "vbd", "vpg", "vcm", "supply", "bus", "gate16", "gate8"]
+SHARED = SIGNALS[1:7]
 
 
 class StepError(RuntimeError):
@@ -116,6 +110,21 @@ def sampling_start(t, v, bits, t_launch, ui, search_ui):
     return best
 
 
+def switching_time(t, v, t_step, fraction):
+    """Time from the step until v first passes fraction of its way from its level at the step
+    to its level at the end of the run."""
+    t, v = waveform(t, v)
+    fraction = scalar("fraction", fraction)
+    if not 0 < fraction < 1:
+        raise ValueError(f"fraction must lie between 0 and 1, got {fraction}")
+    after = step_window(t, t_step)
+    start, end = np.interp(t_step, t, v), v[-1]
+    if end == start:
+        raise ValueError("the waveform does not move after the step")
+    passed = np.flatnonzero((v[after] - start) / (end - start) >= fraction)
+    return float(t[after][passed[0]] - t_step)
+
+
 def disturbance(t, v, t_reference, v_reference, t_step, instants):
     """(largest deviation, instant) of v from the reference at the sampling instants after the
     step, signed."""
@@ -175,7 +184,7 @@ def run_one(corner, folder, code_from, code_to, sent):
 
 def read_result(path, t_stop):
     """The deck's waveforms by name; a missing, garbled or short file fails."""
-    return lane.complete(spice.read_wrdata(path, list(SIGNALS)), t_stop)
+    return lane.complete(spice.read_wrdata(path, SIGNALS), t_stop)
 
 
 # FIGURES
@@ -196,9 +205,7 @@ def case_figures(runs, case, sent):
     figures = {}
 
     # shared nodes
-    for name, shared in SIGNALS.items():
-        if not shared:
-            continue
+    for name in SHARED:
         t, v = stepped["x"], stepped[name]
         figures[f"{name}_before_v"] = level_before(t, v, t_step, span)
         peak, _ = excursion(t, v, before["x"], before[name], t_step)
@@ -209,6 +216,11 @@ def case_figures(runs, case, sent):
                                                                TOLERANCE_V)
         figures[f"{name}_shift_mv"] = 1e3 * (np.mean(after[name][after["x"] >= after["x"][-1] - span])
                                              - level_before(t, v, t_step, span))
+
+    # tail gates of the segments that switch
+    for name in ("gate16", "gate8"):
+        if abs(stepped[name][-1] - stepped[name][0]) > 0.5 * np.max(stepped[name]):
+            figures[f"{name}_90pct_ps"] = 1e12 * switching_time(stepped["x"], stepped[name], t_step, 0.9)
 
     # slicer input at the sampling instants of the run held at the old code
     t_launch = (IDLE_UI + SETTLE_UI) * UI

@@ -97,6 +97,25 @@ def test_tolerance_must_be_positive():
         weight_step.recovery_time(t, signal_like(t), t, signal_like(t), T_STEP, 0.0)
 
 
+# SEGMENT GATES
+
+def test_switching_time_of_a_rising_and_a_falling_gate():
+    t = grid()
+    rising = np.where(t >= T_STEP, 0.29 * (1 - np.exp(-(t - T_STEP) / 100e-12)), 0.0)
+    assert weight_step.switching_time(t, rising, T_STEP, 0.9) == pytest.approx(np.log(10) * 100e-12, abs=1.5e-12)
+    falling = 0.29 - np.where(t >= T_STEP, 0.29 * (1 - np.exp(-(t - T_STEP) / 50e-12)), 0.0)
+    assert weight_step.switching_time(t, falling, T_STEP, 0.9) == pytest.approx(np.log(10) * 50e-12, abs=1.5e-12)
+    assert weight_step.switching_time(t, rising, T_STEP, 0.5) == pytest.approx(np.log(2) * 100e-12, abs=1.5e-12)
+
+
+def test_gate_that_does_not_move_fails():
+    t = grid()
+    with pytest.raises(ValueError):
+        weight_step.switching_time(t, np.full(t.size, 0.29), T_STEP, 0.9)
+    with pytest.raises(ValueError):
+        weight_step.switching_time(t, signal_like(t), T_STEP, 1.5)
+
+
 # SLICER INPUT
 
 def nrz(t, bits, t_launch, latency_ui):
@@ -168,7 +187,7 @@ def test_result_is_read_by_name(tmp_path):
     result = weight_step.read_result(path, 3e-9)
     assert list(result) == ["x"] + list(weight_step.SIGNALS)
     assert result["vbf"][0] == pytest.approx(0.2)
-    assert result["bus"][-1] == pytest.approx(0.1 * columns)
+    assert result["bus"][-1] == pytest.approx(0.1 * (weight_step.SIGNALS.index("bus") + 1))
 
 
 @pytest.mark.parametrize("change", ["missing", "column", "short", "text"])
