@@ -103,10 +103,12 @@ design-note: setup netlist
 crossing-codes: setup netlist
 	$(PYTHON) -m loctapline.crossings --sweep-codes $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS))
 
-# tap 2 stepped by one code under PRBS7 at the locked corners, into data/weight_step.json;
-# WEIGHT_STEP_CORNERS="tt ss_hot" runs a few; five runs a corner, two at once
+# tap 2 stepped by one code under PRBS7 at the locked corners, into data/weight_step.json and
+# doc/img/weight_step.png (ss_hot); WEIGHT_STEP_CORNERS="tt ss_hot" runs a few. Five runs a
+# corner, two at once, about 5 minutes a corner.
 weight-step: setup netlist
 	$(PYTHON) -m loctapline.weight_step $(if $(WEIGHT_STEP_CORNERS),--corners $(WEIGHT_STEP_CORNERS)) --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m loctapline.plots.weight_step --corner ss_hot
 
 plots: setup
 	$(PYTHON) -m loctapline.plots.channel

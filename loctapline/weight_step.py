@@ -139,6 +139,19 @@ def disturbance(t, v, t_reference, v_reference, t_step, instants):
     return float(deviation[index]), float(instants[index])
 
 
+def wrong_decisions(t, v, instants, bits):
+    """Instants where the sign of v differs from the bit sent for it, at a threshold of zero."""
+    t, v = waveform(t, v)
+    bits = np.asarray(bits)
+    instants = np.asarray(instants, dtype=float)
+    if bits.shape != instants.shape or bits.ndim != 1 or bits.size == 0:
+        raise ValueError(f"{bits.size} bits for {instants.size} instants")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must contain only 0 and 1")
+    decided = eye.sample(t, v, instants) > 0
+    return int(np.count_nonzero(decided != (bits == 1)))
+
+
 # RUNS
 
 def codes_include(corner, code_from, code_to, step_time, stop_time):
@@ -239,6 +252,11 @@ def case_figures(runs, case, sent):
     figures["slicer_code_change_mv"] = 1e3 * peak
     peak, _ = excursion(t, v, before["x"], before["slicer"], t_step)
     figures["slicer_any_phase_mv"] = 1e3 * peak
+    bits = np.asarray(sent[SETTLE_UI:SETTLE_UI + instants.size])
+    late = instants >= t_step
+    figures["wrong_decisions_held"] = wrong_decisions(before["x"], before["slicer"], instants[late], bits[late])
+    figures["wrong_decisions_stepped"] = wrong_decisions(t, v, instants[late], bits[late])
+    figures["bits_after_step"] = int(np.count_nonzero(late))
     figures["eye_height_mv"] = 1e3 * opened.height_v
     figures["sampling_phase_ps"] = 1e12 * ((t_first - t_launch) % UI)
     return figures

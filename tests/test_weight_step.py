@@ -174,6 +174,26 @@ def test_no_instant_after_the_step_fails():
         weight_step.disturbance(t, signal_like(t), t, signal_like(t), T_STEP, [0.5e-9, 1.5e-9])
 
 
+def test_wrong_decisions_count_flipped_bits():
+    bits = prbs.prbs7(60)
+    t = grid(stop=7e-9)
+    v = nrz(t, bits, 0.4e-9, 2.0)
+    instants = 0.4e-9 + (np.arange(60) + 2.5) * UI
+    assert weight_step.wrong_decisions(t, v, instants, bits) == 0
+    dented = v - np.where(np.abs(t - instants[10]) < 20e-12, 2 * v, 0.0) - np.where(
+        np.abs(t - instants[20]) < 20e-12, 2 * v, 0.0)
+    assert weight_step.wrong_decisions(t, dented, instants, bits) == 2
+    assert weight_step.wrong_decisions(t, -v, instants, bits) == 60
+
+
+def test_wrong_decisions_need_a_bit_for_every_instant():
+    t = grid()
+    with pytest.raises(ValueError):
+        weight_step.wrong_decisions(t, signal_like(t), [1e-9, 2e-9], [1])
+    with pytest.raises(ValueError):
+        weight_step.wrong_decisions(t, signal_like(t), [1e-9, 2e-9], [1, 2])
+
+
 # RESULT FILE
 
 def write_result(path, rows):
