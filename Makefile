@@ -104,11 +104,11 @@ crossing-codes: setup netlist
 	$(PYTHON) -m loctapline.crossings --sweep-codes $(if $(CROSSINGS_RUNS),--folder $(CROSSINGS_RUNS))
 
 # tap 2 stepped by one code under PRBS7 at the locked corners, into data/weight_step.json and
-# doc/img/weight_step.png (ss_hot); WEIGHT_STEP_CORNERS="tt ss_hot" runs a few. Five runs a
-# corner, two at once, about 5 minutes a corner.
+# doc/img/weight_step.png (ss_hot, or the first corner run); WEIGHT_STEP_CORNERS="tt ss_hot" runs
+# a few. Five runs a corner, two at once, about 6 minutes a corner.
 weight-step: setup netlist
 	$(PYTHON) -m loctapline.weight_step $(if $(WEIGHT_STEP_CORNERS),--corners $(WEIGHT_STEP_CORNERS)) --commit $$(git rev-parse --short HEAD)
-	$(PYTHON) -m loctapline.plots.weight_step --corner ss_hot
+	$(PYTHON) -m loctapline.plots.weight_step --corner $(if $(filter ss_hot,$(WEIGHT_STEP_CORNERS)),ss_hot,$(or $(firstword $(WEIGHT_STEP_CORNERS)),ss_hot))
 
 plots: setup
 	$(PYTHON) -m loctapline.plots.channel

@@ -820,6 +820,81 @@ of one bench at one corner, or the design's own scratch decks where noted).
   eye of the four seeds at DLEV 20 is 50.4 mVppd, just inside the rule. ss_cold needed 40 and 44
   as well to see the trend (w2 of 17 and 19). The trained weights were recorded again on these
   levels (``make trained-weights``).
+- **Weight step under signal (open).** In DATA with tracking on, and at every LMS step of
+  training, one weight moves by one code while the lane carries data. ``make weight-step`` runs
+  ``benches/weight_step.sp``: the front end of the lane (termination, bias, delay line, taps,
+  summing node and the three slicers held in reset as its load) behind the channel without its
+  T line, with the lane's package and die decap, PRBS7 at 10 Gb/s from the lane's driver and the
+  recorded weights of ``data/trained_weights.json``. Tap 2, the cursor, which trains to 15 to 17
+  at the locked corners, steps 40 UI into the data and the run goes on for 80 UI more. Two steps
+  are run: from 15 to 16, where the 16-unit segment turns on and the four lower ones turn off
+  (the largest change one code makes), and from 16 to 17, where the unit segment turns on alone.
+  Every stepped run is compared with runs held at either code for the whole run. The code bits
+  move together in one 15 ps edge. Bias nodes are read against the die's rails. The slicer input
+  is sampled at the latency and phase where the eye of the run held at the old code is tallest,
+  once a UI (both data slicers).
+
+  The figures below are from ``make weight-step`` on commit 89422dd (20 runs, 2346 CPU s,
+  schematic), also kept in ``data/weight_step.json``. Step from 15 to 16:
+
+  ==================================================== ======= ======= ======= =======
+  figure                                               tt      ss_hot  ss_cold ff_cold
+  ==================================================== ======= ======= ======= =======
+  vbf before the step (mV)                             286.9   275.2   302.3   287.8
+  vbf, largest change against the run held at 15 (mV)  -0.54   -0.47   -0.51   -0.60
+  vbf, time outside 1 mV of the run held at 16 (ps)    0       0       0       0
+  vbd, vpg, vcm and die supply, largest change (mV)    0.11    0.06    0.08    0.16
+  bus common mode, largest change (mV)                 +31.3   +34.6   +29.4   +30.6
+  bus common mode, time outside 1 mV (ns)              3.24    5.35    3.69    2.34
+  16-unit tail gates, to 90 % of their rise (ps)       418     480     478     366
+  8-unit tail gates, to 90 % of their fall (ps)        50      64      56      42
+  worst sampled bit against the run held at 15 (mV)    +40.4   -29.4   -65.2   -38.2
+  the same against the run held at 16 (mV)            +43.2   -31.2   -70.0   -40.8
+  one code's worth, held at 16 less held at 15 (mV)    8.2     5.9     9.9     7.9
+  slicer input, largest change at any instant (mV)     -57.7   -40.0   -85.6   -45.4
+  eye height of the run held at 15 (mVppd)             77.4    56.0    101.1   70.4
+  wrong decisions at zero threshold, of 79 bits        0       0       0       0
+  ==================================================== ======= ======= ======= =======
+
+  Step from 16 to 17:
+
+  ==================================================== ======= ======= ======= =======
+  figure                                               tt      ss_hot  ss_cold ff_cold
+  ==================================================== ======= ======= ======= =======
+  vbf, largest change (mV)                             -0.08   -0.07   -0.08   -0.09
+  bus common mode, largest change (mV)                 -1.9    -2.1    -1.8    -1.8
+  worst sampled bit against the run held at 16 (mV)    8.0     5.7     9.6     7.7
+  the same against the run held at 17 (mV)             1.6     1.4     3.3     0.6
+  one code's worth, held at 17 less held at 16 (mV)    8.1     5.8     9.7     7.8
+  eye height of the run held at 16 (mVppd)             88.4    61.2    112.1   78.7
+  wrong decisions at zero threshold, of 79 bits        0       0       0       0
+  ==================================================== ======= ======= ======= =======
+
+  The 2 pF on vbf does its job. The segment's tail gates take their charge from it and the dip
+  stays under 0.61 mV at every corner, inside 1 mV from the start, and no other shared bias node
+  or the die supply moves by more than 0.17 mV. The unit step is clean as well: the slicer input
+  moves by one code's worth and the glitch on top of it is at most 3.3 mV.
+
+  The step across the 16-unit segment is a real problem. Each segment's tail gates are switched
+  to vbf through one slvt fin whatever the segment's size, and to vss through one lvt fin with the
+  full supply on its gate. The 128 gate fins of the 16-unit segment therefore charge in 366 to
+  480 ps, while the 8-unit segment's gates fall in 42 to 64 ps (the smaller segments were not
+  probed), so for about three UI tap 2 carries little of its current. The cursor drops out of the slicer input for those bits, and the worst
+  sampled bit moves by 29.4 mV at ss_hot, about half of that run's 56.0 mVppd eye, and by 65.2 mV
+  at ss_cold (64 % of its eye). The bus common mode rises by about 30 mV at the same time. No
+  decision was wrong in these noiseless runs, because the bits hit had margin to spare, but a bit
+  near the eye's inner edge would not. The lane runs the cursor at 15 at tt and ss_cold, and
+  ``data/trained_weights.json`` holds 16 at tt and 15 at ss_cold, so tracking in DATA can cross
+  this boundary while the link runs. The bench ran one step instant, the switch-on direction and codes
+  applied together from the bench. The step from 16 to 15, a sweep of the step's phase against
+  the data and a logic-driven code update were not run. We propose a gate switch sized with its
+  segment. That is a change to the tap cell, and it is neither built nor tried.
+
+  .. image:: img/weight_step.png
+
+  The plot is drawn by ``python3 -m loctapline.plots.weight_step`` from the ss_hot runs of the
+  same command. Its slicer traces are read against the run held at the new code, so before the
+  step they sit one code's worth from zero.
 
 Calibration in DATA's state
 ---------------------------

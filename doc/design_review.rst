@@ -672,9 +672,10 @@ The plan's review:
        decoupling.
      - moderate
      - vbf carries 2 pF of decoupling in the bias cell, which holds the dip to about 1 mV by
-       charge sharing with a segment's tail gates. A bench that steps the code while the lane
-       runs is not built.
-     - Open: no bench steps a weight under signal.
+       charge sharing with a segment's tail gates. Under PRBS7 the dip is at most 0.61 mV, but
+       the 16-unit segment turns on slowly and the slicer input moves by 29.4 mV at ss_hot.
+     - ``make weight-step`` (design notes, Taps and summing node with headroom). Open: the
+       segment's switching, a change to the tap cell.
    * - R6
      - The margin at rest misses the signal swing (the rising quad falls to 20 mV at +200 mV)
        and the bus supply with every tap at full scale.

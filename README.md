@@ -188,7 +188,10 @@ Open in this release, each in `signoff/pending` with its reason:
 - The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
   saturation-margin row covers the taps and the summing node. `doc/design_note.rst` gives the
   headroom of every block at ss_hot.
-- No bench steps a tap weight while the lane carries signal.
+- A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) disturbs the slicer
+  input by 29.4 mV at ss_hot against a 56.0 mVppd eye, because that segment's tail gates charge
+  far more slowly than the lower ones let go (`make weight-step` on commit 89422dd, schematic).
+  vbf dips by at most 0.61 mV, and a one-unit step is clean.
 
 `make margins` on commit 3246045 (`doc/margins.rst`, `doc/img/margins.png`) ran every margin at
 wire scale 1 and 2 at the four corners, reading the sign-off run's logs where that run made the
@@ -245,8 +248,9 @@ written to `data/deser_timing.json`), `make flow` (the logic through the kit's O
 `doc/flow.rst`, `doc/img/flow_layout.png`),
 `make budget` (loss, ripple and offset allotted over the link beside what the blocks measure),
 `make design-note` (the operating points, margins, node capacitances and common-mode loop gains
-of `doc/design_note.rst`, written to `data/design_note.json`), `make lane-standins` and
-`make plots`.
+of `doc/design_note.rst`, written to `data/design_note.json`), `make weight-step` (tap 2 stepped
+by one code under PRBS7 at every locked corner, written to `data/weight_step.json` and
+`doc/img/weight_step.png`), `make lane-standins` and `make plots`.
 
 Tools the project needs, as installed on the machine: ngspice 45 with the OSDI BSIM-CMG model
 of the PDK, xschem, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts for asap7 in
