@@ -4,7 +4,6 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from typing import NamedTuple
 
 import numpy as np
 
@@ -26,6 +25,7 @@ AFTER_UI = 80                  # UI simulated after the step
 SETTLE_UI = 16                 # bits at the start kept out of the eye
 CURSOR_SEARCH_UI = 8           # latest cursor searched for, from the first symbol
 TOLERANCE_V = 1e-3             # recovery band of a bias node
+GATE_SWING_V = 0.1             # least move of a tail gate that switches
 STRIM = 32
 SLICER_TRIM = 21
 PARALLEL_RUNS = 2
@@ -230,9 +230,12 @@ def case_figures(runs, case, sent):
         figures[f"{name}_shift_mv"] = 1e3 * (np.mean(after[name][after["x"] >= after["x"][-1] - span])
                                              - level_before(t, v, t_step, span))
 
-    # tail gates of the segments that switch
-    for name in ("gate16", "gate8"):
-        if abs(stepped[name][-1] - stepped[name][0]) > 0.5 * np.max(stepped[name]):
+    # tail gates of the segments that switch, probed in the segment case only
+    if case == "segment":
+        for name in ("gate16", "gate8"):
+            swing = stepped[name][-1] - stepped[name][0]
+            if abs(swing) < GATE_SWING_V:
+                raise StepError(f"{name} moves by {swing * 1e3:.3g} mV in the segment step")
             figures[f"{name}_90pct_ps"] = 1e12 * switching_time(stepped["x"], stepped[name], t_step, 0.9)
 
     # slicer input at the sampling instants of the run held at the old code

@@ -229,3 +229,60 @@ def test_cases_step_one_code_on_the_cursor():
     for code_from, code_to in weight_step.CASES.values():
         assert code_to - code_from == 1
     assert (15 ^ 16) == 0b11111 and (16 ^ 17) == 0b00001
+
+
+# FIGURES OF A CASE
+
+def synthetic_runs(gates_move=True):
+    """Runs held at 15 and 16 and stepped between them, with known answers: vbf dips 0.5 mV,
+    the bus rises 30 mV with a 1 ns decay, and the slicer input loses 30 mV at the sampled bit
+    1.5 UI after the step."""
+    t_step = weight_step.step_time()
+    t = np.arange(0.0, weight_step.stop_time() + 0.5e-12, 1e-12)
+    sent = weight_step.sent_bits()
+    t_launch = (weight_step.IDLE_UI + weight_step.SETTLE_UI) * UI
+    slicer = nrz(t, sent[weight_step.SETTLE_UI:], t_launch, 2.0)
+    after = t >= t_step
+
+    def run(slicer_level, vbf, bus, gate16, gate8):
+        out = {"x": t, "slicer": slicer_level, "vbf": vbf, "bus": bus, "gate16": gate16, "gate8": gate8}
+        for name in ("vbd", "vpg", "vcm", "supply"):
+            out[name] = np.full(t.size, 0.5)
+        return out
+
+    flat = np.full(t.size, 0.28)
+    rising = np.where(after, 0.28 * (1 - np.exp(-(t - t_step) / 100e-12)), 0.0) if gates_move else flat * 0
+    falling = 0.28 - np.where(after, 0.28 * (1 - np.exp(-(t - t_step) / 20e-12)), 0.0) if gates_move else flat
+    glitch = -0.03 * np.exp(-((t - t_step - 1.5 * UI) / 20e-12) ** 2)
+    stepped_slicer = np.where(after, 1.1 * slicer + glitch, slicer)
+    bus = 0.42 + np.where(after, 0.03 * np.exp(-(t - t_step) / 1e-9), 0.0)
+    vbf = 0.28 + np.where(after, -0.5e-3 * np.exp(-(t - t_step) / 1e-9), 0.0)
+    return {(15, 15): run(slicer, flat, np.full(t.size, 0.42), flat * 0, flat),
+            (16, 16): run(1.1 * slicer, flat, np.full(t.size, 0.42), flat, flat * 0),
+            (15, 16): run(stepped_slicer, vbf, bus, rising, falling)}, sent
+
+
+def test_case_figures_of_known_runs():
+    runs, sent = synthetic_runs()
+    figures = weight_step.case_figures(runs, "segment", sent)
+    assert figures["vbf_before_v"] == pytest.approx(0.28)
+    assert figures["vbf_peak_mv"] == pytest.approx(-0.5, rel=1e-3)
+    assert figures["vbf_recovery_ps"] == 0
+    assert figures["bus_peak_mv"] == pytest.approx(30, rel=1e-3)
+    assert figures["bus_recovery_ps"] == pytest.approx(np.log(30) * 1000, abs=2)
+    assert figures["vcm_peak_mv"] == 0
+    assert figures["gate16_90pct_ps"] == pytest.approx(np.log(10) * 100, abs=1.5)
+    assert figures["gate8_90pct_ps"] == pytest.approx(np.log(10) * 20, abs=1.5)
+    assert abs(figures["slicer_code_change_mv"]) == pytest.approx(5, rel=1e-3)
+    assert figures["slicer_glitch_mv"] == pytest.approx(-30, rel=1e-2)
+    assert figures["slicer_glitch_ui_after"] == pytest.approx(1.5, abs=0.02)
+    assert figures["eye_height_mv"] == pytest.approx(100, rel=1e-3)
+    assert figures["wrong_decisions_held"] == 0
+    assert figures["wrong_decisions_stepped"] == 0
+    assert figures["bits_after_step"] > 70
+
+
+def test_segment_case_with_gates_that_do_not_switch_fails():
+    runs, sent = synthetic_runs(gates_move=False)
+    with pytest.raises(weight_step.StepError):
+        weight_step.case_figures(runs, "segment", sent)
