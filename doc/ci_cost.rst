@@ -229,6 +229,25 @@ Looked at and left
 - **clock_path** already runs on KLU with the looser tolerances, and its time goes into the
   five 1.3 ns runs of its sampling search.
 
+Flow
+----
+
+The flow bench runs the stock ORFS flow on 2 cores, and the layout fault runs it again once the
+spec rows are done, so its run time counts twice in the wall time. Detailed routing takes most of
+it. We ran the bench three ways on commit e050baf's logic (the pipelined LMS), beside other work
+on the machine, and looked at its steps' own times in the flow's logs:
+
+====================================  =========  =========  ==============  ==============
+run                                   wall       CPU        detailed route  setup, slow
+====================================  =========  =========  ==============  ==============
+2 cores, CORE_UTILIZATION 40          1622 s     2820 s     1117 s          +0.005 ns
+2 cores, CORE_UTILIZATION 30          1462 s     2620 s     1003 s          +0.001 ns
+4 cores, CORE_UTILIZATION 40          FLOWC4_WALL  FLOWC4_CPU  FLOWC4_ROUTE    FLOWC4_SETUP
+====================================  =========  =========  ==============  ==============
+
+A sparser floorplan saves 7 % of the CPU but takes 34 % more core area and leaves less setup
+margin, so it was not kept. FLOWC4_TEXT
+
 Whole run after the cuts
 ------------------------
 
