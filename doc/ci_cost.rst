@@ -241,12 +241,17 @@ on the machine, and looked at its steps' own times in the flow's logs:
 run                                   wall       CPU        detailed route  setup, slow
 ====================================  =========  =========  ==============  ==============
 2 cores, CORE_UTILIZATION 40          1622 s     2820 s     1117 s          +0.005 ns
-2 cores, CORE_UTILIZATION 30          1462 s     2620 s     1003 s          +0.001 ns
-4 cores, CORE_UTILIZATION 40          FLOWC4_WALL  FLOWC4_CPU  FLOWC4_ROUTE    FLOWC4_SETUP
+2 cores, CORE_UTILIZATION 30 [#]_     1462 s     2620 s     1003 s          +0.001 ns
+4 cores, CORE_UTILIZATION 40          952 s      2775 s     562 s           +0.005 ns
 ====================================  =========  =========  ==============  ==============
 
+.. [#] With PLACE_DENSITY 0.50 against 0.60.
+
 A sparser floorplan saves 7 % of the CPU but takes 34 % more core area and leaves less setup
-margin, so it was not kept. FLOWC4_TEXT
+margin, so it was not kept. On 4 cores the routed logic is the same to every printed digit
+(16,257 cells, setup 5.318 ps at slow, hold 20.54 ps at fast, no violations), and the wall time
+falls by 41 % for 2 % less CPU, so the bench now runs the flow on 4 cores. In sign-off this
+matters most in the faults, where the layout fault's flow runs nearly alone.
 
 Whole run after the cuts
 ------------------------

@@ -16,7 +16,7 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CONFIG = spice.ROOT / "flow" / "config.mk"
 DESIGN = "rx_logic"
 PLATFORM = "asap7"
-CORES = 2
+CORES = 4                     # the routed result is the same on 2 and 4 (doc/ci_cost.rst)
 CORNERS = ["slow", "fast"]
 ROUNDING_PS = 0.001
 
