@@ -317,6 +317,140 @@ since run at the crossings (``make crossing-codes``). X1 takes dcode 11 and gcod
 and runs at gcode 0 (-1.55 dB). The cell's figures at these codes are in the crossed-corner
 tables.
 
+Headroom, output CMFB and gain at X3
+------------------------------------
+
+The review of release 0.3 left three items on the re-sized cell: the node 2 load kept 4 mV
+beyond vdssat at ss_hot at rest, the output common-mode loop had 1.5 to 4.2 dB of gain, and at
+X3 no gcode came within 1 dB of tt's gain. We worked each one from the cell's equations and
+tried up to three sizings for it, with the topology unchanged. Attempt 3 is the cell of commit
+d372a03.
+
+- **Node 2 headroom.** The CMFB holds node 2 at vcmi = 0.92 VCM = 0.653 VDD, so the node 2 load
+  stack has 0.347 VDD across it, 231 mV at ss_hot. Its drain-end gate gets 136.8 mV against a
+  vdssat of 132.7 mV. The load's 0.52 mA is set by the gm1a, gm1b and xc tails and cannot fall
+  without moving Gm, and more fins add capacitance on node 2, whose fringe code at ss_hot is 3
+  against a floor of 2. The lever is vcmi. Each millivolt taken off node 2 goes to the load's
+  drain-end gate and comes out of the gm2a and gm2b tails, whose pairs have their gates on
+  node 2 (58 mV at ss_hot). Under mismatch node 2 also moves with the
+  offset of the CMFB pairs, 12 mV x sqrt(2 / nfin) a device.
+- **Output loop gain.** For a common-mode step v on the outputs, the reference drains move the
+  diode current by (gm/Id) (It / 2) v, and the loads follow by I_L / It. The loop gain is then
+  T = (gm/Id) I_L R_cm / 2, with I_L the current of one output load, R_cm = R_L || r_load the
+  common-mode resistance of one output and gm/Id that of the CMFB pair. The tail current It
+  drops out. With R_L at 1.3 kohm carrying half of gm2a's current, I_L is 0.15 mA and R_cm
+  1.23 kohm, and gm/Id = 16.3 gives T = 1.46 (3.3 dB) at tt, as measured. A larger R_L raises
+  both I_L and R_cm, while the resistor across the pair keeps the output's differential
+  conductance. We aimed for 20 dB at every locked corner, which cuts the open-loop common-mode
+  error tenfold.
+- **Gain at X3.** At DC the gyrator ties the output to node 1 through Gm1a / Gm1b, and the gain
+  is Gm0 / (G1 Gm1b / Gm1a + G3) with G1 and G3 the node conductances. The terminations follow
+  rscale, and Gm0 follows it only in part, because its degeneration is 53 % of 1/Gm. X3 puts
+  rscale 0.85 on the slow process at 100 C, which leaves the gain 1.5 dB below tt at gcode 0.
+  A gcode step was 5 % of the node conductance (0.33 dB at X3), and gcode 0 reached 20 % below
+  nominal. X3 needs about 30 %, so the steps become 7.5 % with nominal still at gcode 4 and the
+  fixed part of each node at 0.7 of nominal.
+
+The attempts, each from the one before:
+
+- **Attempt 1.** CMFB pairs of both loops from 2 to 8 fins for gm/Id and offset. vcmi 0.865 VCM
+  (Rcmi1 54 kohm, Rcmi2 346 kohm), which moves node 2 down 26 mV at ss_hot. R_L 2.6 kohm with
+  4.13 kohm across the pair, output loads 576 fins (48 x 12) at the old density, C3f 7.2 fF.
+  gcode unchanged, at the recorded codes. The node 2 load reached 27.5 mV and the output loop
+  14.0 to 17.5 dB. At the same current the 8-fin pairs need less vgs, so the CMFB reference
+  devices fell to 10.3 mV (node 2) and 17.6 mV (output), and X3 stayed 1.38 dB below tt. Not
+  kept.
+- **Attempt 2.** CMFB pairs at 4 fins. R_L 5.2 kohm with 3.57 kohm across, output loads 696 fins
+  (58 x 12), C3f 5.2 fF. gcode steps of 7.5 % (Rt10 to Rt12 3.77 kohm, 1.88 kohm and 940 ohm,
+  Rt30 to Rt32 12.2 kohm, 6.11 kohm and 3.05 kohm, switches 1.5 times wider), R1d 32 kohm and
+  the output's fixed conductance 0.1 mS lower. The codes were swept again. X3 came within the
+  window at gcode 0, but the output loop kept only 18.0 dB at ss_hot, the output load fell to
+  8.8 mV at ss_hot, and the fringe ripple at ss_hot rose to 4.74 ps. Not kept.
+- **Attempt 3.** R_L 15.6 kohm with 3.08 kohm across. The output loads are three gates instead of
+  four, 576 fins (48 x 12) a gate at 0.5 uA a fin, and the output CMFB diode is three gates of
+  28 fins (4 x 7) at the same density. Three gates give the drain-end gate 16 mV more vds at
+  ss_hot than attempt 2's four. C3f 7.0 fF. The codes were swept again. The three items are
+  met at rest and the locked rows hold at the four corners. Under mismatch the node 2 load's
+  least margin over 20 seeds is -1.6 mV. Kept.
+- **Attempt 4** (node 2 only). Attempt 3 with the node 2 CMFB at twice the current and the same
+  densities: pairs of 8 fins, tails of 24 fins (2 x 12) and a diode of 28 fins (4 x 7). The
+  margin's spread over the seeds fell from 11.6 to 9.0 mV, but the node 2 loop's phase margin
+  fell from 58.3 to 45.5 degrees at ff_cold, because the diode's gm doubles and the loop's
+  unity-gain frequency rises from 1.31 to 2.14 GHz there. Not kept.
+
+Attempts 1, 2 and 4 are the headroom item's three, and attempts 1 to 3 those of the output
+loop and of X3 (attempt 1 left gcode as it was).
+
+The figures come from copies of commit 886bc96 with each attempt's schematic, and from the
+commit itself for the reference row. The delay-cell figures are ``signoff sim
+signoff/loctapline.toml delay_cell --corner CORNER`` at the codes of ``python3 -m
+loctapline.benches.code_sweep --corner CORNER``. The loops are ``benches/cmfb.sp`` and the
+headroom is ``benches/dcell_op.sp`` at ss_hot, both through the functions of
+``loctapline.design_note``. X3 is ``python3 -m loctapline.crossings --sweep-codes --corner X3``.
+The reference row's cell figures are the bench's deck at the recorded codes, with no fringe
+sweep except at tt. Attempt 4 ran the bench at attempt 3's codes, with no new code sweep.
+Power is the cell's current times the corner's VDD.
+
+========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ====== ======== ========
+attempt    corner   dcode gcode delay ps ripple DC gain current power output node 2  fringe   fringe
+                                         ps     dB      mA      mW    loop dB loop dB  dcode,   ripple
+                                                                                       gcode    ps
+========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ====== ======== ========
+reference  tt       15    4     49.33    1.38   -0.05   3.085   2.16  3.3     29.8   9, 2     3.38
+reference  ss_hot   9     2     50.13    2.16   -0.96   2.574   1.71  1.5     24.5
+reference  ss_cold  10    4     49.15    0.91   +0.26   2.457   1.63  3.1     31.0
+reference  ff_cold  24    5     50.24    1.71   +0.10   3.861   2.84  4.2     30.7
+1          tt       15    4     49.74    1.51   +0.01   3.062   2.14  16.5    35.2   9, 4     3.79
+1          ss_hot   9     2     50.11    1.94   -0.81   2.551   1.70  14.0    31.1   2, 1     4.25
+1          ss_cold  10    4     49.25    1.12   +0.32   2.433   1.62  16.5    36.6   4, 4     3.47
+1          ff_cold  24    5     50.82    2.00   +0.13   3.834   2.82  17.5    35.7   18, 5    3.73
+2          tt       15    4     49.96    1.51   +0.16   3.061   2.14  20.8    33.4   9, 5     4.20
+2          ss_hot   9     3     49.68    1.82   -0.83   2.551   1.70  18.0    29.5   2, 3     4.74
+2          ss_cold  11    5     50.49    1.34   +0.14   2.432   1.62  21.0    34.8   4, 5     3.92
+2          ff_cold  24    5     50.69    2.01   +0.06   3.832   2.82  21.6    33.8   18, 6    4.07
+3          tt       15    4     49.96    1.42   +0.19   3.061   2.14  25.6    33.4   9, 4     3.63
+3          ss_hot   9     3     49.63    1.69   -0.78   2.550   1.70  22.4    29.5   2, 2     3.75
+3          ss_cold  11    5     50.64    1.35   +0.16   2.432   1.62  26.2    34.8   4, 4     3.44
+3          ff_cold  24    5     50.58    1.92   +0.08   3.832   2.82  26.1    33.8   18, 5    3.54
+4          tt       15    4     49.99    1.42   +0.19   3.089   2.16  25.6    33.4   9, 4     3.64
+4          ss_hot   9     3     49.67    1.71   -0.78   2.575   1.71  22.4    29.5   2, 2     3.75
+4          ss_cold  11    5     50.67    1.37   +0.16   2.454   1.63  26.2    34.8   4, 4     3.43
+4          ff_cold  24    5     50.60    1.93   +0.08   3.867   2.84  26.1    33.8   18, 5    3.55
+========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ====== ======== ========
+
+At rest at ss_hot, and at X3 (the mismatch column is the least of nln2pa and nln2na over seeds
+1 to 20, drawn by ``loctapline.mismatch`` on the same deck in a one-off run):
+
+========== ========= ========= ========= ========= =========== ============= ===============
+attempt    node 2    least     output    CMFB      node 2 loop X3 codes      X3 gain against
+           load mV   with      load mV   reference least phase dcode, gcode  tt dB
+                     mismatch            mV        margin deg
+========== ========= ========= ========= ========= =========== ============= ===============
+reference  4.1       -22.4     12.5      30.5      68.3        17, 0         -1.51 (missed)
+1          27.5                10.5      10.3      52.7        18, 0         -1.38 (missed)
+2          27.4      +6.2      8.8       32.0      58.3        16, 0         -0.58
+3          27.4      -1.6      19.6      32.0      58.3        16, 0         -0.54
+4          27.4      +5.1      19.6      32.0      45.5        17, 0 (fixed) -0.54
+========== ========= ========= ========= ========= =========== ============= ===============
+
+Attempts 2 and 3 share the node 2 sizing. The draw follows the device list, which attempt 3
+shortened, so their seeds differ, and the gap between +6.2 and -1.6 mV shows how far the least
+of 20 seeds moves with the draw. Attempt 4's X3 figure is the deck at dcode 17 and gcode 0, with no code search.
+
+With the node 2 pair drawn uncrossed (the patch of the ``dcell_xc_uncrossed`` fault, applied to
+a copy of commit d372a03) the bench reads 7.24 ps of ripple at tt, so that fault still fails the
+ripple row there. The other corners were not run under it.
+
+Attempt 3 leaves three things open. The output load keeps 19.6 mV at ss_hot at rest, below the
+25 mV rule for signal-path devices (12.5 mV before). Its fringe code at ss_hot is 2, the floor of
+the fringe row, so the layout's share of fringe on the gate nets (above) would take it below.
+The lane, supply rejection, noise and the model were not run on it, so every lane figure of the
+release must be made again. The recorded codes of the tables above are replaced by those of
+attempt 3 in ``data/delay_codes.json`` and ``data/crossing_codes.json``. At the crossings
+(``python3 -m loctapline.crossings --sweep-codes`` on commit d372a03) X1 takes dcode 11 and
+gcode 5, X2 21 and 3, X3 16 and 0, and X4 13 and 7, the top gcode. X2 sits 0.999 dB below tt's
+gain, at the edge of the window, and X3 0.54 dB below it.
+
 Taps and summing node
 ---------------------
 
