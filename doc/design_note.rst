@@ -94,8 +94,8 @@ state (sign-off taps run)  tap device   tap margin mV sumnode dev.  margin mV
 
 In the delay cell every device below 60 mV, with its node (front deck, ss_hot):
 
-==================== ============ ================ ==========
-device               node         role             margin mV
+==================== ============ ================== ==========
+device               node         role               margin mV
 ==================== ============ ================== ==========
 nloutpa, nloutna     outp, outn   output load        21.6
 nln2pa, nln2na       n2p, n2n     node 2 load        29.3

@@ -391,32 +391,32 @@ The reference row's cell figures are the bench's deck at the recorded codes, wit
 sweep except at tt. Attempt 4 ran the bench at attempt 3's codes, with no new code sweep.
 Power is the cell's current times the corner's VDD.
 
-========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ====== ======== ========
-attempt    corner   dcode gcode delay ps ripple DC gain current power output node 2  fringe   fringe
-                                         ps     dB      mA      mW    loop dB loop dB  dcode,   ripple
-                                                                                       gcode    ps
-========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ====== ======== ========
-reference  tt       15    4     49.33    1.38   -0.05   3.085   2.16  3.3     29.8   9, 2     3.38
+========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ======= ======== ========
+attempt    corner   dcode gcode delay ps ripple DC gain current power output  node 2  fringe   fringe
+                                         ps     dB      mA      mW    loop dB loop dB dcode,   ripple
+                                                                                      gcode    ps
+========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ======= ======== ========
+reference  tt       15    4     49.33    1.38   -0.05   3.085   2.16  3.3     29.8    9, 2     3.38
 reference  ss_hot   9     2     50.13    2.16   -0.96   2.574   1.71  1.5     24.5
 reference  ss_cold  10    4     49.15    0.91   +0.26   2.457   1.63  3.1     31.0
 reference  ff_cold  24    5     50.24    1.71   +0.10   3.861   2.84  4.2     30.7
-1          tt       15    4     49.74    1.51   +0.01   3.062   2.14  16.5    35.2   9, 4     3.79
-1          ss_hot   9     2     50.11    1.94   -0.81   2.551   1.70  14.0    31.1   2, 1     4.25
-1          ss_cold  10    4     49.25    1.12   +0.32   2.433   1.62  16.5    36.6   4, 4     3.47
-1          ff_cold  24    5     50.82    2.00   +0.13   3.834   2.82  17.5    35.7   18, 5    3.73
-2          tt       15    4     49.96    1.51   +0.16   3.061   2.14  20.8    33.4   9, 5     4.20
-2          ss_hot   9     3     49.68    1.82   -0.83   2.551   1.70  18.0    29.5   2, 3     4.74
-2          ss_cold  11    5     50.49    1.34   +0.14   2.432   1.62  21.0    34.8   4, 5     3.92
-2          ff_cold  24    5     50.69    2.01   +0.06   3.832   2.82  21.6    33.8   18, 6    4.07
-3          tt       15    4     49.96    1.42   +0.19   3.061   2.14  25.6    33.4   9, 4     3.63
-3          ss_hot   9     3     49.63    1.69   -0.78   2.550   1.70  22.4    29.5   2, 2     3.75
-3          ss_cold  11    5     50.64    1.35   +0.16   2.432   1.62  26.2    34.8   4, 4     3.44
-3          ff_cold  24    5     50.58    1.92   +0.08   3.832   2.82  26.1    33.8   18, 5    3.54
-4          tt       15    4     49.99    1.42   +0.19   3.089   2.16  25.6    33.4   9, 4     3.64
-4          ss_hot   9     3     49.67    1.71   -0.78   2.575   1.71  22.4    29.5   2, 2     3.75
-4          ss_cold  11    5     50.67    1.37   +0.16   2.454   1.63  26.2    34.8   4, 4     3.43
-4          ff_cold  24    5     50.60    1.93   +0.08   3.867   2.84  26.1    33.8   18, 5    3.55
-========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ====== ======== ========
+1          tt       15    4     49.74    1.51   +0.01   3.062   2.14  16.5    35.2    9, 4     3.79
+1          ss_hot   9     2     50.11    1.94   -0.81   2.551   1.70  14.0    31.1    2, 1     4.25
+1          ss_cold  10    4     49.25    1.12   +0.32   2.433   1.62  16.5    36.6    4, 4     3.47
+1          ff_cold  24    5     50.82    2.00   +0.13   3.834   2.82  17.5    35.7    18, 5    3.73
+2          tt       15    4     49.96    1.51   +0.16   3.061   2.14  20.8    33.4    9, 5     4.20
+2          ss_hot   9     3     49.68    1.82   -0.83   2.551   1.70  18.0    29.5    2, 3     4.74
+2          ss_cold  11    5     50.49    1.34   +0.14   2.432   1.62  21.0    34.8    4, 5     3.92
+2          ff_cold  24    5     50.69    2.01   +0.06   3.832   2.82  21.6    33.8    18, 6    4.07
+3          tt       15    4     49.96    1.42   +0.19   3.061   2.14  25.6    33.4    9, 4     3.63
+3          ss_hot   9     3     49.63    1.69   -0.78   2.550   1.70  22.4    29.5    2, 2     3.75
+3          ss_cold  11    5     50.64    1.35   +0.16   2.432   1.62  26.2    34.8    4, 4     3.44
+3          ff_cold  24    5     50.58    1.92   +0.08   3.832   2.82  26.1    33.8    18, 5    3.54
+4          tt       15    4     49.99    1.42   +0.19   3.089   2.16  25.6    33.4    9, 4     3.64
+4          ss_hot   9     3     49.67    1.71   -0.78   2.575   1.71  22.4    29.5    2, 2     3.75
+4          ss_cold  11    5     50.67    1.37   +0.16   2.454   1.63  26.2    34.8    4, 4     3.43
+4          ff_cold  24    5     50.60    1.93   +0.08   3.867   2.84  26.1    33.8    18, 5    3.55
+========== ======== ===== ===== ======== ====== ======= ======= ===== ======= ======= ======== ========
 
 At rest at ss_hot, and at X3 (the mismatch column is the least of nln2pa and nln2na over seeds
 1 to 20, drawn by ``loctapline.mismatch`` on the same deck in a one-off run):
