@@ -9,7 +9,7 @@ and a later machine may have 2 cores, so the CPU time counts as much as the wall
 Where the CPU goes
 ------------------
 
-The table lists every bench run of that sign-off (/work/cirun/build/signoff/loctapline, commit
+The table lists every bench run of that sign-off (build/signoff/loctapline in its clone, commit
 c54891b, schematic). Start and end are seconds after the first bench started, taken from the
 times of each run's command line and log. The model bench prints its whole CPU time (cpu_s), and
 the lane bench prints that of its transistor run alone (cpu_seconds). The other benches print

@@ -8,7 +8,7 @@ and the common-mode loops from a Middlebrook probe in each loop.
 
 Every figure below is from a schematic simulation. Two runs give them:
 
-- ``python3 -m loctapline.design_note --signoff /work/cirun/build/signoff/loctapline
+- ``python3 -m loctapline.design_note --signoff build/signoff/loctapline
   --simulations 1`` (the command of ``make design-note``, one simulation at a time) on commit
   d372a03, whose delay cell is re-sized (design notes, Headroom, output CMFB and gain at X3),
   which runs ``benches/front_op.sp`` at ss_hot and tt,

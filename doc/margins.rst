@@ -8,7 +8,7 @@ the codes that the logic trains on the model measured at the same wire scale. Su
 rejection and the offset after trim are the worst over the 20 mismatch seeds, with the
 taps at the weights recorded at wire_scale 1.
 
-This file and ``data/margins.json`` are written by ``make margins`` (``python3 -m loctapline.margins``). The run recorded here started at 2026-12-22 06:11 UTC on commit 3246045, and every figure comes from the schematic. Where a bench ran in a signoff run (/work/cirun/build/signoff/loctapline), its figures are read from that run's log, and the other benches run standalone. The figures come from commit 3246045.
+This file and ``data/margins.json`` are written by ``make margins`` (``python3 -m loctapline.margins``). The run recorded here started at 2026-12-22 06:11 UTC on commit 3246045, and every figure comes from the schematic. Where a bench ran in a signoff run (its build/signoff/loctapline folder), its figures are read from that run's log, and the other benches run standalone. The figures come from commit 3246045.
 
 =================  ======  =======  ============  ============  ======
 figure             unit    corner   wire scale 1  wire scale 2  change
