@@ -8,15 +8,13 @@ and the common-mode loops from a Middlebrook probe in each loop.
 
 Every figure below is from a schematic simulation. Two runs give them:
 
-- ``python3 -m loctapline.design_note --signoff build/signoff/loctapline
-  --simulations 1`` (the command of ``make design-note``, one simulation at a time) on commit
-  d372a03, whose delay cell is re-sized (design notes, Headroom, output CMFB and gain at X3),
-  which runs ``benches/front_op.sp`` at ss_hot and tt,
+- ``make design-note SIGNOFF_RUN=/work/cirun/build/signoff/loctapline`` on commit 0128c86
+  (cells as in commit c54891b), which runs ``benches/front_op.sp`` at ss_hot and tt,
   ``benches/dcell_op.sp`` at ss_hot and ``benches/cmfb.sp`` at the four locked corners, and
   writes ``data/design_note.json``. The front deck holds the termination, the bias cell, the
   FFE of ``spice/ffe.sp`` (four delay cells, the dummy input stage, five taps and the summing
   node), the clock buffer and the three slicers in reset, at the corner's recorded delay codes
-  (ss_hot dcode 9 gcode 3, tt dcode 15 gcode 4), with every tap at code 0 and the summing-node
+  (ss_hot dcode 9 gcode 2, tt dcode 15 gcode 4), with every tap at code 0 and the summing-node
   trim at 32. The deserialiser is logic and is left out. The delay-cell deck holds one cell
   loaded as in the delay-cell bench (the next cell, the dummy stage, one tap and the summing
   node), driven through 25 ohm from an ideal VCM of 0.71 VDD.
@@ -65,8 +63,8 @@ block      least margin, device        margin mV
 ========== =========================== ===============
 term       no device in saturation     none
 bias       nap2a, amplifier pair       -80.0
-dcell      nloutpa, output load        +19.6 (+21.6)
-dload      ngm0tn, gm0 tail            +102.8
+dcell      nln2pa, node 2 load         +4.1 (+6.2)
+dload      ngm0tn, gm0 tail            +102.0
 gilbert    nq16bn at -31 every tap     +88.0
 sumnode    nbp at -31 every tap        +78.0
 sumnode    n13, CMFB mirror output     -120.1
@@ -94,30 +92,26 @@ state (sign-off taps run)  tap device   tap margin mV sumnode dev.  margin mV
 
 In the delay cell every device below 60 mV, with its node (front deck, ss_hot):
 
-==================== ============ ================== ==========
-device               node         role               margin mV
-==================== ============ ================== ==========
-nloutpa, nloutna     outp, outn   output load        21.6
-nln2pa, nln2na       n2p, n2n     node 2 load        29.3
-ncrn2p, ncrn2n       vcmfbn2      CMFB reference     34.0
-ngm2btp, ngm2btn     sgm2b        gyrator tail       36.0
-ngm2atp, ngm2atn     sgm2a        gyrator tail       37.8
-nxctp, nxctn         sxc          cross-coupled tail 42.6
-ncroutp, ncroutn     vcmfbout     CMFB reference     44.2
-ngm1atp, ngm1atn     sgm1a        gyrator tail       44.4
-==================== ============ ================== ==========
+==================== ============ ================ ==========
+device               node         role             margin mV
+==================== ============ ================ ==========
+nln2pa, nln2na       n2p, n2n     node 2 load      6.2
+nloutpa, nloutna     outp, outn   output load      13.8
+ncrn2p, ncrn2n       vcmfbn2      CMFB reference   32.6
+ngm1atp, ngm1atn     sgm1a        gyrator tail     42.6
+==================== ============ ================ ==========
 
-The gm0 pairs keep 78.4 mV and the gyrator pairs 79.4 mV or more. The node 2 loads of the four
-cells agree within 0.05 mV.
+The gm0 pairs keep 75.7 mV and the gyrator pairs 102.9 mV or more. The node 2 loads of the four
+cells agree within 0.02 mV.
 
 Three findings follow:
 
-- The delay cell's output load is under the 25 mV rule for signal-path devices. The
-  delay-cell deck gives 19.6 mV on nloutpa (vds 135.6 mV against vdssat 116.0 mV), and the front
-  deck 21.6 mV. The node 2 load, the figure of the open item on the delay cell's headroom, keeps
-  27.4 mV in the delay-cell deck and 29.3 mV in the front deck, because the termination's
-  divider under the load of every cell puts VCM at 469.8 mV against the ideal 472.2 mV, and
-  node 2 follows VCM down. At tt the node 2 load keeps 87.4 mV and the output load 67.9 mV.
+- The delay cell's node 2 load is under the 25 mV rule for signal-path devices, and so is the
+  output load (13.8 mV). The delay-cell deck gives 4.1 mV on nln2pa (vds 136.8 mV against
+  vdssat 132.7 mV), the figure of the open item on the delay cell's headroom. In the front deck
+  the same device keeps 6.2 mV, because the termination's divider under the load of every cell
+  puts VCM at 469.8 mV against the ideal 472.2 mV, and node 2 follows VCM down. At tt the load
+  keeps 62.0 mV.
 - The summing node's CMFB output device (n13, the PMOS mirror output on ``supply_gate``) sits in
   triode by 120 mV at ss_hot. ``supply_gate`` rests 86 mV below vdd, so the bus sources nbp and
   nbn run below threshold with 86 mV from source to gate. The loop still has 18.4 dB of gain at
@@ -133,7 +127,7 @@ Every gate is 20 nm, so a device is sized by its fins and its current density. T
 cell's transconductors use slvt pairs at about 4.6 to 5.1 uA a fin (gm/Id near 14 /V) with lvt
 tails at 1.2 uA a fin (gm/Id near 25 /V), and each pair is degenerated by a drawn resistor
 between its sources. A degenerated pair gives Gm = gm / (1 + gm R / 2), so the pair's own gm
-sets how closely Gm follows the resistor. The loads are long PMOS stacks at 0.5 to 1 uA a fin,
+sets how closely Gm follows the resistor. The loads are long PMOS stacks at 0.4 to 1 uA a fin,
 which keeps their output conductance low at the cost of their capacitance on the ladder nodes.
 
 The ladder is the third-order current-driven linear-phase LC ladder of table VI in *Analog
@@ -142,8 +136,8 @@ Systems* (Hernandez Garduno, 2006, chapter VII), scaled by hand to 50 ps at 1 ko
 L2 = 29 nH and C3 = 62.5 fF. The gyrator replaces the series inductor, so C2 = L2 Gm1 Gm2. The
 capacitor banks under dcode move every ladder capacitor together, so the delay scales while the
 shape holds, and gcode switches resistors across nodes 1 and 3 to restore the ripple. The code
-sweep recorded 49.96 ps and 1.42 ps of ripple at tt on dcode 15 and gcode 4
-(``data/delay_codes.json`` of commit d372a03, ``python3 -m loctapline.benches.code_sweep``).
+sweep recorded 49.45 ps and 1.43 ps of ripple at tt on dcode 15 and gcode 4
+(``data/delay_codes.json``, ``make code-sweep`` on commit c70eb73).
 
 Operating point of DCELL2 at tt (dcode 15, gcode 4), loaded by DCELL3 and tap 2 as in the lane.
 Fins are nfin x nf of one gate. The gcode and dcode switches, the mute keeper and the mute logic
@@ -153,28 +147,28 @@ carry no current and are not listed.
 device     role                       model     fins  Id uA   uA/fin gm/Id   vds-vdssat
                                                                      1/V     mV
 ========== ========================== ========= ===== ======= ====== ======= ==========
-ngm0p/n    gm0 pair                   nmos_slvt 80    373.9   4.67   14.2    102.2
-ngm0tp/n   gm0 tail                   nmos_lvt  312   373.9   1.20   25.2    134.2
-ngm1ap/n   gm1a pair                  nmos_slvt 60    275.8   4.60   14.6    154.7
-ngm1atp/n  gm1a tail                  nmos_lvt  240   275.8   1.15   25.2    77.4
-ngm1bp/n   gm1b pair                  nmos_slvt 44    210.7   4.79   14.0    97.3
-ngm1btp/n  gm1b tail                  nmos_lvt  176   210.7   1.20   25.2    132.3
-ngm2ap/n   gm2a pair                  nmos_slvt 60    300.7   5.01   14.2    227.7
-ngm2atp/n  gm2a tail                  nmos_lvt  264   300.7   1.14   25.2    67.9
-ngm2bp/n   gm2b pair                  nmos_slvt 60    300.3   5.00   14.0    168.7
-ngm2btp/n  gm2b tail                  nmos_lvt  264   300.3   1.14   25.2    66.3
-nxcp/n     node 2 cross-coupled pair  nmos_slvt 8     36.6    4.58   14.7    160.2
-nxctp/n    cross-coupled tail         nmos_lvt  32    36.6    1.14   25.2    72.2
-nln2[pn]a  node 2 load (stack of 4)   pmos_lvt  552   523.1   0.95   21.8    87.4
-nlout[pn]a output load (stack of 3)   pmos_lvt  576   287.3   0.50   26.0    67.9
-ncsn2p/n   node 2 CMFB sense          nmos_slvt 4     7.6     1.89   22.3    405.7
-ncrn2p/n   node 2 CMFB reference      nmos_slvt 4     6.7     1.68   22.2    54.8
-nctn2p/n   node 2 CMFB tail           nmos_lvt  12    14.3    1.19   25.2    125.2
-ncdn2a     node 2 CMFB diode (4)      pmos_lvt  14    13.5    0.96   22.1    160.9
-ncsoutp/n  output CMFB sense          nmos_slvt 4     7.7     1.93   22.1    341.3
-ncroutp/n  output CMFB reference      nmos_slvt 4     7.1     1.79   21.7    49.5
-nctoutp/n  output CMFB tail           nmos_lvt  12    14.9    1.24   25.1    188.8
-ncdouta    output CMFB diode (3)      pmos_lvt  28    14.3    0.51   26.1    147.5
+ngm0p/n    gm0 pair                   nmos_slvt 80    374.1   4.68   14.2    99.0
+ngm0tp/n   gm0 tail                   nmos_lvt  312   374.1   1.20   25.2    134.7
+ngm1ap/n   gm1a pair                  nmos_slvt 60    275.4   4.59   14.7    182.4
+ngm1atp/n  gm1a tail                  nmos_lvt  240   275.4   1.15   25.2    75.8
+ngm1bp/n   gm1b pair                  nmos_slvt 44    210.9   4.79   14.2    121.7
+ngm1btp/n  gm1b tail                  nmos_lvt  176   210.9   1.20   25.2    134.0
+ngm2ap/n   gm2a pair                  nmos_slvt 60    307.0   5.12   13.9    203.9
+ngm2atp/n  gm2a tail                  nmos_lvt  264   307.0   1.16   25.2    91.4
+ngm2bp/n   gm2b pair                  nmos_slvt 60    306.5   5.11   13.7    141.7
+ngm2btp/n  gm2b tail                  nmos_lvt  264   306.5   1.16   25.2    89.5
+nxcp/n     node 2 cross-coupled pair  nmos_slvt 8     37.4    4.67   14.5    160.9
+nxctp/n    cross-coupled tail         nmos_lvt  32    37.4    1.17   25.2    96.4
+nln2[pn]a  node 2 load (stack of 4)   pmos_lvt  552   523.7   0.95   21.6    62.0
+nlout[pn]a output load (stack of 4)   pmos_lvt  384   146.3   0.38   27.6    60.1
+ncsn2p/n   node 2 CMFB sense          nmos_slvt 2     7.4     3.72   16.8    399.6
+ncrn2p/n   node 2 CMFB reference      nmos_slvt 2     6.8     3.39   16.3    47.4
+nctn2p/n   node 2 CMFB tail           nmos_lvt  12    14.2    1.18   25.2    116.4
+ncdn2a     node 2 CMFB diode (4)      pmos_lvt  14    13.5    0.97   22.0    161.0
+ncsoutp/n  output CMFB sense          nmos_slvt 2     7.6     3.79   16.6    359.9
+ncroutp/n  output CMFB reference      nmos_slvt 2     7.0     3.49   16.3    67.1
+nctoutp/n  output CMFB tail           nmos_lvt  12    14.6    1.21   25.1    155.2
+ncdouta    output CMFB diode (4)      pmos_lvt  36    14.0    0.39   27.8    141.6
 ========== ========================== ========= ===== ======= ====== ======= ==========
 
 The inner gates of each stack carry the same current at the same density. With the pair's gm
@@ -191,18 +185,18 @@ capacitor and the bank at dcode 15. The banks switched off are not counted.
 cell   node    devices fF wire fF   parasitic  drawn fF
                                     total fF
 ====== ======= ========== ========= ========== ===========
-DCELL1 node 1  4.57       0.15      4.72       34.2
-DCELL1 node 2  13.96      0.15      14.11      32.5
-DCELL1 output  16.20      1.30      17.50      44.5
-DCELL2 node 1  4.57       0.15      4.72       34.2
-DCELL2 node 2  13.96      0.15      14.11      32.5
-DCELL2 output  16.20      1.30      17.50      44.5
-DCELL3 node 1  4.57       0.15      4.72       34.2
-DCELL3 node 2  13.96      0.15      14.11      32.5
-DCELL3 output  16.20      1.30      17.50      44.5
-DCELL4 node 1  4.57       0.15      4.72       34.2
-DCELL4 node 2  13.96      0.15      14.11      32.5
-DCELL4 output  16.13      1.30      17.43      44.5
+DCELL1 node 1  4.56       0.15      4.71       34.2
+DCELL1 node 2  13.97      0.15      14.12      32.5
+DCELL1 output  13.67      1.30      14.97      46.7
+DCELL2 node 1  4.56       0.15      4.71       34.2
+DCELL2 node 2  13.97      0.15      14.12      32.5
+DCELL2 output  13.67      1.30      14.97      46.7
+DCELL3 node 1  4.56       0.15      4.71       34.2
+DCELL3 node 2  13.97      0.15      14.12      32.5
+DCELL3 output  13.67      1.30      14.97      46.7
+DCELL4 node 1  4.56       0.15      4.71       34.2
+DCELL4 node 2  13.97      0.15      14.12      32.5
+DCELL4 output  13.60      1.30      14.90      46.7
 ====== ======= ========== ========= ========== ===========
 
 DCELL4's output drives the dummy input stage and tap 4, which load it within 0.07 fF of the
@@ -211,9 +205,9 @@ nearly half of its drawn capacitor. The kit's layout fringe is not in these figu
 
 The gyrator's inductance seen from node 1, with node 3 at AC ground, is C2 / (Gm1a Gm2b), and
 seen from node 3 it is C2 / (Gm1b Gm2a). With node 2's drawn and parasitic total of 46.6 fF
-these give 9.0 nH and 28.1 nH at tt. Node 3 therefore runs at the reference ladder's level
-(28.1 nH and 62.0 fF against 29 nH and 62.5 fF), and node 1 at about a third of it. Scaled by
-28.1 / 9.0 = 3.1, node 1's 38.9 fF becomes 12.5 fF against the ladder's 12 fF. These figures
+these give 9.0 nH and 27.9 nH at tt. Node 3 therefore runs at the reference ladder's level
+(27.9 nH and 61.7 fF against 29 nH and 62.5 fF), and node 1 at about a third of it. Scaled by
+27.9 / 9.0 = 3.1, node 1's 38.9 fF becomes 12.5 fF against the ladder's 12 fF. These figures
 are computed from the two tables above.
 
 The tap is a Gilbert quad whose lower pair is the DAC. Each magnitude bit is a segment of
@@ -262,14 +256,14 @@ broken in DCELL2.
 ============ ======== ========== =========== =============
 loop         corner   DC gain dB unity MHz   phase margin
 ============ ======== ========== =========== =============
-dcell node 2 tt       33.4       1113        60.5
-dcell node 2 ss_hot   29.5       797         63.3
-dcell node 2 ss_cold  34.8       1052        58.6
-dcell node 2 ff_cold  33.8       1309        58.3
-dcell output tt       25.6       158         78.2
-dcell output ss_hot   22.4       74.4        88.4
-dcell output ss_cold  26.2       133         79.1
-dcell output ff_cold  26.1       232         71.4
+dcell node 2 tt       29.8       849         72.3
+dcell node 2 ss_hot   24.5       536         81.2
+dcell node 2 ss_cold  31.0       811         72.3
+dcell node 2 ff_cold  30.7       1022        68.3
+dcell output tt       3.3        10.9        132.2
+dcell output ss_hot   1.5        4.1         147.4
+dcell output ss_cold  3.1        7.9         133.6
+dcell output ff_cold  4.2        19.3        126.8
 sumnode      tt       27.5       43.2        91.7
 sumnode      ss_hot   18.4       22.7        96.5
 sumnode      ss_cold  33.7       43.6        90.6
@@ -280,10 +274,10 @@ bias V/R     ss_cold  31.0       356         80.9
 bias V/R     ff_cold  37.6       758         71.4
 ============ ======== ========== =========== =============
 
-No loop has less than 45 degrees of phase margin. The least is 58.3 degrees on the delay
-cell's node 2 loop at ff_cold. The delay cell's output loop has 22.4 to 26.2 dB of gain, so it
-divides the open-loop common-mode error by 1 + T, a factor of 14 to 21. Before the cell was
-re-sized it had 1.5 to 4.2 dB (design notes, Headroom, output CMFB and gain at X3). The loops were
+No loop has less than 45 degrees of phase margin. The least is 68.3 degrees on the delay
+cell's node 2 loop at ff_cold. The delay cell's output loop has only 1.5 to 4.2 dB of gain, so
+it divides the open-loop common-mode error by 1 + T, a factor of 2.2 to 2.6. The output common
+mode therefore rests mainly on the matching of the load stacks and the tails. The loops were
 simulated at rest with the taps at code 0, and not at full-scale weights or at the crossings.
 
 Tap spacing

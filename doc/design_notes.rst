@@ -371,7 +371,11 @@ The attempts, each from the one before:
   28 fins (4 x 7) at the same density. Three gates give the drain-end gate 16 mV more vds at
   ss_hot than attempt 2's four. C3f 7.0 fF. The codes were swept again. The three items are
   met at rest and the locked rows hold at the four corners. Under mismatch the node 2 load's
-  least margin over 20 seeds is -1.6 mV. Kept.
+  least margin over 20 seeds is -1.6 mV. Built (commit d372a03, merged as 7e7b02f) and then
+  taken out again: in that commit's sign-off run supply rejection fell to 18.96 dB at ss_cold
+  against its 20 dB (21.53, 22.28 and 23.06 dB at tt, ss_hot and ff_cold), while every lane row
+  was met, the doubled-wire eye at ss_hot rising from 43.3 to 49.7 mVppd. The cell of 886bc96
+  stands until the rejection at ss_cold is understood.
 - **Attempt 4** (node 2 only). Attempt 3 with the node 2 CMFB at twice the current and the same
   densities: pairs of 8 fins, tails of 24 fins (2 x 12) and a diode of 28 fins (4 x 7). The
   margin's spread over the seeds fell from 11.6 to 9.0 mV, but the node 2 loop's phase margin
@@ -379,7 +383,7 @@ The attempts, each from the one before:
   unity-gain frequency rises from 1.31 to 2.14 GHz there. Not kept.
 
 Attempts 1, 2 and 4 are the headroom item's three, and attempts 1 to 3 those of the output
-loop and of X3 (attempt 1 left gcode as it was).
+loop and of X3 (attempt 1 left gcode as it was). None of them stands in the product.
 
 The figures come from copies of commit 886bc96 with each attempt's schematic, and from the
 commit itself for the reference row. The delay-cell figures are ``signoff sim
