@@ -275,3 +275,22 @@ waits its turn and the wall time is about half the CPU time, against about 8400 
 Neither reaches 30 minutes. The largest costs left are the lane's own block measurement and
 training (about as much as a model bench, six times), the fault reruns of the model bench, and
 the delay cell's code sweep, which runs again in the dcell fault.
+
+Whole run of commit 48037c4
+---------------------------
+
+The ``.ci/run`` of commit 48037c4 (the pipelined logic, the flow on 4 cores) in a clean clone with
+an empty HOME took 3542 s of wall time and 21,484 s of user and system time on 8 cores
+(``/usr/bin/time`` over the whole run). Sign-off took 2327 s for the 43 spec rows and 1136 s for
+the four faults, against 2431 s and 1461 s in the run of 09eb4f1. The flow ran 1310 s in the spec
+(2966 CPU s, beside the other benches) and its fault ran it again. The CPU total grew by 2,755 s
+against 09eb4f1's run. The flow accounts for about 1,400 s of that (16,257 cells against 14,706,
+about 700 CPU s more a run, and it runs twice); the rest was not traced to a bench.
+
+Even packed perfectly on 8 cores, 21,484 CPU s take 2,686 s (45 minutes), so the 30 minutes
+aimed at need about 7,000 CPU s cut, a third of the run. What is left is the lanes' transistor
+runs and their training (six lanes), the model benches and the fault reruns of the model and the
+flow, and no cut found here buys that much without dropping a row, a seed or a corner. Three
+attempts are recorded: the cuts above (commit 84a40a7), a sparser floorplan (not kept) and the
+flow on 4 cores (kept).
+

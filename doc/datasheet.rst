@@ -38,6 +38,29 @@ The IP is two parts. The analog die is the subcircuit ``rx_die`` in ``spice/rx_l
 on-die decap). The logic is ``rx_logic`` in ``rtl/``. The wrapper ``rx_lane`` adds only the
 package model of the testbench.
 
+Headline
+--------
+
+The worst figure over tt, ss_hot, ss_cold and ff_cold, from the sign-off run of commit 48037c4
+(``.ci/run`` in a clean clone with an empty HOME, last line ``SIGNOFF PASS``). The lane rows are
+schematic, settle comes from the model, and the flow rows from the kit's OpenROAD flow at its
+slow and fast corners. Every row is in Results below.
+
+==========================================================  ==========================  ======================
+figure                                                      worst                       limit
+==========================================================  ==========================  ======================
+PRBS7 errors at the deserialiser, 160 bits a corner         0                           0
+eye height at the slicer input, mVppd                       52.9 (ss_hot)               50 at the slow corners
+eye height with doubled wire loads, mVppd                   46.0 (ss_hot)               40 at the slow corners
+trims and LMS settled from reset, us                        40.63 (ss_hot, ff_cold)     50
+slicer offset after trim, 20 mismatch seeds, mV             2.61 (ff_cold)              8
+supply rejection at 2.5 GHz, 20 seeds, dB                   21.48 (ff_cold)             20
+energy at tt, pJ/bit                                        1.07                        2.0
+logic setup slack after routing, ns                         0.005 (slow)                0
+logic hold slack after routing, ns                          0.021 (fast)                0
+CI wall time and CPU total (``.ci/run``, 8 cores)           3542 s, 21,484 CPU s        30 minutes aimed at
+==========================================================  ==========================  ======================
+
 Pins
 ----
 
@@ -160,9 +183,9 @@ written and enable set again.
 
 Weights are sign-magnitude: bit 5 set is negative and bits 4..0 are the magnitude, 0 to 31.
 A higher ``etrim``, ``otrim`` or ``rtrim`` raises that slicer's threshold from zero at code 21,
-and the data slicers use codes 0 to 42. ``rtrim`` is at most 127. The step is 1.6 to 2.8 mV a
+and the data slicers use codes 0 to 42. ``rtrim`` is at most 127. The step is 1.2 to 2.8 mV a
 code over the 20 mismatch seeds and the four corners (schematic, slicer_trim bench of the
-sign-off run of commit c54891b).
+sign-off run of commit 48037c4).
 
 Bring-up sequence
 -----------------
@@ -176,7 +199,7 @@ words for each new code and then weighs 64 decisions (8 words of 8). A search ov
 (98 or 114 words).
 
 The word counts below are those of the RTL, and the measured lengths are from the logic bench's
-trace of each locked corner in the sign-off run of commit c54891b
+trace of each locked corner in the logic bench at tt on commit e050baf
 (``python3 -m loctapline.benches.logic``, RTL in Verilator around the model). A word is 1.6 ns.
 
 ====  ==========  ==============================  ===============  ====  =========================
@@ -304,27 +327,27 @@ reference from the model's pulse responses at tt (3.2 and 2.4 codes against the 
 with the same sign).
 
 The model bench measures the eye at the worst seed's frozen codes with each odd tap moved one and
-two codes either side, noise off (sign-off run of commit c54891b,
+two codes either side, noise off (sign-off run of commit 48037c4,
 ``python3 -m loctapline.benches.model``, model, 552 UI of PRBS7 a measurement):
 
 =======  ===========  =====  =====  =====  =====  =====
 corner   frozen eye   tap    -2     -1     +1     +2
          mVppd               mVppd  mVppd  mVppd  mVppd
 =======  ===========  =====  =====  =====  =====  =====
-tt       77.5         w1     42.3   59.9   90.4   95.2
-                      w3     46.2   61.8   88.1   92.0
-ss_hot   56.7         w1     28.2   42.5   67.5   72.9
-                      w3     36.0   46.3   64.0   67.2
-ss_cold  92.2         w1     48.5   70.4   109.9  116.8
-                      w3     51.1   71.5   107.8  111.8
+tt       75.7         w1     40.4   58.1   88.1   93.7
+                      w3     44.3   59.9   86.1   89.8
+ss_hot   58.1         w1     29.6   43.8   64.0   68.6
+                      w3     37.4   47.7   61.2   63.5
+ss_cold  71.6         w1     28.0   49.7   93.4   105.2
+                      w3     30.0   51.0   92.3   102.7
 ff_cold  66.8         w1     36.3   51.5   81.9   86.8
                       w3     38.6   52.6   80.2   83.8
 =======  ===========  =====  =====  =====  =====  =====
 
 At every corner the model's eye opens as either odd tap moves up and closes as it moves down,
 and the largest eye within two codes is at +2 on both odd taps. The neighbours' mean is
-therefore not the model's best code for an odd tap. Two codes up would add 16.2 to 24.6 mVppd
-on w1 and 10.4 to 19.5 mVppd on w3. A regressor of the odd taps' own is not built in this
+therefore not the model's best code for an odd tap. Two codes up would add 10.5 to 33.6 mVppd
+on w1 and 5.4 to 31.1 mVppd on w3. A regressor of the odd taps' own is not built in this
 release.
 
 Operating conditions
@@ -372,14 +395,14 @@ mismatch run has been made there.
 
 The testbenches place the clock at the model's eye centre less the measured clock path, which is
 15.8 ps at ff_cold, 19.3 ps at tt, 24.6 ps at ss_cold and 26.3 ps at ss_hot (schematic, lane
-bench of the sign-off run of commit c54891b). The duty cycle of ``ck0`` at the slicers is 50.7 to
+bench of the sign-off run of commit 48037c4). The duty cycle of ``ck0`` at the slicers is 50.7 to
 51.0 %. The model's timing margin assumes 0.3 ps rms of clock jitter. In the logic bench the
 lane still trains to DATA with no PRBS error when sampled 12.5 ps early or late (model).
 
 Results
 -------
 
-Every value below is from the sign-off run of commit c54891b, which is
+Every value below is from the sign-off run of commit 48037c4, which is
 ``signoff run signoff/loctapline.toml`` as ``.ci/run`` made it in a clean clone with an empty
 HOME. The last column names the bench of ``signoff/loctapline.toml`` that printed the figure.
 The benches lane, model, logic, delay_cell, term, psrr and slicer_trim are the commands
@@ -438,17 +461,17 @@ model, and netlist (a count over the schematic netlist).
      - lane, 210 bits simulated a corner, met
    * - eye height at the slicer input, mVppd (eye_height)
      - 50 or more
-     - (80.4)
-     - 55.9
-     - 89.2
+     - (78.1)
+     - 52.9
+     - 70.6
      - (75.2)
      - schematic
      - lane, 210 bits, met
    * - eye width at zero threshold, UI (eye_width)
      - 0.40 or more
      - (0.64)
-     - 0.57
-     - 0.65
+     - 0.53
+     - 0.60
      - (0.59)
      - schematic
      - lane, 210 bits, met
@@ -463,16 +486,16 @@ model, and netlist (a count over the schematic netlist).
    * - eye height with doubled wire loads, mVppd (eye_height_double_wire)
      - 40 or more
      -
-     - 43.4
-     - 70.1
+     - 46.0
+     - 84.3
      -
      - schematic
      - lane at wire_scale 2, 210 bits, met (stretch row)
    * - model against schematic on eye height, % (model_agreement)
      - 20 or less
-     - 3.3
-     - 1.7
-     - 3.7
+     - 2.8
+     - 9.7
+     - 1.6
      - 11.0
      - model and schematic
      - lane, the same 210 bits in both, met
@@ -558,8 +581,8 @@ model, and netlist (a count over the schematic netlist).
      - delay_cell, AC, met
    * - slicer offset after trim, worst of 20 seeds, mV (slicer_offset)
      - 8 or less
-     - 2.13
-     - 2.66
+     - 2.38
+     - 2.53
      - 2.35
      - 2.61
      - schematic
@@ -590,8 +613,8 @@ model, and netlist (a count over the schematic netlist).
      - slicer_trim, met
    * - supply rejection at 2.5 GHz, trimmed, worst of 20 seeds, dB (supply_rejection)
      - 20 or more
-     - 22.42
-     - 21.96
+     - 22.34
+     - 22.47
      - 22.04
      - 21.48
      - schematic
@@ -686,26 +709,26 @@ model, and netlist (a count over the schematic netlist).
      - channel, one pulse in 11.5 ns, met
    * - trims and LMS settled from reset with a 35 mV supply step, worst of 8 seeds, us (settle)
      - 50 or less
-     - 40.54
-     - 40.62
-     - 40.49
-     - 40.62
+     - 40.61
+     - 40.63
+     - 40.58
+     - 40.63
      - model
      - model, 40,000 words (640,000 bits) a run, a product and a tracking run for each of 8
        seeds, met
    * - least frozen eye over 8 seeds, noise off, mVppd (model_eye_worst)
      - 50 or more
-     - (77.5)
-     - 56.7
-     - 92.2
+     - (75.7)
+     - 58.1
+     - 71.6
      - (66.8)
      - model
      - model, 552 UI of PRBS7 a seed after training, met
    * - timing margin at an estimated 1e-12 error rate, worst seed, UI (timing_margin)
      - 0.2 or more
      - 0.40
-     - 0.29
-     - 0.46
+     - 0.26
+     - 0.36
      - 0.37
      - model
      - model, statistical eye from one pulse with 0.3 ps rms jitter and 2.1 to 2.6 mV rms
@@ -736,7 +759,7 @@ model, and netlist (a count over the schematic netlist).
      - logic, 400 words from reset, met
    * - detailed-route violations of the logic (flow_violations)
      - 0
-     - 0 (14,706 cells, 45.7 % utilisation); flow bench in the sign-off run of commit 09eb4f1, slow and fast
+     - 0 (16,257 cells, 43.8 % utilisation); flow bench, slow and fast
      -
      -
      -
@@ -744,15 +767,15 @@ model, and netlist (a count over the schematic netlist).
      - met
    * - worst setup slack, slow and fast corners, ns (flow_setup_slack)
      - 0 or more
-     - -1.518 (slow -1.518, fast +0.159); flow bench in the sign-off run of commit 09eb4f1, slow and fast
+     - 0.005 (slow 0.005, fast 0.361); flow bench, slow and fast
      -
      -
      -
      -
-     - pending: missed by 1.518 ns at slow in the LMS update of rx_lms, which needs pipelining in the RTL
+     - met
    * - worst hold slack, slow and fast corners, ns (flow_hold_slack)
      - 0 or more
-     - 0.022 (slow 0.055, fast 0.022); flow bench in the sign-off run of commit 09eb4f1, slow and fast
+     - 0.021 (slow 0.058, fast 0.021); flow bench, slow and fast
      -
      -
      -
@@ -760,50 +783,48 @@ model, and netlist (a count over the schematic netlist).
      - met
    * - on-chip variation derate, early and late, % (flow_derate)
      - 5 or more
-     - 5, read back from the flow's final SDC; flow bench in the sign-off run of commit 09eb4f1, slow and fast
+     - 5, read back from the flow's final SDC; flow bench, slow and fast
      -
      -
      -
      -
      - met
 
-signoff counts 43 items in the run of c54891b and met 39 of them. The four it missed are the flow
-rows, which that commit had not built. The flow rows above are from the sign-off run of commit
-09eb4f1 (``doc/flow.rst``), in which 42 of 43 items were met; the setup slack is the one missed
-and stands in ``signoff/pending``. The two stretch rows are met and
-gate nothing.
+signoff counts 43 items in this run and met all 43. The two stretch rows are met and gate
+nothing.
 
 Trained codes
 ~~~~~~~~~~~~~
 
 The lane runs on the codes that the logic froze on the model for the seed with the least eye
-(sign-off run of commit c54891b, lane bench). The weights are signed codes.
+(sign-off run of commit 48037c4, lane and model benches). The weights are signed codes.
 
 ============================  ==============  ==============  ==============  ==============
 code                          tt              ss_hot          ss_cold         ff_cold
 ============================  ==============  ==============  ==============  ==============
-w0 to w4                      -6 4 15 1 -10   -7 5 17 1 -13   -6 3 15 1 -9    -7 4 16 2 -11
-strim, etrim, otrim, rtrim    32 22 22 46     32 21 21 40     32 21 21 53     32 22 22 43
+w0 to w4                      -6 3 15 2 -10   -6 5 15 1 -12   -5 2 14 1 -9    -7 4 16 2 -11
+strim, etrim, otrim, rtrim    32 22 22 46     33 23 22 41     32 21 22 52     32 21 22 43
 dcode, gcode (recorded)       15, 4           9, 2            10, 4           24, 5
-DLEV_USED                     24              19              32              21
-noise seed of the least eye   6               1               3               3
+DLEV_USED                     24              18              30              21
+noise seed of the least eye   8               1               6               1
 ============================  ==============  ==============  ==============  ==============
 
 Open items
 ----------
 
-These stand in ``signoff/pending`` with their reasons:
+These stand in ``signoff/pending`` with their reasons. Every locked row is met.
 
-- The flow's setup slack at the slow corner (-1.518 ns), which needs the LMS update pipelined.
+- A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) moves the slicer
+  input by 29 to 65 mV for about 3 UI, because that segment's tail gates charge through one fin
+  (``make weight-step``, design notes). DATA's tracking mode can make such a step; the tap cell
+  is not repaired yet.
 - The summing node's CMFB output device and the bias amplifier's pair sit in triode at ss_hot,
-  and the delay cell's output common-mode loop has 1.5 to 4.2 dB of gain (``doc/design_note.rst``).
+  and the summing node has no common-mode rejection of its own at 2.5 GHz. Three sizings of each
+  are recorded, and neither is reachable by sizing (design notes).
+- The delay cell's output common-mode loop has 1.5 to 4.2 dB of gain, it keeps 4 mV beyond
+  vdssat on its node 2 load at ss_hot at rest, and at crossing X3 no gcode brings it within 1 dB
+  of tt's gain (-1.55 dB). A re-sizing met all three on the cell but cost supply rejection at
+  ss_cold (18.96 dB against 20) in its sign-off run, so it is not in the product.
 - On the model the cursor on tap 0 with one post-cursor tap would give about twice the trained
   eye (``doc/design_note.rst``, Tap spacing); the logic trains the cursor on tap 2.
-- At crossing X3 no gcode brings the delay cell within 1 dB of tt's gain, and gcode 0 gives
-  -1.55 dB. The cell runs there.
-- The delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot at rest. The
-  saturation-margin row covers the taps and the summing node only.
-- The summing node has no common-mode rejection of its own at 2.5 GHz. Supply rejection is met
-  without it, carried by the saturated supply devices and loads, and measured trimmed.
-- No bench steps a tap weight while the lane carries signal.
-- The whole CI run takes 43 minutes on 8 cores against the 30 minutes aimed at.
+- The whole CI run takes longer than the 30 minutes aimed at (``doc/ci_cost.rst``).

@@ -142,6 +142,10 @@ wall time                         1,622 s
 CPU time                          2,820 s
 ================================= ============ ==========================
 
+The sign-off run of commit 48037c4 (``.ci/run`` in a clean clone) ran the same logic through the
+bench on 4 cores and printed the same figures to every digit, in 1,310 s of wall time and 2,966 s
+of CPU beside the other benches. The picture below is drawn from that run.
+
 The first runs missed setup at the slow corner by 1.518 ns on the LMS update, which went from
 the word register through the sign products, the block sum, the step and the means' totals in
 one clock. The update now runs in five registered stages (``doc/training.rst``), and the trim

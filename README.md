@@ -46,56 +46,57 @@ and perimeters of its fingers.
 
 ## Results
 
-The headline of `doc/datasheet.rst`, from the sign-off run of commit 09eb4f1 (`.ci/run` in a
+The headline of `doc/datasheet.rst`, from the sign-off run of commit 48037c4 (`.ci/run` in a
 clean clone with an empty HOME; the lane rows are schematic, settle and the worst frozen eye come
 from the model, the flow rows from the kit's OpenROAD flow at its slow and fast corners):
 
 | figure | worst of tt, ss_hot, ss_cold, ff_cold | limit | met |
 |---|---|---|---|
 | PRBS7 errors at the deserialiser, 160 bits a corner | 0 | 0 | yes |
-| eye height at the slicer input (mVppd) | 55.9 (ss_hot) | 50 at the slow corners | yes |
-| trims and LMS settled from reset (us) | 40.62 (ss_hot, ff_cold) | 50 | yes |
-| slicer offset after trim, 20 mismatch seeds (mV) | 2.66 (ss_hot) | 8 | yes |
+| eye height at the slicer input (mVppd) | 52.9 (ss_hot) | 50 at the slow corners | yes |
+| eye height with doubled wire loads (mVppd) | 46.0 (ss_hot) | 40 at the slow corners | yes |
+| trims and LMS settled from reset (us) | 40.63 (ss_hot, ff_cold) | 50 | yes |
+| slicer offset after trim, 20 mismatch seeds (mV) | 2.61 (ff_cold) | 8 | yes |
 | supply rejection at 2.5 GHz, 20 seeds (dB) | 21.48 (ff_cold) | 20 | yes |
 | energy at tt (pJ/bit) | 1.07 | 2.0 | yes |
-| logic setup slack after routing, slow and fast (ns) | -1.518 (slow) | 0 | no, pending |
-| logic hold slack after routing (ns), route violations | 0.022, 0 | 0, 0 | yes |
-| CI (`.ci/run`): wall time, CPU total | 66 minutes (3958 s), 5.2 CPU hours (18,729 s) | 30 minutes aimed at | no, pending |
+| logic setup slack after routing, slow and fast (ns) | 0.005 (slow) | 0 | yes |
+| logic hold slack after routing (ns), route violations | 0.021, 0 | 0, 0 | yes |
+| CI (`.ci/run`): wall time, CPU total | 59 minutes (3542 s), 6.0 CPU hours (21,484 s) | 30 minutes aimed at | no, pending |
 
 Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the junctions of
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
 figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
-`.ci/run` made it in a clean clone with an empty HOME (commit c54891b), unless its row says
+`.ci/run` made it in a clean clone with an empty HOME (commit 48037c4), unless its row says
 otherwise. The lane runs compare 160 bits each, and a short noiseless transient proves no error
 rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 80.4 | 55.9 | 89.2 | 75.2 | 50 at the slow corners | schematic |
-| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.57 | 0.65 | 0.59 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 43.4 | 70.1 | | 40 at the slow corners (stretch) | schematic |
+| eye height at the slicer input (mVppd) | 78.1 | 52.9 | 70.6 | 75.2 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.53 | 0.60 | 0.59 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 46.0 | 84.3 | | 40 at the slow corners (stretch) | schematic |
 | energy, clock buffer included (pJ/bit) | 1.07 | 0.86 | 0.81 | 1.40 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 77.7 | 56.9 | 92.5 | 67.0 | | model |
-| noise seed whose codes the lane runs (least model eye of 8) | 6 | 1 | 3 | 3 | | model |
-| model agreement on eye height | 3.3 % | 1.7 % | 3.7 % | 11.0 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -6 4 15 1 -10 | -7 5 17 1 -13 | -6 3 15 1 -9 | -7 4 16 2 -11 | | model |
-| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 32 21 21 40 | 32 21 21 53 | 32 22 22 43 | | model |
-| dcode, gcode (recorded), target level set by the logic | 15, 4, 24 | 9, 2, 19 | 10, 4, 32 | 24, 5, 21 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 578 CPU s, 2.8 s a bit | 548 CPU s, 2.6 s a bit | 603 CPU s, 2.9 s a bit | 585 CPU s, 2.8 s a bit | | schematic |
+| model's eye height at the same codes (mVppd) | 75.9 | 58.1 | 71.7 | 67.0 | | model |
+| noise seed whose codes the lane runs (least model eye of 8) | 8 | 1 | 6 | 1 | | model |
+| model agreement on eye height | 2.8 % | 9.7 % | 1.6 % | 11.0 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -6 3 15 2 -10 | -6 5 15 1 -12 | -5 2 14 1 -9 | -7 4 16 2 -11 | | model |
+| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 33 23 22 41 | 32 21 22 52 | 32 21 22 43 | | model |
+| dcode, gcode (recorded), target level set by the logic | 15, 4, 24 | 9, 2, 18 | 10, 4, 30 | 24, 5, 21 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 446 CPU s, 2.1 s a bit | 431 CPU s, 2.1 s a bit | 453 CPU s, 2.2 s a bit | 446 CPU s, 2.1 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 | transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192, worst of 8 seeds (us) | 40.54 | 40.62 | 40.49 | 40.62 | 50 | model |
-| frozen eye height, noise off, least of 8 noise seeds (mVppd) | 77.5 | 56.7 | 92.2 | 66.8 | 50 at the slow corners | model |
-| spread of that eye over the 8 seeds (mVppd) | 18.6 | 4.7 | 19.3 | 21.3 | | model |
-| eye with w1 one code below and above its value (mVppd) | 59.9, 90.4 | 42.5, 67.5 | 70.4, 109.9 | 51.5, 81.9 | | model |
-| eye with w3 one code below and above its value (mVppd) | 61.8, 88.1 | 46.3, 64.0 | 71.5, 107.8 | 52.6, 80.2 | | model |
-| eye width at zero threshold, noise off, worst seed (UI) | 0.63 | 0.57 | 0.65 | 0.58 | | model |
-| timing margin at an estimated 1e-12 error rate, worst seed (UI) | 0.40 | 0.29 | 0.46 | 0.37 | 0.2 (stretch) | model |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192, worst of 8 seeds (us) | 40.61 | 40.63 | 40.58 | 40.63 | 50 | model |
+| frozen eye height, noise off, least of 8 noise seeds (mVppd) | 75.7 | 58.1 | 71.6 | 66.8 | 50 at the slow corners | model |
+| spread of that eye over the 8 seeds (mVppd) | 20.4 | 5.6 | 43.4 | 15.5 | | model |
+| eye with w1 one code below and above its value (mVppd) | 58.1, 88.1 | 43.8, 64.0 | 49.7, 93.4 | 51.5, 81.9 | | model |
+| eye with w3 one code below and above its value (mVppd) | 59.9, 86.1 | 47.7, 61.2 | 51.0, 92.3 | 52.6, 80.2 | | model |
+| eye width at zero threshold, noise off, worst seed (UI) | 0.63 | 0.53 | 0.60 | 0.58 | | model |
+| timing margin at an estimated 1e-12 error rate, worst seed (UI) | 0.40 | 0.26 | 0.36 | 0.37 | 0.2 (stretch) | model |
 | logic bench: cases, failures, listed misses | 20, 0, 0 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
@@ -114,13 +115,13 @@ referred to the input are printed beside it.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | 2.13 | 2.66 | 2.35 | 2.61 | 8 | schematic |
+| slicer offset after trim, worst of 20 seeds (mV) | 2.38 | 2.53 | 2.35 | 2.61 | 8 | schematic |
 | seeds whose trims end in FAIL, of 20 | 0 | 0 | 0 | 0 | 0 | schematic |
-| slicer input shift from the trained weights, largest of 20 seeds (mV) | 45.1 | 39.7 | 46.1 | 58.7 | | schematic |
-| least margin of any trim to its range end (mV) | 2.5 | 9.2 | 11.9 | 18.9 | | schematic |
-| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.42 | 21.96 | 22.04 | 21.48 | 20 | schematic |
-| the same at summing-node trim code 32 (dB) | 20.67 | 18.17 | 18.49 | 19.99 | | schematic |
-| differential input gain over supply gain, trimmed, worst seed (dB) | 20.04 | 16.93 | 19.84 | 18.54 | | schematic |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) | 45.4 | 37.8 | 46.1 | 58.7 | | schematic |
+| least margin of any trim to its range end (mV) | 17.5 | 9.2 | 12.0 | 18.9 | | schematic |
+| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.34 | 22.47 | 22.04 | 21.48 | 20 | schematic |
+| the same at summing-node trim code 32 (dB) | 20.60 | 18.54 | 18.49 | 19.99 | | schematic |
+| differential input gain over supply gain, trimmed, worst seed (dB) | 20.34 | 16.69 | 19.84 | 18.54 | | schematic |
 
 The termination carries a transmission gate across its output that shorts the input of DCELL1
 and tap 0 while the logic mutes the lane. The term bench measures it beside a bare copy of the
@@ -152,20 +153,18 @@ The slicer trim bench allows six rounds of checks on the front a seed, since on 
 summing node its model of the trim misses the front by up to 7 mV. In the sign-off run it met
 every corner with no trim failing.
 
-The `.ci/run` of commit 09eb4f1 (the flow bench, the CPU cuts, the datasheet and the design note
-added) passed `make test` and `make lint`; its sign-off met 42 of 43 spec items, the flow's setup
-slack at the slow corner (-1.518 ns) being the one missed and pending, caught all four planted
-faults, the layout fault among them, and ended in SIGNOFF OPEN after 3958 s of wall time and
-18,729 CPU s. The lane and the other tables above are from c54891b.
+The `.ci/run` of commit 48037c4 in a clean clone with an empty HOME passed `make test` (907
+tests, 2 listed misses) and `make lint`. Its sign-off met all 43 spec items in 2327 s, the four
+flow rows among them, and caught all four planted faults, the layout fault among them (1136 s).
+Its last line is `SIGNOFF PASS`. The items of `signoff/pending` below are design items, none of
+them a locked row. The whole `.ci/run` took 59 minutes of wall time (3542 s) and 6.0 CPU hours
+(21,484 s of user and system time of its processes), against the 30 minutes aimed at.
 
-The `.ci/run` of commit c54891b in a clean clone with an empty HOME passed `make test` (786
-tests) and `make lint`. Its sign-off run met 39 of 43 spec items in 2149 s, every row of the
-lane, the slicer offset, the failed seeds, the taps' saturation margin, supply rejection, the
-mute leak and the model's worst eye at every corner among them. The four it missed are the flow
-rows of release 1.0, each in `signoff/pending`. All three planted faults were caught (375 s), and
-the run ends in SIGNOFF OPEN, with only pending rows open. The whole `.ci/run` took 43 minutes
-of wall time (2592 s) and 4.7 CPU hours (16,780 s of user and system time of its processes),
-against the 30 minutes aimed at.
+The LMS update runs in five registered stages, so the routed logic meets ck625 at the slow
+corner (`doc/flow.rst`, `doc/training.rst`). A freeze now takes 25 words and a rescale 46, and
+the trained codes moved by up to two codes against c54891b's, which moved the lane's eyes: at
+ss_cold the least of the eight seeds' frozen eyes fell from 92.2 to 71.6 mVppd (model), since
+those seeds now spread over 43 mVppd, and the lane's eye from 89.2 to 70.6 mVppd.
 
 The weights carry the taps' and the delay line's mismatch offsets to the slicer input, so the
 summing node's null drifts while LMS trains. Each ADAPT stops LMS after every 1,024 of its words
@@ -181,17 +180,24 @@ beyond vdssat at every crossing.
 
 Open in this release, each in `signoff/pending` with its reason:
 
-- The summing node has no common-mode rejection of its own at 2.5 GHz. A common-mode sink on
-  the bus was tried and made supply rejection worse, so it was left out, and supply rejection
-  is met without it, carried by the saturated tap supply and loads.
-- At X3 no gcode brings the delay cell within 1 dB of tt's gain; gcode 0 gives -1.55 dB.
-- The re-sized delay cell keeps 4 mV beyond vdssat on its node 2 load at ss_hot. The
-  saturation-margin row covers the taps and the summing node. `doc/design_note.rst` gives the
-  headroom of every block at ss_hot.
 - A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) disturbs the slicer
   input by 29.4 mV at ss_hot against a 56.0 mVppd eye, because that segment's tail gates charge
   far more slowly than the lower ones let go (`make weight-step` on commit 89422dd, schematic).
   vbf dips by at most 0.61 mV, and a one-unit step is clean.
+- The summing node has no common-mode rejection of its own at 2.5 GHz, and its CMFB output
+  device and the bias amplifier's pair sit in triode at ss_hot. Three sizings of each are
+  recorded in `doc/design_notes.rst`, and neither is reachable by sizing.
+- The delay cell's output common-mode loop has 1.5 to 4.2 dB of gain, its node 2 load keeps 4 mV
+  beyond vdssat at ss_hot, and at X3 no gcode brings it within 1 dB of tt's gain. A re-sized
+  cell met all three on its own benches, but its sign-off run (commit 7e7b02f) missed supply
+  rejection at ss_cold (18.96 dB against 20), so the product keeps the earlier cell.
+- On the model the cursor on tap 0 would give about twice the trained eye; the logic trains it
+  on tap 2 (`doc/design_note.rst`, Tap spacing).
+- CI takes longer than the 30 minutes aimed at (`doc/ci_cost.rst`).
+
+The release run (`signoff run signoff/loctapline.toml --release`) has not been made: the
+pending list still holds design items that are not rows shown out of reach, and such a run
+cannot pass until they are closed.
 
 `make margins` on commit 3246045 (`doc/margins.rst`, `doc/img/margins.png`) ran every margin at
 wire scale 1 and 2 at the four corners, reading the sign-off run's logs where that run made the
@@ -207,6 +213,10 @@ wire loads at those corners); `make margins` has not been run again.
 
 ![Slicer input at tt on transistors](doc/img/eye_tt.png)
 
+![Slicer input at ss_hot on transistors](doc/img/eye_ss_hot.png)
+
+![Slicer input at ss_cold on transistors](doc/img/eye_ss_cold.png)
+
 ![Training trace on the model at tt](doc/img/training.png)
 
 ![Bathtub of the trained model at tt](doc/img/bathtub.png)
@@ -216,9 +226,10 @@ wire loads at those corners); `make margins` has not been run again.
 The training trace is written by `python3 -m loctapline.plots.training` and the bathtub by
 `python3 -m loctapline.plots.bathtub`, from the run that `python3 -m loctapline.benches.model
 --corner tt` leaves in `build/runs/model_tt`, and `python3 -m loctapline.plots.eye` draws the eye
-of the last `make lane`. The three above were drawn from the sign-off run of commit c54891b with
-`--source` pointing at its model bench at tt (the trace of noise seed 6, the worst, and its
-bathtub) and its lane at tt (`eye.npz`). The short blips of strim in ADAPT are its tracks. The channel plot is written by
+of the last `make lane`. The plots above and the eyes at the two slow corners
+(`doc/img/eye_ss_hot.png`, `doc/img/eye_ss_cold.png`) were drawn from the sign-off run of commit
+48037c4 with `--source` pointing at its model bench at tt (the trace of noise seed 8, the worst,
+and its bathtub) and its lanes (`eye.npz`). The short blips of strim in ADAPT are its tracks. The channel plot is written by
 `python3 -m loctapline.plots.channel` (`make plots` runs all four).
 
 ## Running it
