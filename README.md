@@ -195,9 +195,11 @@ Open in this release, each in `signoff/pending` with its reason:
   on tap 2 (`doc/design_note.rst`, Tap spacing).
 - CI takes longer than the 30 minutes aimed at (`doc/ci_cost.rst`).
 
-The release run (`signoff run signoff/loctapline.toml --release`) has not been made: the
-pending list still holds design items that are not rows shown out of reach, and such a run
-cannot pass until they are closed.
+The release run (`signoff run signoff/loctapline.toml --release`) was made in the same clone of
+commit 48037c4 after its `.ci/run`: 43 of 43 spec items in 2169 s and 4 of 4 faults in 1021 s,
+every figure the same as in the `.ci/run`, last line `SIGNOFF PASS` (3196 s of wall time, 19,754
+CPU s). The release bars judge the locked rows, and none of them is open. The design items above
+stay open in `signoff/pending` all the same.
 
 `make margins` on commit 3246045 (`doc/margins.rst`, `doc/img/margins.png`) ran every margin at
 wire scale 1 and 2 at the four corners, reading the sign-off run's logs where that run made the
