@@ -295,18 +295,23 @@ def test_seed_figures_name_each_seed_and_skip_a_stopped_one():
     assert "eye_height_seed3_mv" not in figures and "seed3_weight0" not in figures
 
 
-def test_bench_reports_a_failed_seed_as_unsettled(tmp_path, monkeypatch, capsys):
-    def run_seed(setup, folder, seed, track=True):
-        return seed_run(seed, 0.06 if seed == 8 else 0.05,
-                        state=15 if seed == 8 else loop.DATA_STATE)
-
+def bench_output(tmp_path, monkeypatch, capsys, run_seed, corner):
+    """What the model bench prints at the corner with run_seed in place of the training."""
     stat = model.StatisticalEye(np.zeros(3), np.zeros(3), 0.3, 0.0)
     monkeypatch.setattr(model, "harness", lambda *args: None)
     monkeypatch.setattr(model, "run_seed", run_seed)
     monkeypatch.setattr(model, "timing_margin", lambda *args: (stat, 1e-3, 3e-13, None))
     monkeypatch.setattr(model, "odd_tap_eyes", lambda *args: {})
-    assert model.main(["--corner", "tt", "--params", "unused.txt", "--folder", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
+    assert model.main(["--corner", corner, "--params", "unused.txt", "--folder", str(tmp_path)]) == 0
+    return capsys.readouterr().out
+
+
+def test_bench_reports_a_failed_seed_as_unsettled(tmp_path, monkeypatch, capsys):
+    def run_seed(setup, folder, seed, track=True):
+        return seed_run(seed, 0.06 if seed == 8 else 0.05,
+                        state=15 if seed == 8 else loop.DATA_STATE)
+
+    out = bench_output(tmp_path, monkeypatch, capsys, run_seed, "tt")
     assert "# seed 8 failed: state 15 at the end, not DATA" in out
     assert "failed_seeds = 1" in out and "worst_seed = 8" in out and "settled = 0" in out
     assert f"settle_us = {loop.settle_us(loop.Settle(False, 0, {}, {}), 10):.6g}" in out
@@ -319,13 +324,7 @@ def test_bench_prints_the_least_eye_and_the_seed_that_the_width_picks(tmp_path, 
             return seed_run(seed, 0.05679, width_ui=0.52)
         return seed_run(seed, 0.05670 if seed == 1 else 0.06, width_ui=0.60)
 
-    stat = model.StatisticalEye(np.zeros(3), np.zeros(3), 0.3, 0.0)
-    monkeypatch.setattr(model, "harness", lambda *args: None)
-    monkeypatch.setattr(model, "run_seed", run_seed)
-    monkeypatch.setattr(model, "timing_margin", lambda *args: (stat, 1e-3, 3e-13, None))
-    monkeypatch.setattr(model, "odd_tap_eyes", lambda *args: {})
-    assert model.main(["--corner", "ss_hot", "--params", "unused.txt", "--folder", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
+    out = bench_output(tmp_path, monkeypatch, capsys, run_seed, "ss_hot")
     assert "worst_seed = 2" in out and "eye_height_worst_mv = 56.7\n" in out
     assert "eye_width_seed2_ui = 0.52\n" in out and "eye_width_seed1_ui = 0.6\n" in out
     assert "eye_height_mv = 56.79\n" in out
