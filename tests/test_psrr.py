@@ -233,6 +233,32 @@ def test_trim_without_a_working_dac_fails():
         psrr.trim(prediction, lambda code: point(code, 5e-3), linear(20.5))
 
 
+# HELD TRIM
+
+def held_point(gains):
+    return lambda code: psrr.Point(code, 0.0, {}, gains[code], 1.0)
+
+
+@pytest.mark.parametrize("gains, worst", [
+    ({16: 0.1, 48: 0.05j}, (16, 20.0)),
+    ({16: -0.05, 48: 0.1}, (48, 20.0)),
+])
+def test_held_trims_are_measured_at_their_codes_and_the_least_is_worst(gains, worst):
+    figures = psrr.held_trims(held_point(gains))
+    assert sorted(figures) == [16, 48]
+    assert min(figures.values()) == pytest.approx(20.0)
+    assert max(figures.values()) == pytest.approx(26.0206, abs=1e-3)
+    code, value = psrr.worst(figures)
+    assert (code, value) == (worst[0], pytest.approx(worst[1]))
+
+
+def test_held_trim_at_the_wrong_code_or_with_no_response_fails():
+    with pytest.raises(psrr.PsrrError):
+        psrr.held_trims(lambda code: psrr.Point(32, 0.0, {}, 0.1, 1.0))
+    with pytest.raises(psrr.PsrrError):
+        psrr.held_trims(held_point({16: 0.1, 48: complex(np.nan, 0)}))
+
+
 def test_largest_offset_in_either_order_and_sign():
     assert psrr.largest_offset({3: -2e-3, 7: 1e-3}) == (3, -2e-3)
     assert psrr.largest_offset({3: 1e-3, 7: -2e-3}) == (7, -2e-3)

@@ -19,6 +19,7 @@ CELLS = ["term", "bias", "dcell", "dload", "gilbert", "sumnode", "strongarm"]
 FREQUENCY_HZ = 2.5e9
 FREQUENCY_TOLERANCE = 1e-6
 SUMMING_TRIM = 32               # middle of the summing node's offset trim
+HELD_TRIMS = (16, 48)           # a quarter of the range either side, nominal devices
 SLICER_TRIM = 21                # zero code of the data slicers
 RIPPLED = ["term", "bias", "line", "taps", "sum"]
 BLOCKS = RIPPLED + ["slicer"]   # each supply source of the deck, vsup_<block>
@@ -48,6 +49,7 @@ class Seed(NamedTuple):
     predicted: float            # slicer input predicted at that code
     searched_again: bool        # the prediction missed, so the null was found on exact levels
     devices: list
+    prediction: "Prediction"
 
 
 # FIGURES
@@ -349,7 +351,19 @@ def measure_seed(corner, seed, folder, start):
                                         prediction.nodes(code)))
 
     trimmed, searched_again = trim(prediction, measure, exact)
-    return Seed(seed, rest, trimmed, prediction.level(trimmed.strim), searched_again, devices)
+    return Seed(seed, rest, trimmed, prediction.level(trimmed.strim), searched_again, devices,
+                prediction)
+
+
+def held_trims(measure_code):
+    """Rejection in dB at each held strim, from measure_code(code), which gives its point."""
+    figures = {}
+    for code in HELD_TRIMS:
+        point = measure_code(code)
+        if point.strim != code:
+            raise PsrrError(f"the point for strim {code} was measured at {point.strim}")
+        figures[code] = rejection_db(1.0, point.supply_gain)
+    return figures
 
 
 def measure_blocks(corner, seed, folder, point):
@@ -391,6 +405,10 @@ def measure(corner, folder):
     offset_seed, offset = largest_offset(figure(lambda result: result.trimmed.level))
     worst_point = by_seed[worst_seed].trimmed
     nominal = by_seed[0].trimmed
+    prediction = by_seed[0].prediction
+    held = held_trims(lambda code: measure_point(corner, 0, folder / f"held{code}", code,
+                                                 prediction.nodes(code))[0])
+    held_code, held_db = worst(held)
     blocks = measure_blocks(corner, worst_seed, folder / f"blocks{worst_seed}", worst_point)
     return {
         "rejection_db": worst_db,
@@ -403,6 +421,9 @@ def measure(corner, folder):
         "residual_offset_seed": offset_seed,
         "nominal_rejection_db": rejection_db(1.0, nominal.supply_gain),
         "nominal_strim": nominal.strim,
+        "held": held,
+        "held_trim_rejection_db": held_db,
+        "held_trim_worst_code": held_code,
         "input_gain_db": 20 * math.log10(abs(worst_point.input_gain)),
         "blocks": blocks,
         "prediction_miss_mv": max(abs(result.trimmed.level - result.predicted)
@@ -457,6 +478,10 @@ def main(argv=None):
     print(f"residual_offset_seed = {figures['residual_offset_seed']}")
     print(f"nominal_rejection_db = {figures['nominal_rejection_db']:.2f}")
     print(f"nominal_strim = {figures['nominal_strim']}")
+    for code, value in figures["held"].items():
+        print(f"strim{code}_rejection_db = {value:.2f}")
+    print(f"held_trim_rejection_db = {figures['held_trim_rejection_db']:.2f}")
+    print(f"held_trim_worst_code = {figures['held_trim_worst_code']}")
     print(f"input_gain_db = {figures['input_gain_db']:.2f}")
     for block, value in figures["blocks"].items():
         print(f"{block}_rejection_db = {value:.2f}")
