@@ -175,9 +175,12 @@ address  register      field   width  reset   access  meaning
                                                       sets it
 =======  ============  ======  =====  ======  ======  ====================================================
 
-DCODE and GCODE reset to the codes recorded for tt. The delay cell's codes are recorded for
-each corner by the code sweep (tt 15 and 4, ss_hot 9 and 2, ss_cold 10 and 4, ff_cold 24 and
-5), and the other corners' codes must be written before the sequencer leaves BIAS_WAIT. The model harness
+DCODE and GCODE reset to the codes recorded for tt. The delay cell's codes depend on supply and
+temperature as well as on process. The code sweep records them at the locked corners (tt 15
+and 4, ss_hot 9 and 2, ss_cold 10 and 4, ff_cold 24 and 5) and ``make crossing-codes`` at the
+crossings (X1, ss at 0.735 V and 0 C, 11 and 5; X2, ff at 0.665 V and 100 C, 20 and 1; X3, ss
+at 0.665 V and 100 C, 17 and 0; X4, ff at 0.735 V and 0 C, 12 and 7), and a part's codes must
+be written before the sequencer leaves BIAS_WAIT. The model harness
 writes them four words after reset release. Alternatively CTRL.enable is cleared, the codes
 written and enable set again.
 

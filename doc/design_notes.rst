@@ -836,6 +836,63 @@ Supply rejection
   runs at once and 370 to 400 CPU seconds of ngspice, less than the 22 s a seed of the bench at
   code 32.
 
+- **Supply rejection follows the summing-node trim code (open).** With nominal devices at
+  ff_cold the trim held at 48 reads 19.89 dB (101 mV/V at the slicer input) and at 16 20.86 dB,
+  against 37.2 dB at the null, and the figure grows by about 5.7 mV/V for every code away from
+  mid-scale. The bench had only printed each seed's trimmed code and code 32, where its seeds
+  sit near mid-code, so it now holds the trim at 16 and 48 on nominal devices as a row of its
+  own. Scratch decks at ff_cold found two causes.
+
+  - The trim reference on vdd is not one of them. trim_bias ripples by 1.6 mV/V and load_bias
+    follows vdd to 0.995. An ideal 1 uF on trim_bias gave 103 mV/V at code 48, and N16 on a
+    quiet supply gave 145 mV/V, because its gate then sees the whole ripple.
+  - The trim's current passes through the transimpedance devices. At code 32 an ideal, quiet
+    30 uA into the bus, which gives code 48's offset, read 104 mV/V, within 7 mV/V of code 48
+    as a phasor. A code away from mid-scale leaves Nap and Nan at unequal currents, and they
+    turn the summing node's common-mode ripple (0.45 V/V at the outputs from either the delay
+    line or the summing node alone) into differential. The same current put back into the
+    outputs as well gave 50 mV/V.
+  - The trim's switch gates follow the supply. A bit at 0 drives its switch from the local
+    inverter on vdd. At ss_cold this alone gave 42 mV/V at code 32 and 64 mV/V at code 16, in
+    proportion to the units so driven.
+
+  Two repairs were built on the schematic, both with every switch driven by two inverters on
+  vdrv (vdd through 1 kohm with 1 pF) and N17 at 20 fins so that a code keeps its step.
+
+  - Attempt 1, a PMOS output trim. Each bit also steered a PMOS unit into the output of the half
+    whose bus it draws from. The held trim read 27.7 dB and the worst mismatch seed 23.6 dB at
+    ff_cold. Its tails and switches hung 1.6 to 1.9 fF on each output through the switches that
+    conduct, which cut the summing node's model poles from 21.6 to 19.9 GHz at ss_hot. Two of
+    eight training seeds then froze w1 at 4, and the lane eye at ss_hot read 45.0 mVppd against
+    50. Smaller switches left the tails 13 to 58 mV short of saturation. A 10 kohm driver filter
+    stopped the slicer trim bench on "timestep too small" at ss_hot.
+  - Attempt 2, a load trim (branch ``sumnode-load-trim``). A copy of the bus trim feeds two
+    diodes, and their 2 x 12 fin trim loads beside 14 x 12 fin main loads return each unit to
+    its own half, so the outputs keep their 192 fins of load. The held trim reads 28.08 dB at
+    ff_cold and 31.02 dB at ss_hot, the worst mismatch seed 23.27 and 24.45 dB (21.48 and
+    22.47 dB on main), and the taps bench keeps 78.8 mV at ss_hot. Every model
+    parameter of the summing node stays within 0.3 % of main's, yet at ss_hot two of eight
+    training seeds freeze at (-6, 4, 14, 1, -11) and (-6, 4, 15, 1, -12), whose frozen eyes
+    read 40.5 and 43.9 mVppd.
+
+  The repair is not merged, because the slow-corner eye rests on which code the training
+  freezes w1 at. On main's own parameters at ss_hot, sum_rt_ohm raised by 0.5 % sends four of
+  eight seeds to w1 = 4 and the least frozen eye to 44.0 mVppd, and the summing-node poles
+  lowered by 1 % send two seeds there. Any change to the summing node moves those parameters by
+  that much, so the eye row has to gain margin before the trim can be mended. A standalone
+  model and lane run of main's own cell at ss_hot, outside signoff's header, also froze two
+  seeds at w1 = 4 and read 45.2 mVppd. On the branch a code change settles at the slicer input
+  to 0.2 mV within 4 words, and an offset that comes from the taps now leaves Nap and Nan
+  unequal at the null (a 20 uA bus offset at ff_cold reads 41.1 mV/V against 8.1 mV/V on main),
+  a case the held-trim row does not cover.
+- **Bit moves stalled on the second inverter.** With two inverters a bit, each bit's DC sweep
+  in the supply-rejection bench fell back to gmin stepping at the inverters' threshold, and a
+  corner took 1,500 CPU seconds against 150. On the branch each bit is moved by an operating
+  point started from code 32 with the bit's gate and its two drivers set at their moved
+  levels. A driver left free or at its old level still sends Newton to gmin stepping (14 s
+  against 0.2 s for bit 5). The figures are the same to every printed digit, and ff_cold takes
+  87 CPU seconds.
+
 Slicer trim bench
 -----------------
 

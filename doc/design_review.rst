@@ -343,6 +343,12 @@ planned capacitor. Attempt 2 took the paths below into account, and the row stay
      - Ideal capacitors scaled by cscale, named apart from the wire loads, 19 pF in the lane
        (16 pF of it the four delay cells' 4 pF).
      - ``lane.unscaled_passives`` = 0.
+   * - P14
+     - Either summing-node trim repair froze w1 at 4 in two of eight ss_hot trainings, and so
+       did the unchanged cell run standalone (45.2 mVppd).
+     - serious
+     - Repairs kept off main until the eye gains margin.
+     - ``eye_training_margin`` in pending.
 
 Review of release 0.2 and the first half of release 0.3
 -------------------------------------------------------
