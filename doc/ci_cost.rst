@@ -294,3 +294,12 @@ flow, and no cut found here buys that much without dropping a row, a seed or a c
 attempts are recorded: the cuts above (commit 84a40a7), a sparser floorplan (not kept) and the
 flow on 4 cores (kept).
 
+
+Whole run of commit f5e23b9
+---------------------------
+
+The ``.ci/run`` of commit f5e23b9 (the psrr bench holding the summing-node trim at codes 16 and
+48 as well) in a clean clone with an empty HOME took 3664 s of wall time and 21,882 s of user and
+system time on 8 cores (``/usr/bin/time`` over the whole run). Sign-off took 2355 s for the 44
+spec rows and 1241 s for the four faults. The 122 s of wall time and 398 CPU s more than the run
+of 48037c4 were not traced to a bench.

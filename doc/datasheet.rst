@@ -44,7 +44,9 @@ Headline
 The worst figure over tt, ss_hot, ss_cold and ff_cold, from the sign-off run of commit 48037c4
 (``.ci/run`` in a clean clone with an empty HOME, last line ``SIGNOFF PASS``). The lane rows are
 schematic, settle comes from the model, and the flow rows from the kit's OpenROAD flow at its
-slow and fast corners. Every row is in Results below.
+slow and fast corners. Every row is in Results below. The ``.ci/run`` of commit f5e23b9 gives
+the same figure in every one of these rows and adds the held-trim row, which it misses at
+ff_cold; its last line is ``SIGNOFF OPEN``, with that row in ``signoff/pending``.
 
 ==========================================================  ==========================  ======================
 figure                                                      worst                       limit
@@ -55,6 +57,7 @@ eye height with doubled wire loads, mVppd                   46.0 (ss_hot)       
 trims and LMS settled from reset, us                        40.63 (ss_hot, ff_cold)     50
 slicer offset after trim, 20 mismatch seeds, mV             2.61 (ff_cold)              8
 supply rejection at 2.5 GHz, 20 seeds, dB                   21.48 (ff_cold)             20
+supply rejection, trim held at 16 and 48, dB (f5e23b9)      19.89 (ff_cold), not met    20
 energy at tt, pJ/bit                                        1.07                        2.0
 logic setup slack after routing, ns                         0.005 (slow)                0
 logic hold slack after routing, ns                          0.021 (fast)                0
@@ -638,6 +641,15 @@ model, and netlist (a count over the schematic netlist).
      - 12
      - schematic
      - psrr, met
+   * - supply rejection at 2.5 GHz, nominal devices, summing-node trim held at 16 and at 48,
+       worse of the two, dB (supply_rejection_held_trim; run of commit f5e23b9)
+     - 20 or more
+     - 24.30
+     - 23.40
+     - 23.78
+     - 19.89
+     - schematic
+     - psrr, AC, not met at ff_cold (code 48; 20.86 at code 16)
    * - tap path gain has the weight's sign (tap_polarity)
      - 1
      - 1
@@ -816,6 +828,17 @@ Open items
 ----------
 
 These stand in ``signoff/pending`` with their reasons. Every locked row is met.
+
+- With nominal devices and the summing-node trim held at code 48, supply rejection at ff_cold
+  is 19.89 dB against 20 (20.86 dB at code 16). A code away from mid-scale leaves the two
+  transimpedance devices at unequal currents, which turn the summing node's common-mode ripple
+  into differential, and a trim bit at 0 drives its switch from the rippled supply. The
+  trimmed mismatch run meets 20 dB at every corner (21.48 dB worst). Two repairs are recorded
+  in the design notes; neither is in the product (next item).
+- The slow-corner eye rests on the code at which training freezes w1: at ss_hot one code
+  below the trained w1 gives 43.8 mVppd on the model, and a change of 0.5 % in the summing
+  node's transresistance sends four of eight noise seeds there. Every change to the summing
+  node waits on this margin.
 
 - A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) moves the slicer
   input by 29 to 65 mV for about 3 UI, because that segment's tail gates charge through one fin

@@ -58,10 +58,11 @@ from the model, the flow rows from the kit's OpenROAD flow at its slow and fast 
 | trims and LMS settled from reset (us) | 40.63 (ss_hot, ff_cold) | 50 | yes |
 | slicer offset after trim, 20 mismatch seeds (mV) | 2.61 (ff_cold) | 8 | yes |
 | supply rejection at 2.5 GHz, 20 seeds (dB) | 21.48 (ff_cold) | 20 | yes |
+| supply rejection, nominal devices, summing-node trim held at 16 and 48 (dB; run of f5e23b9) | 19.89 (ff_cold, code 48) | 20 | no, pending |
 | energy at tt (pJ/bit) | 1.07 | 2.0 | yes |
 | logic setup slack after routing, slow and fast (ns) | 0.005 (slow) | 0 | yes |
 | logic hold slack after routing (ns), route violations | 0.021, 0 | 0, 0 | yes |
-| CI (`.ci/run`): wall time, CPU total | 59 minutes (3542 s), 6.0 CPU hours (21,484 s) | 30 minutes aimed at | no, pending |
+| CI (`.ci/run` of f5e23b9): wall time, CPU total | 61 minutes (3664 s), 6.1 CPU hours (21,882 s) | 30 minutes aimed at | no, pending |
 
 Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the junctions of
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
@@ -111,7 +112,9 @@ supply of termination, bias, delay line, taps and summing node, with no package 
 front, and divides it by the differential voltage it makes at the slicer input. It first trims
 each seed's summing node as the null that opens RETRIM leaves it, with tap 0 at its code and
 gm0 on (the data slicers' own offsets are not in that null), and the row holds that figure. The figure at trim code 32 and the one
-referred to the input are printed beside it.
+referred to the input are printed beside it. A row of the project's own holds the rejection
+with nominal devices and the summing-node trim held at codes 16 and 48, where the mismatch
+run's seeds seldom trim; at ff_cold it reads 19.89 dB at 48, against 20.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -121,6 +124,8 @@ referred to the input are printed beside it.
 | least margin of any trim to its range end (mV) | 17.5 | 9.2 | 12.0 | 18.9 | | schematic |
 | supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.34 | 22.47 | 22.04 | 21.48 | 20 | schematic |
 | the same at summing-node trim code 32 (dB) | 20.60 | 18.54 | 18.49 | 19.99 | | schematic |
+| nominal devices, trim held at 16 and at 48, worse of the two (dB; run of f5e23b9) | 24.30 (16) | 23.40 (16) | 23.78 (16) | 19.89 (48) | 20 (project row) | schematic |
+| nominal devices at the trim's null (dB; run of f5e23b9) | 32.67 | 30.83 | 27.05 | 37.23 | | schematic |
 | differential input gain over supply gain, trimmed, worst seed (dB) | 20.34 | 16.69 | 19.84 | 18.54 | | schematic |
 
 The termination carries a transmission gate across its output that shorts the input of DCELL1
@@ -153,12 +158,15 @@ The slicer trim bench allows six rounds of checks on the front a seed, since on 
 summing node its model of the trim misses the front by up to 7 mV. In the sign-off run it met
 every corner with no trim failing.
 
-The `.ci/run` of commit 48037c4 in a clean clone with an empty HOME passed `make test` (907
-tests, 2 listed misses) and `make lint`. Its sign-off met all 43 spec items in 2327 s, the four
-flow rows among them, and caught all four planted faults, the layout fault among them (1136 s).
-Its last line is `SIGNOFF PASS`. The items of `signoff/pending` below are design items, none of
-them a locked row. The whole `.ci/run` took 59 minutes of wall time (3542 s) and 6.0 CPU hours
-(21,484 s of user and system time of its processes), against the 30 minutes aimed at.
+The `.ci/run` of commit f5e23b9 in a clean clone with an empty HOME passed `make test` (910
+tests, 2 listed misses) and `make lint`. Its sign-off met 43 of 44 spec items in 2355 s, the four
+flow rows among them, and caught all four planted faults, the layout fault among them (1241 s).
+The item it misses is the project's own held-trim supply-rejection row (19.89 dB at ff_cold
+against 20), which stands in `signoff/pending`, so its last line is `SIGNOFF OPEN` and it exits
+0. Every other figure is the same as in the run of commit 48037c4 (43 of 43, `SIGNOFF PASS`),
+whose figures the tables above give. No locked row is open. The whole `.ci/run` took 61
+minutes of wall time (3664 s) and 6.1 CPU hours (21,882 s of user and system time of its
+processes), against the 30 minutes aimed at.
 
 The LMS update runs in five registered stages, so the routed logic meets ck625 at the slow
 corner (`doc/flow.rst`, `doc/training.rst`). A freeze now takes 25 words and a rescale 46, and
@@ -180,6 +188,14 @@ beyond vdssat at every crossing.
 
 Open in this release, each in `signoff/pending` with its reason:
 
+- With nominal devices and the summing-node trim held at code 48, supply rejection at ff_cold is
+  19.89 dB against 20. A code away from mid-scale leaves the transimpedance devices at unequal
+  currents, which turn the summing node's common-mode ripple into differential, and a trim bit
+  at 0 drives its switch from the rippled supply. Two repairs are recorded in
+  `doc/design_notes.rst` (Supply rejection); neither is in the product, because of the next item.
+- The slow-corner eye rests on the code at which training freezes w1: at ss_hot one code below
+  the trained w1 gives 43.8 mVppd on the model, and a 0.5 % change in the summing node's
+  transresistance sends four of eight noise seeds there.
 - A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) disturbs the slicer
   input by 29.4 mV at ss_hot against a 56.0 mVppd eye, because that segment's tail gates charge
   far more slowly than the lower ones let go (`make weight-step` on commit 89422dd, schematic).
