@@ -866,14 +866,15 @@ Supply rejection
     eight training seeds then froze w1 at 4, and the lane eye at ss_hot read 45.0 mVppd against
     50. Smaller switches left the tails 13 to 58 mV short of saturation. A 10 kohm driver filter
     stopped the slicer trim bench on "timestep too small" at ss_hot.
-  - Attempt 2, a load trim (branch ``sumnode-load-trim``). A copy of the bus trim feeds two
+  - Attempt 2, a load trim (commit 35ca8ec, kept in the history without its changes). A copy of the bus trim feeds two
     diodes, and their 2 x 12 fin trim loads beside 14 x 12 fin main loads return each unit to
     its own half, so the outputs keep their 192 fins of load. The held trim reads 28.08 dB at
     ff_cold and 31.02 dB at ss_hot, the worst mismatch seed 23.27 and 24.45 dB (21.48 and
     22.47 dB on main), and the taps bench keeps 78.8 mV at ss_hot. Every model
     parameter of the summing node stays within 0.3 % of main's, yet at ss_hot two of eight
     training seeds freeze at (-6, 4, 14, 1, -11) and (-6, 4, 15, 1, -12), whose frozen eyes
-    read 40.5 and 43.9 mVppd.
+    read 40.5 and 43.9 mVppd. ``signoff sim model`` at ss_hot on that commit misses
+    model_eye_worst at 40.55 mVppd and timing_margin at 0.158 UI against 0.2.
 
   The repair is not merged, because the slow-corner eye rests on which code the training
   freezes w1 at. On main's own parameters at ss_hot, sum_rt_ohm raised by 0.5 % sends four of
