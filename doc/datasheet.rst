@@ -836,8 +836,8 @@ These stand in ``signoff/pending`` with their reasons. Every locked row is met.
   trimmed mismatch run meets 20 dB at every corner (21.48 dB worst). Two repairs are recorded
   in the design notes; neither is in the product (next item).
 - The slow-corner eye rests on the code at which training freezes w1: at ss_hot one code
-  below the trained w1 gives 43.8 mVppd on the model, and a change of 0.5 % in the summing
-  node's transresistance sends four of eight noise seeds there. Every change to the summing
+  below the trained w1 gives 43.8 mVppd on the model, and raising the summing node's
+  transresistance by 0.5 % sends four of eight noise seeds there. Every change to the summing
   node waits on this margin.
 
 - A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) moves the slicer

@@ -194,8 +194,8 @@ Open in this release, each in `signoff/pending` with its reason:
   at 0 drives its switch from the rippled supply. Two repairs are recorded in
   `doc/design_notes.rst` (Supply rejection); neither is in the product, because of the next item.
 - The slow-corner eye rests on the code at which training freezes w1: at ss_hot one code below
-  the trained w1 gives 43.8 mVppd on the model, and a 0.5 % change in the summing node's
-  transresistance sends four of eight noise seeds there.
+  the trained w1 gives 43.8 mVppd on the model, and raising the summing node's
+  transresistance by 0.5 % sends four of eight noise seeds there.
 - A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) disturbs the slicer
   input by 29.4 mV at ss_hot against a 56.0 mVppd eye, because that segment's tail gates charge
   far more slowly than the lower ones let go (`make weight-step` on commit 89422dd, schematic).
