@@ -232,7 +232,7 @@ def test_the_lane_comparison_trains_without_tracking(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "harness", lambda corner, folder, params_file=None: None)
     monkeypatch.setattr(model, "run_seed", run_seed)
     monkeypatch.setattr(model, "prbs_eye", lambda training, folder, ui_count, name: (eye_of(0.05), START, None))
-    found = model.lane_comparison(None, tmp_path)
+    found = model.lane_comparison(spice.corner_named("tt"), tmp_path)
     assert tracks == [False] * len(model.SEEDS)
     assert found["seed"] == 1 and "settled" not in found
 
@@ -326,6 +326,7 @@ def test_bench_prints_the_least_eye_and_the_seed_that_the_width_picks(tmp_path, 
 
     out = bench_output(tmp_path, monkeypatch, capsys, run_seed, "ss_hot")
     assert "worst_seed = 2" in out and "eye_height_worst_mv = 56.7\n" in out
+    assert "seeds = 24\n" in out and "eye_height_seed24_mv = 60\n" in out
     assert "eye_width_seed2_ui = 0.52\n" in out and "eye_width_seed1_ui = 0.6\n" in out
     assert "eye_height_mv = 56.79\n" in out
 
@@ -357,6 +358,25 @@ def test_lane_takes_the_codes_of_the_worst_seed(tmp_path, monkeypatch, heights, 
     assert result["eye_height_v"] == pytest.approx(0.048)
     assert result["eye_centre_s"] == pytest.approx(3.4e-9 - 7e-12)
     assert result["bench_clock_delay_s"] == pytest.approx(3.4e-9 - 7e-12 - 20e-12)
+
+
+@pytest.mark.parametrize("corner, seeds", [("ss_hot", 24), ("ss_cold", 24), ("tt", 8), ("ff_cold", 8)])
+def test_the_slow_corners_train_more_seeds(corner, seeds):
+    assert model.corner_seeds(spice.corner_named(corner)) == tuple(range(1, seeds + 1))
+
+
+@pytest.mark.parametrize("worst", [19, 2])
+def test_lane_at_a_slow_corner_takes_the_worst_of_every_seed(tmp_path, monkeypatch, worst):
+    def run_seed(setup, folder, seed, track=True):
+        height = 0.044 if seed == worst else 0.06 - seed * 1e-4
+        return seed_run(seed, height, codes=dict(CODES, weight2=seed))
+
+    monkeypatch.setattr(model, "harness", lambda *args: None)
+    monkeypatch.setattr(model, "run_seed", run_seed)
+    monkeypatch.setattr(model, "prbs_eye",
+                        lambda *args: (EyeResult(0.05, 0.5, 0.0, 0.05), START, None))
+    result = model.lane_comparison(spice.corner_named("ss_hot"), tmp_path)
+    assert result["seed"] == worst and result["codes"]["weight2"] == worst
 
 
 def test_lane_takes_the_codes_of_a_failed_seed(tmp_path, monkeypatch):

@@ -27,6 +27,7 @@ HISTOGRAM_STEP_V = 50e-6
 DELAY_CODES = spice.ROOT / "data/delay_codes.json"
 DLEV_MAX = 127                   # DLEV is a 7-bit register
 SEEDS = tuple(range(1, 9))       # noise seeds of the closed loop
+SLOW_SEEDS = tuple(range(1, 25)) # at the slow corners, where the eye rows are judged
 SEED_WORKERS = 4                 # Verilator runs at once
 HEIGHT_RESOLUTION_V = 1e-4       # seeds this close to the least eye tie on height
 WIDTH_RESOLUTION_UI = 0.01       # and this close to the narrowest tie on width
@@ -124,6 +125,12 @@ def corner_entry(corner, path, what):
 def delay_codes(corner, path=DELAY_CODES):
     entry = corner_entry(corner, path, "delay-cell codes")
     return int(entry["dcode"]), int(entry["gcode"])
+
+
+def corner_seeds(corner):
+    """Noise seeds trained at a corner. The eye rows are judged at the slow corners, where a
+    seed that freezes an odd tap a code low must be among those trained."""
+    return SLOW_SEEDS if corner.process == "ss" else SEEDS
 
 
 def supply_step(corner):
@@ -363,8 +370,9 @@ def lane_comparison(corner, folder, params_file=None):
     # which only time the settling that the model bench judges, are left out here.
     folder = Path(folder)
     setup = harness(corner, folder, params_file)
-    runs = run_seeds(setup, folder, track=False)
-    seed, _, _ = worst_seed(runs)
+    seeds = corner_seeds(corner)
+    runs = run_seeds(setup, folder, seeds, track=False)
+    seed, _, _ = worst_seed(runs, seeds)
     training = runs[seed].training
     result, start, _ = prbs_eye(training, folder / f"seed{seed}" / "open", LANE_UI, "lane_run")
     centre = start.cursor_delay_s + result.best_phase_s
@@ -412,10 +420,11 @@ def main(argv=None):
 
     # every seed on one parameter file and one build
     setup = harness(corner, folder, args.params, args.dlev)
-    runs = run_seeds(setup, folder, workers=args.workers)
+    seeds = corner_seeds(corner)
+    runs = run_seeds(setup, folder, seeds, workers=args.workers)
     per_seed = seed_figures(runs)
     try:
-        seed, heights, failed = worst_seed(runs)
+        seed, heights, failed = worst_seed(runs, seeds)
     except loop.ModelError:
         print_figures(per_seed)
         raise
