@@ -130,13 +130,17 @@ Each ADAPT therefore freezes every weight at the rounded mean of its last blocks
   while the words in LMS's pipeline reach the totals and the division runs: a restoring divider
   a weight, 18 quotient bits, 25 words in all.
 - At the end of ADAPT2 the level is set from the cursor's total first:
-  DLEV_USED = round(DLEV x 16 x count / total), held to 8 .. 127 - null, where null is the
+  DLEV_USED = round(DLEV x 21 x count / total), held to 8 .. 127 - null, where null is the
   error slicer's null of RETRIM. Every weight is then loaded with
-  round(total x DLEV_USED / (DLEV x count)), held to +-31, so the cursor lands near 16 codes and
+  round(total x DLEV_USED / (DLEV x count)), held to +-31, so the cursor lands near 21 codes and
   every other weight in proportion. This takes 46 words. The divisions use the totals, never a
   rounded mean, so a coarse level at a slow corner is not rounded twice.
+- The cursor target (CURSOR_TARGET, 21 codes) sets the eye against one weight code. A code of
+  an odd tap moves the slow-corner eye by about 14 mV whatever the target, while the eye grows
+  with it. 21 is the largest target at which every weight stays inside 23 codes on the logic
+  bench's shift and other-channel cases (22 codes at most).
 - Sign-sign LMS trains the cursor sample to the error slicer's target, and the weights scale
-  with it. One proportional step therefore brings w2 close to 16, and ADAPT3 corrects the rest.
+  with it. One proportional step therefore brings w2 close to 21, and ADAPT3 corrects the rest.
   No level is recorded for a corner: every corner starts from DLEV's reset value, and
   DLEV_USED reads the level chosen.
 
@@ -221,13 +225,13 @@ LMS freeze                         a weight dithering between two codes freezes 
                                    rounded mean, halves away from zero in both signs; other
                                    means and short states against a Python reference
 target level                       the level and scaled weights with the cursor at, above
-                                   and below 16, at the upper limit and at 8; a cursor mean
+                                   and below 21, at the upper limit and at 8; a cursor mean
                                    at zero, below zero or at -0.5 fails and is not divided
 gearbox                            an unbroken bit stream and error k paired with data bit 2k
                                    for both ``ck625`` phases
 whole logic (Verilator)            DATA with 0 PRBS errors, trims at the expected codes with
                                    the slicer offsets in both orders, the level raised and
-                                   w2 within 2 of 16, w0 and w4 negative and w1 non-zero,
+                                   w2 within 2 of 21, w0 and w4 negative and w1 non-zero,
                                    weights held in DATA and moving with CTRL.track, FAIL
                                    with causes 1 and 2
 reset (Icarus)                     no output bit unknown from reset to 400 words after it

@@ -102,3 +102,18 @@ def figures(text, names):
             raise LogicError(f"{name} is not a number: {found[name]!r}")
         values[name] = int(found[name])
     return values
+
+
+def package_constant(name, folder=RTL):
+    """A sized decimal localparam of the package, such as CURSOR_TARGET."""
+    path = Path(folder) / PACKAGE
+    if not path.is_file():
+        raise LogicError(f"{path} is missing")
+    pattern = rf"localparam\b[^;=]*\b{re.escape(name)}\s*=\s*([^;]*);"
+    matches = re.findall(pattern, path.read_text())
+    if len(matches) != 1:
+        raise LogicError(f"{PACKAGE} defines {name} {len(matches)} times, not once")
+    value = re.fullmatch(r"\s*(?:\d+)?'s?d(\d+)\s*|\s*(\d+)\s*", matches[0])
+    if not value:
+        raise LogicError(f"{name} in {PACKAGE} is not a decimal number: {matches[0].strip()!r}")
+    return int(value.group(1) or value.group(2))

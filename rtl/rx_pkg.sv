@@ -91,7 +91,7 @@ package rx_pkg;
   // which hold at most AVERAGE_BLOCKS of them.
   localparam int          AVERAGE_WORDS  = 2048;
   localparam logic [5:0]  AVERAGE_BLOCKS = 6'd32;
-  localparam logic [4:0]  CURSOR_TARGET  = 5'd16;
+  localparam logic [4:0]  CURSOR_TARGET  = 5'd21;
   localparam logic [6:0]  DLEV_USED_MIN  = 7'd8;
 
   // HELPERS

@@ -372,8 +372,9 @@ def test_round_half_away():
 def test_mean_codes_and_level_by_hand():
     ends = np.array([[-1, 0, 17, 0, -1], [0, 0, 16, 0, 0]] * 16)
     assert logic.mean_codes(ends) == [-1, 0, 17, 0, -1]
-    # 20 x 16 / 16.5 = 19.4, and every mean scaled by 19 / 20
-    assert logic.level_from(ends, 20, 40) == 19
+    # 20 x 21 / 16.5 = 25.5, and every mean scaled by 25 / 20
+    assert logic.level_from(ends, 20, 40) == 25
+    assert logic.mean_codes(ends, 20, 25) == [-1, 0, 21, 0, -1]
     assert logic.mean_codes(ends, 20, 19) == [0, 0, 16, 0, 0]
     assert logic.mean_codes(np.array([[-31, 0, 20, 0, 31]] * 4), 10, 20) == [-31, 0, 31, 0, 31]
 
@@ -387,7 +388,7 @@ def test_level_clamps_and_a_lost_cursor_fails():
         logic.level_from(np.array([[0, 0, 0, 0, 0], [0, 0, -1, 0, 0]] * 16), 20, 40)
 
 
-def adapt_trace(adapt2_ends, adapt3_ends, held2, held3, level=19, track_words=0):
+def adapt_trace(adapt2_ends, adapt3_ends, held2, held3, level=25, track_words=0):
     """ADAPT2, RETRIM2, ADAPT3 and DATA, the weights moving at LMS's block ends and only the
     averaged ends given. rtrim sits at 61, an error-slicer null of 41 below DLEV 20. With
     track_words, each track mutes for that many words after every TRACK_WORDS of LMS outside
@@ -420,13 +421,13 @@ def adapt_trace(adapt2_ends, adapt3_ends, held2, held3, level=19, track_words=0)
 def test_judge_frozen_mean_against_the_block_ends():
     ends2 = [(-1, 0, 17, 0, -1), (0, 0, 16, 0, 0)] * 16
     ends3 = [(-6, 4, 16, 2, -11), (-7, 4, 16, 2, -11), (-7, 5, 17, 2, -11), (-7, 4, 16, 2, -12)] * 8
-    rows = adapt_trace(ends2, ends3, held2=(0, 0, 16, 0, 0), held3=(-7, 4, 16, 2, -11))
+    rows = adapt_trace(ends2, ends3, held2=(-1, 0, 21, 0, -1), held3=(-7, 4, 16, 2, -11))
     case, level = logic.judge_frozen_mean("x", result_of(rows))
-    assert level == 19
+    assert level == 25
     assert case.reasons == [] and case.value == 0
 
     # one code off in DATA, and the level off
-    rows = adapt_trace(ends2, ends3, held2=(0, 0, 16, 0, 0), held3=(-7, 4, 16, 2, -12), level=20)
+    rows = adapt_trace(ends2, ends3, held2=(-1, 0, 21, 0, -1), held3=(-7, 4, 16, 2, -12), level=20)
     case, _ = logic.judge_frozen_mean("x", result_of(rows))
     assert case.value == 2
     assert "w4 frozen at -12 after ADAPT3, its block ends give -11" in case.reasons
@@ -436,12 +437,12 @@ def test_judge_frozen_mean_counts_lms_words_through_the_tracks():
     # Five tracks in ADAPT2 and one in ADAPT3 move every later block end by 88 words
     ends2 = [(-1, 0, 17, 0, -1), (0, 0, 16, 0, 0)] * 16
     ends3 = [(-6, 4, 16, 2, -11), (-7, 4, 16, 2, -11), (-7, 5, 17, 2, -11), (-7, 4, 16, 2, -12)] * 8
-    rows = adapt_trace(ends2, ends3, held2=(0, 0, 16, 0, 0), held3=(-7, 4, 16, 2, -11), track_words=80)
+    rows = adapt_trace(ends2, ends3, held2=(-1, 0, 21, 0, -1), held3=(-7, 4, 16, 2, -11), track_words=80)
     trace = as_trace(rows)
     assert [length for _, length in logic.track_runs(trace, logic.ADAPT2)] == [80] * 5
     assert len(logic.track_runs(trace, logic.ADAPT3)) == 1
     case, level = logic.judge_frozen_mean("x", result_of(rows))
-    assert level == 19
+    assert level == 25
     assert case.reasons == [] and case.value == 0
 
 

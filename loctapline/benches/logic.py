@@ -75,7 +75,7 @@ ADAPT_WORDS = 6000
 ADAPT2_WORDS = 8000
 ADAPT3_WORDS = 4000
 DLEV_RESET = 20
-CURSOR_TARGET = 16
+CURSOR_TARGET = rtl.package_constant("CURSOR_TARGET")
 DLEV_USED_MIN = 8
 
 # how far the offset of a failing calibration lies past the trim range

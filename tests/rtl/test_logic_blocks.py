@@ -238,6 +238,9 @@ def test_lms_wrong_sign_fault_is_caught(tmp_path):
 # In tb_lms_freeze each block moves the cursor up (u) or down (d) by one code and taps 0 and 4
 # the other way, or holds every weight (h). The block ends of the last blocks are averaged.
 
+CURSOR_TARGET = rtl.package_constant("CURSOR_TARGET")
+
+
 def round_half_away(value):
     value = Fraction(value)
     magnitude = math.floor(abs(value) + Fraction(1, 2))
@@ -264,7 +267,7 @@ def freeze_reference(moves, averaged, dlev=20, limit=127, rescale=False):
     totals = [sum(end[tap] for end in ends) for tap in range(5)]
     lost = 2 * totals[2] < count
     if rescale and not lost and dlev:
-        level = min(max(round_half_away(Fraction(dlev * 16 * count, totals[2])), 8), limit)
+        level = min(max(round_half_away(Fraction(dlev * CURSOR_TARGET * count, totals[2])), 8), limit)
         frozen = [clipped(round_half_away(Fraction(total * level, dlev * count))) for total in totals]
         return frozen, level, lost
     return [round_half_away(Fraction(total, count)) for total in totals], dlev, lost
@@ -314,15 +317,16 @@ def test_no_block_end_in_the_window_keeps_the_weights(tmp_path):
     assert lost == 0
 
 
-# The level used is round(DLEV x 16 / mean cursor), clamped to 8 .. limit, and every weight
+# The level used is round(DLEV x 21 / mean cursor), clamped to 8 .. limit, and every weight
 # is scaled by level / DLEV.
 @pytest.mark.parametrize("moves, dlev, limit, level", [
-    ("h" * 32, 20, 127, 20),                 # cursor at the start level
-    ("uuuu" + "h" * 32, 20, 127, 16),        # cursor above it
-    ("dddd" + "h" * 32, 20, 127, 27),        # cursor below it
+    ("h" * 32, 20, 127, 26),                 # cursor at its start of 16 codes
+    ("u" * 5 + "h" * 32, 20, 127, 20),       # cursor at the target
+    ("u" * 8 + "h" * 32, 20, 127, 18),       # above it, 17.5 rounded away from zero
+    ("dddd" + "h" * 32, 20, 127, 35),        # below it, at 12
     ("d" * 13 + "h" * 32, 20, 90, 90),       # level at the limit, w0 and w4 at +31
     ("u" * 15 + "h" * 32, 12, 127, 8),       # level at its floor
-    ("ud" * 20, 20, 127, 19),                # unrounded mean 16.5
+    ("ud" * 20, 20, 127, 25),                # unrounded mean 16.5
 ])
 def test_level_from_the_cursor_scales_every_weight(tmp_path, moves, dlev, limit, level):
     _, frozen, found_level, lost = frozen_state(tmp_path, moves, 32, dlev=dlev, limit=limit,
@@ -331,7 +335,7 @@ def test_level_from_the_cursor_scales_every_weight(tmp_path, moves, dlev, limit,
     assert expected_level == level
     assert (found_level, lost) == (level, 0)
     assert frozen == expected
-    assert abs(frozen[2] - 16) <= 2 or level in (8, limit)
+    assert abs(frozen[2] - CURSOR_TARGET) <= 2 or level in (8, limit)
 
 
 @pytest.mark.parametrize("moves", ["d" * 16 + "h" * 32, "d" * 20 + "h" * 32, "d" * 16 + "du" * 16])

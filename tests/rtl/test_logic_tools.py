@@ -74,3 +74,43 @@ def test_sources_need_the_package(tmp_path):
     (tmp_path / "rx_logic.sv").write_text(CLEAN)
     with pytest.raises(rtl.LogicError):
         rtl.sources(tmp_path)
+
+
+# PACKAGE CONSTANTS
+
+PACKAGE = """package rx_pkg;
+  localparam logic [4:0]  CURSOR_TARGET  = 5'd21;
+  localparam logic signed [5:0] CURSOR_START = 6'sd16;
+  localparam int          AVERAGE_BLOCKS = 32;
+  localparam logic [3:0]  FAIL_CODE = 4'hF;
+endpackage
+"""
+
+
+@pytest.mark.parametrize("name, value", [("CURSOR_TARGET", 21), ("CURSOR_START", 16),
+                                         ("AVERAGE_BLOCKS", 32)])
+def test_package_constants_are_read_by_name(tmp_path, name, value):
+    (tmp_path / rtl.PACKAGE).write_text(PACKAGE)
+    assert rtl.package_constant(name, tmp_path) == value
+
+
+def test_the_product_package_sets_the_cursor_target():
+    assert rtl.package_constant("CURSOR_TARGET") == 21
+    assert rtl.package_constant("CURSOR_START") == 16
+
+
+@pytest.mark.parametrize("text, name", [
+    (PACKAGE, "DLEV_RESET"),                                    # not defined
+    (PACKAGE + PACKAGE, "CURSOR_TARGET"),                       # defined twice
+    (PACKAGE, "FAIL_CODE"),                                     # not decimal
+    (PACKAGE.replace("5'd21", "5'd2 + 1"), "CURSOR_TARGET"),    # an expression
+])
+def test_a_missing_or_garbled_constant_fails(tmp_path, text, name):
+    (tmp_path / rtl.PACKAGE).write_text(text)
+    with pytest.raises(rtl.LogicError):
+        rtl.package_constant(name, tmp_path)
+
+
+def test_a_missing_package_fails(tmp_path):
+    with pytest.raises(rtl.LogicError):
+        rtl.package_constant("CURSOR_TARGET", tmp_path)

@@ -74,12 +74,12 @@ def test_bring_up_reaches_data_with_trims_and_weights(bench, even, odd):
     assert near(final, expected_trims(20e-3 + line, [even, odd, 5e-3], dlev=level))
 
     # Tap k meets the cursor at pulse[2 - k]. At DLEV 20 the stand-in's cursor trains to about
-    # 10 codes, so the level rises and brings it back near 16. Proportional leakage holds the
+    # 10 codes, so the level rises and brings it near 21. Proportional leakage holds the
     # cursor a little below the error slicer's target, so three slicer codes are allowed.
     cursor = TAP_GAIN * sum(weight * PULSE[2 - k] for k, weight in enumerate(weights))
     assert abs(cursor - level * SLICER_STEP) < 3 * SLICER_STEP
     assert level > DLEV
-    assert abs(weights[2] - 16) <= 2
+    assert abs(weights[2] - 21) <= 2
     assert weights[0] < -2 and weights[4] < -2
     assert weights[1] != 0
 
@@ -88,10 +88,6 @@ def test_bring_up_reaches_data_with_trims_and_weights(bench, even, odd):
     assert figures["data_weight_changes"] == 0
 
 
-# Listed miss: with the LMS update pipelined, both runs end at level 25, one code short of this
-# bound. Over noise seeds 1 to 24 of the testbench the level lies between 25 and 31 (mean 27.6)
-# with and without the pipeline, so the bound holds on some noise draws only.
-@pytest.mark.xfail(strict=True, reason="listed miss: the level ends at 25 on noise seed 11")
 @pytest.mark.parametrize("even, odd", [(8e-3, -12e-3), (-12e-3, 8e-3)])
 def test_bring_up_raises_the_level_by_more_than_five_codes(bench, even, odd):
     figures = run(bench, sum_offset=20e-3, even_offset=even, odd_offset=odd, error_offset=5e-3)
