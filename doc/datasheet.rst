@@ -287,9 +287,9 @@ Freeze
 During the last 2,048 LMS words of each ADAPT every weight is added into a total at each 64-word
 block end (32 block ends). At the last word LMS stops and each weight is loaded with the rounded
 mean of its total, halves away from zero. This takes 25 words. At the end of ADAPT2 the level is
-set first from the cursor's total, DLEV_USED = round(DLEV x 16 x count / total), held between 8
+set first from the cursor's total, DLEV_USED = round(DLEV x 21 x count / total), held between 8
 and 127 less the error slicer's null of RETRIM, and every weight is then scaled by DLEV_USED /
-DLEV, so the cursor lands near 16 codes. This takes 46 words. A cursor whose rounded mean is
+DLEV, so the cursor lands near 21 codes. This takes 46 words. A cursor whose rounded mean is
 zero or below raises cause 6, and no division by it is made.
 
 DATA and CTRL.track
@@ -829,21 +829,14 @@ Open items
 
 These stand in ``signoff/pending`` with their reasons. Every locked row is met.
 
-- With nominal devices and the summing-node trim held at code 48, supply rejection at ff_cold
-  is 19.89 dB against 20 (20.86 dB at code 16). A code away from mid-scale leaves the two
-  transimpedance devices at unequal currents, which turn the summing node's common-mode ripple
-  into differential, and a trim bit at 0 drives its switch from the rippled supply. The
-  trimmed mismatch run meets 20 dB at every corner (21.48 dB worst). Two repairs are recorded
-  in the design notes; neither is in the product (next item).
-- The slow-corner eye rests on the code at which training freezes w1: at ss_hot one code
-  below the trained w1 gives 43.8 mVppd on the model, and raising the summing node's
-  transresistance by 0.5 % sends four of eight noise seeds there. Every change to the summing
-  node waits on this margin.
-
-- A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) moves the slicer
+- Supply rejection meets 20 dB at every corner with the taps at the codes that noise seed 1
+  trains, but at the largest codes that training reaches over seeds 1 to 24 it reads 19.85 dB
+  at ss_cold. The larger weights of the cursor target carry more of the delay line's ripple
+  to the slicer input (design notes).
+- A weight step across a tap's 16-unit segment (tap 2 from 15 to 16) moves the slicer
   input by 29 to 65 mV for about 3 UI, because that segment's tail gates charge through one fin
-  (``make weight-step``, design notes). DATA's tracking mode can make such a step; the tap cell
-  is not repaired yet.
+  (``make weight-step``, design notes). The trained w4 sits at -14 to -16, beside that segment
+  on tap 4, and DATA's tracking mode can make such a step. The tap cell is not repaired yet.
 - The summing node's CMFB output device and the bias amplifier's pair sit in triode at ss_hot,
   and the summing node has no common-mode rejection of its own at 2.5 GHz. Three sizings of each
   are recorded, and neither is reachable by sizing (design notes).

@@ -46,7 +46,9 @@ gilbert    summing-node bus source nbp (in sumnode) / slvt quad nq / degeneratio
            tail nt; the unit's gate comes from its DAC logic (vbf or vss)
 sumnode    nbp bus source / bus node into the tap quads; nlp, nln PMOS load / nap, nan NMOS
            amplifier with 1.8 kohm feedback; CMFB: n12 diode, n13 mirror / n9 sense, n10
-           reference / n11 tail; bias n15 / n14 and n16 / n17; trim: steering pair / unit source
+           reference / n11 tail; bias n15 / n14 and n16 / n17; trim: steering pair / unit source;
+           load trim: nlbp, nlbn diodes and nlqp, nlqn trim loads / copy of the trim DAC;
+           trim drivers on vdrv (1 kohm, 1 pF from vdd)
 strongarm  n1 to n4 PMOS reset and latch (n7, n8 reset the inner nodes) / n5, n6 NMOS latch /
            n9, n10 input and n12, n13 trim pair / n11 clocked tail; SR latch
 ckbuf      CMOS inverters with cross-coupled inverters between the two phases

@@ -836,7 +836,7 @@ Supply rejection
   runs at once and 370 to 400 CPU seconds of ngspice, less than the 22 s a seed of the bench at
   code 32.
 
-- **Supply rejection follows the summing-node trim code (open).** With nominal devices at
+- **Supply rejection follows the summing-node trim code (fixed).** With nominal devices at
   ff_cold the trim held at 48 reads 19.89 dB (101 mV/V at the slicer input) and at 16 20.86 dB,
   against 37.2 dB at the null, and the figure grows by about 5.7 mV/V for every code away from
   mid-scale. The bench had only printed each seed's trimmed code and code 32, where its seeds
@@ -856,7 +856,7 @@ Supply rejection
     inverter on vdd. At ss_cold this alone gave 42 mV/V at code 32 and 64 mV/V at code 16, in
     proportion to the units so driven.
 
-  Two repairs were built on the schematic, both with every switch driven by two inverters on
+  Three attempts were made on the schematic, each with every switch driven by two inverters on
   vdrv (vdd through 1 kohm with 1 pF) and N17 at 20 fins so that a code keeps its step.
 
   - Attempt 1, a PMOS output trim. Each bit also steered a PMOS unit into the output of the half
@@ -866,7 +866,7 @@ Supply rejection
     eight training seeds then froze w1 at 4, and the lane eye at ss_hot read 45.0 mVppd against
     50. Smaller switches left the tails 13 to 58 mV short of saturation. A 10 kohm driver filter
     stopped the slicer trim bench on "timestep too small" at ss_hot.
-  - Attempt 2, a load trim (commit 35ca8ec, kept in the history without its changes). A copy of the bus trim feeds two
+  - Attempt 2, a load trim (commit 35ca8ec). A copy of the bus trim feeds two
     diodes, and their 2 x 12 fin trim loads beside 14 x 12 fin main loads return each unit to
     its own half, so the outputs keep their 192 fins of load. The held trim reads 28.08 dB at
     ff_cold and 31.02 dB at ss_hot, the worst mismatch seed 23.27 and 24.45 dB (21.48 and
@@ -874,21 +874,21 @@ Supply rejection
     parameter of the summing node stays within 0.3 % of main's, yet at ss_hot two of eight
     training seeds freeze at (-6, 4, 14, 1, -11) and (-6, 4, 15, 1, -12), whose frozen eyes
     read 40.5 and 43.9 mVppd. ``signoff sim model`` at ss_hot on that commit misses
-    model_eye_worst at 40.55 mVppd and timing_margin at 0.158 UI against 0.2.
+    model_eye_worst at 40.55 mVppd and timing_margin at 0.158 UI against 0.2. It was kept off
+    main, because on main's own parameters at ss_hot sum_rt_ohm raised by 0.5 % sent four of
+    eight seeds to w1 = 4 (44.0 mVppd), so the eye had to gain margin first.
+  - Attempt 3, the load trim of attempt 2 with the cursor target raised to 21 codes (Slow-corner
+    eye and the cursor target, below). ``signoff sim psrr`` at every locked corner reads the
+    held trim at 32.99, 30.61, 37.46 and 29.03 dB (tt, ss_hot, ss_cold, ff_cold) and the worst
+    of 20 mismatch seeds at 23.23, 21.96, 20.90 and 22.45 dB. The larger weights carry larger
+    tap offsets, so seed 16 nulls at strim 46 to 50 and sets the ss_cold figure. An offset that
+    comes from the taps still leaves Nap and Nan unequal at the null (a 20 uA bus offset at
+    ff_cold reads 41.1 mV/V against 8.1 mV/V before the load trim), which the held-trim row
+    does not cover and the mismatch run does.
 
-  The repair is not merged, because the slow-corner eye rests on which code the training
-  freezes w1 at. On main's own parameters at ss_hot, sum_rt_ohm raised by 0.5 % sends four of
-  eight seeds to w1 = 4 and the least frozen eye to 44.0 mVppd, and the summing-node poles
-  lowered by 1 % send two seeds there. Any change to the summing node moves those parameters by
-  that much, so the eye row has to gain margin before the trim can be mended. A standalone
-  model and lane run of main's own cell at ss_hot, outside signoff's header, also froze two
-  seeds at w1 = 4 and read 45.2 mVppd. On the branch a code change settles at the slicer input
-  to 0.2 mV within 4 words, and an offset that comes from the taps now leaves Nap and Nan
-  unequal at the null (a 20 uA bus offset at ff_cold reads 41.1 mV/V against 8.1 mV/V on main),
-  a case the held-trim row does not cover.
 - **Bit moves stalled on the second inverter.** With two inverters a bit, each bit's DC sweep
   in the supply-rejection bench fell back to gmin stepping at the inverters' threshold, and a
-  corner took 1,500 CPU seconds against 150. On the branch each bit is moved by an operating
+  corner took 1,500 CPU seconds against 150. Each bit is now moved by an operating
   point started from code 32 with the bit's gate and its two drivers set at their moved
   levels. A driver left free or at its old level still sends Newton to gmin stepping (14 s
   against 0.2 s for bit 5). The figures are the same to every printed digit, and ff_cold takes
@@ -1337,3 +1337,56 @@ Model bench and the planted trim fault
   end and stops outside DATA is a measurement of the design, so the bench now reads it as not
   settled, counts it in ``failed_seeds`` and takes it as the worst seed. Only a run that stops
   or leaves no eye fails the bench.
+
+Slow-corner eye and the cursor target
+-------------------------------------
+
+- **Eye on one code of w1 (fixed).** The model bench took the worst of noise seeds 1 to 8, and
+  in the sign-off run all eight froze w1 at 5 at ss_hot. Trained over seeds 1 to 24
+  (``signoff sim model`` at ss_hot, commit 18d457f), seed 20 froze at (-6, 4, 15, 1, -12) and
+  read 43.83 mVppd against 50, with 0.181 UI of timing margin against 0.2. With the other codes
+  held, w1 at 4 to 8 gives 43.8, 58.1, 64.0, 68.6 and 72.6 mVppd on the model. The cause is the
+  cursor target of 16 codes, at which one code of an odd tap is about a quarter of the
+  slow-corner eye. The odd taps settle where the proportional leakage pins the direction that
+  their regressors leave free, so the seed's dither decides the code, and the transistor lane
+  read 55.0 mVppd at w1 = 5 and 43.8 at w1 = 4.
+
+  - Attempt 1, less leakage on the odd taps. With 1/2, 1/4 and 1/8 of LEAK on w1 and w3
+    (scratch RTL, model at ss_hot on main's parameters, seeds 1 to 8) w1 rose to 6 to 12, but
+    w0 fell with it along the free direction, and the worst eye read 47.0, 57.0 and 56.6 mVppd.
+    One code of w1 below the worst seed still cost about 14 mV, so this was dropped.
+  - Attempt 2, a larger cursor target on the same parameters. 20 codes gave 60.9 mVppd over
+    seeds 1 to 8, 21 gave 74.7 and 22 gave 67.6 over seeds 1 to 24, and 24 gave 84.9 over seeds
+    1 to 8. At 24 the logic bench's shift cases trained to 25 and 26 codes, past the 23 codes
+    that every weight must stay inside (design review G10). At 21 the logic bench passes with
+    22 codes at most.
+
+  The logic now sets the level so that the cursor lands on 21 codes. A code of w1 still moves
+  the eye by about 14 mV, but the eye is about 30 % larger. With the load trim of the summing
+  node (Supply rejection, attempt 3), ``signoff sim model`` reads 76.33 mVppd at ss_hot (seed
+  10 at -8, 6, 21, 1, -16, where w1 a code low gives 62.0 and two codes low 47.7) and
+  115.35 mVppd at ss_cold over seeds 1 to 24, with 0.374 and 0.481 UI of timing margin. The
+  transistor lane at ss_hot on seed 10's codes reads 69.29 mVppd with no PRBS error, and at
+  ss_cold on seed 15's codes (-8, 4, 19, 2, -12) 108.58 mVppd. With doubled wire loads, where
+  the model is measured again and seed 6 is the worst at both corners, it reads 59.65 and
+  90.22 mVppd. The weights' magnitudes at ss_hot add up to 52 codes against 39
+  before, and the taps' current grows with them. The whole-logic test's listed miss (the level
+  raised by more than five codes from DLEV 20) now passes and is no longer listed.
+
+  The review of this plan ran the model at ss_hot with sum_rt_ohm 0.5 % either side of main's.
+  The worst eye over 24 seeds read 64.6 and 65.7 mVppd, and w1 a code low at the worst seed
+  51.5 mVppd. At +0.5 % the two worst seeds froze w3 at 1, so the weak code moves between the
+  odd taps, and 21 is the best of the targets tried rather than the top of a smooth curve.
+  Target 20 on this change's parameters read 63.5 mVppd at ss_hot (49.2 with w1 a code low),
+  and one ss_cold seed settled only at 64 us, so it was not taken.
+
+- **Supply rejection at the trained codes' spread (open).** The larger weights carry more of the
+  delay line's ripple to the slicer input, and the load trim keeps Nap and Nan equal only
+  against its own current, not against offsets from the taps and delay line. The mismatch run
+  holds the taps at seed 1's codes (``data/trained_weights.json``) and reads 20.90 dB at ss_cold
+  and 21.96 dB at ss_hot. With the taps at the largest codes that training reaches over seeds 1
+  to 24, (-8, 5, 20, 3, -13) at ss_cold and (-8, 7, 22, 2, -18) at ss_hot, the same bench reads
+  19.85 and 20.11 dB (``signoff sim psrr`` on a copy with those codes). The review found 20.12 dB
+  at ss_cold at seed 1's codes on main's parameters. Mismatch seed 16 sets every figure, and
+  its delay-line path reads 21.0 dB at ss_cold. The repair lies in the delay line's common-mode to differential
+  conversion (``dcell_output_cmfb`` and ``sumnode_common_mode`` in pending).

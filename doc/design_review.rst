@@ -344,11 +344,11 @@ planned capacitor. Attempt 2 took the paths below into account, and the row stay
        (16 pF of it the four delay cells' 4 pF).
      - ``lane.unscaled_passives`` = 0.
    * - P14
-     - Either summing-node trim repair froze w1 at 4 in two of eight ss_hot trainings, and so
-       did the unchanged cell run standalone (45.2 mVppd).
+     - The slow-corner eye rested on the frozen w1 code. Cursor target 21 leaves supply
+       rejection 19.85 dB at ss_cold at the largest trained codes.
      - serious
-     - Repairs kept off main until the eye gains margin.
-     - ``eye_training_margin`` in pending.
+     - Target 21 and load trim merged; code spread open.
+     - ``supply_rejection_code_spread`` in pending.
 
 Review of release 0.2 and the first half of release 0.3
 -------------------------------------------------------

@@ -153,8 +153,9 @@ Codes
   magnitude (0 to 31). Every weight stays at its code while ``mute`` is high, tap 0 included.
 - A higher ``strim`` draws more trim current out of the summing node's ``inn``, which raises
   ``outp - outn`` at the slicer input. The trim sweep of the model bench's summing-node deck
-  (``benches/sumnode.sp``, commit fcbcb29) at tt, with every weight at zero, gives -121.8 mV at
-  code 0, +1.8 mV at code 32 and +120.8 mV at code 63.
+  (``benches/sumnode.sp``, recorded by ``make model-params`` in ``model/params/tt.txt``) at tt,
+  with every weight at zero, gives -118.2 mV at code 0, +1.8 mV at code 32 and +117.9 mV at
+  code 63.
 - A higher ``etrim``, ``otrim`` or ``rtrim`` raises that slicer's threshold by about 1.9 mV a
   code, from zero at code 21. The data slicers use 0 to 42. ``rtrim`` is the error slicer's null
   plus the level in use (DLEV, then DLEV_USED from the end of ADAPT2), at most 127.

@@ -306,32 +306,48 @@ def test_missing_or_cut_operating_point_fails(tmp_path, raw_text):
         psrr.read_operating_point(path)
 
 
-def test_sweep_end_is_the_moved_bit(tmp_path, raw_text):
-    path = tmp_path / "bit0.raw"
-    rows = [[0.41, 0.4, 0.2, 0.0, 0.0], [0.411, 0.4, 0.21, 0.0, 0.35],
-            [0.412, 0.4, 0.22, 0.0, 0.7]]
-    path.write_text(raw_text(NAMES, rows))
+def test_moved_point_is_read_at_the_moved_gate(tmp_path, raw_text):
+    path = tmp_path / "point.raw"
+    path.write_text(raw_text(NAMES, [[0.412, 0.4, 0.22, 0.0, 0.7]]))
     rest = {"slp": 0.41, "sln": 0.4, "xsum.tail": 0.2}
-    assert psrr.sweep_end(path, 0, 0.7, rest) == {"slp": 0.412, "sln": 0.4,
-                                                  "xsum.tail": 0.22}
+    assert psrr.moved_point(path, 0, 0.7, rest) == {"slp": 0.412, "sln": 0.4,
+                                                    "xsum.tail": 0.22}
     with pytest.raises(psrr.PsrrError):
-        psrr.sweep_end(path, 0, 0.735, rest)
+        psrr.moved_point(path, 0, 0.735, rest)
     with pytest.raises(psrr.PsrrError):
-        psrr.sweep_end(path, 5, 0.7, rest)
+        psrr.moved_point(path, 5, 0.7, rest)
     with pytest.raises(psrr.PsrrError):
-        psrr.sweep_end(path, 0, 0.7, {**rest, "xsum.other": 0.1})
+        psrr.moved_point(path, 0, 0.7, {**rest, "xsum.other": 0.1})
 
 
 # DECKS FOR THE TRIM
 
-def test_each_bit_is_swept_from_code_32_to_its_other_level():
-    sweeps = [line.split() for line in psrr.bits_control(0.7).splitlines()
-              if line.startswith("dc ")]
-    assert [words[1] for words in sweeps] == [f"vstrim{bit}" for bit in range(6)]
-    for bit, words in enumerate(sweeps):
-        start, end, step = map(float, words[2:])
-        assert (start, end) == ((0.7, 0.0) if bit == 5 else (0.0, 0.7))
-        assert (end - start) / step == pytest.approx(psrr.SWEEP_STEPS)
+def rest_nodes():
+    nodes = {"slp": 0.41, "sln": 0.4}
+    for bit in range(psrr.STRIM_BITS):
+        level = 0.7 * (psrr.SUMMING_TRIM >> bit & 1)
+        nodes.update({f"strim{bit}": level, f"xsum.trim{bit}b": 0.7 - level,
+                      f"xsum.trim{bit}d": level})
+    return nodes
+
+
+def test_a_moved_bit_starts_with_its_gate_and_drivers_at_their_moved_levels():
+    rest = rest_nodes()
+    for bit, moved in [(0, 0.7), (4, 0.7), (5, 0.0)]:
+        start = psrr.moved_start(rest, bit, 0.7)
+        assert start[f"strim{bit}"] == moved
+        assert start[f"xsum.trim{bit}d"] == moved
+        assert start[f"xsum.trim{bit}b"] == pytest.approx(0.7 - moved)
+        changed = {node for node in rest if start[node] != rest[node]}
+        assert changed == {f"strim{bit}", f"xsum.trim{bit}b", f"xsum.trim{bit}d"}
+
+
+def test_a_moved_bit_without_its_drivers_fails():
+    rest = rest_nodes()
+    del rest["xsum.trim3d"]
+    with pytest.raises(psrr.PsrrError):
+        psrr.moved_start(rest, 3, 0.7)
+    assert psrr.moved_start(rest, 2, 0.7)["xsum.trim2d"] == 0.7
 
 
 def strim_levels(text):

@@ -25,9 +25,9 @@ RIPPLED = ["term", "bias", "line", "taps", "sum"]
 BLOCKS = RIPPLED + ["slicer"]   # each supply source of the deck, vsup_<block>
 PARALLEL_RUNS = 2
 STRIM_BITS = 6
-SWEEP_STEPS = 40                # a trim bit's gate moved in one step sends Newton to gmin stepping
+BIT_DRIVERS = {"xsum.trim{bit}b": True, "xsum.trim{bit}d": False}   # a bit's drivers, inverting
 ROUGH_RELTOL = 1e-3            # tolerance of the first solve from scratch
-SWEEP_TOLERANCE = 1e-6          # V, a sweep's end against the code level
+GATE_TOLERANCE = 1e-6           # V, a moved bit's gate against its code level
 
 
 class PsrrError(RuntimeError):
@@ -252,14 +252,19 @@ def bit_levels(bit, vdd):
     return start, vdd - start
 
 
-def bits_control(vdd):
-    """Each strim bit swept alone from its level at code 32 to the other."""
-    lines = ["set filetype=ascii"]
-    for bit in range(STRIM_BITS):
-        start, end = bit_levels(bit, vdd)
-        lines += [f"dc vstrim{bit} {start:.9g} {end:.9g} {(end - start) / SWEEP_STEPS:.9g}",
-                  f"write bit{bit}.raw"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+def moved_start(rest, bit, vdd):
+    """Nodesets for a bit moved alone: the point at code 32 with the bit's gate and its two
+    drivers at their moved levels. A driver left at its old level, or left free, sends Newton
+    to gmin stepping, 14 s against 0.2 s."""
+    gate = f"strim{bit}"
+    moved = bit_levels(bit, vdd)[1]
+    levels = {gate: moved}
+    levels.update({name.format(bit=bit): vdd - moved if inverting else moved
+                   for name, inverting in BIT_DRIVERS.items()})
+    missing = [node for node in levels if node not in rest]
+    if missing:
+        raise PsrrError(f"the point at code 32 has no {', '.join(missing)}")
+    return {**rest, **levels}
 
 
 def blocks_control():
@@ -306,31 +311,28 @@ def operating_point(corner, seed, folder, strim, start=None, rough=False):
     return read_operating_point(Path(folder) / "point.raw")
 
 
-def sweep_end(path, bit, vdd, rest):
-    """The nodes at the end of a bit's sweep, once the sweep is shown to span the bit."""
-    rows = read_nodes(path)
-    start, end = bit_levels(bit, vdd)
+def moved_point(path, bit, vdd, rest):
+    """The nodes of a bit's operating point, once its gate is shown at the moved level."""
+    nodes = read_operating_point(path)
     gate = f"strim{bit}"
-    if (len(rows) < 2 or gate not in rows[0]
-            or abs(rows[0][gate] - start) > SWEEP_TOLERANCE
-            or abs(rows[-1][gate] - end) > SWEEP_TOLERANCE):
-        raise PsrrError(f"{path}: the sweep does not take {gate} from {start:g} V to {end:g} V")
-    missing = [node for node in rest if node not in rows[-1]]
+    moved = bit_levels(bit, vdd)[1]
+    if gate not in nodes or abs(nodes[gate] - moved) > GATE_TOLERANCE:
+        raise PsrrError(f"{path}: {gate} is not at {moved:g} V")
+    missing = [node for node in rest if node not in nodes]
     if missing:
         raise PsrrError(f"{path} lacks {len(missing)} nodes of the point at code 32")
-    return {node: rows[-1][node] for node in rest}
+    return {node: nodes[node] for node in rest}
 
 
 def moved_bits(corner, seed, folder, rest):
     """Nodes with each strim bit moved alone from code 32, started from the nodes rest."""
     folder = Path(folder)
-    outputs = [f"bit{bit}.raw" for bit in range(STRIM_BITS)]
-    _run(corner, seed, folder, SUMMING_TRIM, rest, bits_control(corner.vdd), outputs, rest)
     moved = []
-    for bit, name in enumerate(outputs):
-        moved.append(sweep_end(folder / name, bit, corner.vdd, rest))
-        # each sweep holds every node at 41 points, about 1 MB, of which only the end is used
-        (folder / name).unlink()
+    for bit in range(STRIM_BITS):
+        run = folder / f"bit{bit}"
+        _run(corner, seed, run, SUMMING_TRIM ^ (1 << bit), moved_start(rest, bit, corner.vdd),
+             operating_point_control(), ["point.raw"])
+        moved.append(moved_point(run / "point.raw", bit, corner.vdd, rest))
     return tuple(moved)
 
 

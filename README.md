@@ -12,7 +12,8 @@ offsets and trains the five weights by sign-sign LMS.
 The lane trains itself. At each corner the blocks are simulated in transistors, their figures
 become the parameters of a real-number SystemVerilog model, and the real logic is run against
 that model from reset, through its trims and three rounds of LMS, with a 35 mV supply step,
-once for each of eight noise seeds. The codes that the logic froze for the seed with the least
+once for each of eight noise seeds, and of 24 at the slow corners, where the eye rows are
+judged. The codes that the logic froze for the seed with the least
 eye (weights, trims, delay codes and target level) are the codes the transistor lane runs on,
 and its bench clock is the model's eye centre less the measured clock path.
 
@@ -188,18 +189,16 @@ beyond vdssat at every crossing.
 
 Open in this release, each in `signoff/pending` with its reason:
 
-- With nominal devices and the summing-node trim held at code 48, supply rejection at ff_cold is
-  19.89 dB against 20. A code away from mid-scale leaves the transimpedance devices at unequal
-  currents, which turn the summing node's common-mode ripple into differential, and a trim bit
-  at 0 drives its switch from the rippled supply. Two repairs are recorded in
-  `doc/design_notes.rst` (Supply rejection); neither is in the product, because of the next item.
-- The slow-corner eye rests on the code at which training freezes w1: at ss_hot one code below
-  the trained w1 gives 43.8 mVppd on the model, and raising the summing node's
-  transresistance by 0.5 % sends four of eight noise seeds there.
-- A weight step across the cursor's 16-unit segment (tap 2 from 15 to 16) disturbs the slicer
+- Supply rejection meets 20 dB at every corner with the taps at the codes that noise seed 1
+  trains, but at the largest codes that training reaches over seeds 1 to 24 it reads 19.85 dB
+  at ss_cold. The cursor target of 21 codes, which gives the slow-corner eye its margin,
+  carries more of the delay line's ripple to the slicer input (`doc/design_notes.rst`,
+  Slow-corner eye and the cursor target).
+- A weight step across a tap's 16-unit segment (tap 2 from 15 to 16) disturbs the slicer
   input by 29.4 mV at ss_hot against a 56.0 mVppd eye, because that segment's tail gates charge
   far more slowly than the lower ones let go (`make weight-step` on commit 89422dd, schematic).
-  vbf dips by at most 0.61 mV, and a one-unit step is clean.
+  vbf dips by at most 0.61 mV, and a one-unit step is clean. The trained w4 now sits at -14 to
+  -16, beside that segment on tap 4.
 - The summing node has no common-mode rejection of its own at 2.5 GHz, and its CMFB output
   device and the bias amplifier's pair sit in triode at ss_hot. Three sizings of each are
   recorded in `doc/design_notes.rst`, and neither is reachable by sizing.
