@@ -85,6 +85,8 @@ module rx_lms
   logic [9:0]          magnitudes [TAPS];
   numerator_t          scaled_magnitudes [TAPS];  // 2 |total| x level
   logic [12:0]         level_count;     // dlev x count
+  logic [11:0]         target_level;    // dlev x CURSOR_TARGET
+  numerator_t          target_count;    // dlev x CURSOR_TARGET x count
   logic [4:0][5:0]     frozen;
 
   // Sums are kept in sixteenths of a sign product so that the leakage of a
@@ -151,8 +153,7 @@ module rx_lms
   // count x DLEV / level used. Every division takes a numerator of 2 |total| + divisor / 2.
   assign block_end = word_valid && block_words == 6'd63;
 
-  assign level_numerator   = (numerator_t'(dlev) * numerator_t'(CURSOR_TARGET) * numerator_t'(count) << 1)
-                           + numerator_t'(totals[2]);
+  assign level_numerator   = (target_count << 1) + numerator_t'(totals[2]);
   assign level_denominator = denominator_t'({totals[2], 1'b0});
   assign mean_denominator  = scaled ? denominator_t'({dlev, 1'b0}) * denominator_t'(count)
                                     : denominator_t'({count, 1'b0});
@@ -220,6 +221,8 @@ module rx_lms
       means_dividing  <= 1'b0;
       level_dividend  <= '0;
       level_count     <= '0;
+      target_level    <= '0;
+      target_count    <= '0;
       threshold          <= '0;
       double_threshold   <= '0;
       negative_threshold <= '0;
@@ -275,6 +278,13 @@ module rx_lms
       // The products of the means are registered ahead of the dividers, to keep the
       // multipliers out of the dividers' first step.
       level_count <= 13'(dlev) * 13'(count);
+
+      // The level's product is formed in two registered steps, since dlev, the target and
+      // count in one multiplier missed ck625 at the slow corner. dlev is written long before a
+      // freeze, and count holds from the clock before a freeze starts, so the product has
+      // caught up when the level divider takes it.
+      target_level <= 12'(dlev) * 12'(CURSOR_TARGET);
+      target_count <= numerator_t'(target_level) * numerator_t'(count);
       for (int k = 0; k < TAPS; k++) begin
         magnitudes[k]        <= totals[k][10] ? 10'(-totals[k]) : totals[k][9:0];
         scaled_magnitudes[k] <= numerator_t'({magnitudes[k], 1'b0}) * numerator_t'(level);
