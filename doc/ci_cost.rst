@@ -303,3 +303,22 @@ The ``.ci/run`` of commit f5e23b9 (the psrr bench holding the summing-node trim 
 system time on 8 cores (``/usr/bin/time`` over the whole run). Sign-off took 2355 s for the 44
 spec rows and 1241 s for the four faults. The 122 s of wall time and 398 CPU s more than the run
 of 48037c4 were not traced to a bench.
+
+
+Whole run of commit 218cd74
+---------------------------
+
+The ``.ci/run`` of commit 218cd74 (24 noise seeds at the slow corners in the model and lane
+benches, the cursor target at 21 codes and the load trim in the summing node) in a clean clone
+with an empty HOME took 5152 s of wall time and 31,329 s of user and system time
+(``/usr/bin/time`` over the whole run). Sign-off took 3682 s for the 45 spec rows and 1366 s
+for the four faults. A flow bench of the same commit ran on 4 of the 8 cores beside it for its
+first 31 minutes, so its wall time is longer than the run alone would take.
+
+The CPU total grew by 9,447 s against the run of f5e23b9, and it was not traced bench by bench.
+By count, the 16 more seeds at each slow corner cost about 1,000 CPU s in each model bench and
+about 500 in each of the four lanes that choose their codes at those corners, and the planted
+trim fault runs the model bench again at the four corners, so the seeds account for up to
+about 6,000 CPU s. Each lane's transistor run took 477 to 569 CPU s against 431 to 453; that
+difference was not traced either.
+

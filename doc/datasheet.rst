@@ -41,27 +41,26 @@ package model of the testbench.
 Headline
 --------
 
-The worst figure over tt, ss_hot, ss_cold and ff_cold, from the sign-off run of commit 48037c4
+The worst figure over tt, ss_hot, ss_cold and ff_cold, from the sign-off run of commit 218cd74
 (``.ci/run`` in a clean clone with an empty HOME, last line ``SIGNOFF PASS``). The lane rows are
-schematic, settle comes from the model, and the flow rows from the kit's OpenROAD flow at its
-slow and fast corners. Every row is in Results below. The ``.ci/run`` of commit f5e23b9 gives
-the same figure in every one of these rows and adds the held-trim row, which it misses at
-ff_cold; its last line is ``SIGNOFF OPEN``, with that row in ``signoff/pending``.
+schematic, settle and the frozen eye come from the model, and the flow rows from the kit's
+OpenROAD flow at its slow and fast corners. Every row is in Results below.
 
 ==========================================================  ==========================  ======================
 figure                                                      worst                       limit
 ==========================================================  ==========================  ======================
 PRBS7 errors at the deserialiser, 160 bits a corner         0                           0
-eye height at the slicer input, mVppd                       52.9 (ss_hot)               50 at the slow corners
-eye height with doubled wire loads, mVppd                   46.0 (ss_hot)               40 at the slow corners
+eye height at the slicer input, mVppd                       69.3 (ss_hot)               50 at the slow corners
+eye height with doubled wire loads, mVppd                   59.6 (ss_hot)               40 at the slow corners
+least frozen eye of the model, 24 noise seeds, mVppd        76.3 (ss_hot)               50 at the slow corners
 trims and LMS settled from reset, us                        40.63 (ss_hot, ff_cold)     50
-slicer offset after trim, 20 mismatch seeds, mV             2.61 (ff_cold)              8
-supply rejection at 2.5 GHz, 20 seeds, dB                   21.48 (ff_cold)             20
-supply rejection, trim held at 16 and 48, dB (f5e23b9)      19.89 (ff_cold), not met    20
-energy at tt, pJ/bit                                        1.07                        2.0
-logic setup slack after routing, ns                         0.005 (slow)                0
-logic hold slack after routing, ns                          0.021 (fast)                0
-CI wall time and CPU total (``.ci/run``, 8 cores)           3542 s, 21,484 CPU s        30 minutes aimed at
+slicer offset after trim, 20 mismatch seeds, mV             3.86 (ff_cold)              8
+supply rejection at 2.5 GHz, 20 seeds, dB                   20.90 (ss_cold)             20
+supply rejection, trim held at 16 and 48, dB                29.03 (ff_cold)             20
+energy at tt, pJ/bit                                        1.09                        2.0
+logic setup slack after routing, ns                         0.006 (slow)                0
+logic hold slack after routing, ns                          0.022 (fast)                0
+CI wall time and CPU total (``.ci/run``, 8 cores)           5152 s, 31,329 CPU s        30 minutes aimed at
 ==========================================================  ==========================  ======================
 
 Pins
@@ -189,9 +188,9 @@ written and enable set again.
 
 Weights are sign-magnitude: bit 5 set is negative and bits 4..0 are the magnitude, 0 to 31.
 A higher ``etrim``, ``otrim`` or ``rtrim`` raises that slicer's threshold from zero at code 21,
-and the data slicers use codes 0 to 42. ``rtrim`` is at most 127. The step is 1.2 to 2.8 mV a
+and the data slicers use codes 0 to 42. ``rtrim`` is at most 127. The step is 1.6 to 2.9 mV a
 code over the 20 mismatch seeds and the four corners (schematic, slicer_trim bench of the
-sign-off run of commit 48037c4).
+sign-off run of commit 218cd74).
 
 Bring-up sequence
 -----------------
@@ -329,32 +328,33 @@ side of it. An odd tap has no regressor of its own. Before leakage its sum of si
 exactly the mean of its two neighbours' sums, so with the leakage proportional to each weight it
 settles near the mean of its neighbours. The leakage also pins the two directions that the
 regressors leave free. The logic bench's odd-tap case compares w1 and w3 with a least-squares
-reference from the model's pulse responses at tt (3.2 and 2.4 codes against the trained 4 and 1,
+reference from the model's pulse responses at tt (5.0 and 3.7 codes against the trained 6 and 2,
 with the same sign).
 
 The model bench measures the eye at the worst seed's frozen codes with each odd tap moved one and
-two codes either side, noise off (sign-off run of commit 48037c4,
+two codes either side, noise off (sign-off run of commit 218cd74,
 ``python3 -m loctapline.benches.model``, model, 552 UI of PRBS7 a measurement):
 
 =======  ===========  =====  =====  =====  =====  =====
 corner   frozen eye   tap    -2     -1     +1     +2
          mVppd               mVppd  mVppd  mVppd  mVppd
 =======  ===========  =====  =====  =====  =====  =====
-tt       75.7         w1     40.4   58.1   88.1   93.7
-                      w3     44.3   59.9   86.1   89.8
-ss_hot   58.1         w1     29.6   43.8   64.0   68.6
-                      w3     37.4   47.7   61.2   63.5
-ss_cold  71.6         w1     28.0   49.7   93.4   105.2
-                      w3     30.0   51.0   92.3   102.7
-ff_cold  66.8         w1     36.3   51.5   81.9   86.8
-                      w3     38.6   52.6   80.2   83.8
+tt       112.3        w1     77.3   94.9   119.6  124.7
+                      w3     81.0   96.7   117.5  121.3
+ss_hot   76.3         w1     47.7   62.0   83.9   89.4
+                      w3     55.5   65.9   81.3   84.0
+ss_cold  115.3        w1     71.6   93.5   137.1  145.9
+                      w3     74.0   94.6   134.9  141.9
+ff_cold  98.3         w1     67.7   83.1   103.9  107.8
+                      w3     69.9   84.1   102.4  105.7
 =======  ===========  =====  =====  =====  =====  =====
 
 At every corner the model's eye opens as either odd tap moves up and closes as it moves down,
 and the largest eye within two codes is at +2 on both odd taps. The neighbours' mean is
-therefore not the model's best code for an odd tap. Two codes up would add 10.5 to 33.6 mVppd
-on w1 and 5.4 to 31.1 mVppd on w3. A regressor of the odd taps' own is not built in this
-release.
+therefore not the model's best code for an odd tap. Two codes up would add 9.5 to 30.6 mVppd
+on w1 and 7.4 to 26.6 mVppd on w3, and one code down takes 14.3 to 21.9 mVppd off w1. A
+regressor of the odd taps' own is not built in this release. The cursor target of 21 codes
+keeps the slow-corner eye at 62.0 mVppd on the model with w1 a code low.
 
 Operating conditions
 --------------------
@@ -401,14 +401,14 @@ mismatch run has been made there.
 
 The testbenches place the clock at the model's eye centre less the measured clock path, which is
 15.8 ps at ff_cold, 19.3 ps at tt, 24.6 ps at ss_cold and 26.3 ps at ss_hot (schematic, lane
-bench of the sign-off run of commit 48037c4). The duty cycle of ``ck0`` at the slicers is 50.7 to
+bench of the sign-off run of commit 218cd74). The duty cycle of ``ck0`` at the slicers is 50.7 to
 51.0 %. The model's timing margin assumes 0.3 ps rms of clock jitter. In the logic bench the
 lane still trains to DATA with no PRBS error when sampled 12.5 ps early or late (model).
 
 Results
 -------
 
-Every value below is from the sign-off run of commit 48037c4, which is
+Every value below is from the sign-off run of commit 218cd74, which is
 ``signoff run signoff/loctapline.toml`` as ``.ci/run`` made it in a clean clone with an empty
 HOME. The last column names the bench of ``signoff/loctapline.toml`` that printed the figure.
 The benches lane, model, logic, delay_cell, term, psrr and slicer_trim are the commands
@@ -467,42 +467,42 @@ model, and netlist (a count over the schematic netlist).
      - lane, 210 bits simulated a corner, met
    * - eye height at the slicer input, mVppd (eye_height)
      - 50 or more
-     - (78.1)
-     - 52.9
-     - 70.6
-     - (75.2)
+     - (100.9)
+     - 69.3
+     - 108.6
+     - (96.3)
      - schematic
      - lane, 210 bits, met
    * - eye width at zero threshold, UI (eye_width)
      - 0.40 or more
+     - (0.67)
+     - 0.55
+     - 0.64
      - (0.64)
-     - 0.53
-     - 0.60
-     - (0.59)
      - schematic
      - lane, 210 bits, met
    * - energy per bit, clock buffer included, pJ/bit (energy)
      - 2.0 or less
-     - 1.07
-     - (0.86)
-     - (0.81)
-     - (1.40)
+     - 1.09
+     - (0.87)
+     - (0.82)
+     - (1.42)
      - schematic
      - lane, 210 bits, met
    * - eye height with doubled wire loads, mVppd (eye_height_double_wire)
      - 40 or more
      -
-     - 46.0
-     - 84.3
+     - 59.6
+     - 90.2
      -
      - schematic
      - lane at wire_scale 2, 210 bits, met (stretch row)
    * - model against schematic on eye height, % (model_agreement)
      - 20 or less
-     - 2.8
-     - 9.7
-     - 1.6
-     - 11.0
+     - 11.3
+     - 10.4
+     - 6.5
+     - 2.2
      - model and schematic
      - lane, the same 210 bits in both, met
    * - ideal elements in the IP (ideal_elements)
@@ -587,10 +587,10 @@ model, and netlist (a count over the schematic netlist).
      - delay_cell, AC, met
    * - slicer offset after trim, worst of 20 seeds, mV (slicer_offset)
      - 8 or less
-     - 2.38
-     - 2.53
-     - 2.35
-     - 2.61
+     - 2.34
+     - 2.47
+     - 2.47
+     - 3.86
      - schematic
      - slicer_trim, ramp transients and the trim sequence in Verilator, no data bits, met
    * - seeds whose trims end in FAIL (slicer_failed_seeds)
@@ -619,10 +619,10 @@ model, and netlist (a count over the schematic netlist).
      - slicer_trim, met
    * - supply rejection at 2.5 GHz, trimmed, worst of 20 seeds, dB (supply_rejection)
      - 20 or more
-     - 22.34
-     - 22.47
-     - 22.04
-     - 21.48
+     - 23.23
+     - 21.96
+     - 20.90
+     - 22.45
      - schematic
      - psrr, AC, met
    * - mismatch seeds, supply rejection run (supply_rejection_seeds)
@@ -644,10 +644,10 @@ model, and netlist (a count over the schematic netlist).
    * - supply rejection at 2.5 GHz, nominal devices, summing-node trim held at 16 and at 48,
        worse of the two, dB (supply_rejection_held_trim; run of commit f5e23b9)
      - 20 or more
-     - 24.30
-     - 23.40
-     - 23.78
-     - 19.89
+     - 32.99
+     - 30.61
+     - 37.46
+     - 29.03
      - schematic
      - psrr, AC, not met at ff_cold (code 48; 20.86 at code 16)
    * - tap path gain has the weight's sign (tap_polarity)
@@ -660,10 +660,10 @@ model, and netlist (a count over the schematic netlist).
      - taps, AC, met
    * - least vds - vdssat of taps and summing node at rest, mV (saturation_margin)
      - 25 or more
-     - 81.2
-     - 78.0
-     - 105.7
-     - 57.5
+     - 81.1
+     - 78.8
+     - 106.9
+     - 57.7
      - schematic
      - taps, operating points, met
    * - deserialiser data errors (deser_data_errors)
@@ -722,7 +722,7 @@ model, and netlist (a count over the schematic netlist).
      -
      - channel model
      - channel, one pulse in 11.5 ns, met
-   * - trims and LMS settled from reset with a 35 mV supply step, worst of 8 seeds, us (settle)
+   * - trims and LMS settled from reset with a 35 mV supply step, worst seed, us (settle)
      - 50 or less
      - 40.61
      - 40.63
@@ -730,21 +730,29 @@ model, and netlist (a count over the schematic netlist).
      - 40.63
      - model
      - model, 40,000 words (640,000 bits) a run, a product and a tracking run for each of 8
-       seeds, met
-   * - least frozen eye over 8 seeds, noise off, mVppd (model_eye_worst)
+       seeds, 24 at ss_hot and ss_cold, met
+   * - least frozen eye over the seeds, noise off, mVppd (model_eye_worst)
      - 50 or more
-     - (75.7)
-     - 58.1
-     - 71.6
-     - (66.8)
+     - (112.3)
+     - 76.3
+     - 115.3
+     - (98.3)
      - model
      - model, 552 UI of PRBS7 a seed after training, met
+   * - noise seeds trained for the frozen eye (model_eye_seeds)
+     - 24 or more
+     - (8)
+     - 24
+     - 24
+     - (8)
+     - model
+     - model, met
    * - timing margin at an estimated 1e-12 error rate, worst seed, UI (timing_margin)
      - 0.2 or more
-     - 0.40
-     - 0.26
-     - 0.36
+     - 0.48
      - 0.37
+     - 0.48
+     - 0.46
      - model
      - model, statistical eye from one pulse with 0.3 ps rms jitter and 2.1 to 2.6 mV rms
        noise, an estimate, met (stretch row)
@@ -774,7 +782,7 @@ model, and netlist (a count over the schematic netlist).
      - logic, 400 words from reset, met
    * - detailed-route violations of the logic (flow_violations)
      - 0
-     - 0 (16,257 cells, 43.8 % utilisation); flow bench, slow and fast
+     - 0 (16,779 cells, 43.5 % utilisation); flow bench, slow and fast
      -
      -
      -
@@ -782,7 +790,7 @@ model, and netlist (a count over the schematic netlist).
      - met
    * - worst setup slack, slow and fast corners, ns (flow_setup_slack)
      - 0 or more
-     - 0.005 (slow 0.005, fast 0.361); flow bench, slow and fast
+     - 0.006 (slow 0.006, fast 0.365); flow bench, slow and fast
      -
      -
      -
@@ -790,7 +798,7 @@ model, and netlist (a count over the schematic netlist).
      - met
    * - worst hold slack, slow and fast corners, ns (flow_hold_slack)
      - 0 or more
-     - 0.021 (slow 0.058, fast 0.021); flow bench, slow and fast
+     - 0.022 (slow 0.058, fast 0.022); flow bench, slow and fast
      -
      -
      -
@@ -805,23 +813,23 @@ model, and netlist (a count over the schematic netlist).
      -
      - met
 
-signoff counts 43 items in this run and met all 43. The two stretch rows are met and gate
+signoff counts 45 items in this run and met all 45. The two stretch rows are met and gate
 nothing.
 
 Trained codes
 ~~~~~~~~~~~~~
 
 The lane runs on the codes that the logic froze on the model for the seed with the least eye
-(sign-off run of commit 48037c4, lane and model benches). The weights are signed codes.
+(sign-off run of commit 218cd74, lane and model benches). The weights are signed codes.
 
 ============================  ==============  ==============  ==============  ==============
 code                          tt              ss_hot          ss_cold         ff_cold
 ============================  ==============  ==============  ==============  ==============
-w0 to w4                      -6 3 15 2 -10   -6 5 15 1 -12   -5 2 14 1 -9    -7 4 16 2 -11
-strim, etrim, otrim, rtrim    32 22 22 46     33 23 22 41     32 21 22 52     32 21 22 43
+w0 to w4                      -8 5 20 2 -13   -8 6 21 1 -16   -8 4 19 2 -12   -8 5 20 2 -13
+strim, etrim, otrim, rtrim    32 21 22 51     33 22 22 46     32 21 21 65     32 21 22 48
 dcode, gcode (recorded)       15, 4           9, 2            10, 4           24, 5
-DLEV_USED                     24              18              30              21
-noise seed of the least eye   8               1               6               1
+DLEV_USED                     30              23              44              26
+noise seed of the least eye   1 of 8          10 of 24        15 of 24        3 of 8
 ============================  ==============  ==============  ==============  ==============
 
 Open items

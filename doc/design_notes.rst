@@ -1380,6 +1380,14 @@ Slow-corner eye and the cursor target
   Target 20 on this change's parameters read 63.5 mVppd at ss_hot (49.2 with w1 a code low),
   and one ss_cold seed settled only at 64 us, so it was not taken.
 
+- **Level product missed ck625 (fixed).** With a target of 16 the level's numerator
+  DLEV x 16 x count was a shift of DLEV x count, but 21 made it a real product. In the
+  ``.ci/run`` of commit bafa605 the routed logic missed setup at the slow corner by 283 ps on the
+  path from the DLEV register through that multiplier and the cursor total's adder into
+  ``level_dividend``. DLEV x 21 is now a register of its own and its product with count another,
+  so the path into ``level_dividend`` keeps one adder. DLEV is written long before a freeze and
+  count holds from the clock before a freeze starts, so the level is the same number, which the
+  freeze tests and the logic bench's frozen_mean case confirm.
 - **Supply rejection at the trained codes' spread (open).** The larger weights carry more of the
   delay line's ripple to the slicer input, and the load trim keeps Nap and Nan equal only
   against its own current, not against offsets from the taps and delay line. The mismatch run

@@ -142,9 +142,11 @@ wall time                         1,622 s
 CPU time                          2,820 s
 ================================= ============ ==========================
 
-The sign-off run of commit 48037c4 (``.ci/run`` in a clean clone) ran the same logic through the
-bench on 4 cores and printed the same figures to every digit, in 1,310 s of wall time and 2,966 s
-of CPU beside the other benches. The picture below is drawn from that run.
+The sign-off run of commit 218cd74 (``.ci/run`` in a clean clone) ran the present logic, with
+the cursor target at 21 codes and the level's product in two registered steps, through the
+bench on 4 cores: 16,779 cells, 1,924 um2 of cells in 4,419 um2 of core (43.5 %), no route
+violation, 0.006 ns of setup slack at the slow corner (0.365 ns fast) and 0.022 ns of hold
+slack at the fast corner (0.058 ns slow). The picture below is drawn from that run.
 
 The first runs missed setup at the slow corner by 1.518 ns on the LMS update, which went from
 the word register through the sign products, the block sum, the step and the means' totals in

@@ -166,13 +166,16 @@ Model bench
 ``python3 -m loctapline.benches.model`` runs the measurement step at its corner (through
 ``Corner.from_env()`` under signoff, or with ``--corner NAME``) and builds the harness once.
 On that parameter file and build it trains for 40,000 words with the supply step under each of
-the noise seeds 1 to 8, four seeds at a time (``--workers``), each seed in its own folder
-(``seed1`` to ``seed8``) with its product run (``loop``) and tracking run (``track``). Every
-seed's frozen codes are run open loop with noise off for the eye.
+the noise seeds 1 to 8, or 1 to 24 at the slow corners (ss_hot and ss_cold), four seeds at a
+time (``--workers``), each seed in its own folder (``seed1`` and on) with its product run
+(``loop``) and tracking run (``track``). Every seed's frozen codes are run open loop with noise
+off for the eye. One code of an odd tap moves the slow-corner eye by about 14 mV, so the slow
+corners, where the eye rows are judged, train enough seeds that one freezing an odd tap a code
+low is among them. The lane bench chooses its codes from the same seeds.
 
 The frozen eye depends on the seed through the dither that each ADAPT averages. We take the worst
 seed for every figure that describes one trained lane: eye, timing margin and codes. The settle
-time is the worst over the eight seeds. The worst seed is chosen in three steps:
+time is the worst over the seeds. The worst seed is chosen in three steps:
 
 - Every seed whose frozen eye height lies within 0.1 mV of the least height is a candidate.
 - Among the candidates, the narrowest eye width at zero threshold is found, and every candidate

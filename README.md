@@ -47,58 +47,60 @@ and perimeters of its fingers.
 
 ## Results
 
-The headline of `doc/datasheet.rst`, from the sign-off run of commit 48037c4 (`.ci/run` in a
+The headline of `doc/datasheet.rst`, from the sign-off run of commit 218cd74 (`.ci/run` in a
 clean clone with an empty HOME; the lane rows are schematic, settle and the worst frozen eye come
 from the model, the flow rows from the kit's OpenROAD flow at its slow and fast corners):
 
 | figure | worst of tt, ss_hot, ss_cold, ff_cold | limit | met |
 |---|---|---|---|
 | PRBS7 errors at the deserialiser, 160 bits a corner | 0 | 0 | yes |
-| eye height at the slicer input (mVppd) | 52.9 (ss_hot) | 50 at the slow corners | yes |
-| eye height with doubled wire loads (mVppd) | 46.0 (ss_hot) | 40 at the slow corners | yes |
+| eye height at the slicer input (mVppd) | 69.3 (ss_hot) | 50 at the slow corners | yes |
+| eye height with doubled wire loads (mVppd) | 59.6 (ss_hot) | 40 at the slow corners | yes |
+| least frozen eye of the model over noise seeds 1 to 24 (mVppd) | 76.3 (ss_hot) | 50 at the slow corners | yes |
 | trims and LMS settled from reset (us) | 40.63 (ss_hot, ff_cold) | 50 | yes |
-| slicer offset after trim, 20 mismatch seeds (mV) | 2.61 (ff_cold) | 8 | yes |
-| supply rejection at 2.5 GHz, 20 seeds (dB) | 21.48 (ff_cold) | 20 | yes |
-| supply rejection, nominal devices, summing-node trim held at 16 and 48 (dB; run of f5e23b9) | 19.89 (ff_cold, code 48) | 20 | no, pending |
-| energy at tt (pJ/bit) | 1.07 | 2.0 | yes |
-| logic setup slack after routing, slow and fast (ns) | 0.005 (slow) | 0 | yes |
-| logic hold slack after routing (ns), route violations | 0.021, 0 | 0, 0 | yes |
-| CI (`.ci/run` of f5e23b9): wall time, CPU total | 61 minutes (3664 s), 6.1 CPU hours (21,882 s) | 30 minutes aimed at | no, pending |
+| slicer offset after trim, 20 mismatch seeds (mV) | 3.86 (ff_cold) | 8 | yes |
+| supply rejection at 2.5 GHz, 20 seeds (dB) | 20.90 (ss_cold) | 20 | yes |
+| supply rejection, nominal devices, summing-node trim held at 16 and 48 (dB) | 29.03 (ff_cold, code 48) | 20 | yes |
+| energy at tt (pJ/bit) | 1.09 | 2.0 | yes |
+| logic setup slack after routing, slow and fast (ns) | 0.006 (slow) | 0 | yes |
+| logic hold slack after routing (ns), route violations | 0.022, 0 | 0, 0 | yes |
+| CI (`.ci/run` of 218cd74): wall time, CPU total | 86 minutes (5152 s), 8.7 CPU hours (31,329 s) | 30 minutes aimed at | no, pending |
 
 Figures marked schematic are ngspice on the ASAP7 BSIM-CMG transistors with the junctions of
 each device's fingers and the stated wire loads (no layout). Figures marked model come from the
 real-number model with the parameters measured on those transistors at the same corner. Every
 figure below is from the run `sign-off`, which is `signoff run signoff/loctapline.toml` as
-`.ci/run` made it in a clean clone with an empty HOME (commit 48037c4), unless its row says
+`.ci/run` made it in a clean clone with an empty HOME (commit 218cd74), unless its row says
 otherwise. The lane runs compare 160 bits each, and a short noiseless transient proves no error
 rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser, of bits compared | 0 of 160 | 0 of 160 | 0 of 160 | 0 of 160 | 0 errors, 127 bits or more | schematic |
-| eye height at the slicer input (mVppd) | 78.1 | 52.9 | 70.6 | 75.2 | 50 at the slow corners | schematic |
-| eye width at zero threshold at the slicer input (UI) | 0.64 | 0.53 | 0.60 | 0.59 | 0.40 at the slow corners | schematic |
-| eye height with doubled wire loads (mVppd) | | 46.0 | 84.3 | | 40 at the slow corners (stretch) | schematic |
-| energy, clock buffer included (pJ/bit) | 1.07 | 0.86 | 0.81 | 1.40 | 2.0 at tt | schematic |
-| model's eye height at the same codes (mVppd) | 75.9 | 58.1 | 71.7 | 67.0 | | model |
-| noise seed whose codes the lane runs (least model eye of 8) | 8 | 1 | 6 | 1 | | model |
-| model agreement on eye height | 2.8 % | 9.7 % | 1.6 % | 11.0 % | 20 % at most | model against schematic |
-| tap codes w0 to w4 from the logic | -6 3 15 2 -10 | -6 5 15 1 -12 | -5 2 14 1 -9 | -7 4 16 2 -11 | | model |
-| strim, etrim, otrim, rtrim from the logic | 32 22 22 46 | 33 23 22 41 | 32 21 22 52 | 32 21 22 43 | | model |
-| dcode, gcode (recorded), target level set by the logic | 15, 4, 24 | 9, 2, 18 | 10, 4, 30 | 24, 5, 21 | codes two from either end | schematic and model |
-| lane simulation, one ngspice thread | 446 CPU s, 2.1 s a bit | 431 CPU s, 2.1 s a bit | 453 CPU s, 2.2 s a bit | 446 CPU s, 2.1 s a bit | | schematic |
+| eye height at the slicer input (mVppd) | 100.9 | 69.3 | 108.6 | 96.3 | 50 at the slow corners | schematic |
+| eye width at zero threshold at the slicer input (UI) | 0.67 | 0.55 | 0.64 | 0.64 | 0.40 at the slow corners | schematic |
+| eye height with doubled wire loads (mVppd) | | 59.6 | 90.2 | | 40 at the slow corners (stretch) | schematic |
+| energy, clock buffer included (pJ/bit) | 1.09 | 0.87 | 0.82 | 1.42 | 2.0 at tt | schematic |
+| model's eye height at the same codes (mVppd) | 112.3 | 76.5 | 115.6 | 98.4 | | model |
+| noise seed whose codes the lane runs (least model eye of 8, of 24 at ss_hot and ss_cold) | 1 | 10 | 15 | 3 | | model |
+| model agreement on eye height | 11.3 % | 10.4 % | 6.5 % | 2.2 % | 20 % at most | model against schematic |
+| tap codes w0 to w4 from the logic | -8 5 20 2 -13 | -8 6 21 1 -16 | -8 4 19 2 -12 | -8 5 20 2 -13 | | model |
+| strim, etrim, otrim, rtrim from the logic | 32 21 22 51 | 33 22 22 46 | 32 21 21 65 | 32 21 22 48 | | model |
+| dcode, gcode (recorded), target level set by the logic | 15, 4, 30 | 9, 2, 23 | 10, 4, 44 | 24, 5, 26 | codes two from either end | schematic and model |
+| lane simulation, one ngspice thread | 554 CPU s, 2.6 s a bit | 534 CPU s, 2.5 s a bit | 569 CPU s, 2.7 s a bit | 532 CPU s, 2.5 s a bit | | schematic |
 | ideal elements, unscaled passives, unloaded nets in the IP | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic |
 | transistors without junction geometry, gates other than 20 nm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| trims and LMS settled from reset, 35 mV supply step at word 8,192, worst of 8 seeds (us) | 40.61 | 40.63 | 40.58 | 40.63 | 50 | model |
-| frozen eye height, noise off, least of 8 noise seeds (mVppd) | 75.7 | 58.1 | 71.6 | 66.8 | 50 at the slow corners | model |
-| spread of that eye over the 8 seeds (mVppd) | 20.4 | 5.6 | 43.4 | 15.5 | | model |
-| eye with w1 one code below and above its value (mVppd) | 58.1, 88.1 | 43.8, 64.0 | 49.7, 93.4 | 51.5, 81.9 | | model |
-| eye with w3 one code below and above its value (mVppd) | 59.9, 86.1 | 47.7, 61.2 | 51.0, 92.3 | 52.6, 80.2 | | model |
-| eye width at zero threshold, noise off, worst seed (UI) | 0.63 | 0.53 | 0.60 | 0.58 | | model |
-| timing margin at an estimated 1e-12 error rate, worst seed (UI) | 0.40 | 0.26 | 0.36 | 0.37 | 0.2 (stretch) | model |
+| noise seeds trained | 8 | 24 | 24 | 8 | 24 at the slow corners | model |
+| trims and LMS settled from reset, 35 mV supply step at word 8,192, worst seed (us) | 40.61 | 40.63 | 40.58 | 40.63 | 50 | model |
+| frozen eye height, noise off, least over the seeds (mVppd) | 112.3 | 76.3 | 115.3 | 98.3 | 50 at the slow corners | model |
+| spread of that eye over the seeds (mVppd) | 3.3 | 12.2 | 34.4 | 9.5 | | model |
+| eye with w1 one code below and above its value (mVppd) | 94.9, 119.6 | 62.0, 83.9 | 93.5, 137.1 | 83.1, 103.9 | | model |
+| eye with w3 one code below and above its value (mVppd) | 96.7, 117.5 | 65.9, 81.3 | 94.6, 134.9 | 84.1, 102.4 | | model |
+| eye width at zero threshold, noise off, worst seed (UI) | 0.66 | 0.56 | 0.64 | 0.63 | | model |
+| timing margin at an estimated 1e-12 error rate, worst seed (UI) | 0.48 | 0.37 | 0.48 | 0.46 | 0.2 (stretch) | model |
 | logic bench: cases, failures, listed misses | 20, 0, 0 | | | | 6 cases or more, 0 failures | model |
 | output bits unknown after reset | 0 | | | | 0 | Icarus |
 
@@ -115,19 +117,19 @@ each seed's summing node as the null that opens RETRIM leaves it, with tap 0 at 
 gm0 on (the data slicers' own offsets are not in that null), and the row holds that figure. The figure at trim code 32 and the one
 referred to the input are printed beside it. A row of the project's own holds the rejection
 with nominal devices and the summing-node trim held at codes 16 and 48, where the mismatch
-run's seeds seldom trim; at ff_cold it reads 19.89 dB at 48, against 20.
+run's seeds seldom trim; its worst is 29.03 dB at ff_cold at 48.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| slicer offset after trim, worst of 20 seeds (mV) | 2.38 | 2.53 | 2.35 | 2.61 | 8 | schematic |
+| slicer offset after trim, worst of 20 seeds (mV) | 2.34 | 2.47 | 2.47 | 3.86 | 8 | schematic |
 | seeds whose trims end in FAIL, of 20 | 0 | 0 | 0 | 0 | 0 | schematic |
-| slicer input shift from the trained weights, largest of 20 seeds (mV) | 45.4 | 37.8 | 46.1 | 58.7 | | schematic |
-| least margin of any trim to its range end (mV) | 17.5 | 9.2 | 12.0 | 18.9 | | schematic |
-| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 22.34 | 22.47 | 22.04 | 21.48 | 20 | schematic |
-| the same at summing-node trim code 32 (dB) | 20.60 | 18.54 | 18.49 | 19.99 | | schematic |
-| nominal devices, trim held at 16 and at 48, worse of the two (dB; run of f5e23b9) | 24.30 (16) | 23.40 (16) | 23.78 (16) | 19.89 (48) | 20 (project row) | schematic |
-| nominal devices at the trim's null (dB; run of f5e23b9) | 32.67 | 30.83 | 27.05 | 37.23 | | schematic |
-| differential input gain over supply gain, trimmed, worst seed (dB) | 20.34 | 16.69 | 19.84 | 18.54 | | schematic |
+| slicer input shift from the trained weights, largest of 20 seeds (mV) | 68.4 | 47.8 | 54.7 | 70.8 | | schematic |
+| least margin of any trim to its range end (mV) | 8.0 | 7.7 | 8.0 | 13.8 | | schematic |
+| supply rejection at 2.5 GHz, trimmed, worst of 20 seeds (dB) | 23.23 | 21.96 | 20.90 | 22.45 | 20 | schematic |
+| the same at summing-node trim code 32 (dB) | 21.18 | 18.95 | 18.81 | 23.37 | | schematic |
+| nominal devices, trim held at 16 and at 48, worse of the two (dB) | 32.99 (48) | 30.61 (48) | 37.46 (48) | 29.03 (48) | 20 (project row) | schematic |
+| nominal devices at the trim's null (dB) | 60.13 | 53.12 | 57.47 | 59.96 | | schematic |
+| differential input gain over supply gain, trimmed, worst seed (dB) | 22.60 | 18.16 | 20.58 | 21.84 | | schematic |
 
 The termination carries a transmission gate across its output that shorts the input of DCELL1
 and tap 0 while the logic mutes the lane. The term bench measures it beside a bare copy of the
@@ -147,8 +149,8 @@ L-pad, and again with 16 aF a fin of layout fringe on the switch.
 | the same with 16 aF a fin of contact fringe: dcode, delay (ps), ripple (ps) | 9, 49.26, 3.38 | 3, 49.46, 4.02 | 5, 50.02, 3.22 | 19, 49.36, 3.14 | code 2 to 29, 47.5 to 52.5, 5 | schematic |
 | delay-cell DC gain (dB) | -0.05 | -0.95 | +0.26 | +0.10 | within 1 dB of tt | schematic |
 | delay-cell compression at 300 mVppd (%) | 3.6 | 4.8 | 3.2 | 3.4 | | schematic |
-| least vds - vdssat of the taps and summing node at rest (mV) | 81.2 | 78.0 | 105.7 | 57.5 | 25 | schematic |
-| tap path gain at full scale, and its sign | 2.46, yes | 2.08, yes | 2.74, yes | 2.31, yes | the weight's sign | schematic |
+| least vds - vdssat of the taps and summing node at rest (mV) | 81.1 | 78.8 | 106.9 | 57.7 | 25 | schematic |
+| tap path gain at full scale, and its sign | 2.47, yes | 2.09, yes | 2.74, yes | 2.32, yes | the weight's sign | schematic |
 | deserialiser errors, of 104 data and 52 flag bits | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 | schematic |
 | deserialiser setup margin to the capturing ck1g25 rise (ps) | 384.3 | 377.2 | 378.8 | 388.5 | 0 | schematic |
 | ck0 duty cycle at the slicers (%) | 50.8 | 51.0 | 51.0 | 50.7 | 45 to 55 | schematic |
@@ -159,21 +161,18 @@ The slicer trim bench allows six rounds of checks on the front a seed, since on 
 summing node its model of the trim misses the front by up to 7 mV. In the sign-off run it met
 every corner with no trim failing.
 
-The `.ci/run` of commit f5e23b9 in a clean clone with an empty HOME passed `make test` (910
-tests, 2 listed misses) and `make lint`. Its sign-off met 43 of 44 spec items in 2355 s, the four
-flow rows among them, and caught all four planted faults, the layout fault among them (1241 s).
-The item it misses is the project's own held-trim supply-rejection row (19.89 dB at ff_cold
-against 20), which stands in `signoff/pending`, so its last line is `SIGNOFF OPEN` and it exits
-0. Every other figure is the same as in the run of commit 48037c4 (43 of 43, `SIGNOFF PASS`),
-whose figures the tables above give. No locked row is open. The whole `.ci/run` took 61
-minutes of wall time (3664 s) and 6.1 CPU hours (21,882 s of user and system time of its
-processes), against the 30 minutes aimed at.
+The `.ci/run` of commit 218cd74 in a clean clone with an empty HOME passed `make test` (929
+tests) and `make lint`. Its sign-off met all 45 spec items in 3682 s, the four flow rows among
+them, and caught all four planted faults, the layout fault among them (1366 s). Its last line is
+`SIGNOFF PASS`, and no locked row is open. The whole `.ci/run` took 86 minutes of wall time
+(5152 s) and 8.7 CPU hours (31,329 s of user and system time of its processes), against the 30
+minutes aimed at; a flow bench of the same commit ran beside it for its first 31 minutes.
 
 The LMS update runs in five registered stages, so the routed logic meets ck625 at the slow
-corner (`doc/flow.rst`, `doc/training.rst`). A freeze now takes 25 words and a rescale 46, and
-the trained codes moved by up to two codes against c54891b's, which moved the lane's eyes: at
-ss_cold the least of the eight seeds' frozen eyes fell from 92.2 to 71.6 mVppd (model), since
-those seeds now spread over 43 mVppd, and the lane's eye from 89.2 to 70.6 mVppd.
+corner (`doc/flow.rst`, `doc/training.rst`). The logic trains the cursor to 21 codes and sets
+the error slicer's level from it. One code of an odd tap still moves the slow-corner eye by
+about 14 mV, so the model bench and the lane's choice of codes train 24 noise seeds at the slow
+corners, and the eye rows hold the least of them.
 
 The weights carry the taps' and the delay line's mismatch offsets to the slicer input, so the
 summing node's null drifts while LMS trains. Each ADAPT stops LMS after every 1,024 of its words
@@ -245,7 +244,7 @@ The training trace is written by `python3 -m loctapline.plots.training` and the 
 --corner tt` leaves in `build/runs/model_tt`, and `python3 -m loctapline.plots.eye` draws the eye
 of the last `make lane`. The plots above and the eyes at the two slow corners
 (`doc/img/eye_ss_hot.png`, `doc/img/eye_ss_cold.png`) were drawn from the sign-off run of commit
-48037c4 with `--source` pointing at its model bench at tt (the trace of noise seed 8, the worst,
+218cd74 with `--source` pointing at its model bench at tt (the trace of noise seed 1, the worst,
 and its bathtub) and its lanes (`eye.npz`). The short blips of strim in ADAPT are its tracks. The channel plot is written by
 `python3 -m loctapline.plots.channel` (`make plots` runs all four).
 
