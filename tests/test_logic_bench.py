@@ -372,7 +372,7 @@ def test_round_half_away():
 def test_mean_codes_and_level_by_hand():
     ends = np.array([[-1, 0, 17, 0, -1], [0, 0, 16, 0, 0]] * 16)
     assert logic.mean_codes(ends) == [-1, 0, 17, 0, -1]
-    # 20 x 21 / 16.5 = 25.5, and every mean scaled by 25 / 20
+    # 20 x 21 / 16.5 = 25.45, and every mean scaled by 25 / 20
     assert logic.level_from(ends, 20, 40) == 25
     assert logic.mean_codes(ends, 20, 25) == [-1, 0, 21, 0, -1]
     assert logic.mean_codes(ends, 20, 19) == [0, 0, 16, 0, 0]
